@@ -1,0 +1,56 @@
+# cells and corners built so far; the CI sample is the same set for now
+LIBRARY_CELLS   := sg13g2_a21oi_1 sg13g2_buf_8
+LIBRARY_CORNERS := typ_1p20V_25C
+SAMPLE_CELLS    := sg13g2_a21oi_1 sg13g2_buf_8
+SAMPLE_CORNERS  := typ_1p20V_25C
+
+CELLS   ?= $(LIBRARY_CELLS)
+CORNERS ?= $(LIBRARY_CORNERS)
+JOBS    ?= $(shell nproc)
+
+PYTHON  ?= python3.11
+VENV    := .venv
+# the package runs from this tree, never from an installed copy, so that a patched copy of the
+# project (a planted fault) runs its own code
+REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
+
+.PHONY: all sample cells merge liberty probe test signoff clean-cache clean
+
+all: cells merge
+
+cells: $(VENV)/ready
+	$(REJOULE) cells --corners $(CORNERS) --cells $(CELLS) --jobs $(JOBS)
+
+merge: $(VENV)/ready
+	$(REJOULE) merge --corners $(CORNERS) --cells $(LIBRARY_CELLS)
+	@du -sh build | sed 's/^/build folder: /'
+
+sample:
+	$(MAKE) CELLS="$(SAMPLE_CELLS)" CORNERS="$(SAMPLE_CORNERS)" LIBRARY_CELLS="$(SAMPLE_CELLS)" all
+
+# the committed sample library is refreshed by hand, never by CI, so that signoff's rebuilt
+# check compares it with a fresh build
+liberty: sample
+	cp build/lib/rejoule_sg13g2_typ_1p20V_25C.lib liberty/rejoule_sg13g2_typ_1p20V_25C.lib
+
+probe: $(VENV)/ready
+	$(REJOULE) probe --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \
+		--report reports/probe-typ_1p20V_25C.md
+
+test: $(VENV)/ready
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q
+
+signoff: all
+	signoff run signoff/library.toml
+
+clean-cache:
+	rm -rf build/cache build/run
+
+clean:
+	rm -rf build
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q $$($(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+	touch $@

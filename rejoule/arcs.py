@@ -1,0 +1,189 @@
+from collections.abc import Iterable, Mapping
+from dataclasses import dataclass
+from itertools import product
+
+import numpy as np
+
+from . import logic
+from .logic import Function
+
+POSITIVE_UNATE = "positive_unate"
+NEGATIVE_UNATE = "negative_unate"
+NON_UNATE = "non_unate"
+
+Side = tuple[tuple[str, bool], ...]
+
+
+@dataclass(frozen=True, order=True)
+class ArcState:
+    pin: str
+    output: str
+    side: Side
+    sense: str
+
+    def __post_init__(self):
+        if self.sense not in (POSITIVE_UNATE, NEGATIVE_UNATE):
+            raise ValueError(f"arc {self.pin} -> {self.output} has a bad sense {self.sense!r}")
+
+    @property
+    def when(self) -> str:
+        return logic.when(self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return logic.sdf_cond(self.side)
+
+    @property
+    def input_rise_gives(self) -> str:
+        return "rise" if self.sense == POSITIVE_UNATE else "fall"
+
+
+@dataclass(frozen=True, order=True)
+class HiddenState:
+    pin: str
+    side: Side
+
+    @property
+    def when(self) -> str:
+        return logic.when(self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return logic.sdf_cond(self.side)
+
+
+def arc_states(inputs: Iterable[str], output: str, function: Function | str) -> list[ArcState]:
+    """Every side state that lets each pin switch the output, pins in the order given."""
+    inputs, function = _checked(inputs, function)
+    if output in inputs:
+        raise ValueError(f"output {output} is also listed as an input in {inputs}")
+
+    states = []
+    for pin in inputs:
+        for side in _sides(pin, inputs):
+            low, high = _outputs(function, pin, side)
+            if low != high:
+                sense = POSITIVE_UNATE if high else NEGATIVE_UNATE
+                states.append(ArcState(pin, output, side, sense))
+    return states
+
+
+def timing_sense(states: Iterable[ArcState]) -> str:
+    states = list(states)
+    if not states:
+        raise ValueError("no arc states to take a timing sense from")
+
+    arcs = {(state.pin, state.output) for state in states}
+    if len(arcs) > 1:
+        raise ValueError(f"arc states belong to more than one arc: {sorted(arcs)}")
+
+    senses = {state.sense for state in states}
+    return senses.pop() if len(senses) == 1 else NON_UNATE
+
+
+def hidden_states(inputs: Iterable[str], function: Function | str) -> list[HiddenState]:
+    """Every side state under which a pin toggles and the output holds."""
+    inputs, function = _checked(inputs, function)
+    states = []
+    for pin in inputs:
+        for side in _sides(pin, inputs):
+            low, high = _outputs(function, pin, side)
+            if low == high:
+                states.append(HiddenState(pin, side))
+    return states
+
+
+def quiet_side(pin: str, inputs: Iterable[str], function: Function | str) -> Side | None:
+    """First side state under which the pin does not switch the output, None if there is none."""
+    inputs, function = _checked(inputs, function)
+    if pin not in inputs:
+        raise ValueError(f"pin {pin} is not among the inputs {inputs}")
+
+    for side in _sides(pin, inputs):
+        low, high = _outputs(function, pin, side)
+        if low == high:
+            return side
+    return None
+
+
+def input_states(inputs: Iterable[str]) -> list[Side]:
+    inputs = _pin_list(inputs)
+    return [tuple(zip(inputs, levels)) for levels in product((False, True), repeat=len(inputs))]
+
+
+def slowest(delay_by_state: Mapping, slew_by_state: Mapping):
+    """Per table point, the state with the largest delay and the slew of that same state.
+
+    Returns (delay, slew, chosen), where chosen is an object array holding the state key
+    picked at each point. A tie goes to the state that comes first in delay_by_state.
+    """
+    if not delay_by_state:
+        raise ValueError("no states to choose the slowest from")
+    if set(delay_by_state) != set(slew_by_state):
+        unmatched = set(delay_by_state) ^ set(slew_by_state)
+        names = sorted(map(str, unmatched))
+        raise ValueError(f"delay and slew tables cover different states: {names}")
+
+    states = list(delay_by_state)
+    delays = [np.asarray(delay_by_state[state], dtype=float) for state in states]
+    slews = [np.asarray(slew_by_state[state], dtype=float) for state in states]
+
+    # shape and value checks
+    shape = delays[0].shape
+    for state, delay, slew in zip(states, delays, slews):
+        if delay.shape != shape or slew.shape != shape:
+            raise ValueError(
+                f"state {state}: delay shape {delay.shape} and slew shape {slew.shape}"
+                f" do not match {shape}"
+            )
+        if not np.all(np.isfinite(delay)):
+            raise ValueError(f"state {state}: delay table holds NaN or infinite values")
+        if not np.all(np.isfinite(slew)):
+            raise ValueError(f"state {state}: slew table holds NaN or infinite values")
+
+    # pick per point
+    index = np.asarray(np.argmax(np.stack(delays), axis=0))
+    picked = np.expand_dims(index, 0)
+    delay = np.take_along_axis(np.stack(delays), picked, axis=0)[0]
+    slew = np.take_along_axis(np.stack(slews), picked, axis=0)[0]
+
+    chosen = np.empty(shape, dtype=object)
+    for point in np.ndindex(shape):
+        chosen[point] = states[index[point]]
+    return delay, slew, chosen
+
+
+def _pin_list(inputs: Iterable[str]) -> tuple[str, ...]:
+    if isinstance(inputs, str):
+        raise ValueError(f"inputs must be a list of pin names, not the string {inputs!r}")
+    inputs = tuple(inputs)
+    repeated = sorted({pin for pin in inputs if inputs.count(pin) > 1})
+    if repeated:
+        raise ValueError(f"input pins {repeated} are listed more than once in {inputs}")
+    return inputs
+
+
+def _checked(inputs, function) -> tuple[tuple[str, ...], Function]:
+    inputs = _pin_list(inputs)
+    if isinstance(function, str):
+        function = logic.parse(function)
+    unknown = [name for name in function.inputs if name not in inputs]
+    if unknown:
+        raise ValueError(
+            f'function "{function.text}" uses {unknown}, which are not inputs in {inputs}'
+        )
+    return inputs, function
+
+
+def _sides(pin: str, inputs: tuple[str, ...]):
+    others = [name for name in inputs if name != pin]
+    for levels in product((False, True), repeat=len(others)):
+        yield tuple(zip(others, levels))
+
+
+def _outputs(function: Function, pin: str, side: Side) -> tuple[bool, bool]:
+    levels = dict(side)
+    levels[pin] = False
+    low = function.evaluate(levels)
+    levels[pin] = True
+    return low, function.evaluate(levels)

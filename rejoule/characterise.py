@@ -1,0 +1,611 @@
+import itertools
+import json
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs, kit, logic, measure, run
+from .measure import MeasureError
+
+GRID = Path(__file__).with_name("grid.toml")
+
+# deck timing
+LEAD = 0.1e-9           # first input edge starts here; each window opens half of it before its edge
+MAX_STEP = 20e-12       # largest time step of any point
+STEP_SHARE = 50         # step is the faster of ramp and expected transition over this
+SETTLE_SPAN = 12        # expected output transitions allowed for settling after the ramp
+SETTLE_MARGIN = 1.5e-9
+HOLD_SPAN = 3           # expected output transitions the window stays open after settling
+HOLD_MIN = 1e-9         # floating stack nodes creep for about this long after an edge
+PILOT_SPAN = 10e-9      # per edge in the pilot runs, which find the expected transitions
+PILOT_STEP = 1e-12
+QUIET_SPAN = 2.5e-9      # per edge where the output holds (hidden power, pin capacitance)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    corner: kit.Corner
+    cdl: kit.CdlCell
+    inputs: list
+    outputs: list
+    functions: dict           # output -> logic.Function
+    function_text: dict       # output -> Liberty text
+    area: float
+    slews: list               # ns
+    loads: list               # pF
+    misses: list = field(default_factory=list)
+
+    @property
+    def internal(self):
+        ports = {port.lower() for port in self.cdl.ports}
+        nets = []
+        for device in self.cdl.devices:
+            for net in device[1:5]:
+                if net.lower() not in ports and net.lower() not in nets:
+                    nets.append(net.lower())
+        return nets
+
+    def when_state(self, levels):
+        return logic.when([(pin, levels[pin]) for pin in self.inputs])
+
+
+def _round_up(value, digits=4):
+    """Round up to a number that ngspice's six-digit vector print gives back unchanged."""
+    exponent = math.floor(math.log10(abs(value))) - digits + 1
+    return math.ceil(value / 10 ** exponent) * 10 ** exponent
+
+
+def _round_down(value, digits=3):
+    exponent = math.floor(math.log10(abs(value))) - digits + 1
+    return math.floor(value / 10 ** exponent) * 10 ** exponent
+
+
+def _clean(value):
+    return float(f"{value:.6g}")
+
+
+# axes
+
+def insert(axis, inserts):
+    """The axis with a point at fraction f of its k-th interval for each [k, f]."""
+    points = set(axis)
+    for interval, fraction in inserts:
+        if not 1 <= interval < len(axis) or not 0 < fraction < 1:
+            raise CharacteriseError(f"{GRID}: insert [{interval}, {fraction}] is outside an axis of {len(axis)} points")
+        low, high = axis[interval - 1], axis[interval]
+        points.add(float(f"{low + fraction * (high - low):.6g}"))
+    return sorted(points)
+
+
+def axes(shipped):
+    """Shipped index values (ns, pF) with the project's added points."""
+    grid = tomllib.loads(GRID.read_text())
+    slews, loads = shipped
+    return insert(slews, grid["slew_inserts"]), insert(loads, grid["load_inserts"])
+
+
+def pincap_slew():
+    return tomllib.loads(GRID.read_text())["pincap_slew_ns"]
+
+
+# cell set-up
+
+def load_cell(name, corner):
+    typical = kit.corner(kit.typical_corner())
+    cell_logic = kit.cell_logic(typical.lib_path, name)
+    cdl = kit.cdl_cell(name)
+    inputs = [p for p in cdl.ports if cdl.directions.get(p) == "I"]
+    outputs = [p for p in cdl.ports if cdl.directions.get(p) == "O"]
+    if not outputs:
+        raise CharacteriseError(f"{name}: the CDL names no output pin")
+    functions, texts = {}, {}
+    for output in outputs:
+        text = cell_logic.functions.get(output)
+        if text is None:
+            raise CharacteriseError(f"{name}: {typical.lib_path} gives pin {output} no function")
+        functions[output] = logic.parse(text)
+        texts[output] = text
+        unknown = set(functions[output].inputs) - set(inputs)
+        if unknown:
+            raise CharacteriseError(f"{name}: function of {output} uses {sorted(unknown)}, not CDL inputs")
+    shipped = kit.cell_logic(corner, name).axes
+    if shipped is None:
+        raise CharacteriseError(f"{name}: {corner.lib_path} has no delay table to take index values from")
+    slews, loads = axes(shipped)
+    return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads)
+
+
+def driven_nodes(cell, levels):
+    """Nets that the input levels connect to a rail through conducting transistors.
+
+    A net that a transistor of the wrong type passes towards a rail (an NMOS pulling up) is not
+    driven to that rail, and floating stack nodes are not driven at all, so neither is watched.
+    """
+    net = {p.lower(): p.lower() for p in cell.cdl.ports}
+    value = {"vdd": True, "vss": False}
+    for pin, level in levels.items():
+        value[pin.lower()] = level
+    changed = True
+    while changed:
+        changed = False
+        for device in cell.cdl.devices:
+            _, drain, gate, source, _, model, _ = device
+            drain, gate, source = drain.lower(), gate.lower(), source.lower()
+            if gate not in value:
+                continue
+            nmos = "nmos" in model
+            if value[gate] != nmos:
+                continue
+            passed = False if nmos else True
+            for a, b in ((drain, source), (source, drain)):
+                if value.get(a) is passed and b not in value:
+                    value[b] = passed
+                    changed = True
+    return {name: value[name] for name in value if name not in ("vdd", "vss") and name not in
+            {p.lower() for p in cell.inputs}}
+
+
+def node_vector(name, ports):
+    return f"v({name})" if name in ports else f"v(xdut.{name})"
+
+
+# deck pieces
+
+def _bench(cell, pin, side, loads_line=None):
+    ports = " ".join(p.lower() for p in cell.cdl.ports)
+    sources = "\n".join(f"v{name.lower()} {name.lower()} 0 {'{vdd}' if level else '0'}"
+                        for name, level in side)
+    saves = " ".join(node_vector(n, {p.lower() for p in cell.cdl.ports})
+                     for n in [o.lower() for o in cell.outputs] + cell.internal)
+    return {
+        "cell": cell.name, "corner": cell.corner.name, "section": cell.corner.section,
+        "temp": f"{cell.corner.temp:g}", "vdd": f"{cell.corner.vdd:g}",
+        "subckt": cell.cdl.subckt(), "pin": pin.lower(), "side_sources": sources,
+        "ports": ports, "saves": saves, "when": logic.when(side) or "always",
+        "t1": f"{LEAD:g}",
+    }
+
+
+@dataclass
+class Schedule:
+    slew: float      # s, the table's transition
+    start: float     # s, second edge
+    stop: float
+    step: float
+    holds: tuple = (HOLD_MIN, HOLD_MIN)
+
+    @property
+    def ramp(self):
+        return self.slew / 0.6
+
+    def windows(self):
+        """(open, stop, hold) of the rising and the falling input edge."""
+        first = (LEAD / 2, self.start - LEAD / 2, self.holds[0])
+        second = (self.start - LEAD / 2, self.stop, self.holds[1])
+        return first, second
+
+
+def schedule(slew, expected_first, expected_second, step=None):
+    """Point timing from its own window: the step is a fiftieth of the faster of the ramp and the
+    expected output transition, at most MAX_STEP."""
+    ramp = slew / 0.6
+    if step is None:
+        step = min(MAX_STEP, min(ramp, expected_first, expected_second) / STEP_SHARE)
+    step = _round_down(step)
+    start = _round_up(LEAD + ramp + SETTLE_SPAN * expected_first + SETTLE_MARGIN)
+    stop = _round_up(start + ramp + SETTLE_SPAN * expected_second + SETTLE_MARGIN)
+    holds = tuple(HOLD_MIN + HOLD_SPAN * expected for expected in (expected_first, expected_second))
+    return Schedule(slew, start, stop, step, holds)
+
+
+def quiet_schedule(slew):
+    ramp = slew / 0.6
+    step = _round_down(min(MAX_STEP, ramp / STEP_SHARE))
+    start = _round_up(LEAD + ramp + QUIET_SPAN)
+    stop = _round_up(start + ramp + QUIET_SPAN)
+    return Schedule(slew, start, stop, step)
+
+
+def pilot_schedule(slew):
+    ramp = slew / 0.6
+    start = _round_up(LEAD + ramp + PILOT_SPAN)
+    stop = _round_up(start + ramp + PILOT_SPAN)
+    return Schedule(slew, start, stop, PILOT_STEP)
+
+
+def arc_deck(cell, state, points, tag):
+    """points: list of (slew s, load F, Schedule)."""
+    fields = _bench(cell, state.pin, state.side)
+    fields.update(output=state.output.lower(),
+                  slews=run.spice_numbers(p[0] for p in points),
+                  loads=run.spice_numbers(p[1] for p in points),
+                  starts=run.spice_numbers(p[2].start for p in points),
+                  stops=run.spice_numbers(p[2].stop for p in points),
+                  steps=run.spice_numbers(p[2].step for p in points))
+    name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
+    return run.Deck(name, run.render("arc.sp", **fields), [p[2].stop for p in points])
+
+
+def quiet_loads(cell, load):
+    return "\n".join(f"cload_{o.lower()} {o.lower()} 0 {load:g}" for o in cell.outputs)
+
+
+def hidden_deck(cell, state, slews, load):
+    fields = _bench(cell, state.pin, state.side)
+    plans = [quiet_schedule(s) for s in slews]
+    fields.update(loads=quiet_loads(cell, load),
+                  slews=run.spice_numbers(slews),
+                  starts=run.spice_numbers(p.start for p in plans),
+                  stops=run.spice_numbers(p.stop for p in plans),
+                  steps=run.spice_numbers(p.step for p in plans))
+    name = f"{cell.corner.name}/{cell.name}/hidden_{state.pin}_{fields['when']}"
+    return run.Deck(name, run.render("hidden.sp", **fields), [p.stop for p in plans]), plans
+
+
+def pincap_deck(cell, pin, side, slew, load):
+    fields = _bench(cell, pin, side)
+    plan = quiet_schedule(slew)
+    fields.update(loads=quiet_loads(cell, load), slew=f"{slew:g}", start=f"{plan.start:g}",
+                  stop=f"{plan.stop:g}", step=f"{plan.step:g}")
+    name = f"{cell.corner.name}/{cell.name}/pincap_{pin}_{fields['when']}"
+    return run.Deck(name, run.render("pincap.sp", **fields), [plan.stop]), plan
+
+
+def leak_deck(cell):
+    states = arcs.input_states(cell.inputs)
+    vdd = cell.corner.vdd
+    fields = _bench(cell, cell.inputs[0], ())
+    params = " ".join(f"lvl_{p.lower()}=0" for p in cell.inputs)
+    sources = "\n".join(f"v{p.lower()} {p.lower()} 0 {{lvl_{p.lower()}}}" for p in cell.inputs)
+    vectors = "\n".join(
+        f"compose levels_{p.lower()} values "
+        + run.spice_numbers(vdd if dict(s)[p] else 0.0 for s in states) for p in cell.inputs)
+    alters = "\n".join(f"  let level = levels_{p.lower()}[k]\n  alterparam lvl_{p.lower()} = $&level"
+                       for p in cell.inputs)
+    fields.update(level_params=params, input_sources=sources, level_vectors=vectors,
+                  level_alters=alters, states=len(states))
+    name = f"{cell.corner.name}/{cell.name}/leak"
+    return run.Deck(name, run.render("leak.sp", **fields), [None] * len(states)), states
+
+
+# measurement
+
+@dataclass
+class OpState:
+    levels: dict
+    current: float          # A delivered by VDD
+    voltages: dict
+
+
+def read_leakage(cell, result, states):
+    ops = {}
+    for point, side in enumerate(states):
+        levels = dict(side)
+        plot = result.plot(point)
+        current = float(measure.delivered(plot["i(vdd)"].real)[0])
+        voltages = {name[2:-1]: float(plot[name].real[0]) for name in plot.names
+                    if name.startswith("v(")}
+        if not voltages:
+            voltages = {name: float(plot[name].real[0]) for name in plot.names
+                        if "#" not in name and name != "point"}
+        ops[tuple(sorted(levels.items()))] = OpState(levels, current, voltages)
+    return ops
+
+
+def check_truth(cell, ops):
+    """Each output of the DC run within 10% of the rail that the Liberty function gives."""
+    vdd = cell.corner.vdd
+    wrong = []
+    for op in ops.values():
+        for output, function in cell.functions.items():
+            expected = vdd if function.evaluate(op.levels) else 0.0
+            got = op.voltages.get(output.lower())
+            if got is None:
+                raise CharacteriseError(f"{cell.name}: the DC run saved no voltage for {output}")
+            if abs(got - expected) > 0.1 * vdd:
+                wrong.append(f"{cell.when_state(op.levels)}: {output} = {got:.3f} V, function gives {expected:g} V")
+    if wrong:
+        raise CharacteriseError(f"{cell.name} at {cell.corner.name}: the CDL netlist disagrees with "
+                                f"the Liberty function in the DC truth table: " + "; ".join(wrong))
+
+
+def op_key(levels):
+    return tuple(sorted(levels.items()))
+
+
+def thresholds(corner):
+    h = corner.header
+    number = lambda name: float(h[name]) / 100.0
+    return {
+        "in_rise": number("input_threshold_pct_rise"), "in_fall": number("input_threshold_pct_fall"),
+        "out_rise": number("output_threshold_pct_rise"), "out_fall": number("output_threshold_pct_fall"),
+        "lower_rise": number("slew_lower_threshold_pct_rise"), "upper_rise": number("slew_upper_threshold_pct_rise"),
+        "lower_fall": number("slew_lower_threshold_pct_fall"), "upper_fall": number("slew_upper_threshold_pct_fall"),
+        "derate": float(h["slew_derate_from_library"]),
+    }
+
+
+@dataclass
+class Edge:
+    delay: float = math.nan
+    transition: float = math.nan
+    window: measure.Window = None
+
+
+def measure_edge(cell, plot, pin, output, side, rising, bounds, ops):
+    """Delay, transition and energy window of one input edge of one point."""
+    vdd = cell.corner.vdd
+    th = thresholds(cell.corner)
+    ports = {p.lower() for p in cell.cdl.ports}
+    t = plot["time"].real
+    vin = plot[f"v({pin.lower()})"].real
+    start, stop, hold = bounds
+    before = dict(side)
+    before[pin] = not rising
+    after = dict(side)
+    after[pin] = rising
+
+    middle = measure.crossing(t, vin, (th["in_rise"] if rising else th["in_fall"]) * vdd, rising, start, stop)
+    targets, nodes = {}, {}
+    for name, level in driven_nodes(cell, after).items():
+        vector = node_vector(name, ports)
+        if vector in plot.names:
+            nodes[name] = plot[vector].real
+            targets[name] = vdd if level else 0.0
+    nodes[pin.lower()] = vin
+    targets[pin.lower()] = vdd if rising else 0.0
+    window = measure.edge_window(t, nodes, targets, plot["i(vdd)"].real, vdd, start, middle, stop, hold,
+                                 ops[op_key(before)].current, ops[op_key(after)].current)
+    edge = Edge(window=window)
+    if output is not None:
+        out_rising = cell.functions[output].evaluate(after)
+        if out_rising == cell.functions[output].evaluate(before):
+            raise MeasureError(f"{output} does not switch on this edge")
+        vout = plot[f"v({output.lower()})"].real
+        in_pct = th["in_rise"] if rising else th["in_fall"]
+        out_pct = th["out_rise"] if out_rising else th["out_fall"]
+        edge.delay = measure.delay(t, vin, vout, vdd, rising, out_rising, start, stop, in_pct, out_pct)
+        if out_rising:
+            edge.transition = measure.transition(t, vout, vdd, True, start, stop, th["lower_rise"],
+                                                 th["upper_rise"], th["derate"])
+        else:
+            edge.transition = measure.transition(t, vout, vdd, False, start, stop, th["lower_fall"],
+                                                 th["upper_fall"], th["derate"])
+    return edge
+
+
+def expected_transitions(cell, state, result, slew, loads):
+    """Output transitions of the pilot's two points, as a function of load for each output edge."""
+    measured = {True: [], False: []}   # keyed by output rising
+    plan = pilot_schedule(slew)
+    vdd = cell.corner.vdd
+    for point in range(2):
+        plot = result.plot(point)
+        t = plot["time"].real
+        vout = plot[f"v({state.output.lower()})"].real
+        for rising, (start, stop, _) in zip((True, False), plan.windows()):
+            out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising})
+            measured[out_rising].append(measure.transition(t, vout, vdd, out_rising, start, stop))
+    low, high = loads[0], loads[-1]
+
+    def expected(load, out_rising):
+        a, b = measured[out_rising]
+        return max(a + (b - a) * (load - low) / (high - low), min(a, b))
+
+    return expected
+
+
+# the whole cell
+
+@dataclass
+class CellData:
+    cell: str
+    corner: str
+    vdd: float
+    area: float
+    slews: list
+    loads: list
+    functions: dict
+    inputs: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
+    hidden: list = field(default_factory=list)
+    leakage: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+
+    def save(self, path):
+        path.write_text(json.dumps(self.__dict__, indent=1))
+
+    @classmethod
+    def load(cls, path):
+        return cls(**json.loads(Path(path).read_text()))
+
+
+def characterise(cells, jobs, build, label=""):
+    """Characterise (cell, corner) pairs; returns a CellData each and the run tallies."""
+    tallies = []
+
+    def batch(decks, stage):
+        results, tally = run.run_decks(decks, jobs, build, f"{label}{stage}: ")
+        tallies.append(tally)
+        return results
+
+    # leakage and truth table
+    leak = [leak_deck(cell) for cell in cells]
+    leak_results = batch([deck for deck, _ in leak], "leakage")
+    ops_by_cell = {}
+    data = {}
+    for cell, (deck, states), result in zip(cells, leak, leak_results):
+        slews, loads = cell.slews, cell.loads
+        data[cell.name, cell.corner.name] = CellData(
+            cell.name, cell.corner.name, cell.corner.vdd, cell.area, slews, loads, cell.function_text)
+        if result.failures:
+            data[cell.name, cell.corner.name].misses.append(
+                {"item": "leakage", "reason": "; ".join(f"state {p}: {r}" for p, r in result.failures.items())})
+            continue
+        ops = read_leakage(cell, result, states)
+        check_truth(cell, ops)
+        ops_by_cell[cell.name, cell.corner.name] = ops
+        for op in ops.values():
+            data[cell.name, cell.corner.name].leakage.append(
+                {"when": cell.when_state(op.levels), "value": op.current * cell.corner.vdd})
+    live = [cell for cell in cells if (cell.name, cell.corner.name) in ops_by_cell]
+
+    # pilots: expected output transition against load, at the fastest slew
+    pilots = []
+    for cell in live:
+        slews, loads = cell.slews, cell.loads
+        for output, function in cell.functions.items():
+            for state in arcs.arc_states(cell.inputs, output, function):
+                plan = pilot_schedule(slews[0] * 1e-9)
+                points = [(slews[0] * 1e-9, loads[0] * 1e-12, plan), (slews[0] * 1e-9, loads[-1] * 1e-12, plan)]
+                pilots.append((cell, state, arc_deck(cell, state, points, "pilot")))
+    pilot_results = batch([deck for _, _, deck in pilots], "pilots")
+
+    # arcs, hidden power and pin capacitance
+    jobs_list = []
+    for (cell, state, _), result in zip(pilots, pilot_results):
+        slews, loads = cell.slews, cell.loads
+        try:
+            expected = expected_transitions(cell, state, result, slews[0] * 1e-9,
+                                            [loads[0] * 1e-12, loads[-1] * 1e-12])
+        except (MeasureError, run.RunError) as error:
+            data[cell.name, cell.corner.name].misses.append(
+                {"item": f"{state.pin}->{state.output} when {state.when or 'always'}",
+                 "reason": f"pilot: {error}"})
+            continue
+        points = []
+        first_out = cell.functions[state.output].evaluate({**dict(state.side), state.pin: True})
+        for slew in slews:
+            for load in loads:
+                plan = schedule(slew * 1e-9, expected(load * 1e-12, first_out),
+                                expected(load * 1e-12, not first_out))
+                points.append((slew * 1e-9, load * 1e-12, plan))
+        jobs_list.append(("arc", cell, state, arc_deck(cell, state, points, "arc"), points))
+    for cell in live:
+        slews, loads = cell.slews, cell.loads
+        for state in _hidden(cell):
+            deck, plans = hidden_deck(cell, state, [s * 1e-9 for s in slews], loads[0] * 1e-12)
+            jobs_list.append(("hidden", cell, state, deck, plans))
+        for pin in cell.inputs:
+            for side in _pincap_sides(cell, pin):
+                deck, plan = pincap_deck(cell, pin, side, pincap_slew() * 1e-9, loads[0] * 1e-12)
+                jobs_list.append(("pincap", cell, (pin, side), deck, plan))
+    results = batch([job[3] for job in jobs_list], "arcs")
+
+    capacitances = {}
+    for (kind, cell, what, deck, plan), result in zip(jobs_list, results):
+        key = (cell.name, cell.corner.name)
+        ops = ops_by_cell[key]
+        if kind == "arc":
+            entry = _measure_arc(cell, what, result, plan, ops, data[key])
+            if entry:
+                data[key].arcs.append(entry)
+        elif kind == "hidden":
+            entry = _measure_hidden(cell, what, result, plan, ops, data[key])
+            if entry:
+                data[key].hidden.append(entry)
+        else:
+            pin, side = what
+            try:
+                plot = result.plot(0)
+                rise = measure_edge(cell, plot, pin, None, side, True, plan.windows()[0], ops)
+                fall = measure_edge(cell, plot, pin, None, side, False, plan.windows()[1], ops)
+                t = plot["time"].real
+                current = plot[f"i(v{pin.lower()})"].real
+                q_rise = measure.charge(t, current, rise.window.open, rise.window.close)
+                q_fall = -measure.charge(t, current, fall.window.open, fall.window.close)
+                capacitances.setdefault(key, {}).setdefault(pin, []).append((q_rise, q_fall))
+            except (MeasureError, run.RunError) as error:
+                data[key].misses.append({"item": f"{pin} capacitance", "reason": str(error)})
+
+    for key, pins in capacitances.items():
+        vdd = data[key].vdd
+        for pin, charges in pins.items():
+            rise = float(np.mean([q[0] for q in charges])) / vdd
+            fall = float(np.mean([q[1] for q in charges])) / vdd
+            data[key].inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
+    return [data[cell.name, cell.corner.name] for cell in cells], tallies
+
+
+def _hidden(cell):
+    """Side states under which a pin toggles and every output holds."""
+    states = None
+    for output, function in cell.functions.items():
+        found = set(arcs.hidden_states(cell.inputs, function))
+        states = found if states is None else states & found
+    return sorted(states or [])
+
+
+def _pincap_sides(cell, pin):
+    """A side state that sensitises nothing; where none exists, every sensitising one, averaged."""
+    quiet = [s.side for s in _hidden(cell) if s.pin == pin]
+    if quiet:
+        return [quiet[0]]
+    sides = []
+    for output, function in cell.functions.items():
+        sides += [s.side for s in arcs.arc_states(cell.inputs, output, function) if s.pin == pin]
+    return sides
+
+
+def _measure_arc(cell, state, result, points, ops, data):
+    slews, loads = data.slews, data.loads
+    shape = (len(slews), len(loads))
+    tables = {name: np.full(shape, np.nan) for name in
+              ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+    failures = []
+    vdd = cell.corner.vdd
+    for point, (slew, load, plan) in enumerate(points):
+        i, j = divmod(point, len(loads))
+        try:
+            plot = result.plot(point)
+            for rising, bounds in zip((True, False), plan.windows()):
+                edge = measure_edge(cell, plot, state.pin, state.output, state.side, rising, bounds, ops)
+                out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising})
+                if out_rising:
+                    tables["cell_rise"][i, j] = edge.delay
+                    tables["rise_transition"][i, j] = edge.transition
+                    tables["rise_power"][i, j] = measure.rise_power(edge.window, load, vdd)
+                else:
+                    tables["cell_fall"][i, j] = edge.delay
+                    tables["fall_transition"][i, j] = edge.transition
+                    tables["fall_power"][i, j] = measure.fall_power(edge.window)
+        except (MeasureError, run.RunError) as error:
+            failures.append(f"slew {slew * 1e9:g} ns load {load * 1e12:g} pF: {error}")
+    item = f"{state.pin}->{state.output} when {state.when or 'always'}"
+    if failures:
+        data.misses.append({"item": item, "reason": f"{len(failures)} of {len(points)} points failed; "
+                            + failures[0]})
+        return None
+    return {"pin": state.pin, "output": state.output, "side": [list(s) for s in state.side],
+            "when": state.when, "sdf_cond": state.sdf_cond, "sense": state.sense,
+            "tables": {name: table.tolist() for name, table in tables.items()}}
+
+
+def _measure_hidden(cell, state, result, plans, ops, data):
+    rise, fall = [], []
+    failures = []
+    for point, plan in enumerate(plans):
+        try:
+            plot = result.plot(point)
+            first = measure_edge(cell, plot, state.pin, None, state.side, True, plan.windows()[0], ops)
+            second = measure_edge(cell, plot, state.pin, None, state.side, False, plan.windows()[1], ops)
+            rise.append(first.window.net)
+            fall.append(second.window.net)
+        except (MeasureError, run.RunError) as error:
+            failures.append(f"slew {plan.slew * 1e9:g} ns: {error}")
+    item = f"{state.pin} hidden when {state.when}"
+    if failures:
+        data.misses.append({"item": item, "reason": f"{len(failures)} of {len(plans)} points failed; "
+                            + failures[0]})
+        return None
+    return {"pin": state.pin, "side": [list(s) for s in state.side], "when": state.when,
+            "rise_power": rise, "fall_power": fall}

@@ -1,0 +1,29 @@
+* rejoule leakage and truth table {cell} at {corner}
+.lib cornerMOSlv.lib {section}
+.temp {temp}
+.param vdd={vdd}
+.param {level_params}
+
+{subckt}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+{input_sources}
+xdut {ports} {cell}
+
+.control
+set num_threads=1
+set appendwrite
+{level_vectors}
+let k = 0
+while k < {states}
+{level_alters}
+  echo rejoule point $&k
+  reset
+  op
+  let point = k
+  write deck.raw
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

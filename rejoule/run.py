@@ -1,0 +1,289 @@
+import concurrent.futures
+import hashlib
+import json
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from functools import cache
+from pathlib import Path
+
+from . import kit, raw
+
+DECKS = Path(__file__).parent / "decks"
+FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
+MARKER = re.compile(r"^rejoule point (\d+)( again)?\s*$")
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    stops: list  # stop time of each point in seconds, or None for each .op point
+
+    @property
+    def points(self):
+        return len(self.stops)
+
+
+@dataclass
+class Result:
+    deck: Deck
+    key: str
+    folder: Path
+    cpu: float
+    simulated: bool
+    plots: dict = field(default_factory=dict)
+    failures: dict = field(default_factory=dict)
+
+    def plot(self, point):
+        if point in self.failures:
+            raise RunError(f"{self.deck.name} point {point}: {self.failures[point]}")
+        return self.plots[point]
+
+
+@dataclass
+class Tally:
+    decks: int = 0
+    points: int = 0
+    simulated_points: int = 0
+    ngspice_cpu: float = 0.0
+    worker_cpu: float = 0.0
+    wall: float = 0.0
+
+
+def render(template, **fields):
+    text = (DECKS / template).read_text()
+    try:
+        return text.format(**fields)
+    except KeyError as missing:
+        raise RunError(f"deck template {template} needs the field {missing}") from None
+
+
+def spice_numbers(values):
+    """Values for a `compose` line; ngspice prints them back with six digits, so they must fit."""
+    out = []
+    for value in values:
+        text = f"{value:.6g}"
+        if abs(float(text) - value) > 1e-9 * abs(value):
+            raise RunError(f"{value!r} does not survive ngspice's six-digit vector print")
+        out.append(text)
+    return " ".join(out)
+
+
+@cache
+def ngspice_version():
+    proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, env=environment())
+    for line in proc.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* \n")
+    raise RunError("ngspice -v printed no version line")
+
+
+def environment():
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["OMP_NUM_THREADS"] = "1"
+    env["PDK_ROOT"] = str(kit.kit_root().parent)
+    return env
+
+
+@cache
+def _file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def cache_key(deck):
+    digest = hashlib.sha256()
+    digest.update(deck.text.encode())
+    digest.update(kit.spiceinit().read_bytes())
+    for path in kit.model_files(deck.text):
+        digest.update(str(Path(path).name).encode())
+        digest.update(_file_digest(str(path)).encode())
+    digest.update(ngspice_version().encode())
+    return digest.hexdigest()
+
+
+def _simulate(deck_text, key, cache_dir, run_root):
+    """Worker: one ngspice run in this worker's own folder, stored under its key when complete."""
+    started = os.times()
+    folder = Path(run_root) / f"worker-{os.getpid()}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck_text)
+
+    with open(folder / "ngspice.log", "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=environment())
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    (folder / "meta.json").write_text(json.dumps({"exit": proc.returncode, "cpu": cpu}))
+
+    # a whole-deck failure is kept apart from results and run again next time
+    cache_dir = Path(cache_dir)
+    failed = proc.returncode != 0 or _deck_failure(folder / "ngspice.log") is not None
+    final = cache_dir / ("failed" if failed else "") / key
+    final.parent.mkdir(parents=True, exist_ok=True)
+    staging = cache_dir / f".tmp-{key}-{os.getpid()}"
+    if staging.exists():
+        shutil.rmtree(staging)
+    staging.mkdir(parents=True)
+    for name in ("deck.sp", "deck.raw", "ngspice.log", "meta.json"):
+        if (folder / name).exists():
+            shutil.move(folder / name, staging / name)
+    if final.exists():
+        shutil.rmtree(final)
+    os.rename(staging, final)
+    own = os.times()
+    python_cpu = (own.user - started.user) + (own.system - started.system)
+    return {"key": key, "cpu": cpu, "python_cpu": python_cpu, "failed": failed}
+
+
+def _deck_failure(log_path):
+    """The first failure line printed before the first point starts, if any."""
+    if not log_path.exists():
+        return "no ngspice log"
+    for line in log_path.read_text(errors="replace").splitlines():
+        if MARKER.match(line):
+            return None
+        if FAILURE.search(line):
+            return line.strip()
+    return None
+
+
+def point_failures(deck, folder):
+    """Map each failed point to its reason, from the exit code, the log and the plots."""
+    points = range(deck.points)
+    meta_path = folder / "meta.json"
+    if not meta_path.exists():
+        return {point: "no run record" for point in points}, {}
+    meta = json.loads(meta_path.read_text())
+    if meta["exit"] != 0:
+        return {point: f"ngspice exited with {meta['exit']}" for point in points}, {}
+    log = folder / "ngspice.log"
+    early = _deck_failure(log)
+    if early:
+        return {point: f"log: {early}" for point in points}, {}
+
+    failures = {}
+    current = None
+    for line in log.read_text(errors="replace").splitlines():
+        marker = MARKER.match(line)
+        if marker:
+            current = int(marker.group(1))
+            if marker.group(2):
+                # the deck repeated this point; only the repeat was written
+                failures.pop(current, None)
+        elif current is not None and FAILURE.search(line) and current not in failures:
+            failures[current] = f"log: {line.strip()}"
+
+    try:
+        plots = raw.read(folder / "deck.raw")
+    except (raw.RawError, FileNotFoundError) as error:
+        return {point: f"raw file: {error}" for point in points}, {}
+
+    by_point = {}
+    expected = 0
+    for plot in plots:
+        if "point" not in plot.names:
+            return {point: "a plot carries no point index" for point in points}, {}
+        index = plot["point"]
+        number = int(round(float(index[0].real)))
+        if not (index == index[0]).all():
+            failures.setdefault(number, "point index is not constant")
+        if number != expected:
+            failures.setdefault(number, f"plot out of order (expected point {expected})")
+        expected = number + 1
+        by_point[number] = plot
+    for point in points:
+        if point not in by_point:
+            failures.setdefault(point, "plot missing")
+            continue
+        stop = deck.stops[point]
+        if stop is not None:
+            end = float(by_point[point]["time"][-1].real)
+            if end < stop * (1 - 1e-9):
+                failures.setdefault(point, f"plot ends at {end:.4g} s before its stop time {stop:.4g} s")
+    return failures, by_point
+
+
+def run_decks(decks, jobs, build, label=""):
+    """Run every deck that is not cached yet, and return one Result each, in order."""
+    build = Path(build)
+    cache_dir = build / "cache"
+    run_root = build / "run"
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    tally = Tally(decks=len(decks), points=sum(d.points for d in decks))
+    keys = [cache_key(deck) for deck in decks]
+    cpu = {}
+    todo = {}
+    for deck, key in zip(decks, keys):
+        if not (cache_dir / key / "meta.json").exists() and key not in todo:
+            todo[key] = deck
+
+    started = time.monotonic()
+    done_decks = len(decks) - sum(1 for d, k in zip(decks, keys) if k in todo)
+    done_points = sum(d.points for d, k in zip(decks, keys) if k not in todo)
+    progress = Progress(label, tally)
+    progress.show(done_decks, done_points)
+    if todo:
+        context = multiprocessing.get_context("fork")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
+            futures = {pool.submit(_simulate, deck.text, key, str(cache_dir), str(run_root)): key
+                       for key, deck in todo.items()}
+            for future in concurrent.futures.as_completed(futures):
+                outcome = future.result()
+                key = outcome["key"]
+                cpu[key] = outcome["cpu"]
+                tally.ngspice_cpu += outcome["cpu"]
+                tally.worker_cpu += outcome["python_cpu"]
+                tally.simulated_points += todo[key].points
+                done_decks += 1
+                done_points += todo[key].points
+                progress.show(done_decks, done_points)
+    tally.wall = time.monotonic() - started
+    progress.close()
+
+    results = []
+    for deck, key in zip(decks, keys):
+        folder = cache_dir / key
+        if not folder.exists():
+            folder = cache_dir / "failed" / key
+        failures, plots = point_failures(deck, folder)
+        results.append(Result(deck, key, folder, cpu.get(key, 0.0), key in todo, plots, failures))
+    return results, tally
+
+
+class Progress:
+    def __init__(self, label, tally):
+        self.label = label
+        self.tally = tally
+        self.tty = sys.stderr.isatty()
+        self.last = ""
+
+    def show(self, decks, points):
+        line = (f"{self.label}decks {decks}/{self.tally.decks}  points {points}/{self.tally.points}"
+                f"  ngspice cpu {self.tally.ngspice_cpu:.1f} s")
+        if line == self.last:
+            return
+        self.last = line
+        if self.tty:
+            print("\r" + line, end="", file=sys.stderr, flush=True)
+        else:
+            print(line, file=sys.stderr, flush=True)
+
+    def close(self):
+        if self.tty:
+            print(file=sys.stderr)

@@ -1,0 +1,54 @@
+/* header for the kit reader tests */
+library (sg13g2_stdcell_typ_1p20V_25C) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.2;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  operating_conditions (sg13g2_stdcell_typ_1p20V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 1.2;
+  }
+  cell (kit_nand2) {
+    area : 7.2576;
+    pin (Y) {
+      direction : "output";
+      function : "!(A*B)";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : input;
+    }
+  }
+  cell (kit_nodir) {
+    pin (A) {
+      capacitance : 0.002;
+    }
+  }
+  cell (kit_baddir) {
+    pin (A) {
+      direction : sideways;
+    }
+  }
+  cell (kit_open) {
+    pin (A) {
+      direction : input;
+    }

@@ -1,0 +1,3 @@
+* model files of the typical corner
+.lib cornerMOSlv.lib mos_tt
+.end

@@ -1,0 +1,55 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+NGSPICE_TIMEOUT = 300
+
+
+def _spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the ihp-sg13g2 .spiceinit cannot be found")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        pytest.fail(f"no .spiceinit at {path}")
+    return path
+
+
+def _run_ngspice(deck_path, folder):
+    deck_path = Path(deck_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+    shutil.copy(deck_path, folder / deck_path.name)
+    shutil.copy(_spiceinit(), folder / ".spiceinit")
+
+    # ngspice only warns about a wrong PDK, so the kit is forced here
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder,
+        env=environment,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        errors="replace",
+        timeout=NGSPICE_TIMEOUT,
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{deck_path.stem}.log").write_text(log)
+
+    assert result.returncode == 0, f"ngspice -b {deck_path.name} exited {result.returncode}:\n{log[-2000:]}"
+    assert "Error opening osdi lib" not in log, f"ngspice could not load the kit models:\n{log[-2000:]}"
+    return folder
+
+
+@pytest.fixture(scope="session")
+def run_ngspice():
+    """Run a deck with `ngspice -b` in its own folder and return that folder."""
+    return _run_ngspice
