@@ -111,6 +111,7 @@ def test_every_shipped_corner_has_a_section():
 def test_corner_from_case_header():
     corner = kit.corner("fast_1p32V_m40C", CASES / "kit_fast_1p32V_m40C.lib")
     assert (corner.section, corner.vdd, corner.temp) == ("mos_ff", 1.32, -40)
+    assert corner.delay_axes == ([0.02, 0.1, 0.5], [0.001, 0.3])
 
 
 @pytest.mark.parametrize("name, case, mark, words", [
@@ -128,6 +129,12 @@ def test_corner_errors(name, case, mark, words):
                     where=f"{case}:{line_of(path, mark)}:")
     for word in words:
         assert word in message
+
+
+def test_corner_without_delay_template():
+    path = CASES / "kit_no_delay_template.lib"
+    message = fails(kit.corner, "fast_1p32V_m40C", path, where=f"{path.name}:{line_of(path, 'library (')}:")
+    assert "lu_table_template" in message
 
 
 def test_corner_missing_header_and_bad_name():

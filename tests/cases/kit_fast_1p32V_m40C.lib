@@ -24,4 +24,10 @@ library (sg13g2_stdcell_fast_1p32V_m40C) {
     temperature : -40;
     voltage : 1.32;
   }
+  lu_table_template (TIMING_DELAY_3x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.5");
+    index_2 ("0.001, 0.3");
+  }
 }
