@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty probe test signoff clean-cache clean
+.PHONY: all sample cells merge liberty probe test load-invariant signoff clean-cache clean
 
 all: cells merge
 
@@ -39,6 +39,10 @@ probe: $(VENV)/ready
 
 test: $(VENV)/ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q
+
+# the load invariant on sg13g2_buf_8 alone, the check that stands for the load-energy fault
+load-invariant: $(VENV)/ready
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests/test_invariants.py -k test_load_invariant_buf_8
 
 signoff: all
 	signoff run signoff/library.toml

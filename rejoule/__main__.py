@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, liberty, run
+from . import characterise, kit, liberty, probe, run
 
 
 def _cells(args):
@@ -64,6 +64,15 @@ def _merge(args):
     return status
 
 
+def _probe(args):
+    cells, rounds, tallies = probe.probe(args.corner, args.cells, args.jobs, Path(args.build))
+    command = "make probe"
+    text = probe.report(args.corner, cells, rounds, tallies, command)
+    Path(args.report).write_text(text)
+    print(text.split("## Result")[-1].strip())
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rejoule")
     parser.add_argument("--build", default="build")
@@ -79,6 +88,13 @@ def main(argv=None):
     merge.add_argument("--corners", nargs="+", required=True)
     merge.add_argument("--cells", nargs="+", required=True)
     merge.set_defaults(handler=_merge)
+
+    off_grid = commands.add_parser("probe", help="off-grid probe of the delay and energy tables")
+    off_grid.add_argument("--corner", required=True)
+    off_grid.add_argument("--cells", nargs="+", required=True)
+    off_grid.add_argument("--jobs", type=int, default=os.cpu_count())
+    off_grid.add_argument("--report", required=True)
+    off_grid.set_defaults(handler=_probe)
 
     args = parser.parse_args(argv)
     try:

@@ -1,4 +1,4 @@
-import itertools
+import dataclasses
 import json
 import math
 import re
@@ -24,6 +24,9 @@ HOLD_MIN = 1e-9         # floating stack nodes creep for about this long after a
 PILOT_SPAN = 10e-9      # per edge in the pilot runs, which find the expected transitions
 PILOT_STEP = 1e-12
 QUIET_SPAN = 2.5e-9      # per edge where the output holds (hidden power, pin capacitance)
+
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 
 
 class CharacteriseError(Exception):
@@ -225,7 +228,7 @@ def pilot_schedule(slew):
 def arc_deck(cell, state, points, tag):
     """points: list of (slew s, load F, Schedule)."""
     fields = _bench(cell, state.pin, state.side)
-    fields.update(output=state.output.lower(),
+    fields.update(output=state.output.lower(), points=len(points),
                   slews=run.spice_numbers(p[0] for p in points),
                   loads=run.spice_numbers(p[1] for p in points),
                   starts=run.spice_numbers(p[2].start for p in points),
@@ -239,25 +242,30 @@ def quiet_loads(cell, load):
     return "\n".join(f"cload_{o.lower()} {o.lower()} 0 {load:g}" for o in cell.outputs)
 
 
-def hidden_deck(cell, state, slews, load):
+def hidden_deck(cell, state, points, tag="hidden"):
+    """points: list of (slew s, load F, Schedule); the load is the same for all."""
     fields = _bench(cell, state.pin, state.side)
-    plans = [quiet_schedule(s) for s in slews]
-    fields.update(loads=quiet_loads(cell, load),
-                  slews=run.spice_numbers(slews),
-                  starts=run.spice_numbers(p.start for p in plans),
-                  stops=run.spice_numbers(p.stop for p in plans),
-                  steps=run.spice_numbers(p.step for p in plans))
-    name = f"{cell.corner.name}/{cell.name}/hidden_{state.pin}_{fields['when']}"
-    return run.Deck(name, run.render("hidden.sp", **fields), [p.stop for p in plans]), plans
+    fields.update(loads=quiet_loads(cell, points[0][1]), points=len(points),
+                  slews=run.spice_numbers(p[0] for p in points),
+                  starts=run.spice_numbers(p[2].start for p in points),
+                  stops=run.spice_numbers(p[2].stop for p in points),
+                  steps=run.spice_numbers(p[2].step for p in points))
+    name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
+    return run.Deck(name, run.render("hidden.sp", **fields), [p[2].stop for p in points])
 
 
-def pincap_deck(cell, pin, side, slew, load):
+def pincap_deck(cell, pin, side, points, tag="pincap"):
+    """points: one (slew s, load F, Schedule)."""
+    (slew, load, plan), = points
     fields = _bench(cell, pin, side)
-    plan = quiet_schedule(slew)
     fields.update(loads=quiet_loads(cell, load), slew=f"{slew:g}", start=f"{plan.start:g}",
                   stop=f"{plan.stop:g}", step=f"{plan.step:g}")
-    name = f"{cell.corner.name}/{cell.name}/pincap_{pin}_{fields['when']}"
-    return run.Deck(name, run.render("pincap.sp", **fields), [plan.stop]), plan
+    name = f"{cell.corner.name}/{cell.name}/{tag}_{pin}_{fields['when']}"
+    return run.Deck(name, run.render("pincap.sp", **fields), [plan.stop])
+
+
+def quiet_points(slews, load):
+    return [(slew, load, quiet_schedule(slew)) for slew in slews]
 
 
 def leak_deck(cell):
@@ -429,80 +437,150 @@ class CellData:
         return cls(**json.loads(Path(path).read_text()))
 
 
-def characterise(cells, jobs, build, label=""):
-    """Characterise (cell, corner) pairs; returns a CellData each and the run tallies."""
-    tallies = []
+class Session:
+    """Runs the stages of a characterisation on one process pool and cache, keeping the tallies."""
 
-    def batch(decks, stage):
-        results, tally = run.run_decks(decks, jobs, build, f"{label}{stage}: ")
-        tallies.append(tally)
+    def __init__(self, jobs, build, label=""):
+        self.jobs = jobs
+        self.build = build
+        self.label = label
+        self.tallies = []
+
+    def batch(self, decks, stage):
+        results, tally = run.run_decks(decks, self.jobs, self.build, f"{self.label}{stage}: ")
+        self.tallies.append(tally)
         return results
 
-    # leakage and truth table
-    leak = [leak_deck(cell) for cell in cells]
-    leak_results = batch([deck for deck, _ in leak], "leakage")
-    ops_by_cell = {}
-    data = {}
-    for cell, (deck, states), result in zip(cells, leak, leak_results):
-        slews, loads = cell.slews, cell.loads
-        data[cell.name, cell.corner.name] = CellData(
-            cell.name, cell.corner.name, cell.corner.vdd, cell.area, slews, loads, cell.function_text)
-        if result.failures:
-            data[cell.name, cell.corner.name].misses.append(
-                {"item": "leakage", "reason": "; ".join(f"state {p}: {r}" for p, r in result.failures.items())})
-            continue
-        ops = read_leakage(cell, result, states)
-        check_truth(cell, ops)
-        ops_by_cell[cell.name, cell.corner.name] = ops
-        for op in ops.values():
-            data[cell.name, cell.corner.name].leakage.append(
-                {"when": cell.when_state(op.levels), "value": op.current * cell.corner.vdd})
-    live = [cell for cell in cells if (cell.name, cell.corner.name) in ops_by_cell]
+    def points(self, jobs, stage):
+        """Run jobs of (render, points), where render(points, tag) gives a Deck, and return one
+        Result each.
 
-    # pilots: expected output transition against load, at the fastest slew
-    pilots = []
-    for cell in live:
-        slews, loads = cell.slews, cell.loads
-        for output, function in cell.functions.items():
-            for state in arcs.arc_states(cell.inputs, output, function):
-                plan = pilot_schedule(slews[0] * 1e-9)
-                points = [(slews[0] * 1e-9, loads[0] * 1e-12, plan), (slews[0] * 1e-9, loads[-1] * 1e-12, plan)]
-                pilots.append((cell, state, arc_deck(cell, state, points, "pilot")))
-    pilot_results = batch([deck for _, _, deck in pilots], "pilots")
+        ngspice 45 now and then lands a few rounding steps short of a breakpoint, cuts its step
+        below the minimum and aborts with "timestep too small". A point that aborts is run once
+        more in a deck of its own with a 10% smaller step, and takes that run's plot; a point whose
+        repeat fails too keeps both reasons and stays failed.
+        """
+        results = self.batch([render(points, "") for render, points in jobs], stage)
+        repeats = []
+        for index, ((render, points), result) in enumerate(zip(jobs, results)):
+            aborted = [p for p, reason in sorted(result.failures.items()) if run.ABORT.search(reason)]
+            if aborted:
+                repeats.append((index, aborted, render([smaller_step(points[p]) for p in aborted], "repeat")))
+        if repeats:
+            again = self.batch([deck for _, _, deck in repeats], f"{stage} repeats")
+            for (index, aborted, _), result in zip(repeats, again):
+                first = results[index]
+                for position, point in enumerate(aborted):
+                    if position in result.failures:
+                        first.failures[point] += f"; repeated with a smaller step: {result.failures[position]}"
+                    else:
+                        del first.failures[point]
+                        first.plots[point] = result.plots[position]
+        return results
+
+    def leakage(self, cells, data):
+        """DC runs of every input state: leakage, truth table and the states' supply currents."""
+        leak = [leak_deck(cell) for cell in cells]
+        results = self.batch([deck for deck, _ in leak], "leakage")
+        ops_by_cell = {}
+        for cell, (_, states), result in zip(cells, leak, results):
+            entry = data[cell.name, cell.corner.name]
+            if result.failures:
+                entry.misses.append({"item": "leakage", "reason": "; ".join(
+                    f"state {p}: {r}" for p, r in result.failures.items())})
+                continue
+            ops = read_leakage(cell, result, states)
+            check_truth(cell, ops)
+            ops_by_cell[cell.name, cell.corner.name] = ops
+            for op in ops.values():
+                entry.leakage.append({"when": cell.when_state(op.levels), "value": op.current * cell.corner.vdd})
+        return ops_by_cell
+
+    def pilots(self, cells, data):
+        """Expected output transition against load of every arc state, at the fastest slew."""
+        pilots = []
+        for cell in cells:
+            slew = cell.slews[0] * 1e-9
+            plan = pilot_schedule(slew)
+            points = [(slew, cell.loads[0] * 1e-12, plan), (slew, cell.loads[-1] * 1e-12, plan)]
+            for output, function in cell.functions.items():
+                for state in arcs.arc_states(cell.inputs, output, function):
+                    pilots.append((cell, state, points))
+        results = self.points([(renderer(arc_deck, cell, state, "pilot"), points)
+                               for cell, state, points in pilots], "pilots")
+        expected = {}
+        for (cell, state, _), result in zip(pilots, results):
+            try:
+                expected[cell.name, cell.corner.name, state] = expected_transitions(
+                    cell, state, result, cell.slews[0] * 1e-9, [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12])
+            except (MeasureError, run.RunError) as error:
+                data[cell.name, cell.corner.name].misses.append(
+                    {"item": arc_item(state), "reason": f"pilot: {error}"})
+        return expected
+
+
+def smaller_step(point):
+    slew, load, plan = point
+    return slew, load, dataclasses.replace(plan, step=_round_down(plan.step * 0.9))
+
+
+def arc_item(state):
+    return f"{state.pin}->{state.output} when {state.when or 'always'}"
+
+
+def arc_points(cell, state, expected, grid):
+    """(slew s, load F, Schedule) of each (slew ns, load pF) of grid, in order."""
+    first_out = cell.functions[state.output].evaluate({**dict(state.side), state.pin: True})
+    points = []
+    for slew, load in grid:
+        plan = schedule(slew * 1e-9, expected(load * 1e-12, first_out), expected(load * 1e-12, not first_out))
+        points.append((slew * 1e-9, load * 1e-12, plan))
+    return points
+
+
+def renderer(deck, cell, what, tag):
+    """A render(points, tag) for Session.points; what is an arc or hidden state, or (pin, side)."""
+    def render(points, repeat):
+        name = f"{tag}_{repeat}" if repeat else tag
+        if deck is pincap_deck:
+            return deck(cell, what[0], what[1], points, name)
+        return deck(cell, what, points, name)
+    return render
+
+
+def new_data(cell):
+    return CellData(cell.name, cell.corner.name, cell.corner.vdd, cell.area, cell.slews, cell.loads,
+                    cell.function_text)
+
+
+def characterise(cells, jobs, build, label=""):
+    """Characterise (cell, corner) pairs; returns a CellData each and the run tallies."""
+    session = Session(jobs, build, label)
+    data = {(cell.name, cell.corner.name): new_data(cell) for cell in cells}
+    ops_by_cell = session.leakage(cells, data)
+    live = [cell for cell in cells if (cell.name, cell.corner.name) in ops_by_cell]
+    expected = session.pilots(live, data)
 
     # arcs, hidden power and pin capacitance
     jobs_list = []
-    for (cell, state, _), result in zip(pilots, pilot_results):
-        slews, loads = cell.slews, cell.loads
-        try:
-            expected = expected_transitions(cell, state, result, slews[0] * 1e-9,
-                                            [loads[0] * 1e-12, loads[-1] * 1e-12])
-        except (MeasureError, run.RunError) as error:
-            data[cell.name, cell.corner.name].misses.append(
-                {"item": f"{state.pin}->{state.output} when {state.when or 'always'}",
-                 "reason": f"pilot: {error}"})
-            continue
-        points = []
-        first_out = cell.functions[state.output].evaluate({**dict(state.side), state.pin: True})
-        for slew in slews:
-            for load in loads:
-                plan = schedule(slew * 1e-9, expected(load * 1e-12, first_out),
-                                expected(load * 1e-12, not first_out))
-                points.append((slew * 1e-9, load * 1e-12, plan))
-        jobs_list.append(("arc", cell, state, arc_deck(cell, state, points, "arc"), points))
+    for (name, corner, state), function in expected.items():
+        cell = next(c for c in live if (c.name, c.corner.name) == (name, corner))
+        grid = [(slew, load) for slew in cell.slews for load in cell.loads]
+        points = arc_points(cell, state, function, grid)
+        jobs_list.append(("arc", cell, state, renderer(arc_deck, cell, state, "arc"), points))
     for cell in live:
-        slews, loads = cell.slews, cell.loads
+        quiet = quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
         for state in _hidden(cell):
-            deck, plans = hidden_deck(cell, state, [s * 1e-9 for s in slews], loads[0] * 1e-12)
-            jobs_list.append(("hidden", cell, state, deck, plans))
+            jobs_list.append(("hidden", cell, state, renderer(hidden_deck, cell, state, "hidden"), quiet))
         for pin in cell.inputs:
             for side in _pincap_sides(cell, pin):
-                deck, plan = pincap_deck(cell, pin, side, pincap_slew() * 1e-9, loads[0] * 1e-12)
-                jobs_list.append(("pincap", cell, (pin, side), deck, plan))
-    results = batch([job[3] for job in jobs_list], "arcs")
+                points = quiet_points([pincap_slew() * 1e-9], cell.loads[0] * 1e-12)
+                render = renderer(pincap_deck, cell, (pin, side), "pincap")
+                jobs_list.append(("pincap", cell, (pin, side), render, points))
+    results = session.points([(job[3], job[4]) for job in jobs_list], "arcs")
 
     capacitances = {}
-    for (kind, cell, what, deck, plan), result in zip(jobs_list, results):
+    for (kind, cell, what, _, plan), result in zip(jobs_list, results):
         key = (cell.name, cell.corner.name)
         ops = ops_by_cell[key]
         if kind == "arc":
@@ -516,14 +594,8 @@ def characterise(cells, jobs, build, label=""):
         else:
             pin, side = what
             try:
-                plot = result.plot(0)
-                rise = measure_edge(cell, plot, pin, None, side, True, plan.windows()[0], ops)
-                fall = measure_edge(cell, plot, pin, None, side, False, plan.windows()[1], ops)
-                t = plot["time"].real
-                current = plot[f"i(v{pin.lower()})"].real
-                q_rise = measure.charge(t, current, rise.window.open, rise.window.close)
-                q_fall = -measure.charge(t, current, fall.window.open, fall.window.close)
-                capacitances.setdefault(key, {}).setdefault(pin, []).append((q_rise, q_fall))
+                capacitances.setdefault(key, {}).setdefault(pin, []).append(
+                    measure_pincap(cell, result.plot(0), pin, side, plan[0][2], ops))
             except (MeasureError, run.RunError) as error:
                 data[key].misses.append({"item": f"{pin} capacitance", "reason": str(error)})
 
@@ -533,7 +605,17 @@ def characterise(cells, jobs, build, label=""):
             rise = float(np.mean([q[0] for q in charges])) / vdd
             fall = float(np.mean([q[1] for q in charges])) / vdd
             data[key].inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
-    return [data[cell.name, cell.corner.name] for cell in cells], tallies
+    return [data[cell.name, cell.corner.name] for cell in cells], session.tallies
+
+
+def measure_pincap(cell, plot, pin, side, plan, ops):
+    """Charge the input source delivers on its rising edge and takes back on its falling edge."""
+    rise = measure_edge(cell, plot, pin, None, side, True, plan.windows()[0], ops)
+    fall = measure_edge(cell, plot, pin, None, side, False, plan.windows()[1], ops)
+    t = plot["time"].real
+    current = plot[f"i(v{pin.lower()})"].real
+    return (measure.charge(t, current, rise.window.open, rise.window.close),
+            -measure.charge(t, current, fall.window.open, fall.window.close))
 
 
 def _hidden(cell):
@@ -556,33 +638,34 @@ def _pincap_sides(cell, pin):
     return sides
 
 
-def _measure_arc(cell, state, result, points, ops, data):
-    slews, loads = data.slews, data.loads
-    shape = (len(slews), len(loads))
-    tables = {name: np.full(shape, np.nan) for name in
-              ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
-    failures = []
+def measure_arc_point(cell, state, plot, plan, load, ops):
+    """The six table values of one arc state at one point, in SI units."""
+    values = {}
     vdd = cell.corner.vdd
+    for rising, bounds in zip((True, False), plan.windows()):
+        edge = measure_edge(cell, plot, state.pin, state.output, state.side, rising, bounds, ops)
+        if cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising}):
+            values.update(cell_rise=edge.delay, rise_transition=edge.transition,
+                          rise_power=measure.rise_power(edge.window, load, vdd))
+        else:
+            values.update(cell_fall=edge.delay, fall_transition=edge.transition,
+                          fall_power=measure.fall_power(edge.window))
+    return values
+
+
+def _measure_arc(cell, state, result, points, ops, data):
+    shape = (len(data.slews), len(data.loads))
+    tables = {name: np.full(shape, np.nan) for name in TABLES}
+    failures = []
     for point, (slew, load, plan) in enumerate(points):
-        i, j = divmod(point, len(loads))
+        i, j = divmod(point, len(data.loads))
         try:
-            plot = result.plot(point)
-            for rising, bounds in zip((True, False), plan.windows()):
-                edge = measure_edge(cell, plot, state.pin, state.output, state.side, rising, bounds, ops)
-                out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising})
-                if out_rising:
-                    tables["cell_rise"][i, j] = edge.delay
-                    tables["rise_transition"][i, j] = edge.transition
-                    tables["rise_power"][i, j] = measure.rise_power(edge.window, load, vdd)
-                else:
-                    tables["cell_fall"][i, j] = edge.delay
-                    tables["fall_transition"][i, j] = edge.transition
-                    tables["fall_power"][i, j] = measure.fall_power(edge.window)
+            for name, value in measure_arc_point(cell, state, result.plot(point), plan, load, ops).items():
+                tables[name][i, j] = value
         except (MeasureError, run.RunError) as error:
             failures.append(f"slew {slew * 1e9:g} ns load {load * 1e12:g} pF: {error}")
-    item = f"{state.pin}->{state.output} when {state.when or 'always'}"
     if failures:
-        data.misses.append({"item": item, "reason": f"{len(failures)} of {len(points)} points failed; "
+        data.misses.append({"item": arc_item(state), "reason": f"{len(failures)} of {len(points)} points failed; "
                             + failures[0]})
         return None
     return {"pin": state.pin, "output": state.output, "side": [list(s) for s in state.side],
@@ -590,10 +673,10 @@ def _measure_arc(cell, state, result, points, ops, data):
             "tables": {name: table.tolist() for name, table in tables.items()}}
 
 
-def _measure_hidden(cell, state, result, plans, ops, data):
+def _measure_hidden(cell, state, result, points, ops, data):
     rise, fall = [], []
     failures = []
-    for point, plan in enumerate(plans):
+    for point, (_, _, plan) in enumerate(points):
         try:
             plot = result.plot(point)
             first = measure_edge(cell, plot, state.pin, None, state.side, True, plan.windows()[0], ops)
@@ -604,7 +687,7 @@ def _measure_hidden(cell, state, result, plans, ops, data):
             failures.append(f"slew {plan.slew * 1e9:g} ns: {error}")
     item = f"{state.pin} hidden when {state.when}"
     if failures:
-        data.misses.append({"item": item, "reason": f"{len(failures)} of {len(plans)} points failed; "
+        data.misses.append({"item": item, "reason": f"{len(failures)} of {len(points)} points failed; "
                             + failures[0]})
         return None
     return {"pin": state.pin, "side": [list(s) for s in state.side], "when": state.when,

@@ -22,14 +22,23 @@ def delivered(current):
     return -np.asarray(current, dtype=float)
 
 
+def _waveform(t, values, name="waveform"):
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != t.shape:
+        raise MeasureError(f"{name} has {values.size} samples against {t.size} time points")
+    return t, values
+
+
 def crossing(t, v, level, rising, start, stop):
     """Time of the first crossing of level in the given direction within [start, stop]."""
-    t = np.asarray(t)
-    v = np.asarray(v, dtype=float)
+    t, v = _waveform(t, v)
     inside = np.nonzero((t >= start) & (t <= stop))[0]
     if inside.size < 2:
         raise MeasureError(f"too few time points between {start:.4g} s and {stop:.4g} s")
     first, last = inside[0], inside[-1]
+    if not np.isfinite(v[first:last + 1]).all():
+        raise MeasureError(f"waveform is not finite between {start:.4g} s and {stop:.4g} s")
     above = v[first:last + 1] >= level
     change = np.diff(above.astype(np.int8))
     hits = np.nonzero(change == (1 if rising else -1))[0]
@@ -50,15 +59,24 @@ def delay(t, vin, vout, vdd, in_rising, out_rising, start, stop, in_pct=0.5, out
 
 def transition(t, v, vdd, rising, start, stop, lower=0.2, upper=0.8, derate=1.0):
     """Lower to upper threshold time of an edge, scaled by slew_derate_from_library."""
+    t = np.asarray(t, dtype=float)
     first, second = (lower, upper) if rising else (upper, lower)
     t_first = crossing(t, v, first * vdd, rising, start, stop)
-    t_second = crossing(t, v, second * vdd, rising, t_first, stop)
+
+    # both thresholds can fall in one sample interval, so the search restarts at its left end
+    left = np.searchsorted(t, t_first, side="right") - 1
+    t_second = crossing(t, v, second * vdd, rising, t[left], stop)
     return (t_second - t_first) * derate
 
 
 def energy(t, current, vdd, start, stop):
     """Energy delivered by a source of voltage vdd between start and stop, in J."""
-    t = np.asarray(t)
+    t, current = _waveform(t, current, "current")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s is not inside the waveform "
+                           f"({t[0]:.4g} s to {t[-1]:.4g} s)")
+    if not np.isfinite(current).all():
+        raise MeasureError("current is not finite")
     power = vdd * delivered(current)
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
@@ -68,17 +86,24 @@ def energy(t, current, vdd, start, stop):
 
 def settled(t, nodes, targets, vdd, start, stop):
     """Earliest time after start from which every watched node stays in its rail's band up to stop."""
-    t = np.asarray(t)
+    t = np.asarray(t, dtype=float)
     span = (t >= start) & (t <= stop)
     if span.sum() < 2:
         raise MeasureError(f"no time points between {start:.4g} s and {stop:.4g} s")
+    waves = {}
+    for name in targets:
+        if name not in nodes:
+            raise MeasureError(f"no waveform for the watched node {name}")
+        waves[name] = _waveform(t, nodes[name], name)[1][span]
+
+    # written so that a NaN sample counts as outside the band
+    inside = {name: np.abs(waves[name] - rail) <= BAND * vdd for name, rail in targets.items()}
     outside = np.zeros(span.sum(), dtype=bool)
-    for name, rail in targets.items():
-        outside |= np.abs(np.asarray(nodes[name], dtype=float)[span] - rail) > BAND * vdd
+    for name in targets:
+        outside |= ~inside[name]
     times = t[span]
     if outside[-1]:
-        late = [name for name, rail in targets.items()
-                if abs(float(np.asarray(nodes[name])[span][-1]) - rail) > BAND * vdd]
+        late = [name for name in targets if not inside[name][-1]]
         raise MeasureError(f"{', '.join(late)} not within {BAND:.1%} of the rail by {stop:.4g} s")
     if not outside.any():
         return float(times[0])

@@ -16,7 +16,9 @@ from . import kit, raw
 
 DECKS = Path(__file__).parent / "decks"
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
-MARKER = re.compile(r"^rejoule point (\d+)( again)?\s*$")
+TITLE = re.compile(r"^(Circuit:|Reset re-loads circuit)")   # echo the deck's title line
+MARKER = re.compile(r"^rejoule point (\d+)\s*$")
+ABORT = re.compile(r"aborted|timestep too small", re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -122,8 +124,10 @@ def _simulate(deck_text, key, cache_dir, run_root):
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck_text)
 
+    # ngspice block-buffers stdout into a file but not stderr, which moves error lines ahead of
+    # the point marker they belong to, so stdout is line-buffered here
     with open(folder / "ngspice.log", "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+        proc = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                 env=environment())
         _, status, usage = os.wait4(proc.pid, 0)
@@ -158,7 +162,7 @@ def _deck_failure(log_path):
     for line in log_path.read_text(errors="replace").splitlines():
         if MARKER.match(line):
             return None
-        if FAILURE.search(line):
+        if FAILURE.search(line) and not TITLE.match(line):
             return line.strip()
     return None
 
@@ -169,9 +173,12 @@ def point_failures(deck, folder):
     meta_path = folder / "meta.json"
     if not meta_path.exists():
         return {point: "no run record" for point in points}, {}
-    meta = json.loads(meta_path.read_text())
-    if meta["exit"] != 0:
-        return {point: f"ngspice exited with {meta['exit']}" for point in points}, {}
+    try:
+        status = json.loads(meta_path.read_text())["exit"]
+    except (ValueError, TypeError, KeyError) as error:
+        return {point: f"run record {meta_path} is unreadable ({error!r})" for point in points}, {}
+    if status != 0:
+        return {point: f"ngspice exited with {status}" for point in points}, {}
     log = folder / "ngspice.log"
     early = _deck_failure(log)
     if early:
@@ -183,10 +190,7 @@ def point_failures(deck, folder):
         marker = MARKER.match(line)
         if marker:
             current = int(marker.group(1))
-            if marker.group(2):
-                # the deck repeated this point; only the repeat was written
-                failures.pop(current, None)
-        elif current is not None and FAILURE.search(line) and current not in failures:
+        elif current is not None and FAILURE.search(line) and not TITLE.match(line) and current not in failures:
             failures[current] = f"log: {line.strip()}"
 
     try:

@@ -18,37 +18,30 @@ xdut {ports} {cell}
 .control
 set num_threads=1
 set appendwrite
-compose slews values {slews}
-compose starts values {starts}
-compose stops values {stops}
-compose steps values {steps}
+* each list ends with a spare 0, so that a deck of one point still makes vectors
+* that ngspice can index
+compose slews values {slews} 0
+compose starts values {starts} 0
+compose stops values {stops} 0
+compose steps values {steps} 0
 let k = 0
-while k < length(slews)
+while k < {points}
+  echo rejoule point $&k
   let slew_k = slews[k]
   let start_k = starts[k]
   let stop_k = stops[k]
   let step_k = steps[k]
   alterparam slew = $&slew_k
   alterparam t2 = $&start_k
-  echo rejoule point $&k
   reset
   tran $&step_k $&stop_k 0 $&step_k
-  * ngspice 45 can stop one rounding step short of the stop time and abort there; such a run
-  * is repeated once with a longer stop and a smaller step, and only the repeat is written and judged
-  let reached = time[length(time) - 1]
-  if reached < stop_k
-    if reached > stop_k * 0.999999
-      let stop_k = stop_k * 1.0001
-      let step_k = step_k * 0.9
-      echo rejoule point $&k again
-      reset
-      tran $&step_k $&stop_k 0 $&step_k
-    end
-  end
   let point = 0*time + k
   write deck.raw
   destroy all
   let k = k + 1
 end
+* exit 0 whatever the last point did, so that a failed last point fails alone, by its own
+* part of the log and its plot
+quit 0
 .endc
 .end

@@ -16,8 +16,8 @@ set appendwrite
 {level_vectors}
 let k = 0
 while k < {states}
-{level_alters}
   echo rejoule point $&k
+{level_alters}
   reset
   op
   let point = k
@@ -25,5 +25,8 @@ while k < {states}
   destroy all
   let k = k + 1
 end
+* exit 0 whatever the last point did, so that a failed last point fails alone, by its own
+* part of the log and its plot
+quit 0
 .endc
 .end

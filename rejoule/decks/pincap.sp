@@ -18,24 +18,12 @@ xdut {ports} {cell}
 .control
 set num_threads=1
 set appendwrite
-let k = 0
-let step_k = {step}
-let stop_k = {stop}
-echo rejoule point $&k
-tran $&step_k $&stop_k 0 $&step_k
-* ngspice 45 can stop one rounding step short of the stop time and abort there; such a run
-* is repeated once with a longer stop and a smaller step, and only the repeat is written and judged
-let reached = time[length(time) - 1]
-if reached < stop_k
-  if reached > stop_k * 0.999999
-    let stop_k = stop_k * 1.0001
-    let step_k = step_k * 0.9
-    echo rejoule point $&k again
-    reset
-    tran $&step_k $&stop_k 0 $&step_k
-  end
-end
-let point = 0*time + k
+echo rejoule point 0
+tran {step} {stop} 0 {step}
+let point = 0*time
 write deck.raw
+* exit 0 whatever the last point did, so that a failed last point fails alone, by its own
+* part of the log and its plot
+quit 0
 .endc
 .end

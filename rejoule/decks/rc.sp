@@ -1,10 +1,12 @@
 * rejoule supply energy of a capacitor charged and discharged through a resistor
 .param vdd={vdd} cap={cap}
-.param res=1k t1={t1} t2=1n edge={edge}
+.param res=1k edge=1p t1=0.1n t2=1n
 
+* the discharge switch is closed at the start because with both switches open the two off
+* resistances hold out at vdd/2 in the operating point, and the charge would start half way
 vdd vdd 0 {{vdd}}
-vcharge charge 0 pwl(0 0 {{t1}} 0 {{t1+edge}} 1 {{t2}} 1 {{t2+edge}} 0)
-vdischarge discharge 0 pwl(0 0 {{t2+edge}} 0 {{t2+2*edge}} 1)
+vcharge charge 0 pwl(0 0 {{t1+edge}} 0 {{t1+2*edge}} 1 {{t2}} 1 {{t2+edge}} 0)
+vdischarge discharge 0 pwl(0 1 {{t1}} 1 {{t1+edge}} 0 {{t2+edge}} 0 {{t2+2*edge}} 1)
 s1 vdd top charge 0 switch
 r1 top out {{res}}
 c1 out 0 {{cap}}
@@ -17,37 +19,36 @@ r2 bottom 0 {{res}}
 .control
 set num_threads=1
 set appendwrite
-compose resistances values {resistances}
-compose starts values {starts}
-compose stops values {stops}
-compose steps values {steps}
+* each list ends with a spare 0, so that a deck of one point still makes vectors
+* that ngspice can index
+compose resistances values {resistances} 0
+compose edges values {edges} 0
+compose leads values {leads} 0
+compose starts values {starts} 0
+compose stops values {stops} 0
+compose steps values {steps} 0
 let k = 0
-while k < length(resistances)
+while k < {points}
+  echo rejoule point $&k
   let res_k = resistances[k]
+  let edge_k = edges[k]
+  let lead_k = leads[k]
   let start_k = starts[k]
   let stop_k = stops[k]
   let step_k = steps[k]
   alterparam res = $&res_k
+  alterparam edge = $&edge_k
+  alterparam t1 = $&lead_k
   alterparam t2 = $&start_k
-  echo rejoule point $&k
   reset
   tran $&step_k $&stop_k 0 $&step_k
-  * ngspice 45 can stop one rounding step short of the stop time and abort there; such a run
-  * is repeated once with a longer stop and a smaller step, and only the repeat is written and judged
-  let reached = time[length(time) - 1]
-  if reached < stop_k
-    if reached > stop_k * 0.999999
-      let stop_k = stop_k * 1.0001
-      let step_k = step_k * 0.9
-      echo rejoule point $&k again
-      reset
-      tran $&step_k $&stop_k 0 $&step_k
-    end
-  end
   let point = 0*time + k
   write deck.raw
   destroy all
   let k = k + 1
 end
+* exit 0 whatever the last point did, so that a failed last point fails alone, by its own
+* part of the log and its plot
+quit 0
 .endc
 .end

@@ -1,0 +1,225 @@
+Design review findings
+======================
+
+The plan was reviewed before the design work began, and a second reading of the plan and the
+specification followed. This table holds each finding, what the project does about it, and the
+test or run that covers it. A finding whose part is not built yet names the step of the order of
+work that builds it, and its part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - ebufn_2 A to Z at 0.001 pF. OpenSTA adds Z's own capacitance to the net, so a table
+       indexed by the pin's load alone is read at several times the simulated load, and the pin's
+       C V^2 is counted twice.
+     - serious
+     - The load axis is ``total_output_net_capacitance``. The deck loads the pin with the index
+       value less the pin's capacitance, and rise_power subtracts the index value times VDD^2.
+     - Not built yet (step 4, ebufn_2): a test that reads ebufn_2 in OpenSTA with ``set_load 0``
+       and compares the first column with a direct run.
+   * - R2
+     - a21oi_1 B1 into 0.3 pF. The settled supply current alternates from time point to time
+       point long after the edge, so a window that waits for the current to settle never closes,
+       and leakage read from one sample is wrong.
+     - serious
+     - The window closes a hold time after every driven node is within 0.1% of its rail, and the
+       leakage-corrected integral must then move by less than 0.01 fJ over 0.2 ns. Window leakage
+       comes from the ``.op`` of the states before and after the edge. On this machine the current
+       after the rising-output window alternated between 2.24 nA and 4.36 nA, and after the
+       falling-output window between -840 pA and +966 pA around a mean of 63 pA (``.op`` 62.7 pA).
+     - ``tests/test_measure.py``: ``test_a21oi_windows_close``,
+       ``test_a21oi_settled_current_rings``, ``test_a21oi_leakage_from_one_sample``, and
+       ``test_edge_window_flatness_limit`` (a case just past the flatness limit).
+   * - R3
+     - A ``.control`` loop whose second ``tran`` aborts with "timestep too small". ngspice exits 0,
+       the log has no "Error" line, and the raw file holds a short plot.
+     - serious
+     - Each plot carries its point index and is checked for order and stop time. "aborted" and
+       "timestep too small" in the point's part of the log fail the point. ngspice's output is
+       line-buffered so that an error lands in the part of the log of the point that printed it.
+     - ``tests/test_run.py``: ``test_abort_fails_that_point_alone``,
+       ``test_short_plot_fails_without_a_log_line``, ``test_fault_inside_a_point``,
+       ``test_plot_missing``, ``test_plots_out_of_order``, ``test_stop_time_limit``.
+   * - R4
+     - dfrbp_1 setup probe with D 20 ps before CLK. Q does not move, and "no crossing" would count
+       as a failed run, which empties every constraint table.
+     - serious
+     - Each probe has three outcomes (captured, not captured, failed), and both ends of the bracket
+       are checked before the search.
+     - Not built yet (step 5, dfrbp_1): a test of each outcome and one with a bracket that does
+       not hold.
+   * - R5
+     - The kit's own tables hold negative energies (dfrbp_1 RESET_B, ebufn_2 TE_B). Refusing every
+       negative energy would drop those cells.
+     - serious
+     - Energies keep their sign. The rise plus fall energy of every output arc must be positive at
+       every point, and a sum that is not stops the write of the cell and names the arc.
+     - ``tests/test_invariants.py``: ``test_rc_energy_simulated``; ``tests/test_liberty.py``:
+       ``test_rise_plus_fall_not_positive_stops_the_write``,
+       ``test_positive_sum_rule_names_the_worst_point_in_both_orders``,
+       ``test_negative_hidden_power_is_written``; the ``supply_sign_flipped`` fault.
+   * - R6
+     - Yosys ``abc -liberty`` on a library of the six cells stops with "ABC failed".
+     - serious
+     - Map with ``abc -g`` and a project techmap onto xor2_1, mux2_1 and a21oi_1.
+     - Not built yet (step 6): the mapping step on every library CI writes.
+   * - R7
+     - The bound of 10% over whole timed paths had no check.
+     - serious
+     - The chain bench prints the ngspice path delay and OpenSTA's arrival, held within 10% by a
+       spec row.
+     - Not built yet (step 6): the chain gate.
+   * - R8
+     - xor2_1 A and B have no side state that sensitises nothing, so the pins would lose their
+       capacitance.
+     - serious
+     - Where no such state exists, the pin is measured with the output switching into the smallest
+       grid load, averaged over the sensitising states. sg13g2_buf_8 A already takes this path.
+     - Not built yet for xor2_1 (step 4): a pin capacitance test on xor2_1.
+   * - R9
+     - The first budget priced a corner at 10 CPU minutes with 0.15 s a point, and plain
+       bisection of the constraints at 27 CPU minutes.
+     - serious
+     - Secant search from the neighbouring entry. The budget uses measured times, and make prints
+       points, ngspice CPU time and wall time for every run.
+     - ``reports/benchmark.md`` (arcs); constraints are not built yet (step 5).
+   * - R10
+     - a21oi_1 B1 at 1 fF misses linear interpolation by 8% (cell_fall) and 9%
+       (rise_transition) at the first slew interval's midpoint.
+     - serious
+     - Index points are added once from a committed probe report and held in
+       ``rejoule/grid.toml``.
+     - ``reports/probe-typ_1p20V_25C.md`` and signoff's between-point items of the arcs check.
+   * - R11
+     - Six corners of raw files at a fixed 2 ps step need 1.7 to 4.2 GB, and each fault would
+       rebuild the whole library.
+     - serious
+     - Each point's maximum step is a fiftieth of the faster of its ramp and its expected output
+       transition, at most 20 ps. A fault's build remakes only its own cell and corner.
+     - ``tests/test_characterise.py``: ``test_step_follows_the_faster_of_ramp_and_transition``;
+       the size of ``build/`` printed by ``make merge``; the fault runs of ``signoff/sample.toml``.
+   * - R12
+     - CI must end within 60 minutes, and the whole library costs about 170 CPU minutes.
+     - serious
+     - CI runs the fixed sample through ``signoff/sample.toml``. The whole library is signed off
+       with ``signoff/library.toml`` at the close of each issue that changes characterisation.
+     - The wall time that ``.ci/run`` prints.
+   * - R13
+     - A constraint search driven from Python needs one deck a step.
+     - moderate
+     - One deck runs an entry's search in ``.control`` and keeps every step's plot.
+     - Not built yet (step 5): a test that derives one entry from a kept raw file.
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - case
+     - severity
+     - rule, or the reason for none
+     - covered by
+   * - S1
+     - A CLK edge of dfrbp_1 switches Q and Q_N in one event. Writing that event's energy in full on
+       both outputs makes OpenSTA count it twice, and no check compares a flop's total power.
+     - serious
+     - The internal energy of a two-output event is divided between Q and Q_N so that their sum is
+       one event, after both loads' energy is removed, and dfrbp_1 joins the chain-energy gate.
+     - Not built yet (step 5); ``review:dfrbp_1_two_outputs`` in ``signoff/pending``.
+   * - S2
+     - Removal and RESET_B pulse width have no CLK to Q delay to degrade, so a 10% push-out
+       search finds the recovery point and writes a removal that lets Q capture.
+     - serious
+     - Removal is the earliest release for which Q stays cleared, and the RESET_B pulse width is
+       the shortest low pulse that leaves Q cleared, both searched by outcome.
+     - Not built yet (step 5); ``review:dfrbp_1_removal_pulse``.
+   * - S3
+     - A falling CLK while D differs from Q switches the clock inverters and the master latch, and
+       its energy is in no table when hidden power is written only while D equals Q.
+     - moderate
+     - CLK internal power is also written under ``when`` D differs from Q, with the measured
+       falling-edge energy and no rising-edge energy, which the output arcs already hold.
+     - Not built yet (step 5); ``review:dfrbp_1_clk_fall_power``.
+   * - S4
+     - A wider bound for a class of arcs that misses its own would let the arcs be written with no
+       pending row, and lock the eased bound once the rows move into the limits file.
+     - serious
+     - The project keeps no wider bound. A cell, arc or class that misses is left out of the
+       written library and stands in ``signoff/pending`` with its measured error.
+     - This rule, stated here and in the README; no bound in the project is wider than the
+       specification's.
+   * - S5
+     - Setup, hold, recovery, removal and pulse width are simulated by no check, so a sign error
+       in the writer would ship.
+     - serious
+     - For each constraint type, a fixed simulation at one table entry just inside the written
+       value must work and one just outside must fail, with the edges placed independently of
+       the search code.
+     - Not built yet (step 5); ``review:constraint_second_opinion``.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - B1
+     - ngspice 45 often ends a transient one rounding step short of its stop time, cuts the last
+       step below its minimum and aborts with "timestep too small". With OSDI PSP cells this hit
+       up to 29 of 49 points of a deck.
+     - serious
+     - The deck repeats such a point once with a 0.01% longer stop and a 10% smaller step, and
+       prints a second marker, so only the repeat is written and judged. A point whose repeat
+       also fails stays failed.
+     - ``tests/test_run.py``: ``test_point_run_again``.
+   * - B2
+     - ngspice holds back its normal output when writing to a file but prints errors at once, so
+       an error could be charged to the point before the one that printed it.
+     - serious
+     - ngspice runs under ``stdbuf -oL``.
+     - ``tests/test_run.py``: ``test_fault_inside_a_point``.
+   * - B3
+     - A deck of one point failed, because ``compose`` of one value makes a scalar that ngspice
+       cannot index, and an ``alterparam`` error was logged in the previous point's part.
+     - moderate
+     - Every list ends with a spare value, the loop runs to the deck's point count, and the point
+       marker is printed before the point's parameters are set.
+     - ``tests/test_measure.py``: ``test_arc_deck_of_one_point``.
+   * - B4
+     - A floating stack node keeps charging for microseconds after an edge (net1 of a21oi_1 with
+       A2 low), so hidden power depends on how long the window stays open.
+     - minor
+     - The window stays open at least 1 ns after settling, where the drift is below 0.01 fJ per
+       0.2 ns. The energy drawn after that, about 0.07 fJ to 5.5 ns and 0.18 fJ more to 149 ns for
+       a21oi_1 A1 rising, is left out of the table.
+     - ``tests/test_second_opinion.py``: ``test_hidden_power_second_opinion`` (3.0% against a
+       fixed 5 ns window).
+   * - B5
+     - Sign-off's energy item compares rise plus fall energy at the smallest grid load (1 fF),
+       where the load's C VDD^2 is 1.44 fJ against 59 fJ of buf_8 internal energy, so a load
+       energy left in internal_power passes it.
+     - moderate
+     - The load invariant catches that fault on buf_8 and stands as its ``[[fault]]`` command.
+     - ``load_energy_in_internal`` in ``signoff/sample.toml``; ``tests/test_invariants.py``:
+       ``test_load_invariant_buf_8``.

@@ -1,0 +1,21 @@
+* rejoule run layer, a control fault ahead of the first point
+vin in 0 pulse(0 1 0.5n 100p 100p 1n 10n)
+r1 in y 1k
+c1 y 0 100f
+
+.control
+set num_threads=1
+set appendwrite
+let ratio = nosuchvector * 2
+let k = 0
+while k < 3
+  echo rejoule point $&k
+  reset
+  tran 1p 3n
+  let point = 0*time + k
+  write deck.raw
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,22 @@
+* rejoule run layer, the point vector of the second point follows time
+vin in 0 pulse(0 1 0.5n 100p 100p 1n 10n)
+r1 in y 1k
+c1 y 0 100f
+
+.control
+set num_threads=1
+set appendwrite
+compose drift values 0 1 0
+let k = 0
+while k < length(drift)
+  let drift_k = drift[k]
+  echo rejoule point $&k
+  reset
+  tran 1p 3n
+  let point = drift_k*time + k
+  write deck.raw
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,112 @@
+from pathlib import Path
+
+import pytest
+
+from rejoule import characterise, kit, logic, probe, run
+from rejoule.characterise import CharacteriseError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def a21oi():
+    return characterise.load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
+
+
+def test_cell_set_up(a21oi):
+    assert a21oi.inputs == ["A1", "A2", "B1"] and a21oi.outputs == ["Y"]
+    assert a21oi.internal == ["net1", "net2"]
+    assert a21oi.slews[0] == 0.0186 and a21oi.loads[-1] == 0.3
+
+
+def test_driven_nodes_leave_out_floating_and_weak_nets(a21oi):
+    # A2 low opens the NMOS stack, so net1 floats between MN1 and MN2
+    assert characterise.driven_nodes(a21oi, {"A1": True, "A2": False, "B1": False}) == {"y": True, "net2": True}
+    # both stack devices on pull Y and net1 low; net2 only sees Y through a PMOS, a weak low
+    assert characterise.driven_nodes(a21oi, {"A1": True, "A2": True, "B1": False}) == {"y": False, "net1": False}
+    assert characterise.driven_nodes(a21oi, {"A1": False, "A2": False, "B1": True}) == {"y": False, "net2": True}
+
+
+def test_truth_table_of_the_cdl_netlist(a21oi, tmp_path):
+    data = {(a21oi.name, a21oi.corner.name): characterise.new_data(a21oi)}
+    ops = characterise.Session(2, tmp_path / "build").leakage([a21oi], data)
+    assert len(ops[a21oi.name, a21oi.corner.name]) == 8
+
+    wrong = characterise.load_cell("sg13g2_a21oi_1", a21oi.corner)
+    wrong.functions = {"Y": logic.parse("!((A1+A2)*B1)")}
+    with pytest.raises(CharacteriseError, match="disagrees with the Liberty function.*A1&A2&!B1: Y = 0.000 V, function gives 1.2 V"):
+        characterise.check_truth(wrong, ops[a21oi.name, a21oi.corner.name])
+
+
+def test_axis_inserts():
+    axis = [0.0186, 0.0966, 0.174]
+    assert characterise.insert(axis, []) == axis
+    assert characterise.insert(axis, [[1, 0.5]]) == [0.0186, 0.0576, 0.0966, 0.174]
+    assert characterise.insert(axis, [[2, 0.25], [1, 0.5]]) == [0.0186, 0.0576, 0.0966, 0.11595, 0.174]
+
+
+@pytest.mark.parametrize("entry", [[0, 0.5], [3, 0.5], [1, 0.0], [1, 1.0]])
+def test_axis_inserts_outside_an_interval_fail(entry):
+    with pytest.raises(CharacteriseError, match="outside an axis"):
+        characterise.insert([0.0186, 0.0966, 0.174], [entry])
+
+
+def test_step_follows_the_faster_of_ramp_and_transition():
+    # a fast ramp sets the step
+    assert characterise.schedule(18.6e-12, 1e-9, 1e-9).step == pytest.approx(18.6e-12 / 0.6 / 50, rel=1e-3)
+    # a fast output sets it, in either edge
+    assert characterise.schedule(2.5e-9, 50e-12, 1e-9).step == pytest.approx(1e-12)
+    assert characterise.schedule(2.5e-9, 1e-9, 50e-12).step == pytest.approx(1e-12)
+    # never above 20 ps
+    assert characterise.schedule(2.5e-9, 3e-9, 3e-9).step == pytest.approx(20e-12)
+
+
+def test_schedule_survives_six_digits():
+    plan = characterise.schedule(0.0966e-9, 0.123456789e-9, 0.98765e-9)
+    run.spice_numbers([plan.start, plan.stop, plan.step])
+    assert plan.start < plan.stop
+    first, second = plan.windows()
+    assert first[1] == second[0] and first[2] > characterise.HOLD_MIN
+
+
+def test_probe_positions():
+    axis = [0.0186, 0.0966, 0.174, 0.3294]
+    assert probe.value(axis, 0) == 0.0186 and probe.value(axis, 3) == 0.3294
+    assert probe.value(axis, 0.5) == pytest.approx(0.0576)
+    assert probe.value(axis, 2.25) == pytest.approx(0.174 + 0.25 * (0.3294 - 0.174))
+    assert probe.inserts([0, 0.5, 1, 2, 2.25, 3]) == [[1, 0.5], [3, 0.25]]
+    # the probe's points and the built axes agree to the last digit
+    assert characterise.insert(axis, probe.inserts([0, 0.5, 1, 2, 2.25, 3])) == [
+        probe.value(axis, p) for p in (0, 0.5, 1, 2, 2.25, 3)]
+
+
+def abort_render(aborts_always):
+    """A render for Session.points whose points abort at 0.5 ns while their step is 1 ps or more."""
+    def render(points, tag):
+        bad = [0.5e-9 if plan.step >= 1e-12 or index in aborts_always else 10e-9
+               for index, (_, _, plan) in enumerate(points)]
+        text = (CASES / "session_abort.sp").read_text().format(
+            points=len(points), tbads=run.spice_numbers(bad),
+            steps=run.spice_numbers(p[2].step for p in points))
+        return run.Deck(f"abort_{tag}", text, [p[2].stop for p in points])
+    return render
+
+
+def abort_points(count):
+    return [(0.1e-9, 1e-15, characterise.Schedule(0.1e-9, 1e-9, 3e-9, 1e-12)) for _ in range(count)]
+
+
+def test_aborted_point_is_repeated_with_a_smaller_step(tmp_path):
+    session = characterise.Session(2, tmp_path / "build")
+    (result,) = session.points([(abort_render(set()), abort_points(3))], "abort")
+    assert result.failures == {}
+    assert [float(result.plots[p]["time"][-1].real) for p in range(3)] == pytest.approx([3e-9] * 3)
+    assert sum(t.simulated_points for t in session.tallies) == 6
+
+
+def test_point_whose_repeat_aborts_stays_failed(tmp_path):
+    session = characterise.Session(2, tmp_path / "build")
+    (result,) = session.points([(abort_render({1}), abort_points(3))], "abort")
+    assert list(result.failures) == [1]
+    assert "repeated with a smaller step" in result.failures[1]
+    assert result.failures[1].count("Timestep too small") == 2

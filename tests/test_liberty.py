@@ -1,0 +1,149 @@
+import copy
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from rejoule import kit, liberty
+from rejoule.characterise import CellData
+
+SLEWS = [0.02, 0.1, 0.5]
+LOADS = [0.001, 0.3]
+NS, FJ = 1e-9, 1e-15
+
+
+def table(base, scale=NS):
+    return (np.array([[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]]) * base * scale).tolist()
+
+
+def state(pin, side, delay, energy, sense="negative_unate"):
+    when = "&".join(name if level else f"!{name}" for name, level in side)
+    return {"pin": pin, "output": "Y", "side": [list(s) for s in side], "when": when,
+            "sdf_cond": "(" + " && ".join(f"{n} == 1'b{int(v)}" for n, v in side) + ")", "sense": sense,
+            "tables": {"cell_rise": table(delay), "rise_transition": table(delay / 2),
+                       "cell_fall": table(delay), "fall_transition": table(delay / 2),
+                       "rise_power": table(energy, FJ), "fall_power": table(energy, FJ)}}
+
+
+def cell_data():
+    data = CellData("sg13g2_test_1", "typ_1p20V_25C", 1.2, 9.072, SLEWS, LOADS, {"Y": "!(A&B)"})
+    data.inputs = {"A": {"rise_capacitance": 2e-15, "fall_capacitance": 3e-15},
+                   "B": {"rise_capacitance": 2.5e-15, "fall_capacitance": 2.5e-15}}
+    first = state("B", [("A", True)], 0.05, 4.0)
+    second = state("B", [("A", False)], 0.05, 8.0)
+    # the first state is slower on the first slew row, the second on the others
+    second["tables"]["cell_rise"][0] = [v * 0.5 for v in second["tables"]["cell_rise"][0]]
+    second["tables"]["cell_rise"][1] = [v * 2.0 for v in second["tables"]["cell_rise"][1]]
+    second["tables"]["cell_rise"][2] = [v * 2.0 for v in second["tables"]["cell_rise"][2]]
+    data.arcs = [state("A", [("B", True)], 0.04, 3.0), first, second]
+    data.hidden = [{"pin": "A", "side": [["B", False]], "when": "!B",
+                    "rise_power": [-1e-15, -0.5e-15, 0.2e-15], "fall_power": [2e-15, 2.5e-15, 3e-15]}]
+    data.leakage = [{"when": "!A&!B", "value": 80e-12}, {"when": "!A&B", "value": 100e-12},
+                    {"when": "A&!B", "value": 90e-12}, {"when": "A&B", "value": 70e-12}]
+    return data
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return kit.corner("typ_1p20V_25C")
+
+
+@pytest.fixture(scope="module")
+def library(corner):
+    text = liberty.merge(liberty.header(corner, SLEWS, LOADS), [liberty.cell_group(cell_data())])
+    return text, parse_liberty(text)
+
+
+def groups(parent, kind, **attributes):
+    found = []
+    for group in parent.get_groups(kind):
+        if all(str(group[key]).strip('"') == value for key, value in attributes.items()):
+            found.append(group)
+    return found
+
+
+def test_header_keeps_the_shipped_units_and_thresholds(library, corner):
+    _, lib = library
+    assert lib.args[0] == "rejoule_sg13g2_typ_1p20V_25C"
+    for name in ("time_unit", "leakage_power_unit", "slew_derate_from_library", "nom_voltage",
+                 "slew_lower_threshold_pct_rise", "output_threshold_pct_fall"):
+        assert str(lib[name]) == corner.header[name]
+    assert [g.args[0] for g in lib.get_groups("operating_conditions")] == ["typ_1p20V_25C"]
+
+
+def test_tables_read_back_in_library_units(library):
+    _, lib = library
+    cell = lib.get_group("cell", "sg13g2_test_1")
+    output = groups(cell, "pin")[-1]
+    timing = [t for t in output.get_groups("timing") if str(t["related_pin"]) == '"A"']
+    assert len(timing) == 1 and "when" not in [a.name for a in timing[0].attributes]
+    values = timing[0].get_groups("cell_rise")[0].get_array("values")
+    assert values == pytest.approx(np.array(table(0.04)) / NS)
+    power = [p for p in output.get_groups("internal_power") if str(p["related_pin"]) == '"A"'][0]
+    assert power.get_groups("rise_power")[0].get_array("values") == pytest.approx(np.array(table(3.0, FJ)) * 1e12)
+    assert float(cell["area"]) == 9.072
+    assert float(cell["cell_leakage_power"]) == pytest.approx(85.0)
+
+
+def test_pin_with_several_states_gets_when_groups_and_a_slowest_default(library):
+    _, lib = library
+    output = groups(lib.get_group("cell", "sg13g2_test_1"), "pin")[-1]
+    timing = [t for t in output.get_groups("timing") if str(t["related_pin"]) == '"B"']
+    whens = sorted(str(t["when"]).strip('"') for t in timing if "when" in [a.name for a in t.attributes])
+    assert whens == ["!A", "A"]
+    default = [t for t in timing if "when" not in [a.name for a in t.attributes]][0]
+    rise = default.get_groups("cell_rise")[0].get_array("values")
+    first, second = np.array(table(0.05)) / NS, np.array(table(0.05)) / NS
+    second[0] *= 0.5
+    second[1:] *= 2.0
+    assert rise == pytest.approx(np.maximum(first, second))
+    power = [p for p in output.get_groups("internal_power")
+             if str(p["related_pin"]) == '"B"' and "when" not in [a.name for a in p.attributes]][0]
+    assert power.get_groups("fall_power")[0].get_array("values") == pytest.approx(np.array(table(6.0, FJ)) * 1e12)
+
+
+def test_hidden_power_and_leakage_states(library):
+    _, lib = library
+    cell = lib.get_group("cell", "sg13g2_test_1")
+    pin_a = [p for p in cell.get_groups("pin") if p.args[0] == "A"][0]
+    (hidden,) = pin_a.get_groups("internal_power")
+    assert str(hidden["when"]) == '"!B"'
+    assert hidden.get_groups("rise_power")[0].get_array("values")[0] == pytest.approx([-1e-3, -0.5e-3, 0.2e-3])
+    leakage = {str(g["when"]).strip('"'): float(g["value"]) for g in cell.get_groups("leakage_power")}
+    assert leakage == pytest.approx({"!A&!B": 80.0, "!A&B": 100.0, "A&!B": 90.0, "A&B": 70.0})
+    assert float(pin_a["rise_capacitance"]) == pytest.approx(0.002)
+    assert float(pin_a["capacitance"]) == pytest.approx(0.0025)
+
+
+@pytest.mark.parametrize("rise, fall", [(-5.0, 4.9), (4.9, -5.0), (-2.0, 2.0)])
+def test_rise_plus_fall_not_positive_stops_the_write(rise, fall):
+    data = cell_data()
+    broken = data.arcs[0]["tables"]
+    broken["rise_power"][2][1] = rise * FJ
+    broken["fall_power"][2][1] = fall * FJ
+    with pytest.raises(liberty.WriteError, match=r"arc A to Y: rise_power plus fall_power is .* at 0.5 ns and 0.3 pF"):
+        liberty.cell_group(data)
+
+
+def test_positive_sum_rule_names_the_worst_point_in_both_orders():
+    for worst, other in (((1, 0), (2, 1)), ((2, 1), (1, 0))):
+        data = cell_data()
+        tables = data.arcs[0]["tables"]
+        tables["fall_power"] = [[1 * FJ] * len(LOADS) for _ in SLEWS]
+        tables["rise_power"][worst[0]][worst[1]] = -9 * FJ
+        tables["rise_power"][other[0]][other[1]] = -7 * FJ
+        with pytest.raises(liberty.WriteError, match=f"at {SLEWS[worst[0]]:g} ns and {LOADS[worst[1]]:g} pF"):
+            liberty.cell_group(data)
+
+
+def test_negative_hidden_power_is_written():
+    data = cell_data()
+    data.hidden[0]["rise_power"] = [-3e-15] * 3
+    assert "-0.003" in liberty.cell_group(data)
+
+
+def test_header_without_a_needed_attribute_stops(corner):
+    broken = copy.copy(corner)
+    broken.header = {k: v for k, v in corner.header.items() if k != "slew_derate_from_library"}
+    with pytest.raises(liberty.WriteError, match="slew_derate_from_library"):
+        liberty.header(broken, SLEWS, LOADS)

@@ -1,0 +1,87 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from rejoule import characterise, kit
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sg13g2_a21oi_1"
+SIDE = (("A2", False), ("B1", False))
+HIDDEN_SLEW = 0.0966
+VALUE = re.compile(r"^second (\w+) = ([-+0-9.eE]+)\s*$")
+
+# hidden power is held to the project's 5% energy bound, and pin capacitance to 2%, a third of the
+# gap between its rise and fall, to make a swapped edge fail
+HIDDEN_TOLERANCE = 0.05
+PINCAP_TOLERANCE = 0.02
+
+
+@pytest.fixture(scope="module")
+def rejoule_a21oi(tmp_path_factory):
+    """rejoule's figures from a characterisation cut down to the hidden slew and the smallest loads.
+
+    Two slews are kept because a deck of one point fails in ngspice on indexing a scalar vector.
+    """
+    cell = characterise.load_cell(CELL, kit.corner("typ_1p20V_25C"))
+    assert cell.slews[1] == HIDDEN_SLEW and cell.loads[0] == 0.001
+    cell.slews = cell.slews[1:3]
+    cell.loads = cell.loads[:2]
+    assert characterise._pincap_sides(cell, "A1") == [SIDE]
+    (data,), _ = characterise.characterise([cell], 2, tmp_path_factory.mktemp("build"))
+    assert not data.misses, data.misses
+    return data
+
+
+def second_run(run_ngspice, tmp_path, deck, names):
+    folder = run_ngspice(CASES / deck, tmp_path / "second")
+    log = (folder / deck.replace(".sp", ".log")).read_text()
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    assert not errors, "\n".join(errors)
+    values = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    assert sorted(values) == sorted(names), f"{deck} printed {values}"
+    assert all(math.isfinite(value) for value in values.values()), values
+    return values
+
+
+def agrees(ours, second, tolerance):
+    return abs(ours - second) <= tolerance * abs(second)
+
+
+def test_hidden_power_second_opinion(rejoule_a21oi, run_ngspice, tmp_path):
+    (entry,) = [h for h in rejoule_a21oi.hidden if h["pin"] == "A1" and h["when"] == "!A2&!B1"]
+    index = rejoule_a21oi.slews.index(HIDDEN_SLEW)
+    rise, fall = entry["rise_power"][index], entry["fall_power"][index]
+    second = second_run(run_ngspice, tmp_path, "second_hidden_a21oi_1.sp",
+                        ["leak_low", "leak_high", "hidden_rise", "hidden_fall"])
+    numbers = (f"rejoule rise {rise * 1e15:.4f} fJ fall {fall * 1e15:.4f} fJ, second run "
+               f"rise {second['hidden_rise'] * 1e15:.4f} fJ fall {second['hidden_fall'] * 1e15:.4f} fJ")
+
+    # seen: rise -2.2805 against -2.2141 fJ (3.0%), fall 2.9105 against 2.9141 fJ (0.1%). The rise
+    # gap is net1 of the off stack still charging through MN1 after rejoule's window has closed.
+    assert agrees(rise, second["hidden_rise"], HIDDEN_TOLERANCE), numbers
+    assert agrees(fall, second["hidden_fall"], HIDDEN_TOLERANCE), numbers
+    assert not agrees(rise, second["hidden_fall"], HIDDEN_TOLERANCE), numbers
+    assert not agrees(fall, second["hidden_rise"], HIDDEN_TOLERANCE), numbers
+    assert not agrees(2 * rise, second["hidden_rise"], HIDDEN_TOLERANCE), numbers
+
+
+def test_pin_capacitance_second_opinion(rejoule_a21oi, run_ngspice, tmp_path):
+    assert characterise.pincap_slew() == 0.1, "second_pincap_a21oi_1.sp is written for a 0.1 ns slew"
+    figures = rejoule_a21oi.inputs["A1"]
+    rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
+    second = second_run(run_ngspice, tmp_path, "second_pincap_a21oi_1.sp", ["pincap_rise", "pincap_fall"])
+    numbers = (f"rejoule rise {rise * 1e15:.4f} fF fall {fall * 1e15:.4f} fF, second run "
+               f"rise {second['pincap_rise'] * 1e15:.4f} fF fall {second['pincap_fall'] * 1e15:.4f} fF")
+
+    # seen: rise 2.2463 against 2.2309 fF (0.7%), fall 2.3788 against 2.3788 fF (below 0.01%)
+    assert agrees(rise, second["pincap_rise"], PINCAP_TOLERANCE), numbers
+    assert agrees(fall, second["pincap_fall"], PINCAP_TOLERANCE), numbers
+    assert not agrees(rise, second["pincap_fall"], PINCAP_TOLERANCE), numbers
+    assert not agrees(fall, second["pincap_rise"], PINCAP_TOLERANCE), numbers
+    assert not agrees(2 * rise, second["pincap_rise"], PINCAP_TOLERANCE), numbers

@@ -1,0 +1,142 @@
+# Rejoule
+
+Rejoule characterises IHP SG13G2 low-voltage standard cells in ngspice 45 and writes Liberty that
+OpenSTA and Yosys read: NLDM delay and transition tables, rise and fall `internal_power` on every
+arc, hidden power on input pins under `when`, and `leakage_power` for every input state. Every
+number in the written library comes from the project's own ngspice runs of the kit's CDL netlists.
+The shipped Liberty is read only for its header, the cells' logic and the index values of its
+tables.
+
+Built so far: sg13g2_a21oi_1 and sg13g2_buf_8 at the Liberty corner typ_1p20V_25C. What the mission
+holds beyond that is listed, with reasons, in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine two commands do all set-up. Each makes the Python 3.11 virtual environment in
+`.venv` from the pinned dependencies of `pyproject.toml` on first use.
+
+| command | result |
+|---|---|
+| `make` | characterises every cell and corner built so far and merges `build/lib/rejoule_sg13g2_CORNER.lib` |
+| `make test` | runs the tests |
+
+Other targets:
+
+| target | result |
+|---|---|
+| `make sample` | the fixed CI sample (today the same cells and corner) |
+| `make CORNERS=typ_1p20V_25C CELLS=sg13g2_buf_8` | one corner and cell, merged with the library's other cell files |
+| `make liberty` | copies the built typical library to `liberty/`, the committed sample |
+| `make probe` | the off-grid probe, which writes `reports/probe-typ_1p20V_25C.md` |
+| `make signoff` | `signoff run signoff/library.toml` on the whole library |
+| `make clean-cache` | removes the simulation cache |
+
+`JOBS=N` sets the number of ngspice workers (default `nproc`).
+
+The project needs these tools on the machine: ngspice 45 with OSDI, the ihp-sg13g2 kit under
+`$PDK_ROOT`, Python 3.11, and the machine's sign-off command `signoff`, which in turn runs OpenSTA and
+Yosys. Every ngspice run sets `PDK=ihp-sg13g2` itself, whatever the environment says. The Python
+packages are those the issue names (numpy, scipy, lmfit, matplotlib and liberty-parser, with pytest
+and spicelib for the tests), all served by PyPI at the pinned versions.
+
+## Sign-off
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its
+reason. `signoff/sample.toml` is the CI sample and `signoff/library.toml` covers everything built so
+far. Both include a limits file copied unchanged from the locked set. `.ci/run` runs the tests,
+builds the sample afresh, runs `signoff run signoff/sample.toml`, prints `signoff/pending`, and fails
+on `SIGNOFF FAIL` or `SIGNOFF ERROR`, or when a row of an accuracy gate stands in the pending list.
+
+## Method
+
+Each step renders a SPICE deck template from `rejoule/decks/`, runs `ngspice -b` on it and reads
+the binary raw file with `rejoule/raw.py`.
+
+| template | run | points in one deck |
+|---|---|---|
+| `leak.sp` | `.op` of every full input state, which is also the DC truth table | every state |
+| `arc.sp` | one arc state (input pin and side state), both input edges | every grid point |
+| `hidden.sp` | one input toggling with every output held | every slew |
+| `pincap.sp` | charge from the input source over both edges | one |
+| `rc.sp` | a capacitor charged and discharged through a resistor | every resistance |
+
+The points of a deck run in a `.control` loop of `alterparam`, `reset` and `tran`, and each plot
+is appended to one raw file together with its point index. The kit's `.spiceinit` is copied beside
+every deck, and each worker of the process pool has its own run folder and runs ngspice with one
+thread. A point fails when ngspice exits non-zero, when its part of the log holds an error,
+"aborted" or "timestep too small", when its plot is missing, out of order or ends before its stop
+time, or when a measurement cannot be made. A failed point gets no value, and its arc is left out
+of the library and printed as a miss.
+
+ngspice 45 often ends a transient one rounding step short of its stop time and aborts there with
+"timestep too small". The deck repeats such a point once with a 0.01% longer stop time and a 10%
+smaller time step, and only the repeat is written and judged.
+
+Results are cached in `build/cache` under the SHA-256 of the deck, the `.spiceinit`, every model
+file the deck reaches (OSDI files included) and the ngspice version line. Entries are renamed into
+place when complete, and whole-deck failures are kept apart under `build/cache/failed`. Measured
+numbers are computed again from the raw files on every build.
+
+### Timing of a point
+
+The driver is a straight ramp from rail to rail whose 20% to 80% time is the table's input
+transition. A pilot run of each arc state at the fastest slew and the smallest and largest load
+gives the expected output transition against load. Each point's maximum time step is one fiftieth
+of the faster of its input ramp and its expected output transition, at most 20 ps, and its window
+after each edge is twelve expected transitions plus 1.5 ns.
+
+### Measurements
+
+Thresholds, units and `slew_derate_from_library` come from the shipped header of the corner (50%
+for delay, 20% and 80% for transition, ns, pF, pW and pJ).
+
+| figure | definition |
+|---|---|
+| delay | input 50% to output 50% |
+| transition | output 20% to 80% |
+| supply energy | integral of VDD times the current VDD delivers over the window, by `scipy.integrate` |
+| window leakage | `.op` supply current of the state before the input's midpoint and of the state after it, times VDD and time |
+| rise_power | supply energy less window leakage less the index load times VDD squared |
+| fall_power | supply energy less window leakage |
+| hidden power | supply energy of an input edge with every output held, less window leakage |
+| leakage_power | VDD times the `.op` supply current of one full input state |
+| pin capacitance | charge delivered by the input source over an edge, divided by VDD |
+
+The energy window opens before the input moves. It closes a hold time after every node that the
+final input state connects to a rail through conducting transistors is within 0.1% of that rail.
+The hold is 1 ns plus three expected output transitions, because a floating stack node (net1 of
+a21oi_1 with A2 low) creeps for about a nanosecond after an edge. The leakage-corrected integral
+must then change by less than 0.01 fJ over a further 0.2 ns, or the point fails. The settled supply
+current is never read from one sample, because trapezoidal integration leaves it alternating from
+point to point.
+
+Energies keep their sign. The sum of rise_power and fall_power of every output arc must be
+positive at every point, and a sum that is not stops the write of that cell and names the arc.
+Pin capacitance is measured at 0.1 ns input transition with the other inputs in a state that
+sensitises nothing, or, where no such state exists (buf_8), with the output switching into the
+smallest grid load, averaged over the sensitising states.
+
+### Arcs and tables
+
+For each input and each side state under which the output depends on it, the cell has one arc
+state. A pin with several sensitising states gets one timing group per state with `when` and
+`sdf_cond`, and one group without `when` that holds, at every point, the delay of the slowest
+state and that state's transition, and the mean internal energy of the states. A pin with one
+sensitising state (a21oi_1 A1 and A2, buf_8 A) gets a single group without `when`, because its
+condition would only restate the function. Hidden power is written on each input pin under `when`
+for every side state in which the outputs hold.
+
+Tables start from the index values of the same cell's shipped tables (7 x 7). Points added to
+them come from the off-grid probe, are held in `rejoule/grid.toml` and apply to every cell.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `rejoule/` | `kit.py`, `decks/`, `run.py`, `raw.py`, `measure.py`, `logic.py`, `arcs.py`, `characterise.py`, `liberty.py`, `tables.py`, `probe.py`, `checks/`, `__main__.py` |
+| `signoff/` | `sample.toml`, `library.toml`, their locked limits files, `pending` |
+| `liberty/` | the committed typical library, generated by `make liberty` |
+| `reports/` | short reports, each naming the run that made it |
+| `doc/design_review.rst` | the design review's findings and what covers each |
+| `tests/` | tests, `cases/` (inputs written here), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
