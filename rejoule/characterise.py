@@ -10,6 +10,7 @@ import numpy as np
 
 from . import arcs, kit, logic, measure, run
 from .measure import MeasureError
+from .tables import interpolate
 
 GRID = Path(__file__).with_name("grid.toml")
 
@@ -403,11 +404,9 @@ def expected_transitions(cell, state, result, slew, loads):
         for rising, (start, stop, _) in zip((True, False), plan.windows()):
             out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising})
             measured[out_rising].append(measure.transition(t, vout, vdd, out_rising, start, stop))
-    low, high = loads[0], loads[-1]
 
     def expected(load, out_rising):
-        a, b = measured[out_rising]
-        return max(a + (b - a) * (load - low) / (high - low), min(a, b))
+        return interpolate(measured[out_rising], loads, load)
 
     return expected
 

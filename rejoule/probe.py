@@ -91,12 +91,14 @@ def probe(corner_name, cell_names, jobs, build):
 
         slew_worst, load_worst, centre_worst = _judge(cells, expected, measured, slew_positions, load_positions)
         rounds.append((list(slew_positions), list(load_positions), slew_worst, load_worst, centre_worst))
-        split_slews = [mid for mid, miss in slew_worst.items() if miss.ratio > 1]
-        split_loads = [mid for mid, miss in load_worst.items() if miss.ratio > 1]
-        for mid, miss in centre_worst.items():
-            if miss.ratio > 1:
-                split_slews.append(mid[0])
-                split_loads.append(mid[1])
+        split_slews = {mid for mid, miss in slew_worst.items() if miss.ratio > 1}
+        split_loads = {mid for mid, miss in load_worst.items() if miss.ratio > 1}
+
+        # a centre miss in an interval that is split already is judged again in the next round
+        for (slew, load), miss in centre_worst.items():
+            if miss.ratio > 1 and slew not in split_slews and load not in split_loads:
+                split_slews.add(slew)
+                split_loads.add(load)
         if not split_slews and not split_loads:
             break
         slew_positions = sorted(set(slew_positions) | set(split_slews))
@@ -158,8 +160,9 @@ def report(corner_name, cells, rounds, tallies, command):
         "other axis's grid lines and at the interval centres, and compares the result with bilinear",
         "interpolation of the round's grid. The error is divided by the bound (5% or 2 ps for delay",
         "and transition, 5% or 0.2 fJ for energy, whichever is larger), so a ratio above 1 is a miss.",
-        "An interval with a miss gets its midpoint added to the index, for every cell, and the next",
-        "round judges the refined grid.",
+        "An interval with a miss on a midline gets its midpoint added to the index, for every cell.",
+        "A miss at an interval centre splits both intervals, unless one of them is split already.",
+        "The next round judges the refined grid.",
     ]
     for number, (slews, loads, slew_worst, load_worst, centre_worst) in enumerate(rounds):
         lines += ["", f"## Round {number}", "",
