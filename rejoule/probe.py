@@ -12,7 +12,7 @@ from .tables import interpolate
 BOUNDS = {"cell_rise": (0.05, 2e-12), "rise_transition": (0.05, 2e-12),
           "cell_fall": (0.05, 2e-12), "fall_transition": (0.05, 2e-12),
           "rise_power": (0.05, 0.2e-15), "fall_power": (0.05, 0.2e-15)}
-ROUNDS = 3
+ROUNDS = 4
 
 
 @dataclass
