@@ -94,9 +94,10 @@ def probe(corner_name, cell_names, jobs, build):
         split_slews = {mid for mid, miss in slew_worst.items() if miss.ratio > 1}
         split_loads = {mid for mid, miss in load_worst.items() if miss.ratio > 1}
 
-        # a centre miss in an interval that is split already is judged again in the next round
+        # a centre miss in an interval that a midline miss splits is judged again in the next round
+        midline_slews, midline_loads = set(split_slews), set(split_loads)
         for (slew, load), miss in centre_worst.items():
-            if miss.ratio > 1 and slew not in split_slews and load not in split_loads:
+            if miss.ratio > 1 and slew not in midline_slews and load not in midline_loads:
                 split_slews.add(slew)
                 split_loads.add(load)
         if not split_slews and not split_loads:
@@ -161,7 +162,7 @@ def report(corner_name, cells, rounds, tallies, command):
         "interpolation of the round's grid. The error is divided by the bound (5% or 2 ps for delay",
         "and transition, 5% or 0.2 fJ for energy, whichever is larger), so a ratio above 1 is a miss.",
         "An interval with a miss on a midline gets its midpoint added to the index, for every cell.",
-        "A miss at an interval centre splits both intervals, unless one of them is split already.",
+        "A miss at an interval centre splits both intervals, unless a midline miss splits one of them.",
         "The next round judges the refined grid.",
     ]
     for number, (slews, loads, slew_worst, load_worst, centre_worst) in enumerate(rounds):
