@@ -292,21 +292,26 @@ def leak_deck(cell):
 class OpState:
     levels: dict
     current: float          # A delivered by VDD
+    power: float            # W delivered by VDD and by the inputs held high
     voltages: dict
 
 
 def read_leakage(cell, result, states):
+    """The .op of every input state.
+
+    Leakage power counts the inputs' sources too, because gate tunnelling current drawn from a high
+    input is dissipated in this cell (three quarters of a21oi_1's leakage with every input high).
+    """
     ops = {}
     for point, side in enumerate(states):
         levels = dict(side)
         plot = result.plot(point)
+        voltages = {name[2:-1]: float(plot[name].real[0]) for name in plot.names if name.startswith("v(")}
         current = float(measure.delivered(plot["i(vdd)"].real)[0])
-        voltages = {name[2:-1]: float(plot[name].real[0]) for name in plot.names
-                    if name.startswith("v(")}
-        if not voltages:
-            voltages = {name: float(plot[name].real[0]) for name in plot.names
-                        if "#" not in name and name != "point"}
-        ops[tuple(sorted(levels.items()))] = OpState(levels, current, voltages)
+        power = voltages["vdd"] * current
+        for pin in cell.inputs:
+            power += voltages[pin.lower()] * float(measure.delivered(plot[f"i(v{pin.lower()})"].real)[0])
+        ops[op_key(levels)] = OpState(levels, current, power, voltages)
     return ops
 
 
@@ -492,7 +497,7 @@ class Session:
             check_truth(cell, ops)
             ops_by_cell[cell.name, cell.corner.name] = ops
             for op in ops.values():
-                entry.leakage.append({"when": cell.when_state(op.levels), "value": op.current * cell.corner.vdd})
+                entry.leakage.append({"when": cell.when_state(op.levels), "value": op.power})
         return ops_by_cell
 
     def pilots(self, cells, data):

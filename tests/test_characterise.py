@@ -110,3 +110,16 @@ def test_point_whose_repeat_aborts_stays_failed(tmp_path):
     assert list(result.failures) == [1]
     assert "repeated with a smaller step" in result.failures[1]
     assert result.failures[1].count("Timestep too small") == 2
+
+
+def test_leakage_counts_the_high_inputs(a21oi, tmp_path):
+    data = {(a21oi.name, a21oi.corner.name): characterise.new_data(a21oi)}
+    ops = characterise.Session(2, tmp_path / "build").leakage([a21oi], data)[a21oi.name, a21oi.corner.name]
+    every_high = ops[characterise.op_key({"A1": True, "A2": True, "B1": True})]
+    every_low = ops[characterise.op_key({"A1": False, "A2": False, "B1": False})]
+    # gate current from the three high inputs is most of this state's leakage
+    assert every_high.power > 3 * 1.2 * every_high.current
+    # low inputs deliver no power, so VDD's current alone gives it
+    assert every_low.power == pytest.approx(1.2 * every_low.current, rel=1e-9)
+    written = {entry["when"]: entry["value"] for entry in data[a21oi.name, a21oi.corner.name].leakage}
+    assert written["A1&A2&B1"] == every_high.power
