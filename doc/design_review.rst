@@ -99,7 +99,8 @@ First review
      - serious
      - Index points are added once from a committed probe report and held in
        ``rejoule/grid.toml``.
-     - ``reports/probe-typ_1p20V_25C.md`` and signoff's between-point items of the arcs check.
+     - ``reports/probe-typ_1p20V_25C.md`` (10 x 10 tables, worst midpoint error 0.80 of the
+       bound) and signoff's between-point items of the arcs check.
    * - R11
      - Six corners of raw files at a fixed 2 ps step need 1.7 to 4.2 GB, and each fault would
        rebuild the whole library.
@@ -185,14 +186,15 @@ Found while building
      - fix, or the reason for none
      - covered by
    * - B1
-     - ngspice 45 often ends a transient one rounding step short of its stop time, cuts the last
-       step below its minimum and aborts with "timestep too small". With OSDI PSP cells this hit
-       up to 29 of 49 points of a deck.
+     - ngspice 45 now and then lands a few rounding steps short of a breakpoint (a PWL corner or
+       the stop time), cuts its step below the minimum and aborts with "timestep too small". It
+       hit 2 of the 698 points of the sample and 1 of the probe's first 1014.
      - serious
-     - The deck repeats such a point once with a 0.01% longer stop and a 10% smaller step, and
-       prints a second marker, so only the repeat is written and judged. A point whose repeat
-       also fails stays failed.
-     - ``tests/test_run.py``: ``test_point_run_again``.
+     - A point that aborts is run once more, in a deck of its own, with a 10% smaller step, and
+       takes that run's plot. A point whose repeat fails too stays failed with both reasons. Every
+       deck ends with ``quit 0``, so that an aborted last point does not fail the whole deck.
+     - ``tests/test_characterise.py``: ``test_aborted_point_is_repeated_with_a_smaller_step``,
+       ``test_point_whose_repeat_aborts_stays_failed``.
    * - B2
      - ngspice holds back its normal output when writing to a file but prints errors at once, so
        an error could be charged to the point before the one that printed it.
@@ -223,3 +225,13 @@ Found while building
      - The load invariant catches that fault on buf_8 and stands as its ``[[fault]]`` command.
      - ``load_energy_in_internal`` in ``signoff/sample.toml``; ``tests/test_invariants.py``:
        ``test_load_invariant_buf_8``.
+   * - B6
+     - With every input of a21oi_1 high, the gate current drawn from the inputs is three quarters
+       of the cell's leakage (96 pW of all sources against 22 pW from VDD alone), and the kit's
+       table counts it.
+     - serious
+     - ``leakage_power`` is the power delivered by VDD and by every input held high. Energy
+       windows still subtract VDD's own ``.op`` current, because they integrate VDD alone.
+     - ``tests/test_characterise.py``: ``test_leakage_counts_the_high_inputs``; sign-off's
+       leakage items, which agree exactly (``reports/sample-signoff.md``).
+

@@ -69,9 +69,11 @@ thread. A point fails when ngspice exits non-zero, when its part of the log hold
 time, or when a measurement cannot be made. A failed point gets no value, and its arc is left out
 of the library and printed as a miss.
 
-ngspice 45 often ends a transient one rounding step short of its stop time and aborts there with
-"timestep too small". The deck repeats such a point once with a 0.01% longer stop time and a 10%
-smaller time step, and only the repeat is written and judged.
+ngspice 45 now and then lands a few rounding steps short of a breakpoint, cuts its step below the
+minimum and aborts with "timestep too small" (2 of 698 points of the sample). A point that aborts
+is run once more, in a deck of its own, with a 10% smaller time step, and takes that run's plot. A
+point whose repeat fails too stays failed. Every deck ends with `quit 0`, so that a failed last
+point fails alone by its own part of the log and its plot.
 
 Results are cached in `build/cache` under the SHA-256 of the deck, the `.spiceinit`, every model
 file the deck reaches (OSDI files included) and the ngspice version line. Entries are renamed into
@@ -100,7 +102,7 @@ for delay, 20% and 80% for transition, ns, pF, pW and pJ).
 | rise_power | supply energy less window leakage less the index load times VDD squared |
 | fall_power | supply energy less window leakage |
 | hidden power | supply energy of an input edge with every output held, less window leakage |
-| leakage_power | VDD times the `.op` supply current of one full input state |
+| leakage_power | power delivered by VDD and by every input held high, in the `.op` of one full input state |
 | pin capacitance | charge delivered by the input source over an edge, divided by VDD |
 
 The energy window opens before the input moves. It closes a hold time after every node that the
@@ -110,6 +112,10 @@ a21oi_1 with A2 low) creeps for about a nanosecond after an edge. The leakage-co
 must then change by less than 0.01 fJ over a further 0.2 ns, or the point fails. The settled supply
 current is never read from one sample, because trapezoidal integration leaves it alternating from
 point to point.
+
+Leakage power counts the inputs' sources as well as VDD, because the gate current drawn from a high
+input is dissipated in the cell (three quarters of a21oi_1's leakage with every input high). The
+energy windows subtract VDD's own `.op` current, since they integrate VDD alone.
 
 Energies keep their sign. The sum of rise_power and fall_power of every output arc must be
 positive at every point, and a sum that is not stops the write of that cell and names the arc.
@@ -128,7 +134,21 @@ condition would only restate the function. Hidden power is written on each input
 for every side state in which the outputs hold.
 
 Tables start from the index values of the same cell's shipped tables (7 x 7). Points added to
-them come from the off-grid probe, are held in `rejoule/grid.toml` and apply to every cell.
+them come from the off-grid probe, are held in `rejoule/grid.toml` and apply to every cell. The
+probe (`reports/probe-typ_1p20V_25C.md`) added the midpoints of the first, fifth and sixth slew
+intervals and three points in the first load interval, which gives 10 x 10 tables whose worst
+interpolation error at the interval midpoints and centres is 0.80 of the bound (5% or 2 ps for
+delay and transition, 5% or 0.2 fJ for energy).
+
+## Results
+
+| figure | value | run |
+|---|---|---|
+| sign-off of the CI sample | SIGNOFF PASS | `reports/sample-signoff.md` |
+| kit median error of delays and slews, typ_1p20V_25C | 4.95% | the same run |
+| worst arcs error against ngspice | 4.39% (4.6 ps) | the same run |
+| cold `make sample`, 8 cores | 784 ngspice CPU s, 173 s wall, Python 0.5% of ngspice | `reports/benchmark.md` |
+| warm `make sample` | nothing simulated, 5.5 s | the same report |
 
 ## Layout
 
