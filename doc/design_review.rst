@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before the design work began, and a second reading of the plan and the
-specification followed. This table holds each finding, what the project does about it, and the
-test or run that covers it. A finding whose part is not built yet names the step of the order of
+This table holds the findings of the design review of the plan, the cases of a second reading of
+the plan and the specification, and the faults found while building, with what the project does
+about each and the test or run that covers it. A finding whose part is not built yet names the step of the order of
 work that builds it, and its part stands in ``signoff/pending``.
 
 First review

@@ -226,15 +226,19 @@ def pilot_schedule(slew):
     return Schedule(slew, start, stop, PILOT_STEP)
 
 
+def _point_lists(points):
+    """The per-point lists of a looping deck, from (slew s, load F, Schedule) points."""
+    return {"points": len(points), "slews": run.spice_numbers(p[0] for p in points),
+            "starts": run.spice_numbers(p[2].start for p in points),
+            "stops": run.spice_numbers(p[2].stop for p in points),
+            "steps": run.spice_numbers(p[2].step for p in points)}
+
+
 def arc_deck(cell, state, points, tag):
     """points: list of (slew s, load F, Schedule)."""
     fields = _bench(cell, state.pin, state.side)
-    fields.update(output=state.output.lower(), points=len(points),
-                  slews=run.spice_numbers(p[0] for p in points),
-                  loads=run.spice_numbers(p[1] for p in points),
-                  starts=run.spice_numbers(p[2].start for p in points),
-                  stops=run.spice_numbers(p[2].stop for p in points),
-                  steps=run.spice_numbers(p[2].step for p in points))
+    fields.update(_point_lists(points), output=state.output.lower(),
+                  loads=run.spice_numbers(p[1] for p in points))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
     return run.Deck(name, run.render("arc.sp", **fields), [p[2].stop for p in points])
 
@@ -246,11 +250,7 @@ def quiet_loads(cell, load):
 def hidden_deck(cell, state, points, tag="hidden"):
     """points: list of (slew s, load F, Schedule); the load is the same for all."""
     fields = _bench(cell, state.pin, state.side)
-    fields.update(loads=quiet_loads(cell, points[0][1]), points=len(points),
-                  slews=run.spice_numbers(p[0] for p in points),
-                  starts=run.spice_numbers(p[2].start for p in points),
-                  stops=run.spice_numbers(p[2].stop for p in points),
-                  steps=run.spice_numbers(p[2].step for p in points))
+    fields.update(_point_lists(points), loads=quiet_loads(cell, points[0][1]))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
     return run.Deck(name, run.render("hidden.sp", **fields), [p[2].stop for p in points])
 
