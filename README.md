@@ -47,6 +47,9 @@ reason. `signoff/sample.toml` is the CI sample and `signoff/library.toml` covers
 far. Both include a limits file copied unchanged from the locked set. `.ci/run` runs the tests,
 builds the sample afresh, runs `signoff run signoff/sample.toml`, prints `signoff/pending`, and fails
 on `SIGNOFF FAIL` or `SIGNOFF ERROR`, or when a row of an accuracy gate stands in the pending list.
+No bound of the project is wider than the specification's, for a class of arcs or otherwise. A cell,
+arc or corner whose model misses is left out of the written library and stands in
+`signoff/pending` with its measured error until it passes.
 
 ## Method
 
