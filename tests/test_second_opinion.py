@@ -20,13 +20,10 @@ PINCAP_TOLERANCE = 0.02
 
 @pytest.fixture(scope="module")
 def rejoule_a21oi(tmp_path_factory):
-    """rejoule's figures from a characterisation cut down to the hidden slew and the smallest loads.
-
-    Two slews are kept because a deck of one point fails in ngspice on indexing a scalar vector.
-    """
+    """rejoule's figures from a characterisation cut down to the hidden slew and the two smallest loads."""
     cell = characterise.load_cell(CELL, kit.corner("typ_1p20V_25C"))
-    assert cell.slews[1] == HIDDEN_SLEW and cell.loads[0] == 0.001
-    cell.slews = cell.slews[1:3]
+    assert HIDDEN_SLEW in cell.slews and cell.loads[0] == 0.001
+    cell.slews = [HIDDEN_SLEW]
     cell.loads = cell.loads[:2]
     assert characterise._pincap_sides(cell, "A1") == [SIDE]
     (data,), _ = characterise.characterise([cell], 2, tmp_path_factory.mktemp("build"))
