@@ -1,7 +1,6 @@
 import dataclasses
 import json
 import math
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,7 +23,7 @@ HOLD_SPAN = 3           # expected output transitions the window stays open afte
 HOLD_MIN = 1e-9         # floating stack nodes creep for about this long after an edge
 PILOT_SPAN = 10e-9      # per edge in the pilot runs, which find the expected transitions
 PILOT_STEP = 1e-12
-QUIET_SPAN = 2.5e-9      # per edge where the output holds (hidden power, pin capacitance)
+QUIET_SPAN = 2.5e-9     # per edge where the output holds (hidden power, pin capacitance)
 
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
@@ -46,7 +45,6 @@ class Cell:
     area: float
     slews: list               # ns
     loads: list               # pF
-    misses: list = field(default_factory=list)
 
     @property
     def internal(self):
@@ -71,10 +69,6 @@ def _round_up(value, digits=4):
 def _round_down(value, digits=3):
     exponent = math.floor(math.log10(abs(value))) - digits + 1
     return math.floor(value / 10 ** exponent) * 10 ** exponent
-
-
-def _clean(value):
-    return float(f"{value:.6g}")
 
 
 # axes
@@ -134,7 +128,6 @@ def driven_nodes(cell, levels):
     A net that a transistor of the wrong type passes towards a rail (an NMOS pulling up) is not
     driven to that rail, and floating stack nodes are not driven at all, so neither is watched.
     """
-    net = {p.lower(): p.lower() for p in cell.cdl.ports}
     value = {"vdd": True, "vss": False}
     for pin, level in levels.items():
         value[pin.lower()] = level
@@ -164,7 +157,7 @@ def node_vector(name, ports):
 
 # deck pieces
 
-def _bench(cell, pin, side, loads_line=None):
+def _bench(cell, pin, side):
     ports = " ".join(p.lower() for p in cell.cdl.ports)
     sources = "\n".join(f"v{name.lower()} {name.lower()} 0 {'{vdd}' if level else '0'}"
                         for name, level in side)
@@ -187,10 +180,6 @@ class Schedule:
     step: float
     holds: tuple = (HOLD_MIN, HOLD_MIN)
 
-    @property
-    def ramp(self):
-        return self.slew / 0.6
-
     def windows(self):
         """(open, stop, hold) of the rising and the falling input edge."""
         first = (LEAD / 2, self.start - LEAD / 2, self.holds[0])
@@ -198,13 +187,11 @@ class Schedule:
         return first, second
 
 
-def schedule(slew, expected_first, expected_second, step=None):
+def schedule(slew, expected_first, expected_second):
     """Point timing from its own window: the step is a fiftieth of the faster of the ramp and the
     expected output transition, at most MAX_STEP."""
     ramp = slew / 0.6
-    if step is None:
-        step = min(MAX_STEP, min(ramp, expected_first, expected_second) / STEP_SHARE)
-    step = _round_down(step)
+    step = _round_down(min(MAX_STEP, min(ramp, expected_first, expected_second) / STEP_SHARE))
     start = _round_up(LEAD + ramp + SETTLE_SPAN * expected_first + SETTLE_MARGIN)
     stop = _round_up(start + ramp + SETTLE_SPAN * expected_second + SETTLE_MARGIN)
     holds = tuple(HOLD_MIN + HOLD_SPAN * expected for expected in (expected_first, expected_second))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import arcs, characterise, kit, run
+from . import characterise, kit, run
 from .characterise import MeasureError
 from .tables import interpolate
 
