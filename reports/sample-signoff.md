@@ -27,6 +27,11 @@ item passed. In the project's own run of that state VDD delivers next to nothing
 pull-up paths are off and net2 floats. The gap is not explained yet; it is left for the
 unseen-energy gate of the next step, which simulates such points directly.
 
+`.ci/run` on a clean clone of commit 189fd76 with an empty HOME ended in SIGNOFF PASS as well, and
+printed a wall time of 282 s on this machine's 8 cores, tests and the cold sample build included.
+In that clone the lock check had nothing to compare, because the locked files are found beside
+the project only in its own checkout.
+
 | fault | caught by |
 |---|---|
 | load energy left in internal_power | the load invariant on sg13g2_buf_8 A to X (`make load-invariant`), "rise_power moves by" |
