@@ -227,9 +227,9 @@ Found while building
      - ``load_energy_in_internal`` in ``signoff/sample.toml``; ``tests/test_invariants.py``:
        ``test_load_invariant_buf_8``.
    * - B6
-     - With every input of a21oi_1 high, the gate current drawn from the inputs is three quarters
-       of the cell's leakage (96 pW of all sources against 22 pW from VDD alone), and the kit's
-       table counts it.
+     - With every input of a21oi_1 high, the gate current drawn from the inputs is most of the
+       cell's leakage (96 pW from all sources against 22 pW from VDD alone in the sign-off run of
+       the sample built at commit 69b368d), and the kit's table counts it.
      - serious
      - ``leakage_power`` is the power delivered by VDD and by every input held high. Energy
        windows still subtract VDD's own ``.op`` current, because they integrate VDD alone.

@@ -287,7 +287,7 @@ def read_leakage(cell, result, states):
     """The .op of every input state.
 
     Leakage power counts the inputs' sources too, because gate tunnelling current drawn from a high
-    input is dissipated in this cell (three quarters of a21oi_1's leakage with every input high).
+    input is dissipated in this cell (most of a21oi_1's leakage with every input high).
     """
     ops = {}
     for point, side in enumerate(states):

@@ -73,7 +73,8 @@ time, or when a measurement cannot be made. A failed point gets no value, and it
 of the library and printed as a miss.
 
 ngspice 45 now and then lands a few rounding steps short of a breakpoint, cuts its step below the
-minimum and aborts with "timestep too small" (2 of 698 points of the sample). A point that aborts
+minimum and aborts with "timestep too small" (2 of 698 points of the sample in
+`reports/benchmark.md`). A point that aborts
 is run once more, in a deck of its own, with a 10% smaller time step, and takes that run's plot. A
 point whose repeat fails too stays failed. Every deck ends with `quit 0`, so that a failed last
 point fails alone by its own part of the log and its plot.
@@ -117,7 +118,7 @@ current is never read from one sample, because trapezoidal integration leaves it
 point to point.
 
 Leakage power counts the inputs' sources as well as VDD, because the gate current drawn from a high
-input is dissipated in the cell (three quarters of a21oi_1's leakage with every input high). The
+input is dissipated in the cell (most of a21oi_1's leakage with every input high). The
 energy windows subtract VDD's own `.op` current, since they integrate VDD alone.
 
 Energies keep their sign. The sum of rise_power and fall_power of every output arc must be
