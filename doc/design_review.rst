@@ -114,8 +114,8 @@ First review
      - serious
      - CI runs the fixed sample through ``signoff/sample.toml``. The whole library is signed off
        with ``signoff/library.toml`` at the close of each issue that changes characterisation.
-     - The wall time that ``.ci/run`` prints (282 s on 8 cores for a clean clone of commit
-       189fd76, ``reports/sample-signoff.md``).
+     - The wall time that ``.ci/run`` prints: 282 s on 8 cores for a clean clone of commit
+       189fd76, and 530 s on two cores for commit 0397fc6 (``reports/sample-signoff.md``).
    * - R13
      - A constraint search driven from Python needs one deck a step.
      - moderate

@@ -29,8 +29,9 @@ unseen-energy gate of the next step, which simulates such points directly.
 
 `.ci/run` on a clean clone of commit 189fd76 with an empty HOME ended in SIGNOFF PASS as well, and
 printed a wall time of 282 s on this machine's 8 cores, tests and the cold sample build included.
-In that clone the lock check had nothing to compare, because the locked files are found beside
-the project only in its own checkout.
+The same run on a clean clone of commit 0397fc6, held to two cores with `taskset -c 0,1`, ended
+in SIGNOFF PASS after 530 s. In those clones the lock check had nothing to compare, because the
+locked files are found beside the project only in its own checkout.
 
 | fault | caught by |
 |---|---|
