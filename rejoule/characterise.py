@@ -242,8 +242,9 @@ def hidden_deck(cell, state, points, tag="hidden"):
     return run.Deck(name, run.render("hidden.sp", **fields), [p[2].stop for p in points])
 
 
-def pincap_deck(cell, pin, side, points, tag="pincap"):
-    """points: one (slew s, load F, Schedule)."""
+def pincap_deck(cell, what, points, tag="pincap"):
+    """what: (pin, side); points: one (slew s, load F, Schedule)."""
+    pin, side = what
     (slew, load, plan), = points
     fields = _bench(cell, pin, side)
     fields.update(loads=quiet_loads(cell, load), slew=f"{slew:g}", start=f"{plan.start:g}",
@@ -532,10 +533,7 @@ def arc_points(cell, state, expected, grid):
 def renderer(deck, cell, what, tag):
     """A render(points, tag) for Session.points; what is an arc or hidden state, or (pin, side)."""
     def render(points, repeat):
-        name = f"{tag}_{repeat}" if repeat else tag
-        if deck is pincap_deck:
-            return deck(cell, what[0], what[1], points, name)
-        return deck(cell, what, points, name)
+        return deck(cell, what, points, f"{tag}_{repeat}" if repeat else tag)
     return render
 
 

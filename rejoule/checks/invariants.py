@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -124,37 +125,29 @@ def rc_energy_check(energies_by_r, cap, vdd):
 def arc_load_energies(cell, state, slew, loads, jobs, build):
     """rise_power and net supply energy of the rising output edge of one arc state at each load.
 
-    slew is in s and loads in F. The leakage and pilot runs come first, as in a full
-    characterisation, and the loads then share one arc deck.
+    slew is in s and loads in F. The cell is characterised on that slew and those loads alone, by
+    the same stages as a full characterisation.
     """
     item = f"{cell.name} {state.pin} to {state.output}"
-    leak, states = characterise.leak_deck(cell)
-    pilot_plan = characterise.pilot_schedule(slew)
-    pilot_points = [(slew, loads[0], pilot_plan), (slew, loads[-1], pilot_plan)]
-    pilot = characterise.arc_deck(cell, state, pilot_points, "pilot")
-    (leak_result, pilot_result), _ = run.run_decks([leak, pilot], jobs, build, "load invariant: ")
-    try:
-        ops = characterise.read_leakage(cell, leak_result, states)
-        expected = characterise.expected_transitions(cell, state, pilot_result, slew, [loads[0], loads[-1]])
-    except (MeasureError, run.RunError) as error:
-        raise InvariantError(f"{item}: {error}") from error
+    cell = dataclasses.replace(cell, slews=[slew * 1e9], loads=[load * 1e12 for load in loads])
+    session = characterise.Session(jobs, build, "load invariant ")
+    data = characterise.new_data(cell)
+    ops = session.leakage([cell], {(cell.name, cell.corner.name): data}).get((cell.name, cell.corner.name))
+    expected = session.pilots([cell], {(cell.name, cell.corner.name): data}).get((cell.name, cell.corner.name, state))
+    if ops is None or expected is None:
+        raise InvariantError(f"{item}: {data.misses[-1]['reason']}")
 
-    rising_input = cell.functions[state.output].evaluate({**dict(state.side), state.pin: True})
-    points = [(slew, load, characterise.schedule(slew, expected(load, rising_input),
-                                                 expected(load, not rising_input)))
-              for load in loads]
-    (result,), _ = run.run_decks([characterise.arc_deck(cell, state, points, "load")], jobs, build,
-                                 "load invariant: ")
-
-    data = characterise.CellData(cell.name, cell.corner.name, cell.corner.vdd, cell.area, [slew * 1e9],
-                                 [load * 1e12 for load in loads], cell.function_text)
+    points = characterise.arc_points(cell, state, expected, [(cell.slews[0], load) for load in cell.loads])
+    (result,) = session.points([(characterise.renderer(characterise.arc_deck, cell, state, "load"), points)],
+                               "arcs")
     entry = characterise._measure_arc(cell, state, result, points, ops, data)
     if entry is None:
         raise InvariantError(f"{item}: {data.misses[-1]['reason']}")
     rise_powers = dict(zip(loads, entry["tables"]["rise_power"][0]))
 
+    rising_input = cell.functions[state.output].evaluate({**dict(state.side), state.pin: True})
     supplies = {}
-    for index, (_, load, plan) in enumerate(points):
+    for index, ((_, _, plan), load) in enumerate(zip(points, loads)):
         bounds = plan.windows()[0 if rising_input else 1]
         try:
             edge = characterise.measure_edge(cell, result.plot(index), state.pin, state.output, state.side,
