@@ -125,7 +125,11 @@ First review
 Second review
 -------------
 
-These cases came from reading the plan and the specification, without simulation.
+These cases came from reading the plan and the specification. Cases S1 to S3 were then shown by
+short ngspice runs of sg13g2_dfrbp_1 at typ_1p20V_25C (0.1 ns slew, 1 fF on Q and on Q_N), whose
+decks are kept in ``tests/cases/review_dfrbp_1_*.sp`` and run by hand on commit b4fe8f3. The flop
+is not built yet, so none of them is run by a test. Each part stands in ``signoff/pending`` under a
+``review:`` key until it lands.
 
 .. list-table::
    :header-rows: 1
@@ -142,29 +146,39 @@ These cases came from reading the plan and the specification, without simulation
      - serious
      - The internal energy of a two-output event is divided between Q and Q_N so that their sum is
        one event, after both loads' energy is removed, and dfrbp_1 joins the chain-energy gate.
-     - Not built yet (step 5); ``review:dfrbp_1_two_outputs`` in ``signoff/pending``.
+     - Holds: one CLK rise draws 24.7 fJ beyond leakage and the charged load with Q rising and
+       25.6 fJ with Q falling (``review_dfrbp_1_two_outputs.sp``), so both pins in full would read
+       about 50 fJ. Not built yet (step 5); ``review:dfrbp_1_two_outputs`` in ``signoff/pending``.
    * - S2
      - Removal and RESET_B pulse width have no CLK to Q delay to degrade, so a 10% push-out
        search finds the recovery point and writes a removal that lets Q capture.
      - serious
      - Removal is the earliest release for which Q stays cleared, and the RESET_B pulse width is
        the shortest low pulse that leaves Q cleared, both searched by outcome.
-     - Not built yet (step 5); ``review:dfrbp_1_removal_pulse``.
+     - Holds: with D high, Q captures for a RESET_B release up to 110 ps before the CLK 50% point
+       and stays cleared from 108 ps before it on. A 10% push-out of CLK to Q (234.9 ps against
+       213.6 ps) is reached at a release 130 ps before CLK, so a removal taken from it would pass
+       a release 120 ps before CLK at which Q captures (``review_dfrbp_1_removal.sp``). The
+       shortest RESET_B low pulse that clears Q is between 131 and 140 ps
+       (``review_dfrbp_1_reset_pulse.sp``). Not built yet (step 5);
+       ``review:dfrbp_1_removal_pulse``.
    * - S3
      - A falling CLK while D differs from Q switches the clock inverters and the master latch, and
        its energy is in no table when hidden power is written only while D equals Q.
      - moderate
      - CLK internal power is also written under ``when`` D differs from Q, with the measured
        falling-edge energy and no rising-edge energy, which the output arcs already hold.
-     - Not built yet (step 5); ``review:dfrbp_1_clk_fall_power``.
+     - Holds: a falling CLK with Q high draws 20.5 fJ while D is low and 12.3 fJ while D is high
+       (``review_dfrbp_1_clk_fall.sp``), so 8.2 fJ a cycle of a divide-by-two would be in no
+       table. Not built yet (step 5); ``review:dfrbp_1_clk_fall_power``.
    * - S4
      - A wider bound for a class of arcs that misses its own would let the arcs be written with no
        pending row, and lock the eased bound once the rows move into the limits file.
      - serious
      - The project keeps no wider bound. A cell, arc or class that misses is left out of the
        written library and stands in ``signoff/pending`` with its measured error.
-     - This rule, stated here and in the README; no bound in the project is wider than the
-       specification's.
+     - Already handled: the project keeps no wider bound, as the README states, and the gates
+       of step 2 and later take the specification's bounds.
    * - S5
      - Setup, hold, recovery, removal and pulse width are simulated by no check, so a sign error
        in the writer would ship.
@@ -172,7 +186,8 @@ These cases came from reading the plan and the specification, without simulation
      - For each constraint type, a fixed simulation at one table entry just inside the written
        value must work and one just outside must fail, with the edges placed independently of
        the search code.
-     - Not built yet (step 5); ``review:constraint_second_opinion``.
+     - Not built yet (step 5), because no constraint table exists to run it against;
+       ``review:constraint_second_opinion``.
 
 Found while building
 --------------------
