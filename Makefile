@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty probe test load-invariant signoff clean-cache clean
+.PHONY: all sample cells merge liberty probe creep test load-invariant signoff clean-cache clean
 
 all: cells merge
 
@@ -36,6 +36,10 @@ liberty: sample
 probe: $(VENV)/ready
 	$(REJOULE) probe --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \
 		--report reports/probe-typ_1p20V_25C.md
+
+creep: $(VENV)/ready
+	$(REJOULE) creep --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \
+		--report reports/creep-typ_1p20V_25C.md
 
 test: $(VENV)/ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

@@ -174,6 +174,58 @@ These cases came from reading the plan and the specification, without simulation
        the search code.
      - Not built yet (step 5); ``review:constraint_second_opinion``.
 
+Review of the first landing
+---------------------------
+
+These faults were found by running the first landing against cases it had not been built on:
+cells outside the mission, random off-grid points with decks and measurement code written apart
+from the project's, and hand models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - F1
+     - A pin whose capacitance measurement failed was written as ``capacitance : nan``, because the
+       mean of an empty list was taken. The merge wrote the cell, make exited 0 and OpenSTA read
+       the file without a warning.
+     - serious
+     - The writer refuses every number that is not finite and names the cell, pin and table. A pin
+       whose measurement fails in any of its side states gets no capacitance, and a cell with such
+       a pin or without leakage is left out of the library. The cells step and the merge print every
+       cell left out with its reasons, and the merge ends with a count.
+     - ``tests/test_left_out.py`` (a short plot and a window that never becomes flat, from decks
+       in ``tests/cases/``, with RuntimeWarning an error; an xor2_1 pin with one failed side
+       state); ``tests/test_liberty.py``: ``test_writer_refuses_a_number_that_is_not_finite``.
+   * - F2
+     - a21oi_1 B1 under A1&A2 with back-to-back edges gave -0.463 and +0.463 fJ, because the
+       falling edge started where the rising edge had left the floating net2. From the settled
+       state of B1 held high the falling edge draws 1.22 fJ. A fixed hold also failed the flatness
+       rule where a floating node crept past it.
+     - serious
+     - Every edge is a transient of its own from the ``.op`` of its initial state, for arcs, hidden
+       power and pin capacitance alike. The window's close moves out by a hold at a time, three
+       holds at most, while the integral is not flat. The creep after the window is measured by a
+       long gear-integrated run and reported as an omission.
+     - ``tests/test_settled_edges.py`` (a deck from the settled state, and a two-edge history
+       after 2 ns and after 200 us); ``tests/test_measure.py``:
+       ``test_edge_window_takes_another_hold_while_not_flat``, ``test_edge_window_flatness_limit``
+       (just past the last hold); ``reports/creep-typ_1p20V_25C.md``.
+   * - F3
+     - The group without ``when`` of a21oi_1 B1 took the transition of the slowest-delay state
+       point by point. Where two states tie on delay and differ in transition, the table jumped
+       between them and read 5.8% below the slowest state's direct run at (1.8371 ns, 9.4 fF).
+     - serious
+     - The group's transition is the largest of the states at every point, taken apart from the
+       delay, so it is never below the slowest state's and follows one state between points.
+     - ``tests/test_default_group.py`` (direct runs of each state at that point);
+       ``tests/test_liberty.py``: ``test_default_transition_is_the_largest_of_the_states``.
+
 Found while building
 --------------------
 
@@ -213,11 +265,11 @@ Found while building
      - A floating stack node keeps charging for microseconds after an edge (net1 of a21oi_1 with
        A2 low), so hidden power depends on how long the window stays open.
      - minor
-     - The window stays open at least 1 ns after settling, where the drift is below 0.01 fJ per
-       0.2 ns. The energy drawn after that, about 0.07 fJ to 5.5 ns and 0.18 fJ more to 149 ns for
-       a21oi_1 A1 rising, is left out of the table.
-     - ``tests/test_second_opinion.py``: ``test_hidden_power_second_opinion`` (3.0% against a
-       fixed 5 ns window).
+     - The window stays open at least 1 ns after settling, and longer by a hold at a time while the
+       drift is 0.01 fJ per 0.2 ns or more (F2). The energy drawn after the close is left out of
+       the table and reported as an omission.
+     - ``tests/test_second_opinion.py``: ``test_hidden_power_second_opinion`` (within 5% of a
+       fixed 5 ns window); ``reports/creep-typ_1p20V_25C.md``.
    * - B5
      - Sign-off's energy item compares rise plus fall energy at the smallest grid load (1 fF),
        where the load's C VDD^2 is 1.44 fJ against 59 fJ of buf_8 internal energy, so a load

@@ -4,7 +4,34 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, kit, liberty, probe, run
+from . import characterise, creep, kit, liberty, probe, run
+
+
+def write_cells(datas, build):
+    """Write each cell's record and Liberty group; a cell that cannot be written is left out and
+    printed with its reasons. Returns True where the writer refused a cell."""
+    failed = False
+    for data in datas:
+        folder = Path(build) / "cells" / data.corner
+        folder.mkdir(parents=True, exist_ok=True)
+        data.save(folder / f"{data.cell}.json")
+        target = folder / f"{data.cell}.lib"
+        for miss in data.misses:
+            print(f"miss: {data.cell} at {data.corner}: {miss['item']}: {miss['reason']}", file=sys.stderr)
+        reasons = characterise.left_out(data)
+        if reasons:
+            print(f"miss: {data.cell} at {data.corner} is left out: {'; '.join(reasons)}", file=sys.stderr)
+            target.unlink(missing_ok=True)
+            continue
+        try:
+            text = liberty.cell_group(data)
+        except liberty.WriteError as error:
+            print(f"error: {error}", file=sys.stderr)
+            target.unlink(missing_ok=True)
+            failed = True
+            continue
+        liberty.write_atomic(target, text)
+    return failed
 
 
 def _cells(args):
@@ -15,22 +42,7 @@ def _cells(args):
     cells = [characterise.load_cell(name, corner) for corner in corners for name in args.cells]
     datas, tallies = characterise.characterise(cells, args.jobs, build)
 
-    failed = False
-    for data in datas:
-        folder = build / "cells" / data.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        data.save(folder / f"{data.cell}.json")
-        target = folder / f"{data.cell}.lib"
-        try:
-            text = liberty.cell_group(data)
-        except liberty.WriteError as error:
-            print(f"error: {error}", file=sys.stderr)
-            target.unlink(missing_ok=True)
-            failed = True
-            continue
-        liberty.write_atomic(target, text)
-        for miss in data.misses:
-            print(f"miss: {data.cell} at {data.corner}: {miss['item']}: {miss['reason']}", file=sys.stderr)
+    failed = write_cells(datas, build)
 
     own = os.times()
     python = (own.user - own_start.user) + (own.system - own_start.system)
@@ -53,14 +65,22 @@ def _merge(args):
         texts = []
         for cell in args.cells:
             path = build / "cells" / name / f"{cell}.lib"
-            if not path.exists():
-                print(f"miss: {cell} at {name} has no cell file and is left out of the library", file=sys.stderr)
-                status = 1
+            if path.exists():
+                texts.append(path.read_text())
                 continue
-            texts.append(path.read_text())
+            # a cell left out by a failed measurement is a listed miss; any other gap fails the merge
+            record = path.with_suffix(".json")
+            reasons = characterise.left_out(characterise.CellData.load(record)) if record.exists() else []
+            if reasons:
+                why = "; ".join(reasons)
+            else:
+                why = "its cell file was not written" if record.exists() else "it was not characterised"
+                status = 1
+            print(f"miss: {cell} at {name} is left out of the library: {why}", file=sys.stderr)
         target = build / "lib" / f"{liberty.library_name(name)}.lib"
         liberty.write_atomic(target, liberty.merge(liberty.header(corner, slews, loads), texts))
-        print(f"wrote {target} with {len(texts)} of {len(args.cells)} cells")
+        print(f"wrote {target} with {len(texts)} of {len(args.cells)} cells, "
+              f"{len(args.cells) - len(texts)} left out")
     return status
 
 
@@ -71,6 +91,16 @@ def _probe(args):
     Path(args.report).write_text(text)
     print(text.split("## Result")[-1].strip())
     return 0
+
+
+def _creep(args):
+    rows, tallies = creep.creep(args.corner, args.cells, args.jobs, Path(args.build))
+    command = (f"python -m rejoule creep --corner {args.corner} --cells {' '.join(args.cells)} "
+               f"--jobs {args.jobs} --report {args.report}")
+    text = creep.report(args.corner, rows, tallies, command)
+    Path(args.report).write_text(text)
+    print(text[text.index("| cell |"):].strip())
+    return 1 if any(row.failure for found in rows.values() for row in found) else 0
 
 
 def main(argv=None):
@@ -95,6 +125,13 @@ def main(argv=None):
     off_grid.add_argument("--jobs", type=int, default=os.cpu_count())
     off_grid.add_argument("--report", required=True)
     off_grid.set_defaults(handler=_probe)
+
+    creeping = commands.add_parser("creep", help="energy drawn by floating nets after the window closes")
+    creeping.add_argument("--corner", required=True)
+    creeping.add_argument("--cells", nargs="+", required=True)
+    creeping.add_argument("--jobs", type=int, default=os.cpu_count())
+    creeping.add_argument("--report", required=True)
+    creeping.set_defaults(handler=_creep)
 
     args = parser.parse_args(argv)
     try:

@@ -14,16 +14,16 @@ from .tables import interpolate
 GRID = Path(__file__).with_name("grid.toml")
 
 # deck timing
-LEAD = 0.1e-9           # first input edge starts here; each window opens half of it before its edge
+LEAD = 0.1e-9           # the input edge starts here; its window opens half of it before
 MAX_STEP = 20e-12       # largest time step of any point
 STEP_SHARE = 50         # step is the faster of ramp and expected transition over this
 SETTLE_SPAN = 12        # expected output transitions allowed for settling after the ramp
 SETTLE_MARGIN = 1.5e-9
 HOLD_SPAN = 3           # expected output transitions the window stays open after settling
 HOLD_MIN = 1e-9         # floating stack nodes creep for about this long after an edge
-PILOT_SPAN = 10e-9      # per edge in the pilot runs, which find the expected transitions
+PILOT_SPAN = 10e-9      # after the edge in the pilot runs, which find the expected transitions
 PILOT_STEP = 1e-12
-QUIET_SPAN = 2.5e-9     # per edge where the output holds (hidden power, pin capacitance)
+QUIET_SPAN = 2.5e-9     # after the edge where the output holds (hidden power, pin capacitance)
 
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
@@ -174,49 +174,49 @@ def _bench(cell, pin, side):
 
 @dataclass
 class Schedule:
+    """Timing of one input edge, a transient of its own from the .op of the state before it."""
     slew: float      # s, the table's transition
-    start: float     # s, second edge
+    rising: bool     # input edge
     stop: float
     step: float
-    holds: tuple = (HOLD_MIN, HOLD_MIN)
+    hold: float = HOLD_MIN
 
-    def windows(self):
-        """(open, stop, hold) of the rising and the falling input edge."""
-        first = (LEAD / 2, self.start - LEAD / 2, self.holds[0])
-        second = (self.start - LEAD / 2, self.stop, self.holds[1])
-        return first, second
+    def window(self):
+        """(open, stop, hold) of the edge."""
+        return LEAD / 2, self.stop, self.hold
 
 
-def schedule(slew, expected_first, expected_second):
-    """Point timing from its own window: the step is a fiftieth of the faster of the ramp and the
+def _room(hold):
+    """Time after settling for the window's holds and its flatness stretch."""
+    return (measure.HOLDS - 1) * hold
+
+
+def schedule(slew, rising, expected):
+    """Edge timing from its own window: the step is a fiftieth of the faster of the ramp and the
     expected output transition, at most MAX_STEP."""
     ramp = slew / 0.6
-    step = _round_down(min(MAX_STEP, min(ramp, expected_first, expected_second) / STEP_SHARE))
-    start = _round_up(LEAD + ramp + SETTLE_SPAN * expected_first + SETTLE_MARGIN)
-    stop = _round_up(start + ramp + SETTLE_SPAN * expected_second + SETTLE_MARGIN)
-    holds = tuple(HOLD_MIN + HOLD_SPAN * expected for expected in (expected_first, expected_second))
-    return Schedule(slew, start, stop, step, holds)
+    step = _round_down(min(MAX_STEP, min(ramp, expected) / STEP_SHARE))
+    hold = HOLD_MIN + HOLD_SPAN * expected
+    stop = _round_up(LEAD + ramp + SETTLE_SPAN * expected + SETTLE_MARGIN + _room(hold))
+    return Schedule(slew, rising, stop, step, hold)
 
 
-def quiet_schedule(slew):
+def quiet_schedule(slew, rising):
     ramp = slew / 0.6
     step = _round_down(min(MAX_STEP, ramp / STEP_SHARE))
-    start = _round_up(LEAD + ramp + QUIET_SPAN)
-    stop = _round_up(start + ramp + QUIET_SPAN)
-    return Schedule(slew, start, stop, step)
+    stop = _round_up(LEAD + ramp + QUIET_SPAN + _room(HOLD_MIN))
+    return Schedule(slew, rising, stop, step)
 
 
-def pilot_schedule(slew):
-    ramp = slew / 0.6
-    start = _round_up(LEAD + ramp + PILOT_SPAN)
-    stop = _round_up(start + ramp + PILOT_SPAN)
-    return Schedule(slew, start, stop, PILOT_STEP)
+def pilot_schedule(slew, rising):
+    return Schedule(slew, rising, _round_up(LEAD + slew / 0.6 + PILOT_SPAN), PILOT_STEP)
 
 
-def _point_lists(points):
+def _point_lists(cell, points):
     """The per-point lists of a looping deck, from (slew s, load F, Schedule) points."""
+    vdd = cell.corner.vdd
     return {"points": len(points), "slews": run.spice_numbers(p[0] for p in points),
-            "starts": run.spice_numbers(p[2].start for p in points),
+            "firsts": run.spice_numbers(0.0 if p[2].rising else vdd for p in points),
             "stops": run.spice_numbers(p[2].stop for p in points),
             "steps": run.spice_numbers(p[2].step for p in points)}
 
@@ -224,7 +224,7 @@ def _point_lists(points):
 def arc_deck(cell, state, points, tag):
     """points: list of (slew s, load F, Schedule)."""
     fields = _bench(cell, state.pin, state.side)
-    fields.update(_point_lists(points), output=state.output.lower(),
+    fields.update(_point_lists(cell, points), output=state.output.lower(),
                   loads=run.spice_numbers(p[1] for p in points))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
     return run.Deck(name, run.render("arc.sp", **fields), [p[2].stop for p in points])
@@ -237,24 +237,23 @@ def quiet_loads(cell, load):
 def hidden_deck(cell, state, points, tag="hidden"):
     """points: list of (slew s, load F, Schedule); the load is the same for all."""
     fields = _bench(cell, state.pin, state.side)
-    fields.update(_point_lists(points), loads=quiet_loads(cell, points[0][1]))
+    fields.update(_point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
     return run.Deck(name, run.render("hidden.sp", **fields), [p[2].stop for p in points])
 
 
 def pincap_deck(cell, what, points, tag="pincap"):
-    """what: (pin, side); points: one (slew s, load F, Schedule)."""
+    """what: (pin, side); points: (slew s, load F, Schedule) of each edge."""
     pin, side = what
-    (slew, load, plan), = points
     fields = _bench(cell, pin, side)
-    fields.update(loads=quiet_loads(cell, load), slew=f"{slew:g}", start=f"{plan.start:g}",
-                  stop=f"{plan.stop:g}", step=f"{plan.step:g}")
+    fields.update(_point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{pin}_{fields['when']}"
-    return run.Deck(name, run.render("pincap.sp", **fields), [plan.stop])
+    return run.Deck(name, run.render("pincap.sp", **fields), [p[2].stop for p in points])
 
 
 def quiet_points(slews, load):
-    return [(slew, load, quiet_schedule(slew)) for slew in slews]
+    """The rising and the falling edge at each slew, with the outputs held."""
+    return [(slew, load, quiet_schedule(slew, rising)) for slew in slews for rising in (True, False)]
 
 
 def leak_deck(cell):
@@ -385,17 +384,28 @@ def measure_edge(cell, plot, pin, output, side, rising, bounds, ops):
     return edge
 
 
-def expected_transitions(cell, state, result, slew, loads):
-    """Output transitions of the pilot's two points, as a function of load for each output edge."""
+def edge_pair(result, points, index):
+    """(plot, Schedule) of the rising and of the falling input edge of grid point index."""
+    pair = []
+    for position, rising in ((2 * index, True), (2 * index + 1, False)):
+        plan = points[position][2]
+        if plan.rising != rising:
+            raise CharacteriseError(f"{result.deck.name}: point {position} is not the "
+                                    f"{'rising' if rising else 'falling'} edge of grid point {index}")
+        pair.append((result.plot(position), plan))
+    return pair
+
+
+def expected_transitions(cell, state, result, points, loads):
+    """Output transitions of the pilot's points, as a function of load for each output edge."""
     measured = {True: [], False: []}   # keyed by output rising
-    plan = pilot_schedule(slew)
     vdd = cell.corner.vdd
-    for point in range(2):
-        plot = result.plot(point)
-        t = plot["time"].real
-        vout = plot[f"v({state.output.lower()})"].real
-        for rising, (start, stop, _) in zip((True, False), plan.windows()):
-            out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising})
+    for index in range(len(loads)):
+        for plot, plan in edge_pair(result, points, index):
+            start, stop, _ = plan.window()
+            t = plot["time"].real
+            vout = plot[f"v({state.output.lower()})"].real
+            out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: plan.rising})
             measured[out_rising].append(measure.transition(t, vout, vdd, out_rising, start, stop))
 
     def expected(load, out_rising):
@@ -415,6 +425,7 @@ class CellData:
     slews: list
     loads: list
     functions: dict
+    pins: list = field(default_factory=list)
     inputs: dict = field(default_factory=dict)
     arcs: list = field(default_factory=list)
     hidden: list = field(default_factory=list)
@@ -493,18 +504,18 @@ class Session:
         pilots = []
         for cell in cells:
             slew = cell.slews[0] * 1e-9
-            plan = pilot_schedule(slew)
-            points = [(slew, cell.loads[0] * 1e-12, plan), (slew, cell.loads[-1] * 1e-12, plan)]
+            loads = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
+            points = [(slew, load, pilot_schedule(slew, rising)) for load in loads for rising in (True, False)]
             for output, function in cell.functions.items():
                 for state in arcs.arc_states(cell.inputs, output, function):
-                    pilots.append((cell, state, points))
+                    pilots.append((cell, state, points, loads))
         results = self.points([(renderer(arc_deck, cell, state, "pilot"), points)
-                               for cell, state, points in pilots], "pilots")
+                               for cell, state, points, _ in pilots], "pilots")
         expected = {}
-        for (cell, state, _), result in zip(pilots, results):
+        for (cell, state, points, loads), result in zip(pilots, results):
             try:
                 expected[cell.name, cell.corner.name, state] = expected_transitions(
-                    cell, state, result, cell.slews[0] * 1e-9, [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12])
+                    cell, state, result, points, loads)
             except (MeasureError, run.RunError) as error:
                 data[cell.name, cell.corner.name].misses.append(
                     {"item": arc_item(state), "reason": f"pilot: {error}"})
@@ -521,12 +532,14 @@ def arc_item(state):
 
 
 def arc_points(cell, state, expected, grid):
-    """(slew s, load F, Schedule) of each (slew ns, load pF) of grid, in order."""
-    first_out = cell.functions[state.output].evaluate({**dict(state.side), state.pin: True})
+    """(slew s, load F, Schedule) of the rising and the falling input edge of each (slew ns, load pF)
+    of grid, in order."""
     points = []
     for slew, load in grid:
-        plan = schedule(slew * 1e-9, expected(load * 1e-12, first_out), expected(load * 1e-12, not first_out))
-        points.append((slew * 1e-9, load * 1e-12, plan))
+        for rising in (True, False):
+            out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising})
+            plan = schedule(slew * 1e-9, rising, expected(load * 1e-12, out_rising))
+            points.append((slew * 1e-9, load * 1e-12, plan))
     return points
 
 
@@ -539,7 +552,7 @@ def renderer(deck, cell, what, tag):
 
 def new_data(cell):
     return CellData(cell.name, cell.corner.name, cell.corner.vdd, cell.area, cell.slews, cell.loads,
-                    cell.function_text)
+                    cell.function_text, list(cell.inputs))
 
 
 def characterise(cells, jobs, build, label=""):
@@ -568,43 +581,65 @@ def characterise(cells, jobs, build, label=""):
                 jobs_list.append(("pincap", cell, (pin, side), render, points))
     results = session.points([(job[3], job[4]) for job in jobs_list], "arcs")
 
-    capacitances = {}
-    for (kind, cell, what, _, plan), result in zip(jobs_list, results):
+    charges = {}
+    for (kind, cell, what, _, points), result in zip(jobs_list, results):
         key = (cell.name, cell.corner.name)
         ops = ops_by_cell[key]
         if kind == "arc":
-            entry = _measure_arc(cell, what, result, plan, ops, data[key])
+            entry = _measure_arc(cell, what, result, points, ops, data[key])
             if entry:
                 data[key].arcs.append(entry)
         elif kind == "hidden":
-            entry = _measure_hidden(cell, what, result, plan, ops, data[key])
+            entry = _measure_hidden(cell, what, result, points, ops, data[key])
             if entry:
                 data[key].hidden.append(entry)
         else:
+            # a pin averaged over several side states has no value once one of them fails
             pin, side = what
+            pins = charges.setdefault(key, {})
             try:
-                capacitances.setdefault(key, {}).setdefault(pin, []).append(
-                    measure_pincap(cell, result.plot(0), pin, side, plan[0][2], ops))
-            except (MeasureError, run.RunError) as error:
-                data[key].misses.append({"item": f"{pin} capacitance", "reason": str(error)})
+                measured = measure_pincap(cell, result, points, pin, side, ops)
+            except (MeasureError, run.RunError, CharacteriseError) as error:
+                data[key].misses.append({"item": f"{pin} capacitance",
+                                         "reason": f"when {logic.when(side) or 'always'}: {error}"})
+                pins[pin] = None
+                continue
+            if pins.get(pin, []) is not None:
+                pins.setdefault(pin, []).append(measured)
 
-    for key, pins in capacitances.items():
+    for key, pins in charges.items():
         vdd = data[key].vdd
-        for pin, charges in pins.items():
-            rise = float(np.mean([q[0] for q in charges])) / vdd
-            fall = float(np.mean([q[1] for q in charges])) / vdd
+        for pin, measured in pins.items():
+            if measured is None:
+                continue
+            rise = sum(q[0] for q in measured) / len(measured) / vdd
+            fall = sum(q[1] for q in measured) / len(measured) / vdd
             data[key].inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
     return [data[cell.name, cell.corner.name] for cell in cells], session.tallies
 
 
-def measure_pincap(cell, plot, pin, side, plan, ops):
+def left_out(data):
+    """Why a cell cannot be written, with the misses behind it; empty for a cell that can."""
+    reasons = []
+    for pin in data.pins:
+        if pin not in data.inputs:
+            why = [m["reason"] for m in data.misses if m["item"] == f"{pin} capacitance"]
+            reasons.append(f"pin {pin} has no capacitance ({'; '.join(why) or 'not measured'})")
+    if not data.leakage:
+        why = [m["reason"] for m in data.misses if m["item"] == "leakage"]
+        reasons.append(f"no leakage state was measured ({'; '.join(why) or 'not measured'})")
+    return reasons
+
+
+def measure_pincap(cell, result, points, pin, side, ops):
     """Charge the input source delivers on its rising edge and takes back on its falling edge."""
-    rise = measure_edge(cell, plot, pin, None, side, True, plan.windows()[0], ops)
-    fall = measure_edge(cell, plot, pin, None, side, False, plan.windows()[1], ops)
-    t = plot["time"].real
-    current = plot[f"i(v{pin.lower()})"].real
-    return (measure.charge(t, current, rise.window.open, rise.window.close),
-            -measure.charge(t, current, fall.window.open, fall.window.close))
+    charges = []
+    for plot, plan in edge_pair(result, points, 0):
+        edge = measure_edge(cell, plot, pin, None, side, plan.rising, plan.window(), ops)
+        charge = measure.charge(plot["time"].real, plot[f"i(v{pin.lower()})"].real, edge.window.open,
+                                edge.window.close)
+        charges.append(charge if plan.rising else -charge)
+    return tuple(charges)
 
 
 def _hidden(cell):
@@ -627,13 +662,14 @@ def _pincap_sides(cell, pin):
     return sides
 
 
-def measure_arc_point(cell, state, plot, plan, load, ops):
-    """The six table values of one arc state at one point, in SI units."""
+def measure_arc_point(cell, state, result, points, index, ops):
+    """The six table values of one arc state at grid point index, in SI units."""
     values = {}
     vdd = cell.corner.vdd
-    for rising, bounds in zip((True, False), plan.windows()):
-        edge = measure_edge(cell, plot, state.pin, state.output, state.side, rising, bounds, ops)
-        if cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising}):
+    load = points[2 * index][1]
+    for plot, plan in edge_pair(result, points, index):
+        edge = measure_edge(cell, plot, state.pin, state.output, state.side, plan.rising, plan.window(), ops)
+        if cell.functions[state.output].evaluate({**dict(state.side), state.pin: plan.rising}):
             values.update(cell_rise=edge.delay, rise_transition=edge.transition,
                           rise_power=measure.rise_power(edge.window, load, vdd))
         else:
@@ -646,15 +682,16 @@ def _measure_arc(cell, state, result, points, ops, data):
     shape = (len(data.slews), len(data.loads))
     tables = {name: np.full(shape, np.nan) for name in TABLES}
     failures = []
-    for point, (slew, load, plan) in enumerate(points):
-        i, j = divmod(point, len(data.loads))
+    for index in range(len(points) // 2):
+        i, j = divmod(index, len(data.loads))
+        slew, load, _ = points[2 * index]
         try:
-            for name, value in measure_arc_point(cell, state, result.plot(point), plan, load, ops).items():
+            for name, value in measure_arc_point(cell, state, result, points, index, ops).items():
                 tables[name][i, j] = value
         except (MeasureError, run.RunError) as error:
             failures.append(f"slew {slew * 1e9:g} ns load {load * 1e12:g} pF: {error}")
     if failures:
-        data.misses.append({"item": arc_item(state), "reason": f"{len(failures)} of {len(points)} points failed; "
+        data.misses.append({"item": arc_item(state), "reason": f"{len(failures)} of {len(points) // 2} points failed; "
                             + failures[0]})
         return None
     return {"pin": state.pin, "output": state.output, "side": [list(s) for s in state.side],
@@ -665,18 +702,18 @@ def _measure_arc(cell, state, result, points, ops, data):
 def _measure_hidden(cell, state, result, points, ops, data):
     rise, fall = [], []
     failures = []
-    for point, (_, _, plan) in enumerate(points):
+    for index in range(len(points) // 2):
         try:
-            plot = result.plot(point)
-            first = measure_edge(cell, plot, state.pin, None, state.side, True, plan.windows()[0], ops)
-            second = measure_edge(cell, plot, state.pin, None, state.side, False, plan.windows()[1], ops)
+            (rise_plot, rise_plan), (fall_plot, fall_plan) = edge_pair(result, points, index)
+            first = measure_edge(cell, rise_plot, state.pin, None, state.side, True, rise_plan.window(), ops)
+            second = measure_edge(cell, fall_plot, state.pin, None, state.side, False, fall_plan.window(), ops)
             rise.append(first.window.net)
             fall.append(second.window.net)
         except (MeasureError, run.RunError) as error:
-            failures.append(f"slew {plan.slew * 1e9:g} ns: {error}")
+            failures.append(f"slew {points[2 * index][0] * 1e9:g} ns: {error}")
     item = f"{state.pin} hidden when {state.when}"
     if failures:
-        data.misses.append({"item": item, "reason": f"{len(failures)} of {len(points)} points failed; "
+        data.misses.append({"item": item, "reason": f"{len(failures)} of {len(points) // 2} points failed; "
                             + failures[0]})
         return None
     return {"pin": state.pin, "side": [list(s) for s in state.side], "when": state.when,

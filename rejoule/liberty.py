@@ -38,6 +38,15 @@ def _row(values):
     return ", ".join(_number(v) for v in values)
 
 
+def _finite(values, where):
+    """The values, refused where any is not a finite number; where names the cell, pin and table."""
+    array = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(array)):
+        bad = array[~np.isfinite(array)].flat[0]
+        raise WriteError(f"{where} holds {bad}, not a finite number")
+    return values
+
+
 def _templates(slews, loads):
     n, m = len(slews), len(loads)
     return {"delay": f"delay_{n}x{m}", "power": f"power_{n}x{m}", "hidden": f"hidden_{n}"}
@@ -88,9 +97,9 @@ def header(corner, slews, loads):
     return "\n".join(lines) + "\n"
 
 
-def _table(name, template, slews, loads, values, scale, indent):
+def _table(name, template, slews, loads, values, scale, indent, where):
     pad = " " * indent
-    values = np.asarray(values, dtype=float) * scale
+    values = np.asarray(_finite(values, f"{where} {name}"), dtype=float) * scale
     lines = [f"{pad}{name} ({template}) {{", f"{pad}  index_1 (\"{_row(slews)}\");"]
     if values.ndim == 2:
         lines.append(f"{pad}  index_2 (\"{_row(loads)}\");")
@@ -111,8 +120,10 @@ def _mean(tables):
 def arc_groups(data):
     """Per (pin, output): the when groups (where a pin has several states) and the default group.
 
-    The default group holds, at each point, the delay and transition of the slowest side state,
-    and the mean internal energy of the states.
+    The default group holds, at each point, the delay of the slowest side state, the largest
+    transition of the states and their mean internal energy. The transition is taken apart from
+    the delay because two states can tie on delay and differ in transition, and following the
+    slowest state's transition would make the table jump between them from point to point.
     """
     groups = {}
     for arc in data.arcs:
@@ -124,11 +135,12 @@ def arc_groups(data):
             entries += [dict(state) for state in states]
         tables = {}
         for edge in ("rise", "fall"):
-            delay, transition, _ = arcs.slowest(
-                {i: s["tables"][f"cell_{edge}"] for i, s in enumerate(states)},
-                {i: s["tables"][f"{edge}_transition"] for i, s in enumerate(states)})
+            transitions = {i: s["tables"][f"{edge}_transition"] for i, s in enumerate(states)}
+            delay, _, _ = arcs.slowest({i: s["tables"][f"cell_{edge}"] for i, s in enumerate(states)},
+                                       transitions)
             tables[f"cell_{edge}"] = delay
-            tables[f"{edge}_transition"] = transition
+            tables[f"{edge}_transition"] = np.max([np.asarray(t, dtype=float) for t in transitions.values()],
+                                                  axis=0)
             tables[f"{edge}_power"] = _mean([s["tables"][f"{edge}_power"] for s in states])
         senses = {s["sense"] for s in states}
         sense = senses.pop() if len(senses) == 1 else arcs.NON_UNATE
@@ -155,19 +167,30 @@ def cell_group(data):
     """One Liberty cell group from a CellData."""
     names = _templates(data.slews, data.loads)
     slews, loads = data.slews, data.loads
+    where = f"{data.cell} at {data.corner}"
+    for arc in data.arcs:
+        arc_where = f"{where} pin {arc['output']} arc from {arc['pin']}{' when ' + arc['when'] if arc['when'] else ''}"
+        for name, values in arc["tables"].items():
+            _finite(values, f"{arc_where} {name}")
     groups = arc_groups(data)
     check_energy(data, groups)
 
-    lines = [f"  cell ({data.cell}) {{", f"    area : {_number(data.area)};"]
-    leakage = [state["value"] * POWER for state in data.leakage]
-    lines.append(f"    cell_leakage_power : {_number(float(np.mean(leakage)))};")
-    for state in data.leakage:
+    if not data.leakage:
+        raise WriteError(f"{where}: no leakage state to write")
+    missing = [pin for pin in data.pins if pin not in data.inputs]
+    if missing:
+        raise WriteError(f"{where}: pins {', '.join(missing)} have no capacitance")
+    lines = [f"  cell ({data.cell}) {{", f"    area : {_number(_finite(data.area, f'{where} area'))};"]
+    leakage = [_finite(state["value"], f"{where} leakage_power when {state['when']}") * POWER
+               for state in data.leakage]
+    lines.append(f"    cell_leakage_power : {_number(sum(leakage) / len(leakage))};")
+    for state, value in zip(data.leakage, leakage):
         lines += ["    leakage_power () {", f"      when : \"{state['when']}\";",
-                  f"      value : {_number(state['value'] * POWER)};", "    }"]
+                  f"      value : {_number(value)};", "    }"]
 
     for pin, caps in data.inputs.items():
-        rise = caps["rise_capacitance"] * CAPACITANCE
-        fall = caps["fall_capacitance"] * CAPACITANCE
+        rise = _finite(caps["rise_capacitance"], f"{where} pin {pin} rise_capacitance") * CAPACITANCE
+        fall = _finite(caps["fall_capacitance"], f"{where} pin {pin} fall_capacitance") * CAPACITANCE
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {_number((rise + fall) / 2)};",
                   f"      rise_capacitance : {_number(rise)};",
@@ -175,8 +198,11 @@ def cell_group(data):
                   f"      max_transition : {_number(slews[-1])};"]
         for hidden in (h for h in data.hidden if h["pin"] == pin):
             lines += ["      internal_power () {", f"        when : \"{hidden['when']}\";"]
-            lines += _table("rise_power", names["hidden"], slews, loads, hidden["rise_power"], ENERGY, 8)
-            lines += _table("fall_power", names["hidden"], slews, loads, hidden["fall_power"], ENERGY, 8)
+            hidden_where = f"{where} pin {pin} internal_power when {hidden['when']}"
+            lines += _table("rise_power", names["hidden"], slews, loads, hidden["rise_power"], ENERGY, 8,
+                            hidden_where)
+            lines += _table("fall_power", names["hidden"], slews, loads, hidden["fall_power"], ENERGY, 8,
+                            hidden_where)
             lines.append("      }")
         lines.append("    }")
 
@@ -193,8 +219,9 @@ def cell_group(data):
                     lines += [f"        when : \"{entry['when']}\";",
                               f"        sdf_cond : \"{entry['sdf_cond']}\";"]
                 lines += [f"        timing_sense : {entry['sense']};", "        timing_type : combinational;"]
+                arc_where = f"{where} pin {output} timing from {pin}{' when ' + entry['when'] if entry['when'] else ''}"
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += _table(name, names["delay"], slews, loads, entry["tables"][name], TIME, 8)
+                    lines += _table(name, names["delay"], slews, loads, entry["tables"][name], TIME, 8, arc_where)
                 lines.append("      }")
         for (pin, out), entries in groups.items():
             if out != output:
@@ -203,8 +230,11 @@ def cell_group(data):
                 lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
                 if entry["when"]:
                     lines.append(f"        when : \"{entry['when']}\";")
+                power_where = (f"{where} pin {output} internal_power from {pin}"
+                               f"{' when ' + entry['when'] if entry['when'] else ''}")
                 for name in ("rise_power", "fall_power"):
-                    lines += _table(name, names["power"], slews, loads, entry["tables"][name], ENERGY, 8)
+                    lines += _table(name, names["power"], slews, loads, entry["tables"][name], ENERGY, 8,
+                                    power_where)
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -7,6 +7,7 @@ from scipy import integrate
 BAND = 1e-3             # share of VDD within which a node counts as at its rail
 STRETCH = 0.2e-9        # over which the integral must then stay flat
 FLAT = 0.01e-15         # J, largest change of the leakage-corrected integral over the stretch
+HOLDS = 3               # holds a window may take while a slow node still creeps
 
 
 class MeasureError(Exception):
@@ -126,17 +127,23 @@ class Window:
 def edge_window(t, nodes, targets, current, vdd, open_at, middle, stop, hold, leak_before, leak_after):
     """Energy window of one input edge.
 
-    The window closes a fixed hold time after the watched nodes settle, and the leakage-corrected
-    integral must then move by less than FLAT over STRETCH. Settled supply current rings from point to point
-    under trapezoidal integration, so it is never read from one sample.
+    The window closes a hold after the watched nodes settle, once the leakage-corrected integral
+    moves by less than FLAT over the STRETCH that follows. A floating node can creep past the first
+    hold, so the close moves out by a hold at a time, HOLDS times at most. Settled supply current
+    rings from point to point under trapezoidal integration, so it is never read from one sample.
     """
     settle = settled(t, nodes, targets, vdd, middle, stop)
-    close = settle + hold
-    if close + STRETCH > stop:
-        raise MeasureError(f"window closes at {close:.4g} s, too late for its flatness stretch before {stop:.4g} s")
-    drift = energy(t, current, vdd, close, close + STRETCH) - vdd * leak_after * STRETCH
-    if abs(drift) >= FLAT:
-        raise MeasureError(f"supply integral moves {drift * 1e15:.4f} fJ over the {STRETCH * 1e9:.1f} ns after the window")
+    for count in range(1, HOLDS + 1):
+        close = settle + count * hold
+        if close + STRETCH > stop:
+            raise MeasureError(f"window closes at {close:.4g} s after {count} of {HOLDS} holds, too late "
+                               f"for its flatness stretch before {stop:.4g} s")
+        drift = energy(t, current, vdd, close, close + STRETCH) - vdd * leak_after * STRETCH
+        if abs(drift) < FLAT:
+            break
+    else:
+        raise MeasureError(f"supply integral still moves {drift * 1e15:.4f} fJ over the {STRETCH * 1e9:.1f} ns "
+                           f"after {HOLDS} holds")
     supply = energy(t, current, vdd, open_at, close)
     leakage = vdd * (leak_before * (middle - open_at) + leak_after * (close - middle))
     return Window(open_at, close, supply, leakage, settle)

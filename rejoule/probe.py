@@ -80,10 +80,11 @@ def probe(corner_name, cell_names, jobs, build):
             jobs_list.append((cell, state, missing, points, render))
         results = session.points([(job[4], job[3]) for job in jobs_list], f"round {number}")
         for (cell, state, missing, points, _), result in zip(jobs_list, results):
-            for point, (position, (slew, load, plan)) in enumerate(zip(missing, points)):
+            for index, position in enumerate(missing):
+                slew, load, _ = points[2 * index]
                 try:
                     measured[cell.name, state, position] = characterise.measure_arc_point(
-                        cell, state, result.plot(point), plan, load, ops[cell.name, cell.corner.name])
+                        cell, state, result, points, index, ops[cell.name, cell.corner.name])
                 except (MeasureError, run.RunError) as error:
                     raise characterise.CharacteriseError(
                         f"probe point {cell.name} {characterise.arc_item(state)} at {slew * 1e9:g} ns, "

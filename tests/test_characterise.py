@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import characterise, kit, logic, probe, run
+from rejoule import characterise, kit, logic, measure, probe, run
 from rejoule.characterise import CharacteriseError
 
 CASES = Path(__file__).parent / "cases"
@@ -53,20 +53,31 @@ def test_axis_inserts_outside_an_interval_fail(entry):
 
 def test_step_follows_the_faster_of_ramp_and_transition():
     # a fast ramp sets the step
-    assert characterise.schedule(18.6e-12, 1e-9, 1e-9).step == pytest.approx(18.6e-12 / 0.6 / 50, rel=1e-3)
-    # a fast output sets it, in either edge
-    assert characterise.schedule(2.5e-9, 50e-12, 1e-9).step == pytest.approx(1e-12)
-    assert characterise.schedule(2.5e-9, 1e-9, 50e-12).step == pytest.approx(1e-12)
+    assert characterise.schedule(18.6e-12, True, 1e-9).step == pytest.approx(18.6e-12 / 0.6 / 50, rel=1e-3)
+    # a fast output sets it, on either edge
+    assert characterise.schedule(2.5e-9, True, 50e-12).step == pytest.approx(1e-12)
+    assert characterise.schedule(2.5e-9, False, 50e-12).step == pytest.approx(1e-12)
     # never above 20 ps
-    assert characterise.schedule(2.5e-9, 3e-9, 3e-9).step == pytest.approx(20e-12)
+    assert characterise.schedule(2.5e-9, True, 3e-9).step == pytest.approx(20e-12)
 
 
 def test_schedule_survives_six_digits():
-    plan = characterise.schedule(0.0966e-9, 0.123456789e-9, 0.98765e-9)
-    run.spice_numbers([plan.start, plan.stop, plan.step])
-    assert plan.start < plan.stop
-    first, second = plan.windows()
-    assert first[1] == second[0] and first[2] > characterise.HOLD_MIN
+    plan = characterise.schedule(0.0966e-9, False, 0.123456789e-9)
+    run.spice_numbers([plan.stop, plan.step])
+    open_at, stop, hold = plan.window()
+    assert open_at < characterise.LEAD < stop and hold > characterise.HOLD_MIN
+
+
+def test_schedule_has_room_for_every_hold():
+    # a node that settles as late as one hold allows still has room for every hold
+    expected = 0.2e-9
+    plan = characterise.schedule(0.0966e-9, True, expected)
+    latest = (characterise.LEAD + 0.0966e-9 / 0.6 + characterise.SETTLE_SPAN * expected
+              + characterise.SETTLE_MARGIN - plan.hold - measure.STRETCH)
+    assert latest + measure.HOLDS * plan.hold + measure.STRETCH <= plan.stop
+    quiet = characterise.quiet_schedule(0.0966e-9, False)
+    latest = characterise.LEAD + 0.0966e-9 / 0.6 + characterise.QUIET_SPAN - quiet.hold - measure.STRETCH
+    assert latest + measure.HOLDS * quiet.hold + measure.STRETCH <= quiet.stop
 
 
 def test_probe_positions():
@@ -93,7 +104,7 @@ def abort_render(aborts_always):
 
 
 def abort_points(count):
-    return [(0.1e-9, 1e-15, characterise.Schedule(0.1e-9, 1e-9, 3e-9, 1e-12)) for _ in range(count)]
+    return [(0.1e-9, 1e-15, characterise.Schedule(0.1e-9, True, 3e-9, 1e-12)) for _ in range(count)]
 
 
 def test_aborted_point_is_repeated_with_a_smaller_step(tmp_path):

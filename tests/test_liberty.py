@@ -147,3 +147,51 @@ def test_header_without_a_needed_attribute_stops(corner):
     broken.header = {k: v for k, v in corner.header.items() if k != "slew_derate_from_library"}
     with pytest.raises(liberty.WriteError, match="slew_derate_from_library"):
         liberty.header(broken, SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("where, mend, names", [
+    ("arc", lambda d, v: d.arcs[1]["tables"]["fall_transition"][1].__setitem__(0, v),
+     "sg13g2_test_1 at typ_1p20V_25C pin Y arc from B when A fall_transition holds"),
+    ("power", lambda d, v: d.arcs[0]["tables"]["rise_power"][0].__setitem__(1, v),
+     "sg13g2_test_1 at typ_1p20V_25C pin Y arc from A when B rise_power holds"),
+    ("hidden", lambda d, v: d.hidden[0]["fall_power"].__setitem__(2, v),
+     "sg13g2_test_1 at typ_1p20V_25C pin A internal_power when !B fall_power holds"),
+    ("capacitance", lambda d, v: d.inputs["B"].__setitem__("rise_capacitance", v),
+     "sg13g2_test_1 at typ_1p20V_25C pin B rise_capacitance holds"),
+    ("leakage", lambda d, v: d.leakage[2].__setitem__("value", v),
+     "sg13g2_test_1 at typ_1p20V_25C leakage_power when A&!B holds"),
+])
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+def test_writer_refuses_a_number_that_is_not_finite(where, mend, names, value):
+    data = cell_data()
+    mend(data, value)
+    with pytest.raises(liberty.WriteError, match=rf"^{names} {value}, not a finite number"):
+        liberty.cell_group(data)
+
+
+def test_writer_refuses_a_pin_without_capacitance_or_a_cell_without_leakage():
+    data = cell_data()
+    data.pins = ["A", "B"]
+    del data.inputs["A"]
+    with pytest.raises(liberty.WriteError, match="pins A have no capacitance"):
+        liberty.cell_group(data)
+    data = cell_data()
+    data.leakage = []
+    with pytest.raises(liberty.WriteError, match="no leakage state to write"):
+        liberty.cell_group(data)
+
+
+def test_default_transition_is_the_largest_of_the_states():
+    # the two states of B swap which is slower in delay between the first and the other slew rows;
+    # the transition of the group without when follows neither but the larger of the two
+    data = cell_data()
+    first, second = data.arcs[1], data.arcs[2]
+    first["tables"]["rise_transition"] = table(0.030)
+    second["tables"]["rise_transition"] = table(0.020)
+    second["tables"]["rise_transition"][0] = [v * 2.0 for v in second["tables"]["rise_transition"][0]]
+    ((*_, default),) = [entries for (pin, _), entries in liberty.arc_groups(data).items() if pin == "B"]
+    expected = np.maximum(np.asarray(first["tables"]["rise_transition"]),
+                          np.asarray(second["tables"]["rise_transition"]))
+    assert np.asarray(default["tables"]["rise_transition"]) == pytest.approx(expected)
+    assert np.asarray(default["tables"]["cell_rise"])[0] == pytest.approx(np.asarray(first["tables"]["cell_rise"])[0])
+    assert np.asarray(default["tables"]["cell_rise"])[2] == pytest.approx(np.asarray(second["tables"]["cell_rise"])[2])

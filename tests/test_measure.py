@@ -218,15 +218,29 @@ def test_edge_window_closes_on_an_rc_charge():
 
 
 def test_edge_window_flatness_limit():
+    # the last of the holds: just flat passes, just not flat fails the point
     settle = rc_settle()
     for share, fails in ((0.98, False), (1.02, True)):
         close = EDGE - TAU * math.log(share * FLAT / tail_drift(EDGE))
         assert tail_drift(close) == pytest.approx(share * FLAT)
+        hold = (close - settle) / measure.HOLDS
         if fails:
-            with pytest.raises(MeasureError, match=r"supply integral moves 0.010\d fJ over the 0.2 ns"):
-                rc_window(hold=close - settle)
+            with pytest.raises(MeasureError, match=r"supply integral still moves 0.010\d fJ over the 0.2 ns "
+                                                   rf"after {measure.HOLDS} holds"):
+                rc_window(hold=hold)
         else:
-            assert rc_window(hold=close - settle).close == pytest.approx(close)
+            assert rc_window(hold=hold).close == pytest.approx(close)
+
+
+def test_edge_window_takes_another_hold_while_not_flat():
+    # the drift after one hold is past the limit and after two within it
+    settle = rc_settle()
+    flat = EDGE - TAU * math.log(FLAT / tail_drift(EDGE))
+    hold = (flat - settle) / 1.5
+    assert tail_drift(settle + hold) > FLAT > tail_drift(settle + 2 * hold)
+    window = rc_window(hold=hold)
+    assert window.close == pytest.approx(settle + 2 * hold)
+    assert window.net == pytest.approx(VDD * charged(window.close - EDGE), rel=1e-4)
 
 
 def test_edge_window_leakage_split_at_middle():
@@ -274,43 +288,35 @@ def a21oi_b1(tmp_path_factory):
                  if state.pin == "B1" and state.side == SIDE)
     ends = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
     assert cell.slews[0] * 1e-9 == pytest.approx(SLEW) and ends[1] == pytest.approx(LOAD)
-    plan = characterise.pilot_schedule(SLEW)
-    pilot = characterise.arc_deck(cell, state, [(SLEW, load, plan) for load in ends], "pilot")
-    (result,), _ = run.run_decks([pilot], 2, build)
-    expected = characterise.expected_transitions(cell, state, result, SLEW, ends)
+    pilot_points = [(SLEW, load, characterise.pilot_schedule(SLEW, rising)) for load in ends for rising in (True, False)]
+    (result,), _ = run.run_decks([characterise.arc_deck(cell, state, pilot_points, "pilot")], 2, build)
+    expected = characterise.expected_transitions(cell, state, result, pilot_points, ends)
 
-    first_rising = cell.functions["Y"].evaluate({**dict(SIDE), "B1": True})
-    points = [(SLEW, load, characterise.schedule(SLEW, expected(load, first_rising),
-                                                 expected(load, not first_rising)))
-              for load in ends]
+    points = characterise.arc_points(cell, state, expected, [(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[-1])])
     (result,), _ = run.run_decks([characterise.arc_deck(cell, state, points, "arc")], 2, build)
-    plot = result.plot(1)
 
     edges = {}
-    for rising, bounds in zip((True, False), points[1][2].windows()):
-        edge = characterise.measure_edge(cell, plot, "B1", "Y", SIDE, rising, bounds, ops)
-        leak_after = ops[characterise.op_key({**dict(SIDE), "B1": rising})].current
-        edges["falling" if rising else "rising"] = (edge, leak_after)
-    return {"cell": cell, "state": state, "points": points, "plot": plot, "edges": edges}
+    for plot, plan in characterise.edge_pair(result, points, 1):
+        edge = characterise.measure_edge(cell, plot, "B1", "Y", SIDE, plan.rising, plan.window(), ops)
+        leak_after = ops[characterise.op_key({**dict(SIDE), "B1": plan.rising})].current
+        edges["falling" if plan.rising else "rising"] = (edge, leak_after, plot, plan)
+    return {"cell": cell, "state": state, "points": points, "edges": edges}
 
 
 def test_a21oi_windows_close(a21oi_b1):
-    plot = a21oi_b1["plot"]
-    t, current = plot["time"].real, plot["i(vdd)"].real
-    stop = a21oi_b1["points"][1][2].stop
-    for output, (edge, leak_after) in a21oi_b1["edges"].items():
+    for output, (edge, leak_after, plot, plan) in a21oi_b1["edges"].items():
+        t, current = plot["time"].real, plot["i(vdd)"].real
         window = edge.window
         assert edge.delay > 0 and edge.transition > 0, output
-        assert window.settle < window.close < stop - STRETCH, output
+        assert window.settle < window.close < plan.stop - STRETCH, output
         drift = measure.energy(t, current, VDD, window.close, window.close + STRETCH) - VDD * leak_after * STRETCH
         assert abs(drift) < FLAT, f"{output} output: integral moves {drift * 1e15:.5f} fJ after the close"
 
 
 def test_a21oi_settled_current_rings(a21oi_b1):
-    plot = a21oi_b1["plot"]
-    t = plot["time"].real
-    supply = measure.delivered(plot["i(vdd)"].real)
-    for output, (edge, leak_after) in a21oi_b1["edges"].items():
+    for output, (edge, leak_after, plot, _) in a21oi_b1["edges"].items():
+        t = plot["time"].real
+        supply = measure.delivered(plot["i(vdd)"].real)
         close = edge.window.close
         after = supply[(t >= close) & (t <= close + STRETCH)]
         steps = np.diff(after)
@@ -323,11 +329,10 @@ def test_a21oi_settled_current_rings(a21oi_b1):
 def test_a21oi_leakage_from_one_sample(a21oi_b1):
     # leakage read from one sample moves by more than FLAT with the sample's parity on at least
     # one edge, which is the hazard the window's .op leakage avoids
-    plot = a21oi_b1["plot"]
-    t = plot["time"].real
-    supply = measure.delivered(plot["i(vdd)"].real)
     spreads, notes = [], []
-    for output, (edge, _) in a21oi_b1["edges"].items():
+    for output, (edge, _, plot, _) in a21oi_b1["edges"].items():
+        t = plot["time"].real
+        supply = measure.delivered(plot["i(vdd)"].real)
         window = edge.window
         end = int(np.searchsorted(t, window.close))
         errors = [window.supply - VDD * supply[k] * (window.close - window.open) - window.net

@@ -59,7 +59,7 @@ def test_hidden_power_second_opinion(rejoule_a21oi, run_ngspice, tmp_path):
     numbers = (f"rejoule rise {rise * 1e15:.4f} fJ fall {fall * 1e15:.4f} fJ, second run "
                f"rise {second['hidden_rise'] * 1e15:.4f} fJ fall {second['hidden_fall'] * 1e15:.4f} fJ")
 
-    # seen: rise -2.2805 against -2.2141 fJ (3.0%), fall 2.9105 against 2.9141 fJ (0.1%). The rise
+    # seen: rise -2.2805 against -2.2141 fJ (3.0%), fall 2.9090 against 2.9141 fJ (0.2%). The rise
     # gap is net1 of the off stack still charging through MN1 after rejoule's window has closed.
     assert agrees(rise, second["hidden_rise"], HIDDEN_TOLERANCE), numbers
     assert agrees(fall, second["hidden_fall"], HIDDEN_TOLERANCE), numbers
@@ -76,7 +76,8 @@ def test_pin_capacitance_second_opinion(rejoule_a21oi, run_ngspice, tmp_path):
     numbers = (f"rejoule rise {rise * 1e15:.4f} fF fall {fall * 1e15:.4f} fF, second run "
                f"rise {second['pincap_rise'] * 1e15:.4f} fF fall {second['pincap_fall'] * 1e15:.4f} fF")
 
-    # seen: rise 2.2463 against 2.2309 fF (0.7%), fall 2.3788 against 2.3788 fF (below 0.01%)
+    # seen: rise 2.2462 against 2.2309 fF (0.7%), fall 2.3708 against 2.3788 fF (0.3%). The second
+    # run's falling edge follows its rising edge, while rejoule's starts from the settled state.
     assert agrees(rise, second["pincap_rise"], PINCAP_TOLERANCE), numbers
     assert agrees(fall, second["pincap_fall"], PINCAP_TOLERANCE), numbers
     assert not agrees(rise, second["pincap_fall"], PINCAP_TOLERANCE), numbers

@@ -147,11 +147,11 @@ def arc_load_energies(cell, state, slew, loads, jobs, build):
 
     rising_input = cell.functions[state.output].evaluate({**dict(state.side), state.pin: True})
     supplies = {}
-    for index, ((_, _, plan), load) in enumerate(zip(points, loads)):
-        bounds = plan.windows()[0 if rising_input else 1]
+    for index, load in enumerate(loads):
         try:
-            edge = characterise.measure_edge(cell, result.plot(index), state.pin, state.output, state.side,
-                                             rising_input, bounds, ops)
+            plot, plan = characterise.edge_pair(result, points, index)[0 if rising_input else 1]
+            edge = characterise.measure_edge(cell, plot, state.pin, state.output, state.side,
+                                             rising_input, plan.window(), ops)
         except (MeasureError, run.RunError) as error:
             raise InvariantError(f"{item} at {load * 1e12:g} pF: {error}") from error
         supplies[load] = edge.window.net

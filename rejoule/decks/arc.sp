@@ -2,13 +2,13 @@
 .lib cornerMOSlv.lib {section}
 .temp {temp}
 .param vdd={vdd}
-.param slew=0.1n load=1f t1={t1} t2=1n
+.param slew=0.1n load=1f t1={t1} first=0
 .param ramp={{slew/0.6}}
 
 {subckt}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-v{pin} {pin} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)
+v{pin} {pin} 0 pwl(0 {{first}} {{t1}} {{first}} {{t1+ramp}} {{vdd-first}})
 {side_sources}
 xdut {ports} {cell}
 cload {output} 0 {{load}}
@@ -22,20 +22,22 @@ set appendwrite
 * that ngspice can index
 compose slews values {slews} 0
 compose loads values {loads} 0
-compose starts values {starts} 0
+compose firsts values {firsts} 0
 compose stops values {stops} 0
 compose steps values {steps} 0
+* each point is one input edge, and its tran starts from the .op of the input's first
+* level, as if that state had been held indefinitely
 let k = 0
 while k < {points}
   echo rejoule point $&k
   let slew_k = slews[k]
   let load_k = loads[k]
-  let start_k = starts[k]
+  let first_k = firsts[k]
   let stop_k = stops[k]
   let step_k = steps[k]
   alterparam slew = $&slew_k
   alterparam load = $&load_k
-  alterparam t2 = $&start_k
+  alterparam first = $&first_k
   reset
   tran $&step_k $&stop_k 0 $&step_k
   let point = 0*time + k

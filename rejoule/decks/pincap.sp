@@ -2,13 +2,13 @@
 .lib cornerMOSlv.lib {section}
 .temp {temp}
 .param vdd={vdd}
-.param slew={slew} t1={t1} t2={start}
+.param slew=0.1n t1={t1} first=0
 .param ramp={{slew/0.6}}
 
 {subckt}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-v{pin} {pin} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} {{t2}} {{vdd}} {{t2+ramp}} 0)
+v{pin} {pin} 0 pwl(0 {{first}} {{t1}} {{first}} {{t1+ramp}} {{vdd-first}})
 {side_sources}
 xdut {ports} {cell}
 {loads}
@@ -18,10 +18,30 @@ xdut {ports} {cell}
 .control
 set num_threads=1
 set appendwrite
-echo rejoule point 0
-tran {step} {stop} 0 {step}
-let point = 0*time
-write deck.raw
+* each list ends with a spare 0, so that a deck of one point still makes vectors
+* that ngspice can index
+compose slews values {slews} 0
+compose firsts values {firsts} 0
+compose stops values {stops} 0
+compose steps values {steps} 0
+* each point is one input edge, and its tran starts from the .op of the input's first
+* level, as if that state had been held indefinitely
+let k = 0
+while k < {points}
+  echo rejoule point $&k
+  let slew_k = slews[k]
+  let first_k = firsts[k]
+  let stop_k = stops[k]
+  let step_k = steps[k]
+  alterparam slew = $&slew_k
+  alterparam first = $&first_k
+  reset
+  tran $&step_k $&stop_k 0 $&step_k
+  let point = 0*time + k
+  write deck.raw
+  destroy all
+  let k = k + 1
+end
 * exit 0 whatever the last point did, so that a failed last point fails alone, by its own
 * part of the log and its plot
 quit 0

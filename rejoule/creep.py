@@ -1,0 +1,303 @@
+import datetime
+import math
+import subprocess
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import characterise, kit, measure, run
+from .characterise import CharacteriseError
+from .measure import MeasureError
+
+HOLDS = (10e-6, 100e-6, 1e-3)   # s, the long runs of an edge, tried in turn until it settles
+NEAR = 1e-3                     # V from the final state's .op within which a node has settled
+SAMPLES = 1000                  # the largest step after the edge is the hold over this
+PACE = 1.5                      # hidden-run steps between the pacing corners
+
+
+@dataclass
+class Creep:
+    cell: str
+    pin: str
+    when: str
+    rising: bool
+    floating: list
+    written: float = math.nan   # J, the library's hidden power of this edge
+    close: float = math.nan     # s, where the hidden run's window closes
+    energy: float = math.nan    # J from the close to the end, less the final state's leakage
+    settle: float = math.nan    # s from the input's midpoint until every node is within NEAR
+    hold: float = math.nan      # s, the run that settled
+    failure: str = ""
+    result: run.Result = field(default=None, repr=False)
+
+    @property
+    def edge(self):
+        return "rise" if self.rising else "fall"
+
+
+@dataclass
+class Pick:
+    state: object            # characterise's hidden state
+    rising: bool
+    row: Creep
+    plan: characterise.Schedule = None
+    load: float = None       # F on every output, as in the hidden run
+
+
+# which edges
+
+def floating_nets(cell, levels):
+    driven = characterise.driven_nodes(cell, levels)
+    return [net for net in cell.internal if net not in driven]
+
+
+def picks(cell):
+    """Every edge of a hidden state after which an internal net floats."""
+    found = []
+    for state in characterise._hidden(cell):
+        for rising in (True, False):
+            nets = floating_nets(cell, {**dict(state.side), state.pin: rising})
+            if nets:
+                found.append(Pick(state, rising, Creep(cell.name, state.pin, state.when, rising, nets)))
+    return found
+
+
+# deck
+
+def corners(plan):
+    """Pacing corners from the input's first corner to the end of the hidden run, with the
+    input's own corners among them."""
+    ramp = plan.slew / 0.6
+    gap = ramp / math.ceil(ramp / (PACE * plan.step))
+    times = [0.0]
+    k = 0
+    while characterise.LEAD + k * gap <= plan.stop:
+        times.append(characterise.LEAD + k * gap)
+        k += 1
+    pairs = [f"{time:.9g} 0" for time in times]
+    return "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
+
+
+def creep_deck(cell, state, plan, load, hold, tag="creep"):
+    fields = characterise._bench(cell, state.pin, state.side)
+    fields.update(slew=f"{plan.slew:.9g}", first="0" if plan.rising else f"{cell.corner.vdd:g}",
+                  edge="rise" if plan.rising else "fall", corners=corners(plan),
+                  loads=characterise.quiet_loads(cell, load),
+                  step=f"{plan.step:.9g}", stop=f"{hold:.9g}", largest=f"{hold / SAMPLES:.9g}")
+    name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}_{fields['edge']}_{hold * 1e6:g}us"
+    return run.Deck(name, run.render("creep.sp", **fields), [hold])
+
+
+# measurement
+
+def settle_time(t, nodes, targets):
+    """Earliest time from which every node stays within NEAR of its target to the end of the run;
+    None when one is outside at the end."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2:
+        raise MeasureError("the run has fewer than two time points")
+    outside = np.zeros(t.size, dtype=bool)
+    for name, target in targets.items():
+        if name not in nodes:
+            raise MeasureError(f"no waveform for {name}")
+        wave = np.asarray(nodes[name], dtype=float)
+        if wave.shape != t.shape:
+            raise MeasureError(f"{name} has {wave.size} samples against {t.size} time points")
+
+        # written so that a NaN sample counts as outside
+        outside |= ~(np.abs(wave - target) <= NEAR)
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return float(t[0])
+    return float(t[np.nonzero(outside)[0][-1] + 1])
+
+
+def fine_enough(t, start, stop, step):
+    """The run steps no coarser than step between start and stop."""
+    t = np.asarray(t, dtype=float)
+    inside = t[(t >= start) & (t <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"no time points between {start:.4g} s and {stop:.4g} s")
+    largest = float(np.diff(inside).max())
+    if largest > step:
+        raise MeasureError(f"steps of up to {largest:.4g} s between {start:.4g} s and {stop:.4g} s, "
+                           f"coarser than the hidden run's {step:.4g} s")
+
+
+def creep_energy(t, current, vdd, close, end, leak_after):
+    return measure.energy(t, current, vdd, close, end) - vdd * leak_after * (end - close)
+
+
+def read_run(cell, pick, ops, plot):
+    """((settling time, creep energy), {}) of a long run, or (None, each late node's offset at
+    the end) while a node is still off its .op."""
+    state, plan, row = pick.state, pick.plan, pick.row
+    ports = {p.lower() for p in cell.cdl.ports}
+    after = ops[characterise.op_key({**dict(state.side), state.pin: pick.rising})]
+    vectors = [f"v({state.pin.lower()})"] + [characterise.node_vector(net, ports) for net in
+                                             [o.lower() for o in cell.outputs] + cell.internal]
+    t = plot["time"].real
+    nodes, targets = {}, {}
+    for vector in vectors:
+        name = vector[2:-1]
+        if name not in after.voltages:
+            raise MeasureError(f"the .op of {cell.when_state(after.levels)} has no voltage for {name}")
+        if vector not in plot.names:
+            raise MeasureError(f"the run saved no {vector}")
+        nodes[name] = plot[vector].real
+        targets[name] = after.voltages[name]
+
+    fine_enough(t, characterise.LEAD, min(plan.stop, t[-1]), plan.step)
+    threshold = characterise.thresholds(cell.corner)["in_rise" if pick.rising else "in_fall"]
+    middle = measure.crossing(t, nodes[state.pin.lower()], threshold * cell.corner.vdd, pick.rising, 0.0,
+                              plan.stop)
+    after_edge = t >= middle
+    settle = settle_time(t[after_edge], {name: wave[after_edge] for name, wave in nodes.items()}, targets)
+    if settle is None:
+        return None, {name: float(nodes[name][-1] - targets[name]) for name in targets
+                      if not abs(nodes[name][-1] - targets[name]) <= NEAR}
+    energy = creep_energy(t, plot["i(vdd)"].real, cell.corner.vdd, row.close, float(t[-1]), after.current)
+    return (settle - middle, energy), {}
+
+
+def _close_windows(session, cell, ops, chosen):
+    """Window close and hidden power of each edge from the project's own hidden run, which is
+    the library's deck, so its cache entry is shared with the build."""
+    quiet = characterise.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
+    states = list(dict.fromkeys(pick.state for pick in chosen))
+    results = session.points([(characterise.renderer(characterise.hidden_deck, cell, state, "hidden"), quiet)
+                              for state in states], "hidden")
+    for pick in chosen:
+        result = results[states.index(pick.state)]
+        try:
+            plot, plan = characterise.edge_pair(result, quiet, 0)[0 if pick.rising else 1]
+            edge = characterise.measure_edge(cell, plot, pick.state.pin, None, pick.state.side, pick.rising,
+                                             plan.window(), ops)
+        except (MeasureError, run.RunError, CharacteriseError) as error:
+            pick.row.failure = f"hidden run: {error}"
+            continue
+        pick.plan, pick.load = plan, quiet[0][1]
+        pick.row.written = edge.window.net
+        pick.row.close = edge.window.close
+
+
+def measure_edges(session, cell, ops, chosen):
+    """Fill each pick's row, from its hidden run and its long runs."""
+    _close_windows(session, cell, ops, chosen)
+    pending = [pick for pick in chosen if not pick.row.failure]
+    for number, hold in enumerate(HOLDS):
+        if not pending:
+            break
+        results = session.points([(_renderer(cell, pick, hold), [(pick.plan.slew, pick.load, pick.plan)])
+                                  for pick in pending], f"{_duration(hold)} hold")
+        still = []
+        for pick, result in zip(pending, results):
+            try:
+                outcome, late = read_run(cell, pick, ops, result.plot(0))
+            except (MeasureError, run.RunError) as error:
+                pick.row.failure = f"{_duration(hold)} run: {error}"
+                continue
+            if outcome is None:
+                if number == len(HOLDS) - 1:
+                    off = ", ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in late.items())
+                    pick.row.failure = (f"not settled within {NEAR * 1e3:g} mV of the .op after {len(HOLDS)} runs, "
+                                        f"the last {_duration(hold)} long ({off})")
+                else:
+                    still.append(pick)
+                continue
+            pick.row.settle, pick.row.energy = outcome
+            pick.row.hold = hold
+            pick.row.result = result
+        pending = still
+    return [pick.row for pick in chosen]
+
+
+def _renderer(cell, pick, hold):
+    """A render(points, tag) for Session.points; a repeat of an aborted run brings a point with
+    a smaller step."""
+    def render(points, tag):
+        _, load, plan = points[0]
+        return creep_deck(cell, pick.state, plan, load, hold, f"creep_{tag}" if tag else "creep")
+    return render
+
+
+def creep(corner_name, cell_names, jobs, build):
+    corner = kit.corner(corner_name)
+    cells = [characterise.load_cell(name, corner) for name in cell_names]
+    session = characterise.Session(jobs, build, "creep ")
+    data = {(cell.name, corner.name): characterise.new_data(cell) for cell in cells}
+    ops_by_cell = session.leakage(cells, data)
+    rows = {}
+    for cell in cells:
+        chosen = picks(cell)
+        ops = ops_by_cell.get((cell.name, corner.name))
+        if ops is None:
+            why = "; ".join(miss["reason"] for miss in data[cell.name, corner.name].misses)
+            for pick in chosen:
+                pick.row.failure = f"leakage run: {why}"
+            rows[cell.name] = [pick.row for pick in chosen]
+            continue
+        rows[cell.name] = measure_edges(session, cell, ops, chosen) if chosen else []
+    return rows, session.tallies
+
+
+# report
+
+def _number(value, scale, digits):
+    if math.isnan(value):
+        return "failed"
+    text = f"{value * scale:.{digits}f}"
+    return text[1:] if float(text) == 0 else text
+
+
+def _duration(seconds):
+    return f"{seconds * 1e3:g} ms" if seconds >= 1e-3 else f"{seconds * 1e6:g} us"
+
+
+def report(corner_name, rows, tallies, command):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
+    holds = ", then ".join(_duration(hold) for hold in HOLDS)
+    lines = [
+        f"# Creep energy at {corner_name}",
+        "",
+        f"Run: `{command}` on commit {commit or 'unknown'}{' with local changes to rejoule/' if status else ''},"
+        f" {datetime.date.today().isoformat()}. Cells: {', '.join(rows)}.",
+        f"Points {sum(t.points for t in tallies)}, of which {sum(t.simulated_points for t in tallies)} "
+        f"were simulated in {sum(t.ngspice_cpu for t in tallies) / 60:.1f} ngspice CPU minutes.",
+        "",
+        "An internal net that floats after an input edge keeps creeping through leakage long after the",
+        "energy window has closed. The supply energy it draws after the close is left out of every table",
+        "of the library, as it is in the sign-off tool's simulation. This report gives its size for every",
+        "edge of a hidden state after which a net floats, at the table's smallest slew and load.",
+        "",
+        "Each edge is a transient of its own from the `.op` of its initial state, with gear integration.",
+        "Up to the end of the hidden-power run its step is no coarser than that run's, and after it the",
+        f"simulator's own. An edge runs for {holds}, each run afresh from the `.op`,",
+        f"until every node is within {NEAR * 1e3:g} mV of the final state's `.op`. An edge that has not",
+        "settled by the end of the last run fails.",
+        "",
+        "The window closes where it does in the library's own hidden-power run of the same edge. The creep",
+        "energy is the supply energy from that close to the end of the run, less the final state's `.op`",
+        "leakage over the same time. A negative figure means that the supply delivers less than that",
+        "leakage while the net creeps. The settling time runs from the input's midpoint.",
+        "",
+        "| cell | pin | when | edge | floating nets | creep energy (fJ) | settling time (us) | written hidden power (fJ) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    failures, quiet = [], []
+    for cell, found in rows.items():
+        if not found:
+            quiet.append(cell)
+        for row in found:
+            lines.append(f"| {row.cell} | {row.pin} | {row.when} | {row.edge} | {', '.join(row.floating)} | "
+                         f"{_number(row.energy, 1e15, 3)} | {_number(row.settle, 1e6, 1)} | "
+                         f"{_number(row.written, 1e15, 3)} |")
+            if row.failure:
+                failures.append(f"- {row.cell} {row.pin} {row.edge} when {row.when}: {row.failure}")
+    if quiet:
+        lines += ["", f"No hidden state of {', '.join(quiet)} leaves a net floating."]
+    if failures:
+        lines += ["", "Failed edges:", ""] + failures
+    return "\n".join(lines) + "\n"

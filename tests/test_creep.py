@@ -1,0 +1,198 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from rejoule import characterise, creep, kit, measure
+from rejoule.measure import MeasureError
+
+VDD = 1.2
+NEAR = creep.NEAR
+
+
+@pytest.fixture(scope="module")
+def a21oi():
+    return characterise.load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
+
+
+# which edges
+
+def test_picks_a21oi(a21oi):
+    found = [(p.row.pin, p.row.when, p.row.edge, p.row.floating) for p in creep.picks(a21oi)]
+    assert found == [
+        ("A1", "!A2&!B1", "rise", ["net1"]), ("A1", "!A2&!B1", "fall", ["net1"]),
+        ("A1", "!A2&B1", "fall", ["net1"]),
+        ("A1", "A2&B1", "rise", ["net2"]),
+        ("A2", "!A1&!B1", "fall", ["net1"]),
+        ("A2", "!A1&B1", "fall", ["net1"]),
+        ("A2", "A1&B1", "rise", ["net2"]),
+        ("B1", "A1&A2", "rise", ["net2"]), ("B1", "A1&A2", "fall", ["net2"]),
+    ]
+
+
+def test_picks_buf_8_none():
+    cell = characterise.load_cell("sg13g2_buf_8", kit.corner("typ_1p20V_25C"))
+    assert creep.picks(cell) == []
+
+
+# settling to the .op
+
+def creeping(end_offset, span=100e-6, tau=10e-6):
+    """A node approaching 0.6 V from 0.5 V, which ends end_offset from it."""
+    t = np.linspace(0.0, span, 2001)
+    start = 0.1
+    rate = math.log(start / end_offset) / span
+    return t, 0.6 - start * np.exp(-rate * t)
+
+
+def test_settle_time_just_inside_near():
+    t, wave = creeping(0.999 * NEAR)
+    settle = creep.settle_time(t, {"net2": wave, "y": np.zeros_like(t)}, {"net2": 0.6, "y": 0.0})
+    assert settle is not None
+    index = np.searchsorted(t, settle)
+    assert abs(wave[index] - 0.6) <= NEAR < abs(wave[index - 1] - 0.6)
+
+
+def test_settle_time_just_outside_near():
+    t, wave = creeping(1.001 * NEAR)
+    assert creep.settle_time(t, {"net2": wave, "y": np.zeros_like(t)}, {"net2": 0.6, "y": 0.0}) is None
+
+
+def test_settle_time_counts_a_late_excursion():
+    t = np.linspace(0.0, 10e-6, 101)
+    wave = np.full_like(t, 0.6)
+    wave[50] = 0.6 + 1.5 * NEAR
+    assert creep.settle_time(t, {"net1": wave}, {"net1": 0.6}) == t[51]
+
+
+def test_settle_time_garbled_inputs_fail():
+    t = np.linspace(0.0, 10e-6, 101)
+    wave = np.full_like(t, 0.6)
+    with pytest.raises(MeasureError, match="no waveform for net1"):
+        creep.settle_time(t, {"net2": wave}, {"net1": 0.6})
+    with pytest.raises(MeasureError, match="100 samples against 101"):
+        creep.settle_time(t, {"net1": wave[:-1]}, {"net1": 0.6})
+    with pytest.raises(MeasureError, match="fewer than two"):
+        creep.settle_time(t[:1], {"net1": wave[:1]}, {"net1": 0.6})
+    wave[-1] = np.nan
+    assert creep.settle_time(t, {"net1": wave}, {"net1": 0.6}) is None
+
+
+# the fine part of the run
+
+def test_fine_enough_limit():
+    step = 0.62e-12
+    for share, fails in ((0.999, False), (1.001, True)):
+        t = np.concatenate(([0.0], 0.1e-9 + np.arange(100) * share * step, [1e-6]))
+        if fails:
+            with pytest.raises(MeasureError, match="coarser than the hidden run's"):
+                creep.fine_enough(t, 0.1e-9, 0.1e-9 + 99 * share * step, step)
+        else:
+            creep.fine_enough(t, 0.1e-9, 0.1e-9 + 99 * share * step, step)
+
+
+def test_fine_enough_without_points_fails():
+    with pytest.raises(MeasureError, match="no time points"):
+        creep.fine_enough(np.array([0.0, 1e-6]), 0.1e-9, 4e-9, 0.62e-12)
+
+
+def test_pacing_corners_hold_the_input_corners(a21oi):
+    plan = characterise.quiet_schedule(0.0186e-9, True)
+    times = [float(x) for x in creep.corners(plan).replace("+", " ").split()[::2]]
+    ramp = plan.slew / 0.6
+    assert times[0] == 0.0 and times[1] == pytest.approx(characterise.LEAD, rel=1e-9, abs=0)
+    assert min(abs(x - characterise.LEAD - ramp) for x in times) < 1e-18
+    assert np.all(np.diff(times) > 0)
+    assert max(np.diff(times[1:])) <= creep.PACE * plan.step and times[-1] <= plan.stop
+
+
+# creep energy
+
+def test_creep_energy_sign_and_leakage():
+    # ngspice's sign: a supply that delivers 20 pA reads -20 pA
+    t = np.linspace(0.0, 10e-6, 1001)
+    current = np.full_like(t, -20e-12)
+    got = creep.creep_energy(t, current, VDD, 1e-9, 10e-6, 18.5e-12)
+    assert got == pytest.approx(VDD * 1.5e-12 * (10e-6 - 1e-9), rel=1e-9, abs=0)
+    assert creep.creep_energy(t, current, VDD, 1e-9, 10e-6, 21.5e-12) == pytest.approx(-got, rel=1e-9, abs=0)
+
+
+def test_report_prints_no_number_for_a_failed_edge():
+    done = creep.Creep("sg13g2_a21oi_1", "B1", "A1&A2", True, ["net2"], written=-0.46e-15, close=1.1e-9,
+                       energy=0.25e-15, settle=55.6e-6, hold=100e-6)
+    failed = creep.Creep("sg13g2_a21oi_1", "B1", "A1&A2", False, ["net2"], written=1.17e-15, close=1.3e-9,
+                         failure="not settled")
+    text = creep.report("typ_1p20V_25C", {"sg13g2_a21oi_1": [done, failed], "sg13g2_buf_8": []}, [], "test")
+    assert "| sg13g2_a21oi_1 | B1 | A1&A2 | rise | net2 | 0.250 | 55.6 | -0.460 |" in text
+    assert "| sg13g2_a21oi_1 | B1 | A1&A2 | fall | net2 | failed | failed | 1.170 |" in text
+    assert "- sg13g2_a21oi_1 B1 fall when A1&A2: not settled" in text
+    assert "No hidden state of sg13g2_buf_8 leaves a net floating." in text
+
+
+# a21oi_1 B1 rising under A1&A2
+
+@pytest.fixture(scope="module")
+def b1_rise(a21oi, tmp_path_factory):
+    build = tmp_path_factory.mktemp("creep")
+    session = characterise.Session(2, build)
+    data = {(a21oi.name, a21oi.corner.name): characterise.new_data(a21oi)}
+    ops = session.leakage([a21oi], data)[a21oi.name, a21oi.corner.name]
+    chosen = b1_rise_pick(a21oi)
+    (row,) = creep.measure_edges(session, a21oi, ops, [chosen])
+    return {"session": session, "ops": ops, "pick": chosen, "row": row}
+
+
+def b1_rise_pick(cell):
+    return next(p for p in creep.picks(cell) if p.row.pin == "B1" and p.rising)
+
+
+def test_b1_rise_creep_energy(b1_rise):
+    row = b1_rise["row"]
+    assert not row.failure, row.failure
+    assert row.hold == 100e-6 and 10e-6 < row.settle < 100e-6
+
+    plot = row.result.plot(0)
+    t = plot["time"].real
+    leak = b1_rise["ops"][characterise.op_key({"A1": True, "A2": True, "B1": True})].current
+    excess = measure.delivered(plot["i(vdd)"].real) - leak
+
+    # by hand: the excess current read at a few times per decade, joined by straight lines
+    times = np.array([row.close, 1e-8, 1e-7, 1e-6, 2e-6, 5e-6, 1e-5, 2e-5, 3e-5, 4e-5, 5e-5, 6e-5, 8e-5, 1e-4])
+    by_hand = VDD * np.trapezoid(np.interp(times, t, excess), times)
+    assert row.energy == pytest.approx(by_hand, rel=0.1, abs=0)
+
+    # the first microsecond alone, at about 14.5 pA over the leakage, is a floor for the whole,
+    # because the excess stays positive for tens of microseconds and dips only a little after that
+    first = (t >= row.close) & (t <= 1e-6)
+    assert 14e-12 < excess[first].min() and excess[first].max() < 15.5e-12
+    assert row.energy > VDD * excess[first].min() * (1e-6 - row.close) > 0
+
+
+def test_b1_rise_long_run_matches_the_hidden_run(a21oi, b1_rise):
+    # up to the close, the long run draws what the hidden run's window holds
+    row, ops = b1_rise["row"], b1_rise["ops"]
+    plot = row.result.plot(0)
+    t, current = plot["time"].real, plot["i(vdd)"].real
+    middle = measure.crossing(t, plot["v(b1)"].real, VDD / 2, True, 0.0, row.close)
+    leakage = VDD * (ops[characterise.op_key({"A1": True, "A2": True, "B1": False})].current
+                     * (middle - characterise.LEAD / 2)
+                     + ops[characterise.op_key({"A1": True, "A2": True, "B1": True})].current * (row.close - middle))
+    window = measure.energy(t, current, VDD, characterise.LEAD / 2, row.close) - leakage
+    assert abs(window - row.written) < measure.FLAT
+
+
+def test_b1_rise_missing_node_fails(a21oi, b1_rise):
+    plot = b1_rise["row"].result.plot(0)
+    names = [name for name in plot.names if name != "v(xdut.net2)"]
+    garbled = dataclasses.replace(plot, names=names, data={n: plot.data[n] for n in names})
+    with pytest.raises(MeasureError, match=r"saved no v\(xdut.net2\)"):
+        creep.read_run(a21oi, b1_rise["pick"], b1_rise["ops"], garbled)
+
+
+def test_unsettled_after_the_last_run_fails(a21oi, b1_rise, monkeypatch):
+    # net2 creeps for tens of microseconds, so two runs of tens of nanoseconds leave it unsettled
+    monkeypatch.setattr(creep, "HOLDS", (20e-9, 40e-9))
+    (row,) = creep.measure_edges(b1_rise["session"], a21oi, b1_rise["ops"], [b1_rise_pick(a21oi)])
+    assert row.failure.startswith("not settled within 1 mV of the .op after 2 runs, the last 0.04 us long (xdut.net2 ")
+    assert math.isnan(row.energy) and math.isnan(row.settle) and row.result is None

@@ -28,6 +28,7 @@ Other targets:
 | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_buf_8` | one corner and cell, merged with the library's other cell files |
 | `make liberty` | copies the built typical library to `liberty/`, the committed sample |
 | `make probe` | the off-grid probe, which writes `reports/probe-typ_1p20V_25C.md` |
+| `make creep` | the creep energy of floating nets after the window, which writes `reports/creep-typ_1p20V_25C.md` |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
 | `make clean-cache` | removes the simulation cache |
 
@@ -59,13 +60,18 @@ the binary raw file with `rejoule/raw.py`.
 | template | run | points in one deck |
 |---|---|---|
 | `leak.sp` | `.op` of every full input state, which is also the DC truth table | every state |
-| `arc.sp` | one arc state (input pin and side state), both input edges | every grid point |
-| `hidden.sp` | one input toggling with every output held | every slew |
-| `pincap.sp` | charge from the input source over both edges | one |
+| `arc.sp` | one arc state (input pin and side state) | both input edges of every grid point |
+| `hidden.sp` | one input toggling with every output held | both input edges at every slew |
+| `pincap.sp` | charge from the input source | both input edges |
 | `rc.sp` | a capacitor charged and discharged through a resistor | every resistance |
 
 The points of a deck run in a `.control` loop of `alterparam`, `reset` and `tran`, and each plot
-is appended to one raw file together with its point index. The kit's `.spiceinit` is copied beside
+is appended to one raw file together with its point index. A point is one input edge, and its
+transient starts from the `.op` of the input's first level, as if that state had been held
+indefinitely. The energy of an edge then does not depend on how long the previous level was held,
+which matters where an internal node floats. With A1 and A2 of a21oi_1 high, net2 creeps up to
+1.17 V for tens of microseconds after B1 rises, and a falling B1 edge 2 ns after the rising one
+draws 0.46 fJ against 1.22 fJ after a long hold (`tests/test_settled_edges.py`). The kit's `.spiceinit` is copied beside
 every deck, and each worker of the process pool has its own run folder and runs ngspice with one
 thread. A point fails when ngspice exits non-zero, when its part of the log holds an error,
 "aborted" or "timestep too small", when its plot is missing, out of order or ends before its stop
@@ -88,9 +94,10 @@ numbers are computed again from the raw files on every build.
 
 The driver is a straight ramp from rail to rail whose 20% to 80% time is the table's input
 transition. A pilot run of each arc state at the fastest slew and the smallest and largest load
-gives the expected output transition against load. Each point's maximum time step is one fiftieth
-of the faster of its input ramp and its expected output transition, at most 20 ps, and its window
-after each edge is twelve expected transitions plus 1.5 ns.
+gives the expected output transition against load. Each edge's maximum time step is one fiftieth
+of the faster of its input ramp and its own expected output transition, at most 20 ps. Its
+transient runs twelve expected transitions plus 1.5 ns past the ramp, and two holds more, so that
+the energy window has room for every hold it may take.
 
 ### Measurements
 
@@ -113,9 +120,15 @@ The energy window opens before the input moves. It closes a hold time after ever
 final input state connects to a rail through conducting transistors is within 0.1% of that rail.
 The hold is 1 ns plus three expected output transitions, because a floating stack node (net1 of
 a21oi_1 with A2 low) creeps for about a nanosecond after an edge. The leakage-corrected integral
-must then change by less than 0.01 fJ over a further 0.2 ns, or the point fails. The settled supply
-current is never read from one sample, because trapezoidal integration leaves it alternating from
-point to point.
+must then change by less than 0.01 fJ over a further 0.2 ns. Where it still moves, the close is
+moved out by one hold at a time, three holds at most, and the point fails only when the last hold
+is not flat either. The settled supply current is never read from one sample, because trapezoidal
+integration leaves it alternating from point to point.
+
+A floating node keeps creeping after the window has closed, and that energy is in no table, as in
+sign-off's own simulation. `make creep` measures it for every hidden state whose final state
+leaves a net floating, by a long gear-integrated run of each edge, and `reports/creep-typ_1p20V_25C.md`
+states it as an omission with its size.
 
 Leakage power counts the inputs' sources as well as VDD, because the gate current drawn from a high
 input is dissipated in the cell (most of a21oi_1's leakage with every input high). The
@@ -125,14 +138,26 @@ Energies keep their sign. The sum of rise_power and fall_power of every output a
 positive at every point, and a sum that is not stops the write of that cell and names the arc.
 Pin capacitance is measured at 0.1 ns input transition with the other inputs in a state that
 sensitises nothing, or, where no such state exists (buf_8), with the output switching into the
-smallest grid load, averaged over the sensitising states.
+smallest grid load, averaged over the sensitising states. A pin whose measurement fails in any of
+its states gets no capacitance.
+
+Every number written must be finite, and the writer refuses any other with the cell, pin and table
+named. A failed measurement leaves its table out and never writes a default: an arc with a failed
+point is left out of its cell, and a cell with a pin that has no capacitance, or with no leakage
+state, is left out of the library. The cells step and the merge print every cell left out with its
+reasons, and the merge ends with a count. Such a cell stands in `signoff/pending` by name with its
+reason.
 
 ### Arcs and tables
 
 For each input and each side state under which the output depends on it, the cell has one arc
 state. A pin with several sensitising states gets one timing group per state with `when` and
 `sdf_cond`, and one group without `when` that holds, at every point, the delay of the slowest
-state and that state's transition, and the mean internal energy of the states. A pin with one
+state, the largest transition of the states and their mean internal energy. The transition is
+taken apart from the delay, because two states can tie on delay and differ in transition, and a
+table that followed the slowest state would jump between them from point to point. At a21oi_1 B1,
+1.8371 ns and 9.4 fF, the direct runs of `tests/cases/second_b1_fall_a21oi_1.sp` give A1&!A2 and
+!A1&!A2 delays of 297.2 and 297.1 ps with fall transitions of 323.6 and 291.4 ps. A pin with one
 sensitising state (a21oi_1 A1 and A2, buf_8 A) gets a single group without `when`, because its
 condition would only restate the function. Hidden power is written on each input pin under `when`
 for every side state in which the outputs hold.
