@@ -1,7 +1,7 @@
 # Creep energy at typ_1p20V_25C
 
-Run: `python -m rejoule creep --corner typ_1p20V_25C --cells sg13g2_a21oi_1 sg13g2_buf_8 --jobs 2 --report reports/creep-typ_1p20V_25C.md` on commit b4fe8f3 with local changes to rejoule/, 2026-12-20. Cells: sg13g2_a21oi_1, sg13g2_buf_8.
-Points 167, of which 17 were simulated in 1.1 ngspice CPU minutes.
+Run: `python -m rejoule creep --corner typ_1p20V_25C --cells sg13g2_a21oi_1 sg13g2_buf_8 --jobs 8 --report reports/creep-typ_1p20V_25C.md` on commit d081023, 2026-12-20. Cells: sg13g2_a21oi_1, sg13g2_buf_8.
+Points 167, of which 0 were simulated in 0.0 ngspice CPU minutes.
 
 An internal net that floats after an input edge keeps creeping through leakage long after the
 energy window has closed. The supply energy it draws after the close is left out of every table
