@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,6 +9,7 @@ import pytest
 
 CASES = Path(__file__).parent / "cases"
 NGSPICE_TIMEOUT = 300
+FIGURE = re.compile(r"^(second|flat) (\w+) = ([-+0-9.eE]+)\s*$")
 
 
 def _spiceinit():
@@ -53,3 +56,24 @@ def _run_ngspice(deck_path, folder):
 def run_ngspice():
     """Run a deck with `ngspice -b` in its own folder and return that folder."""
     return _run_ngspice
+
+
+def _deck_figures(deck, folder):
+    """Run a deck of tests/cases and return what it printed as `KIND NAME = VALUE`, by kind."""
+    folder = _run_ngspice(CASES / deck, folder)
+    log = (folder / f"{Path(deck).stem}.log").read_text()
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    assert not errors, "\n".join(errors)
+    figures = {"second": {}, "flat": {}}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)][match.group(2)] = float(match.group(3))
+    assert all(math.isfinite(v) for kind in figures.values() for v in kind.values()), f"{deck} printed {figures}"
+    return figures
+
+
+@pytest.fixture(scope="session")
+def deck_figures():
+    """Run a deck of tests/cases in a folder of its own and return the figures it printed."""
+    return _deck_figures

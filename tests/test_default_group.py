@@ -1,17 +1,12 @@
 import bisect
-import math
-import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from rejoule import characterise, kit, liberty, tables
 
-CASES = Path(__file__).parent / "cases"
 DECK = "second_b1_fall_a21oi_1.sp"
 CELL = "sg13g2_a21oi_1"
-VALUE = re.compile(r"^second (\w+) = ([-+0-9.eE]+)\s*$")
 
 # point of the direct runs and its grid neighbours (ns, pF)
 SLEW = 1.8371
@@ -50,20 +45,12 @@ def b1_groups(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def direct(run_ngspice, tmp_path_factory):
+def direct(deck_figures, tmp_path_factory):
     """Delay and fall transition (s) of each side state from the deck, keyed by its when."""
-    folder = run_ngspice(CASES / DECK, tmp_path_factory.mktemp("second"))
-    log = (folder / DECK.replace(".sp", ".log")).read_text()
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
-    values = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = deck_figures(DECK, tmp_path_factory.mktemp("second"))["second"]
     names = [f"{figure}_{state}" for state in STATES for figure in ("delay", "transition")]
     assert sorted(values) == sorted(names), f"{DECK} printed {values}"
-    assert all(math.isfinite(value) and value > 0 for value in values.values()), values
+    assert all(value > 0 for value in values.values()), values
     return {when: (values[f"delay_{state}"], values[f"transition_{state}"]) for state, when in STATES.items()}
 
 

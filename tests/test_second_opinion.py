@@ -1,16 +1,10 @@
-import math
-import re
-from pathlib import Path
-
 import pytest
 
 from rejoule import characterise, kit
 
-CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_a21oi_1"
 SIDE = (("A2", False), ("B1", False))
 HIDDEN_SLEW = 0.0966
-VALUE = re.compile(r"^second (\w+) = ([-+0-9.eE]+)\s*$")
 
 # hidden power is held to the project's 5% energy bound, and pin capacitance to 2%, a third of the
 # gap between its rise and fall, to make a swapped edge fail
@@ -31,18 +25,9 @@ def rejoule_a21oi(tmp_path_factory):
     return data
 
 
-def second_run(run_ngspice, tmp_path, deck, names):
-    folder = run_ngspice(CASES / deck, tmp_path / "second")
-    log = (folder / deck.replace(".sp", ".log")).read_text()
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
-    values = {}
-    for line in log.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+def second_run(deck_figures, tmp_path, deck, names):
+    values = deck_figures(deck, tmp_path / "second")["second"]
     assert sorted(values) == sorted(names), f"{deck} printed {values}"
-    assert all(math.isfinite(value) for value in values.values()), values
     return values
 
 
@@ -50,11 +35,11 @@ def agrees(ours, second, tolerance):
     return abs(ours - second) <= tolerance * abs(second)
 
 
-def test_hidden_power_second_opinion(rejoule_a21oi, run_ngspice, tmp_path):
+def test_hidden_power_second_opinion(rejoule_a21oi, deck_figures, tmp_path):
     (entry,) = [h for h in rejoule_a21oi.hidden if h["pin"] == "A1" and h["when"] == "!A2&!B1"]
     index = rejoule_a21oi.slews.index(HIDDEN_SLEW)
     rise, fall = entry["rise_power"][index], entry["fall_power"][index]
-    second = second_run(run_ngspice, tmp_path, "second_hidden_a21oi_1.sp",
+    second = second_run(deck_figures, tmp_path, "second_hidden_a21oi_1.sp",
                         ["leak_low", "leak_high", "hidden_rise", "hidden_fall"])
     numbers = (f"rejoule rise {rise * 1e15:.4f} fJ fall {fall * 1e15:.4f} fJ, second run "
                f"rise {second['hidden_rise'] * 1e15:.4f} fJ fall {second['hidden_fall'] * 1e15:.4f} fJ")
@@ -68,11 +53,11 @@ def test_hidden_power_second_opinion(rejoule_a21oi, run_ngspice, tmp_path):
     assert not agrees(2 * rise, second["hidden_rise"], HIDDEN_TOLERANCE), numbers
 
 
-def test_pin_capacitance_second_opinion(rejoule_a21oi, run_ngspice, tmp_path):
+def test_pin_capacitance_second_opinion(rejoule_a21oi, deck_figures, tmp_path):
     assert characterise.pincap_slew() == 0.1, "second_pincap_a21oi_1.sp is written for a 0.1 ns slew"
     figures = rejoule_a21oi.inputs["A1"]
     rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
-    second = second_run(run_ngspice, tmp_path, "second_pincap_a21oi_1.sp", ["pincap_rise", "pincap_fall"])
+    second = second_run(deck_figures, tmp_path, "second_pincap_a21oi_1.sp", ["pincap_rise", "pincap_fall"])
     numbers = (f"rejoule rise {rise * 1e15:.4f} fF fall {fall * 1e15:.4f} fF, second run "
                f"rise {second['pincap_rise'] * 1e15:.4f} fF fall {second['pincap_fall'] * 1e15:.4f} fF")
 

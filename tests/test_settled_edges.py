@@ -1,17 +1,11 @@
-import math
-import re
-from pathlib import Path
-
 import pytest
 
 from rejoule import characterise, kit
 
-CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_a21oi_1"
 PIN = "B1"
 WHEN = "A1&A2"
 SLEW = 0.0186
-LINE = re.compile(r"^(second|flat) (\w+) = ([-+0-9.eE]+)\s*$")
 
 # energy bound of the project, 5% or 0.2 fJ, whichever is larger
 RELATIVE = 0.05
@@ -37,32 +31,23 @@ def rejoule_b1(tmp_path_factory):
     return entry["rise_power"][index], entry["fall_power"][index]
 
 
-def deck_values(run_ngspice, folder, deck, names, drifts):
-    folder = run_ngspice(CASES / deck, folder)
-    log = (folder / deck.replace(".sp", ".log")).read_text()
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
-    values = {"second": {}, "flat": {}}
-    for line in log.splitlines():
-        match = LINE.match(line)
-        if match:
-            values[match.group(1)][match.group(2)] = float(match.group(3))
+def deck_values(deck_figures, folder, deck, names, drifts):
+    values = deck_figures(deck, folder)
     assert sorted(values["second"]) == sorted(names), f"{deck} printed {values}"
     assert sorted(values["flat"]) == sorted(drifts), f"{deck} printed {values}"
-    assert all(math.isfinite(v) for group in values.values() for v in group.values()), values
     return values["second"], values["flat"]
 
 
 @pytest.fixture(scope="module")
-def settled(run_ngspice, tmp_path_factory):
-    return deck_values(run_ngspice, tmp_path_factory.mktemp("settled"), "second_settled_b1_a21oi_1.sp",
+def settled(deck_figures, tmp_path_factory):
+    return deck_values(deck_figures, tmp_path_factory.mktemp("settled"), "second_settled_b1_a21oi_1.sp",
                        ["leak_low", "leak_high", "hidden_rise", "hidden_fall"],
                        ["hidden_rise", "hidden_fall"])
 
 
 @pytest.fixture(scope="module")
-def history(run_ngspice, tmp_path_factory):
-    return deck_values(run_ngspice, tmp_path_factory.mktemp("history"), "history_b1_a21oi_1.sp",
+def history(deck_figures, tmp_path_factory):
+    return deck_values(deck_figures, tmp_path_factory.mktemp("history"), "history_b1_a21oi_1.sp",
                        ["leak_low", "leak_high", "net2_op_high", "net2_before_2ns", "net2_before_long",
                         "node_error_long", "fall_2ns", "fall_2ns_grid", "fall_long"],
                        ["fall_long"])
