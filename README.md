@@ -173,11 +173,13 @@ delay and transition, 5% or 0.2 fJ for energy).
 
 | figure | value | run |
 |---|---|---|
-| sign-off of the CI sample | SIGNOFF PASS | `reports/sample-signoff.md` |
-| kit median error of delays and slews, typ_1p20V_25C | 4.95% | the same run |
-| worst arcs error against ngspice | 4.39% (4.6 ps) | the same run |
-| cold `make sample`, 8 cores | 784 ngspice CPU s, 173 s wall, Python 0.5% of ngspice | `reports/benchmark.md` |
+| sign-off of the CI sample | SIGNOFF PASS | `reports/sample-signoff.md` (commit d7c65e0) |
+| kit median error of delays and slews, typ_1p20V_25C | 4.99% | the same run |
+| worst arcs error against ngspice | 2.56% (3.8 ps) | the same run |
+| cold `make sample` in CI, 8 cores | 1385 edges, 1410 ngspice CPU s, 280 s wall, Python 0.4% of ngspice | the same run |
+| cold `make sample` before each edge became a transient of its own, 8 cores | 784 ngspice CPU s, 173 s wall | `reports/benchmark.md` (commit 69b368d) |
 | warm `make sample` | nothing simulated, 5.5 s | the same report |
+| a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
 ## Layout
 
