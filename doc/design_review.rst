@@ -100,7 +100,8 @@ First review
      - Index points are added once from a committed probe report and held in
        ``rejoule/grid.toml``.
      - ``reports/probe-typ_1p20V_25C.md`` (10 x 10 tables, worst midpoint error 0.80 of the
-       bound) and signoff's between-point items of the arcs check.
+       bound), signoff's between-point items of the arcs check, and the ``unseen_energy`` bench at
+       five fixed off-grid points of every energy table.
    * - R11
      - Six corners of raw files at a fixed 2 ps step need 1.7 to 4.2 GB, and each fault would
        rebuild the whole library.
@@ -240,6 +241,65 @@ from the project's, and hand models.
        delay, so it is never below the slowest state's and follows one state between points.
      - ``tests/test_default_group.py`` (direct runs of each state at that point);
        ``tests/test_liberty.py``: ``test_default_transition_is_the_largest_of_the_states``.
+
+Review of the changed plan
+--------------------------
+
+These cases came from reading the changed plan against the requirements, each worked with short
+ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - C1
+     - dfrbp_1 with CLK low has no unique ``.op``: it gives Q equal to not D whatever was stored, so
+       a setup probe never reads "captured" and CLK hidden power under D equal to Q records a whole
+       CLK to Q event.
+     - serious
+     - The stored state is set with ``.nodeset`` on the master and slave nodes and checked after
+       the ``.op``; a wrong state fails the point.
+     - Not built yet (step 5, dfrbp_1): a test per ``when`` state of dfrbp_1.
+   * - C2
+     - ebufn_2 with TE_B high leaves Z at 1.08 V or 0.63 V in the ``.op``, so an enable edge does
+       not start from the other rail.
+     - serious
+     - Z is held at the other rail through a switch that opens before the input moves, and every
+       output's starting level is checked before the edge.
+     - Not built yet (step 4, ebufn_2): a test of each enable edge's starting level.
+   * - C3
+     - a21oi_1 after B1 rises under A1&A2: net2 creeps for tens of microseconds, and a leakage run
+       held for a microsecond misses the state's ``.op`` value on correct data. VDD alone draws
+       about 33 pA against its 18.5 pA ``.op`` current, while the high inputs' gate current is
+       about half its ``.op`` value, so the power from every source reads 23% low (74.2 pW
+       against 96.2 pW, ``test_b1_rise_short_hold_misses``).
+     - serious
+     - The unseen-leakage gate holds each state until every node is within 1 mV of its ``.op``
+       value, in runs of 10 us, 100 us and 1 ms, and takes the power from the charge over the last
+       tenth of the hold with gear integration. The creep energy after an edge's window is
+       reported as an omission (F2).
+     - The ``unseen_leakage`` bench and its ``leakage_excess`` spec row;
+       ``tests/test_unseen_leakage.py`` (the short hold on that state misses, and the settled
+       hold agrees);
+       ``reports/creep-typ_1p20V_25C.md``.
+   * - C4
+     - The kit's removal table is mostly negative, so a search over releases after CLK has no
+       failing end.
+     - serious
+     - The removal bracket is measured from the CLK 50% point and spans both signs.
+     - Not built yet (step 5): the fixed run inside and outside one removal entry (S5).
+   * - C5
+     - ebufn_2 disable energy through the timing resistor moves with the resistor (-32 fJ at
+       10 kohm, +9.5 fJ at 100 kohm).
+     - serious
+     - The resistor is for timing only; the energy comes from a run with the pull released before
+       the edge and Z left floating.
+     - Not built yet (step 4): a test that the disable energy does not move with the resistor.
 
 Found while building
 --------------------

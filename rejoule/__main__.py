@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from . import characterise, creep, kit, liberty, probe, run
+from .checks import bench, unseen_energy, unseen_leakage
 
 
 def write_cells(datas, build):
@@ -103,6 +104,16 @@ def _creep(args):
     return 1 if any(row.failure for found in rows.values() for row in found) else 0
 
 
+def _unseen(args):
+    signoff = bench.signoff_environment()
+    gate = {"energy": unseen_energy.gate, "leakage": unseen_leakage.gate}[args.kind]
+    figure, lines = gate(signoff, args.cells, args.jobs, signoff.folder / "build")
+    for line in lines:
+        print(line)
+    print(f"{args.kind}_excess = {figure:.4g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rejoule")
     parser.add_argument("--build", default="build")
@@ -133,10 +144,17 @@ def main(argv=None):
     creeping.add_argument("--report", required=True)
     creeping.set_defaults(handler=_creep)
 
+    unseen = commands.add_parser("unseen", help="an unseen-point gate, run by signoff as a [[bench]] command")
+    unseen.add_argument("kind", choices=["energy", "leakage"])
+    unseen.add_argument("--cells", nargs="+", required=True)
+    unseen.add_argument("--jobs", type=int, default=os.cpu_count())
+    unseen.set_defaults(handler=_unseen)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (kit.KitError, characterise.CharacteriseError, run.RunError, liberty.WriteError) as error:
+    except (kit.KitError, characterise.CharacteriseError, run.RunError, liberty.WriteError,
+            bench.GateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -45,6 +45,8 @@ class Cell:
     area: float
     slews: list               # ns
     loads: list               # pF
+    models: str = ""          # deck lines that load the models, where they are not our corner's
+    netlist: str = ""         # deck lines that define the cell, where it is not our conversion
 
     @property
     def internal(self):
@@ -163,10 +165,11 @@ def _bench(cell, pin, side):
                         for name, level in side)
     saves = " ".join(node_vector(n, {p.lower() for p in cell.cdl.ports})
                      for n in [o.lower() for o in cell.outputs] + cell.internal)
+    models = (cell.models or f".lib cornerMOSlv.lib {cell.corner.section}\n.temp {cell.corner.temp:g}\n"
+              f".param vdd={cell.corner.vdd:g}")
     return {
-        "cell": cell.name, "corner": cell.corner.name, "section": cell.corner.section,
-        "temp": f"{cell.corner.temp:g}", "vdd": f"{cell.corner.vdd:g}",
-        "subckt": cell.cdl.subckt(), "pin": pin.lower(), "side_sources": sources,
+        "cell": cell.name, "corner": cell.corner.name, "models": models,
+        "subckt": cell.netlist or cell.cdl.subckt(), "pin": pin.lower(), "side_sources": sources,
         "ports": ports, "saves": saves, "when": logic.when(side) or "always",
         "t1": f"{LEAD:g}",
     }

@@ -78,12 +78,14 @@ def corners(plan):
     return "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
 
 
-def creep_deck(cell, state, plan, load, hold, tag="creep"):
+def creep_deck(cell, state, plan, load, hold, tag="creep", currents=()):
+    """currents: input pins whose source currents are saved as well."""
     fields = characterise._bench(cell, state.pin, state.side)
     fields.update(slew=f"{plan.slew:.9g}", first="0" if plan.rising else f"{cell.corner.vdd:g}",
                   edge="rise" if plan.rising else "fall", corners=corners(plan),
                   loads=characterise.quiet_loads(cell, load),
-                  step=f"{plan.step:.9g}", stop=f"{hold:.9g}", largest=f"{hold / SAMPLES:.9g}")
+                  step=f"{plan.step:.9g}", stop=f"{hold:.9g}", largest=f"{hold / SAMPLES:.9g}",
+                  currents="".join(f" i(v{pin.lower()})" for pin in currents))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}_{fields['edge']}_{hold * 1e6:g}us"
     return run.Deck(name, run.render("creep.sp", **fields), [hold])
 
@@ -190,19 +192,19 @@ def measure_edges(session, cell, ops, chosen):
         if not pending:
             break
         results = session.points([(_renderer(cell, pick, hold), [(pick.plan.slew, pick.load, pick.plan)])
-                                  for pick in pending], f"{_duration(hold)} hold")
+                                  for pick in pending], f"{duration(hold)} hold")
         still = []
         for pick, result in zip(pending, results):
             try:
                 outcome, late = read_run(cell, pick, ops, result.plot(0))
             except (MeasureError, run.RunError) as error:
-                pick.row.failure = f"{_duration(hold)} run: {error}"
+                pick.row.failure = f"{duration(hold)} run: {error}"
                 continue
             if outcome is None:
                 if number == len(HOLDS) - 1:
                     off = ", ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in late.items())
                     pick.row.failure = (f"not settled within {NEAR * 1e3:g} mV of the .op after {len(HOLDS)} runs, "
-                                        f"the last {_duration(hold)} long ({off})")
+                                        f"the last {duration(hold)} long ({off})")
                 else:
                     still.append(pick)
                 continue
@@ -251,14 +253,14 @@ def _number(value, scale, digits):
     return text[1:] if float(text) == 0 else text
 
 
-def _duration(seconds):
+def duration(seconds):
     return f"{seconds * 1e3:g} ms" if seconds >= 1e-3 else f"{seconds * 1e6:g} us"
 
 
 def report(corner_name, rows, tallies, command):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
-    holds = ", then ".join(_duration(hold) for hold in HOLDS)
+    holds = ", then ".join(duration(hold) for hold in HOLDS)
     lines = [
         f"# Creep energy at {corner_name}",
         "",

@@ -458,7 +458,7 @@ def liberty_corners(folder=None) -> list[str]:
     return names
 
 
-def _unit(text, path, line):
+def unit(text, path, line):
     match = _UNIT.fullmatch(text.strip().lower())
     if not match:
         raise _error(path, line, f"unit {text!r} is not understood")
@@ -514,14 +514,14 @@ def corner(name, path=None, models=None) -> Corner:
     scales = {}
     for quantity, attribute in UNITS.items():
         value, line = need(attribute)
-        units[quantity], scales[quantity] = _unit(value, path, line)
+        units[quantity], scales[quantity] = unit(value, path, line)
     capacitance = [item for item in library.complex if item[0] == "capacitive_load_unit"]
     if not capacitance:
         raise _error(path, library.line, f"library {library.args[0]} has no capacitive_load_unit")
     _, args, line = capacitance[0]
     if len(args) != 2:
         raise _error(path, line, "capacitive_load_unit needs (count, unit)")
-    units["capacitance"], scales["capacitance"] = _unit("".join(args), path, line)
+    units["capacitance"], scales["capacitance"] = unit("".join(args), path, line)
 
     # nominal point against the corner name
     need("nom_process")

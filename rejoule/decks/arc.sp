@@ -1,7 +1,5 @@
 * rejoule arc {cell} {pin} to {output} when {when} at {corner}
-.lib cornerMOSlv.lib {section}
-.temp {temp}
-.param vdd={vdd}
+{models}
 .param slew=0.1n load=1f t1={t1} first=0
 .param ramp={{slew/0.6}}
 

@@ -1,7 +1,5 @@
 * rejoule creep {cell} {pin} {edge} when {when} at {corner}
-.lib cornerMOSlv.lib {section}
-.temp {temp}
-.param vdd={vdd}
+{models}
 .param slew={slew} t1={t1} first={first}
 .param ramp={{slew/0.6}}
 * gear, so that the settled supply current does not ring from point to point over the long hold
@@ -20,7 +18,7 @@ xdut {ports} {cell}
 * up to the last one; after it the step is the simulator's own, up to the tran's largest
 vpace pace 0 pwl({corners})
 
-.save v({pin}) i(vdd) {saves}
+.save v({pin}) i(vdd) {saves}{currents}
 
 .control
 set num_threads=1

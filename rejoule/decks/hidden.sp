@@ -1,7 +1,5 @@
 * rejoule hidden power {cell} {pin} when {when} at {corner}
-.lib cornerMOSlv.lib {section}
-.temp {temp}
-.param vdd={vdd}
+{models}
 .param slew=0.1n t1={t1} first=0
 .param ramp={{slew/0.6}}
 

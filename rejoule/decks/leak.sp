@@ -1,7 +1,5 @@
 * rejoule leakage and truth table {cell} at {corner}
-.lib cornerMOSlv.lib {section}
-.temp {temp}
-.param vdd={vdd}
+{models}
 .param {level_params}
 
 {subckt}

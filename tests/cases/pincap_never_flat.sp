@@ -1,8 +1,6 @@
 * pin capacitance deck of {cell} {pin} with a steady 1 uA drawn from vdd that no .op of the cell holds, so the
 * supply integral never becomes flat
-.lib cornerMOSlv.lib {section}
-.temp {temp}
-.param vdd={vdd}
+{models}
 .param slew=0.1n t1={t1} first=0
 .param ramp={{slew/0.6}}
 

@@ -1,7 +1,5 @@
 * pin capacitance deck of {cell} {pin} whose transients stop at half their stop time, so every plot is short
-.lib cornerMOSlv.lib {section}
-.temp {temp}
-.param vdd={vdd}
+{models}
 .param slew=0.1n t1={t1} first=0
 .param ramp={{slew/0.6}}
 

@@ -1,0 +1,151 @@
+import dataclasses
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from .. import characterise, kit, liberty
+from ..tables import TableError, interpolate
+
+# the project's bounds: the larger of a share of the direct value and a floor
+ENERGY_SHARE = 0.05
+ENERGY_FLOOR = 0.2e-15      # J
+LEAKAGE_SHARE = 0.05
+LEAKAGE_FLOOR = 1e-12       # A, times VDD
+
+TERM = re.compile(r"(!?)(\w+)")
+
+
+class GateError(Exception):
+    pass
+
+
+@dataclass
+class Signoff:
+    """What signoff hands a [[bench]] command: its corner, models, netlist and folder."""
+    corner: kit.Corner
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def signoff_environment(environ=None):
+    environ = os.environ if environ is None else environ
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                 "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environ.get(name)]
+    if missing:
+        raise GateError(f"not run by signoff: {', '.join(missing)} not set")
+    corner = kit.corner(environ["SIGNOFF_CORNER"])
+    for name, ours in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
+        try:
+            theirs = float(environ[name])
+        except ValueError:
+            raise GateError(f"{name} is {environ[name]!r}, not a number") from None
+        if not math.isclose(theirs, ours, rel_tol=1e-9, abs_tol=1e-9):
+            raise GateError(f"{name} is {theirs:g}, but {corner.name} has {ours:g}")
+    paths = [Path(environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    for path in paths:
+        if not path.is_file():
+            raise GateError(f"{path} does not exist")
+    return Signoff(corner, paths[0], paths[1], Path(environ["SIGNOFF_DIR"]))
+
+
+def bench_cell(name, signoff):
+    """A cell that simulates with signoff's models and netlist rather than the project's."""
+    cell = characterise.load_cell(name, signoff.corner)
+    return dataclasses.replace(cell, models=f".include {signoff.header}", netlist=f".include {signoff.netlist}")
+
+
+def library_path(corner_name):
+    return Path("build") / "lib" / f"{liberty.library_name(corner_name)}.lib"
+
+
+def read_library(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise GateError(f"{path}: {error.strerror}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise GateError(f"{path} is not readable as Liberty: {error}") from None
+    if not library.get_groups("cell"):
+        raise GateError(f"{path} holds no cell")
+    return library
+
+
+def library_cell(library, name, path):
+    found = [group for group in library.get_groups("cell") if group.args and str(group.args[0]).strip('"') == name]
+    if len(found) != 1:
+        raise GateError(f"{path} holds {len(found)} cells named {name}")
+    return found[0]
+
+
+def levels_of(when, names, where):
+    """Levels of exactly the inputs names from a written when, such as A1&!A2&B1."""
+    levels = {}
+    for term in when.split("&"):
+        match = TERM.fullmatch(term.strip())
+        if not match or match.group(2) not in names or match.group(2) in levels:
+            raise GateError(f"{where}: {when!r} does not give each of {', '.join(names)} one level")
+        levels[match.group(2)] = not match.group(1)
+    if len(levels) != len(names):
+        raise GateError(f"{where}: {when!r} does not give each of {', '.join(names)} one level")
+    return {name: levels[name] for name in names}
+
+
+def text(value):
+    return str(value).strip('"') if value is not None else ""
+
+
+@dataclass
+class Table:
+    """One written table, with its index values in the library's units (ns, pF)."""
+    name: str
+    index_1: list
+    index_2: list        # empty for a table over one axis
+    values: np.ndarray   # J or s, as the project measures them
+
+    def at(self, slew, load=None):
+        try:
+            if self.index_2:
+                return interpolate(self.values, self.index_1, slew, self.index_2, load)
+            return interpolate(self.values, self.index_1, slew)
+        except TableError as error:
+            raise GateError(f"{self.name}: {error}") from None
+
+
+def table(group, name, scale, where):
+    """The table called name inside group, scaled to SI; a missing or garbled one is a GateError."""
+    found = group.get_groups(name)
+    if len(found) != 1:
+        raise GateError(f"{where}: {len(found)} {name} tables")
+    try:
+        index_1 = [float(v) for v in np.ravel(found[0].get_array("index_1"))]
+        values = np.asarray(found[0].get_array("values"), dtype=float) / scale
+        index_2 = [float(v) for v in np.ravel(found[0].get_array("index_2"))] if found[0].get("index_2") else []
+    except Exception as error:
+        raise GateError(f"{where} {name}: {error}") from None
+    shape = (len(index_1), len(index_2)) if index_2 else (1, len(index_1))
+    if values.shape != shape:
+        raise GateError(f"{where} {name}: values of shape {values.shape} against index values of {shape}")
+    if not np.all(np.isfinite(values)):
+        raise GateError(f"{where} {name} holds a value that is not a number")
+    return Table(f"{where} {name}", index_1, index_2, values if index_2 else values[0])
+
+
+def excess(written, direct, share, floor):
+    """Error of a written value against its direct run, over the bound at that point."""
+    return abs(written - direct) / max(share * abs(direct), floor)
+
+
+def worst(rows):
+    """The row with the largest ratio; rows are (ratio, ...) tuples, and an empty list is an error."""
+    if not rows:
+        raise GateError("nothing was compared")
+    return max(rows, key=lambda row: row[0])

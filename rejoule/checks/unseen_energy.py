@@ -1,0 +1,192 @@
+from dataclasses import dataclass
+
+from .. import arcs, characterise, run
+from ..measure import MeasureError
+from . import bench
+from .bench import ENERGY_FLOOR, ENERGY_SHARE, GateError
+
+ENERGY = 1e12           # library energy unit (pJ) per J
+TABLES = ("rise_power", "fall_power")
+
+
+def probe_points(axis):
+    """Midpoints of the first, the middle and the last interval of an axis."""
+    if len(axis) < 2:
+        raise GateError(f"an axis of {len(axis)} index values has no interval")
+    last = len(axis) - 2
+
+    def middle(k):
+        return float(f"{(axis[k] + axis[k + 1]) / 2:.6g}")
+
+    return middle(0), middle(last // 2), middle(last)
+
+
+def five_points(slews, loads):
+    """The first and last interval of each axis at the other's centre, and the centre."""
+    slew_first, slew_centre, slew_last = probe_points(slews)
+    load_first, load_centre, load_last = probe_points(loads)
+    return [(slew_first, load_centre), (slew_last, load_centre), (slew_centre, load_first),
+            (slew_centre, load_last), (slew_centre, load_centre)]
+
+
+def side_of(when, pin, inputs, where):
+    """The side state that a written when names: every input but pin, each high or low."""
+    levels = bench.levels_of(when, [name for name in inputs if name != pin], where)
+    return tuple(levels.items())
+
+
+@dataclass
+class Group:
+    """One written internal_power group and the states whose direct runs it is judged against."""
+    cell: str
+    label: str
+    states: list          # arc states, or one hidden state
+    tables: dict          # rise_power and fall_power
+    points: list          # (slew ns, load pF), or (slew ns, None) for hidden power
+
+
+def groups_of(cell, group, path):
+    """Every energy table of one written cell, with the points to probe it at."""
+    found = []
+    for pin_group in group.get_groups("pin"):
+        pin = bench.text(pin_group.args[0]) if pin_group.args else ""
+        direction = bench.text(pin_group.get("direction"))
+        for power in pin_group.get_groups("internal_power"):
+            when = bench.text(power.get("when"))
+            if direction == "input":
+                where = f"{cell.name} pin {pin} internal_power when {when}"
+                side = side_of(when, pin, cell.inputs, where)
+                tables = {name: bench.table(power, name, ENERGY, where) for name in TABLES}
+                slews = probe_points(tables["rise_power"].index_1)
+                found.append(Group(cell.name, f"{pin} hidden when {when}", [arcs.HiddenState(pin, side)],
+                                   tables, [(slew, None) for slew in slews]))
+                continue
+            if direction != "output":
+                raise GateError(f"{path}: {cell.name} pin {pin} has direction \"{direction}\"")
+            related = bench.text(power.get("related_pin"))
+            where = f"{cell.name} pin {pin} internal_power from {related}{' when ' + when if when else ''}"
+            states = [state for state in arcs.arc_states(cell.inputs, pin, cell.functions[pin])
+                      if state.pin == related]
+            if when:
+                side = side_of(when, related, cell.inputs, where)
+                states = [state for state in states if state.side == side]
+            if not states:
+                raise GateError(f"{where}: no arc state of {related} to {pin} fits it")
+            tables = {name: bench.table(power, name, ENERGY, where) for name in TABLES}
+            points = five_points(tables["rise_power"].index_1, tables["rise_power"].index_2)
+            label = f"{related}->{pin}{' when ' + when if when else ''}"
+            found.append(Group(cell.name, label, states, tables, points))
+    if not found:
+        raise GateError(f"{path}: {cell.name} has no internal_power table")
+    return found
+
+
+def _direct_arcs(session, cells, ops, expected, groups):
+    """rise_power and fall_power of every arc state at every point its groups probe, in J."""
+    wanted = {}
+    for group in groups:
+        if isinstance(group.states[0], arcs.ArcState):
+            for state in group.states:
+                points = wanted.setdefault((group.cell, state), [])
+                points += [point for point in group.points if point not in points]
+    jobs = []
+    for (name, state), grid in wanted.items():
+        cell = cells[name]
+        key = (name, cell.corner.name, state)
+        if key not in expected:
+            raise GateError(f"{name} {characterise.arc_item(state)}: its pilot run failed")
+        points = characterise.arc_points(cell, state, expected[key], grid)
+        jobs.append((name, state, grid, points, characterise.renderer(characterise.arc_deck, cell, state, "unseen")))
+    results = session.points([(job[4], job[3]) for job in jobs], "unseen arcs")
+    direct = {}
+    for (name, state, grid, points, _), result in zip(jobs, results):
+        for index, point in enumerate(grid):
+            try:
+                values = characterise.measure_arc_point(cells[name], state, result, points, index, ops[name])
+            except (MeasureError, run.RunError) as error:
+                raise GateError(f"{name} {characterise.arc_item(state)} at {point[0]:g} ns and {point[1]:g} pF: "
+                                f"{error}") from None
+            direct[name, state, point] = {table: values[table] for table in TABLES}
+    return direct
+
+
+def _direct_hidden(session, cells, ops, groups):
+    jobs = []
+    for group in groups:
+        if isinstance(group.states[0], arcs.HiddenState):
+            cell = cells[group.cell]
+            (state,) = group.states
+            points = characterise.quiet_points([slew * 1e-9 for slew, _ in group.points], cell.loads[0] * 1e-12)
+            jobs.append((group, state, points, characterise.renderer(characterise.hidden_deck, cell, state, "unseen")))
+    results = session.points([(job[3], job[2]) for job in jobs], "unseen hidden")
+    direct = {}
+    for (group, state, points, _), result in zip(jobs, results):
+        cell = cells[group.cell]
+        for index, point in enumerate(group.points):
+            values = {}
+            try:
+                for plot, plan in characterise.edge_pair(result, points, index):
+                    edge = characterise.measure_edge(cell, plot, state.pin, None, state.side, plan.rising,
+                                                     plan.window(), ops[group.cell])
+                    values["rise_power" if plan.rising else "fall_power"] = edge.window.net
+            except (MeasureError, run.RunError) as error:
+                raise GateError(f"{group.cell} {group.label} at {point[0]:g} ns: {error}") from None
+            direct[group.cell, state, point] = values
+    return direct
+
+
+def compare(groups, direct):
+    """One row (ratio, cell, group, table, slew ns, load pF, written J, direct J) a table and point."""
+    rows = []
+    for group in groups:
+        for point in group.points:
+            for name, table in group.tables.items():
+                measured = [direct[group.cell, state, point][name] for state in group.states]
+                value = sum(measured) / len(measured)
+                written = table.at(*[axis for axis in point if axis is not None])
+                ratio = bench.excess(written, value, ENERGY_SHARE, ENERGY_FLOOR)
+                rows.append((ratio, group.cell, group.label, name, point[0], point[1], written, value))
+    return rows
+
+
+def describe(row):
+    ratio, cell, label, name, slew, load, written, value = row
+    at = f"{slew:g} ns" + (f" and {load:g} pF" if load is not None else "")
+    return (f"{cell} {label} {name} at {at}: written {written * 1e15:.4f} fJ, direct {value * 1e15:.4f} fJ, "
+            f"ratio {ratio:.3f}")
+
+
+def measure(signoff, cell_names, jobs, build, path=None):
+    """Every written energy table's groups and the comparison rows of its direct runs."""
+    path = path or bench.library_path(signoff.corner.name)
+    library = bench.read_library(path)
+    cells = {name: bench.bench_cell(name, signoff) for name in cell_names}
+    groups = []
+    for name, cell in cells.items():
+        groups += groups_of(cell, bench.library_cell(library, name, path), path)
+
+    session = characterise.Session(jobs, build, "unseen energy ")
+    data = {(cell.name, cell.corner.name): characterise.new_data(cell) for cell in cells.values()}
+    ops_by_cell = session.leakage(list(cells.values()), data)
+    expected = session.pilots(list(cells.values()), data)
+    misses = [f"{key[0]}: {miss['item']}: {miss['reason']}" for key, entry in data.items() for miss in entry.misses]
+    if misses:
+        raise GateError("; ".join(misses))
+    ops = {name: ops_by_cell[name, cell.corner.name] for name, cell in cells.items()}
+
+    direct = _direct_arcs(session, cells, ops, expected, groups)
+    direct.update(_direct_hidden(session, cells, ops, groups))
+    return groups, compare(groups, direct)
+
+
+def gate(signoff, cell_names, jobs, build, path=None):
+    """Worst ratio of error to bound over five off-grid points of every written energy table."""
+    groups, rows = measure(signoff, cell_names, jobs, build, path)
+    lines = []
+    for group in groups:
+        for name in TABLES:
+            mine = [row for row in rows if row[1] == group.cell and row[2] == group.label and row[3] == name]
+            lines.append(describe(bench.worst(mine)))
+    top = bench.worst(rows)
+    lines.append(f"worst: {describe(top)}")
+    return top[0], lines

@@ -1,0 +1,236 @@
+import math
+from dataclasses import dataclass
+
+from .. import arcs, characterise, creep, kit, logic, measure, run
+from ..characterise import CharacteriseError
+from ..measure import MeasureError
+from . import bench
+from .bench import GateError
+
+LATE = 0.1      # share of a run, at its end, over which the mean power is taken
+
+
+@dataclass
+class Reach:
+    """One history of a full input state: pin starts at the other level and switches into it."""
+    cell: characterise.Cell
+    levels: dict
+    pin: str
+    written: float                  # W, the library's leakage_power of the state
+    plan: characterise.Schedule = None
+    load: float = math.nan          # F on every output
+    direct: float = math.nan        # W over the run's last tenth
+    settle: float = math.nan        # s from the input's midpoint
+    hold: float = math.nan          # s, the run that settled
+    failure: str = ""
+
+    @property
+    def when(self):
+        return self.cell.when_state(self.levels)
+
+    @property
+    def history(self):
+        return logic.when([(self.pin, not self.levels[self.pin])])
+
+    @property
+    def state(self):
+        side = tuple((pin, self.levels[pin]) for pin in self.cell.inputs if pin != self.pin)
+        return arcs.HiddenState(self.pin, side)
+
+    @property
+    def name(self):
+        return f"{self.cell.name} {self.when} from {self.history}"
+
+
+def ratio(written, direct, vdd):
+    return bench.excess(written, direct, bench.LEAKAGE_SHARE, bench.LEAKAGE_FLOOR * vdd)
+
+
+# written library
+
+def power_unit(library, path):
+    text = bench.text(library.get("leakage_power_unit"))
+    try:
+        label, scale = kit.unit(text, path, None)
+    except kit.KitError as error:
+        raise GateError(f"leakage_power_unit: {error}") from None
+    if not label.endswith("W"):
+        raise GateError(f"{path}: leakage_power_unit {text!r} is not a power")
+    return scale
+
+
+def written_leakage(library, cell, path):
+    """(levels, W) of every leakage_power of the cell, which must cover every full input state once."""
+    scale = power_unit(library, path)
+    group = bench.library_cell(library, cell.name, path)
+    found = {}
+    for leakage in group.get_groups("leakage_power"):
+        when = bench.text(leakage.get("when"))
+        where = f"{path}: {cell.name} leakage_power when {when or '(none)'}"
+        levels = bench.levels_of(when, cell.inputs, where)
+        value = bench.text(leakage.get("value"))
+        try:
+            number = float(value)
+        except ValueError:
+            raise GateError(f"{where}: value {value!r} is not a number") from None
+        if not math.isfinite(number):
+            raise GateError(f"{where}: value {value!r} is not finite")
+        key = characterise.op_key(levels)
+        if key in found:
+            raise GateError(f"{where} is written twice")
+        found[key] = (levels, number * scale)
+    missing = [cell.when_state(dict(side)) for side in arcs.input_states(cell.inputs)
+               if characterise.op_key(dict(side)) not in found]
+    if missing:
+        raise GateError(f"{path}: {cell.name} has no leakage_power when {', '.join(missing)}")
+    return list(found.values())
+
+
+def histories(cell, written):
+    """Every history of every written state, each at the cell's smallest slew and load."""
+    slew = cell.slews[0] * 1e-9
+    load = cell.loads[0] * 1e-12
+    return [Reach(cell, levels, pin, value, characterise.quiet_schedule(slew, levels[pin]), load)
+            for levels, value in written for pin in cell.inputs]
+
+
+# runs
+
+def _renderer(reach, hold):
+    def render(points, tag):
+        _, load, plan = points[0]
+        return creep.creep_deck(reach.cell, reach.state, plan, load, hold,
+                                f"unseen_{tag}" if tag else "unseen", reach.cell.inputs)
+    return render
+
+
+def run_holds(session, reaches, hold):
+    return session.points([(_renderer(reach, hold), [(reach.plan.slew, reach.load, reach.plan)])
+                           for reach in reaches], f"{creep.duration(hold)} hold")
+
+
+@dataclass
+class Hold:
+    power: float        # W delivered over the run's last tenth
+    start: float        # s, where that stretch starts
+    middle: float       # s, the input's midpoint
+    settle: float       # s, from which every node stays within NEAR of the .op; None if never
+    late: dict          # each node still off its .op at the end, V
+
+
+def read_hold(reach, after, plot):
+    cell = reach.cell
+    vdd = cell.corner.vdd
+    rising = reach.levels[reach.pin]
+    ports = {p.lower() for p in cell.cdl.ports}
+    t = plot["time"].real
+
+    # nodes against the state's .op
+    nodes, targets = {}, {}
+    for vector in [f"v({reach.pin.lower()})"] + [characterise.node_vector(net, ports) for net in
+                                                 [o.lower() for o in cell.outputs] + cell.internal]:
+        name = vector[2:-1]
+        if name not in after.voltages:
+            raise MeasureError(f"the .op of {reach.when} has no voltage for {name}")
+        if vector not in plot.names:
+            raise MeasureError(f"the run saved no {vector}")
+        nodes[name] = plot[vector].real
+        targets[name] = after.voltages[name]
+
+    # power from VDD and from every input held high
+    end = float(t[-1])
+    start = end - LATE * end
+    power = 0.0
+    sources = [("vdd", "vdd")] + [(f"v{pin.lower()}", pin.lower()) for pin in cell.inputs if reach.levels[pin]]
+    for source, node in sources:
+        vector = f"i({source})"
+        if vector not in plot.names:
+            raise MeasureError(f"the run saved no {vector}")
+        power += after.voltages[node] * measure.charge(t, plot[vector].real, start, end) / (end - start)
+
+    threshold = characterise.thresholds(cell.corner)["in_rise" if rising else "in_fall"]
+    middle = measure.crossing(t, nodes[reach.pin.lower()], threshold * vdd, rising, 0.0, reach.plan.stop)
+    after_edge = t >= middle
+    settle = creep.settle_time(t[after_edge], {name: wave[after_edge] for name, wave in nodes.items()}, targets)
+    late = {name: float(nodes[name][-1] - targets[name]) for name in targets
+            if not abs(nodes[name][-1] - targets[name]) <= creep.NEAR}
+    return Hold(power, start, middle, settle, late)
+
+
+def run_histories(session, ops, reaches):
+    """Run each history for the holds of creep.HOLDS in turn, until every node has settled to the
+    state's .op before the stretch that is averaged; any history that does not is a GateError."""
+    holds = creep.HOLDS
+    pending = list(reaches)
+    for number, hold in enumerate(holds):
+        if not pending:
+            break
+        still = []
+        for reach, result in zip(pending, run_holds(session, pending, hold)):
+            after = ops[reach.cell.name, reach.cell.corner.name][characterise.op_key(reach.levels)]
+            try:
+                found = read_hold(reach, after, result.plot(0))
+            except (MeasureError, run.RunError) as error:
+                reach.failure = f"{creep.duration(hold)} run: {error}"
+                continue
+            if found.settle is not None and found.settle <= found.start:
+                reach.direct, reach.settle, reach.hold = found.power, found.settle - found.middle, hold
+            elif number < len(holds) - 1:
+                still.append(reach)
+            else:
+                where = (", ".join(f"{name} {value * 1e3:+.2f} mV" for name, value in found.late.items())
+                         or f"settled only {(found.settle - found.middle) * 1e6:.1f} us after the edge")
+                reach.failure = (f"not within {creep.NEAR * 1e3:g} mV of the .op before the last tenth of the "
+                                 f"last of {len(holds)} runs, {creep.duration(hold)} long ({where})")
+        pending = still
+    failed = [reach for reach in reaches if reach.failure]
+    if failed:
+        raise GateError("; ".join(f"{reach.name}: {reach.failure}" for reach in failed))
+
+
+# figure
+
+def line(figure, reach):
+    return (f"{reach.name}: written {reach.written * 1e12:.3f} pW, direct {reach.direct * 1e12:.3f} pW, "
+            f"settled {reach.settle * 1e6:.3g} us after the edge in a {creep.duration(reach.hold)} hold, "
+            f"{figure:.3g} of the bound")
+
+
+def summary(reaches):
+    """The worst ratio, and a line for each state's worst history followed by the worst state."""
+    states = {}
+    for reach in reaches:
+        if not math.isfinite(reach.direct):
+            raise GateError(f"{reach.name}: no direct power ({reach.failure or 'not run'})")
+        figure = ratio(reach.written, reach.direct, reach.cell.corner.vdd)
+        states.setdefault((reach.cell.name, reach.when), []).append((figure, reach))
+    rows = [bench.worst(found) for found in states.values()]
+    figure, reach = bench.worst(rows)
+    slowest = max(reaches, key=lambda reach: reach.settle)
+    slowest_figure = ratio(slowest.written, slowest.direct, slowest.cell.corner.vdd)
+    return figure, ([line(*row) for row in rows] + [f"slowest to settle: {line(slowest_figure, slowest)}",
+                                                    f"worst state: {line(figure, reach)}"])
+
+
+def gate(signoff, cell_names, jobs, build):
+    path = bench.library_path(signoff.corner.name)
+    library = bench.read_library(path)
+    cells = [bench.bench_cell(name, signoff) for name in cell_names]
+    reaches = []
+    for cell in cells:
+        reaches += histories(cell, written_leakage(library, cell, path))
+
+    # the .op of every state, which is where each history must settle
+    session = characterise.Session(jobs, build, "unseen leakage ")
+    data = {(cell.name, cell.corner.name): characterise.new_data(cell) for cell in cells}
+    try:
+        ops = session.leakage(cells, data)
+    except CharacteriseError as error:
+        raise GateError(str(error)) from None
+    for cell in cells:
+        if (cell.name, cell.corner.name) not in ops:
+            why = "; ".join(miss["reason"] for miss in data[cell.name, cell.corner.name].misses)
+            raise GateError(f"{cell.name}: the .op run of its states failed: {why}")
+
+    run_histories(session, ops, reaches)
+    return summary(reaches)

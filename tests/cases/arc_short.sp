@@ -1,0 +1,51 @@
+* arc deck of {cell} {pin} to {output} whose transients stop at half their stop time, so every plot is short
+{models}
+.param slew=0.1n load=1f t1={t1} first=0
+.param ramp={{slew/0.6}}
+
+{subckt}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+v{pin} {pin} 0 pwl(0 {{first}} {{t1}} {{first}} {{t1+ramp}} {{vdd-first}})
+{side_sources}
+xdut {ports} {cell}
+cload {output} 0 {{load}}
+
+.save v({pin}) i(vdd) {saves}
+
+.control
+set num_threads=1
+set appendwrite
+* each list ends with a spare 0, so that a deck of one point still makes vectors
+* that ngspice can index
+compose slews values {slews} 0
+compose loads values {loads} 0
+compose firsts values {firsts} 0
+compose stops values {stops} 0
+compose steps values {steps} 0
+* each point is one input edge, and its tran starts from the .op of the input's first
+* level, as if that state had been held indefinitely
+let k = 0
+while k < {points}
+  echo rejoule point $&k
+  let slew_k = slews[k]
+  let load_k = loads[k]
+  let first_k = firsts[k]
+  let stop_k = stops[k]
+  let step_k = steps[k]
+  alterparam slew = $&slew_k
+  alterparam load = $&load_k
+  alterparam first = $&first_k
+  reset
+  let half_k = stop_k / 2
+  tran $&step_k $&half_k 0 $&step_k
+  let point = 0*time + k
+  write deck.raw
+  destroy all
+  let k = k + 1
+end
+* exit 0 whatever the last point did, so that a failed last point fails alone, by its own
+* part of the log and its plot
+quit 0
+.endc
+.end

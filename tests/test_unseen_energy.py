@@ -1,0 +1,178 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from rejoule import characterise, kit, run
+from rejoule.checks import bench, unseen_energy
+from rejoule.checks.bench import GateError
+
+CASES = Path(__file__).parent / "cases"
+LIBRARY = Path(__file__).parent.parent / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"
+CORNER = "typ_1p20V_25C"
+FJ = 1e-15
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    """The environment signoff gives a [[bench]] command, with our models and the kit's cells."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = tmp_path / "header.spice"
+    header.write_text(f"* {CORNER}\n.lib {models / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(characterise.load_cell(name, kit.corner(CORNER)).cdl.subckt() + "\n"
+                               for name in ("sg13g2_a21oi_1", "sg13g2_buf_8")))
+    environ = {"SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+               "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}
+    for name, value in environ.items():
+        monkeypatch.setenv(name, value)
+    return bench.signoff_environment()
+
+
+# bounds and the worst
+
+@pytest.mark.parametrize("direct, share", [(10 * FJ, 0.05), (-10 * FJ, 0.05), (1 * FJ, None), (-1 * FJ, None)])
+def test_energy_bound_just_inside_and_just_past(direct, share):
+    bound = abs(direct) * share if share else 0.2 * FJ
+    assert bench.excess(direct + 0.99 * bound, direct, 0.05, 0.2 * FJ) < 1
+    assert bench.excess(direct - 0.99 * bound, direct, 0.05, 0.2 * FJ) < 1
+    assert bench.excess(direct + 1.01 * bound, direct, 0.05, 0.2 * FJ) > 1
+    assert bench.excess(direct - 1.01 * bound, direct, 0.05, 0.2 * FJ) > 1
+
+
+def test_worst_in_both_orders():
+    small, large = (0.3, "a"), (0.7, "b")
+    assert bench.worst([small, large]) == large
+    assert bench.worst([large, small]) == large
+    with pytest.raises(GateError, match="nothing was compared"):
+        bench.worst([])
+
+
+# points
+
+def test_five_points_are_off_the_grid():
+    slews = [0.0186, 0.0576, 0.0966, 0.174, 0.3294]
+    loads = [0.001, 0.0038, 0.0066, 0.0122]
+    assert unseen_energy.probe_points(slews) == (0.0381, 0.0771, 0.2517)
+    assert unseen_energy.probe_points(loads) == (0.0024, 0.0052, 0.0094)
+    points = unseen_energy.five_points(slews, loads)
+    assert points == [(0.0381, 0.0052), (0.2517, 0.0052), (0.0771, 0.0024), (0.0771, 0.0094), (0.0771, 0.0052)]
+    assert all(slew not in slews and load not in loads for slew, load in points)
+    with pytest.raises(GateError, match="no interval"):
+        unseen_energy.probe_points([0.1])
+
+
+@pytest.mark.parametrize("when", ["A1&!B1", "A1&!A1&B1", "A1&&B1", "A1&!!A2&B1", "A1&A2&B1&C"])
+def test_garbled_when_fails(when):
+    with pytest.raises(GateError, match="does not give each of A1, A2, B1 one level"):
+        unseen_energy.side_of(when, "Y", ["A1", "A2", "B1"], "test")
+    assert unseen_energy.side_of("!A2&B1", "A1", ["A1", "A2", "B1"], "test") == (("A2", False), ("B1", True))
+
+
+# written library
+
+TABLE = """library (test) {{
+  cell (sg13g2_buf_8) {{
+    pin (X) {{
+      direction : output;
+      internal_power () {{
+        related_pin : "A";
+        rise_power (power_2x2) {{
+          index_1 ("0.1, 0.2");
+          {index_2}
+          values ({values});
+        }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+@pytest.mark.parametrize("index_2, values, words", [
+    ('index_2 ("1, 2");', '"1, 2", "3, 4"', None),
+    ('index_2 ("1, 2");', '"1, 2"', "values of shape"),
+    ('index_2 ("1, 2");', '"1, 2", "3, nan"', "not a number"),
+    ('', '"1, 2", "3, 4"', "values of shape"),
+])
+def test_written_table_read_and_refused(index_2, values, words, tmp_path):
+    path = tmp_path / "test.lib"
+    path.write_text(TABLE.format(index_2=index_2, values=values))
+    group = bench.library_cell(bench.read_library(path), "sg13g2_buf_8", path)
+    (power,) = group.get_groups("pin")[0].get_groups("internal_power")
+    if words is None:
+        table = bench.table(power, "rise_power", 1e12, "test")
+        assert table.at(0.15, 1.5) == pytest.approx(2.5e-12)
+        with pytest.raises(GateError, match="outside"):
+            table.at(0.25, 1.5)
+    else:
+        with pytest.raises(GateError, match=words):
+            bench.table(power, "rise_power", 1e12, "test")
+    with pytest.raises(GateError, match="0 fall_power tables"):
+        bench.table(power, "fall_power", 1e12, "test")
+
+
+def test_missing_or_garbled_library_fails(tmp_path):
+    with pytest.raises(GateError, match="No such file"):
+        bench.read_library(tmp_path / "none.lib")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (test) { cell (x) { area : 1; ")
+    with pytest.raises(GateError, match="not readable as Liberty"):
+        bench.read_library(garbled)
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (test) { }\n")
+    with pytest.raises(GateError, match="holds no cell"):
+        bench.read_library(empty)
+    with pytest.raises(GateError, match="holds 0 cells named sg13g2_xor2_1"):
+        bench.library_cell(bench.read_library(LIBRARY), "sg13g2_xor2_1", LIBRARY)
+
+
+def test_environment_not_from_signoff_fails(signoff, monkeypatch):
+    assert signoff.corner.name == CORNER
+    monkeypatch.setenv("SIGNOFF_VDD", "1.32")
+    with pytest.raises(GateError, match="SIGNOFF_VDD is 1.32, but typ_1p20V_25C has 1.2"):
+        bench.signoff_environment()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(GateError, match="SIGNOFF_HEADER not set"):
+        bench.signoff_environment()
+
+
+# real runs on sg13g2_buf_8
+
+def test_gate_on_buf_8_and_the_load_energy(signoff, tmp_path):
+    groups, rows = unseen_energy.measure(signoff, ["sg13g2_buf_8"], 2, tmp_path / "build", LIBRARY)
+    assert [group.label for group in groups] == ["A->X"]
+    assert len(rows) == 10
+    assert max(row[0] for row in rows) < 1, "\n".join(unseen_energy.describe(row) for row in rows)
+
+    # the supply energy of the rising output between the smallest and largest probed load moves by
+    # the loads' C VDD^2, by hand; the falling output's does not
+    by_point = {(row[4], row[5], row[3]): row[7] for row in rows}
+    (slew_centre, low), (_, high) = groups[0].points[2], groups[0].points[3]
+    swing = (high - low) * 1e-12 * 1.2 ** 2
+    rise = [by_point[slew_centre, load, "rise_power"] + load * 1e-12 * 1.2 ** 2 for load in (low, high)]
+    fall = [by_point[slew_centre, load, "fall_power"] for load in (low, high)]
+    assert rise[1] - rise[0] == pytest.approx(swing, rel=0.05)
+    assert not (fall[1] - fall[0]) == pytest.approx(swing, rel=0.05)
+    assert not 2 * (rise[1] - rise[0]) == pytest.approx(swing, rel=0.05)
+
+
+def test_gate_fails_on_a_short_plot(signoff, tmp_path, monkeypatch):
+    # only the direct runs are cut short, so the pilots pass and the gate meets the short plot
+    arc_deck, render = characterise.arc_deck, run.render
+
+    def short(template, **fields):
+        return (CASES / "arc_short.sp").read_text().format(**fields)
+
+    def deck(cell, state, points, tag):
+        if not tag.startswith("unseen"):
+            return arc_deck(cell, state, points, tag)
+        monkeypatch.setattr(run, "render", short)
+        try:
+            return arc_deck(cell, state, points, tag)
+        finally:
+            monkeypatch.setattr(run, "render", render)
+
+    monkeypatch.setattr(characterise, "arc_deck", deck)
+    with pytest.raises(GateError, match=r"sg13g2_buf_8 A->X when always at .* pF: .*before its stop time"):
+        unseen_energy.gate(signoff, ["sg13g2_buf_8"], 2, tmp_path / "build", LIBRARY)

@@ -1,0 +1,220 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from rejoule import characterise, creep, kit, measure, run
+from rejoule.checks import bench, unseen_leakage
+from rejoule.checks.bench import GateError
+from rejoule.measure import MeasureError
+
+VDD = 1.2
+CORNER = "typ_1p20V_25C"
+
+# the committed copy of the written library, which exists before the build does
+LIBRARY = Path(__file__).parents[1] / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"
+ALL_HIGH = {"A1": True, "A2": True, "B1": True}
+
+
+@pytest.fixture(scope="module")
+def a21oi():
+    return characterise.load_cell("sg13g2_a21oi_1", kit.corner(CORNER))
+
+
+def signoff_like(folder, cells):
+    """The files and environment that signoff hands a [[bench]] command."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(kit.cdl_cell(name).subckt() for name in cells))
+    return bench.signoff_environment({
+        "SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)})
+
+
+# the bound
+
+@pytest.mark.parametrize("direct, allowed", [(100e-12, 5e-12), (10e-12, 1.2e-12)])
+def test_ratio_limits(direct, allowed):
+    # 100 pW is bound by its 5% share, 10 pW by the floor of 1 pA at 1.2 V
+    for sign in (1, -1):
+        assert unseen_leakage.ratio(direct + sign * 0.999 * allowed, direct, VDD) < 1
+        assert unseen_leakage.ratio(direct + sign * 1.001 * allowed, direct, VDD) > 1
+
+
+# the worst history and state
+
+def reach(cell, levels, pin, written, direct, settle=20e-6):
+    return unseen_leakage.Reach(cell, levels, pin, written, direct=direct, settle=settle, hold=100e-6)
+
+
+def test_worst_history_of_a_state_in_both_orders(a21oi):
+    small = reach(a21oi, ALL_HIGH, "A1", 96.2e-12, 95.0e-12)
+    large = reach(a21oi, ALL_HIGH, "B1", 96.2e-12, 92.0e-12)
+    for order in ([small, large], [large, small]):
+        figure, lines = unseen_leakage.summary(order)
+        assert figure == pytest.approx(4.2 / (0.05 * 92.0), rel=1e-9, abs=0)
+        assert len(lines) == 3 and lines[0].startswith("sg13g2_a21oi_1 A1&A2&B1 from !B1: ")
+        assert all(" = " not in line for line in lines)
+
+
+def test_slowest_history_in_both_orders(a21oi):
+    quick = reach(a21oi, ALL_HIGH, "A1", 96.2e-12, 95.0e-12, settle=3e-6)
+    slow = reach(a21oi, ALL_HIGH, "B1", 96.2e-12, 96.0e-12, settle=55e-6)
+    for order in ([quick, slow], [slow, quick]):
+        _, lines = unseen_leakage.summary(order)
+        assert lines[-2].startswith("slowest to settle: sg13g2_a21oi_1 A1&A2&B1 from !B1: ")
+        assert "settled 55 us after the edge" in lines[-2]
+
+
+def test_worst_state_in_both_orders(a21oi):
+    low = {"A1": False, "A2": False, "B1": False}
+    high = reach(a21oi, ALL_HIGH, "B1", 96.2e-12, 95.0e-12)
+    worse = reach(a21oi, low, "A2", 87.8e-12, 80.0e-12)
+    for order in ([high, worse], [worse, high]):
+        figure, lines = unseen_leakage.summary(order)
+        assert figure == pytest.approx(7.8 / (0.05 * 80.0), rel=1e-9, abs=0)
+        assert lines[-1].startswith("worst state: sg13g2_a21oi_1 !A1&!A2&!B1 from A2: ")
+
+
+def test_history_without_direct_power_fails(a21oi):
+    done = reach(a21oi, ALL_HIGH, "B1", 96.2e-12, 95.0e-12)
+    failed = reach(a21oi, ALL_HIGH, "A1", 96.2e-12, math.nan)
+    with pytest.raises(GateError, match="A1&A2&B1 from !A1: no direct power"):
+        unseen_leakage.summary([done, failed])
+
+
+# the written library
+
+@pytest.fixture
+def gate_on(tmp_path, monkeypatch):
+    """Run the gate on a library written to the test's folder."""
+    signoff = signoff_like(tmp_path / "signoff", ["sg13g2_a21oi_1"])
+    path = tmp_path / "written.lib"
+    monkeypatch.setattr(bench, "library_path", lambda corner: path)
+
+    def run(text):
+        if text is not None:
+            path.write_text(text)
+        return unseen_leakage.gate(signoff, ["sg13g2_a21oi_1"], 1, tmp_path / "build")
+    return run
+
+
+def test_missing_library_fails(gate_on):
+    with pytest.raises(GateError, match="No such file"):
+        gate_on(None)
+
+
+def test_garbled_library_fails(gate_on):
+    text = LIBRARY.read_text()
+    with pytest.raises(GateError, match="not readable as Liberty"):
+        gate_on(text[:len(text) // 2])
+
+
+def test_library_without_a_state_fails(gate_on):
+    text = LIBRARY.read_text()
+    group = '    leakage_power () {\n      when : "A1&A2&B1";\n      value : 96.2462;\n    }\n'
+    assert group in text
+    with pytest.raises(GateError, match="sg13g2_a21oi_1 has no leakage_power when A1&A2&B1$"):
+        gate_on(text.replace(group, ""))
+
+
+@pytest.mark.parametrize("when, says", [('"A1&A2"', "does not give each of A1, A2, B1 one level"),
+                                        ('"A1&A2&B1&A1"', "does not give each of A1, A2, B1 one level"),
+                                        ('"A1&!A2&B1"', "is written twice")])
+def test_garbled_when_fails(gate_on, when, says):
+    text = LIBRARY.read_text().replace('when : "A1&A2&B1";', f"when : {when};")
+    with pytest.raises(GateError, match=says):
+        gate_on(text)
+
+
+# a21oi_1 A1&A2&B1 reached by B1 rising
+
+@pytest.fixture(scope="module")
+def b1_rise(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("unseen")
+    signoff = signoff_like(folder / "signoff", ["sg13g2_a21oi_1"])
+    cell = bench.bench_cell("sg13g2_a21oi_1", signoff)
+    session = characterise.Session(2, folder / "build")
+    data = {(cell.name, CORNER): characterise.new_data(cell)}
+    ops = session.leakage([cell], data)
+    written = unseen_leakage.written_leakage(bench.read_library(LIBRARY), cell, LIBRARY)
+    (chosen,) = [r for r in unseen_leakage.histories(cell, written) if r.levels == ALL_HIGH and r.pin == "B1"]
+    unseen_leakage.run_histories(session, ops, [chosen])
+    return {"cell": cell, "session": session, "ops": ops, "reach": chosen}
+
+
+def state_op(b1_rise):
+    return b1_rise["ops"]["sg13g2_a21oi_1", CORNER][characterise.op_key(ALL_HIGH)]
+
+
+def fresh(b1_rise):
+    (again,) = [r for r in unseen_leakage.histories(b1_rise["cell"], [(ALL_HIGH, b1_rise["reach"].written)])
+                if r.pin == "B1"]
+    return again
+
+
+def test_b1_rise_agrees_with_the_written_state(b1_rise):
+    found = b1_rise["reach"]
+    assert found.hold == 100e-6 and 10e-6 < found.settle < 90e-6
+    assert unseen_leakage.ratio(found.written, found.direct, VDD) <= 1
+
+
+def test_b1_rise_short_hold_misses(b1_rise):
+    # net2 still creeps a microsecond after the edge. VDD alone then draws well above its .op
+    # current, but the high inputs' gate current is low while net2 is, so the total reads low:
+    # seen 74.19 pW against the written 96.246 pW, with VDD at 32.8 to 33.5 pA against 18.5 pA.
+    short = fresh(b1_rise)
+    (result,) = unseen_leakage.run_holds(b1_rise["session"], [short], 1e-6)
+    plot = result.plot(0)
+    found = unseen_leakage.read_hold(short, state_op(b1_rise), plot)
+    assert "xdut.net2" in found.late
+    assert unseen_leakage.ratio(short.written, found.power, VDD) > 1
+
+    t = plot["time"].real
+    supply = measure.charge(t, plot["i(vdd)"].real, found.start, t[-1]) / (t[-1] - found.start)
+    assert supply > 1.5 * state_op(b1_rise).current
+
+
+def test_b1_rise_settling_inside_the_averaged_stretch_takes_the_next_hold(b1_rise, monkeypatch):
+    # net2 settles about 56 us after the edge, inside the last tenth of a 60 us run
+    monkeypatch.setattr(creep, "HOLDS", (60e-6, 100e-6))
+    again = fresh(b1_rise)
+    unseen_leakage.run_histories(b1_rise["session"], b1_rise["ops"], [again])
+    assert again.hold == 100e-6 and 54e-6 < again.settle < 90e-6
+
+
+def test_b1_rise_running_out_of_holds_fails(b1_rise, monkeypatch):
+    monkeypatch.setattr(creep, "HOLDS", (20e-9, 40e-9))
+    with pytest.raises(GateError, match=r"^sg13g2_a21oi_1 A1&A2&B1 from !B1: not within 1 mV of the \.op before the "
+                                        r"last tenth of the last of 2 runs, 0\.04 us long \(.*xdut\.net2 "):
+        unseen_leakage.run_histories(b1_rise["session"], b1_rise["ops"], [fresh(b1_rise)])
+
+
+def test_b1_rise_without_an_input_current_fails(b1_rise):
+    found = b1_rise["reach"]
+    (result,) = unseen_leakage.run_holds(b1_rise["session"], [fresh(b1_rise)], found.hold)
+    plot = result.plot(0)
+    names = [name for name in plot.names if name != "i(vb1)"]
+    garbled = dataclasses.replace(plot, names=names, data={name: plot.data[name] for name in names})
+    with pytest.raises(MeasureError, match=r"saved no i\(vb1\)"):
+        unseen_leakage.read_hold(found, state_op(b1_rise), garbled)
+
+
+def test_failed_run_fails(b1_rise, monkeypatch):
+    def failed(session, reaches, hold):
+        deck = run.Deck("unseen_B1_A1&A2_rise_10us", "", [hold])
+        return [run.Result(deck, "", Path(), 0.0, False, {}, {0: "log: doAnalyses: TRAN:  Timestep too small"})]
+    monkeypatch.setattr(unseen_leakage, "run_holds", failed)
+    with pytest.raises(GateError, match="^sg13g2_a21oi_1 A1&A2&B1 from !B1: 10 us run: .*Timestep too small"):
+        unseen_leakage.run_histories(b1_rise["session"], b1_rise["ops"], [fresh(b1_rise)])
+
+
+def test_b1_rise_against_the_second_opinion(b1_rise, deck_figures, tmp_path):
+    second = deck_figures("second_leakage_a21oi_1.sp", tmp_path)["second"]
+    direct = b1_rise["reach"].direct
+    assert unseen_leakage.ratio(direct, second["power_high"], VDD) <= 1
+    assert unseen_leakage.ratio(direct, 2 * second["power_high"], VDD) > 1
+    assert unseen_leakage.ratio(direct, second["power_low"], VDD) > 1

@@ -52,6 +52,21 @@ No bound of the project is wider than the specification's, for a class of arcs o
 arc or corner whose model misses is left out of the written library and stands in
 `signoff/pending` with its measured error until it passes.
 
+Sign-off simulates delays and slews again, but holds energy, pin capacitance and leakage only within
+a factor of 1.35. The project's own accuracy gates hold them to the specification's bounds. Each is
+a `[[bench]]` command of both configurations, run by signoff at every corner with signoff's
+models and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) rather than the project's, and judged by
+a `[[spec]]` row at most 1.
+
+| gate | figure | method |
+|---|---|---|
+| unseen energy | `energy_excess` | every edge run directly from its settled state at five off-grid points of every internal_power table (the midpoints of the first and last interval of each axis at the other axis's centre, and the centre, where the centre is the midpoint of the middle interval), and at three points of every hidden power table; the worst error against the written table, interpolated bilinearly as OpenSTA does, over 5% of the direct value or 0.2 fJ, whichever is larger |
+| unseen leakage | `leakage_excess` | every written leakage state reached by a transient from each state that differs in one input, held with gear integration until every node is within 1 mV of the state's `.op` (10 us, 100 us, then 1 ms); the power of every source from its charge over the last tenth of the hold, against the written value, over 5% or 1 pA times VDD |
+
+A group without `when` is judged against the mean of its states' direct runs, as it is written. A
+direct run that fails, a table that is missing or garbled, or a state that does not settle fails
+the gate, and it is never read as zero.
+
 ## Method
 
 Each step renders a SPICE deck template from `rejoule/decks/`, runs `ngspice -b` on it and reads
