@@ -11,13 +11,15 @@ typ_1p20V_25C.
 | typ_1p20V_25C | `leakage_excess` | 0.0751 | sg13g2_a21oi_1 A1&!A2&!B1 reached from !A1: 78.969 pW written, 79.267 pW direct |
 
 The energy gate ran 60 arc edges at five off-grid points of each of the 6 arc states and 42 hidden
-power edges at three slews of each of the 7 hidden states. Its worst ratios lie at the centre of
-the slew axis (0.4851 ns) or the midpoint of its last interval (2.1963 ns), between 0.28 and 0.37
-for every arc table. The hidden power tables stay below 0.09.
+power edges at three slews of each of the 7 hidden states. The worst point of every arc table lies
+at the centre of the slew axis (0.4851 ns) or at the midpoint of its last interval (2.1963 ns),
+with ratios from 0.10 to 0.37, the fall_power tables of a21oi_1 and both tables of buf_8 highest.
+The written value is above the direct run at every one of those worst points. The hidden power
+tables stay below 0.09.
 
 The leakage gate reached each of the 10 states from each state that differs in one input, 26
 histories in all. The slowest to settle was sg13g2_a21oi_1 !A1&!A2&!B1 reached from A1, whose
-nodes came within 1 mV of the `.op` 171 us after the edge in the 1 ms hold. sg13g2_a21oi_1
-A1&A2&B1 reached by B1 rising, the case of a floating net2, settled after 55.6 us in the 100 us
-hold and agrees with the written 96.246 pW to 0.001 pW. The worst state settled 8.78 us after its
-edge in the 10 us hold, so its 0.3 pW gap is the creep left inside the 1 mV band.
+nodes came within 1 mV of the `.op` 171 us after the edge, in the 1 ms hold. The worst state
+settled 8.78 us after its edge in the 10 us hold, so its 0.3 pW gap is creep left inside the 1 mV
+band. The history of a floating net2 (A1&A2&B1 reached by B1 rising) is run on its own in
+`tests/test_unseen_leakage.py`, where a 1 us hold misses and the settled hold agrees.
