@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty probe creep test load-invariant signoff clean-cache clean
+.PHONY: all sample cells merge liberty probe creep step-comparison test load-invariant signoff clean-cache clean
 
 all: cells merge
 
@@ -40,6 +40,11 @@ probe: $(VENV)/ready
 creep: $(VENV)/ready
 	$(REJOULE) creep --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \
 		--report reports/creep-typ_1p20V_25C.md
+
+# the sample with the fine step over every whole transient in build/fine, against the step rule
+step-comparison: sample
+	$(REJOULE) --build build/fine cells --fine-steps --corners $(SAMPLE_CORNERS) --cells $(SAMPLE_CELLS) --jobs $(JOBS)
+	$(REJOULE) compare-steps --reference build/fine --corner $(SAMPLE_CORNERS) --cells $(SAMPLE_CELLS)
 
 test: $(VENV)/ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 from . import characterise, creep, kit, liberty, probe, run
-from .checks import bench, unseen_energy, unseen_leakage
+from .checks import bench, steps, unseen_energy, unseen_leakage
 
 
 def write_cells(datas, build):
@@ -41,6 +41,8 @@ def _cells(args):
     build = Path(args.build)
     corners = [kit.corner(name) for name in args.corners]
     cells = [characterise.load_cell(name, corner) for corner in corners for name in args.cells]
+    for cell in cells:
+        cell.fine_steps = args.fine_steps
     datas, tallies = characterise.characterise(cells, args.jobs, build)
 
     failed = write_cells(datas, build)
@@ -104,6 +106,16 @@ def _creep(args):
     return 1 if any(row.failure for found in rows.values() for row in found) else 0
 
 
+def _compare_steps(args):
+    worst = steps.compare(args.reference, args.build, args.corner, args.cells)
+    for quantity, change in worst.items():
+        print(steps.describe(quantity, change))
+    missed = [quantity for quantity, change in worst.items() if change.ratio > 1]
+    if missed:
+        print(f"miss: {', '.join(missed)} moved by more than a tenth of the bound", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def _unseen(args):
     signoff = bench.signoff_environment()
     gate = {"energy": unseen_energy.gate, "leakage": unseen_leakage.gate}[args.kind]
@@ -123,6 +135,8 @@ def main(argv=None):
     cells.add_argument("--corners", nargs="+", required=True)
     cells.add_argument("--cells", nargs="+", required=True)
     cells.add_argument("--jobs", type=int, default=os.cpu_count())
+    cells.add_argument("--fine-steps", action="store_true",
+                       help="the fine step over every whole transient, to compare the step rule with")
     cells.set_defaults(handler=_cells)
 
     merge = commands.add_parser("merge", help="merge cell files into build/lib")
@@ -144,6 +158,12 @@ def main(argv=None):
     creeping.add_argument("--report", required=True)
     creeping.set_defaults(handler=_creep)
 
+    compare = commands.add_parser("compare-steps", help="a run's tables against a fine-step run of the same cells")
+    compare.add_argument("--reference", required=True, help="build folder of the fine-step run")
+    compare.add_argument("--corner", required=True)
+    compare.add_argument("--cells", nargs="+", required=True)
+    compare.set_defaults(handler=_compare_steps)
+
     unseen = commands.add_parser("unseen", help="an unseen-point gate, run by signoff as a [[bench]] command")
     unseen.add_argument("kind", choices=["energy", "leakage"])
     unseen.add_argument("--cells", nargs="+", required=True)
@@ -154,7 +174,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kit.KitError, characterise.CharacteriseError, run.RunError, liberty.WriteError,
-            bench.GateError) as error:
+            bench.GateError, steps.StepError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

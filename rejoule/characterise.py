@@ -16,7 +16,10 @@ GRID = Path(__file__).with_name("grid.toml")
 # deck timing
 LEAD = 0.1e-9           # the input edge starts here; its window opens half of it before
 MAX_STEP = 20e-12       # largest time step of any point
-STEP_SHARE = 50         # step is the faster of ramp and expected transition over this
+STEP_SHARE = 50         # fine step is the faster of ramp and expected transition over this
+PACE_SHARE = 5          # fine steps between the breakpoints that hold the step down
+FINE_SPAN = 4           # expected output transitions past the ramp and the delay held at fine steps
+QUIET_FINE = 0.2e-9     # past the ramp held at fine steps where the outputs hold
 SETTLE_SPAN = 12        # expected output transitions allowed for settling after the ramp
 SETTLE_MARGIN = 1.5e-9
 HOLD_SPAN = 3           # expected output transitions the window stays open after settling
@@ -47,6 +50,7 @@ class Cell:
     loads: list               # pF
     models: str = ""          # deck lines that load the models, where they are not our corner's
     netlist: str = ""         # deck lines that define the cell, where it is not our conversion
+    fine_steps: bool = False  # the fine step over the whole transient, for comparison runs
 
     @property
     def internal(self):
@@ -65,12 +69,12 @@ class Cell:
 def _round_up(value, digits=4):
     """Round up to a number that ngspice's six-digit vector print gives back unchanged."""
     exponent = math.floor(math.log10(abs(value))) - digits + 1
-    return math.ceil(value / 10 ** exponent) * 10 ** exponent
+    return math.ceil(round(value / 10 ** exponent, 6)) * 10 ** exponent
 
 
 def _round_down(value, digits=3):
     exponent = math.floor(math.log10(abs(value))) - digits + 1
-    return math.floor(value / 10 ** exponent) * 10 ** exponent
+    return math.floor(round(value / 10 ** exponent, 6)) * 10 ** exponent
 
 
 # axes
@@ -181,12 +185,29 @@ class Schedule:
     slew: float      # s, the table's transition
     rising: bool     # input edge
     stop: float
-    step: float
+    step: float      # the comparison rule's step, over the whole transient
     hold: float = HOLD_MIN
+    fine: float = 0.0    # s, end of the stretch held at fine steps
+    gap: float = 0.0     # s between the breakpoints of that stretch
+    cap: float = MAX_STEP    # largest step past that stretch
 
     def window(self):
         """(open, stop, hold) of the edge."""
         return LEAD / 2, self.stop, self.hold
+
+    def pacing(self, fine_steps=False):
+        """(largest step, first breakpoint, gap, count) of the deck's step control.
+
+        ngspice keeps one largest step for a whole transient, so the fine step is held by
+        breakpoints: a pulse source whose corners fall every gap from the input edge to the end of
+        the fine stretch. After each breakpoint ngspice restarts at a tenth of the gap and doubles
+        its step, which keeps it under about half the gap. Past the last corner the simulator's
+        own error control sets the step, up to cap. The comparison rule runs its step
+        throughout, with the pulse moved past the stop time.
+        """
+        if fine_steps:
+            return self.step, _round_up(2 * self.stop), self.gap, 1
+        return self.cap, LEAD, self.gap, max(1, math.ceil((self.fine - LEAD) / (4 * self.gap)))
 
 
 def _room(hold):
@@ -194,34 +215,53 @@ def _room(hold):
     return (measure.HOLDS - 1) * hold
 
 
-def schedule(slew, rising, expected):
-    """Edge timing from its own window: the step is a fiftieth of the faster of the ramp and the
-    expected output transition, at most MAX_STEP."""
+def _fine_step(ramp, transition):
+    return _round_down(min(MAX_STEP, min(ramp, transition) / STEP_SHARE))
+
+
+def schedule(slew, rising, expected, delay=0.0, here=None):
+    """Edge timing from its own window.
+
+    The step is a fiftieth of the faster of the ramp and the output transition, at most MAX_STEP,
+    held through the ramp, the expected delay and FINE_SPAN transitions by breakpoints every
+    PACE_SHARE steps. expected is the output transition at the fastest slew, which sets the
+    window and the comparison rule's step; here is the transition expected at this point's own
+    slew, which sets the breakpoints.
+    """
+    here = expected if here is None else here
     ramp = slew / 0.6
-    step = _round_down(min(MAX_STEP, min(ramp, expected) / STEP_SHARE))
     hold = HOLD_MIN + HOLD_SPAN * expected
     stop = _round_up(LEAD + ramp + SETTLE_SPAN * expected + SETTLE_MARGIN + _room(hold))
-    return Schedule(slew, rising, stop, step, hold)
+    fine = min(stop, _round_up(LEAD + ramp + max(delay, 0.0) + FINE_SPAN * here))
+    gap = _round_down(PACE_SHARE * _fine_step(ramp, here))
+    return Schedule(slew, rising, stop, _fine_step(ramp, expected), hold, fine, gap)
 
 
 def quiet_schedule(slew, rising):
     ramp = slew / 0.6
-    step = _round_down(min(MAX_STEP, ramp / STEP_SHARE))
+    step = _fine_step(ramp, ramp)
     stop = _round_up(LEAD + ramp + QUIET_SPAN + _room(HOLD_MIN))
-    return Schedule(slew, rising, stop, step)
+    return Schedule(slew, rising, stop, step, fine=_round_up(LEAD + ramp + QUIET_FINE),
+                    gap=_round_down(PACE_SHARE * step))
 
 
 def pilot_schedule(slew, rising):
-    return Schedule(slew, rising, _round_up(LEAD + slew / 0.6 + PILOT_SPAN), PILOT_STEP)
+    stop = _round_up(LEAD + slew / 0.6 + PILOT_SPAN)
+    return Schedule(slew, rising, stop, PILOT_STEP, fine=stop, gap=_round_down(PACE_SHARE * PILOT_STEP))
 
 
 def _point_lists(cell, points):
     """The per-point lists of a looping deck, from (slew s, load F, Schedule) points."""
     vdd = cell.corner.vdd
+    pacing = [p[2].pacing(cell.fine_steps) for p in points]
     return {"points": len(points), "slews": run.spice_numbers(p[0] for p in points),
             "firsts": run.spice_numbers(0.0 if p[2].rising else vdd for p in points),
             "stops": run.spice_numbers(p[2].stop for p in points),
-            "steps": run.spice_numbers(p[2].step for p in points)}
+            "steps": run.spice_numbers(p[2].step for p in points),
+            "caps": run.spice_numbers(cap for cap, _, _, _ in pacing),
+            "paces": run.spice_numbers(start for _, start, _, _ in pacing),
+            "gaps": run.spice_numbers(gap for _, _, gap, _ in pacing),
+            "counts": " ".join(str(count) for _, _, _, count in pacing)}
 
 
 def arc_deck(cell, state, points, tag):
@@ -399,22 +439,47 @@ def edge_pair(result, points, index):
     return pair
 
 
-def expected_transitions(cell, state, result, points, loads):
-    """Output transitions of the pilot's points, as a function of load for each output edge."""
-    measured = {True: [], False: []}   # keyed by output rising
+@dataclass
+class Expected:
+    """Output transition and delay of each output edge, from the pilot's points over slew and load."""
+    slews: list
+    loads: list
+    transitions: dict     # output rising -> s at each slew and load
+    delays: dict
+
+    def _at(self, table, load, slew):
+        values = table
+        if len(self.slews) == 1 or slew is None:
+            return interpolate(values[0], self.loads, load)
+        return interpolate(values, self.slews, slew, self.loads, load)
+
+    def __call__(self, load, out_rising, slew=None):
+        """At the fastest slew, or at slew where it is given."""
+        return self._at(self.transitions[out_rising], load, slew)
+
+    def delay(self, load, out_rising, slew=None):
+        return self._at(self.delays[out_rising], load, slew)
+
+
+def expected_transitions(cell, state, result, points, slews, loads):
+    """The expected output transition and delay of an arc state, from its pilot run."""
+    shape = (len(slews), len(loads))
+    transitions = {True: np.zeros(shape), False: np.zeros(shape)}
+    delays = {True: np.zeros(shape), False: np.zeros(shape)}
+    th = thresholds(cell.corner)
     vdd = cell.corner.vdd
-    for index in range(len(loads)):
+    for index in range(len(slews) * len(loads)):
         for plot, plan in edge_pair(result, points, index):
             start, stop, _ = plan.window()
             t = plot["time"].real
-            vout = plot[f"v({state.output.lower()})"].real
+            vin, vout = plot[f"v({state.pin.lower()})"].real, plot[f"v({state.output.lower()})"].real
             out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: plan.rising})
-            measured[out_rising].append(measure.transition(t, vout, vdd, out_rising, start, stop))
-
-    def expected(load, out_rising):
-        return interpolate(measured[out_rising], loads, load)
-
-    return expected
+            position = divmod(index, len(loads))
+            transitions[out_rising][position] = measure.transition(t, vout, vdd, out_rising, start, stop)
+            delays[out_rising][position] = measure.delay(
+                t, vin, vout, vdd, plan.rising, out_rising, start, stop,
+                th["in_rise"] if plan.rising else th["in_fall"], th["out_rise"] if out_rising else th["out_fall"])
+    return Expected(list(slews), list(loads), transitions, delays)
 
 
 # the whole cell
@@ -467,22 +532,30 @@ class Session:
         repeat fails too keeps both reasons and stays failed.
         """
         results = self.batch([render(points, "") for render, points in jobs], stage)
-        repeats = []
-        for index, ((render, points), result) in enumerate(zip(jobs, results)):
-            aborted = [p for p, reason in sorted(result.failures.items()) if run.ABORT.search(reason)]
-            if aborted:
-                repeats.append((index, aborted, render([smaller_step(points[p]) for p in aborted], "repeat")))
-        if repeats:
-            again = self.batch([deck for _, _, deck in repeats], f"{stage} repeats")
-            for (index, aborted, _), result in zip(repeats, again):
-                first = results[index]
-                for position, point in enumerate(aborted):
-                    if position in result.failures:
-                        first.failures[point] += f"; repeated with a smaller step: {result.failures[position]}"
-                    else:
-                        del first.failures[point]
-                        first.plots[point] = result.plots[position]
+        aborted = {}
+        for index, ((_, points), result) in enumerate(zip(jobs, results)):
+            for point, reason in sorted(result.failures.items()):
+                if run.ABORT.search(reason):
+                    aborted.setdefault(index, {})[point] = smaller_step(points[point])
+        self.again(jobs, results, aborted, f"{stage} repeats", "repeat", "repeated with a smaller step")
         return results
+
+    def again(self, jobs, results, changed, stage, tag, why):
+        """Run the points of changed ({job index: {point: new point}}) again in decks of their own,
+        and give each its new plot, or its new failure beside the first."""
+        repeats = [(index, sorted(points), jobs[index][0]([points[p] for p in sorted(points)], tag))
+                   for index, points in changed.items() if points]
+        if not repeats:
+            return
+        for (index, positions, _), result in zip(repeats, self.batch([deck for _, _, deck in repeats], stage)):
+            first = results[index]
+            for position, point in enumerate(positions):
+                if position in result.failures:
+                    first.failures[point] = "; ".join(
+                        filter(None, [first.failures.get(point), f"{why}: {result.failures[position]}"]))
+                else:
+                    first.failures.pop(point, None)
+                    first.plots[point] = result.plots[position]
 
     def leakage(self, cells, data):
         """DC runs of every input state: leakage, truth table and the states' supply currents."""
@@ -503,22 +576,23 @@ class Session:
         return ops_by_cell
 
     def pilots(self, cells, data):
-        """Expected output transition against load of every arc state, at the fastest slew."""
+        """Expected output transition and delay of every arc state, at the ends of both axes."""
         pilots = []
         for cell in cells:
-            slew = cell.slews[0] * 1e-9
+            slews = sorted({cell.slews[0] * 1e-9, cell.slews[-1] * 1e-9})
             loads = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
-            points = [(slew, load, pilot_schedule(slew, rising)) for load in loads for rising in (True, False)]
+            points = [(slew, load, pilot_schedule(slew, rising))
+                      for slew in slews for load in loads for rising in (True, False)]
             for output, function in cell.functions.items():
                 for state in arcs.arc_states(cell.inputs, output, function):
-                    pilots.append((cell, state, points, loads))
+                    pilots.append((cell, state, points, slews, loads))
         results = self.points([(renderer(arc_deck, cell, state, "pilot"), points)
-                               for cell, state, points, _ in pilots], "pilots")
+                               for cell, state, points, _, _ in pilots], "pilots")
         expected = {}
-        for (cell, state, points, loads), result in zip(pilots, results):
+        for (cell, state, points, slews, loads), result in zip(pilots, results):
             try:
                 expected[cell.name, cell.corner.name, state] = expected_transitions(
-                    cell, state, result, points, loads)
+                    cell, state, result, points, slews, loads)
             except (MeasureError, run.RunError) as error:
                 data[cell.name, cell.corner.name].misses.append(
                     {"item": arc_item(state), "reason": f"pilot: {error}"})
@@ -527,7 +601,8 @@ class Session:
 
 def smaller_step(point):
     slew, load, plan = point
-    return slew, load, dataclasses.replace(plan, step=_round_down(plan.step * 0.9))
+    return slew, load, dataclasses.replace(plan, step=_round_down(plan.step * 0.9), gap=_round_down(plan.gap * 0.9),
+                                           cap=_round_down(plan.cap * 0.9))
 
 
 def arc_item(state):
@@ -541,7 +616,9 @@ def arc_points(cell, state, expected, grid):
     for slew, load in grid:
         for rising in (True, False):
             out_rising = cell.functions[state.output].evaluate({**dict(state.side), state.pin: rising})
-            plan = schedule(slew * 1e-9, rising, expected(load * 1e-12, out_rising))
+            plan = schedule(slew * 1e-9, rising, expected(load * 1e-12, out_rising),
+                            expected.delay(load * 1e-12, out_rising, slew * 1e-9),
+                            expected(load * 1e-12, out_rising, slew * 1e-9))
             points.append((slew * 1e-9, load * 1e-12, plan))
     return points
 
@@ -583,6 +660,7 @@ def characterise(cells, jobs, build, label=""):
                 render = renderer(pincap_deck, cell, (pin, side), "pincap")
                 jobs_list.append(("pincap", cell, (pin, side), render, points))
     results = session.points([(job[3], job[4]) for job in jobs_list], "arcs")
+    lengthen(session, jobs_list, results, ops_by_cell)
 
     charges = {}
     for (kind, cell, what, _, points), result in zip(jobs_list, results):
@@ -619,6 +697,32 @@ def characterise(cells, jobs, build, label=""):
             fall = sum(q[1] for q in measured) / len(measured) / vdd
             data[key].inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
     return [data[cell.name, cell.corner.name] for cell in cells], session.tallies
+
+
+def lengthen(session, jobs, results, ops_by_cell):
+    """Run again, with a longer fine stretch, every edge whose driven nodes settled after the
+    stretch ended, since its estimate of the delay or the transition was short.
+
+    jobs are (kind, cell, what, render, points) with kind arc, hidden or pincap. An edge that
+    cannot be measured is left to the measurement that follows, which names its failure.
+    """
+    changed = {}
+    for index, ((kind, cell, what, _, points), result) in enumerate(zip(jobs, results)):
+        if cell.fine_steps:
+            continue
+        pin, output, side = (what.pin, what.output, what.side) if kind == "arc" else (
+            (what.pin, None, what.side) if kind == "hidden" else (what[0], None, what[1]))
+        for position, (slew, load, plan) in enumerate(points):
+            try:
+                edge = measure_edge(cell, result.plot(position), pin, output, side, plan.rising, plan.window(),
+                                    ops_by_cell[cell.name, cell.corner.name])
+            except (MeasureError, run.RunError):
+                continue
+            if edge.window.settle > plan.fine:
+                fine = min(plan.stop, _round_up(edge.window.settle + (plan.fine - LEAD)))
+                changed.setdefault(index, {})[position] = (slew, load, dataclasses.replace(plan, fine=fine))
+    session.again([(job[3], job[4]) for job in jobs], results, changed, "longer fine stretches", "longer",
+                  "run again with a longer fine stretch")
 
 
 def left_out(data):

@@ -19,6 +19,7 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
 TITLE = re.compile(r"^(Circuit:|Reset re-loads circuit)")   # echo the deck's title line
 MARKER = re.compile(r"^rejoule point (\d+)\s*$")
 ABORT = re.compile(r"aborted|timestep too small", re.IGNORECASE)
+PROGRESS_PERIOD = 2.0   # s between looks at the running decks' logs
 
 
 class RunError(Exception):
@@ -243,20 +244,25 @@ def run_decks(decks, jobs, build, label=""):
     progress = Progress(label, tally)
     progress.show(done_decks, done_points)
     if todo:
+        _clear_stale(run_root)
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
             futures = {pool.submit(_simulate, deck.text, key, str(cache_dir), str(run_root)): key
                        for key, deck in todo.items()}
-            for future in concurrent.futures.as_completed(futures):
-                outcome = future.result()
-                key = outcome["key"]
-                cpu[key] = outcome["cpu"]
-                tally.ngspice_cpu += outcome["cpu"]
-                tally.worker_cpu += outcome["python_cpu"]
-                tally.simulated_points += todo[key].points
-                done_decks += 1
-                done_points += todo[key].points
-                progress.show(done_decks, done_points)
+            pending = set(futures)
+            while pending:
+                finished, pending = concurrent.futures.wait(pending, timeout=PROGRESS_PERIOD,
+                                                            return_when=concurrent.futures.FIRST_COMPLETED)
+                for future in finished:
+                    outcome = future.result()
+                    key = outcome["key"]
+                    cpu[key] = outcome["cpu"]
+                    tally.ngspice_cpu += outcome["cpu"]
+                    tally.worker_cpu += outcome["python_cpu"]
+                    tally.simulated_points += todo[key].points
+                    done_decks += 1
+                    done_points += todo[key].points
+                progress.show(done_decks, done_points + (_points_reached(run_root) if pending else 0))
     tally.wall = time.monotonic() - started
     progress.close()
 
@@ -270,19 +276,59 @@ def run_decks(decks, jobs, build, label=""):
     return results, tally
 
 
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _clear_stale(run_root):
+    """Remove the run folders of workers that are gone, so that their logs are not counted."""
+    for folder in Path(run_root).glob("worker-*"):
+        pid = folder.name.removeprefix("worker-")
+        if not pid.isdigit() or not _alive(int(pid)):
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def _points_reached(run_root):
+    """Points that the decks still running have started, from the markers in their logs."""
+    reached = 0
+    for log in Path(run_root).glob("worker-*/ngspice.log"):
+        try:
+            text = log.read_text(errors="replace")
+        except OSError:
+            continue
+        reached += sum(1 for line in text.splitlines() if MARKER.match(line))
+    return reached
+
+
 class Progress:
     def __init__(self, label, tally):
         self.label = label
         self.tally = tally
         self.tty = sys.stderr.isatty()
         self.last = ""
+        self.points = 0
+        self.printed = 0
+        self.decks = None
 
     def show(self, decks, points):
+        # a log that moves into the cache between two looks is counted once as finished and once as
+        # running, so the count never goes back
+        points = min(max(points, self.points), self.tally.points)
+        self.points = points
         line = (f"{self.label}decks {decks}/{self.tally.decks}  points {points}/{self.tally.points}"
                 f"  ngspice cpu {self.tally.ngspice_cpu:.1f} s")
         if line == self.last:
             return
-        self.last = line
+        # a log file gets a line a deck or a twentieth of the points, a terminal every change
+        if not self.tty and decks == self.decks and points - self.printed < self.tally.points / 20:
+            return
+        self.last, self.decks, self.printed = line, decks, points
         if self.tty:
             print("\r" + line, end="", file=sys.stderr, flush=True)
         else:

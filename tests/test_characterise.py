@@ -74,10 +74,11 @@ def test_schedule_has_room_for_every_hold():
     plan = characterise.schedule(0.0966e-9, True, expected)
     latest = (characterise.LEAD + 0.0966e-9 / 0.6 + characterise.SETTLE_SPAN * expected
               + characterise.SETTLE_MARGIN - plan.hold - measure.STRETCH)
-    assert latest + measure.HOLDS * plan.hold + measure.STRETCH <= plan.stop
+    assert latest + measure.HOLDS * plan.hold + measure.STRETCH <= plan.stop * (1 + 1e-12)
     quiet = characterise.quiet_schedule(0.0966e-9, False)
     latest = characterise.LEAD + 0.0966e-9 / 0.6 + characterise.QUIET_SPAN - quiet.hold - measure.STRETCH
-    assert latest + measure.HOLDS * quiet.hold + measure.STRETCH <= quiet.stop
+    # the stop may equal the sum exactly, so a rounding error of the sum is let through
+    assert latest + measure.HOLDS * quiet.hold + measure.STRETCH <= quiet.stop * (1 + 1e-12)
 
 
 def test_probe_positions():
@@ -104,7 +105,7 @@ def abort_render(aborts_always):
 
 
 def abort_points(count):
-    return [(0.1e-9, 1e-15, characterise.Schedule(0.1e-9, True, 3e-9, 1e-12)) for _ in range(count)]
+    return [(0.1e-9, 1e-15, characterise.Schedule(0.1e-9, True, 3e-9, 1e-12, gap=5e-12)) for _ in range(count)]
 
 
 def test_aborted_point_is_repeated_with_a_smaller_step(tmp_path):

@@ -275,10 +275,9 @@ LOAD = 0.3e-12
 SIDE = (("A1", True), ("A2", False))
 
 
-@pytest.fixture(scope="module")
-def a21oi_b1(tmp_path_factory):
-    build = tmp_path_factory.mktemp("a21oi_b1")
+def a21oi_b1_run(build, fine_steps):
     cell = characterise.load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
+    cell.fine_steps = fine_steps
     leak, states = characterise.leak_deck(cell)
     (result,), _ = run.run_decks([leak], 2, build)
     ops = characterise.read_leakage(cell, result, states)
@@ -290,7 +289,7 @@ def a21oi_b1(tmp_path_factory):
     assert cell.slews[0] * 1e-9 == pytest.approx(SLEW) and ends[1] == pytest.approx(LOAD)
     pilot_points = [(SLEW, load, characterise.pilot_schedule(SLEW, rising)) for load in ends for rising in (True, False)]
     (result,), _ = run.run_decks([characterise.arc_deck(cell, state, pilot_points, "pilot")], 2, build)
-    expected = characterise.expected_transitions(cell, state, result, pilot_points, ends)
+    expected = characterise.expected_transitions(cell, state, result, pilot_points, [SLEW], ends)
 
     points = characterise.arc_points(cell, state, expected, [(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[-1])])
     (result,), _ = run.run_decks([characterise.arc_deck(cell, state, points, "arc")], 2, build)
@@ -303,6 +302,17 @@ def a21oi_b1(tmp_path_factory):
     return {"cell": cell, "state": state, "points": points, "edges": edges}
 
 
+@pytest.fixture(scope="module", params=[False, True], ids=["step rule", "fine step"])
+def a21oi_b1(request, tmp_path_factory):
+    return a21oi_b1_run(tmp_path_factory.mktemp("a21oi_b1"), request.param)
+
+
+@pytest.fixture(scope="module")
+def a21oi_b1_fine(tmp_path_factory):
+    """The same edges at the fine step throughout, where trapezoidal integration rings longest."""
+    return a21oi_b1_run(tmp_path_factory.mktemp("a21oi_b1_fine"), True)
+
+
 def test_a21oi_windows_close(a21oi_b1):
     for output, (edge, leak_after, plot, plan) in a21oi_b1["edges"].items():
         t, current = plot["time"].real, plot["i(vdd)"].real
@@ -313,8 +323,8 @@ def test_a21oi_windows_close(a21oi_b1):
         assert abs(drift) < FLAT, f"{output} output: integral moves {drift * 1e15:.5f} fJ after the close"
 
 
-def test_a21oi_settled_current_rings(a21oi_b1):
-    for output, (edge, leak_after, plot, _) in a21oi_b1["edges"].items():
+def test_a21oi_settled_current_rings(a21oi_b1_fine):
+    for output, (edge, leak_after, plot, _) in a21oi_b1_fine["edges"].items():
         t = plot["time"].real
         supply = measure.delivered(plot["i(vdd)"].real)
         close = edge.window.close
@@ -326,11 +336,11 @@ def test_a21oi_settled_current_rings(a21oi_b1):
             f".op leakage {leak_after * 1e12:.0f} pA)")
 
 
-def test_a21oi_leakage_from_one_sample(a21oi_b1):
+def test_a21oi_leakage_from_one_sample(a21oi_b1_fine):
     # leakage read from one sample moves by more than FLAT with the sample's parity on at least
     # one edge, which is the hazard the window's .op leakage avoids
     spreads, notes = [], []
-    for output, (edge, _, plot, _) in a21oi_b1["edges"].items():
+    for output, (edge, _, plot, _) in a21oi_b1_fine["edges"].items():
         t = plot["time"].real
         supply = measure.delivered(plot["i(vdd)"].real)
         window = edge.window

@@ -1,6 +1,6 @@
 * rejoule hidden power {cell} {pin} when {when} at {corner}
 {models}
-.param slew=0.1n t1={t1} first=0
+.param slew=0.1n t1={t1} first=0 pace=1 gap=1p count=1
 .param ramp={{slew/0.6}}
 
 {subckt}
@@ -9,6 +9,8 @@ vss vss 0 0
 v{pin} {pin} 0 pwl(0 {{first}} {{t1}} {{first}} {{t1+ramp}} {{vdd-first}})
 {side_sources}
 xdut {ports} {cell}
+* every corner of this pulse is a breakpoint, which holds the step down while the nodes move
+vpace pace 0 pulse(0 1 {{pace}} {{gap}} {{gap}} {{gap}} {{4*gap}} {{count}})
 {loads}
 
 .save v({pin}) i(vdd) {saves}
@@ -22,6 +24,10 @@ compose slews values {slews} 0
 compose firsts values {firsts} 0
 compose stops values {stops} 0
 compose steps values {steps} 0
+compose caps values {caps} 0
+compose paces values {paces} 0
+compose gaps values {gaps} 0
+compose counts values {counts} 0
 * each point is one input edge, and its tran starts from the .op of the input's first
 * level, as if that state had been held indefinitely
 let k = 0
@@ -31,10 +37,17 @@ while k < {points}
   let first_k = firsts[k]
   let stop_k = stops[k]
   let step_k = steps[k]
+  let cap_k = caps[k]
+  let pace_k = paces[k]
+  let gap_k = gaps[k]
+  let count_k = counts[k]
   alterparam slew = $&slew_k
   alterparam first = $&first_k
+  alterparam pace = $&pace_k
+  alterparam gap = $&gap_k
+  alterparam count = $&count_k
   reset
-  tran $&step_k $&stop_k 0 $&step_k
+  tran $&step_k $&stop_k 0 $&cap_k
   let point = 0*time + k
   write deck.raw
   destroy all

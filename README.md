@@ -29,10 +29,18 @@ Other targets:
 | `make liberty` | copies the built typical library to `liberty/`, the committed sample |
 | `make probe` | the off-grid probe, which writes `reports/probe-typ_1p20V_25C.md` |
 | `make creep` | the creep energy of floating nets after the window, which writes `reports/creep-typ_1p20V_25C.md` |
+| `make step-comparison` | the sample with the step rule and with the fine step throughout, and the worst change of each quantity |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
 | `make clean-cache` | removes the simulation cache |
 
 `JOBS=N` sets the number of ngspice workers (default `nproc`).
+
+The kit's Liberty is read with the project's own reader (`rejoule/kit.py`) rather than with
+liberty-parser, because every build reads each cell's logic and index values and the header from
+the shipped 1.7 MB file of each corner: the own reader took 0.025 s for sg13g2_a21oi_1 from the typical
+file, and liberty-parser 1.3 s to parse the file before the cell could be looked up (both timed on
+this machine on commit e0e91ad). It also names the file and line of any fault it meets.
+liberty-parser reads the project's own written Liberty in the tests and the gates.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ihp-sg13g2 kit under
 `$PDK_ROOT`, Python 3.11, and the machine's sign-off command `signoff`, which in turn runs OpenSTA and
@@ -108,11 +116,27 @@ numbers are computed again from the raw files on every build.
 ### Timing of a point
 
 The driver is a straight ramp from rail to rail whose 20% to 80% time is the table's input
-transition. A pilot run of each arc state at the fastest slew and the smallest and largest load
-gives the expected output transition against load. Each edge's maximum time step is one fiftieth
-of the faster of its input ramp and its own expected output transition, at most 20 ps. Its
-transient runs twelve expected transitions plus 1.5 ns past the ramp, and two holds more, so that
-the energy window has room for every hold it may take.
+transition. A pilot run of each arc state at the fastest and the slowest slew and the smallest and
+largest load gives the expected output transition and delay over the grid. Each edge's transient
+runs twelve expected transitions (at the fastest slew) plus 1.5 ns past the ramp, and two holds
+more, so that the energy window has room for every hold it may take.
+
+The step is fine only while a node moves. From the start of the input ramp through its end, the
+expected delay and four expected output transitions at the point's own slew and load, the step is
+held near a fiftieth of the faster of the ramp and that transition. Past that stretch the
+simulator's own error control sets the step, up to 20 ps. ngspice keeps one largest step for a
+whole transient, and a second transient cannot carry on from the first, so the fine stretch is
+held by breakpoints rather than by the step limit: a pulse source, which drives nothing, has a
+corner every five fine steps. After each breakpoint ngspice restarts at a tenth of the gap and
+doubles its step, which keeps it under about half the gap. The breakpoints suit the loop of
+`alterparam` and `tran`, since the pulse's delay, gap and count are parameters of each point.
+An edge whose driven nodes settle after its fine stretch has ended, because its estimate was
+short, is run again with a stretch that reaches past its settling.
+
+`make step-comparison` builds the sample both ways, with this rule and with the fine step over the
+whole transient in `build/fine`, and prints the worst change of each of delay, transition and
+energy against a tenth of its bound (0.5% or 0.2 ps, 0.5% or 0.02 fJ, whichever is larger). A
+quantity past that is a miss, and the command fails.
 
 ### Measurements
 
