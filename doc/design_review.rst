@@ -106,8 +106,9 @@ First review
      - Six corners of raw files at a fixed 2 ps step need 1.7 to 4.2 GB, and each fault would
        rebuild the whole library.
      - serious
-     - Each point's maximum step is a fiftieth of the faster of its ramp and its expected output
-       transition, at most 20 ps. A fault's build remakes only its own cell and corner.
+     - Each edge's step is a fiftieth of the faster of its ramp and its expected output
+       transition while its nodes move, and at most 20 ps after (F4). A fault's build remakes only
+       its own cell and corner.
      - ``tests/test_characterise.py``: ``test_step_follows_the_faster_of_ramp_and_transition``;
        the size of ``build/`` printed by ``make merge``; the fault runs of ``signoff/sample.toml``.
    * - R12
@@ -241,6 +242,17 @@ from the project's, and hand models.
        delay, so it is never below the slowest state's and follows one state between points.
      - ``tests/test_default_group.py`` (direct runs of each state at that point);
        ``tests/test_liberty.py``: ``test_default_transition_is_the_largest_of_the_states``.
+   * - F4
+     - The fine step of the fastest slew held for the whole window of every point, so the sample
+       cost about 1.1 ngspice CPU s a point and would not fit CI on two cores with six cells.
+     - serious
+     - The fine step is held by breakpoints only through the ramp, the expected delay and four
+       expected transitions at the point's own slew and load, and the simulator's error control
+       sets the step after it, up to 20 ps. An edge whose nodes settle after that stretch is run
+       again with a longer one.
+     - ``reports/benchmark.md`` (384.7 against 1279.8 ngspice CPU s, worst change 0.40 of a tenth
+       of the bound, from ``make step-comparison``); ``tests/test_steps.py``. An a21oi_1 grid
+       point still costs 0.50 s against the plan's 0.4 s, and stands in ``signoff/pending``.
 
 Review of the changed plan
 --------------------------

@@ -1,3 +1,4 @@
+import os
 import json
 import shutil
 from pathlib import Path
@@ -194,3 +195,28 @@ def test_title_words_are_not_failures(tmp_path):
     text = "\n".join(["* rejoule error title, aborted, timestep too small"] + lines[1:]) + "\n"
     (result,), _ = run.run_decks([run.Deck("title", text, clean.stops)], 2, tmp_path / "build")
     assert result.failures == {}
+
+
+def test_progress_counts_points_reached(tmp_path):
+    running = tmp_path / f"worker-{os.getpid()}"
+    running.mkdir()
+    (running / "ngspice.log").write_text("Circuit: x\nrejoule point 0\nsome line\nrejoule point 1\nrejoule point 2\n")
+    gone = tmp_path / "worker-999999999"
+    gone.mkdir()
+    (gone / "ngspice.log").write_text("rejoule point 0\nrejoule point 1\n")
+    assert run._points_reached(tmp_path) == 5
+    run._clear_stale(tmp_path)
+    assert not gone.exists() and running.exists()
+    assert run._points_reached(tmp_path) == 3
+
+
+def test_progress_never_goes_back(capsys):
+    tally = run.Tally(decks=2, points=100)
+    progress = run.Progress("test: ", tally)
+    progress.tty = False
+    progress.show(0, 40)
+    progress.show(0, 30)
+    progress.show(1, 120)
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["test: decks 0/2  points 40/100  ngspice cpu 0.0 s",
+                     "test: decks 1/2  points 100/100  ngspice cpu 0.0 s"]

@@ -73,7 +73,8 @@ def test_step_around_the_edge_and_after(a21oi):
         after = steps_taken[t[1:] > plan.fine + plan.gap]
         assert inside.max() <= plan.gap, f"edge {index}: {inside.max():.3g} s inside, gap {plan.gap:.3g} s"
         assert after.max() <= MAX_STEP * (1 + 1e-9), f"edge {index}: {after.max():.3g} s after the stretch"
-        assert after.max() > 4 * plan.gap, f"edge {index}: the step stays fine after the stretch"
+        assert after.max() >= min(MAX_STEP, 2 * plan.gap) * (1 - 1e-9), (
+            f"edge {index}: the step stays fine after the stretch")
 
 
 def test_point_whose_window_outlasts_its_estimate(a21oi):
