@@ -328,7 +328,7 @@ Found while building
    * - B1
      - ngspice 45 now and then lands a few rounding steps short of a breakpoint (a PWL corner or
        the stop time), cuts its step below the minimum and aborts with "timestep too small". It
-       hit 2 of the 698 points of the sample and 1 of the probe's first 1014.
+       hit 2 of the 698 points of the sample built at commit 69b368d.
      - serious
      - A point that aborts is run once more, in a deck of its own, with a 10% smaller step, and
        takes that run's plot. A point whose repeat fails too stays failed with both reasons. Every

@@ -102,10 +102,10 @@ time, or when a measurement cannot be made. A failed point gets no value, and it
 of the library and printed as a miss.
 
 ngspice 45 now and then lands a few rounding steps short of a breakpoint, cuts its step below the
-minimum and aborts with "timestep too small" (2 of 698 points of the sample in
-`reports/benchmark.md`). A point that aborts
-is run once more, in a deck of its own, with a 10% smaller time step, and takes that run's plot. A
-point whose repeat fails too stays failed. Every deck ends with `quit 0`, so that a failed last
+minimum and aborts with "timestep too small" (3 of the 1409 points of the sample with the fine
+step throughout in `reports/benchmark.md`). A point that aborts is run once more, in a deck of its
+own, with a 10% smaller step and step limit, and takes that run's plot. A point whose repeat fails
+too stays failed. Every deck ends with `quit 0`, so that a failed last
 point fails alone by its own part of the log and its plot.
 
 Results are cached in `build/cache` under the SHA-256 of the deck, the `.spiceinit`, every model
