@@ -131,17 +131,12 @@ def creep_energy(t, current, vdd, close, end, leak_after):
     return measure.energy(t, current, vdd, close, end) - vdd * leak_after * (end - close)
 
 
-def read_run(cell, pick, ops, plot):
-    """((settling time, creep energy), {}) of a long run, or (None, each late node's offset at
-    the end) while a node is still off its .op."""
-    state, plan, row = pick.state, pick.plan, pick.row
+def against_op(cell, pin, after, plot):
+    """The input, output and internal node waveforms of a run, and the .op voltage each must reach."""
     ports = {p.lower() for p in cell.cdl.ports}
-    after = ops[characterise.op_key({**dict(state.side), state.pin: pick.rising})]
-    vectors = [f"v({state.pin.lower()})"] + [characterise.node_vector(net, ports) for net in
-                                             [o.lower() for o in cell.outputs] + cell.internal]
-    t = plot["time"].real
     nodes, targets = {}, {}
-    for vector in vectors:
+    for vector in [f"v({pin.lower()})"] + [characterise.node_vector(net, ports) for net in
+                                          [o.lower() for o in cell.outputs] + cell.internal]:
         name = vector[2:-1]
         if name not in after.voltages:
             raise MeasureError(f"the .op of {cell.when_state(after.levels)} has no voltage for {name}")
@@ -149,6 +144,16 @@ def read_run(cell, pick, ops, plot):
             raise MeasureError(f"the run saved no {vector}")
         nodes[name] = plot[vector].real
         targets[name] = after.voltages[name]
+    return nodes, targets
+
+
+def read_run(cell, pick, ops, plot):
+    """((settling time, creep energy), {}) of a long run, or (None, each late node's offset at
+    the end) while a node is still off its .op."""
+    state, plan, row = pick.state, pick.plan, pick.row
+    after = ops[characterise.op_key({**dict(state.side), state.pin: pick.rising})]
+    t = plot["time"].real
+    nodes, targets = against_op(cell, state.pin, after, plot)
 
     fine_enough(t, characterise.LEAD, min(plan.stop, t[-1]), plan.step)
     threshold = characterise.thresholds(cell.corner)["in_rise" if pick.rising else "in_fall"]

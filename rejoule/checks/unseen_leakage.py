@@ -122,20 +122,8 @@ def read_hold(reach, after, plot):
     cell = reach.cell
     vdd = cell.corner.vdd
     rising = reach.levels[reach.pin]
-    ports = {p.lower() for p in cell.cdl.ports}
     t = plot["time"].real
-
-    # nodes against the state's .op
-    nodes, targets = {}, {}
-    for vector in [f"v({reach.pin.lower()})"] + [characterise.node_vector(net, ports) for net in
-                                                 [o.lower() for o in cell.outputs] + cell.internal]:
-        name = vector[2:-1]
-        if name not in after.voltages:
-            raise MeasureError(f"the .op of {reach.when} has no voltage for {name}")
-        if vector not in plot.names:
-            raise MeasureError(f"the run saved no {vector}")
-        nodes[name] = plot[vector].real
-        targets[name] = after.voltages[name]
+    nodes, targets = creep.against_op(cell, reach.pin, after, plot)
 
     # power from VDD and from every input held high
     end = float(t[-1])
