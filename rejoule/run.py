@@ -317,8 +317,8 @@ class Progress:
         self.decks = None
 
     def show(self, decks, points):
-        # a log that moves into the cache between two looks is counted once as finished and once as
-        # running, so the count never goes back
+        # a worker clears its folder when it starts a deck, so a look can miss points it counted
+        # before, and the count is held from going back
         points = min(max(points, self.points), self.tally.points)
         self.points = points
         line = (f"{self.label}decks {decks}/{self.tally.decks}  points {points}/{self.tally.points}"
