@@ -212,14 +212,14 @@ delay and transition, 5% or 0.2 fJ for energy).
 
 | figure | value | run |
 |---|---|---|
-| sign-off of the CI sample | SIGNOFF PASS | `reports/sample-signoff.md` (commit d7c65e0) |
+| sign-off of the CI sample | SIGNOFF PASS, CI wall time 542 s on 8 cores | `reports/sample-signoff.md` (commit 41475d4) |
 | kit median error of delays and slews, typ_1p20V_25C | 4.99% | the same run |
-| worst arcs error against ngspice | 2.56% (3.8 ps) | the same run |
+| worst arcs error against ngspice | 2.53% (5.4 ps) | the same run |
 | cold `make sample`, 8 cores | 1427 points, 384.7 ngspice CPU s (0.27 s a point), 80.5 s wall, Python 1.3% of ngspice | `reports/benchmark.md` (commit 45584b3) |
 | the same with the fine step throughout | 1409 points, 1279.8 ngspice CPU s (0.91 s a point), 249.7 s wall | the same report |
 | warm `make sample` | nothing simulated, 8.7 s | the same report |
 | worst change of the step rule against the fine step, as a share of a tenth of the bound | delay 0.23, transition 0.31, energy 0.40 | the same report |
-| unseen-point gates at typ_1p20V_25C | `energy_excess` 0.365, `leakage_excess` 0.0751 | `reports/unseen-gates.md` (commit 0011a3d) |
+| unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | `reports/sample-signoff.md` (commit 41475d4); worst arc and state in `reports/unseen-gates.md` (commit 0011a3d) |
 | a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
 ## Layout

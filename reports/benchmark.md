@@ -41,3 +41,7 @@ transition, 0.5% or 0.02 fJ for energy), as `make step-comparison` prints it:
 
 After both cold runs the step rule's cache held 125 MB and the fine-step run's build folder
 473 MB.
+
+`.ci/run` on a clean clone of commit 41475d4 with an empty HOME, on the same 8 cores, printed a
+wall time of 542 s, of which the tests took 358 s and the cold sample 72 s
+(`reports/sample-signoff.md`).
