@@ -659,8 +659,7 @@ def characterise(cells, jobs, build, label=""):
                 points = quiet_points([pincap_slew() * 1e-9], cell.loads[0] * 1e-12)
                 render = renderer(pincap_deck, cell, (pin, side), "pincap")
                 jobs_list.append(("pincap", cell, (pin, side), render, points))
-    results = session.points([(job[3], job[4]) for job in jobs_list], "arcs")
-    lengthen(session, jobs_list, results, ops_by_cell)
+    results = run_edges(session, jobs_list, ops_by_cell, "arcs")
 
     charges = {}
     for (kind, cell, what, _, points), result in zip(jobs_list, results):
@@ -697,6 +696,14 @@ def characterise(cells, jobs, build, label=""):
             fall = sum(q[1] for q in measured) / len(measured) / vdd
             data[key].inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
     return [data[cell.name, cell.corner.name] for cell in cells], session.tallies
+
+
+def run_edges(session, jobs, ops_by_cell, stage):
+    """Run jobs of (kind, cell, what, render, points), with the repeats of aborted points and of
+    edges that outlast their fine stretch, and return one Result each."""
+    results = session.points([(job[3], job[4]) for job in jobs], stage)
+    lengthen(session, jobs, results, ops_by_cell)
+    return results
 
 
 def lengthen(session, jobs, results, ops_by_cell):

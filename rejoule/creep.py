@@ -173,8 +173,9 @@ def _close_windows(session, cell, ops, chosen):
     the library's deck, so its cache entry is shared with the build."""
     quiet = characterise.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
     states = list(dict.fromkeys(pick.state for pick in chosen))
-    results = session.points([(characterise.renderer(characterise.hidden_deck, cell, state, "hidden"), quiet)
-                              for state in states], "hidden")
+    jobs = [("hidden", cell, state, characterise.renderer(characterise.hidden_deck, cell, state, "hidden"), quiet)
+            for state in states]
+    results = characterise.run_edges(session, jobs, {(cell.name, cell.corner.name): ops}, "hidden")
     for pick in chosen:
         result = results[states.index(pick.state)]
         try:

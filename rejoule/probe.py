@@ -78,7 +78,9 @@ def probe(corner_name, cell_names, jobs, build):
             points = characterise.arc_points(cell, state, function, grid)
             render = characterise.renderer(characterise.arc_deck, cell, state, f"probe{number}")
             jobs_list.append((cell, state, missing, points, render))
-        results = session.points([(job[4], job[3]) for job in jobs_list], f"round {number}")
+        results = characterise.run_edges(session, [("arc", cell, state, render, points)
+                                                   for cell, state, _, points, render in jobs_list],
+                                         ops, f"round {number}")
         for (cell, state, missing, points, _), result in zip(jobs_list, results):
             for index, position in enumerate(missing):
                 slew, load, _ = points[2 * index]

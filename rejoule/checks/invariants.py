@@ -138,8 +138,9 @@ def arc_load_energies(cell, state, slew, loads, jobs, build):
         raise InvariantError(f"{item}: {data.misses[-1]['reason']}")
 
     points = characterise.arc_points(cell, state, expected, [(cell.slews[0], load) for load in cell.loads])
-    (result,) = session.points([(characterise.renderer(characterise.arc_deck, cell, state, "load"), points)],
-                               "arcs")
+    render = characterise.renderer(characterise.arc_deck, cell, state, "load")
+    (result,) = characterise.run_edges(session, [("arc", cell, state, render, points)],
+                                       {(cell.name, cell.corner.name): ops}, "arcs")
     entry = characterise._measure_arc(cell, state, result, points, ops, data)
     if entry is None:
         raise InvariantError(f"{item}: {data.misses[-1]['reason']}")

@@ -97,7 +97,10 @@ def _direct_arcs(session, cells, ops, expected, groups):
             raise GateError(f"{name} {characterise.arc_item(state)}: its pilot run failed")
         points = characterise.arc_points(cell, state, expected[key], grid)
         jobs.append((name, state, grid, points, characterise.renderer(characterise.arc_deck, cell, state, "unseen")))
-    results = session.points([(job[4], job[3]) for job in jobs], "unseen arcs")
+    results = characterise.run_edges(session, [("arc", cells[name], state, render, points)
+                                               for name, state, _, points, render in jobs],
+                                     {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
+                                     "unseen arcs")
     direct = {}
     for (name, state, grid, points, _), result in zip(jobs, results):
         for index, point in enumerate(grid):
@@ -118,7 +121,10 @@ def _direct_hidden(session, cells, ops, groups):
             (state,) = group.states
             points = characterise.quiet_points([slew * 1e-9 for slew, _ in group.points], cell.loads[0] * 1e-12)
             jobs.append((group, state, points, characterise.renderer(characterise.hidden_deck, cell, state, "unseen")))
-    results = session.points([(job[3], job[2]) for job in jobs], "unseen hidden")
+    results = characterise.run_edges(session, [("hidden", cells[group.cell], state, render, points)
+                                               for group, state, points, render in jobs],
+                                     {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
+                                     "unseen hidden")
     direct = {}
     for (group, state, points, _), result in zip(jobs, results):
         cell = cells[group.cell]
