@@ -1,7 +1,7 @@
 # Creep energy at typ_1p20V_25C
 
-Run: `python -m rejoule creep --corner typ_1p20V_25C --cells sg13g2_a21oi_1 sg13g2_buf_8 --jobs 8 --report reports/creep-typ_1p20V_25C.md` on commit d081023, 2026-12-20. Cells: sg13g2_a21oi_1, sg13g2_buf_8.
-Points 167, of which 0 were simulated in 0.0 ngspice CPU minutes.
+Run: `python -m rejoule creep --corner typ_1p20V_25C --cells sg13g2_a21oi_1 sg13g2_buf_8 --jobs 8 --report reports/creep-typ_1p20V_25C.md` on commit 1131391, 2026-12-20. Cells: sg13g2_a21oi_1, sg13g2_buf_8.
+Points 169, of which 0 were simulated in 0.0 ngspice CPU minutes.
 
 An internal net that floats after an input edge keeps creeping through leakage long after the
 energy window has closed. The supply energy it draws after the close is left out of every table
@@ -21,14 +21,14 @@ leakage while the net creeps. The settling time runs from the input's midpoint.
 
 | cell | pin | when | edge | floating nets | creep energy (fJ) | settling time (us) | written hidden power (fJ) |
 |---|---|---|---|---|---|---|---|
-| sg13g2_a21oi_1 | A1 | !A2&!B1 | rise | net1 | 0.357 | 8.8 | -2.282 |
-| sg13g2_a21oi_1 | A1 | !A2&!B1 | fall | net1 | -0.507 | 171.0 | 2.910 |
-| sg13g2_a21oi_1 | A1 | !A2&B1 | fall | net1 | 0.000 | 20.3 | 2.305 |
-| sg13g2_a21oi_1 | A1 | A2&B1 | rise | net2 | 0.026 | 10.1 | -1.904 |
-| sg13g2_a21oi_1 | A2 | !A1&!B1 | fall | net1 | 0.350 | 39.6 | 2.335 |
-| sg13g2_a21oi_1 | A2 | !A1&B1 | fall | net1 | 0.000 | 20.3 | 2.305 |
-| sg13g2_a21oi_1 | A2 | A1&B1 | rise | net2 | 0.026 | 10.1 | -1.904 |
-| sg13g2_a21oi_1 | B1 | A1&A2 | rise | net2 | 0.253 | 55.6 | -0.463 |
-| sg13g2_a21oi_1 | B1 | A1&A2 | fall | net2 | 0.239 | 3.3 | 1.165 |
+| sg13g2_a21oi_1 | A1 | !A2&!B1 | rise | net1 | 0.357 | 8.8 | -2.276 |
+| sg13g2_a21oi_1 | A1 | !A2&!B1 | fall | net1 | -0.507 | 171.0 | 2.908 |
+| sg13g2_a21oi_1 | A1 | !A2&B1 | fall | net1 | 0.000 | 20.3 | 2.303 |
+| sg13g2_a21oi_1 | A1 | A2&B1 | rise | net2 | 0.026 | 10.1 | -1.898 |
+| sg13g2_a21oi_1 | A2 | !A1&!B1 | fall | net1 | 0.350 | 39.6 | 2.333 |
+| sg13g2_a21oi_1 | A2 | !A1&B1 | fall | net1 | 0.000 | 20.3 | 2.303 |
+| sg13g2_a21oi_1 | A2 | A1&B1 | rise | net2 | 0.026 | 10.1 | -1.898 |
+| sg13g2_a21oi_1 | B1 | A1&A2 | rise | net2 | 0.253 | 55.6 | -0.462 |
+| sg13g2_a21oi_1 | B1 | A1&A2 | fall | net2 | 0.239 | 3.3 | 1.163 |
 
 No hidden state of sg13g2_buf_8 leaves a net floating.
