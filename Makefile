@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty probe creep step-comparison test load-invariant signoff clean-cache clean
+.PHONY: all sample cells merge liberty probe creep devices step-comparison test load-invariant signoff clean-cache clean
 
 all: cells merge
 
@@ -40,6 +40,11 @@ probe: $(VENV)/ready
 creep: $(VENV)/ready
 	$(REJOULE) creep --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \
 		--report reports/creep-typ_1p20V_25C.md
+
+# Id tables, fit records and playback at every device corner; the summary compares the fits
+# with the committed typical library's leakage
+devices: $(VENV)/ready
+	$(REJOULE) devices --jobs $(JOBS) --report reports/fits.md
 
 # the sample with the fine step over every whole transient in build/fine, against the step rule
 step-comparison: sample

@@ -375,3 +375,38 @@ Found while building
      - ``tests/test_characterise.py``: ``test_leakage_counts_the_high_inputs``; sign-off's
        leakage items, which agree exactly (``reports/sample-signoff.md``).
 
+   * - B7
+     - The Id table's drain axis in 25 mV steps is too coarse for linear interpolation in the
+       first interval. In subthreshold the drain factor 1 - exp(-Vds/(kT/q)) is 0.38 at 12.5 mV
+       and 0.62 at 25 mV, so the midpoint reads about a fifth low, 2.9 to 3.8 times the bound of
+       5% or 1 pA over the seven device corners.
+     - serious
+     - Each table adds drain points every 2.5 mV below 25 mV from a second sweep of the same deck.
+       The worst midpoint error of the played-back tables is then 0.56 to 0.61 of the bound, in the
+       25 mV to 50 mV interval near threshold.
+     - ``playback_current`` of ``signoff/devices.toml``; the first-interval column of
+       ``reports/fits.md``; ``tests/test_devices.py``: ``test_tables_hold_the_first_interval_points``.
+   * - B8
+     - A playback of Id tables alone cannot give the supply energy of the inverter's falling
+       output. The transistor netlist draws -0.93 fJ at mos_tt_25C on that edge, because charge
+       returns to VDD through the pmos gate and, while the output overshoots VDD, through the pmos
+       conducting backwards. A current source from VDD to the output that only reads Vds >= 0
+       can only draw energy there.
+     - serious
+     - Each device is two ``table2D`` sources, one for each direction of drain current, and three
+       capacitors from the charge its terminals take over a rail-to-rail ramp of the lone device.
+       The energy error is then 0.22 to 0.34 of the bound and the delay error 0.02 of it.
+     - ``playback_energy`` and ``playback_delay`` of ``signoff/devices.toml``; ``reports/fits.md``.
+   * - B9
+     - The stack factor of two off sg13_lv_nmos is 2.3 to 4.4, not the chapter's "about ten
+       times" ("Subthreshold conduction"), and the hand figure from the fitted n and eta gives 7.5
+       to 8.4. Up to 19% (mos_tt_25C) of the stack's supply current leaks from the upper drain to
+       its gate and does not pass the stack, and the off current falls less with the drain
+       voltage than eta, taken at the constant-current threshold, says (1.84 times the fits' at
+       50 mV, mos_tt_25C). The same missing leakage puts the cells' leakage predicted from the
+       fits at 0.16 to 0.77 of the written values.
+     - minor
+     - Reported, not a pass mark: the factor with and without the gate leakage beside the hand
+       figure, and the cells' states beside the written library.
+     - ``reports/fits.md``; ``stack_factor`` (stretch) of ``signoff/devices.toml``;
+       ``tests/test_devices.py``: ``test_stack_factor_against_a_load_line``.

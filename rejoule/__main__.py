@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, creep, kit, liberty, probe, run
+from . import characterise, creep, device_flow, devices, fits, kit, liberty, playback, probe, run
 from .checks import bench, steps, unseen_energy, unseen_leakage
 
 
@@ -126,6 +126,67 @@ def _unseen(args):
     return 0
 
 
+def _devices(args):
+    corners = devices.device_corners()
+    if args.corners:
+        corners = [devices.device_corner(name) for name in args.corners]
+    command = "python -m rejoule devices" + (f" --corners {' '.join(args.corners)}" if args.corners else "")
+    build = Path(args.build)
+    results = []
+    for corner in corners:
+        result = device_flow.corner_run(corner, corner.models, args.jobs, build, command=command)
+        results.append(result)
+        for miss in result.misses + result.failures:
+            print(f"miss: {corner.name}: {miss}", file=sys.stderr)
+    (build / "devices").mkdir(parents=True, exist_ok=True)
+    (build / "devices" / "fits.csv").write_text(device_flow.fits_csv(results))
+
+    failed = any(result.misses or result.failures for result in results)
+    for result in results:
+        excesses = result.played.excesses()
+        print(device_flow.summary_line(result))
+        try:
+            devices.check_op(result.op_errors)
+        except devices.DeviceError as error:
+            print(f"miss: {result.corner.name}: {error}", file=sys.stderr)
+            failed = True
+        if not result.slope_error <= fits.SLOPE_LIMIT:
+            print(f"miss: {result.corner.name}: slope invariant {100 * result.slope_error:.3g}%", file=sys.stderr)
+            failed = True
+        for name, value in excesses.items():
+            if not value <= 1:
+                print(f"miss: {result.corner.name}: playback {name} error is {value:.3g} of its bound", file=sys.stderr)
+                failed = True
+
+    if args.report:
+        typical = next((result for result in results if result.corner.section == "mos_tt"
+                        and result.corner.temp == devices.SECTION_TEMP), None)
+        if typical is None:
+            raise devices.DeviceError("the report needs the typical device corner")
+        library = device_flow.library_file(args.library)
+        rows = device_flow.cell_leakage(typical.records.values(), typical.corner.vdd, library)
+        Path(args.report).write_text(device_flow.report(results, typical, rows, command + f" --report {args.report}",
+                                                        args.library))
+    return 1 if failed else 0
+
+
+def _device_bench(args):
+    signoff = bench.device_environment()
+    models = f".include {signoff.header}\n"
+    build = signoff.folder / "build"
+    if args.kind == "sweep":
+        result, _, _ = device_flow.sweep_and_fit(signoff.corner, models, args.jobs, build)
+        device_flow.stack(result, models, args.jobs, build)
+        for miss in result.misses:
+            print(f"miss: {miss}", file=sys.stderr)
+        device_flow.print_figures(device_flow.fit_figures(result) + device_flow.stack_figures(result))
+        return 0
+    _, tables, paths = device_flow.sweep_and_fit(signoff.corner, models, args.jobs, build)
+    errors, _ = playback.play(signoff.corner, models, tables, paths, args.jobs, build, f".include {signoff.netlist}\n")
+    device_flow.print_figures(device_flow.playback_figures(errors))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rejoule")
     parser.add_argument("--build", default="build")
@@ -170,11 +231,24 @@ def main(argv=None):
     unseen.add_argument("--jobs", type=int, default=os.cpu_count())
     unseen.set_defaults(handler=_unseen)
 
+    swept = commands.add_parser("devices", help="Id tables, fit records and playback of the devices")
+    swept.add_argument("--corners", nargs="+", help="device corners (default: every one)")
+    swept.add_argument("--jobs", type=int, default=os.cpu_count())
+    swept.add_argument("--report", help="the summary of the typical corner, in Markdown")
+    swept.add_argument("--library", default="liberty/rejoule_sg13g2_typ_1p20V_25C.lib",
+                       help="the written library whose leakage the fits are compared with")
+    swept.set_defaults(handler=_devices)
+
+    device_bench = commands.add_parser("device-bench", help="a device bench, run by signoff as a [[bench]] command")
+    device_bench.add_argument("kind", choices=["sweep", "playback"])
+    device_bench.add_argument("--jobs", type=int, default=os.cpu_count())
+    device_bench.set_defaults(handler=_device_bench)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except (kit.KitError, characterise.CharacteriseError, run.RunError, liberty.WriteError,
-            bench.GateError, steps.StepError) as error:
+            bench.GateError, steps.StepError, devices.DeviceError, fits.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -470,7 +470,7 @@ def unit(text, path, line):
     return label, count * _PREFIX[match.group(2)]
 
 
-def _split_corner_name(name):
+def split_corner_name(name):
     match = _CORNER_NAME.fullmatch(name)
     if not match:
         raise KitError(f"corner name {name!r} is not PROCESS_<volts>V_<degrees>C (e.g. typ_1p20V_25C, fast_1p32V_m40C)")
@@ -480,7 +480,7 @@ def _split_corner_name(name):
 
 
 def corner(name, path=None, models=None) -> Corner:
-    process, vdd, temp = _split_corner_name(name)
+    process, vdd, temp = split_corner_name(name)
     path = Path(path) if path else liberty_path(name)
     models = Path(models) if models else _models_dir() / "cornerMOSlv.lib"
     library = _read_header(path)

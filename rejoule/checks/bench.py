@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .. import characterise, kit, liberty
+from .. import characterise, devices, kit, liberty
 from ..tables import TableError, interpolate
 
 # the project's bounds: the larger of a share of the direct value and a floor
@@ -27,31 +27,59 @@ class GateError(Exception):
 @dataclass
 class Signoff:
     """What signoff hands a [[bench]] command: its corner, models, netlist and folder."""
-    corner: kit.Corner
+    corner: object      # kit.Corner, or devices.DeviceCorner for a device bench
     header: Path
     netlist: Path
     folder: Path
 
 
-def signoff_environment(environ=None):
+def _environment(environ, extra=()):
     environ = os.environ if environ is None else environ
     missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                 "SIGNOFF_VDD", "SIGNOFF_TEMP") if not environ.get(name)]
+                                 "SIGNOFF_VDD", "SIGNOFF_TEMP") + tuple(extra) if not environ.get(name)]
     if missing:
         raise GateError(f"not run by signoff: {', '.join(missing)} not set")
-    corner = kit.corner(environ["SIGNOFF_CORNER"])
-    for name, ours in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
+    return environ
+
+
+def _same_point(environ, vdd, temp):
+    for name, ours in (("SIGNOFF_VDD", vdd), ("SIGNOFF_TEMP", temp)):
         try:
             theirs = float(environ[name])
         except ValueError:
             raise GateError(f"{name} is {environ[name]!r}, not a number") from None
         if not math.isclose(theirs, ours, rel_tol=1e-9, abs_tol=1e-9):
-            raise GateError(f"{name} is {theirs:g}, but {corner.name} has {ours:g}")
+            raise GateError(f"{name} is {theirs:g}, but {environ['SIGNOFF_CORNER']} has {ours:g}")
+
+
+def _paths(environ):
     paths = [Path(environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
     for path in paths:
         if not path.is_file():
             raise GateError(f"{path} does not exist")
-    return Signoff(corner, paths[0], paths[1], Path(environ["SIGNOFF_DIR"]))
+    return paths
+
+
+def signoff_environment(environ=None):
+    environ = _environment(environ)
+    corner = kit.corner(environ["SIGNOFF_CORNER"])
+    _same_point(environ, corner.vdd, corner.temp)
+    header, netlist = _paths(environ)
+    return Signoff(corner, header, netlist, Path(environ["SIGNOFF_DIR"]))
+
+
+def device_environment(environ=None):
+    """Signoff's corner for a device bench, which must be one of the device corners."""
+    environ = _environment(environ, ("SIGNOFF_PROCESS",))
+    try:
+        corner = devices.device_corner(environ["SIGNOFF_CORNER"])
+    except devices.DeviceError as error:
+        raise GateError(str(error)) from None
+    if corner.section != f"mos_{environ['SIGNOFF_PROCESS']}":
+        raise GateError(f"SIGNOFF_PROCESS is {environ['SIGNOFF_PROCESS']}, but {corner.name} needs section {corner.section}")
+    _same_point(environ, corner.vdd, corner.temp)
+    header, netlist = _paths(environ)
+    return Signoff(corner, header, netlist, Path(environ["SIGNOFF_DIR"]))
 
 
 def bench_cell(name, signoff):

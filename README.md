@@ -7,8 +7,9 @@ number in the written library comes from the project's own ngspice runs of the k
 The shipped Liberty is read only for its header, the cells' logic and the index values of its
 tables.
 
-Built so far: sg13g2_a21oi_1 and sg13g2_buf_8 at the Liberty corner typ_1p20V_25C. What the mission
-holds beyond that is listed, with reasons, in `signoff/pending`.
+Built so far: sg13g2_a21oi_1 and sg13g2_buf_8 at the Liberty corner typ_1p20V_25C, and the Id tables,
+fit records and table playback of sg13_lv_nmos and sg13_lv_pmos at seven device corners. What the
+mission holds beyond that is listed, with reasons, in `signoff/pending`.
 
 ## Set-up and use
 
@@ -29,6 +30,7 @@ Other targets:
 | `make liberty` | copies the built typical library to `liberty/`, the committed sample |
 | `make probe` | the off-grid probe, which writes `reports/probe-typ_1p20V_25C.md` |
 | `make creep` | the creep energy of floating nets after the window, which writes `reports/creep-typ_1p20V_25C.md` |
+| `make devices` | Id tables, fit records and playback at every device corner in `build/devices/`, and `reports/fits.md` |
 | `make step-comparison` | the sample with the step rule and with the fine step throughout, and the worst change of each quantity |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
 | `make clean-cache` | removes the simulation cache |
@@ -52,10 +54,12 @@ and spicelib for the tests), all served by PyPI at the pinned versions.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its
-reason. `signoff/sample.toml` is the CI sample and `signoff/library.toml` covers everything built so
-far. Both include a limits file copied unchanged from the locked set. `.ci/run` runs the tests,
-builds the sample afresh, runs `signoff run signoff/sample.toml`, prints `signoff/pending`, and fails
-on `SIGNOFF FAIL` or `SIGNOFF ERROR`, or when a row of an accuracy gate stands in the pending list.
+reason. `signoff/sample.toml` is the CI sample, `signoff/library.toml` covers every cell built so far, and
+`signoff/devices.toml` judges the device tables and fits at the seven device corners. Each includes
+a limits file copied unchanged from the locked set. `.ci/run` runs the tests, builds the sample
+afresh, runs `signoff run signoff/sample.toml` and `signoff run signoff/devices.toml`, prints
+`signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` from either, or when a row of an
+accuracy gate stands in the pending list.
 No bound of the project is wider than the specification's, for a class of arcs or otherwise. A cell,
 arc or corner whose model misses is left out of the written library and stands in
 `signoff/pending` with its measured error until it passes.
@@ -222,12 +226,84 @@ delay and transition, 5% or 0.2 fJ for energy).
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | `reports/sample-signoff.md` (commit 41475d4); worst arc and state in `reports/unseen-gates.md` (commit 0011a3d) |
 | a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
+## Devices
+
+The devices are sg13_lv_nmos and sg13_lv_pmos at W = 1.0 um, L = 0.13 um and ng = 1, and at the
+widths of sg13g2_inv_1 read from the kit's CDL (0.74 um and 1.12 um). These are also the finger
+widths of sg13g2_a21oi_1 and sg13g2_buf_8. The device corners are the sections of `cornerMOSlv.lib`,
+read from the file, at 25 C, and the section and temperature of every Liberty corner of the kit,
+which adds mos_ss at 125 C and mos_ff at -40 C. The `_mismatch` and `_stat` sections are
+statistical variants of those sections, not corners. Every device corner is judged at the supply of
+the typical Liberty corner (1.2 V), at which DIBL and the off currents are taken.
+
+| corner | section | temperature (C) |
+|---|---|---|
+| mos_tt_25C, mos_ss_25C, mos_ff_25C, mos_sf_25C, mos_fs_25C | mos_tt, mos_ss, mos_ff, mos_sf, mos_fs | 25 |
+| mos_ss_125C | mos_ss | 125 |
+| mos_ff_m40C | mos_ff | -40 |
+
+`idvds.sp` runs a nested `.dc` of one device: Vgs from 0 to 1.65 V in 10 mV steps and Vds from 0 to
+1.65 V in 25 mV steps, with Vbs = 0 and the PMOS sources turned round so that the table holds Vsg
+and Vsd. A second sweep adds drain points every 2.5 mV below 25 mV. In subthreshold the drain
+factor 1 - exp(-Vds/(kT/q)) bends so sharply in the first interval that linear interpolation at
+12.5 mV would miss by 2.9 to 3.8 times the bound of 5% or 1 pA (`reports/fits.md`). The tables are
+written to `build/devices/CORNER/DEVICE.table` in the text format that XSPICE `table2D` reads, with a
+head line that names the device, size, corner and supply, and are never committed. The fits read
+the written file back.
+
+| fit | model | data |
+|---|---|---|
+| alpha-power | Id = K (Vgs - VT)^alpha at Vds = Vgs, 1 <= alpha <= 2 | the table's diagonal points (every 50 mV) at least 0.2 V above VTcc at VDD, less every supply within 25 mV of a Liberty corner voltage |
+| subthreshold | Id = I0 exp((Vgs - VT)/(n kT/q)) (1 - exp(-Vds/(kT/q))), n >= 1, VT held at VTcc | Vds = VDD, the points two to four decades below 100 nA times W/L |
+| slope S | inverse slope of log10(Id) against Vgs, in mV a decade | the same points |
+| DIBL | eta = (VTcc at Vds = 0.05 V - VTcc at Vds = VDD) / (VDD - 0.05 V) | VTcc by log-linear interpolation of the table's columns |
+
+The alpha-power and subthreshold fits use lmfit, in the log of the current. A fit that does not
+converge or ends on a bound is a miss with its reason and gets no number. Every record in
+`build/devices/CORNER/DEVICE.toml` keeps the values, the RMS and worst residual in per cent of the
+current, the number of points and, for the alpha-power fit, the supplies it used, and
+`build/devices/fits.csv` holds all of them. Invariant 4 recomputes n kT/q ln10 from the fitted n and
+the corner's own temperature and holds S to it within 2%. Invariant 6 is reported: the off current
+of one 1.0 um sg13_lv_nmos at VDD over that of two in series, with and without the leakage from the
+upper drain to its gate, beside the chapter's "about ten times" and a hand figure from the fitted n
+and eta.
+
+The playback replaces each transistor of sg13g2_inv_1 by XSPICE `table2D` current sources fed from its
+Id table. The table holds Vds >= 0 only, and the output overshoots a rail while the input moves, so
+each device is two sources, one for each direction of drain current. The table holds no charge, so
+each device also has three capacitors (gate to source, gate to drain, drain to bulk), each the charge
+its terminals take over a 1 ns rail-to-rail ramp of the lone device (`charge.sp`) divided by VDD.
+Without them the falling output, on which the transistor netlist returns charge to VDD through the
+PMOS gate and draws -0.93 fJ at mos_tt_25C, could only draw energy. The played-back inverter is
+compared with the kit's netlist in `playback.sp`: the DC transfer curve and its peak crowbar current,
+and the 50% delay and supply energy of both edges at 0.3294 ns into 64.8 fF, the centre of the kit's
+inv_1 table. `idcheck.sp` compares Id of the table source with the transistor at every interval
+midpoint of both tables.
+
+The fits explain the cells' leakage in part. Each state of sg13g2_a21oi_1 and sg13g2_buf_8 is
+predicted from the subthreshold fits of the finger widths, scaled by width, with every conducting
+device a short and every floating node balanced between the off devices around it, and reported
+beside the written `leakage_power`. The fits hold no gate or junction leakage, which the written
+values count.
+
+`signoff/devices.toml` sets `no_liberty` and has one `[[corner]]` for each device corner. Its two
+`[[bench]]` commands (`python -m rejoule device-bench sweep` and `... playback`) run the same code with
+signoff's models and netlist and print every figure as `name = number`.
+
+| row | figure | bound |
+|---|---|---|
+| table_entry | each table's entry at Vgs 0.6 V and Vds VDD against a separate `.op` with the device wired as in a cell | at most 0.01% |
+| fit_misses | fits that did not converge or ended on a bound | 0 |
+| slope_invariant | invariant 4, worst of the four devices | at most 2% |
+| stack_factor | invariant 6, against the chapter's ten (stretch, gates nothing) | at least 10 |
+| playback_delay, playback_energy, playback_crowbar, playback_current | worst error over 5% or 2 ps, 5% or 0.2 fJ, 5% or 1 pA, 5% or 1 pA | at most 1 |
+
 ## Layout
 
 | path | contents |
 |---|---|
-| `rejoule/` | `kit.py`, `decks/`, `run.py`, `raw.py`, `measure.py`, `logic.py`, `arcs.py`, `characterise.py`, `liberty.py`, `tables.py`, `probe.py`, `checks/`, `__main__.py` |
-| `signoff/` | `sample.toml`, `library.toml`, their locked limits files, `pending` |
+| `rejoule/` | `kit.py`, `decks/`, `run.py`, `raw.py`, `measure.py`, `logic.py`, `arcs.py`, `characterise.py`, `liberty.py`, `tables.py`, `probe.py`, `devices.py` (corners, sweeps, table files), `fits.py`, `leakage.py` (stack factor, cell leakage from the fits), `playback.py`, `device_flow.py`, `checks/`, `__main__.py` |
+| `signoff/` | `sample.toml`, `library.toml`, `devices.toml`, their locked limits files, `pending` |
 | `liberty/` | the committed typical library, generated by `make liberty` |
 | `reports/` | short reports, each naming the run that made it |
 | `doc/design_review.rst` | the design review's findings and what covers each |
