@@ -224,6 +224,12 @@ delay and transition, 5% or 0.2 fJ for energy).
 | warm `make sample` | nothing simulated, 8.7 s | the same report |
 | worst change of the step rule against the fine step, as a share of a tenth of the bound | delay 0.23, transition 0.31, energy 0.40 | the same report |
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | `reports/sample-signoff.md` (commit 41475d4); worst arc and state in `reports/unseen-gates.md` (commit 0011a3d) |
+| sign-off of the device tables and fits, seven device corners | SIGNOFF PASS, 15 s wall | `reports/devices-signoff.md` (commit 6b3c87d) |
+| worst playback error over its bound (delay, energy, crowbar, Id) | 0.0214, 0.335, 0.0189, 0.608 | the same run |
+| subthreshold slope S at mos_tt_25C (1.0 um nmos, pmos) | 83.2 and 89.2 mV a decade (n = 1.41 and 1.51) | `make devices` on commit 6b3c87d, `reports/fits.md` |
+| alpha-power fit at mos_tt_25C (1.0 um nmos, pmos) | alpha 1.76 and 1.82, VT 0.476 and 0.439 V, RMS residual 3.8% and 1.8% | the same run |
+| stack factor of two off sg13_lv_nmos | 2.34 to 4.44 (4.37 to 5.29 without the upper drain's gate leakage), against 7.45 to 8.43 by hand from n and eta | the same run |
+| cold `make devices`, 8 cores | 20.3 s wall, 33.9 s user and 9.8 s system CPU | `python -m rejoule --build FOLDER devices` into an empty folder, timed on commit 6b3c87d |
 | a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
 ## Devices
