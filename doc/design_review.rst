@@ -85,7 +85,9 @@ First review
      - serious
      - Where no such state exists, the pin is measured with the output switching into the smallest
        grid load, averaged over the sensitising states. sg13g2_buf_8 A already takes this path.
-     - Not built yet for xor2_1 (step 4): a pin capacitance test on xor2_1.
+     - ``tests/test_second_opinion.py``: ``test_pin_capacitance_with_the_output_switching``
+       (xor2_1 A against ``tests/cases/second_pincap_xor2_1.sp``, both side states); sign-off's
+       capacitance items of xor2_1 A and B in ``reports/sample-signoff.md``.
    * - R9
      - The first budget priced a corner at 10 CPU minutes with 0.15 s a point, and plain
        bisection of the constraints at 27 CPU minutes.

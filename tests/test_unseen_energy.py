@@ -123,8 +123,8 @@ def test_missing_or_garbled_library_fails(tmp_path):
     empty.write_text("library (test) { }\n")
     with pytest.raises(GateError, match="holds no cell"):
         bench.read_library(empty)
-    with pytest.raises(GateError, match="holds 0 cells named sg13g2_xor2_1"):
-        bench.library_cell(bench.read_library(LIBRARY), "sg13g2_xor2_1", LIBRARY)
+    with pytest.raises(GateError, match="holds 0 cells named nokit_cell"):
+        bench.library_cell(bench.read_library(LIBRARY), "nokit_cell", LIBRARY)
 
 
 def test_environment_not_from_signoff_fails(signoff, monkeypatch):

@@ -7,9 +7,10 @@ number in the written library comes from the project's own ngspice runs of the k
 The shipped Liberty is read only for its header, the cells' logic and the index values of its
 tables.
 
-Built so far: sg13g2_a21oi_1 and sg13g2_buf_8 at the Liberty corner typ_1p20V_25C, and the Id tables,
-fit records and table playback of sg13_lv_nmos and sg13_lv_pmos at seven device corners. What the
-mission holds beyond that is listed, with reasons, in `signoff/pending`.
+Built so far: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at the Liberty corner
+typ_1p20V_25C, and the Id tables, fit records and table playback of sg13_lv_nmos and sg13_lv_pmos at
+seven device corners. What the mission holds beyond that is listed, with reasons, in
+`signoff/pending`.
 
 ## Set-up and use
 
@@ -180,7 +181,7 @@ energy windows subtract VDD's own `.op` current, since they integrate VDD alone.
 Energies keep their sign. The sum of rise_power and fall_power of every output arc must be
 positive at every point, and a sum that is not stops the write of that cell and names the arc.
 Pin capacitance is measured at 0.1 ns input transition with the other inputs in a state that
-sensitises nothing, or, where no such state exists (buf_8), with the output switching into the
+sensitises nothing, or, where no such state exists (buf_8 A, xor2_1 A and B), with the output switching into the
 smallest grid load, averaged over the sensitising states. A pin whose measurement fails in any of
 its states gets no capacitance.
 
@@ -202,8 +203,18 @@ table that followed the slowest state would jump between them from point to poin
 1.8371 ns and 9.4 fF, the direct runs of `tests/cases/second_b1_fall_a21oi_1.sp` give A1&!A2 and
 !A1&!A2 delays of 297.2 and 297.1 ps with fall transitions of 323.6 and 291.4 ps. A pin with one
 sensitising state (a21oi_1 A1 and A2, buf_8 A) gets a single group without `when`, because its
-condition would only restate the function. Hidden power is written on each input pin under `when`
-for every side state in which the outputs hold.
+condition would only restate the function.
+
+Each state is unate, and its group says so. Where the states of a pin differ in sense, the group
+without `when` is `non_unate`. mux2_1 S is positive unate under !A0&A1 and negative under A0&!A1,
+and xor2_1 A is positive under !B and negative under B (B likewise). For such a group the
+cell_rise table holds, at each point, the slowest of the states whose output rises, whichever input
+edge drives it.
+
+Hidden power is written on each input pin under `when` for every side state in which the outputs
+hold. mux2_1 has three: the deselected data input (A0 under S, A1 under !S) and S under A0 equal to
+A1, where the internal select inverter switches while X holds. xor2_1 has none, because each of its
+inputs switches X under both levels of the other.
 
 Tables start from the index values of the same cell's shipped tables (7 x 7). Points added to
 them come from the off-grid probe, are held in `rejoule/grid.toml` and apply to every cell. The
