@@ -158,6 +158,8 @@ def _devices(args):
                 print(f"miss: {result.corner.name}: playback {name} error is {value:.3g} of its bound", file=sys.stderr)
                 failed = True
 
+    print(f"devices: {len(results)} corners, ngspice cpu {sum(result.cpu for result in results):.1f} s")
+
     if args.report:
         typical = next((result for result in results if result.corner.section == "mos_tt"
                         and result.corner.temp == devices.SECTION_TEMP), None)

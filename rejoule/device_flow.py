@@ -1,8 +1,8 @@
 import math
-
-import numpy as np
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from . import characterise, devices, fits, kit, leakage, playback, run
 from .checks import bench, unseen_leakage
@@ -71,18 +71,18 @@ def stack(result, models, jobs, build):
     result.stack_hand = leakage.stack_hand(leakage.OffModel.from_record(record))
 
 
-def corner_run(corner, models, jobs, build, subckt=None, write_records=True, command=""):
+def corner_run(corner, models, jobs, build, command):
+    """Tables, fit records, stack factor and playback of one corner; the records are written beside the tables."""
     result, tables, paths = sweep_and_fit(corner, models, jobs, build)
-    if write_records:
-        for name, record in result.records.items():
-            path = devices.table_path(build, corner.name, name).with_suffix(".toml")
-            path.write_text(fits.record_text(record, command))
+    for name, record in result.records.items():
+        path = devices.table_path(build, corner.name, name).with_suffix(".toml")
+        path.write_text(fits.record_text(record, command))
     try:
         stack(result, models, jobs, build)
     except DeviceError as error:
         result.failures.append(str(error))
-    result.played, tally = playback.play(corner, models, tables, paths, jobs, build, subckt)
-    result.cpu += tally.ngspice_cpu
+    result.played, cpu = playback.play(corner, models, tables, paths, jobs, build)
+    result.cpu += cpu
     return result
 
 

@@ -220,7 +220,8 @@ def measure_charges(result, vdd):
 
 
 def play(corner, models, tables, paths, jobs, build, subckt=None):
-    """Playback errors of the width cell at one corner, from its devices' written tables."""
+    """Playback errors of the width cell at one corner, from its devices' written tables, and the
+    ngspice CPU seconds they took."""
     n, p = _pair(tables)
     subckt = subckt or kit.cdl_cell(CELL).subckt()
     decks = [charge_deck(device, corner.name, models, corner.vdd) for device in (n, p)]
@@ -245,4 +246,4 @@ def play(corner, models, tables, paths, jobs, build, subckt=None):
             errors.current[device.name] = measure_idcheck(result, device)
     except run.RunError as error:
         raise DeviceError(f"playback at {corner.name}: {error}") from None
-    return errors, tally
+    return errors, tally.ngspice_cpu + more.ngspice_cpu
