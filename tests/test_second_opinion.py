@@ -79,21 +79,24 @@ def rejoule_xor2(tmp_path_factory):
     cell.loads = cell.loads[:2]
     # no side state of A leaves the output still, so every sensitising one is averaged (R8)
     assert sorted(characterise._pincap_sides(cell, "A")) == [(("B", False),), (("B", True),)]
+    assert sorted(characterise._pincap_sides(cell, "B")) == [(("A", False),), (("A", True),)]
     (data,), _ = characterise.characterise([cell], 2, tmp_path_factory.mktemp("build"))
     assert not data.misses, data.misses
     return data
 
 
-def test_pin_capacitance_with_the_output_switching(rejoule_xor2, deck_figures, tmp_path):
-    assert characterise.pincap_slew() == 0.1, "second_pincap_xor2_1.sp is written for a 0.1 ns slew"
-    figures = rejoule_xor2.inputs["A"]
+@pytest.mark.parametrize("pin, deck", [("A", "second_pincap_xor2_1.sp"), ("B", "second_pincap_xor2_1_b.sp")])
+def test_pin_capacitance_with_the_output_switching(rejoule_xor2, deck_figures, tmp_path, pin, deck):
+    assert characterise.pincap_slew() == 0.1, f"{deck} is written for a 0.1 ns slew"
+    figures = rejoule_xor2.inputs[pin]
     rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
-    second = second_run(deck_figures, tmp_path, "second_pincap_xor2_1.sp", ["pincap_rise", "pincap_fall"])
+    second = second_run(deck_figures, tmp_path, deck, ["pincap_rise", "pincap_fall"])
     numbers = (f"rejoule rise {rise * 1e15:.4f} fF fall {fall * 1e15:.4f} fF, second run "
                f"rise {second['pincap_rise'] * 1e15:.4f} fF fall {second['pincap_fall'] * 1e15:.4f} fF")
 
-    # seen: rise 5.7993 against 5.8390 fF (0.7%), fall 5.8503 against 5.7756 fF (1.3%). Rise and
-    # fall differ by about 1% here, so this run cannot tell a swapped edge; the a21oi_1 case does
+    # seen for A: rise 5.7993 against 5.8390 fF (0.7%), fall 5.8503 against 5.7756 fF (1.3%); for B:
+    # rise 5.1202 against 5.1393 fF, fall 5.1684 against 5.2225 fF (1.0%). Rise and fall differ by
+    # about 1% here, so these runs cannot tell a swapped edge; the a21oi_1 case does
     assert agrees(rise, second["pincap_rise"], PINCAP_TOLERANCE), numbers
     assert agrees(fall, second["pincap_fall"], PINCAP_TOLERANCE), numbers
     assert not agrees(2 * rise, second["pincap_rise"], PINCAP_TOLERANCE), numbers

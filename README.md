@@ -227,14 +227,16 @@ delay and transition, 5% or 0.2 fJ for energy).
 
 | figure | value | run |
 |---|---|---|
-| sign-off of the CI sample | SIGNOFF PASS, CI wall time 542 s on 8 cores | `reports/sample-signoff.md` (commit 41475d4) |
-| kit median error of delays and slews, typ_1p20V_25C | 4.99% | the same run |
+| sign-off of the CI sample (a21oi_1, buf_8, mux2_1, xor2_1) | SIGNOFF PASS, 5 of 5 planted faults caught, CI wall time 764 s on 8 cores | `reports/sample-signoff.md` (commit da00d22) |
+| kit median error of delays and slews, typ_1p20V_25C | 2.43% | the same run |
 | worst arcs error against ngspice | 2.53% (5.4 ps) | the same run |
-| cold `make sample`, 8 cores | 1427 points, 384.7 ngspice CPU s (0.27 s a point), 80.5 s wall, Python 1.3% of ngspice | `reports/benchmark.md` (commit 45584b3) |
+| unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | the same run; worst arc and state of the first two cells in `reports/unseen-gates.md` (commit 0011a3d) |
+| sign-off of the whole library | SIGNOFF PASS | `reports/library-signoff.md` (commit 3672f70) |
+| cold `make sample` of a21oi_1 and buf_8, 8 cores | 1427 points, 384.7 ngspice CPU s (0.27 s a point), 80.5 s wall, Python 1.3% of ngspice | `reports/benchmark.md` (commit 45584b3) |
 | the same with the fine step throughout | 1409 points, 1279.8 ngspice CPU s (0.91 s a point), 249.7 s wall | the same report |
 | warm `make sample` | nothing simulated, 8.7 s | the same report |
 | worst change of the step rule against the fine step, as a share of a tenth of the bound | delay 0.23, transition 0.31, energy 0.40 | the same report |
-| unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | `reports/sample-signoff.md` (commit 41475d4); worst arc and state in `reports/unseen-gates.md` (commit 0011a3d) |
+| cold `make sample` of all four cells in CI | 3759 points, 854.4 ngspice CPU s, 130.0 s wall | `reports/sample-signoff.md` (commit da00d22) |
 | sign-off of the device tables and fits, seven device corners | SIGNOFF PASS, 15 s wall | `reports/devices-signoff.md` (commit 6b3c87d) |
 | worst playback error over its bound (delay, energy, crowbar, Id) | 0.0214, 0.335, 0.0189, 0.608 | the same run |
 | subthreshold slope S at mos_tt_25C (1.0 um nmos, pmos) | 83.2 and 89.2 mV a decade (n = 1.41 and 1.51) | `make devices` on commit 6b3c87d, `reports/fits.md` |

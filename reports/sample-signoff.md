@@ -1,36 +1,46 @@
 # Sign-off of the CI sample
 
-Run: `.ci/run` on a clean clone of commit 41475d4 with an empty HOME, 2026-12-20, on this
-machine's 8 cores. It ran the tests (306 passed), built the sample afresh and ran
-`signoff run signoff/sample.toml`. Verdict: SIGNOFF PASS (rebuilt, liberty, reference, logic, arcs,
-spec and faults passed; goals had nothing to judge, and the lock check had nothing to compare
-because the locked files are found beside the project only in its own checkout). CI printed a wall
-time of 542 s.
+Run: `.ci/run` on a clean clone of commit da00d22 with an empty HOME, 2026-12-20, on this
+machine's 8 cores. It ran the tests (379 passed), built the sample afresh, and ran
+`signoff run signoff/sample.toml` and `signoff run signoff/devices.toml`. Both ended in SIGNOFF PASS.
+The sample's rebuilt, liberty, reference, logic, arcs, spec and faults checks passed, goals had
+nothing to judge, and the lock check had nothing to compare because the locked files are found
+beside the project only in its own checkout. CI printed a wall time of 764 s, well inside its
+60 minutes.
+
+The sample holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C.
 
 | figure | value |
 |---|---|
-| kit median error of delays and slews, typ_1p20V_25C (plain netlists, limit 25%) | 4.99% |
+| kit median error of delays and slews, typ_1p20V_25C (plain netlists, limit 25%) | 2.43% |
 | worst arcs error of a delay or slew against ngspice (limit 5% or 2 ps) | 2.53% (5.4 ps) |
-| arcs items | 72 of 72 passed |
-| `energy_excess` (at most 1) | 0.3654 |
-| `leakage_excess` (at most 1) | 0.07511 |
-| planted faults caught | 3 of 3 |
-| characterisation | 1427 points simulated, 372.8 ngspice CPU s, 71.5 s wall |
+| arcs items | 208 of 208 passed |
+| `energy_excess` (at most 1) | 0.3654 (sg13g2_buf_8 A to X); mux2_1 0.258, xor2_1 0.292 |
+| `leakage_excess` (at most 1) | 0.07511 (sg13g2_a21oi_1); mux2_1 0.0288, xor2_1 0.0362 |
+| planted faults caught | 5 of 5 |
+| characterisation | 3759 points simulated, 854.4 ngspice CPU s, 130.0 s wall |
+| time of the steps | tests 246 s, sample signoff faults 277 s, devices signoff 14 s |
 
 The worst arcs error is sg13g2_a21oi_1 B1 to Y when !A1&A2, cell_fall between points: the table
-gives 209.2 ps at 485.1 ps slew and 17.8 fF, and ngspice 214.7 ps. The same point's
-fall_transition is next (144.9 ps against 148.7 ps, 2.5%). These figures were read from the run's
-report.json.
+gives 209.2 ps at 485.1 ps slew and 17.8 fF, and ngspice 214.7 ps. No item of mux2_1 or xor2_1 is
+worse. These figures were read from the run's report.json and the gates' logs.
+
+mux2_1 and xor2_1 added 2332 points and 570 ngspice CPU s to a cold build (`make CORNERS=typ_1p20V_25C
+CELLS="sg13g2_mux2_1 sg13g2_xor2_1" cells` on commit a9c959b's code, 106 s wall). The architecture
+priced mux2_1, xor2_1 and ebufn_2 together at about 45 CPU minutes a corner, before the step rule.
 
 Sign-off compares pin capacitance and energy only within a factor of 1.35. Its energy items agree
-closely with the library: buf_8 X 59.47 fJ written against 59.44 fJ simulated, a21oi_1 Y from B1
-4.223 against 4.212 fJ, and a21oi_1 B1 under A1&A2, where Y holds low and only hidden power is
-written, 0.7014 against 0.6772 fJ. The last was -0.0004 fJ before every edge started from the
-`.op` of its settled state (commit cf48e1e). The cause of the remaining 0.024 fJ (3.6%) was not
-looked into.
+closely with the library, for example mux2_1 X from S when A0&!A1 25.65 fJ written against 25.58 fJ
+simulated, and xor2_1 X from A when !B 15.55 against 15.51 fJ. Its capacitance of mux2_1 A0 spans
+1.891 to 3.523 fF over the side states, against 2.088 fF written from the side state that
+sensitises nothing (S high). For xor2_1 B it gives 5.327 to 5.362 fF against 5.144 fF written; a
+direct run of B with the output switching into 1 fF at 0.1 ns, averaged over both levels of A,
+gives 5.139 fF rising and 5.223 fF falling against the written 5.120 and 5.168 fF.
 
 | fault | caught by |
 |---|---|
 | load energy left in internal_power | the load invariant on sg13g2_buf_8 A to X (`make load-invariant`), "rise_power moves by" |
 | supply current sign flipped | the positive-sum rule, which stops the write of sg13g2_buf_8 and names the arc |
 | fJ written as pJ | sign-off's energy item of sg13g2_buf_8 X (68780 fJ written against 68.73 fJ) |
+| rise and fall swapped on xor2_1 A when !B | sign-off's delay item A-X@!B/fall (1806 ps written against 770.6 ps at 57.6 ps and 300 fF) |
+| channel length of xor2_1 MP3 doubled in the CDL conversion | sign-off's delay item A-X@!B/rise (2731 ps written against 1892 ps at 329.4 ps and 300 fF) |
