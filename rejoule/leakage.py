@@ -172,6 +172,7 @@ def predict_cell(cell, inputs, models, vdd, sizes):
     for _ in range(50):
         moved = 0.0
         for node in floating:
+            before = voltages[node]
             low, high = 0.0, vdd
             for _ in range(BISECTIONS // 2):
                 voltages[node] = (low + high) / 2
@@ -180,7 +181,7 @@ def predict_cell(cell, inputs, models, vdd, sizes):
                 else:
                     high = voltages[node]
             settled = (low + high) / 2
-            moved = max(moved, abs(settled - voltages[node]))
+            moved = max(moved, abs(settled - before))
             voltages[node] = settled
         if moved < 1e-6:
             break

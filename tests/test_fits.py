@@ -218,3 +218,24 @@ def test_cell_leakage_by_hand_for_buf_8():
     low, _ = leakage.predict_cell(cell, {"A": False}, models, VDD, sizes)
     assert low == pytest.approx(3 * models["sg13_lv_nmos"].current(0.0, VDD) + 8 * models["sg13_lv_pmos"].current(0.0, VDD),
                                 rel=1e-9)
+
+
+def test_two_floating_nodes_settle_together():
+    # three off nmos in series from VDD to VSS leave two middle nodes floating; each must carry the
+    # same current, and the solution must not depend on where the nodes start
+    from rejoule.kit import CdlCell, Device as CdlDevice
+    size = {"w": "0.74u", "l": "0.13u", "ng": "1", "m": "1"}
+    cell = CdlCell("stack3", ["A", "VDD", "VSS"], {}, [
+        CdlDevice("MN0", "VDD", "A", "upper", "VSS", "sg13_lv_nmos", size),
+        CdlDevice("MN1", "upper", "A", "lower", "VSS", "sg13_lv_nmos", size),
+        CdlDevice("MN2", "lower", "A", "VSS", "VSS", "sg13_lv_nmos", size),
+    ])
+    model = leakage.OffModel(6e-7, 0.38, 1.41, 0.063, VDD, 25.0, 0.74 / 0.13)
+    sizes = leakage.cell_sizes(cell)
+    supply, floating = leakage.predict_cell(cell, {"A": False}, {"sg13_lv_nmos": model}, VDD, sizes)
+    upper, lower = floating["upper"], floating["lower"]
+    assert 0 < lower < upper < VDD
+    currents = [model.current(-upper, VDD - upper), model.current(-lower, upper - lower), model.current(0.0, lower)]
+    assert currents[0] == pytest.approx(currents[1], rel=1e-4)
+    assert currents[1] == pytest.approx(currents[2], rel=1e-4)
+    assert supply == pytest.approx(currents[0], rel=1e-4)
