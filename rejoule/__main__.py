@@ -132,32 +132,16 @@ def _devices(args):
         corners = [devices.device_corner(name) for name in args.corners]
     command = "python -m rejoule devices" + (f" --corners {' '.join(args.corners)}" if args.corners else "")
     build = Path(args.build)
-    results = []
-    for corner in corners:
-        result = device_flow.corner_run(corner, corner.models, args.jobs, build, command=command)
-        results.append(result)
-        for miss in result.misses + result.failures:
-            print(f"miss: {corner.name}: {miss}", file=sys.stderr)
+    results = [device_flow.corner_run(corner, corner.models, args.jobs, build, command=command) for corner in corners]
     (build / "devices").mkdir(parents=True, exist_ok=True)
     (build / "devices" / "fits.csv").write_text(device_flow.fits_csv(results))
 
-    failed = any(result.misses or result.failures for result in results)
+    failed = False
     for result in results:
-        excesses = result.played.excesses()
         print(device_flow.summary_line(result))
-        try:
-            devices.check_op(result.op_errors)
-        except devices.DeviceError as error:
-            print(f"miss: {result.corner.name}: {error}", file=sys.stderr)
+        for miss in device_flow.judge(result):
+            print(f"miss: {result.corner.name}: {miss}", file=sys.stderr)
             failed = True
-        if not result.slope_error <= fits.SLOPE_LIMIT:
-            print(f"miss: {result.corner.name}: slope invariant {100 * result.slope_error:.3g}%", file=sys.stderr)
-            failed = True
-        for name, value in excesses.items():
-            if not value <= 1:
-                print(f"miss: {result.corner.name}: playback {name} error is {value:.3g} of its bound", file=sys.stderr)
-                failed = True
-
     print(f"devices: {len(results)} corners, ngspice cpu {sum(result.cpu for result in results):.1f} s")
 
     if args.report:
@@ -183,7 +167,7 @@ def _device_bench(args):
             print(f"miss: {miss}", file=sys.stderr)
         device_flow.print_figures(device_flow.fit_figures(result) + device_flow.stack_figures(result))
         return 0
-    _, tables, paths = device_flow.sweep_and_fit(signoff.corner, models, args.jobs, build)
+    tables, paths, _ = device_flow.sweep(signoff.corner, models, args.jobs, build)
     errors, _ = playback.play(signoff.corner, models, tables, paths, args.jobs, build, f".include {signoff.netlist}\n")
     device_flow.print_figures(device_flow.playback_figures(errors))
     return 0

@@ -42,17 +42,24 @@ def short_name(device):
     return f"{device.polarity}mos_w{devices.micron(device.w)}"
 
 
-def sweep_and_fit(corner, models, jobs, build):
-    """Id tables of every device at one corner, written and read back, and their fit records."""
-    result = CornerResult(corner)
+def sweep(corner, models, jobs, build):
+    """Id tables of every device at one corner, written to their files, and the CPU seconds."""
     tables, tally = devices.sweep(corner, models, jobs, build)
-    result.cpu += tally.ngspice_cpu
-    volts = fits.corner_voltages()
     paths = {}
     for name, table in tables.items():
         path = devices.table_path(build, corner.name, name)
         devices.write_table(path, table)
         paths[name] = path.resolve()
+    return tables, paths, tally.ngspice_cpu
+
+
+def sweep_and_fit(corner, models, jobs, build):
+    """Id tables of every device at one corner, their fit records from the files read back, and
+    the .op check of one entry each."""
+    result = CornerResult(corner)
+    tables, paths, result.cpu = sweep(corner, models, jobs, build)
+    volts = fits.corner_voltages()
+    for name, path in paths.items():
         result.records[name] = fits.fit_table(devices.read_table(path), volts)
     result.op_errors, tally = devices.op_check(corner, models, tables, jobs, build)
     result.cpu += tally.ngspice_cpu
@@ -67,8 +74,10 @@ def stack(result, models, jobs, build):
         result.stack = leakage.stack_measured(run_result)
     except run.RunError as error:
         raise DeviceError(f"stack at {result.corner.name}: {error}") from None
+    # a fit that missed is printed as a miss of its own, and the stack has no hand figure then
     record = result.records[STACK_DEVICE.name]
-    result.stack_hand = leakage.stack_hand(leakage.OffModel.from_record(record))
+    if not record.misses:
+        result.stack_hand = leakage.stack_hand(leakage.OffModel.from_record(record))
 
 
 def corner_run(corner, models, jobs, build, command):
@@ -84,6 +93,20 @@ def corner_run(corner, models, jobs, build, command):
     result.played, cpu = playback.play(corner, models, tables, paths, jobs, build)
     result.cpu += cpu
     return result
+
+
+def judge(result):
+    """Every miss of one corner: fits, the .op check, invariant 4 and the playback bounds."""
+    found = result.misses + result.failures
+    for check, value in ((devices.check_op, result.op_errors), (fits.check_slope, result.slope_error)):
+        try:
+            check(value)
+        except (DeviceError, fits.FitError) as error:
+            found.append(str(error))
+    if result.played:
+        found += [f"playback {name} error is {value:.3g} of its bound"
+                  for name, value in result.played.excesses().items() if not value <= 1]
+    return found
 
 
 def summary_line(result):

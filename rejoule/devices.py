@@ -16,7 +16,7 @@ VDS_STEP = 0.025
 # drain points added inside the first 25 mV interval, because the subthreshold drain factor
 # 1 - exp(-Vds/(kT/q)) bends so sharply there that linear interpolation at 12.5 mV reads about
 # a fifth low (reports/fits.md)
-FINE_STOP = 0.025
+FINE_STOP = VDS_STEP
 FINE_STEP = 0.0025
 
 # model sections that no Liberty corner names are swept at this temperature
@@ -75,6 +75,17 @@ class Device:
     def squares(self):
         return self.w / self.l
 
+    @classmethod
+    def from_cdl(cls, device, cell):
+        """The size of a kit.Device of a CDL cell."""
+        if device.model not in MODELS:
+            raise DeviceError(f"{cell} device {device.name} is a {device.model}, which is not swept")
+        try:
+            return cls(device.model, kit.spice_number(device.params["w"]), kit.spice_number(device.params["l"]),
+                       int(kit.spice_number(device.params.get("ng", "1"))))
+        except KeyError as missing:
+            raise DeviceError(f"{cell} device {device.name} has no {missing.args[0]}") from None
+
 
 def micron(length):
     return f"{length * 1e6:.2f}".replace(".", "p")
@@ -122,15 +133,8 @@ def device_corner(name, models=None, liberty_folder=None) -> DeviceCorner:
 def devices(cdl=None) -> list[Device]:
     """Both models at the reference size, then at the widths of the width cell's devices."""
     found = [Device(model, REFERENCE_W, REFERENCE_L, REFERENCE_NG) for model in MODELS]
-    cell = kit.cdl_cell(WIDTH_CELL, cdl)
-    for device in cell.devices:
-        if device.model not in MODELS:
-            raise DeviceError(f"{WIDTH_CELL} device {device.name} is a {device.model}, which is not swept")
-        try:
-            sized = Device(device.model, kit.spice_number(device.params["w"]),
-                           kit.spice_number(device.params["l"]), int(kit.spice_number(device.params.get("ng", "1"))))
-        except KeyError as missing:
-            raise DeviceError(f"{WIDTH_CELL} device {device.name} has no {missing.args[0]}") from None
+    for device in kit.cdl_cell(WIDTH_CELL, cdl).devices:
+        sized = Device.from_cdl(device, WIDTH_CELL)
         if sized not in found:
             found.append(sized)
     return found
@@ -203,18 +207,11 @@ def table_from_result(result, device, corner):
     fine_vds = axis(FINE_STOP, FINE_STEP)
     coarse = _grid(result.plot(0), vgs, coarse_vds, f"{result.deck.name} coarse sweep")
     fine = _grid(result.plot(1), vgs, fine_vds, f"{result.deck.name} fine sweep")
-    vds = np.union1d(coarse_vds, fine_vds)
-    current = np.empty((len(vgs), len(vds)))
-    for column, value in enumerate(vds):
-        match = np.flatnonzero(np.isclose(coarse_vds, value, rtol=0, atol=1e-9))
-        if match.size:
-            current[:, column] = coarse[:, match[0]]
-        else:
-            current[:, column] = fine[:, np.flatnonzero(np.isclose(fine_vds, value, rtol=0, atol=1e-9))[0]]
-    shared = np.isclose(fine_vds, FINE_STOP, rtol=0, atol=1e-9)
-    tail = coarse[:, np.flatnonzero(np.isclose(coarse_vds, FINE_STOP, rtol=0, atol=1e-9))[0]]
-    if not np.allclose(fine[:, shared][:, 0], tail, rtol=1e-6, atol=1e-15):
+    # the fine sweep ends on the coarse sweep's second column, where both must agree
+    if not np.allclose(fine[:, -1], coarse[:, 1], rtol=1e-6, atol=1e-15):
         raise DeviceError(f"{result.deck.name}: the two sweeps disagree at Vds {FINE_STOP:g} V")
+    vds = np.concatenate([fine_vds[:-1], coarse_vds[1:]])
+    current = np.concatenate([fine[:, :-1], coarse[:, 1:]], axis=1)
     return Table(device, corner.name, corner.temp, corner.vdd, vgs, vds, current)
 
 

@@ -65,8 +65,7 @@ def _pair(tables):
     cell = kit.cdl_cell(CELL)
     found = {}
     for device in cell.devices:
-        sized = Device(device.model, kit.spice_number(device.params["w"]), kit.spice_number(device.params["l"]),
-                       int(kit.spice_number(device.params.get("ng", "1"))))
+        sized = Device.from_cdl(device, CELL)
         if sized.name not in tables:
             raise DeviceError(f"{CELL} device {device.name} ({sized.name}) has no Id table")
         if sized.polarity in found:

@@ -254,3 +254,17 @@ def test_device_bench_takes_signoffs_corner(tmp_path):
 def test_device_bench_refuses_a_wrong_corner(tmp_path, changes, message):
     with pytest.raises(bench.GateError, match=message):
         bench.device_environment(_environ(tmp_path, **changes))
+
+
+@pytest.mark.parametrize("slope, op, playback_share, misses", [
+    (0.0199, 0.99e-4, 0.049, 0),
+    (0.0201, 0.99e-4, 0.049, 1),
+    (0.0199, 1.01e-4, 0.049, 1),
+    (0.0199, 0.99e-4, 0.051, 2),
+])
+def test_judge_names_every_miss_of_a_corner(slope, op, playback_share, misses):
+    result = device_flow.CornerResult(TYPICAL, records={"a": _record(slope)}, op_errors={"a": op})
+    result.played = _errors(0.0, playback_share)
+    found = device_flow.judge(result)
+    # a playback share past 5% misses both the delay and the energy bound
+    assert len(found) == misses, found
