@@ -174,8 +174,8 @@ def cell_leakage(records, vdd, library_path):
     widths = {}
     for cell_name in LEAKAGE_CELLS:
         for device in kit.cdl_cell(cell_name).devices:
-            finger = kit.spice_number(device.params["w"]) / int(kit.spice_number(device.params.get("ng", "1")))
-            widths.setdefault(device.model, set()).add(round(finger * 1e9))
+            sized = devices.Device.from_cdl(device, cell_name)
+            widths.setdefault(sized.model, set()).add(round(sized.w / sized.ng * 1e9))
     if any(len(found) != 1 for found in widths.values()):
         raise DeviceError(f"the cells' fingers have more than one width: {widths}")
     models = leakage.leakage_models(records, {model: found.pop() * 1e-9 for model, found in widths.items()})

@@ -3,12 +3,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, run
+from . import run
 from .devices import Device, DeviceError, thermal_voltage
 from .fits import Record
 
-# the chapter's figure for two off devices in series ("Subthreshold conduction")
-CHAPTER_STACK = 10.0
 BISECTIONS = 200
 
 
@@ -198,12 +196,7 @@ def predict_cell(cell, inputs, models, vdd, sizes):
 
 def cell_sizes(cell):
     """W/L of each device of a cell, fingers together."""
-    sizes = {}
-    for device in cell.devices:
-        width = kit.spice_number(device.params["w"])
-        length = kit.spice_number(device.params["l"])
-        sizes[device.name] = width / length
-    return sizes
+    return {device.name: Device.from_cdl(device, cell.name).squares for device in cell.devices}
 
 
 def leakage_models(records, model_width):

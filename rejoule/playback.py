@@ -4,10 +4,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.integrate import trapezoid
 
-from . import devices, kit, run
+from . import devices, kit, measure, run
 from .devices import VDS_STEP, VGS_STEP, FINE_STEP, FINE_STOP, VDS_STOP, VGS_STOP, Device, DeviceError
+from .measure import MeasureError
 
 CELL = devices.WIDTH_CELL
 
@@ -123,17 +123,6 @@ def idcheck_deck(device, corner_name, models, path):
 
 # measurements
 
-def crossing(t, values, level, rising, after=0.0):
-    """First time after `after` that values cross level in the given sense, by linear interpolation."""
-    above = values >= level
-    start = np.searchsorted(t, after)
-    for index in range(max(start, 1), len(t)):
-        if (rising and above[index] and not above[index - 1]) or (not rising and not above[index] and above[index - 1]):
-            share = (level - values[index - 1]) / (values[index] - values[index - 1])
-            return float(t[index - 1] + share * (t[index] - t[index - 1]))
-    raise DeviceError(f"no {'rising' if rising else 'falling'} crossing of {level:g} V after {after:g} s")
-
-
 def switching_threshold(vin, vout):
     difference = vout - vin
     index = np.flatnonzero((difference[:-1] > 0) & (difference[1:] <= 0))
@@ -159,16 +148,10 @@ def measure_playback(result, vdd):
     fall_at = RISE_AT + HALF
     edges = {"fall": (RISE_AT, fall_at, True), "rise": (fall_at, fall_at + HALF, False)}
     for edge, (start, stop, input_rising) in edges.items():
-        middle = crossing(t, vin, vdd / 2, input_rising, start)
-        window = (t >= start) & (t <= stop)
-        delays = []
-        energies = []
-        for output, supply in (("v(y_t)", "i(vdd_t)"), ("v(y_p)", "i(vdd_p)")):
-            out = crossing(t, tran[output].real, vdd / 2, not input_rising, start)
-            delays.append(out - middle)
-            energies.append(float(trapezoid(-vdd * tran[supply].real[window], t[window])))
-        errors.delay[edge] = tuple(delays)
-        errors.energy[edge] = tuple(energies)
+        pairs = (("v(y_t)", "i(vdd_t)"), ("v(y_p)", "i(vdd_p)"))
+        errors.delay[edge] = tuple(measure.delay(t, vin, tran[output].real, vdd, input_rising, not input_rising,
+                                                 start, stop) for output, _ in pairs)
+        errors.energy[edge] = tuple(measure.energy(t, tran[supply].real, vdd, start, stop) for _, supply in pairs)
     return errors
 
 
@@ -206,8 +189,7 @@ def measure_charges(result, vdd):
     for point in (0, 1):
         plot = result.plot(point)
         t = plot["time"].real
-        drain = -float(trapezoid(plot["i(vds)"].real, t))
-        gate = -float(trapezoid(plot["i(vgs)"].real, t))
+        drain, gate = (measure.charge(t, plot[name].real, t[0], t[-1]) for name in ("i(vds)", "i(vgs)"))
         charges.append((drain / vdd, gate / vdd))
     (drain_1, gate_1), (drain_2, gate_2) = charges
     found = Charges(gate_drain_off=-gate_1, gate_drain_on=-drain_2, drain_bulk=drain_1 + gate_1,
@@ -231,7 +213,7 @@ def play(corner, models, tables, paths, jobs, build, subckt=None):
             charges = measure_charges(result, corner.vdd)
             capacitors.update({f"cgs_{suffix}": charges.gate_source, f"cgd_{suffix}": charges.gate_drain,
                                f"cdb_{suffix}": charges.drain_bulk})
-    except run.RunError as error:
+    except (run.RunError, MeasureError) as error:
         raise DeviceError(f"charges at {corner.name}: {error}") from None
 
     decks = [playback_deck(corner.name, models, corner.vdd, {"n": paths[n.name], "p": paths[p.name]}, subckt,
@@ -243,6 +225,6 @@ def play(corner, models, tables, paths, jobs, build, subckt=None):
         errors.capacitors = capacitors
         for device, result in zip((n, p), results[1:]):
             errors.current[device.name] = measure_idcheck(result, device)
-    except run.RunError as error:
+    except (run.RunError, MeasureError) as error:
         raise DeviceError(f"playback at {corner.name}: {error}") from None
     return errors, tally.ngspice_cpu + more.ngspice_cpu

@@ -138,12 +138,7 @@ def test_slope_invariant_with_a_missing_device_is_not_a_number():
 
 # playback measurements
 
-def test_crossing_and_threshold():
-    t = np.array([0.0, 1.0, 2.0, 3.0])
-    assert playback.crossing(t, np.array([0.0, 0.2, 1.0, 1.2]), 0.6, True) == pytest.approx(1.5)
-    assert playback.crossing(t, np.array([1.2, 1.0, 0.2, 0.0]), 0.6, False) == pytest.approx(1.5)
-    with pytest.raises(DeviceError):
-        playback.crossing(t, np.array([1.2, 1.0, 0.2, 0.0]), 0.6, True)
+def test_switching_threshold():
     vin = np.array([0.0, 0.4, 0.8, 1.2])
     assert playback.switching_threshold(vin, np.array([1.2, 1.0, 0.2, 0.0])) == pytest.approx(0.6)
     with pytest.raises(DeviceError):
