@@ -51,10 +51,6 @@ class DeviceCorner:
     def models(self):
         return f".lib cornerMOSlv.lib {self.section}\n.temp {self.temp:g}\n"
 
-    @property
-    def thermal_voltage(self):
-        return thermal_voltage(self.temp)
-
 
 @dataclass(frozen=True)
 class Device:
