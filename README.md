@@ -69,7 +69,8 @@ Sign-off simulates delays and slews again, but holds energy, pin capacitance and
 a factor of 1.35. The project's own accuracy gates hold them to the specification's bounds. Each is
 a `[[bench]]` command of both configurations, run by signoff at every corner with signoff's
 models and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) rather than the project's, and judged by
-a `[[spec]]` row at most 1.
+a `[[spec]]` row at most 1. The gates' rows, like those of the device benches, stand in the locked
+limits files, and the configurations hold only the benches.
 
 | gate | figure | method |
 |---|---|---|
