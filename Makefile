@@ -38,7 +38,7 @@ probe: $(VENV)/ready
 		--report reports/probe-typ_1p20V_25C.md
 
 creep: $(VENV)/ready
-	$(REJOULE) creep --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \
+	$(REJOULE) creep --corner typ_1p20V_25C --cells $(LIBRARY_CELLS) --jobs $(JOBS) \
 		--report reports/creep-typ_1p20V_25C.md
 
 # Id tables, fit records and playback at every device corner; the summary compares the fits

@@ -98,10 +98,12 @@ def _probe(args):
 
 def _creep(args):
     rows, tallies = creep.creep(args.corner, args.cells, args.jobs, Path(args.build))
-    command = (f"python -m rejoule creep --corner {args.corner} --cells {' '.join(args.cells)} "
+    build = "" if args.build == "build" else f" --build {args.build}"
+    command = (f"python -m rejoule{build} creep --corner {args.corner} --cells {' '.join(args.cells)} "
                f"--jobs {args.jobs} --report {args.report}")
     text = creep.report(args.corner, rows, tallies, command)
     Path(args.report).write_text(text)
+    print(creep.verdict(rows))
     print(text[text.index("| cell |"):].strip())
     return 1 if any(row.failure for found in rows.values() for row in found) else 0
 

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import characterise, kit, measure, run
 from .characterise import CharacteriseError
+from .checks.bench import ENERGY_FLOOR, ENERGY_SHARE
 from .measure import MeasureError
 
 HOLDS = (10e-6, 100e-6, 1e-3)   # s, the long runs of an edge, tried in turn until it settles
@@ -33,6 +34,22 @@ class Creep:
     @property
     def edge(self):
         return "rise" if self.rising else "fall"
+
+    @property
+    def bound(self):
+        """J, the project's energy bound at the written hidden power."""
+        if math.isnan(self.written):
+            return math.nan
+        return max(ENERGY_SHARE * abs(self.written), ENERGY_FLOOR)
+
+    @property
+    def ratio(self):
+        """Size of the creep energy over the bound; NaN where either is missing."""
+        return abs(self.energy) / self.bound
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.pin} {self.edge} when {self.when}"
 
 
 @dataclass
@@ -263,14 +280,45 @@ def duration(seconds):
     return f"{seconds * 1e3:g} ms" if seconds >= 1e-3 else f"{seconds * 1e6:g} us"
 
 
+def judged(row):
+    return not row.failure and math.isfinite(row.ratio)
+
+
+def past_bound(rows):
+    """The rows whose creep exceeds the energy bound, largest first; a failed row is never among them."""
+    found = [row for found in rows.values() for row in found if judged(row) and row.ratio > 1]
+    return sorted(found, key=lambda row: row.ratio, reverse=True)
+
+
+def verdict(rows):
+    judged_rows = [row for found in rows.values() for row in found if judged(row)]
+    failed = sum(len(found) for found in rows.values()) - len(judged_rows)
+    if not judged_rows and not failed:
+        return "No hidden-power edge leaves a net floating, so no creep energy is judged."
+    over = past_bound(rows)
+    if over:
+        listed = ", ".join(f"{row.name} ({row.ratio:.2f} times)" for row in over)
+        text = (f"The creep energy exceeds the bound at {len(over)} of the {len(judged_rows)} edges that settled: "
+                f"{listed}.")
+    elif judged_rows:
+        text = f"The creep energy is within the bound at each of the {len(judged_rows)} edges that settled."
+    else:
+        text = "No edge settled, so no creep energy is judged against the bound."
+    if failed:
+        text += f" The failed edges ({failed} in all, listed below) have no figure and are not judged."
+    return text
+
+
 def report(corner_name, rows, tallies, command):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
     holds = ", then ".join(duration(hold) for hold in HOLDS)
     lines = [
         f"# Creep energy at {corner_name}",
         "",
-        f"Run: `{command}` on commit {commit or 'unknown'}{' with local changes to rejoule/' if status else ''},"
+        f"Run: `{command}` on commit {commit or 'unknown'}"
+        f"{' with local changes to ' + ', '.join(changed) if changed else ''},"
         f" {datetime.date.today().isoformat()}. Cells: {', '.join(rows)}.",
         f"Points {sum(t.points for t in tallies)}, of which {sum(t.simulated_points for t in tallies)} "
         f"were simulated in {sum(t.ngspice_cpu for t in tallies) / 60:.1f} ngspice CPU minutes.",
@@ -291,8 +339,16 @@ def report(corner_name, rows, tallies, command):
         "leakage over the same time. A negative figure means that the supply delivers less than that",
         "leakage while the net creeps. The settling time runs from the input's midpoint.",
         "",
-        "| cell | pin | when | edge | floating nets | creep energy (fJ) | settling time (us) | written hidden power (fJ) |",
-        "|---|---|---|---|---|---|---|---|",
+        "The bound is the project's energy bound at the written hidden power of the edge,",
+        f"{ENERGY_SHARE:.0%} of that value or {ENERGY_FLOOR * 1e15:g} fJ, whichever is larger. The last column is the",
+        "size of the creep energy over that bound, and a figure above 1 means that the energy the edge",
+        "draws in all differs from its table by more than the bound.",
+        "",
+        verdict(rows),
+        "",
+        "| cell | pin | when | edge | floating nets | creep energy (fJ) | settling time (us) "
+        "| written hidden power (fJ) | bound (fJ) | creep over bound |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     failures, quiet = [], []
     for cell, found in rows.items():
@@ -301,9 +357,10 @@ def report(corner_name, rows, tallies, command):
         for row in found:
             lines.append(f"| {row.cell} | {row.pin} | {row.when} | {row.edge} | {', '.join(row.floating)} | "
                          f"{_number(row.energy, 1e15, 3)} | {_number(row.settle, 1e6, 1)} | "
-                         f"{_number(row.written, 1e15, 3)} |")
-            if row.failure:
-                failures.append(f"- {row.cell} {row.pin} {row.edge} when {row.when}: {row.failure}")
+                         f"{_number(row.written, 1e15, 3)} | {_number(row.bound, 1e15, 3)} | "
+                         f"{_number(row.ratio, 1, 2)} |")
+            if not judged(row):
+                failures.append(f"- {row.name}: {row.failure or 'no creep figure'}")
     if quiet:
         lines += ["", f"No hidden state of {', '.join(quiet)} leaves a net floating."]
     if failures:

@@ -31,8 +31,23 @@ def test_picks_a21oi(a21oi):
     ]
 
 
-def test_picks_buf_8_none():
-    cell = characterise.load_cell("sg13g2_buf_8", kit.corner("typ_1p20V_25C"))
+def test_picks_mux2_1():
+    # every hidden edge of mux2_1 leaves a stack net of the deselected side or of the select floating
+    cell = characterise.load_cell("sg13g2_mux2_1", kit.corner("typ_1p20V_25C"))
+    found = [(p.row.pin, p.row.when, p.row.edge, p.row.floating) for p in creep.picks(cell)]
+    assert found == [
+        ("A0", "!A1&S", "rise", ["net4", "net1"]), ("A0", "!A1&S", "fall", ["net1"]),
+        ("A0", "A1&S", "rise", ["net4"]), ("A0", "A1&S", "fall", ["net4", "net1"]),
+        ("A1", "!A0&!S", "rise", ["net5", "net3"]), ("A1", "!A0&!S", "fall", ["net3"]),
+        ("A1", "A0&!S", "rise", ["net5"]), ("A1", "A0&!S", "fall", ["net5", "net3"]),
+        ("S", "!A0&!A1", "rise", ["net1"]), ("S", "!A0&!A1", "fall", ["net3"]),
+        ("S", "A0&A1", "rise", ["net4"]), ("S", "A0&A1", "fall", ["net5"]),
+    ]
+
+
+@pytest.mark.parametrize("name", ["sg13g2_buf_8", "sg13g2_xor2_1"])
+def test_picks_none(name):
+    cell = characterise.load_cell(name, kit.corner("typ_1p20V_25C"))
     assert creep.picks(cell) == []
 
 
@@ -118,16 +133,71 @@ def test_creep_energy_sign_and_leakage():
     assert creep.creep_energy(t, current, VDD, 1e-9, 10e-6, 21.5e-12) == pytest.approx(-got, rel=1e-9, abs=0)
 
 
+def mux2_a0_fall(energy, written=2.658e-15):
+    return creep.Creep("sg13g2_mux2_1", "A0", "!A1&S", False, ["net1"], written=written, close=1.2e-9,
+                       energy=energy, settle=300e-6, hold=1e-3)
+
+
+# the bound
+
+@pytest.mark.parametrize("written, bound", [(2.658e-15, 0.2e-15), (-0.46e-15, 0.2e-15), (10e-15, 0.5e-15),
+                                            (-10e-15, 0.5e-15)])
+def test_bound_share_or_floor(written, bound):
+    # 5% of the written hidden power or 0.2 fJ, whichever is larger
+    assert mux2_a0_fall(0.0, written).bound == pytest.approx(bound, rel=1e-12, abs=0)
+    for sign in (1, -1):
+        assert mux2_a0_fall(sign * 0.99 * bound, written).ratio < 1
+        assert mux2_a0_fall(sign * 1.01 * bound, written).ratio > 1
+
+
+def test_just_past_and_just_inside_the_bound():
+    inside = mux2_a0_fall(-0.199e-15)
+    past = dataclasses.replace(mux2_a0_fall(-0.202e-15), pin="A1", when="!A0&!S", floating=["net3"])
+    rows = {"sg13g2_mux2_1": [inside, past]}
+    assert creep.past_bound(rows) == [past]
+    assert creep.verdict(rows) == ("The creep energy exceeds the bound at 1 of the 2 edges that settled: "
+                                   "sg13g2_mux2_1 A1 fall when !A0&!S (1.01 times).")
+    assert creep.verdict({"sg13g2_mux2_1": [inside]}) == ("The creep energy is within the bound at each of "
+                                                          "the 1 edges that settled.")
+
+
+def test_mux2_1_a0_fall_row():
+    # 2.658 fJ written, 2.152 fJ drawn in all once net1 has leaked down
+    row = mux2_a0_fall(-0.506e-15)
+    text = creep.report("typ_1p20V_25C", {"sg13g2_mux2_1": [row]}, [], "test")
+    assert "| sg13g2_mux2_1 | A0 | !A1&S | fall | net1 | -0.506 | 300.0 | 2.658 | 0.200 | 2.53 |" in text
+    assert "sg13g2_mux2_1 A0 fall when !A1&S (2.53 times)" in text
+
+
+def test_failed_edge_is_never_inside_the_bound():
+    failed = mux2_a0_fall(math.nan)
+    failed.failure = "not settled"
+    hidden = mux2_a0_fall(math.nan, math.nan)
+    hidden.failure = "hidden run: aborted"
+    rows = {"sg13g2_mux2_1": [failed, hidden]}
+    assert math.isnan(failed.ratio) and math.isnan(hidden.bound) and math.isnan(hidden.ratio)
+    assert creep.past_bound(rows) == []
+    assert creep.verdict(rows) == ("No edge settled, so no creep energy is judged against the bound. "
+                                   "The failed edges (2 in all, listed below) have no figure and are not judged.")
+
+    # a row with no figure and no reason is listed as failed too
+    silent = mux2_a0_fall(math.nan)
+    text = creep.report("typ_1p20V_25C", {"sg13g2_mux2_1": [silent]}, [], "test")
+    assert "- sg13g2_mux2_1 A0 fall when !A1&S: no creep figure" in text
+
+
 def test_report_prints_no_number_for_a_failed_edge():
     done = creep.Creep("sg13g2_a21oi_1", "B1", "A1&A2", True, ["net2"], written=-0.46e-15, close=1.1e-9,
                        energy=0.25e-15, settle=55.6e-6, hold=100e-6)
     failed = creep.Creep("sg13g2_a21oi_1", "B1", "A1&A2", False, ["net2"], written=1.17e-15, close=1.3e-9,
                          failure="not settled")
     text = creep.report("typ_1p20V_25C", {"sg13g2_a21oi_1": [done, failed], "sg13g2_buf_8": []}, [], "test")
-    assert "| sg13g2_a21oi_1 | B1 | A1&A2 | rise | net2 | 0.250 | 55.6 | -0.460 |" in text
-    assert "| sg13g2_a21oi_1 | B1 | A1&A2 | fall | net2 | failed | failed | 1.170 |" in text
+    assert "| sg13g2_a21oi_1 | B1 | A1&A2 | rise | net2 | 0.250 | 55.6 | -0.460 | 0.200 | 1.25 |" in text
+    assert "| sg13g2_a21oi_1 | B1 | A1&A2 | fall | net2 | failed | failed | 1.170 | 0.200 | failed |" in text
     assert "- sg13g2_a21oi_1 B1 fall when A1&A2: not settled" in text
     assert "No hidden state of sg13g2_buf_8 leaves a net floating." in text
+    assert ("exceeds the bound at 1 of the 1 edges that settled: sg13g2_a21oi_1 B1 rise when A1&A2 (1.25 times). "
+            "The failed edges (1 in all, listed below)") in text
 
 
 # a21oi_1 B1 rising under A1&A2
