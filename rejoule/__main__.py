@@ -121,7 +121,8 @@ def _compare_steps(args):
 def _unseen(args):
     signoff = bench.signoff_environment()
     gate = {"energy": unseen_energy.gate, "leakage": unseen_leakage.gate}[args.kind]
-    figure, lines = gate(signoff, args.cells, args.jobs, signoff.folder / "build")
+    library = bench.library_path(signoff.corner.name, args.build)
+    figure, lines = gate(signoff, args.cells, args.jobs, signoff.folder / "build", library)
     for line in lines:
         print(line)
     print(f"{args.kind}_excess = {figure:.4g}")
@@ -144,6 +145,8 @@ def _devices(args):
         for miss in device_flow.judge(result):
             print(f"miss: {result.corner.name}: {miss}", file=sys.stderr)
             failed = True
+        for miss in result.listed:
+            print(f"listed miss: {result.corner.name}: {miss}")
     print(f"devices: {len(results)} corners, ngspice cpu {sum(result.cpu for result in results):.1f} s")
 
     if args.report:
@@ -152,7 +155,12 @@ def _devices(args):
         if typical is None:
             raise devices.DeviceError("the report needs the typical device corner")
         library = device_flow.library_file(args.library)
-        rows = device_flow.cell_leakage(typical.records.values(), typical.corner.vdd, library)
+        models = device_flow.read_records(build / "devices" / typical.corner.name)
+        rows = device_flow.cell_leakage(models, typical.corner.vdd, library)
+        for row in rows:
+            if row.missed:
+                figure = row.failure or f"predicted over written {row.ratio:.3f}"
+                print(f"listed miss: {row.cell} {row.when}: {figure}")
         Path(args.report).write_text(device_flow.report(results, typical, rows, command + f" --report {args.report}",
                                                         args.library))
     return 1 if failed else 0
@@ -167,6 +175,8 @@ def _device_bench(args):
         device_flow.stack(result, models, args.jobs, build)
         for miss in result.misses:
             print(f"miss: {miss}", file=sys.stderr)
+        for miss in result.listed:
+            print(f"listed miss: {miss}", file=sys.stderr)
         device_flow.print_figures(device_flow.fit_figures(result) + device_flow.stack_figures(result))
         return 0
     tables, paths, _ = device_flow.sweep(signoff.corner, models, args.jobs, build)
@@ -216,7 +226,7 @@ def main(argv=None):
     unseen = commands.add_parser("unseen", help="an unseen-point gate, run by signoff as a [[bench]] command")
     unseen.add_argument("kind", choices=["energy", "leakage"])
     unseen.add_argument("--cells", nargs="+", required=True)
-    unseen.add_argument("--jobs", type=int, default=os.cpu_count())
+    unseen.add_argument("--jobs", type=int, required=True, help="ngspice workers, the bench's own count")
     unseen.set_defaults(handler=_unseen)
 
     swept = commands.add_parser("devices", help="Id tables, fit records and playback of the devices")
@@ -229,7 +239,7 @@ def main(argv=None):
 
     device_bench = commands.add_parser("device-bench", help="a device bench, run by signoff as a [[bench]] command")
     device_bench.add_argument("kind", choices=["sweep", "playback"])
-    device_bench.add_argument("--jobs", type=int, default=os.cpu_count())
+    device_bench.add_argument("--jobs", type=int, required=True, help="ngspice workers, the bench's own count")
     device_bench.set_defaults(handler=_device_bench)
 
     args = parser.parse_args(argv)

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from rejoule import characterise, kit, run
+from rejoule.__main__ import main
 from rejoule.checks import bench, unseen_energy
 from rejoule.checks.bench import GateError
 
@@ -176,3 +177,45 @@ def test_gate_fails_on_a_short_plot(signoff, tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "arc_deck", deck)
     with pytest.raises(GateError, match=r"sg13g2_buf_8 A->X when always at .* pF: .*before its stop time"):
         unseen_energy.gate(signoff, ["sg13g2_buf_8"], 2, tmp_path / "build", LIBRARY)
+
+
+# the command line
+
+@pytest.mark.parametrize("argv", [["unseen", "energy", "--cells", "sg13g2_buf_8"], ["device-bench", "sweep"],
+                                  ["device-bench", "playback"]])
+def test_bench_without_jobs_is_refused(argv, capsys):
+    with pytest.raises(SystemExit) as refused:
+        main(argv)
+    assert refused.value.code == 2
+    assert "the following arguments are required: --jobs" in capsys.readouterr().err
+
+
+def test_gate_reads_the_named_build_folder(signoff, tmp_path, monkeypatch):
+    seen = {}
+
+    def gate(signoff, cell_names, jobs, build, path):
+        seen.update(jobs=jobs, build=build, path=path)
+        return 0.5, []
+    monkeypatch.setattr(unseen_energy, "gate", gate)
+    monkeypatch.chdir(tmp_path)
+    assert main(["--build", "elsewhere", "unseen", "energy", "--cells", "sg13g2_buf_8", "--jobs", "3"]) == 0
+    assert seen == {"jobs": 3, "build": tmp_path / "build",
+                    "path": Path("elsewhere") / "lib" / "rejoule_sg13g2_typ_1p20V_25C.lib"}
+
+
+def test_library_missing_from_the_named_folder_fails(signoff, tmp_path, monkeypatch, capsys):
+    # ./build holds a good library, which the gate must not fall back on
+    work = tmp_path / "work"
+    (work / "build" / "lib").mkdir(parents=True)
+    (work / "build" / "lib" / LIBRARY.name).write_text(LIBRARY.read_text())
+    other = tmp_path / "other"
+    monkeypatch.chdir(work)
+    assert main(["--build", str(other), "unseen", "energy", "--cells", "sg13g2_buf_8", "--jobs", "1"]) == 1
+    assert f"error: {other / 'lib' / LIBRARY.name}: No such file" in capsys.readouterr().err
+
+    # a library of other cells in the named folder is read, and refused, rather than ./build's
+    (other / "lib").mkdir(parents=True)
+    (other / "lib" / LIBRARY.name).write_text(TABLE.format(index_2='index_2 ("1, 2");', values='"1, 2", "3, 4"')
+                                              .replace("sg13g2_buf_8", "sg13g2_inv_1"))
+    assert main(["--build", str(other), "unseen", "energy", "--cells", "sg13g2_buf_8", "--jobs", "1"]) == 1
+    assert f"error: {other / 'lib' / LIBRARY.name} holds 0 cells named sg13g2_buf_8" in capsys.readouterr().err

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from rejoule import characterise, creep, kit, measure, run
+from rejoule.__main__ import main
 from rejoule.checks import bench, unseen_leakage
 from rejoule.checks.bench import GateError
 from rejoule.measure import MeasureError
@@ -22,16 +23,19 @@ def a21oi():
     return characterise.load_cell("sg13g2_a21oi_1", kit.corner(CORNER))
 
 
-def signoff_like(folder, cells):
-    """The files and environment that signoff hands a [[bench]] command."""
+def signoff_variables(folder, cells):
+    """The files and environment variables that signoff hands a [[bench]] command."""
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(".lib cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(kit.cdl_cell(name).subckt() for name in cells))
-    return bench.signoff_environment({
-        "SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
-        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)})
+    return {"SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
+
+
+def signoff_like(folder, cells):
+    return bench.signoff_environment(signoff_variables(folder, cells))
 
 
 # the bound
@@ -93,12 +97,11 @@ def gate_on(tmp_path, monkeypatch):
     """Run the gate on a library written to the test's folder."""
     signoff = signoff_like(tmp_path / "signoff", ["sg13g2_a21oi_1"])
     path = tmp_path / "written.lib"
-    monkeypatch.setattr(bench, "library_path", lambda corner: path)
 
     def run(text):
         if text is not None:
             path.write_text(text)
-        return unseen_leakage.gate(signoff, ["sg13g2_a21oi_1"], 1, tmp_path / "build")
+        return unseen_leakage.gate(signoff, ["sg13g2_a21oi_1"], 1, tmp_path / "build", path)
     return run
 
 
@@ -128,6 +131,39 @@ def test_garbled_when_fails(gate_on, when, says):
     text = LIBRARY.read_text().replace('when : "A1&A2&B1";', f"when : {when};")
     with pytest.raises(GateError, match=says):
         gate_on(text)
+
+
+# the command line
+
+def test_unseen_leakage_without_jobs_is_refused(capsys):
+    with pytest.raises(SystemExit) as refused:
+        main(["unseen", "leakage", "--cells", "sg13g2_a21oi_1"])
+    assert refused.value.code == 2
+    assert "the following arguments are required: --jobs" in capsys.readouterr().err
+
+
+def test_gate_judges_the_library_of_the_named_build_folder(tmp_path, monkeypatch, capsys):
+    for name, value in signoff_variables(tmp_path / "signoff", ["sg13g2_a21oi_1"]).items():
+        monkeypatch.setenv(name, value)
+    text = LIBRARY.read_text()
+    group = '    leakage_power () {\n      when : "A1&A2&B1";\n      value : 96.2462;\n    }\n'
+    assert group in text
+
+    # ./build holds every state; the named folder lacks one, and that is what must be judged
+    work = tmp_path / "work"
+    for build, written in ((work / "build", text), (tmp_path / "named", text.replace(group, ""))):
+        (build / "lib").mkdir(parents=True)
+        (build / "lib" / LIBRARY.name).write_text(written)
+    monkeypatch.chdir(work)
+    named = tmp_path / "named"
+    assert main(["--build", str(named), "unseen", "leakage", "--cells", "sg13g2_a21oi_1", "--jobs", "1"]) == 1
+    assert (f"error: {named / 'lib' / LIBRARY.name}: sg13g2_a21oi_1 has no leakage_power when A1&A2&B1"
+            in capsys.readouterr().err)
+
+    # and with the named folder empty, the gate fails rather than read ./build
+    (named / "lib" / LIBRARY.name).unlink()
+    assert main(["--build", str(named), "unseen", "leakage", "--cells", "sg13g2_a21oi_1", "--jobs", "1"]) == 1
+    assert f"error: {named / 'lib' / LIBRARY.name}: No such file" in capsys.readouterr().err
 
 
 # a21oi_1 A1&A2&B1 reached by B1 rising

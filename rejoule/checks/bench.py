@@ -88,8 +88,9 @@ def bench_cell(name, signoff):
     return dataclasses.replace(cell, models=f".include {signoff.header}", netlist=f".include {signoff.netlist}")
 
 
-def library_path(corner_name):
-    return Path("build") / "lib" / f"{liberty.library_name(corner_name)}.lib"
+def library_path(corner_name, build):
+    """The merged library of a corner under a build folder."""
+    return Path(build) / "lib" / f"{liberty.library_name(corner_name)}.lib"
 
 
 def read_library(path):

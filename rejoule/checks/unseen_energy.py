@@ -162,9 +162,9 @@ def describe(row):
             f"ratio {ratio:.3f}")
 
 
-def measure(signoff, cell_names, jobs, build, path=None):
-    """Every written energy table's groups and the comparison rows of its direct runs."""
-    path = path or bench.library_path(signoff.corner.name)
+def measure(signoff, cell_names, jobs, build, path):
+    """Every written energy table's groups in the library at path, and the comparison rows of
+    their direct runs, which are simulated under build."""
     library = bench.read_library(path)
     cells = {name: bench.bench_cell(name, signoff) for name in cell_names}
     groups = []
@@ -185,7 +185,7 @@ def measure(signoff, cell_names, jobs, build, path=None):
     return groups, compare(groups, direct)
 
 
-def gate(signoff, cell_names, jobs, build, path=None):
+def gate(signoff, cell_names, jobs, build, path):
     """Worst ratio of error to bound over five off-grid points of every written energy table."""
     groups, rows = measure(signoff, cell_names, jobs, build, path)
     lines = []

@@ -200,8 +200,8 @@ def summary(reaches):
                                                     f"worst state: {line(figure, reach)}"])
 
 
-def gate(signoff, cell_names, jobs, build):
-    path = bench.library_path(signoff.corner.name)
+def gate(signoff, cell_names, jobs, build, path):
+    """Worst ratio over every written leakage state of the library at path, simulated under build."""
     library = bench.read_library(path)
     cells = [bench.bench_cell(name, signoff) for name in cell_names]
     reaches = []
