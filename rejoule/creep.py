@@ -273,7 +273,7 @@ def _number(value, scale, digits):
     if math.isnan(value):
         return "failed"
     text = f"{value * scale:.{digits}f}"
-    return text[1:] if float(text) == 0 else text
+    return text.lstrip("-") if float(text) == 0 else text
 
 
 def duration(seconds):

@@ -169,6 +169,12 @@ def test_mux2_1_a0_fall_row():
     assert "sg13g2_mux2_1 A0 fall when !A1&S (2.53 times)" in text
 
 
+def test_figures_that_round_to_zero_print_unsigned():
+    text = "".join(creep.report("typ_1p20V_25C", {"sg13g2_a21oi_1": [row]}, [], "test")
+                   for row in (mux2_a0_fall(energy) for energy in (-4e-20, 4e-20)))
+    assert text.count("| net1 | 0.000 | 300.0 | 2.658 | 0.200 | 0.00 |") == 2
+
+
 def test_failed_edge_is_never_inside_the_bound():
     failed = mux2_a0_fall(math.nan)
     failed.failure = "not settled"
