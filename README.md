@@ -30,7 +30,7 @@ Other targets:
 | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_buf_8` | one corner and cell, merged with the library's other cell files |
 | `make liberty` | copies the built typical library to `liberty/`, the committed sample |
 | `make probe` | the off-grid probe, which writes `reports/probe-typ_1p20V_25C.md` |
-| `make creep` | the creep energy of floating nets after the window, which writes `reports/creep-typ_1p20V_25C.md` |
+| `make creep` | the creep energy of floating nets after the window at every hidden edge of the library's cells, beside the energy bound, which writes `reports/creep-typ_1p20V_25C.md` |
 | `make devices` | Id tables, fit records and playback at every device corner in `build/devices/`, and `reports/fits.md` |
 | `make step-comparison` | the sample with the step rule and with the fine step throughout, and the worst change of each quantity |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
@@ -71,6 +71,12 @@ a `[[bench]]` command of both configurations, run by signoff at every corner wit
 models and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) rather than the project's, and judged by
 a `[[spec]]` row at most 1. The gates' rows, like those of the device benches, stand in the locked
 limits files, and the configurations hold only the benches.
+
+A gate judges `lib/rejoule_sg13g2_CORNER.lib` in the folder that the global `--build` option names
+(default `build`, in the project's root, where signoff starts the command), and runs its
+simulations under `$SIGNOFF_DIR`. `--jobs` is required of the gates and of the device benches, and
+the configurations set 4 ngspice workers, so that a sign-off given fewer cores than the machine has
+does not start a worker for each of them.
 
 | gate | figure | method |
 |---|---|---|
@@ -173,7 +179,8 @@ integration leaves it alternating from point to point.
 A floating node keeps creeping after the window has closed, and that energy is in no table, as in
 sign-off's own simulation. `make creep` measures it for every hidden state whose final state
 leaves a net floating, by a long gear-integrated run of each edge, and `reports/creep-typ_1p20V_25C.md`
-states it as an omission with its size.
+states it as an omission with its size, beside the energy bound at the edge's written hidden power,
+and names the edges where it exceeds that bound.
 
 Leakage power counts the inputs' sources as well as VDD, because the gate current drawn from a high
 input is dissipated in the cell (most of a21oi_1's leakage with every input high). The
@@ -244,6 +251,7 @@ delay and transition, 5% or 0.2 fJ for energy).
 | alpha-power fit at mos_tt_25C (1.0 um nmos, pmos) | alpha 1.76 and 1.82, VT 0.476 and 0.439 V, RMS residual 3.8% and 1.8% | the same run |
 | stack factor of two off sg13_lv_nmos | 2.34 to 4.44 (4.37 to 5.29 without the upper drain's gate leakage), against 7.45 to 8.43 by hand from n and eta | the same run |
 | cold `make devices`, 8 cores | 20.3 s wall, 33.9 s user and 9.8 s system CPU | `python -m rejoule --build FOLDER devices` into an empty folder, timed on commit 6b3c87d |
+| creep energy after the window past the energy bound | 11 of 21 hidden edges with a floating net, worst a21oi_1 A1 falling under !A2&!B1, mux2_1 A0 falling under !A1&S and A1 falling under !A0&!S (each -0.507 fJ, 2.5 times the bound) | `make creep JOBS=4` on commit 4fc9667, `reports/creep-typ_1p20V_25C.md` |
 | a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
 ## Devices
