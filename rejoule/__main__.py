@@ -145,6 +145,8 @@ def _devices(args):
         for miss in device_flow.judge(result):
             print(f"miss: {result.corner.name}: {miss}", file=sys.stderr)
             failed = True
+        for miss in result.listed:
+            print(f"listed miss: {result.corner.name}: {miss}")
     print(f"devices: {len(results)} corners, ngspice cpu {sum(result.cpu for result in results):.1f} s")
 
     if args.report:
@@ -153,7 +155,12 @@ def _devices(args):
         if typical is None:
             raise devices.DeviceError("the report needs the typical device corner")
         library = device_flow.library_file(args.library)
-        rows = device_flow.cell_leakage(typical.records.values(), typical.corner.vdd, library)
+        models = device_flow.read_records(build / "devices" / typical.corner.name)
+        rows = device_flow.cell_leakage(models, typical.corner.vdd, library)
+        for row in rows:
+            if row.missed:
+                figure = row.failure or f"predicted over written {row.ratio:.3f}"
+                print(f"listed miss: {row.cell} {row.when}: {figure}")
         Path(args.report).write_text(device_flow.report(results, typical, rows, command + f" --report {args.report}",
                                                         args.library))
     return 1 if failed else 0
@@ -168,6 +175,8 @@ def _device_bench(args):
         device_flow.stack(result, models, args.jobs, build)
         for miss in result.misses:
             print(f"miss: {miss}", file=sys.stderr)
+        for miss in result.listed:
+            print(f"listed miss: {miss}", file=sys.stderr)
         device_flow.print_figures(device_flow.fit_figures(result) + device_flow.stack_figures(result))
         return 0
     tables, paths, _ = device_flow.sweep(signoff.corner, models, args.jobs, build)

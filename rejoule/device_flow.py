@@ -1,26 +1,29 @@
+import datetime
 import math
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import characterise, devices, fits, kit, leakage, playback, run
+from . import characterise, devices, fits, floor, kit, leakage, playback, records, run, subthreshold
 from .checks import bench, unseen_leakage
 from .devices import DeviceError
 
 STACK_DEVICE = devices.Device("sg13_lv_nmos", devices.REFERENCE_W, devices.REFERENCE_L, devices.REFERENCE_NG)
-LEAKAGE_CELLS = ("sg13g2_a21oi_1", "sg13g2_buf_8")
 LEAKAGE_CORNER = "typ_1p20V_25C"
+RATIO_LOW, RATIO_HIGH = 0.8, 1.25
+CHAPTER_STACK = 10
 
 # printed names and scales of fitted values that carry a unit
-FIGURE_UNITS = {"i0": ("i0_na", 1e9), "k": ("k_ua", 1e6), "s": ("s_mv_per_decade", 1.0), "vt": ("vt_v", 1.0),
-                "vtcc_low": ("vtcc_low_v", 1.0), "vtcc_vdd": ("vtcc_vdd_v", 1.0)}
+FIGURE_UNITS = {"k": ("k_ua", 1e6), "s": ("s_mv_per_decade", 1.0), "vt": ("vt_v", 1.0), "vt0": ("vt0_v", 1.0),
+                "vt_vdd": ("vt_vdd_v", 1.0), "kv": ("kv_v", 1.0), "vk": ("vk_v", 1.0), "lambda": ("lambda_per_v", 1.0)}
 
 
 @dataclass
 class CornerResult:
     corner: devices.DeviceCorner
-    records: dict = field(default_factory=dict)     # device name -> fits.Record
+    records: dict = field(default_factory=dict)     # device name -> records.Record
     played: playback.Errors = None
     stack: leakage.Stack = None
     stack_hand: tuple = (math.nan, math.nan)         # factor and middle node in V from n and eta
@@ -30,12 +33,17 @@ class CornerResult:
 
     @property
     def slope_error(self):
-        errors = [record.slope_error for record in self.records.values()]
+        """Worst of the devices whose window was long enough; a short window is a listed miss."""
+        errors = [record.slope_error for record in self.records.values() if not record.slope.listed]
         return max(errors) if errors and all(math.isfinite(e) for e in errors) else math.nan
 
     @property
     def misses(self):
         return [f"{name}: {miss}" for name, record in self.records.items() for miss in record.misses]
+
+    @property
+    def listed(self):
+        return [f"{name}: {miss}" for name, record in self.records.items() for miss in record.listed]
 
 
 def short_name(device):
@@ -53,14 +61,30 @@ def sweep(corner, models, jobs, build):
     return tables, paths, tally.ngspice_cpu
 
 
+def floors(corner, models, jobs, build, device_list=None):
+    """Gate and junction leakage of every device at one corner, keyed by device name."""
+    device_list = device_list or devices.devices()
+    decks = [floor.floor_deck(device, corner.name, models, corner.vdd) for device in device_list]
+    results, tally = run.run_decks(decks, jobs, build, f"floors {corner.name}: ")
+    found = {}
+    for device, result in zip(device_list, results):
+        try:
+            found[device.name] = floor.floor_from_result(result, device, subthreshold.FAMILY + (corner.vdd,))
+        except run.RunError as error:
+            raise DeviceError(f"floor of {device.name} at {corner.name}: {error}") from None
+    return found, tally.ngspice_cpu
+
+
 def sweep_and_fit(corner, models, jobs, build):
-    """Id tables of every device at one corner, their fit records from the files read back, and
-    the .op check of one entry each."""
+    """Id tables of every device at one corner, their floors, the records fitted to the files read
+    back, and the .op check of one entry each."""
     result = CornerResult(corner)
     tables, paths, result.cpu = sweep(corner, models, jobs, build)
+    found, cpu = floors(corner, models, jobs, build)
+    result.cpu += cpu
     volts = fits.corner_voltages()
     for name, path in paths.items():
-        result.records[name] = fits.fit_table(devices.read_table(path), volts)
+        result.records[name] = records.fit_table(devices.read_table(path), found[name], volts)
     result.op_errors, tally = devices.op_check(corner, models, tables, jobs, build)
     result.cpu += tally.ngspice_cpu
     return result, tables, paths
@@ -76,8 +100,9 @@ def stack(result, models, jobs, build):
         raise DeviceError(f"stack at {result.corner.name}: {error}") from None
     # a fit that missed is printed as a miss of its own, and the stack has no hand figure then
     record = result.records[STACK_DEVICE.name]
-    if not record.misses:
-        result.stack_hand = leakage.stack_hand(leakage.OffModel.from_record(record))
+    if not record.fits["subthreshold"].miss:
+        model = records.Leakage(record.table.device, record.table.corner, record.channel(), record.floor)
+        result.stack_hand = leakage.stack_hand(model, result.corner.vdd)
 
 
 def corner_run(corner, models, jobs, build, command):
@@ -85,7 +110,7 @@ def corner_run(corner, models, jobs, build, command):
     result, tables, paths = sweep_and_fit(corner, models, jobs, build)
     for name, record in result.records.items():
         path = devices.table_path(build, corner.name, name).with_suffix(".toml")
-        path.write_text(fits.record_text(record, command))
+        path.write_text(records.record_text(record, command))
     try:
         stack(result, models, jobs, build)
     except DeviceError as error:
@@ -98,7 +123,7 @@ def corner_run(corner, models, jobs, build, command):
 def judge(result):
     """Every miss of one corner: fits, the .op check, invariant 4 and the playback bounds."""
     found = result.misses + result.failures
-    for check, value in ((devices.check_op, result.op_errors), (fits.check_slope, result.slope_error)):
+    for check, value in ((devices.check_op, result.op_errors), (subthreshold.check_slope, result.slope_error)):
         try:
             check(value)
         except (DeviceError, fits.FitError) as error:
@@ -124,7 +149,7 @@ def fit_figures(result):
     lines = []
     for record in result.records.values():
         prefix = short_name(record.table.device)
-        for name, fit in record.fits.items():
+        for name, fit in list(record.fits.items()) + [("slope", record.slope)]:
             for key, value in fit.values.items():
                 label, scale = FIGURE_UNITS.get(key, (key, 1.0))
                 lines.append((f"{prefix}_{name}_{label}", scale * value))
@@ -133,7 +158,13 @@ def fit_figures(result):
                 lines.append((f"{prefix}_{name}_worst_pct", fit.worst))
             if fit.points:
                 lines.append((f"{prefix}_{name}_points", fit.points))
+        if "window_decades" in record.slope.extra:
+            lines.append((f"{prefix}_slope_window_decades", record.slope.extra["window_decades"]))
+        for name, score in record.held_out.items():
+            lines.append((f"{prefix}_{name}_held_out_median_pct", 100 * score.median))
+            lines.append((f"{prefix}_{name}_held_out_worst_pct", 100 * score.worst))
     lines.append(("fit_misses", len(result.misses)))
+    lines.append(("listed_misses", len(result.listed)))
     lines.append(("table_op_error_pct", 100 * max(result.op_errors.values())))
     if math.isfinite(result.slope_error):
         lines.append(("slope_error_pct", 100 * result.slope_error))
@@ -167,29 +198,49 @@ def print_figures(lines):
         print(f"{name} = {value:.6g}")
 
 
-# cell leakage from the fits
+# cell leakage from the records
 
-def cell_leakage(records, vdd, library_path):
-    """(cell, when, predicted W, written W) of every written leakage state of the leakage cells."""
-    widths = {}
-    for cell_name in LEAKAGE_CELLS:
-        for device in kit.cdl_cell(cell_name).devices:
-            sized = devices.Device.from_cdl(device, cell_name)
-            widths.setdefault(sized.model, set()).add(round(sized.w / sized.ng * 1e9))
-    if any(len(found) != 1 for found in widths.values()):
-        raise DeviceError(f"the cells' fingers have more than one width: {widths}")
-    models = leakage.leakage_models(records, {model: found.pop() * 1e-9 for model, found in widths.items()})
+@dataclass
+class CellState:
+    cell: str
+    when: str
+    written: float          # W
+    predicted: float = math.nan
+    floating: dict = field(default_factory=dict)
+    failure: str = ""
 
+    @property
+    def ratio(self):
+        return self.predicted / self.written
+
+    @property
+    def missed(self):
+        return bool(self.failure) or not RATIO_LOW <= self.ratio <= RATIO_HIGH
+
+
+def read_records(folder):
+    paths = sorted(Path(folder).glob("*.toml"))
+    if not paths:
+        raise DeviceError(f"{folder}: no fit records")
+    return [records.read_record(path) for path in paths]
+
+
+def cell_leakage(models, vdd, library_path):
+    """Every written leakage state of every cell of the library against its prediction from the records."""
     library = bench.read_library(library_path)
     corner = kit.corner(LEAKAGE_CORNER)
     rows = []
-    for cell_name in LEAKAGE_CELLS:
+    for group in library.get_groups("cell"):
+        cell_name = bench.text(group.args[0])
         cell = characterise.load_cell(cell_name, corner)
         cdl = kit.cdl_cell(cell_name)
-        sizes = leakage.cell_sizes(cdl)
         for levels, written in unseen_leakage.written_leakage(library, cell, library_path):
-            supply, _ = leakage.predict_cell(cdl, levels, models, vdd, sizes)
-            rows.append((cell_name, cell.when_state(levels), vdd * supply, written))
+            row = CellState(cell_name, cell.when_state(levels), written)
+            try:
+                row.predicted, row.floating = leakage.predict_cell(cdl, levels, models, vdd)
+            except DeviceError as error:
+                row.failure = str(error)
+            rows.append(row)
     return rows
 
 
@@ -199,12 +250,95 @@ def _number(value, digits=4):
     return f"{value:.{digits}g}" if math.isfinite(value) else "miss"
 
 
+def provenance(command):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    return (f"`{command}` on commit {commit or 'unknown'}"
+            f"{' with local changes to ' + ', '.join(changed) if changed else ''}, {datetime.date.today().isoformat()}")
+
+
+def _score(record, name):
+    found = record.held_out.get(name)
+    if not found:
+        return "miss | miss"
+    mark = " (miss)" if found.missed else ""
+    return f"{100 * found.median:.1f}% | {100 * found.worst:.1f}%{mark}"
+
+
+def held_out_table(results):
+    lines = [
+        "| corner | device | subthreshold median | subthreshold worst | alpha-power median | alpha-power worst | "
+        "alpha-power with drain median | alpha-power with drain worst |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        for name, record in result.records.items():
+            lines.append(f"| {result.corner.name} | {short_name(record.table.device)} | {_score(record, 'subthreshold')} | "
+                         f"{_score(record, 'alpha_power')} | {_score(record, 'alpha_drain')} |")
+    return lines
+
+
+def form_table(results):
+    """Median and worst RMS residual of each candidate form of the subthreshold record."""
+    residuals = {form: [] for form in subthreshold.FORMS}
+    for result in results:
+        for record in result.records.values():
+            for form in subthreshold.FORMS:
+                fit = subthreshold.subthreshold(record.table, record.floor, form)
+                residuals[form].append(fit.rms if not fit.miss else math.nan)
+    lines = ["| form | drain terms | median RMS residual | worst RMS residual | records that missed |", "|---|---|---|---|---|"]
+    terms = {"linear": "eta Vds", "saturating": "eta vk (1 - exp(-Vds/vk))",
+             "saturating_slope": "eta vk (1 - exp(-Vds/vk)), n + n1 (Vds - VDD)"}
+    for form, found in residuals.items():
+        values = np.array(found)
+        good = values[np.isfinite(values)]
+        lines.append(f"| {form} | {terms[form]} | {_number(float(np.median(good)) if good.size else math.nan, 3)}% | "
+                     f"{_number(float(good.max()) if good.size else math.nan, 3)}% | {int(np.sum(~np.isfinite(values)))} |")
+    return lines
+
+
 def report(results, typical, cell_rows, command, library_path):
     lines = [
         "# Device fits",
         "",
-        f"Made by `{command}`. The Id tables and the fit records of every device and corner are in",
+        f"Run: {provenance(command)}. The Id tables and the fit records of every device and corner are in",
         "build/devices/ and are not committed.",
+        "",
+        f"## Held out at Vds = {records.HELD_OUT:g} V",
+        "",
+        f"No fit sees Vds = {records.HELD_OUT:g} V. Each record's Id there is compared with the table, below its own VT less",
+        f"{records.HELD_OUT_MARGIN:g} V for the subthreshold record (with the floor added) and above its own VT plus {records.HELD_OUT_MARGIN:g} V for",
+        "the alpha-power records, in per cent of the table's current. The diagonal record has no drain",
+        "term and is read as Id at any drain voltage. A worst error above "
+        f"{100 * records.HELD_OUT_LIMIT:g}% is a listed miss (miss).",
+        "",
+    ] + held_out_table(results) + [
+        "",
+        "## Subthreshold record",
+        "",
+        "Id = Icc exp((Vgs - VT0 + eta(Vds) Vds)/(n(Vds) kT/q)) (1 - exp(-Vds/(kT/q))) is fitted in the log of",
+        "the channel's current at Vds = " + ", ".join(f"{v:g}" for v in subthreshold.FAMILY) + " V and VDD, where Icc is the",
+        f"constant-current threshold's {fits.VTCC_CURRENT * 1e9:g} nA times W/L. The channel's current is the table's less the floor",
+        "(below). Each drain voltage contributes the points from two decades below Icc down to ten times",
+        "its floor. The forms of the drain terms were fitted to every device and corner, each adding to",
+        "the one before:",
+        "",
+    ] + form_table(results) + [
+        "",
+        f"The record takes the last form ({subthreshold.FORM}), which has the lowest residuals. Its n is the slope",
+        "factor at VDD, which invariant 4 uses.",
+        "",
+        "The floor of each device is measured in a run of its own with a source on every terminal: at",
+        "Vgs = 0 the current leaving through the gate (drain-to-gate tunnelling) and through the bulk",
+        "(the drain junction) at each drain voltage of the family, which is the drain current less the",
+        "channel's share, and the gate current at Vgs = VDD with drain, source and bulk at 0. Between",
+        "those voltages the floor is interpolated log-linearly.",
+        "",
+        "The alpha-power record with drain is Sakurai and Newton's form with lambda, fitted on the",
+        "diagonal and at Vds = " + ", ".join(f"{v:g}" for v in fits.DRAIN_FAMILY) + " V and VDD, from "
+        f"{fits.OVERDRIVE * 1000:g} mV above VTcc at VDD. The diagonal record stays",
+        "the one for the delay ratio.",
         "",
         f"## Fit records at {typical.corner.name}",
         "",
@@ -214,38 +348,37 @@ def report(results, typical, cell_rows, command, library_path):
         "|---|---|---|---|---|---|",
     ]
     for name, record in typical.records.items():
-        for fit_name, fit in record.fits.items():
+        for fit_name, fit in list(record.fits.items()) + [("slope", record.slope)]:
             if fit.miss:
                 values = f"miss: {fit.miss}"
             else:
                 values = ", ".join(f"{key} = {_number(value)}" for key, value in fit.values.items())
             residuals = (f"{fit.rms:.2f}%", f"{fit.worst:.2f}%") if math.isfinite(fit.rms) else ("", "")
             lines.append(f"| {name} | {fit_name} | {values} | {fit.points} | {residuals[0]} | {residuals[1]} |")
+        floor = record.floor
+        lines.append(f"| {name} | floor at VDD | gate {floor.gate[-1]:.3g} A, junction {floor.junction[-1]:.3g} A, "
+                     f"Ig at Vgs = VDD {floor.gate_on:.3g} A ({floor.gate_on_per_area * 1e-12:.3g} A/um2) | | | |")
     supplies = {tuple(record.fits["alpha_power"].extra.get("supplies", ())) for record in typical.records.values()}
     lines += [
         "",
         "The alpha-power fit uses the supplies on the table's diagonal (Vgs = Vds, every 50 mV) at least",
         f"{fits.OVERDRIVE * 1000:g} mV above VTcc at VDD and more than {fits.UNSEEN * 1000:g} mV from every Liberty corner voltage. "
         f"At {typical.corner.name} these are {'; '.join(', '.join(f'{v:g}' for v in found) for found in sorted(supplies))} V.",
-        "The subthreshold fit and the slope take Vds = VDD and the points two to four decades below the",
-        "constant-current threshold, with VT fixed at VTcc there, so I0 is the current the fit gives at VTcc.",
         "",
         "## Every corner",
         "",
-        "| corner | table against .op | first drain interval without its added points | slope invariant (worst of four devices) | stack factor | stack factor of the channel | stack factor by hand | playback delay | playback energy | playback crowbar | playback Id | misses |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| corner | table against .op | first drain interval without its added points | slope invariant (worst device with a window) | shortest slope window (decades) | playback delay | playback energy | playback crowbar | playback Id | fit misses | listed misses |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         excesses = result.played.excesses() if result.played else {}
+        shortest = min(record.slope.extra.get("window_decades", math.nan) for record in result.records.values())
         lines.append(
             f"| {result.corner.name} | {_number(100 * max(result.op_errors.values(), default=math.nan), 3)}% | "
             f"{_number(max(coarse_error(record.table) for record in result.records.values()), 3)} | "
-            f"{_number(100 * result.slope_error, 3)}% | "
-            f"{_number(result.stack.factor if result.stack else math.nan, 3)} | "
-            f"{_number(result.stack.channel_factor if result.stack else math.nan, 3)} | "
-            f"{_number(result.stack_hand[0], 3)} | " + " | ".join(_number(excesses.get(key, math.nan), 3)
-                                                          for key in ("delay", "energy", "crowbar", "current")) +
-            f" | {len(result.misses) + len(result.failures)} |")
+            f"{_number(100 * result.slope_error, 3)}% | {_number(shortest, 3)} | " +
+            " | ".join(_number(excesses.get(key, math.nan), 3) for key in ("delay", "energy", "crowbar", "current")) +
+            f" | {len(result.misses) + len(result.failures)} | {len(result.listed)} |")
     lines += [
         "",
         f"The table column is the worst difference of each table's entry at Vgs {devices.OP_VGS:g} V and Vds VDD from a",
@@ -253,28 +386,55 @@ def report(results, typical, cell_rows, command, library_path):
         f"is the worst error, over the Id bound, that linear interpolation between Vds = 0 and {devices.FINE_STOP * 1000:g} mV would",
         f"make at {devices.FINE_STOP * 500:g} mV, where the drain factor 1 - exp(-Vds/(kT/q)) bends most; the tables hold",
         f"points every {devices.FINE_STEP * 1000:g} mV in that interval, so the playback's Id column does not meet it.",
-        "The playback columns are the worst error over the bound (5% or 2 ps, 5% or 0.2 fJ, 5% or 1 pA),",
+        "Invariant 4 compares S, the inverse slope of log10(Id) against Vgs in the table's own column at",
+        "VDD from two decades below Icc down to ten times the floor, with n kT/q ln10 from the record's n.",
+        f"A window shorter than {subthreshold.WINDOW_DECADES:g} decade is a listed miss and that device has no figure. "
+        "The playback columns are",
+        "the worst error over the bound (5% or 2 ps, 5% or 0.2 fJ, 5% or 1 pA),",
         f"at a {playback.SLEW * 1e9:g} ns input transition into {playback.LOAD * 1e15:g} fF, both edges, and for Id at every interval",
-        "midpoint of both devices' tables. The stack factor is the off current of one sg13_lv_nmos",
-        "(1.0 um by 0.13 um) over that of two in series at VDD, against the chapter's \"about ten times\"",
-        "(\"Subthreshold conduction\"); the channel figure leaves out the leakage from each drain at VDD",
-        "to its gate, which the stack does not change, and the hand figure uses the fitted n and eta",
-        "and leaves out the upper device's body effect.",
+        "midpoint of both devices' tables.",
         "",
-    ] + stack_notes(typical) + [
+        "## Stack factor",
         "",
-        f"## Leakage of the cells from the fits at {typical.corner.name}",
+        "The off current of one sg13_lv_nmos (1.0 um by 0.13 um) over that of two in series at VDD, every",
+        f"gate at 0, three ways: simulated, by hand from the same device's record (its channel with eta(Vds)",
+        "and its floor, the middle node solved where the paths into it balance, the upper device's body",
+        f"effect left out), and the chapter's \"about {CHAPTER_STACK} times\" (\"Subthreshold conduction\"). The channel column",
+        "leaves out the leakage from each drain at VDD to its gate, which the stack does not change.",
         "",
-        f"Each state of the written library ({library_path}) is predicted from the subthreshold fits of the",
-        "finger widths (0.74 um nmos, 1.12 um pmos), scaled to each device's width, with every",
-        "conducting device a short and each floating node balanced between the off devices around it.",
-        "Gate and junction leakage are not in the fits.",
-        "",
-        "| cell | state | predicted (pW) | written (pW) | predicted over written |",
-        "|---|---|---|---|---|",
+        "| corner | simulated | simulated, channel only | by hand | chapter | middle node simulated (mV) | middle node by hand (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for cell, when, predicted, written in cell_rows:
-        lines.append(f"| {cell} | {when} | {1e12 * predicted:.4g} | {1e12 * written:.4g} | {predicted / written:.3f} |")
+    for result in results:
+        stack = result.stack
+        lines.append(f"| {result.corner.name} | {_number(stack.factor if stack else math.nan, 3)} | "
+                     f"{_number(stack.channel_factor if stack else math.nan, 3)} | {_number(result.stack_hand[0], 3)} | "
+                     f"{CHAPTER_STACK} | {_number(1000 * stack.middle if stack else math.nan, 3)} | "
+                     f"{_number(1000 * result.stack_hand[1], 3)} |")
+    lines += [
+        "",
+        f"## Leakage of the cells from the records at {typical.corner.name}",
+        "",
+        f"Each leakage state of the written library ({library_path}) is predicted from the records of",
+        f"{typical.corner.name} as they were written and read back. Each device takes the record of its model whose",
+        "finger width is nearest its own, scaled by width: the channel with eta(Vds) and no body effect,",
+        "the gate current of each on device at the full supply (per area), and the drain-to-gate and",
+        "junction floor at each terminal's own voltage. Every conducting device is a short, and each",
+        "floating node is solved where the paths into it balance. The power is the sum over every path of",
+        "its current times the voltage across it, which is what the supply and the high inputs deliver,",
+        f"as leakage_power is written. A ratio outside {RATIO_LOW:g} to {RATIO_HIGH:g} is a listed miss (miss).",
+        "",
+        "| cell | state | predicted (pW) | written (pW) | predicted over written | floating nodes (mV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in cell_rows:
+        if row.failure:
+            lines.append(f"| {row.cell} | {row.when} | not predicted: {row.failure} | {1e12 * row.written:.4g} | miss | |")
+            continue
+        nodes = ", ".join(f"{node} {1000 * volts:.0f}" for node, volts in row.floating.items())
+        mark = " (miss)" if row.missed else ""
+        lines.append(f"| {row.cell} | {row.when} | {1e12 * row.predicted:.4g} | {1e12 * row.written:.4g} | "
+                     f"{row.ratio:.3f}{mark} | {nodes} |")
     return "\n".join(lines) + "\n"
 
 
@@ -285,28 +445,11 @@ def coarse_error(table):
     return float(np.max(playback.excess(guess, middle, playback.CURRENT_FLOOR)))
 
 
-def stack_notes(typical):
-    """Why the stack factor falls short of the hand figure, from the typical corner's own numbers."""
-    record = typical.records[STACK_DEVICE.name]
-    model = leakage.OffModel.from_record(record)
-    table = record.table
-    low = table.at(0.0, fits.DIBL_LOW) / model.current(0.0, fits.DIBL_LOW)
-    high = table.at(0.0, table.vdd) / model.current(0.0, table.vdd)
-    stack = typical.stack
-    return [
-        f"At {typical.corner.name} the table's off current at Vgs = 0 is {high:.3g} times the fits' at Vds = VDD but",
-        f"{low:.3g} times at Vds = {fits.DIBL_LOW * 1000:g} mV, where the lower device of the stack sits (its middle node settles at",
-        f"{1000 * stack.middle:.3g} mV). The drain dependence of the off current is weaker than eta, which is taken at",
-        "the constant-current threshold, gives it, so the hand figure is high. Of the stack's supply",
-        f"current, {100 * stack.stacked_gate / stack.stacked:.3g}% leaks from the upper drain to its gate and does not pass the stack.",
-    ]
-
-
 def fits_csv(results):
     lines = ["corner,device,fit,key,value,points,rms_residual_pct,worst_residual_pct,miss"]
     for result in results:
         for name, record in result.records.items():
-            for fit_name, fit in record.fits.items():
+            for fit_name, fit in list(record.fits.items()) + [("slope", record.slope)]:
                 rows = list(fit.values.items()) or [("", math.nan)]
                 for key, value in rows:
                     lines.append(f"{result.corner.name},{name},{fit_name},{key},{value:.6g},{fit.points},"

@@ -5,24 +5,20 @@ import lmfit
 import numpy as np
 
 from . import kit
-from .devices import DeviceError, Table, thermal_voltage
+from .devices import DeviceError, Table
 
 VTCC_CURRENT = 100e-9       # A per square (W/L) at the constant-current threshold
-DIBL_LOW = 0.05             # V, the low drain voltage of the DIBL coefficient
 
-# subthreshold points lie two to four decades below the constant-current threshold
-SUB_HIGH = 1e-2
-SUB_LOW = 1e-4
-
-# alpha-power points: supplies on the table's diagonal at least this far above VTcc at VDD,
-# and none within UNSEEN of a Liberty corner voltage
+# above-threshold points: at least this far above VTcc at VDD, and no supply on the diagonal
+# within UNSEEN of a Liberty corner voltage
 OVERDRIVE = 0.2             # V
 UNSEEN = 0.025              # V
 ALPHA_BOUNDS = (1.0, 2.0)
-N_MIN = 1.0
+
+# drain voltages of the alpha-power record with drain, beside VDD and the diagonal
+DRAIN_FAMILY = (0.3, 0.9)
 
 MIN_POINTS = 5
-SLOPE_LIMIT = 0.02          # invariant 4: S against n kT/q ln10
 BOUND_CLOSE = 1e-6          # a value this near a bound has ended on it
 
 
@@ -32,13 +28,17 @@ class FitError(Exception):
 
 @dataclass
 class Fit:
-    """One fit: its values, its residuals in per cent of the current, and its points."""
+    """One fit: its values, its residuals in per cent of the current, and its points.
+
+    A listed miss stands in the pending list with its figure rather than failing the corner.
+    """
     name: str
     values: dict = field(default_factory=dict)
     points: int = 0
     rms: float = math.nan
     worst: float = math.nan
     miss: str = ""
+    listed: bool = False
     extra: dict = field(default_factory=dict)
 
 
@@ -65,113 +65,19 @@ def vtcc(table: Table, vds):
     return float(table.vgs[low] + share * (table.vgs[high] - table.vgs[low]))
 
 
-def dibl(table: Table):
-    fit = Fit("dibl")
-    try:
-        low = vtcc(table, DIBL_LOW)
-        high = vtcc(table, table.vdd)
-    except (FitError, DeviceError) as error:
-        fit.miss = str(error)
-        return fit
-    fit.values = {"eta": (low - high) / (table.vdd - DIBL_LOW), "vtcc_low": low, "vtcc_vdd": high}
-    fit.points = 2
-    return fit
+# residuals and bounds
 
-
-# subthreshold
-
-def subthreshold_points(table: Table, vds):
-    target = VTCC_CURRENT * table.device.squares
-    column = table.column(vds)
-    chosen = (column >= target * SUB_LOW) & (column <= target * SUB_HIGH)
-    gate, current = table.vgs[chosen], column[chosen]
-    if gate.size < MIN_POINTS:
-        raise FitError(f"{gate.size} points between {SUB_LOW:g} and {SUB_HIGH:g} of {target:.3g} A at Vds {vds:g} V, "
-                       f"fewer than {MIN_POINTS}")
-    if (np.diff(current) <= 0).any():
-        raise FitError(f"Id at Vds {vds:g} V does not rise with Vgs in the subthreshold points")
-    return gate, current
-
-
-def _residuals_pct(model, data):
+def residuals_pct(model, data):
     ratio = np.asarray(model) / np.asarray(data) - 1
     return 100 * math.sqrt(float(np.mean(ratio ** 2))), 100 * float(np.max(np.abs(ratio)))
 
 
-def _on_bound(parameter):
+def on_bound(parameter):
     span = max(1.0, abs(parameter.value))
     for bound in (parameter.min, parameter.max):
         if math.isfinite(bound) and abs(parameter.value - bound) <= BOUND_CLOSE * span:
             return bound
     return None
-
-
-def subthreshold(table: Table):
-    """I0 exp((Vgs - VT)/(n kT/q)) (1 - exp(-Vds/(kT/q))) at Vds = VDD, with VT the VTcc there."""
-    fit = Fit("subthreshold")
-    thermal = thermal_voltage(table.temp)
-    try:
-        gate, current = subthreshold_points(table, table.vdd)
-        threshold = vtcc(table, table.vdd)
-    except (FitError, DeviceError) as error:
-        fit.miss = str(error)
-        return fit
-    drain = math.log(1 - math.exp(-table.vdd / thermal))
-
-    def log_model(params, vgs):
-        return params["log_i0"] + (vgs - threshold) / (params["n"] * thermal) + drain
-
-    params = lmfit.Parameters()
-    params.add("log_i0", value=math.log(VTCC_CURRENT * table.device.squares))
-    params.add("n", value=1.3, min=N_MIN)
-    result = lmfit.minimize(lambda p: log_model(p, gate) - np.log(current), params)
-    fit.points = int(gate.size)
-    if not result.success:
-        fit.miss = f"did not converge ({result.message})"
-        return fit
-    bound = _on_bound(result.params["n"])
-    if bound is not None:
-        fit.miss = f"n ended on its bound {bound:g}"
-        return fit
-    n = float(result.params["n"].value)
-    i0 = math.exp(float(result.params["log_i0"].value))
-    fit.values = {"i0": i0, "vt": threshold, "n": n}
-    fit.rms, fit.worst = _residuals_pct(np.exp(log_model(result.params, gate)), current)
-    fit.extra = {"vds": table.vdd, "vgs_low": float(gate[0]), "vgs_high": float(gate[-1])}
-    return fit
-
-
-def slope(table: Table):
-    """Inverse slope of log10(Id) against Vgs over the subthreshold points, in mV a decade."""
-    fit = Fit("slope")
-    try:
-        gate, current = subthreshold_points(table, table.vdd)
-    except (FitError, DeviceError) as error:
-        fit.miss = str(error)
-        return fit
-    decades, offset = np.polyfit(gate, np.log10(current), 1)
-    if decades <= 0:
-        fit.miss = f"log10(Id) falls with Vgs ({decades:.3g} decades a volt)"
-        return fit
-    fit.values = {"s": 1000 / decades}
-    fit.points = int(gate.size)
-    fit.rms, fit.worst = _residuals_pct(10 ** (offset + decades * gate), current)
-    return fit
-
-
-def slope_error(slope_fit: Fit, subthreshold_fit: Fit, temp):
-    """Invariant 4: |S - n kT/q ln10| over n kT/q ln10, from the fitted n and the corner's temperature."""
-    if slope_fit.miss or subthreshold_fit.miss:
-        raise FitError("no slope or no n to compare")
-    expected = subthreshold_fit.values["n"] * thermal_voltage(temp) * math.log(10) * 1000
-    return abs(slope_fit.values["s"] - expected) / expected, expected
-
-
-def check_slope(error):
-    if not math.isfinite(error):
-        raise FitError(f"slope invariant error is {error}")
-    if error > SLOPE_LIMIT:
-        raise FitError(f"S differs from n kT/q ln10 by {100 * error:.3g}%, past {100 * SLOPE_LIMIT:g}%")
 
 
 # alpha power
@@ -221,85 +127,82 @@ def alpha_power(table: Table, corner_volts):
         fit.miss = f"did not converge ({result.message})"
         return fit
     for name in ("vt", "alpha"):
-        bound = _on_bound(result.params[name])
+        bound = on_bound(result.params[name])
         if bound is not None:
             fit.miss = f"{name} ended on its bound {bound:g}"
             return fit
     fit.values = {"k": math.exp(float(result.params["log_k"].value)), "vt": float(result.params["vt"].value),
                   "alpha": float(result.params["alpha"].value)}
-    fit.rms, fit.worst = _residuals_pct(np.exp(log_model(result.params, volts)), current)
+    fit.rms, fit.worst = residuals_pct(np.exp(log_model(result.params, volts)), current)
     return fit
 
 
-# records
-
-@dataclass
-class Record:
-    table: Table
-    fits: dict
-    slope_error: float = math.nan
-    slope_expected: float = math.nan
-
-    @property
-    def misses(self):
-        found = [f"{name}: {fit.miss}" for name, fit in self.fits.items() if fit.miss]
-        if not found and not math.isfinite(self.slope_error):
-            found.append("slope invariant: not computed")
-        return found
+def alpha_current(values, vgs):
+    """The diagonal record's Id at a gate voltage, zero at and below its VT."""
+    overdrive = np.clip(np.asarray(vgs, dtype=float) - values["vt"], 0.0, None)
+    return values["k"] * overdrive ** values["alpha"]
 
 
-def fit_table(table: Table, corner_volts) -> Record:
-    fits = {"alpha_power": alpha_power(table, corner_volts), "subthreshold": subthreshold(table),
-            "slope": slope(table), "dibl": dibl(table)}
-    record = Record(table, fits)
+# alpha power with drain
+
+def drain_current(values, vgs, vds):
+    """Sakurai and Newton's form with lambda: Idsat (1 + lambda Vds) at and above Vdsat, and
+    Idsat (2 - Vds/Vdsat) (Vds/Vdsat) (1 + lambda Vds) below it."""
+    overdrive = np.clip(np.asarray(vgs, dtype=float) - values["vt"], 0.0, None)
+    saturated = values["k"] * overdrive ** values["alpha"]
+    vdsat = values["kv"] * overdrive ** (values["alpha"] / 2)
+    share = np.divide(vds, vdsat, out=np.full(np.broadcast(vds, vdsat).shape, np.inf), where=vdsat > 0)
+    shape = np.where(share < 1, share * (2 - share), 1.0)
+    return saturated * shape * (1 + values["lambda"] * np.asarray(vds, dtype=float))
+
+
+def drain_points(table: Table, corner_volts, threshold):
+    """The diagonal's training supplies and the family's columns, each from threshold plus OVERDRIVE."""
+    points = [(volts, volts) for volts in training_supplies(table, corner_volts, threshold)]
+    for vds in DRAIN_FAMILY + (table.vdd,):
+        points += [(float(vgs), vds) for vgs in table.vgs if vgs >= threshold + OVERDRIVE - 1e-9]
+    gate, drain = np.array(points).T
+    current = np.array([table.at(g, d) for g, d in points])
+    return gate, drain, current
+
+
+def alpha_drain(table: Table, corner_volts):
+    """Sakurai and Newton's Vdsat form with lambda, on the diagonal and Vds 0.3 V, 0.9 V and VDD."""
+    fit = Fit("alpha_drain")
     try:
-        record.slope_error, record.slope_expected = slope_error(fits["slope"], fits["subthreshold"], table.temp)
-    except FitError:
-        pass
-    return record
+        threshold = vtcc(table, table.vdd)
+        gate, drain, current = drain_points(table, corner_volts, threshold)
+    except (FitError, DeviceError) as error:
+        fit.miss = str(error)
+        return fit
+    fit.extra = {"drains": [float(v) for v in DRAIN_FAMILY + (table.vdd,)]}
+    if gate.size < MIN_POINTS:
+        fit.miss = f"{gate.size} points, fewer than {MIN_POINTS}"
+        return fit
+    if (current <= 0).any():
+        fit.miss = "a training point has no positive current"
+        return fit
 
+    def values_of(params):
+        return {"k": math.exp(params["log_k"].value), "vt": params["vt"].value, "alpha": params["alpha"].value,
+                "kv": math.exp(params["log_kv"].value), "lambda": params["lam"].value}
 
-def _toml_value(value):
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, (list, tuple)):
-        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    return f"{value:.6g}"
-
-
-def record_text(record: Record, command):
-    table = record.table
-    device = table.device
-    lines = [
-        f"# generated by {command}; do not edit",
-        f"device = {_toml_value(device.model)}",
-        f"w_um = {_toml_value(device.w * 1e6)}",
-        f"l_um = {_toml_value(device.l * 1e6)}",
-        f"ng = {device.ng}",
-        f"corner = {_toml_value(table.corner)}",
-        f"temp_c = {_toml_value(table.temp)}",
-        f"vdd = {_toml_value(table.vdd)}",
-    ]
-    for name, fit in record.fits.items():
-        lines += ["", f"[{name}]"]
-        if fit.miss:
-            lines.append(f"miss = {_toml_value(fit.miss)}")
-        for key, value in fit.values.items():
-            lines.append(f"{key} = {_toml_value(value)}")
-        lines.append(f"points = {fit.points}")
-        if math.isfinite(fit.rms):
-            lines.append(f"rms_residual_pct = {_toml_value(fit.rms)}")
-            lines.append(f"worst_residual_pct = {_toml_value(fit.worst)}")
-        for key, value in fit.extra.items():
-            lines.append(f"{key} = {_toml_value(value)}")
-    lines += ["", "[slope_invariant]"]
-    if math.isfinite(record.slope_error):
-        lines.append(f"s_from_n = {_toml_value(record.slope_expected)}")
-        lines.append(f"error_pct = {_toml_value(100 * record.slope_error)}")
-    else:
-        lines.append('miss = "no slope or no n to compare"')
-    return "\n".join(lines) + "\n"
+    params = lmfit.Parameters()
+    params.add("vt", value=threshold, min=0.0, max=float(gate.min()) - 0.001)
+    params.add("alpha", value=1.5, min=ALPHA_BOUNDS[0], max=ALPHA_BOUNDS[1])
+    params.add("log_k", value=math.log(current.max() / (gate.max() - threshold) ** 1.5))
+    params.add("log_kv", value=math.log(0.5))
+    params.add("lam", value=0.1, min=0.0)
+    result = lmfit.minimize(lambda p: np.log(drain_current(values_of(p), gate, drain)) - np.log(current), params)
+    fit.points = int(gate.size)
+    if not result.success:
+        fit.miss = f"did not converge ({result.message})"
+        return fit
+    for name, printed in (("vt", "vt"), ("alpha", "alpha"), ("lam", "lambda")):
+        bound = on_bound(result.params[name])
+        if bound is not None:
+            fit.miss = f"{printed} ended on its bound {bound:g}"
+            return fit
+    fit.values = values_of(result.params)
+    fit.rms, fit.worst = residuals_pct(drain_current(fit.values, gate, drain), current)
+    return fit

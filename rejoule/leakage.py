@@ -3,64 +3,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import run
-from .devices import Device, DeviceError, thermal_voltage
-from .fits import Record
+from . import kit, run
+from .devices import Device, DeviceError
+from .records import Leakage
 
-BISECTIONS = 200
-
-
-# subthreshold current of an off device from its fit records
-
-@dataclass
-class OffModel:
-    """I0 exp((Vgs - VT + eta (Vds - VDD))/(n kT/q)) (1 - exp(-Vds/(kT/q))), for one device record."""
-    i0: float
-    vt: float
-    n: float
-    eta: float
-    vdd: float
-    temp: float
-    squares: float      # W/L of the fitted device
-
-    @classmethod
-    def from_record(cls, record: Record):
-        if record.misses:
-            raise DeviceError(f"{record.table.device.name} at {record.table.corner}: {'; '.join(record.misses)}")
-        sub = record.fits["subthreshold"].values
-        return cls(sub["i0"], sub["vt"], sub["n"], record.fits["dibl"].values["eta"], record.table.vdd,
-                   record.table.temp, record.table.device.squares)
-
-    def current(self, vgs, vds, squares=None):
-        """Drain current for Vds >= 0 at a device of the given W/L (default: the fitted one)."""
-        thermal = thermal_voltage(self.temp)
-        scale = (squares or self.squares) / self.squares
-        exponent = (vgs - self.vt + self.eta * (vds - self.vdd)) / (self.n * thermal)
-        return scale * self.i0 * math.exp(exponent) * (1 - math.exp(-vds / thermal))
-
-
-def stack_hand(model: OffModel):
-    """Ratio of one off device's current to that of two in series, from n and eta alone.
-
-    The middle node settles where both carry the same current; the upper device then sees a
-    negative Vgs and a smaller Vds. The body effect of the upper device is left out.
-    """
-    vdd = model.vdd
-
-    def difference(middle):
-        return model.current(0.0, middle) - model.current(-middle, vdd - middle)
-
-    low, high = 0.0, vdd
-    if not difference(low) < 0 < difference(high):
-        raise DeviceError("the stack's middle node has no solution between the rails")
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if difference(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    middle = (low + high) / 2
-    return model.current(0.0, vdd) / model.current(0.0, middle), middle
+BISECTIONS = 100
+ROUNDS = 50
+SETTLED = 1e-6      # V, the largest move of a floating node in the last round
+RAIL = 1e-6         # V, how near a gate-to-channel voltage must be to the supply for the on-state Ig
 
 
 def stack_deck(device: Device, corner_name, models, vdd):
@@ -100,11 +50,10 @@ def stack_measured(result):
     return found
 
 
-# cell leakage from the fits
+# cell leakage from the records
 
 def _conducts(device, levels, vdd):
-    gate = levels[device.gate]
-    on = gate > vdd / 2
+    on = levels[device.gate] > vdd / 2
     return on if device.model == "sg13_lv_nmos" else not on
 
 
@@ -131,82 +80,141 @@ def node_levels(cell, inputs, vdd):
             return levels
 
 
-def _device_current(device, voltages, models, squares):
-    """Current from drain to source of one off device at the given node voltages."""
-    drain, gate, source = (voltages[device.drain], voltages[device.gate], voltages[device.source])
-    sign = 1.0
-    if device.model == "sg13_lv_pmos":
-        drain, gate, source = -drain, -gate, -source
-        sign = -1.0
-    if drain < source:
-        drain, source = source, drain
-        sign = -sign
-    return sign * models[device.model].current(gate - source, drain - source, squares)
+@dataclass
+class Part:
+    """One device of a cell with the record that stands for it."""
+    device: object      # kit.Device
+    model: Leakage
+    width: float        # m, all fingers
+    length: float       # m
+
+    @property
+    def scale(self):
+        return (self.width / self.length) / self.model.device.squares
 
 
-def predict_cell(cell, inputs, models, vdd, sizes):
-    """Supply current of one input state from the off-currents of the fits.
+def cell_parts(cell, models):
+    """Every device of a cell with the record of its model whose finger width is nearest, scaled
+    to the device's own width."""
+    parts = []
+    for device in cell.devices:
+        sized = Device.from_cdl(device, cell.name)
+        candidates = [model for model in models if model.device.model == sized.model]
+        if not candidates:
+            raise DeviceError(f"{cell.name} {device.name}: no record of {sized.model}")
+        finger = sized.w / sized.ng
+        chosen = min(candidates, key=lambda model: (abs(model.device.w / model.device.ng - finger), model.device.w))
+        rail = "VSS" if sized.polarity == "n" else "VDD"
+        if device.bulk != rail:
+            raise DeviceError(f"{cell.name} {device.name}: bulk on {device.bulk}, not {rail}")
+        parts.append(Part(device, chosen, sized.w, sized.l))
+    return parts
 
-    Every conducting device is a short; each floating node settles where the off devices around
-    it balance, found by bisection, in turn until none moves by more than a microvolt.
+
+def elements(part, voltages, vdd):
+    """(from node, to node, current) of every leakage path of one device at the given voltages.
+
+    A pmos is taken in the nmos frame, every voltage mirrored about VDD, and its paths turned back.
     """
-    levels = node_levels(cell, inputs, vdd)
-    nodes = {node for device in cell.devices for node in (device.drain, device.source)}
-    floating = sorted(nodes - set(levels))
-    voltages = dict(levels)
-    voltages.update({node: vdd / 2 for node in floating})
-    off = [device for device in cell.devices if not _conducts(device, voltages, vdd)]
+    device, model = part.device, part.model
+    pmos = device.model == "sg13_lv_pmos"
 
-    def into(node):
+    def frame(node):
+        return vdd - voltages[node] if pmos else voltages[node]
+
+    gate = frame(device.gate)
+    found = []
+    terminals = [device.drain, device.source]
+    if _conducts(device, voltages, vdd):
+        channel = frame(device.drain)
+        across = gate - channel
+        if abs(across - vdd) <= RAIL:
+            found.append((device.gate, device.drain, model.floor.gate_on_per_area * part.width * part.length))
+        elif abs(across) > RAIL:
+            raise DeviceError(f"{device.name}: gate {across:.3g} V from its channel; the records give Ig at 0 and VDD only")
+    else:
+        high, low = sorted(terminals, key=frame, reverse=True)
+        if frame(high) - frame(low) > 0:
+            current = float(model.channel.current(gate - frame(low), frame(high) - frame(low), part.scale))
+            found.append((high, low, current))
+        for terminal in terminals:
+            if frame(terminal) > gate:
+                found.append((terminal, device.gate, model.floor.gate_current(frame(terminal) - gate, part.width)))
+    for terminal in terminals:
+        if frame(terminal) > 0:
+            found.append((terminal, device.bulk, model.floor.junction_current(frame(terminal), part.width)))
+    return [(to, start, current) if pmos else (start, to, current) for start, to, current in found]
+
+
+def floating_groups(parts, floating, levels, vdd):
+    """Floating nodes joined by conducting devices, which share one voltage."""
+    groups = {node: {node} for node in floating}
+    for part in parts:
+        device = part.device
+        if device.drain in groups and device.source in groups and _conducts(device, levels, vdd):
+            joined = groups[device.drain] | groups[device.source]
+            for node in joined:
+                groups[node] = joined
+    return sorted({tuple(sorted(group)) for group in groups.values()})
+
+
+def predict_cell(cell, inputs, models, vdd):
+    """Power that every source delivers in one input state, from the records.
+
+    Every conducting device is a short; each floating node, with the nodes that conducting devices
+    join to it, settles where the paths into it balance, found by bisection, in turn until none
+    moves by more than SETTLED. The power is the
+    sum over every path of its current times the voltage across it, which equals what the supply
+    and the high inputs deliver.
+    """
+    parts = cell_parts(cell, models)
+    levels = node_levels(cell, inputs, vdd)
+    for part in parts:
+        if part.device.gate not in levels:
+            raise DeviceError(f"{cell.name} {part.device.name}: its gate {part.device.gate} floats")
+    nodes = {node for part in parts for node in (part.device.drain, part.device.source)}
+    groups = floating_groups(parts, nodes - set(levels), levels, vdd)
+    voltages = dict(levels)
+    voltages.update({node: vdd / 2 for group in groups for node in group})
+
+    def into(group):
         total = 0.0
-        for device in off:
-            current = _device_current(device, voltages, models, sizes[device.name])
-            if device.drain == node:
-                total -= current
-            if device.source == node:
-                total += current
+        for part in parts:
+            for start, to, current in elements(part, voltages, vdd):
+                total += current * ((to in group) - (start in group))
         return total
 
-    for _ in range(50):
+    for _ in range(ROUNDS):
         moved = 0.0
-        for node in floating:
-            before = voltages[node]
+        for group in groups:
+            before = voltages[group[0]]
             low, high = 0.0, vdd
-            for _ in range(BISECTIONS // 2):
-                voltages[node] = (low + high) / 2
-                if into(node) > 0:
-                    low = voltages[node]
+            for _ in range(BISECTIONS):
+                middle = (low + high) / 2
+                voltages.update({node: middle for node in group})
+                if into(group) > 0:
+                    low = middle
                 else:
-                    high = voltages[node]
-            settled = (low + high) / 2
-            moved = max(moved, abs(settled - before))
-            voltages[node] = settled
-        if moved < 1e-6:
+                    high = middle
+            voltages.update({node: (low + high) / 2 for node in group})
+            moved = max(moved, abs(voltages[group[0]] - before))
+        if moved < SETTLED:
             break
-    high = {node for node in nodes if levels.get(node) == vdd}
-    supply = 0.0
-    for device in off:
-        current = _device_current(device, voltages, models, sizes[device.name])
-        if device.drain in high and device.source not in high:
-            supply += current
-        elif device.source in high and device.drain not in high:
-            supply -= current
-    return supply, {node: voltages[node] for node in floating}
+    else:
+        raise DeviceError(f"{cell.name} {inputs}: the floating nodes still move after {ROUNDS} rounds")
+    power = sum((voltages[start] - voltages[to]) * current
+                for part in parts for start, to, current in elements(part, voltages, vdd))
+    return power, {node: voltages[node] for group in groups for node in group}
 
 
-def cell_sizes(cell):
-    """W/L of each device of a cell, fingers together."""
-    return {device.name: Device.from_cdl(device, cell.name).squares for device in cell.devices}
-
-
-def leakage_models(records, model_width):
-    """One OffModel per device model, from the record of the given width of each."""
-    found = {}
-    for record in records:
-        device = record.table.device
-        if np.isclose(device.w, model_width[device.model], rtol=0, atol=1e-12) and device.ng == 1:
-            found[device.model] = OffModel.from_record(record)
-    missing = [model for model in model_width if model not in found]
-    if missing:
-        raise DeviceError(f"no fit record of {', '.join(missing)} at the cells' finger width")
-    return found
+def stack_hand(model: Leakage, vdd):
+    """Off current of one device over that of two in series, every gate at 0, from one record."""
+    size = {"w": f"{model.device.w:.6g}", "l": f"{model.device.l:.6g}", "ng": str(model.device.ng)}
+    single = kit.CdlCell("single", ["A", "VDD", "VSS"], {}, [kit.Device("M0", "VDD", "A", "VSS", "VSS", model.device.model, size)])
+    stack = kit.CdlCell("stack", ["A", "VDD", "VSS"], {}, [
+        kit.Device("M0", "VDD", "A", "middle", "VSS", model.device.model, size),
+        kit.Device("M1", "middle", "A", "VSS", "VSS", model.device.model, size),
+    ])
+    one, _ = predict_cell(single, {"A": False}, [model], vdd)
+    two, floating = predict_cell(stack, {"A": False}, [model], vdd)
+    return one / two, floating["middle"]

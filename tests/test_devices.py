@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import device_flow, devices, fits, leakage, playback, run
+from rejoule import device_flow, devices, fits, leakage, playback, records, run, subthreshold
 from rejoule.checks import bench
 from rejoule.devices import Device, DeviceError, Table
 
@@ -118,8 +118,8 @@ def test_playback_bound_just_either_side(share, floor, expected):
     assert playback.excess(20e-12 + 2.1e-12, 20e-12, playback.DELAY_FLOOR) == pytest.approx(1.05)
 
 
-def _record(error):
-    record = fits.Record(table=None, fits={})
+def _record(error, listed=False):
+    record = records.Record(table=None, floor=None, fits={}, slope=fits.Fit("slope", listed=listed))
     record.slope_error = error
     return record
 
@@ -134,6 +134,13 @@ def test_slope_invariant_with_a_missing_device_is_not_a_number():
     result = device_flow.CornerResult(TYPICAL, records={"a": _record(0.001), "b": _record(math.nan)})
     assert math.isnan(result.slope_error)
     assert math.isnan(device_flow.CornerResult(TYPICAL).slope_error)
+
+
+def test_slope_invariant_leaves_out_a_listed_window():
+    result = device_flow.CornerResult(TYPICAL, records={"a": _record(0.001), "b": _record(math.nan, listed=True)})
+    assert result.slope_error == 0.001
+    only = device_flow.CornerResult(TYPICAL, records={"b": _record(math.nan, listed=True)})
+    assert math.isnan(only.slope_error)
 
 
 # playback measurements
@@ -166,10 +173,12 @@ def test_id_table_entry_against_an_op(typical_tables, deck_figures, tmp_path):
     assert ours["n"] != pytest.approx(second["id_p"], rel=0.1), numbers
 
 
-def test_fits_by_hand_from_two_table_points(typical_tables):
-    tables, _ = typical_tables
+def test_fits_by_hand_from_two_table_points(typical_tables, tmp_path):
+    tables, build = typical_tables
     table = tables["n"]
-    record = fits.fit_table(table, fits.corner_voltages())
+    corner = devices.device_corner("mos_tt_25C")
+    floors, _ = device_flow.floors(corner, corner.models, 2, build, [REFERENCE["n"]])
+    record = records.fit_table(table, floors[REFERENCE["n"].name], fits.corner_voltages())
     alpha = record.fits["alpha_power"].values
     low, high = 0.8, 1.4
     ratio = table.at(high, high) / table.at(low, low)
@@ -179,13 +188,25 @@ def test_fits_by_hand_from_two_table_points(typical_tables):
     assert alpha_hand == pytest.approx(alpha["alpha"], rel=0.1)
     assert vt_hand == pytest.approx(alpha["vt"], abs=0.05)
 
-    sub = record.fits["subthreshold"]
-    first, last = sub.extra["vgs_low"], sub.extra["vgs_high"]
+    # S by hand from the ends of the slope's window, and n from that S
+    slope = record.slope
+    first, last = slope.extra["vgs_low"], slope.extra["vgs_high"]
     decades = math.log10(table.at(last, table.vdd) / table.at(first, table.vdd))
-    n_hand = (last - first) / (devices.thermal_voltage(table.temp) * decades * math.log(10))
     s_hand = 1000 * (last - first) / decades
-    assert n_hand == pytest.approx(sub.values["n"], rel=0.03)
-    assert s_hand == pytest.approx(record.fits["slope"].values["s"], rel=0.03)
+    n_hand = s_hand / (1000 * devices.thermal_voltage(table.temp) * math.log(10))
+    assert s_hand == pytest.approx(slope.values["s"], rel=0.03)
+    assert n_hand == pytest.approx(record.fits["subthreshold"].values["n"], rel=0.03)
+
+    # the record with drain by hand at Vgs 1.0 V, saturated at Vds 0.9 V and VDD, against the table;
+    # lambda is fitted over every gate voltage, so the local rise between two points is no check of it
+    drain = record.fits["alpha_drain"]
+    values = drain.values
+    overdrive = 1.0 - values["vt"]
+    assert values["kv"] * overdrive ** (values["alpha"] / 2) < 0.9
+    for vds in (0.9, 1.2):
+        hand = values["k"] * overdrive ** values["alpha"] * (1 + values["lambda"] * vds)
+        assert hand == pytest.approx(table.at(1.0, vds), rel=drain.worst / 100)
+    assert table.at(1.0, 1.2) > table.at(1.0, 0.9) and values["lambda"] > 0
 
 
 def test_stack_factor_against_a_load_line(typical_tables, deck_figures, tmp_path):

@@ -1,0 +1,36 @@
+* rejoule gate and junction leakage of {device} at {corner}
+{models}
+.option reltol=1e-6 abstol=1e-18 vntol=1e-9
+
+* every terminal of the off device has a source of its own, so that the drain current splits into
+* the channel (out of the source) and the floor (out of the gate and the bulk); the pmos sources
+* are turned round as in the Id table
+{drain_source}
+{gate_source}
+{source_source}
+{bulk_source}
+xm d g s b {model} w={w} l={l} ng={ng}
+
+* a second device, on, for the gate current; it is not made by altering the first, because an
+* op after alter gave a pmos gate current 7% off a fresh op of the same bias
+{gate_on_source}
+xon 0 gon 0 0 {model} w={w} l={l} ng={ng}
+
+.save v(d) v(g) v(gon) i(vd) i(vg) i(vs) i(vb) i(vgon)
+
+.control
+set num_threads=1
+set appendwrite
+echo rejoule point 0
+dc vd 0 {vds_stop} {vds_step}
+let point = 0*v(d)
+write deck.raw
+destroy all
+echo rejoule point 1
+op
+let point = 1
+write deck.raw
+destroy all
+quit 0
+.endc
+.end
