@@ -412,3 +412,111 @@ Found while building
        figure, and the cells' states beside the written library.
      - ``reports/fits.md``; ``stack_factor`` (stretch) of ``signoff/devices.toml``;
        ``tests/test_devices.py``: ``test_stack_factor_against_a_load_line``.
+
+Review of the third landing
+---------------------------
+
+These findings came from running the third landing against cases it had not been built on:
+unseen cells, random off-grid points with independent decks, two more Liberty corners, and the
+device records against sweeps at a drain voltage that no fit used. The next-step review added A1
+and W1 about the device records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - G1
+     - Invariant 4 read about 1e-10% at every corner, because S and n came from one straight line
+       fitted on the same points and could not disagree. At mos_ss_125C the pmos window reached
+       Vgs = 0, where the junction floor bends the slope.
+     - serious
+     - S is the inverse slope of the table's own column at VDD over a window from two decades
+       below Icc down to ten times the measured gate and junction floor, and n comes from the
+       subthreshold record fitted over the drain family with the floor taken out. The worst figure
+       over the seven corners is now 1.31% (``reports/devices-signoff.md``, commit f6067dd).
+     - ``slope_invariant`` of ``signoff/devices.toml``; ``tests/test_subthreshold.py``:
+       ``test_slope_error_just_past_two_percent``, ``test_slope_invariant_limit``,
+       ``test_slope_comes_from_the_table_not_the_record``,
+       ``test_hot_pmos_slope_bends_where_the_floor_takes_over``.
+   * - G2
+     - At Vds = 0.6 V the subthreshold record without a drain term read Id 54 to 92% high, one
+       linear eta read it 28 to 48% low, and the diagonal alpha-power record missed above
+       threshold by a median of 7 to 11%.
+     - serious
+     - The subthreshold record is fitted at Vds 0.05, 0.1, 0.2, 0.3 V and VDD with a saturating
+       eta(Vds) and a slope factor linear in Vds, the form with the lowest residuals of three
+       (median RMS 4.66%, 1.31% and 0.958%). Its held-out worst is 2.4 to 7.5%. The alpha-power
+       record with drain (G2 and A1) and the diagonal record are scored the same way, and each
+       worst above 10% is a listed miss.
+     - The held-out table of ``reports/fits.md`` (commit f6067dd); ``mission:held_out:`` rows in
+       ``signoff/pending``; ``tests/test_subthreshold.py``: ``test_family_record_recovers_its_terms``,
+       ``test_every_form_fits_the_family``, ``test_held_out_limit``,
+       ``test_held_out_takes_the_worst_point``, ``test_held_out_is_never_fitted``.
+   * - G3
+     - Cell leakage predicted from the fits was 0.16 to 0.77 of the written values, and the stack
+       factor by hand was 7.5 to 8.4 against 2.3 to 4.4 simulated, because the fits held no gate
+       or junction leakage and one eta from the threshold.
+     - serious
+     - The records hold the gate current of an on device (per area) and the floor of an off
+       device at each drain voltage of the family, from a run with a source on every terminal.
+       Each state is solved with eta(Vds) and summed as current times voltage over every path.
+       Every state of the four built cells now lies between 0.988 and 1.141 of the written value,
+       and the stack factor by hand lies within 4% of the simulated one.
+     - The leakage and stack tables of ``reports/fits.md``; ``tests/test_leakage.py``;
+       ``tests/test_subthreshold.py``: ``test_floor_against_a_direct_op``
+       (``tests/cases/second_floor.sp``).
+   * - G4
+     - The creep report covered a21oi_1 and buf_8 only, so mux2_1 A0 falling under !A1&S, whose
+       edge draws 2.152 fJ in all against 2.658 fJ written, was in no report.
+     - moderate
+     - ``make creep`` runs over every cell of the library and gives each edge's creep beside the
+       energy bound at its written hidden power. Eleven edges of a21oi_1 and mux2_1 exceed it, by
+       up to 2.54 times, and stand in ``signoff/pending`` as ``mission:creep:hidden_power``.
+     - ``reports/creep-typ_1p20V_25C.md``; ``tests/test_creep.py``: ``test_picks_mux2_1``,
+       ``test_bound_share_or_floor``, ``test_just_past_and_just_inside_the_bound``,
+       ``test_mux2_1_a0_fall_row``, ``test_failed_edge_is_never_inside_the_bound``.
+   * - G5
+     - At fast_1p65V_m40C a21oi_1's fall_power rises ninefold between the 0.3294 and 0.6408 ns
+       slews at 0.18 pF, and interpolation misses by 1.84 times the energy bound.
+     - serious
+     - The probe judges energy and runs at every Liberty corner before that corner is built.
+     - Not built yet (step 7, the other Liberty corners); ``mission:corner:fast_1p65V_m40C`` in
+       ``signoff/pending``.
+   * - G6
+     - The unseen gates read ``build/lib`` whatever ``--build`` named, and a bench command started
+       as many ngspice workers as the machine has cores.
+     - minor
+     - The gates read the library of the build folder they are given, and ``--jobs`` is a required
+       option of every bench command, set in each configuration.
+     - ``tests/test_unseen_energy.py``: ``test_gate_reads_the_named_build_folder``,
+       ``test_library_missing_from_the_named_folder_fails``, ``test_bench_without_jobs_is_refused``;
+       ``tests/test_unseen_leakage.py``: ``test_gate_judges_the_library_of_the_named_build_folder``,
+       ``test_unseen_leakage_without_jobs_is_refused``.
+   * - A1
+     - Sakurai and Newton's Vdsat form holds Id at Idsat above Vdsat, but nmos current at Vgs 0.6
+       to 0.8 V still rises 18 to 31% from Vds 0.6 to 1.2 V.
+     - serious
+     - A record of its own adds lambda in saturation, fitted on the diagonal and at Vds 0.3, 0.9 V
+       and VDD from 0.2 V above VTcc. The diagonal record stays the one the delay ratio uses. The
+       record with drain still misses the held-out point by 10.1 to 18.9% near threshold at 22 of
+       the 28 devices and corners, each a listed miss.
+     - ``tests/test_fits.py``: ``test_drain_record_recovers_a_known_lambda``,
+       ``test_drain_current_by_hand``; ``tests/test_devices.py``:
+       ``test_fits_by_hand_from_two_table_points``; the held-out table of ``reports/fits.md``.
+   * - W1
+     - At mos_ss_125C four decades below the pmos VTcc lies outside the table, and a clipped window
+       reads 119.3 mV a decade against 110.1 between Vgs 0.10 and 0.20 V, so the invariant would
+       fail on the method.
+     - moderate
+     - The window ends where the current is ten times the floor and must span a decade. Both pmos
+       windows at mos_ss_125C span 0.79 decades and are listed misses with their span, and those
+       devices have no slope figure.
+     - ``mission:slope_window:`` rows in ``signoff/pending``; ``tests/test_subthreshold.py``:
+       ``test_window_stops_at_ten_times_the_floor``,
+       ``test_window_shorter_than_a_decade_is_a_listed_miss``,
+       ``test_hot_pmos_window_is_a_listed_miss_with_its_span``.

@@ -245,12 +245,16 @@ delay and transition, 5% or 0.2 fJ for energy).
 | warm `make sample` | nothing simulated, 8.7 s | the same report |
 | worst change of the step rule against the fine step, as a share of a tenth of the bound | delay 0.23, transition 0.31, energy 0.40 | the same report |
 | cold `make sample` of all four cells in CI | 3759 points, 854.4 ngspice CPU s, 130.0 s wall | `reports/sample-signoff.md` (commit da00d22) |
-| sign-off of the device tables and fits, seven device corners | SIGNOFF PASS, 15 s wall | `reports/devices-signoff.md` (commit 6b3c87d) |
+| sign-off of the device tables and fits, seven device corners | SIGNOFF PASS with the locked rows, spec check 23 s | `reports/devices-signoff.md` (commit f6067dd) |
 | worst playback error over its bound (delay, energy, crowbar, Id) | 0.0214, 0.335, 0.0189, 0.608 | the same run |
-| subthreshold slope S at mos_tt_25C (1.0 um nmos, pmos) | 83.2 and 89.2 mV a decade (n = 1.41 and 1.51) | `make devices` on commit 6b3c87d, `reports/fits.md` |
+| invariant 4, S from the table against n kT/q ln10 from the record | worst 1.31% (mos_ff_m40C), 0.366% to 1.31% over the corners; both pmos at mos_ss_125C without a figure (windows of 0.79 decades) | the same run |
+| slope S from the table at mos_tt_25C (1.0 um nmos, pmos) | 83.8 and 89.5 mV a decade, with n = 1.41 and 1.51 from the subthreshold record at VDD | `make devices` on commit f6067dd, `reports/fits.md` |
 | alpha-power fit at mos_tt_25C (1.0 um nmos, pmos) | alpha 1.76 and 1.82, VT 0.476 and 0.439 V, RMS residual 3.8% and 1.8% | the same run |
-| stack factor of two off sg13_lv_nmos | 2.34 to 4.44 (4.37 to 5.29 without the upper drain's gate leakage), against 7.45 to 8.43 by hand from n and eta | the same run |
-| cold `make devices`, 8 cores | 20.3 s wall, 33.9 s user and 9.8 s system CPU | `python -m rejoule --build FOLDER devices` into an empty folder, timed on commit 6b3c87d |
+| alpha-power with drain at mos_tt_25C (1.0 um nmos, pmos) | alpha 1.66 and 1.61, lambda 0.513 and 0.660 per volt, RMS residual 4.5% and 2.8% | the same run |
+| held-out worst Id error at Vds 0.6 V over every device and corner | subthreshold 2.4% to 7.5%; alpha-power with drain 8.8% to 18.9%; the diagonal alpha-power record 23.5% to 56.7% | the same run |
+| cell leakage predicted from the records over written, every state of the four cells | 0.988 to 1.141 | the same run |
+| stack factor of two off sg13_lv_nmos | 2.34 to 4.44 simulated (4.37 to 5.29 without the upper drain's gate leakage), 2.26 to 4.29 by hand from the records | the same run |
+| cold `make devices`, 8 cores | 29.1 s wall, 53.5 s user and 11.2 s system CPU | `python -m rejoule --build FOLDER devices --jobs 8` into an empty folder, timed on commit f6067dd |
 | creep energy after the window past the energy bound | 11 of 21 hidden edges with a floating net, worst a21oi_1 A1 falling under !A2&!B1, mux2_1 A0 falling under !A1&S and A1 falling under !A0&!S (each -0.507 fJ, 2.5 times the bound) | `make creep JOBS=4` on commit 4fc9667, `reports/creep-typ_1p20V_25C.md` |
 | a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
@@ -258,7 +262,8 @@ delay and transition, 5% or 0.2 fJ for energy).
 
 The devices are sg13_lv_nmos and sg13_lv_pmos at W = 1.0 um, L = 0.13 um and ng = 1, and at the
 widths of sg13g2_inv_1 read from the kit's CDL (0.74 um and 1.12 um). These are also the finger
-widths of sg13g2_a21oi_1 and sg13g2_buf_8. The device corners are the sections of `cornerMOSlv.lib`,
+widths of sg13g2_a21oi_1 and sg13g2_buf_8; mux2_1 and xor2_1 add 0.55 um nmos and 0.84 um pmos
+fingers, which take the nearest record scaled by width. The device corners are the sections of `cornerMOSlv.lib`,
 read from the file, at 25 C, and the section and temperature of every Liberty corner of the kit,
 which adds mos_ss at 125 C and mos_ff at -40 C. The `_mismatch` and `_stat` sections are
 statistical variants of those sections, not corners. Every device corner is judged at the supply of
@@ -279,22 +284,43 @@ written to `build/devices/CORNER/DEVICE.table` in the text format that XSPICE `t
 head line that names the device, size, corner and supply, and are never committed. The fits read
 the written file back.
 
-| fit | model | data |
+Each device also has a floor run (`floor.sp`) with a source on every terminal. With Vgs = 0 it
+sweeps the drain and takes the current that leaves through the gate (drain-to-gate tunnelling) and
+through the bulk (the drain junction), which together are the drain current less the channel's
+share. A second device of the same size, on with Vgs = VDD and every other terminal at 0, gives the
+gate current of an on device. The floor is kept at the subthreshold family's drain voltages and
+interpolated log-linearly between them. The on-state gate current is a device of its own rather
+than the first one altered, because an `.op` after `alter` gave a pmos gate current 7% off a fresh
+`.op` of the same bias.
+
+| record | model | data |
 |---|---|---|
 | alpha-power | Id = K (Vgs - VT)^alpha at Vds = Vgs, 1 <= alpha <= 2 | the table's diagonal points (every 50 mV) at least 0.2 V above VTcc at VDD, less every supply within 25 mV of a Liberty corner voltage |
-| subthreshold | Id = I0 exp((Vgs - VT)/(n kT/q)) (1 - exp(-Vds/(kT/q))), n >= 1, VT held at VTcc | Vds = VDD, the points two to four decades below 100 nA times W/L |
-| slope S | inverse slope of log10(Id) against Vgs, in mV a decade | the same points |
-| DIBL | eta = (VTcc at Vds = 0.05 V - VTcc at Vds = VDD) / (VDD - 0.05 V) | VTcc by log-linear interpolation of the table's columns |
+| alpha-power with drain | Sakurai and Newton's form, Idsat = K (Vgs - VT)^alpha and Vdsat = Kv (Vgs - VT)^(alpha/2), with Idsat (1 + lambda Vds) above Vdsat and Idsat (2 - Vds/Vdsat)(Vds/Vdsat)(1 + lambda Vds) below it, 1 <= alpha <= 2, lambda >= 0 | the same diagonal points and the columns at Vds 0.3 V, 0.9 V and VDD, from 0.2 V above VTcc at VDD |
+| subthreshold | Id = Icc exp((Vgs - VT0 + eta(Vds) Vds)/(n(Vds) kT/q)) (1 - exp(-Vds/(kT/q))), with Icc = 100 nA times W/L, eta(Vds) Vds = eta vk (1 - exp(-Vds/vk)) and n(Vds) = n + n1 (Vds - VDD), n >= 1 | the channel's current (the table's less the floor) at Vds 0.05, 0.1, 0.2, 0.3 V and VDD, each from two decades below Icc down to ten times that drain voltage's floor |
+| slope S | inverse slope of log10(Id) against Vgs, in mV a decade | the table's own column at VDD over the same window, at least one decade long |
+| floor | gate and junction currents of an off device at each drain voltage, and the gate current of an on device per area | the floor run |
 
-The alpha-power and subthreshold fits use lmfit, in the log of the current. A fit that does not
-converge or ends on a bound is a miss with its reason and gets no number. Every record in
-`build/devices/CORNER/DEVICE.toml` keeps the values, the RMS and worst residual in per cent of the
-current, the number of points and, for the alpha-power fit, the supplies it used, and
-`build/devices/fits.csv` holds all of them. Invariant 4 recomputes n kT/q ln10 from the fitted n and
-the corner's own temperature and holds S to it within 2%. Invariant 6 is reported: the off current
-of one 1.0 um sg13_lv_nmos at VDD over that of two in series, with and without the leakage from the
-upper drain to its gate, beside the chapter's "about ten times" and a hand figure from the fitted n
-and eta.
+The form of the subthreshold drain terms was chosen by the residuals. A linear eta, a saturating
+eta, and a saturating eta with a slope factor linear in Vds were fitted to every device and corner,
+and their median RMS residuals are 4.66%, 1.31% and 0.958% (`reports/fits.md`, commit f6067dd), so
+the record takes the last. n is the slope factor at VDD. VT0 takes the place of I0, because the two
+are the same parameter once Icc is fixed. No fit sees Vds = 0.6 V. Every record is scored there
+against the table, the subthreshold record (with the floor added) below its own VT less 0.1 V and
+the alpha-power records above their VT plus 0.1 V. A worst error above 10% is a listed miss with
+one row a device and corner in `signoff/pending`. The diagonal record stays the one that the
+alpha-power delay ratio uses.
+
+The fits use lmfit, in the log of the current. A fit that does not converge or ends on a bound is
+a miss with its reason and gets no number. Every record in `build/devices/CORNER/DEVICE.toml`
+keeps the values, the RMS and worst residual in per cent of the current, the number of points, the
+floor, the slope's window and the held-out scores, and `build/devices/fits.csv` holds the fits of
+every corner. Invariant 4 compares S with n kT/q ln10 from the record's n and the corner's own
+temperature, within 2%. A slope window shorter than one decade is a listed miss with its span, and
+that device has no figure in the invariant. Invariant 6 is reported: the off current of one 1.0 um
+sg13_lv_nmos at VDD over that of two in series, simulated with and without the leakage from the
+upper drain to its gate, by hand from the same device's record, and beside the chapter's "about ten
+times".
 
 The playback replaces each transistor of sg13g2_inv_1 by XSPICE `table2D` current sources fed from its
 Id table. The table holds Vds >= 0 only, and the output overshoots a rail while the input moves, so
@@ -308,11 +334,16 @@ and the 50% delay and supply energy of both edges at 0.3294 ns into 64.8 fF, the
 inv_1 table. `idcheck.sp` compares Id of the table source with the transistor at every interval
 midpoint of both tables.
 
-The fits explain the cells' leakage in part. Each state of sg13g2_a21oi_1 and sg13g2_buf_8 is
-predicted from the subthreshold fits of the finger widths, scaled by width, with every conducting
-device a short and every floating node balanced between the off devices around it, and reported
-beside the written `leakage_power`. The fits hold no gate or junction leakage, which the written
-values count.
+The records explain the cells' leakage. Each written leakage state of every cell of the library is
+predicted from the typical corner's records as written and read back, and reported beside the
+written `leakage_power` as a ratio. Each device takes the record of its model whose finger width is
+nearest its own, scaled by width: the channel with eta(Vds) and without body effect, the on-state
+gate current per area where the gate is the whole supply from its channel, and the drain-to-gate
+and junction floor at each terminal's own voltage. Every conducting device is a short, and every
+floating node, with the nodes that conducting devices join to it, is solved by bisection where the
+currents into it balance. The power is the sum of current times voltage over every path, which
+equals what the supply and the high inputs deliver. A ratio outside 0.8 to 1.25 is a listed miss.
+The stack factor by hand is the same solution for one device and for two in series.
 
 `signoff/devices.toml` sets `no_liberty` and has one `[[corner]]` for each device corner. Its two
 `[[bench]]` commands (`python -m rejoule device-bench sweep` and `... playback`) run the same code with
@@ -322,7 +353,7 @@ signoff's models and netlist and print every figure as `name = number`.
 |---|---|---|
 | table_entry | each table's entry at Vgs 0.6 V and Vds VDD against a separate `.op` with the device wired as in a cell | at most 0.01% |
 | fit_misses | fits that did not converge or ended on a bound | 0 |
-| slope_invariant | invariant 4, worst of the four devices | at most 2% |
+| slope_invariant | invariant 4, worst of the devices whose window spans a decade | at most 2% |
 | stack_factor | invariant 6, against the chapter's ten (stretch, gates nothing) | at least 10 |
 | playback_delay, playback_energy, playback_crowbar, playback_current | worst error over 5% or 2 ps, 5% or 0.2 fJ, 5% or 1 pA, 5% or 1 pA | at most 1 |
 
@@ -330,7 +361,7 @@ signoff's models and netlist and print every figure as `name = number`.
 
 | path | contents |
 |---|---|
-| `rejoule/` | `kit.py`, `decks/`, `run.py`, `raw.py`, `measure.py`, `logic.py`, `arcs.py`, `characterise.py`, `liberty.py`, `tables.py`, `probe.py`, `devices.py` (corners, sweeps, table files), `fits.py`, `leakage.py` (stack factor, cell leakage from the fits), `playback.py`, `device_flow.py`, `checks/`, `__main__.py` |
+| `rejoule/` | `kit.py`, `decks/`, `run.py`, `raw.py`, `measure.py`, `logic.py`, `arcs.py`, `characterise.py`, `liberty.py`, `tables.py`, `probe.py`, `devices.py` (corners, sweeps, table files), `floor.py` (gate and junction leakage), `fits.py` (threshold and the alpha-power records), `subthreshold.py` (window, slope and the subthreshold record), `records.py` (record files and held-out scores), `leakage.py` (stack factor, cell leakage from the records), `playback.py`, `device_flow.py`, `checks/`, `__main__.py` |
 | `signoff/` | `sample.toml`, `library.toml`, `devices.toml`, their locked limits files, `pending` |
 | `liberty/` | the committed typical library, generated by `make liberty` |
 | `reports/` | short reports, each naming the run that made it |

@@ -1,7 +1,73 @@
 # Device fits
 
-Made by `python -m rejoule devices --report reports/fits.md`. The Id tables and the fit records of every device and corner are in
+Run: `python -m rejoule devices --report reports/fits.md` on commit f6067dd, 2026-12-20. The Id tables and the fit records of every device and corner are in
 build/devices/ and are not committed.
+
+## Held out at Vds = 0.6 V
+
+No fit sees Vds = 0.6 V. Each record's Id there is compared with the table, below its own VT less
+0.1 V for the subthreshold record (with the floor added) and above its own VT plus 0.1 V for
+the alpha-power records, in per cent of the table's current. The diagonal record has no drain
+term and is read as Id at any drain voltage. A worst error above 10% is a listed miss (miss).
+
+| corner | device | subthreshold median | subthreshold worst | alpha-power median | alpha-power worst | alpha-power with drain median | alpha-power with drain worst |
+|---|---|---|---|---|---|---|---|
+| mos_tt_25C | nmos_w1p00 | 1.9% | 3.5% | 9.8% | 32.6% (miss) | 5.0% | 10.6% (miss) |
+| mos_tt_25C | pmos_w1p00 | 3.5% | 4.5% | 15.6% | 54.8% (miss) | 4.5% | 13.3% (miss) |
+| mos_tt_25C | nmos_w0p74 | 2.0% | 3.7% | 10.2% | 33.6% (miss) | 4.9% | 10.1% (miss) |
+| mos_tt_25C | pmos_w1p12 | 3.5% | 4.5% | 15.7% | 55.0% (miss) | 4.5% | 13.3% (miss) |
+| mos_ss_25C | nmos_w1p00 | 1.2% | 5.2% | 9.3% | 24.9% (miss) | 5.0% | 8.8% |
+| mos_ss_25C | pmos_w1p00 | 2.1% | 3.5% | 16.8% | 50.8% (miss) | 4.4% | 11.9% (miss) |
+| mos_ss_25C | nmos_w0p74 | 1.2% | 5.1% | 10.1% | 23.5% (miss) | 5.1% | 8.8% |
+| mos_ss_25C | pmos_w1p12 | 2.1% | 3.4% | 16.8% | 50.7% (miss) | 4.3% | 11.9% (miss) |
+| mos_ff_25C | nmos_w1p00 | 1.8% | 2.5% | 9.3% | 43.6% (miss) | 5.6% | 12.0% (miss) |
+| mos_ff_25C | pmos_w1p00 | 4.9% | 5.4% | 15.4% | 55.9% (miss) | 4.8% | 18.9% (miss) |
+| mos_ff_25C | nmos_w0p74 | 1.8% | 2.4% | 9.9% | 44.4% (miss) | 5.4% | 11.5% (miss) |
+| mos_ff_25C | pmos_w1p12 | 4.8% | 5.3% | 15.5% | 56.1% (miss) | 4.7% | 14.9% (miss) |
+| mos_sf_25C | nmos_w1p00 | 1.6% | 4.8% | 9.7% | 27.0% (miss) | 5.0% | 9.6% |
+| mos_sf_25C | pmos_w1p00 | 4.2% | 5.0% | 14.8% | 56.5% (miss) | 4.7% | 14.2% (miss) |
+| mos_sf_25C | nmos_w0p74 | 1.5% | 4.6% | 10.2% | 27.9% (miss) | 5.0% | 9.9% |
+| mos_sf_25C | pmos_w1p12 | 4.1% | 4.9% | 14.8% | 56.7% (miss) | 4.7% | 14.2% (miss) |
+| mos_fs_25C | nmos_w1p00 | 1.9% | 2.7% | 9.5% | 39.2% (miss) | 5.3% | 10.7% (miss) |
+| mos_fs_25C | pmos_w1p00 | 2.9% | 4.0% | 16.0% | 52.8% (miss) | 4.4% | 15.6% (miss) |
+| mos_fs_25C | nmos_w0p74 | 1.8% | 3.0% | 10.0% | 37.0% (miss) | 5.1% | 11.1% (miss) |
+| mos_fs_25C | pmos_w1p12 | 2.8% | 4.0% | 16.1% | 52.8% (miss) | 4.4% | 15.6% (miss) |
+| mos_ff_m40C | nmos_w1p00 | 1.7% | 2.8% | 9.7% | 41.2% (miss) | 5.3% | 15.0% (miss) |
+| mos_ff_m40C | pmos_w1p00 | 5.1% | 6.1% | 15.4% | 53.9% (miss) | 4.7% | 13.2% (miss) |
+| mos_ff_m40C | nmos_w0p74 | 1.7% | 2.8% | 10.0% | 42.0% (miss) | 5.1% | 14.2% (miss) |
+| mos_ff_m40C | pmos_w1p12 | 5.0% | 5.9% | 15.6% | 54.1% (miss) | 4.7% | 13.2% (miss) |
+| mos_ss_125C | nmos_w1p00 | 1.5% | 6.9% | 9.3% | 26.3% (miss) | 5.6% | 9.6% |
+| mos_ss_125C | pmos_w1p00 | 0.9% | 4.3% | 15.7% | 53.8% (miss) | 4.5% | 17.7% (miss) |
+| mos_ss_125C | nmos_w0p74 | 1.7% | 7.5% | 9.7% | 27.5% (miss) | 5.6% | 10.0% |
+| mos_ss_125C | pmos_w1p12 | 0.8% | 4.3% | 15.7% | 53.5% (miss) | 4.5% | 17.7% (miss) |
+
+## Subthreshold record
+
+Id = Icc exp((Vgs - VT0 + eta(Vds) Vds)/(n(Vds) kT/q)) (1 - exp(-Vds/(kT/q))) is fitted in the log of
+the channel's current at Vds = 0.05, 0.1, 0.2, 0.3 V and VDD, where Icc is the
+constant-current threshold's 100 nA times W/L. The channel's current is the table's less the floor
+(below). Each drain voltage contributes the points from two decades below Icc down to ten times
+its floor. The forms of the drain terms were fitted to every device and corner, each adding to
+the one before:
+
+| form | drain terms | median RMS residual | worst RMS residual | records that missed |
+|---|---|---|---|---|
+| linear | eta Vds | 4.66% | 9.95% | 0 |
+| saturating | eta vk (1 - exp(-Vds/vk)) | 1.31% | 2.46% | 0 |
+| saturating_slope | eta vk (1 - exp(-Vds/vk)), n + n1 (Vds - VDD) | 0.958% | 1.6% | 0 |
+
+The record takes the last form (saturating_slope), which has the lowest residuals. Its n is the slope
+factor at VDD, which invariant 4 uses.
+
+The floor of each device is measured in a run of its own with a source on every terminal: at
+Vgs = 0 the current leaving through the gate (drain-to-gate tunnelling) and through the bulk
+(the drain junction) at each drain voltage of the family, which is the drain current less the
+channel's share, and the gate current at Vgs = VDD with drain, source and bulk at 0. Between
+those voltages the floor is interpolated log-linearly.
+
+The alpha-power record with drain is Sakurai and Newton's form with lambda, fitted on the
+diagonal and at Vds = 0.3, 0.9 V and VDD, from 200 mV above VTcc at VDD. The diagonal record stays
+the one for the delay ratio.
 
 ## Fit records at mos_tt_25C
 
@@ -10,74 +76,103 @@ Residuals are in per cent of the current, over the fit's points.
 | device | fit | values | points | RMS residual | worst residual |
 |---|---|---|---|---|---|
 | sg13_lv_nmos_w1p00_l0p13 | alpha_power | k = 0.0006788, vt = 0.4763, alpha = 1.758 | 16 | 3.84% | 5.79% |
-| sg13_lv_nmos_w1p00_l0p13 | subthreshold | i0 = 8.105e-07, vt = 0.3792, n = 1.407 | 17 | 0.40% | 0.89% |
-| sg13_lv_nmos_w1p00_l0p13 | slope | s = 83.24 | 17 | 0.40% | 0.89% |
-| sg13_lv_nmos_w1p00_l0p13 | dibl | eta = 0.06434, vtcc_low = 0.4532, vtcc_vdd = 0.3792 | 2 |  |  |
+| sg13_lv_nmos_w1p00_l0p13 | alpha_drain | k = 0.0004166, vt = 0.4746, alpha = 1.657, kv = 0.4845, lambda = 0.5134 | 340 | 4.49% | 17.28% |
+| sg13_lv_nmos_w1p00_l0p13 | subthreshold | vt0 = 0.4456, n = 1.406, eta = 0.1119, vk = 0.7786, n1 = -0.02916, vt_vdd = 0.3772, eta_low = 0.1083, eta_vdd = 0.05704 | 128 | 0.91% | 2.90% |
+| sg13_lv_nmos_w1p00_l0p13 | slope | s = 83.76 | 22 | 1.18% | 3.14% |
+| sg13_lv_nmos_w1p00_l0p13 | floor at VDD | gate 1.08e-12 A, junction 4.53e-15 A, Ig at Vgs = VDD 2.94e-11 A (2.26e-10 A/um2) | | | |
 | sg13_lv_pmos_w1p00_l0p13 | alpha_power | k = 0.0003407, vt = 0.439, alpha = 1.819 | 16 | 1.79% | 2.72% |
-| sg13_lv_pmos_w1p00_l0p13 | subthreshold | i0 = 8.091e-07, vt = 0.3835, n = 1.508 | 18 | 0.48% | 1.05% |
-| sg13_lv_pmos_w1p00_l0p13 | slope | s = 89.21 | 18 | 0.48% | 1.05% |
-| sg13_lv_pmos_w1p00_l0p13 | dibl | eta = 0.05847, vtcc_low = 0.4507, vtcc_vdd = 0.3835 | 2 |  |  |
+| sg13_lv_pmos_w1p00_l0p13 | alpha_drain | k = 0.0001872, vt = 0.4508, alpha = 1.614, kv = 0.6346, lambda = 0.6595 | 337 | 2.82% | 10.56% |
+| sg13_lv_pmos_w1p00_l0p13 | subthreshold | vt0 = 0.4294, n = 1.508, eta = 0.05102, vk = 2.339, n1 = -0.004292, vt_vdd = 0.3815, eta_low = 0.05048, eta_vdd = 0.03991 | 120 | 0.91% | 2.15% |
+| sg13_lv_pmos_w1p00_l0p13 | slope | s = 89.51 | 21 | 0.83% | 2.00% |
+| sg13_lv_pmos_w1p00_l0p13 | floor at VDD | gate 8.58e-13 A, junction 1.5e-13 A, Ig at Vgs = VDD 1.56e-11 A (1.2e-10 A/um2) | | | |
 | sg13_lv_nmos_w0p74_l0p13 | alpha_power | k = 0.0004934, vt = 0.4769, alpha = 1.773 | 16 | 3.92% | 5.93% |
-| sg13_lv_nmos_w0p74_l0p13 | subthreshold | i0 = 6.011e-07, vt = 0.3837, n = 1.411 | 17 | 0.43% | 0.96% |
-| sg13_lv_nmos_w0p74_l0p13 | slope | s = 83.5 | 17 | 0.43% | 0.96% |
-| sg13_lv_nmos_w0p74_l0p13 | dibl | eta = 0.06331, vtcc_low = 0.4565, vtcc_vdd = 0.3837 | 2 |  |  |
+| sg13_lv_nmos_w0p74_l0p13 | alpha_drain | k = 0.0003009, vt = 0.4818, alpha = 1.644, kv = 0.4828, lambda = 0.5316 | 337 | 4.30% | 16.91% |
+| sg13_lv_nmos_w0p74_l0p13 | subthreshold | vt0 = 0.4484, n = 1.41, eta = 0.1089, vk = 0.7841, n1 = -0.02851, vt_vdd = 0.3815, eta_low = 0.1055, eta_vdd = 0.05574 | 129 | 0.94% | 2.97% |
+| sg13_lv_nmos_w0p74_l0p13 | slope | s = 84.06 | 22 | 1.27% | 3.39% |
+| sg13_lv_nmos_w0p74_l0p13 | floor at VDD | gate 8.03e-13 A, junction 3.38e-15 A, Ig at Vgs = VDD 2.02e-11 A (2.1e-10 A/um2) | | | |
 | sg13_lv_pmos_w1p12_l0p13 | alpha_power | k = 0.0003804, vt = 0.439, alpha = 1.813 | 16 | 1.78% | 2.70% |
-| sg13_lv_pmos_w1p12_l0p13 | subthreshold | i0 = 9.058e-07, vt = 0.3828, n = 1.502 | 18 | 0.48% | 1.06% |
-| sg13_lv_pmos_w1p12_l0p13 | slope | s = 88.86 | 18 | 0.48% | 1.06% |
-| sg13_lv_pmos_w1p12_l0p13 | dibl | eta = 0.05859, vtcc_low = 0.4502, vtcc_vdd = 0.3828 | 2 |  |  |
+| sg13_lv_pmos_w1p12_l0p13 | alpha_drain | k = 0.0002083, vt = 0.4508, alpha = 1.607, kv = 0.6346, lambda = 0.6641 | 337 | 2.81% | 10.57% |
+| sg13_lv_pmos_w1p12_l0p13 | subthreshold | vt0 = 0.4287, n = 1.502, eta = 0.05081, vk = 2.377, n1 = -0.004101, vt_vdd = 0.3809, eta_low = 0.05028, eta_vdd = 0.0399 | 121 | 0.91% | 2.16% |
+| sg13_lv_pmos_w1p12_l0p13 | slope | s = 89.16 | 21 | 0.83% | 2.03% |
+| sg13_lv_pmos_w1p12_l0p13 | floor at VDD | gate 9.64e-13 A, junction 1.69e-13 A, Ig at Vgs = VDD 1.77e-11 A (1.21e-10 A/um2) | | | |
 
 The alpha-power fit uses the supplies on the table's diagonal (Vgs = Vds, every 50 mV) at least
 200 mV above VTcc at VDD and more than 25 mV from every Liberty corner voltage. At mos_tt_25C these are 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 V.
-The subthreshold fit and the slope take Vds = VDD and the points two to four decades below the
-constant-current threshold, with VT fixed at VTcc there, so I0 is the current the fit gives at VTcc.
 
 ## Every corner
 
-| corner | table against .op | first drain interval without its added points | slope invariant (worst of four devices) | stack factor | stack factor of the channel | stack factor by hand | playback delay | playback energy | playback crowbar | playback Id | misses |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt_25C | 3.66e-06% | 3.31 | 3.16e-10% | 4.2 | 4.95 | 7.98 | 0.02 | 0.276 | 0.0127 | 0.586 | 0 |
-| mos_ss_25C | 2.24e-06% | 3.57 | 2.03e-10% | 2.69 | 4.92 | 8.43 | 0.0194 | 0.224 | 0.0189 | 0.594 | 0 |
-| mos_ff_25C | 7.17e-06% | 3.25 | 7.62e-09% | 4.44 | 4.89 | 7.45 | 0.0214 | 0.331 | 0.00741 | 0.578 | 0 |
-| mos_sf_25C | 5.07e-06% | 3.44 | 4.07e-11% | 3.59 | 4.95 | 8.2 | 0.0187 | 0.326 | 0.00607 | 0.582 | 0 |
-| mos_fs_25C | 2.81e-06% | 3.37 | 3.21e-09% | 4.35 | 4.92 | 7.68 | 0.0212 | 0.232 | 0.0125 | 0.59 | 0 |
-| mos_ff_m40C | 5.72e-06% | 3.79 | 1.45e-10% | 2.34 | 5.29 | 8.36 | 0.0213 | 0.335 | 0.0147 | 0.608 | 0 |
-| mos_ss_125C | 1.9e-06% | 2.87 | 5.62e-10% | 4.32 | 4.37 | 7.48 | 0.0188 | 0.233 | 0.00843 | 0.555 | 0 |
+| corner | table against .op | first drain interval without its added points | slope invariant (worst device with a window) | shortest slope window (decades) | playback delay | playback energy | playback crowbar | playback Id | fit misses | listed misses |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mos_tt_25C | 3.66e-06% | 3.31 | 0.782% | 2.23 | 0.02 | 0.276 | 0.0127 | 0.586 | 0 | 8 |
+| mos_ss_25C | 2.24e-06% | 3.57 | 0.904% | 3.23 | 0.0194 | 0.224 | 0.0189 | 0.594 | 0 | 6 |
+| mos_ff_25C | 7.17e-06% | 3.25 | 0.78% | 1.26 | 0.0214 | 0.331 | 0.00741 | 0.578 | 0 | 8 |
+| mos_sf_25C | 5.07e-06% | 3.44 | 1.04% | 1.73 | 0.0187 | 0.326 | 0.00607 | 0.582 | 0 | 6 |
+| mos_fs_25C | 2.81e-06% | 3.37 | 0.747% | 2 | 0.0212 | 0.232 | 0.0125 | 0.59 | 0 | 8 |
+| mos_ff_m40C | 5.72e-06% | 3.79 | 1.31% | 2.38 | 0.0213 | 0.335 | 0.0147 | 0.608 | 0 | 8 |
+| mos_ss_125C | 1.9e-06% | 2.87 | 0.366% | 0.791 | 0.0188 | 0.233 | 0.00843 | 0.555 | 0 | 8 |
 
 The table column is the worst difference of each table's entry at Vgs 0.6 V and Vds VDD from a
 separate .op with the device wired as in a cell (the pmos source at the supply). The next column
 is the worst error, over the Id bound, that linear interpolation between Vds = 0 and 25 mV would
 make at 12.5 mV, where the drain factor 1 - exp(-Vds/(kT/q)) bends most; the tables hold
 points every 2.5 mV in that interval, so the playback's Id column does not meet it.
-The playback columns are the worst error over the bound (5% or 2 ps, 5% or 0.2 fJ, 5% or 1 pA),
+Invariant 4 compares S, the inverse slope of log10(Id) against Vgs in the table's own column at
+VDD from two decades below Icc down to ten times the floor, with n kT/q ln10 from the record's n.
+A window shorter than 1 decade is a listed miss and that device has no figure. The playback columns are
+the worst error over the bound (5% or 2 ps, 5% or 0.2 fJ, 5% or 1 pA),
 at a 0.3294 ns input transition into 64.8 fF, both edges, and for Id at every interval
-midpoint of both devices' tables. The stack factor is the off current of one sg13_lv_nmos
-(1.0 um by 0.13 um) over that of two in series at VDD, against the chapter's "about ten times"
-("Subthreshold conduction"); the channel figure leaves out the leakage from each drain at VDD
-to its gate, which the stack does not change, and the hand figure uses the fitted n and eta
-and leaves out the upper device's body effect.
+midpoint of both devices' tables.
 
-At mos_tt_25C the table's off current at Vgs = 0 is 1.06 times the fits' at Vds = VDD but
-1.84 times at Vds = 50 mV, where the lower device of the stack sits (its middle node settles at
-49.9 mV). The drain dependence of the off current is weaker than eta, which is taken at
-the constant-current threshold, gives it, so the hand figure is high. Of the stack's supply
-current, 19% leaks from the upper drain to its gate and does not pass the stack.
+## Stack factor
 
-## Leakage of the cells from the fits at mos_tt_25C
+The off current of one sg13_lv_nmos (1.0 um by 0.13 um) over that of two in series at VDD, every
+gate at 0, three ways: simulated, by hand from the same device's record (its channel with eta(Vds)
+and its floor, the middle node solved where the paths into it balance, the upper device's body
+effect left out), and the chapter's "about 10 times" ("Subthreshold conduction"). The channel column
+leaves out the leakage from each drain at VDD to its gate, which the stack does not change.
 
-Each state of the written library (liberty/rejoule_sg13g2_typ_1p20V_25C.lib) is predicted from the subthreshold fits of the
-finger widths (0.74 um nmos, 1.12 um pmos), scaled to each device's width, with every
-conducting device a short and each floating node balanced between the off devices around it.
-Gate and junction leakage are not in the fits.
+| corner | simulated | simulated, channel only | by hand | chapter | middle node simulated (mV) | middle node by hand (mV) |
+|---|---|---|---|---|---|---|
+| mos_tt_25C | 4.2 | 4.95 | 4.08 | 10 | 49.9 | 55.7 |
+| mos_ss_25C | 2.69 | 4.92 | 2.61 | 10 | 45.8 | 50.5 |
+| mos_ff_25C | 4.44 | 4.89 | 4.29 | 10 | 50.7 | 56.6 |
+| mos_sf_25C | 3.59 | 4.95 | 3.51 | 10 | 47.8 | 53.4 |
+| mos_fs_25C | 4.35 | 4.92 | 4.21 | 10 | 50.3 | 56.2 |
+| mos_ff_m40C | 2.34 | 5.29 | 2.26 | 10 | 44.4 | 48.6 |
+| mos_ss_125C | 4.32 | 4.37 | 4.16 | 10 | 54.8 | 61.6 |
 
-| cell | state | predicted (pW) | written (pW) | predicted over written |
-|---|---|---|---|---|
-| sg13g2_a21oi_1 | !A1&!A2&!B1 | 20.68 | 87.84 | 0.235 |
-| sg13g2_a21oi_1 | !A1&!A2&B1 | 53.48 | 121.9 | 0.439 |
-| sg13g2_a21oi_1 | !A1&A2&!B1 | 36.6 | 105.6 | 0.347 |
-| sg13g2_a21oi_1 | !A1&A2&B1 | 53.48 | 125 | 0.428 |
-| sg13g2_a21oi_1 | A1&!A2&!B1 | 36.6 | 78.97 | 0.464 |
-| sg13g2_a21oi_1 | A1&!A2&B1 | 53.48 | 125 | 0.428 |
-| sg13g2_a21oi_1 | A1&A2&!B1 | 107 | 138.8 | 0.770 |
-| sg13g2_a21oi_1 | A1&A2&B1 | 15.37 | 96.25 | 0.160 |
-| sg13g2_buf_8 | !A | 482.7 | 761.7 | 0.634 |
-| sg13g2_buf_8 | A | 306.8 | 561.2 | 0.547 |
+## Leakage of the cells from the records at mos_tt_25C
+
+Each leakage state of the written library (liberty/rejoule_sg13g2_typ_1p20V_25C.lib) is predicted from the records of
+mos_tt_25C as they were written and read back. Each device takes the record of its model whose
+finger width is nearest its own, scaled by width: the channel with eta(Vds) and no body effect,
+the gate current of each on device at the full supply (per area), and the drain-to-gate and
+junction floor at each terminal's own voltage. Every conducting device is a short, and each
+floating node is solved where the paths into it balance. The power is the sum over every path of
+its current times the voltage across it, which is what the supply and the high inputs deliver,
+as leakage_power is written. A ratio outside 0.8 to 1.25 is a listed miss (miss).
+
+| cell | state | predicted (pW) | written (pW) | predicted over written | floating nodes (mV) |
+|---|---|---|---|---|---|
+| sg13g2_a21oi_1 | !A1&!A2&!B1 | 87.63 | 87.84 | 0.998 | net1 55 |
+| sg13g2_a21oi_1 | !A1&!A2&B1 | 121.3 | 121.9 | 0.995 | net1 0 |
+| sg13g2_a21oi_1 | !A1&A2&!B1 | 105 | 105.6 | 0.995 |  |
+| sg13g2_a21oi_1 | !A1&A2&B1 | 124.4 | 125 | 0.995 |  |
+| sg13g2_a21oi_1 | A1&!A2&!B1 | 80.75 | 78.97 | 1.023 |  |
+| sg13g2_a21oi_1 | A1&!A2&B1 | 124.4 | 125 | 0.995 |  |
+| sg13g2_a21oi_1 | A1&A2&!B1 | 158.3 | 138.8 | 1.141 |  |
+| sg13g2_a21oi_1 | A1&A2&B1 | 97.53 | 96.25 | 1.013 | net2 1169 |
+| sg13g2_buf_8 | !A | 752.8 | 761.7 | 0.988 |  |
+| sg13g2_buf_8 | A | 559.9 | 561.2 | 0.998 |  |
+| sg13g2_mux2_1 | !A0&!A1&!S | 213.4 | 212.9 | 1.002 | net3 55 |
+| sg13g2_mux2_1 | !A0&!A1&S | 243.4 | 244.4 | 0.996 | net1 55 |
+| sg13g2_mux2_1 | !A0&A1&!S | 209 | 206.5 | 1.012 | net5 1200 |
+| sg13g2_mux2_1 | !A0&A1&S | 267.9 | 260.7 | 1.027 | net1 0 |
+| sg13g2_mux2_1 | A0&!A1&!S | 237.8 | 229.2 | 1.038 | net3 0 |
+| sg13g2_mux2_1 | A0&!A1&S | 239 | 238.1 | 1.004 | net4 1200 |
+| sg13g2_mux2_1 | A0&A1&!S | 226.4 | 225.3 | 1.005 | net5 1151 |
+| sg13g2_mux2_1 | A0&A1&S | 256.4 | 256.8 | 0.998 | net4 1151 |
+| sg13g2_xor2_1 | !A&!B | 187.3 | 185.9 | 1.007 | net3 0 |
+| sg13g2_xor2_1 | !A&B | 167.4 | 164.5 | 1.018 |  |
+| sg13g2_xor2_1 | A&!B | 173.4 | 164.1 | 1.057 |  |
+| sg13g2_xor2_1 | A&B | 209 | 185.5 | 1.127 | net6 1151 |
