@@ -409,7 +409,8 @@ Found while building
        fits at 0.16 to 0.77 of the written values.
      - minor
      - Reported, not a pass mark: the factor with and without the gate leakage beside the hand
-       figure, and the cells' states beside the written library.
+       figure, and the cells' states beside the written library. G3 later put the floor and
+       eta(Vds) into the records, which brought the hand figure to within 4% of the simulated one.
      - ``reports/fits.md``; ``stack_factor`` (stretch) of ``signoff/devices.toml``;
        ``tests/test_devices.py``: ``test_stack_factor_against_a_load_line``.
 
