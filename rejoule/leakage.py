@@ -1,7 +1,4 @@
-import math
 from dataclasses import dataclass
-
-import numpy as np
 
 from . import kit, run
 from .devices import Device, DeviceError

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import device_flow, devices, fits, leakage, playback, records, run, subthreshold
+from rejoule import device_flow, devices, fits, leakage, playback, records, run
 from rejoule.checks import bench
 from rejoule.devices import Device, DeviceError, Table
 
