@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from . import characterise, creep, device_flow, devices, fits, kit, liberty, playback, probe, run
+from .cell import CharacteriseError, axes, load_cell
 from .checks import bench, steps, unseen_energy, unseen_leakage
 
 
@@ -40,7 +41,7 @@ def _cells(args):
     own_start = os.times()
     build = Path(args.build)
     corners = [kit.corner(name) for name in args.corners]
-    cells = [characterise.load_cell(name, corner) for corner in corners for name in args.cells]
+    cells = [load_cell(name, corner) for corner in corners for name in args.cells]
     for cell in cells:
         cell.fine_steps = args.fine_steps
     datas, tallies = characterise.characterise(cells, args.jobs, build)
@@ -64,7 +65,7 @@ def _merge(args):
     status = 0
     for name in args.corners:
         corner = kit.corner(name)
-        slews, loads = characterise.axes(corner.delay_axes)
+        slews, loads = axes(corner.delay_axes)
         texts = []
         for cell in args.cells:
             path = build / "cells" / name / f"{cell}.lib"
@@ -245,7 +246,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (kit.KitError, characterise.CharacteriseError, run.RunError, liberty.WriteError,
+    except (kit.KitError, CharacteriseError, run.RunError, liberty.WriteError,
             bench.GateError, steps.StepError, devices.DeviceError, fits.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,280 +7,35 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, kit, logic, measure, run
+from . import arcs, logic, measure, run
+from .cell import GRID, CharacteriseError, bench, driven_nodes, node_vector, quiet_loads
 from .measure import MeasureError
+from .schedule import LEAD, pilot_schedule, point_lists, quiet_points, round_down, round_up, schedule
 from .tables import interpolate
-
-GRID = Path(__file__).with_name("grid.toml")
-
-# deck timing
-LEAD = 0.1e-9           # the input edge starts here; its window opens half of it before
-MAX_STEP = 20e-12       # largest time step of any point
-STEP_SHARE = 50         # fine step is the faster of ramp and expected transition over this
-PACE_SHARE = 5          # fine steps between the breakpoints that hold the step down
-FINE_SPAN = 4           # expected output transitions past the ramp and the delay held at fine steps
-QUIET_FINE = 0.2e-9     # past the ramp held at fine steps where the outputs hold
-SETTLE_SPAN = 12        # expected output transitions allowed for settling after the ramp
-SETTLE_MARGIN = 1.5e-9
-HOLD_SPAN = 3           # expected output transitions the window stays open after settling
-HOLD_MIN = 1e-9         # floating stack nodes creep for about this long after an edge
-PILOT_SPAN = 10e-9      # after the edge in the pilot runs, which find the expected transitions
-PILOT_STEP = 1e-12
-QUIET_SPAN = 2.5e-9     # after the edge where the output holds (hidden power, pin capacitance)
 
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-@dataclass
-class Cell:
-    name: str
-    corner: kit.Corner
-    cdl: kit.CdlCell
-    inputs: list
-    outputs: list
-    functions: dict           # output -> logic.Function
-    function_text: dict       # output -> Liberty text
-    area: float
-    slews: list               # ns
-    loads: list               # pF
-    models: str = ""          # deck lines that load the models, where they are not our corner's
-    netlist: str = ""         # deck lines that define the cell, where it is not our conversion
-    fine_steps: bool = False  # the fine step over the whole transient, for comparison runs
-
-    @property
-    def internal(self):
-        ports = {port.lower() for port in self.cdl.ports}
-        nets = []
-        for device in self.cdl.devices:
-            for net in device[1:5]:
-                if net.lower() not in ports and net.lower() not in nets:
-                    nets.append(net.lower())
-        return nets
-
-    def when_state(self, levels):
-        return logic.when([(pin, levels[pin]) for pin in self.inputs])
-
-
-def _round_up(value, digits=4):
-    """Round up to a number that ngspice's six-digit vector print gives back unchanged."""
-    exponent = math.floor(math.log10(abs(value))) - digits + 1
-    return math.ceil(round(value / 10 ** exponent, 6)) * 10 ** exponent
-
-
-def _round_down(value, digits=3):
-    exponent = math.floor(math.log10(abs(value))) - digits + 1
-    return math.floor(round(value / 10 ** exponent, 6)) * 10 ** exponent
-
-
-# axes
-
-def insert(axis, inserts):
-    """The axis with a point at fraction f of its k-th interval for each [k, f]."""
-    points = set(axis)
-    for interval, fraction in inserts:
-        if not 1 <= interval < len(axis) or not 0 < fraction < 1:
-            raise CharacteriseError(f"{GRID}: insert [{interval}, {fraction}] is outside an axis of {len(axis)} points")
-        low, high = axis[interval - 1], axis[interval]
-        points.add(float(f"{low + fraction * (high - low):.6g}"))
-    return sorted(points)
-
-
-def axes(shipped):
-    """Shipped index values (ns, pF) with the project's added points."""
-    grid = tomllib.loads(GRID.read_text())
-    slews, loads = shipped
-    return insert(slews, grid["slew_inserts"]), insert(loads, grid["load_inserts"])
 
 
 def pincap_slew():
     return tomllib.loads(GRID.read_text())["pincap_slew_ns"]
 
 
-# cell set-up
-
-def load_cell(name, corner):
-    typical = kit.corner(kit.typical_corner())
-    cell_logic = kit.cell_logic(typical.lib_path, name)
-    cdl = kit.cdl_cell(name)
-    inputs = [p for p in cdl.ports if cdl.directions.get(p) == "I"]
-    outputs = [p for p in cdl.ports if cdl.directions.get(p) == "O"]
-    if not outputs:
-        raise CharacteriseError(f"{name}: the CDL names no output pin")
-    functions, texts = {}, {}
-    for output in outputs:
-        text = cell_logic.functions.get(output)
-        if text is None:
-            raise CharacteriseError(f"{name}: {typical.lib_path} gives pin {output} no function")
-        functions[output] = logic.parse(text)
-        texts[output] = text
-        unknown = set(functions[output].inputs) - set(inputs)
-        if unknown:
-            raise CharacteriseError(f"{name}: function of {output} uses {sorted(unknown)}, not CDL inputs")
-    shipped = kit.cell_logic(corner, name).axes
-    if shipped is None:
-        raise CharacteriseError(f"{name}: {corner.lib_path} has no delay table to take index values from")
-    slews, loads = axes(shipped)
-    return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads)
-
-
-def driven_nodes(cell, levels):
-    """Nets that the input levels connect to a rail through conducting transistors.
-
-    A net that a transistor of the wrong type passes towards a rail (an NMOS pulling up) is not
-    driven to that rail, and floating stack nodes are not driven at all, so neither is watched.
-    """
-    value = {"vdd": True, "vss": False}
-    for pin, level in levels.items():
-        value[pin.lower()] = level
-    changed = True
-    while changed:
-        changed = False
-        for device in cell.cdl.devices:
-            _, drain, gate, source, _, model, _ = device
-            drain, gate, source = drain.lower(), gate.lower(), source.lower()
-            if gate not in value:
-                continue
-            nmos = "nmos" in model
-            if value[gate] != nmos:
-                continue
-            passed = False if nmos else True
-            for a, b in ((drain, source), (source, drain)):
-                if value.get(a) is passed and b not in value:
-                    value[b] = passed
-                    changed = True
-    return {name: value[name] for name in value if name not in ("vdd", "vss") and name not in
-            {p.lower() for p in cell.inputs}}
-
-
-def node_vector(name, ports):
-    return f"v({name})" if name in ports else f"v(xdut.{name})"
-
-
 # deck pieces
-
-def _bench(cell, pin, side):
-    ports = " ".join(p.lower() for p in cell.cdl.ports)
-    sources = "\n".join(f"v{name.lower()} {name.lower()} 0 {'{vdd}' if level else '0'}"
-                        for name, level in side)
-    saves = " ".join(node_vector(n, {p.lower() for p in cell.cdl.ports})
-                     for n in [o.lower() for o in cell.outputs] + cell.internal)
-    models = (cell.models or f".lib cornerMOSlv.lib {cell.corner.section}\n.temp {cell.corner.temp:g}\n"
-              f".param vdd={cell.corner.vdd:g}")
-    return {
-        "cell": cell.name, "corner": cell.corner.name, "models": models,
-        "subckt": cell.netlist or cell.cdl.subckt(), "pin": pin.lower(), "side_sources": sources,
-        "ports": ports, "saves": saves, "when": logic.when(side) or "always",
-        "t1": f"{LEAD:g}",
-    }
-
-
-@dataclass
-class Schedule:
-    """Timing of one input edge, a transient of its own from the .op of the state before it."""
-    slew: float      # s, the table's transition
-    rising: bool     # input edge
-    stop: float
-    step: float      # the comparison rule's step, over the whole transient
-    hold: float = HOLD_MIN
-    fine: float = 0.0    # s, end of the stretch held at fine steps
-    gap: float = 0.0     # s between the breakpoints of that stretch
-    cap: float = MAX_STEP    # largest step past that stretch
-
-    def window(self):
-        """(open, stop, hold) of the edge."""
-        return LEAD / 2, self.stop, self.hold
-
-    def pacing(self, fine_steps=False):
-        """(largest step, first breakpoint, gap, count) of the deck's step control.
-
-        ngspice keeps one largest step for a whole transient, so the fine step is held by
-        breakpoints: a pulse source whose corners fall every gap from the input edge to the end of
-        the fine stretch. After each breakpoint ngspice restarts at a tenth of the gap and doubles
-        its step, which keeps it under about half the gap. Past the last corner the simulator's
-        own error control sets the step, up to cap. The comparison rule runs its step
-        throughout, with the pulse moved past the stop time.
-        """
-        if fine_steps:
-            return self.step, _round_up(2 * self.stop), self.gap, 1
-        return self.cap, LEAD, self.gap, max(1, math.ceil((self.fine - LEAD) / (4 * self.gap)))
-
-
-def _room(hold):
-    """Time after settling for the window's holds and its flatness stretch."""
-    return (measure.HOLDS - 1) * hold
-
-
-def _fine_step(ramp, transition):
-    return _round_down(min(MAX_STEP, min(ramp, transition) / STEP_SHARE))
-
-
-def schedule(slew, rising, expected, delay=0.0, here=None):
-    """Edge timing from its own window.
-
-    The step is a fiftieth of the faster of the ramp and the output transition, at most MAX_STEP,
-    held through the ramp, the expected delay and FINE_SPAN transitions by breakpoints every
-    PACE_SHARE steps. expected is the output transition at the fastest slew, which sets the
-    window and the comparison rule's step; here is the transition expected at this point's own
-    slew, which sets the breakpoints.
-    """
-    here = expected if here is None else here
-    ramp = slew / 0.6
-    hold = HOLD_MIN + HOLD_SPAN * expected
-    stop = _round_up(LEAD + ramp + SETTLE_SPAN * expected + SETTLE_MARGIN + _room(hold))
-    fine = min(stop, _round_up(LEAD + ramp + max(delay, 0.0) + FINE_SPAN * here))
-    gap = _round_down(PACE_SHARE * _fine_step(ramp, here))
-    return Schedule(slew, rising, stop, _fine_step(ramp, expected), hold, fine, gap)
-
-
-def quiet_schedule(slew, rising):
-    ramp = slew / 0.6
-    step = _fine_step(ramp, ramp)
-    stop = _round_up(LEAD + ramp + QUIET_SPAN + _room(HOLD_MIN))
-    return Schedule(slew, rising, stop, step, fine=_round_up(LEAD + ramp + QUIET_FINE),
-                    gap=_round_down(PACE_SHARE * step))
-
-
-def pilot_schedule(slew, rising):
-    stop = _round_up(LEAD + slew / 0.6 + PILOT_SPAN)
-    return Schedule(slew, rising, stop, PILOT_STEP, fine=stop, gap=_round_down(PACE_SHARE * PILOT_STEP))
-
-
-def _point_lists(cell, points):
-    """The per-point lists of a looping deck, from (slew s, load F, Schedule) points."""
-    vdd = cell.corner.vdd
-    pacing = [p[2].pacing(cell.fine_steps) for p in points]
-    return {"points": len(points), "slews": run.spice_numbers(p[0] for p in points),
-            "firsts": run.spice_numbers(0.0 if p[2].rising else vdd for p in points),
-            "stops": run.spice_numbers(p[2].stop for p in points),
-            "steps": run.spice_numbers(p[2].step for p in points),
-            "caps": run.spice_numbers(cap for cap, _, _, _ in pacing),
-            "paces": run.spice_numbers(start for _, start, _, _ in pacing),
-            "gaps": run.spice_numbers(gap for _, _, gap, _ in pacing),
-            "counts": " ".join(str(count) for _, _, _, count in pacing)}
-
 
 def arc_deck(cell, state, points, tag):
     """points: list of (slew s, load F, Schedule)."""
-    fields = _bench(cell, state.pin, state.side)
-    fields.update(_point_lists(cell, points), output=state.output.lower(),
+    fields = bench(cell, state.pin, state.side)
+    fields.update(point_lists(cell, points), output=state.output.lower(),
                   loads=run.spice_numbers(p[1] for p in points))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
     return run.Deck(name, run.render("arc.sp", **fields), [p[2].stop for p in points])
 
 
-def quiet_loads(cell, load):
-    return "\n".join(f"cload_{o.lower()} {o.lower()} 0 {load:g}" for o in cell.outputs)
-
-
 def hidden_deck(cell, state, points, tag="hidden"):
     """points: list of (slew s, load F, Schedule); the load is the same for all."""
-    fields = _bench(cell, state.pin, state.side)
-    fields.update(_point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
+    fields = bench(cell, state.pin, state.side)
+    fields.update(point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
     return run.Deck(name, run.render("hidden.sp", **fields), [p[2].stop for p in points])
 
@@ -288,21 +43,16 @@ def hidden_deck(cell, state, points, tag="hidden"):
 def pincap_deck(cell, what, points, tag="pincap"):
     """what: (pin, side); points: (slew s, load F, Schedule) of each edge."""
     pin, side = what
-    fields = _bench(cell, pin, side)
-    fields.update(_point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
+    fields = bench(cell, pin, side)
+    fields.update(point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{pin}_{fields['when']}"
     return run.Deck(name, run.render("pincap.sp", **fields), [p[2].stop for p in points])
-
-
-def quiet_points(slews, load):
-    """The rising and the falling edge at each slew, with the outputs held."""
-    return [(slew, load, quiet_schedule(slew, rising)) for slew in slews for rising in (True, False)]
 
 
 def leak_deck(cell):
     states = arcs.input_states(cell.inputs)
     vdd = cell.corner.vdd
-    fields = _bench(cell, cell.inputs[0], ())
+    fields = bench(cell, cell.inputs[0], ())
     params = " ".join(f"lvl_{p.lower()}=0" for p in cell.inputs)
     sources = "\n".join(f"v{p.lower()} {p.lower()} 0 {{lvl_{p.lower()}}}" for p in cell.inputs)
     vectors = "\n".join(
@@ -601,8 +351,8 @@ class Session:
 
 def smaller_step(point):
     slew, load, plan = point
-    return slew, load, dataclasses.replace(plan, step=_round_down(plan.step * 0.9), gap=_round_down(plan.gap * 0.9),
-                                           cap=_round_down(plan.cap * 0.9))
+    return slew, load, dataclasses.replace(plan, step=round_down(plan.step * 0.9), gap=round_down(plan.gap * 0.9),
+                                           cap=round_down(plan.cap * 0.9))
 
 
 def arc_item(state):
@@ -726,7 +476,7 @@ def lengthen(session, jobs, results, ops_by_cell):
             except (MeasureError, run.RunError):
                 continue
             if edge.window.settle > plan.fine:
-                fine = min(plan.stop, _round_up(edge.window.settle + (plan.fine - LEAD)))
+                fine = min(plan.stop, round_up(edge.window.settle + (plan.fine - LEAD)))
                 changed.setdefault(index, {})[position] = (slew, load, dataclasses.replace(plan, fine=fine))
     session.again([(job[3], job[4]) for job in jobs], results, changed, "longer fine stretches", "longer",
                   "run again with a longer fine stretch")

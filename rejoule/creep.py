@@ -5,8 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import characterise, kit, measure, run
-from .characterise import CharacteriseError
+from . import characterise, kit, measure, run, schedule
+from .cell import CharacteriseError, bench, driven_nodes, load_cell, node_vector, quiet_loads
 from .checks.bench import ENERGY_FLOOR, ENERGY_SHARE
 from .measure import MeasureError
 
@@ -57,14 +57,14 @@ class Pick:
     state: object            # characterise's hidden state
     rising: bool
     row: Creep
-    plan: characterise.Schedule = None
+    plan: schedule.Schedule = None
     load: float = None       # F on every output, as in the hidden run
 
 
 # which edges
 
 def floating_nets(cell, levels):
-    driven = characterise.driven_nodes(cell, levels)
+    driven = driven_nodes(cell, levels)
     return [net for net in cell.internal if net not in driven]
 
 
@@ -88,8 +88,8 @@ def corners(plan):
     gap = ramp / math.ceil(ramp / (PACE * plan.step))
     times = [0.0]
     k = 0
-    while characterise.LEAD + k * gap <= plan.stop:
-        times.append(characterise.LEAD + k * gap)
+    while schedule.LEAD + k * gap <= plan.stop:
+        times.append(schedule.LEAD + k * gap)
         k += 1
     pairs = [f"{time:.9g} 0" for time in times]
     return "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
@@ -97,10 +97,10 @@ def corners(plan):
 
 def creep_deck(cell, state, plan, load, hold, tag="creep", currents=()):
     """currents: input pins whose source currents are saved as well."""
-    fields = characterise._bench(cell, state.pin, state.side)
+    fields = bench(cell, state.pin, state.side)
     fields.update(slew=f"{plan.slew:.9g}", first="0" if plan.rising else f"{cell.corner.vdd:g}",
                   edge="rise" if plan.rising else "fall", corners=corners(plan),
-                  loads=characterise.quiet_loads(cell, load),
+                  loads=quiet_loads(cell, load),
                   step=f"{plan.step:.9g}", stop=f"{hold:.9g}", largest=f"{hold / SAMPLES:.9g}",
                   currents="".join(f" i(v{pin.lower()})" for pin in currents))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}_{fields['edge']}_{hold * 1e6:g}us"
@@ -152,7 +152,7 @@ def against_op(cell, pin, after, plot):
     """The input, output and internal node waveforms of a run, and the .op voltage each must reach."""
     ports = {p.lower() for p in cell.cdl.ports}
     nodes, targets = {}, {}
-    for vector in [f"v({pin.lower()})"] + [characterise.node_vector(net, ports) for net in
+    for vector in [f"v({pin.lower()})"] + [node_vector(net, ports) for net in
                                           [o.lower() for o in cell.outputs] + cell.internal]:
         name = vector[2:-1]
         if name not in after.voltages:
@@ -172,7 +172,7 @@ def read_run(cell, pick, ops, plot):
     t = plot["time"].real
     nodes, targets = against_op(cell, state.pin, after, plot)
 
-    fine_enough(t, characterise.LEAD, min(plan.stop, t[-1]), plan.step)
+    fine_enough(t, schedule.LEAD, min(plan.stop, t[-1]), plan.step)
     threshold = characterise.thresholds(cell.corner)["in_rise" if pick.rising else "in_fall"]
     middle = measure.crossing(t, nodes[state.pin.lower()], threshold * cell.corner.vdd, pick.rising, 0.0,
                               plan.stop)
@@ -188,7 +188,7 @@ def read_run(cell, pick, ops, plot):
 def _close_windows(session, cell, ops, chosen):
     """Window close and hidden power of each edge from the project's own hidden run, which is
     the library's deck, so its cache entry is shared with the build."""
-    quiet = characterise.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
+    quiet = schedule.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
     states = list(dict.fromkeys(pick.state for pick in chosen))
     jobs = [("hidden", cell, state, characterise.renderer(characterise.hidden_deck, cell, state, "hidden"), quiet)
             for state in states]
@@ -249,7 +249,7 @@ def _renderer(cell, pick, hold):
 
 def creep(corner_name, cell_names, jobs, build):
     corner = kit.corner(corner_name)
-    cells = [characterise.load_cell(name, corner) for name in cell_names]
+    cells = [load_cell(name, corner) for name in cell_names]
     session = characterise.Session(jobs, build, "creep ")
     data = {(cell.name, corner.name): characterise.new_data(cell) for cell in cells}
     ops_by_cell = session.leakage(cells, data)

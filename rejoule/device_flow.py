@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, devices, fits, floor, kit, leakage, playback, records, run, subthreshold
+from . import devices, fits, floor, kit, leakage, playback, records, run, subthreshold
+from .cell import load_cell
 from .checks import bench, unseen_leakage
 from .devices import DeviceError
 
@@ -232,7 +233,7 @@ def cell_leakage(models, vdd, library_path):
     rows = []
     for group in library.get_groups("cell"):
         cell_name = bench.text(group.args[0])
-        cell = characterise.load_cell(cell_name, corner)
+        cell = load_cell(cell_name, corner)
         cdl = kit.cdl_cell(cell_name)
         for levels, written in unseen_leakage.written_leakage(library, cell, library_path):
             row = CellState(cell_name, cell.when_state(levels), written)

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import characterise, kit, run
-from .characterise import MeasureError
+from .cell import CharacteriseError, load_cell
+from .measure import MeasureError
 from .tables import interpolate
 
 # signoff's bound between table points, and the unseen-energy bound
@@ -47,7 +48,7 @@ def probe(corner_name, cell_names, jobs, build):
     corner = kit.corner(corner_name)
     cells = []
     for name in cell_names:
-        cell = characterise.load_cell(name, corner)
+        cell = load_cell(name, corner)
         shipped = kit.cell_logic(corner, name).axes
         cell.slews, cell.loads = shipped
         cells.append(cell)
@@ -57,7 +58,7 @@ def probe(corner_name, cell_names, jobs, build):
     expected = session.pilots(cells, data)
     misses = [m for d in data.values() for m in d.misses]
     if misses:
-        raise characterise.CharacteriseError(f"probe cannot start: {misses}")
+        raise CharacteriseError(f"probe cannot start: {misses}")
 
     slew_positions = list(range(len(cells[0].slews)))
     load_positions = list(range(len(cells[0].loads)))
@@ -88,7 +89,7 @@ def probe(corner_name, cell_names, jobs, build):
                     measured[cell.name, state, position] = characterise.measure_arc_point(
                         cell, state, result, points, index, ops[cell.name, cell.corner.name])
                 except (MeasureError, run.RunError) as error:
-                    raise characterise.CharacteriseError(
+                    raise CharacteriseError(
                         f"probe point {cell.name} {characterise.arc_item(state)} at {slew * 1e9:g} ns, "
                         f"{load * 1e12:g} pF failed: {error}") from None
 

@@ -2,15 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import characterise, kit, logic, measure, probe, run
-from rejoule.characterise import CharacteriseError
+from rejoule import characterise, kit, logic, measure, probe, run, schedule
+from rejoule.cell import CharacteriseError, driven_nodes, insert, load_cell
 
 CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
 def a21oi():
-    return characterise.load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
+    return load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
 
 
 def test_cell_set_up(a21oi):
@@ -21,10 +21,10 @@ def test_cell_set_up(a21oi):
 
 def test_driven_nodes_leave_out_floating_and_weak_nets(a21oi):
     # A2 low opens the NMOS stack, so net1 floats between MN1 and MN2
-    assert characterise.driven_nodes(a21oi, {"A1": True, "A2": False, "B1": False}) == {"y": True, "net2": True}
+    assert driven_nodes(a21oi, {"A1": True, "A2": False, "B1": False}) == {"y": True, "net2": True}
     # both stack devices on pull Y and net1 low; net2 only sees Y through a PMOS, a weak low
-    assert characterise.driven_nodes(a21oi, {"A1": True, "A2": True, "B1": False}) == {"y": False, "net1": False}
-    assert characterise.driven_nodes(a21oi, {"A1": False, "A2": False, "B1": True}) == {"y": False, "net2": True}
+    assert driven_nodes(a21oi, {"A1": True, "A2": True, "B1": False}) == {"y": False, "net1": False}
+    assert driven_nodes(a21oi, {"A1": False, "A2": False, "B1": True}) == {"y": False, "net2": True}
 
 
 def test_truth_table_of_the_cdl_netlist(a21oi, tmp_path):
@@ -32,7 +32,7 @@ def test_truth_table_of_the_cdl_netlist(a21oi, tmp_path):
     ops = characterise.Session(2, tmp_path / "build").leakage([a21oi], data)
     assert len(ops[a21oi.name, a21oi.corner.name]) == 8
 
-    wrong = characterise.load_cell("sg13g2_a21oi_1", a21oi.corner)
+    wrong = load_cell("sg13g2_a21oi_1", a21oi.corner)
     wrong.functions = {"Y": logic.parse("!((A1+A2)*B1)")}
     with pytest.raises(CharacteriseError, match="disagrees with the Liberty function.*A1&A2&!B1: Y = 0.000 V, function gives 1.2 V"):
         characterise.check_truth(wrong, ops[a21oi.name, a21oi.corner.name])
@@ -40,43 +40,43 @@ def test_truth_table_of_the_cdl_netlist(a21oi, tmp_path):
 
 def test_axis_inserts():
     axis = [0.0186, 0.0966, 0.174]
-    assert characterise.insert(axis, []) == axis
-    assert characterise.insert(axis, [[1, 0.5]]) == [0.0186, 0.0576, 0.0966, 0.174]
-    assert characterise.insert(axis, [[2, 0.25], [1, 0.5]]) == [0.0186, 0.0576, 0.0966, 0.11595, 0.174]
+    assert insert(axis, []) == axis
+    assert insert(axis, [[1, 0.5]]) == [0.0186, 0.0576, 0.0966, 0.174]
+    assert insert(axis, [[2, 0.25], [1, 0.5]]) == [0.0186, 0.0576, 0.0966, 0.11595, 0.174]
 
 
 @pytest.mark.parametrize("entry", [[0, 0.5], [3, 0.5], [1, 0.0], [1, 1.0]])
 def test_axis_inserts_outside_an_interval_fail(entry):
     with pytest.raises(CharacteriseError, match="outside an axis"):
-        characterise.insert([0.0186, 0.0966, 0.174], [entry])
+        insert([0.0186, 0.0966, 0.174], [entry])
 
 
 def test_step_follows_the_faster_of_ramp_and_transition():
     # a fast ramp sets the step
-    assert characterise.schedule(18.6e-12, True, 1e-9).step == pytest.approx(18.6e-12 / 0.6 / 50, rel=1e-3)
+    assert schedule.schedule(18.6e-12, True, 1e-9).step == pytest.approx(18.6e-12 / 0.6 / 50, rel=1e-3)
     # a fast output sets it, on either edge
-    assert characterise.schedule(2.5e-9, True, 50e-12).step == pytest.approx(1e-12)
-    assert characterise.schedule(2.5e-9, False, 50e-12).step == pytest.approx(1e-12)
+    assert schedule.schedule(2.5e-9, True, 50e-12).step == pytest.approx(1e-12)
+    assert schedule.schedule(2.5e-9, False, 50e-12).step == pytest.approx(1e-12)
     # never above 20 ps
-    assert characterise.schedule(2.5e-9, True, 3e-9).step == pytest.approx(20e-12)
+    assert schedule.schedule(2.5e-9, True, 3e-9).step == pytest.approx(20e-12)
 
 
 def test_schedule_survives_six_digits():
-    plan = characterise.schedule(0.0966e-9, False, 0.123456789e-9)
+    plan = schedule.schedule(0.0966e-9, False, 0.123456789e-9)
     run.spice_numbers([plan.stop, plan.step])
     open_at, stop, hold = plan.window()
-    assert open_at < characterise.LEAD < stop and hold > characterise.HOLD_MIN
+    assert open_at < schedule.LEAD < stop and hold > schedule.HOLD_MIN
 
 
 def test_schedule_has_room_for_every_hold():
     # a node that settles as late as one hold allows still has room for every hold
     expected = 0.2e-9
-    plan = characterise.schedule(0.0966e-9, True, expected)
-    latest = (characterise.LEAD + 0.0966e-9 / 0.6 + characterise.SETTLE_SPAN * expected
-              + characterise.SETTLE_MARGIN - plan.hold - measure.STRETCH)
+    plan = schedule.schedule(0.0966e-9, True, expected)
+    latest = (schedule.LEAD + 0.0966e-9 / 0.6 + schedule.SETTLE_SPAN * expected
+              + schedule.SETTLE_MARGIN - plan.hold - measure.STRETCH)
     assert latest + measure.HOLDS * plan.hold + measure.STRETCH <= plan.stop * (1 + 1e-12)
-    quiet = characterise.quiet_schedule(0.0966e-9, False)
-    latest = characterise.LEAD + 0.0966e-9 / 0.6 + characterise.QUIET_SPAN - quiet.hold - measure.STRETCH
+    quiet = schedule.quiet_schedule(0.0966e-9, False)
+    latest = schedule.LEAD + 0.0966e-9 / 0.6 + schedule.QUIET_SPAN - quiet.hold - measure.STRETCH
     # the stop may equal the sum exactly, so a rounding error of the sum is let through
     assert latest + measure.HOLDS * quiet.hold + measure.STRETCH <= quiet.stop * (1 + 1e-12)
 
@@ -88,7 +88,7 @@ def test_probe_positions():
     assert probe.value(axis, 2.25) == pytest.approx(0.174 + 0.25 * (0.3294 - 0.174))
     assert probe.inserts([0, 0.5, 1, 2, 2.25, 3]) == [[1, 0.5], [3, 0.25]]
     # the probe's points and the built axes agree to the last digit
-    assert characterise.insert(axis, probe.inserts([0, 0.5, 1, 2, 2.25, 3])) == [
+    assert insert(axis, probe.inserts([0, 0.5, 1, 2, 2.25, 3])) == [
         probe.value(axis, p) for p in (0, 0.5, 1, 2, 2.25, 3)]
 
 
@@ -105,7 +105,7 @@ def abort_render(aborts_always):
 
 
 def abort_points(count):
-    return [(0.1e-9, 1e-15, characterise.Schedule(0.1e-9, True, 3e-9, 1e-12, gap=5e-12)) for _ in range(count)]
+    return [(0.1e-9, 1e-15, schedule.Schedule(0.1e-9, True, 3e-9, 1e-12, gap=5e-12)) for _ in range(count)]
 
 
 def test_aborted_point_is_repeated_with_a_smaller_step(tmp_path):

@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import characterise, creep, kit, measure
+from rejoule import characterise, creep, kit, measure, schedule
+from rejoule.cell import load_cell
 from rejoule.measure import MeasureError
 
 VDD = 1.2
@@ -13,7 +14,7 @@ NEAR = creep.NEAR
 
 @pytest.fixture(scope="module")
 def a21oi():
-    return characterise.load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
+    return load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
 
 
 # which edges
@@ -33,7 +34,7 @@ def test_picks_a21oi(a21oi):
 
 def test_picks_mux2_1():
     # every hidden edge of mux2_1 leaves a stack net of the deselected side or of the select floating
-    cell = characterise.load_cell("sg13g2_mux2_1", kit.corner("typ_1p20V_25C"))
+    cell = load_cell("sg13g2_mux2_1", kit.corner("typ_1p20V_25C"))
     found = [(p.row.pin, p.row.when, p.row.edge, p.row.floating) for p in creep.picks(cell)]
     assert found == [
         ("A0", "!A1&S", "rise", ["net4", "net1"]), ("A0", "!A1&S", "fall", ["net1"]),
@@ -47,7 +48,7 @@ def test_picks_mux2_1():
 
 @pytest.mark.parametrize("name", ["sg13g2_buf_8", "sg13g2_xor2_1"])
 def test_picks_none(name):
-    cell = characterise.load_cell(name, kit.corner("typ_1p20V_25C"))
+    cell = load_cell(name, kit.corner("typ_1p20V_25C"))
     assert creep.picks(cell) == []
 
 
@@ -113,11 +114,11 @@ def test_fine_enough_without_points_fails():
 
 
 def test_pacing_corners_hold_the_input_corners(a21oi):
-    plan = characterise.quiet_schedule(0.0186e-9, True)
+    plan = schedule.quiet_schedule(0.0186e-9, True)
     times = [float(x) for x in creep.corners(plan).replace("+", " ").split()[::2]]
     ramp = plan.slew / 0.6
-    assert times[0] == 0.0 and times[1] == pytest.approx(characterise.LEAD, rel=1e-9, abs=0)
-    assert min(abs(x - characterise.LEAD - ramp) for x in times) < 1e-18
+    assert times[0] == 0.0 and times[1] == pytest.approx(schedule.LEAD, rel=1e-9, abs=0)
+    assert min(abs(x - schedule.LEAD - ramp) for x in times) < 1e-18
     assert np.all(np.diff(times) > 0)
     assert max(np.diff(times[1:])) <= creep.PACE * plan.step and times[-1] <= plan.stop
 
@@ -252,9 +253,9 @@ def test_b1_rise_long_run_matches_the_hidden_run(a21oi, b1_rise):
     t, current = plot["time"].real, plot["i(vdd)"].real
     middle = measure.crossing(t, plot["v(b1)"].real, VDD / 2, True, 0.0, row.close)
     leakage = VDD * (ops[characterise.op_key({"A1": True, "A2": True, "B1": False})].current
-                     * (middle - characterise.LEAD / 2)
+                     * (middle - schedule.LEAD / 2)
                      + ops[characterise.op_key({"A1": True, "A2": True, "B1": True})].current * (row.close - middle))
-    window = measure.energy(t, current, VDD, characterise.LEAD / 2, row.close) - leakage
+    window = measure.energy(t, current, VDD, schedule.LEAD / 2, row.close) - leakage
     assert abs(window - row.written) < measure.FLAT
 
 

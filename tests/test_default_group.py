@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from rejoule import characterise, kit, liberty, tables
+from rejoule.cell import load_cell
 
 DECK = "second_b1_fall_a21oi_1.sp"
 CELL = "sg13g2_a21oi_1"
@@ -29,7 +30,7 @@ APART = 0.10
 @pytest.fixture(scope="module")
 def b1_groups(tmp_path_factory):
     """The B1 to Y groups of a characterisation cut down to the grid cell around the point."""
-    cell = characterise.load_cell(CELL, kit.corner("typ_1p20V_25C"))
+    cell = load_cell(CELL, kit.corner("typ_1p20V_25C"))
     for axis, value, neighbours in ((cell.slews, SLEW, SLEWS), (cell.loads, LOAD, LOADS)):
         assert set(neighbours) <= set(axis), f"{neighbours} are not all in the full axis {axis}"
         index = bisect.bisect_right(axis, value)

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from rejoule import arcs, characterise, kit
+from rejoule import arcs, kit
+from rejoule.cell import load_cell
 from rejoule.checks import invariants
 from rejoule.checks.invariants import InvariantError, load_check, rc_energy_check
 
@@ -61,7 +62,7 @@ def test_rc_check_rejects_bad_capacitance():
 # load invariant
 
 def test_load_invariant_buf_8(tmp_path):
-    cell = characterise.load_cell("sg13g2_buf_8", kit.corner("typ_1p20V_25C"))
+    cell = load_cell("sg13g2_buf_8", kit.corner("typ_1p20V_25C"))
     (state,) = arcs.arc_states(cell.inputs, "X", cell.functions["X"])
     rise_powers, supplies = invariants.arc_load_energies(cell, state, 0.0186e-9, [LOW, HIGH], 2, tmp_path / "build")
     numbers = (f"rise_power {rise_powers[LOW] * 1e15:.3f} and {rise_powers[HIGH] * 1e15:.3f} fJ, "

@@ -4,6 +4,7 @@ import pytest
 
 from rejoule import characterise, kit, liberty, run
 from rejoule.__main__ import main, write_cells
+from rejoule.cell import load_cell
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_a21oi_1"
@@ -24,7 +25,7 @@ def failing_pincap(monkeypatch, case, pin, when=None):
 
 
 def small_a21oi():
-    cell = characterise.load_cell(CELL, kit.corner(CORNER))
+    cell = load_cell(CELL, kit.corner(CORNER))
     cell.slews = cell.slews[:1]
     cell.loads = cell.loads[:2]
     return cell
@@ -72,7 +73,7 @@ def test_a_cell_never_characterised_fails_the_merge(tmp_path, capsys):
 def test_pin_capacitance_averages_only_complete_sides(monkeypatch, tmp_path):
     # xor2_1 A has no quiet side state, so it is averaged over both levels of B; one failed level
     # leaves the pin without a value rather than the mean of the other
-    cell = characterise.load_cell("sg13g2_xor2_1", kit.corner(CORNER))
+    cell = load_cell("sg13g2_xor2_1", kit.corner(CORNER))
     cell.slews = cell.slews[:1]
     cell.loads = cell.loads[:2]
     assert characterise._pincap_sides(cell, "A") == [(("B", False),), (("B", True),)]

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import arcs, characterise, kit, measure, run
+from rejoule import arcs, characterise, kit, measure, run, schedule
+from rejoule.cell import load_cell
 from rejoule.measure import BAND, FLAT, STRETCH, MeasureError, Window
 
 VDD = 1.2
@@ -276,7 +277,7 @@ SIDE = (("A1", True), ("A2", False))
 
 
 def a21oi_b1_run(build, fine_steps):
-    cell = characterise.load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
+    cell = load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
     cell.fine_steps = fine_steps
     leak, states = characterise.leak_deck(cell)
     (result,), _ = run.run_decks([leak], 2, build)
@@ -287,7 +288,7 @@ def a21oi_b1_run(build, fine_steps):
                  if state.pin == "B1" and state.side == SIDE)
     ends = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
     assert cell.slews[0] * 1e-9 == pytest.approx(SLEW) and ends[1] == pytest.approx(LOAD)
-    pilot_points = [(SLEW, load, characterise.pilot_schedule(SLEW, rising)) for load in ends for rising in (True, False)]
+    pilot_points = [(SLEW, load, schedule.pilot_schedule(SLEW, rising)) for load in ends for rising in (True, False)]
     (result,), _ = run.run_decks([characterise.arc_deck(cell, state, pilot_points, "pilot")], 2, build)
     expected = characterise.expected_transitions(cell, state, result, pilot_points, [SLEW], ends)
 

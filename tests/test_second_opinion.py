@@ -1,6 +1,7 @@
 import pytest
 
 from rejoule import characterise, kit
+from rejoule.cell import load_cell
 
 CELL = "sg13g2_a21oi_1"
 SIDE = (("A2", False), ("B1", False))
@@ -15,7 +16,7 @@ PINCAP_TOLERANCE = 0.02
 @pytest.fixture(scope="module")
 def rejoule_a21oi(tmp_path_factory):
     """rejoule's figures from a characterisation cut down to the hidden slew and the two smallest loads."""
-    cell = characterise.load_cell(CELL, kit.corner("typ_1p20V_25C"))
+    cell = load_cell(CELL, kit.corner("typ_1p20V_25C"))
     assert HIDDEN_SLEW in cell.slews and cell.loads[0] == 0.001
     cell.slews = [HIDDEN_SLEW]
     cell.loads = cell.loads[:2]
@@ -73,7 +74,7 @@ def test_pin_capacitance_second_opinion(rejoule_a21oi, deck_figures, tmp_path):
 @pytest.fixture(scope="module")
 def rejoule_xor2(tmp_path_factory):
     """rejoule's figures for sg13g2_xor2_1 from a characterisation cut down to one slew and two loads."""
-    cell = characterise.load_cell("sg13g2_xor2_1", kit.corner("typ_1p20V_25C"))
+    cell = load_cell("sg13g2_xor2_1", kit.corner("typ_1p20V_25C"))
     assert cell.loads[0] == 0.001
     cell.slews = cell.slews[:1]
     cell.loads = cell.loads[:2]

@@ -1,6 +1,7 @@
 import pytest
 
 from rejoule import characterise, kit
+from rejoule.cell import load_cell
 
 CELL = "sg13g2_a21oi_1"
 PIN = "B1"
@@ -20,7 +21,7 @@ SETTLED_BAND = 1e-3      # V from the .op that a node must reach before the fall
 @pytest.fixture(scope="module")
 def rejoule_b1(tmp_path_factory):
     """rejoule's hidden energies of B1 under A1&A2 at the fastest slew, from a cut-down run."""
-    cell = characterise.load_cell(CELL, kit.corner("typ_1p20V_25C"))
+    cell = load_cell(CELL, kit.corner("typ_1p20V_25C"))
     assert cell.slews[0] == SLEW and cell.loads[0] == 0.001
     cell.slews = [SLEW]
     cell.loads = cell.loads[:2]

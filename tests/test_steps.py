@@ -4,10 +4,12 @@ import dataclasses
 import numpy as np
 import pytest
 
-from rejoule import arcs, characterise, kit, measure, run
-from rejoule.characterise import LEAD, MAX_STEP, CellData
+from rejoule import arcs, characterise, kit, measure, run, schedule
+from rejoule.cell import load_cell
+from rejoule.characterise import CellData
 from rejoule.checks import steps
 from rejoule.checks.steps import StepError
+from rejoule.schedule import LEAD, MAX_STEP
 
 PS, FJ = 1e-12, 1e-15
 
@@ -16,18 +18,18 @@ PS, FJ = 1e-12, 1e-15
 
 def test_fine_step_cap():
     # a fiftieth of the faster of ramp and transition, up to 20 ps
-    assert characterise._fine_step(1.01 * 50 * MAX_STEP, 2e-9) == pytest.approx(MAX_STEP, rel=1e-12)
-    assert characterise._fine_step(0.99 * 50 * MAX_STEP, 2e-9) == pytest.approx(0.99 * MAX_STEP)
-    assert characterise._fine_step(2e-9, 0.99 * 50 * MAX_STEP) == pytest.approx(0.99 * MAX_STEP)
+    assert schedule._fine_step(1.01 * 50 * MAX_STEP, 2e-9) == pytest.approx(MAX_STEP, rel=1e-12)
+    assert schedule._fine_step(0.99 * 50 * MAX_STEP, 2e-9) == pytest.approx(0.99 * MAX_STEP)
+    assert schedule._fine_step(2e-9, 0.99 * 50 * MAX_STEP) == pytest.approx(0.99 * MAX_STEP)
 
 
 def test_fine_stretch_covers_ramp_delay_and_transitions():
     slew, expected, delay, here = 0.0966e-9, 20 * PS, 60 * PS, 45 * PS
-    plan = characterise.schedule(slew, True, expected, delay, here)
+    plan = schedule.schedule(slew, True, expected, delay, here)
     ramp = slew / 0.6
-    assert plan.fine >= LEAD + ramp + delay + characterise.FINE_SPAN * here
-    assert plan.step == characterise._fine_step(ramp, expected)
-    assert plan.gap == pytest.approx(characterise.PACE_SHARE * characterise._fine_step(ramp, here), rel=1e-3)
+    assert plan.fine >= LEAD + ramp + delay + schedule.FINE_SPAN * here
+    assert plan.step == schedule._fine_step(ramp, expected)
+    assert plan.gap == pytest.approx(schedule.PACE_SHARE * schedule._fine_step(ramp, here), rel=1e-3)
     cap, start, gap, count = plan.pacing()
     assert (cap, start, gap) == (MAX_STEP, LEAD, plan.gap) and start + 4 * gap * count >= plan.fine
     cap, start, _, count = plan.pacing(fine_steps=True)
@@ -42,7 +44,7 @@ SIDE = (("A1", False), ("A2", True))
 @pytest.fixture(scope="module")
 def a21oi(tmp_path_factory):
     build = tmp_path_factory.mktemp("steps")
-    cell = characterise.load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
+    cell = load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
     cell.slews, cell.loads = [cell.slews[0]], [cell.loads[0], cell.loads[4]]
     session = characterise.Session(2, build)
     data = {(cell.name, cell.corner.name): characterise.new_data(cell)}

@@ -5,6 +5,7 @@ import pytest
 
 from rejoule import characterise, kit, run
 from rejoule.__main__ import main
+from rejoule.cell import load_cell
 from rejoule.checks import bench, unseen_energy
 from rejoule.checks.bench import GateError
 
@@ -21,7 +22,7 @@ def signoff(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text(f"* {CORNER}\n.lib {models / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(characterise.load_cell(name, kit.corner(CORNER)).cdl.subckt() + "\n"
+    netlist.write_text("".join(load_cell(name, kit.corner(CORNER)).cdl.subckt() + "\n"
                                for name in ("sg13g2_a21oi_1", "sg13g2_buf_8")))
     environ = {"SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
                "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}

@@ -6,6 +6,7 @@ import pytest
 
 from rejoule import characterise, creep, kit, measure, run
 from rejoule.__main__ import main
+from rejoule.cell import load_cell
 from rejoule.checks import bench, unseen_leakage
 from rejoule.checks.bench import GateError
 from rejoule.measure import MeasureError
@@ -20,7 +21,7 @@ ALL_HIGH = {"A1": True, "A2": True, "B1": True}
 
 @pytest.fixture(scope="module")
 def a21oi():
-    return characterise.load_cell("sg13g2_a21oi_1", kit.corner(CORNER))
+    return load_cell("sg13g2_a21oi_1", kit.corner(CORNER))
 
 
 def signoff_variables(folder, cells):

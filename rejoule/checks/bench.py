@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .. import characterise, devices, kit, liberty
+from .. import devices, kit, liberty
+from ..cell import load_cell
 from ..tables import TableError, interpolate
 
 # the project's bounds: the larger of a share of the direct value and a floor
@@ -84,7 +85,7 @@ def device_environment(environ=None):
 
 def bench_cell(name, signoff):
     """A cell that simulates with signoff's models and netlist rather than the project's."""
-    cell = characterise.load_cell(name, signoff.corner)
+    cell = load_cell(name, signoff.corner)
     return dataclasses.replace(cell, models=f".include {signoff.header}", netlist=f".include {signoff.netlist}")
 
 

@@ -3,8 +3,8 @@ import math
 from dataclasses import dataclass
 
 from .. import characterise, measure, run
-from ..characterise import MAX_STEP, STEP_SHARE, _round_down, _round_up
 from ..measure import MeasureError
+from ..schedule import MAX_STEP, STEP_SHARE, round_down, round_up
 
 # rc invariant
 RESISTANCES = (10.0, 100.0, 1e3, 10e3, 100e3, 1e6)
@@ -57,11 +57,11 @@ def rc_points():
     for resistance in RESISTANCES:
         tau = resistance * RC_CAP
         edge = tau
-        step = _round_down(min(MAX_STEP, min(tau, edge) / STEP_SHARE))
+        step = round_down(min(MAX_STEP, min(tau, edge) / STEP_SHARE))
         phase = 2 * edge + PHASE_SPAN * tau + 2 * measure.STRETCH
-        lead = _round_up(LEAD_SPAN * tau)
-        start = _round_up(lead + phase)
-        stop = _round_up(start + phase)
+        lead = round_up(LEAD_SPAN * tau)
+        start = round_up(lead + phase)
+        stop = round_up(start + phase)
         points.append(RcPoint(resistance, edge, lead, start, stop, step, HOLD_SPAN * tau))
     return points
 

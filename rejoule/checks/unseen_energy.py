@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .. import arcs, characterise, run
+from .. import arcs, characterise, run, schedule
 from ..measure import MeasureError
 from . import bench
 from .bench import ENERGY_FLOOR, ENERGY_SHARE, GateError
@@ -119,7 +119,7 @@ def _direct_hidden(session, cells, ops, groups):
         if isinstance(group.states[0], arcs.HiddenState):
             cell = cells[group.cell]
             (state,) = group.states
-            points = characterise.quiet_points([slew * 1e-9 for slew, _ in group.points], cell.loads[0] * 1e-12)
+            points = schedule.quiet_points([slew * 1e-9 for slew, _ in group.points], cell.loads[0] * 1e-12)
             jobs.append((group, state, points, characterise.renderer(characterise.hidden_deck, cell, state, "unseen")))
     results = characterise.run_edges(session, [("hidden", cells[group.cell], state, render, points)
                                                for group, state, points, render in jobs],

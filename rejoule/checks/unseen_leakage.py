@@ -1,8 +1,8 @@
 import math
 from dataclasses import dataclass
 
-from .. import arcs, characterise, creep, kit, logic, measure, run
-from ..characterise import CharacteriseError
+from .. import arcs, characterise, creep, kit, logic, measure, run, schedule
+from ..cell import Cell, CharacteriseError
 from ..measure import MeasureError
 from . import bench
 from .bench import GateError
@@ -13,11 +13,11 @@ LATE = 0.1      # share of a run, at its end, over which the mean power is taken
 @dataclass
 class Reach:
     """One history of a full input state: pin starts at the other level and switches into it."""
-    cell: characterise.Cell
+    cell: Cell
     levels: dict
     pin: str
     written: float                  # W, the library's leakage_power of the state
-    plan: characterise.Schedule = None
+    plan: schedule.Schedule = None
     load: float = math.nan          # F on every output
     direct: float = math.nan        # W over the run's last tenth
     settle: float = math.nan        # s from the input's midpoint
@@ -90,7 +90,7 @@ def histories(cell, written):
     """Every history of every written state, each at the cell's smallest slew and load."""
     slew = cell.slews[0] * 1e-9
     load = cell.loads[0] * 1e-12
-    return [Reach(cell, levels, pin, value, characterise.quiet_schedule(slew, levels[pin]), load)
+    return [Reach(cell, levels, pin, value, schedule.quiet_schedule(slew, levels[pin]), load)
             for levels, value in written for pin in cell.inputs]
 
 
