@@ -1,6 +1,5 @@
 import dataclasses
 import json
-import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -8,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs, logic, measure, run
-from .cell import GRID, CharacteriseError, bench, driven_nodes, node_vector, quiet_loads
+from .cell import GRID, CharacteriseError, bench, quiet_loads
+from .edges import edge_pair, measure_edge, thresholds
 from .measure import MeasureError
 from .schedule import LEAD, pilot_schedule, point_lists, quiet_points, round_down, round_up, schedule
+from .states import check_truth, leak_deck, read_leakage
 from .tables import interpolate
 
 
@@ -49,145 +50,7 @@ def pincap_deck(cell, what, points, tag="pincap"):
     return run.Deck(name, run.render("pincap.sp", **fields), [p[2].stop for p in points])
 
 
-def leak_deck(cell):
-    states = arcs.input_states(cell.inputs)
-    vdd = cell.corner.vdd
-    fields = bench(cell, cell.inputs[0], ())
-    params = " ".join(f"lvl_{p.lower()}=0" for p in cell.inputs)
-    sources = "\n".join(f"v{p.lower()} {p.lower()} 0 {{lvl_{p.lower()}}}" for p in cell.inputs)
-    vectors = "\n".join(
-        f"compose levels_{p.lower()} values "
-        + run.spice_numbers(vdd if dict(s)[p] else 0.0 for s in states) for p in cell.inputs)
-    alters = "\n".join(f"  let level = levels_{p.lower()}[k]\n  alterparam lvl_{p.lower()} = $&level"
-                       for p in cell.inputs)
-    fields.update(level_params=params, input_sources=sources, level_vectors=vectors,
-                  level_alters=alters, states=len(states))
-    name = f"{cell.corner.name}/{cell.name}/leak"
-    return run.Deck(name, run.render("leak.sp", **fields), [None] * len(states)), states
-
-
 # measurement
-
-@dataclass
-class OpState:
-    levels: dict
-    current: float          # A delivered by VDD
-    power: float            # W delivered by VDD and by the inputs held high
-    voltages: dict
-
-
-def read_leakage(cell, result, states):
-    """The .op of every input state.
-
-    Leakage power counts the inputs' sources too, because gate tunnelling current drawn from a high
-    input is dissipated in this cell (most of a21oi_1's leakage with every input high).
-    """
-    ops = {}
-    for point, side in enumerate(states):
-        levels = dict(side)
-        plot = result.plot(point)
-        voltages = {name[2:-1]: float(plot[name].real[0]) for name in plot.names if name.startswith("v(")}
-        current = float(measure.delivered(plot["i(vdd)"].real)[0])
-        power = voltages["vdd"] * current
-        for pin in cell.inputs:
-            power += voltages[pin.lower()] * float(measure.delivered(plot[f"i(v{pin.lower()})"].real)[0])
-        ops[op_key(levels)] = OpState(levels, current, power, voltages)
-    return ops
-
-
-def check_truth(cell, ops):
-    """Each output of the DC run within 10% of the rail that the Liberty function gives."""
-    vdd = cell.corner.vdd
-    wrong = []
-    for op in ops.values():
-        for output, function in cell.functions.items():
-            expected = vdd if function.evaluate(op.levels) else 0.0
-            got = op.voltages.get(output.lower())
-            if got is None:
-                raise CharacteriseError(f"{cell.name}: the DC run saved no voltage for {output}")
-            if abs(got - expected) > 0.1 * vdd:
-                wrong.append(f"{cell.when_state(op.levels)}: {output} = {got:.3f} V, function gives {expected:g} V")
-    if wrong:
-        raise CharacteriseError(f"{cell.name} at {cell.corner.name}: the CDL netlist disagrees with "
-                                f"the Liberty function in the DC truth table: " + "; ".join(wrong))
-
-
-def op_key(levels):
-    return tuple(sorted(levels.items()))
-
-
-def thresholds(corner):
-    h = corner.header
-    number = lambda name: float(h[name]) / 100.0
-    return {
-        "in_rise": number("input_threshold_pct_rise"), "in_fall": number("input_threshold_pct_fall"),
-        "out_rise": number("output_threshold_pct_rise"), "out_fall": number("output_threshold_pct_fall"),
-        "lower_rise": number("slew_lower_threshold_pct_rise"), "upper_rise": number("slew_upper_threshold_pct_rise"),
-        "lower_fall": number("slew_lower_threshold_pct_fall"), "upper_fall": number("slew_upper_threshold_pct_fall"),
-        "derate": float(h["slew_derate_from_library"]),
-    }
-
-
-@dataclass
-class Edge:
-    delay: float = math.nan
-    transition: float = math.nan
-    window: measure.Window = None
-
-
-def measure_edge(cell, plot, pin, output, side, rising, bounds, ops):
-    """Delay, transition and energy window of one input edge of one point."""
-    vdd = cell.corner.vdd
-    th = thresholds(cell.corner)
-    ports = {p.lower() for p in cell.cdl.ports}
-    t = plot["time"].real
-    vin = plot[f"v({pin.lower()})"].real
-    start, stop, hold = bounds
-    before = dict(side)
-    before[pin] = not rising
-    after = dict(side)
-    after[pin] = rising
-
-    middle = measure.crossing(t, vin, (th["in_rise"] if rising else th["in_fall"]) * vdd, rising, start, stop)
-    targets, nodes = {}, {}
-    for name, level in driven_nodes(cell, after).items():
-        vector = node_vector(name, ports)
-        if vector in plot.names:
-            nodes[name] = plot[vector].real
-            targets[name] = vdd if level else 0.0
-    nodes[pin.lower()] = vin
-    targets[pin.lower()] = vdd if rising else 0.0
-    window = measure.edge_window(t, nodes, targets, plot["i(vdd)"].real, vdd, start, middle, stop, hold,
-                                 ops[op_key(before)].current, ops[op_key(after)].current)
-    edge = Edge(window=window)
-    if output is not None:
-        out_rising = cell.functions[output].evaluate(after)
-        if out_rising == cell.functions[output].evaluate(before):
-            raise MeasureError(f"{output} does not switch on this edge")
-        vout = plot[f"v({output.lower()})"].real
-        in_pct = th["in_rise"] if rising else th["in_fall"]
-        out_pct = th["out_rise"] if out_rising else th["out_fall"]
-        edge.delay = measure.delay(t, vin, vout, vdd, rising, out_rising, start, stop, in_pct, out_pct)
-        if out_rising:
-            edge.transition = measure.transition(t, vout, vdd, True, start, stop, th["lower_rise"],
-                                                 th["upper_rise"], th["derate"])
-        else:
-            edge.transition = measure.transition(t, vout, vdd, False, start, stop, th["lower_fall"],
-                                                 th["upper_fall"], th["derate"])
-    return edge
-
-
-def edge_pair(result, points, index):
-    """(plot, Schedule) of the rising and of the falling input edge of grid point index."""
-    pair = []
-    for position, rising in ((2 * index, True), (2 * index + 1, False)):
-        plan = points[position][2]
-        if plan.rising != rising:
-            raise CharacteriseError(f"{result.deck.name}: point {position} is not the "
-                                    f"{'rising' if rising else 'falling'} edge of grid point {index}")
-        pair.append((result.plot(position), plan))
-    return pair
-
 
 @dataclass
 class Expected:

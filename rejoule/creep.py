@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import characterise, kit, measure, run, schedule
+from . import characterise, edges, kit, measure, run, schedule, states
 from .cell import CharacteriseError, bench, driven_nodes, load_cell, node_vector, quiet_loads
 from .checks.bench import ENERGY_FLOOR, ENERGY_SHARE
 from .measure import MeasureError
@@ -168,12 +168,12 @@ def read_run(cell, pick, ops, plot):
     """((settling time, creep energy), {}) of a long run, or (None, each late node's offset at
     the end) while a node is still off its .op."""
     state, plan, row = pick.state, pick.plan, pick.row
-    after = ops[characterise.op_key({**dict(state.side), state.pin: pick.rising})]
+    after = ops[states.op_key({**dict(state.side), state.pin: pick.rising})]
     t = plot["time"].real
     nodes, targets = against_op(cell, state.pin, after, plot)
 
     fine_enough(t, schedule.LEAD, min(plan.stop, t[-1]), plan.step)
-    threshold = characterise.thresholds(cell.corner)["in_rise" if pick.rising else "in_fall"]
+    threshold = edges.thresholds(cell.corner)["in_rise" if pick.rising else "in_fall"]
     middle = measure.crossing(t, nodes[state.pin.lower()], threshold * cell.corner.vdd, pick.rising, 0.0,
                               plan.stop)
     after_edge = t >= middle
@@ -189,16 +189,16 @@ def _close_windows(session, cell, ops, chosen):
     """Window close and hidden power of each edge from the project's own hidden run, which is
     the library's deck, so its cache entry is shared with the build."""
     quiet = schedule.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
-    states = list(dict.fromkeys(pick.state for pick in chosen))
+    hidden_states = list(dict.fromkeys(pick.state for pick in chosen))
     jobs = [("hidden", cell, state, characterise.renderer(characterise.hidden_deck, cell, state, "hidden"), quiet)
-            for state in states]
+            for state in hidden_states]
     results = characterise.run_edges(session, jobs, {(cell.name, cell.corner.name): ops}, "hidden")
     for pick in chosen:
-        result = results[states.index(pick.state)]
+        result = results[hidden_states.index(pick.state)]
         try:
-            plot, plan = characterise.edge_pair(result, quiet, 0)[0 if pick.rising else 1]
-            edge = characterise.measure_edge(cell, plot, pick.state.pin, None, pick.state.side, pick.rising,
-                                             plan.window(), ops)
+            plot, plan = edges.edge_pair(result, quiet, 0)[0 if pick.rising else 1]
+            edge = edges.measure_edge(cell, plot, pick.state.pin, None, pick.state.side, pick.rising,
+                                      plan.window(), ops)
         except (MeasureError, run.RunError, CharacteriseError) as error:
             pick.row.failure = f"hidden run: {error}"
             continue

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import characterise, kit, logic, measure, probe, run, schedule
+from rejoule import characterise, kit, logic, measure, probe, run, schedule, states
 from rejoule.cell import CharacteriseError, driven_nodes, insert, load_cell
 
 CASES = Path(__file__).parent / "cases"
@@ -35,7 +35,7 @@ def test_truth_table_of_the_cdl_netlist(a21oi, tmp_path):
     wrong = load_cell("sg13g2_a21oi_1", a21oi.corner)
     wrong.functions = {"Y": logic.parse("!((A1+A2)*B1)")}
     with pytest.raises(CharacteriseError, match="disagrees with the Liberty function.*A1&A2&!B1: Y = 0.000 V, function gives 1.2 V"):
-        characterise.check_truth(wrong, ops[a21oi.name, a21oi.corner.name])
+        states.check_truth(wrong, ops[a21oi.name, a21oi.corner.name])
 
 
 def test_axis_inserts():
@@ -127,8 +127,8 @@ def test_point_whose_repeat_aborts_stays_failed(tmp_path):
 def test_leakage_counts_the_high_inputs(a21oi, tmp_path):
     data = {(a21oi.name, a21oi.corner.name): characterise.new_data(a21oi)}
     ops = characterise.Session(2, tmp_path / "build").leakage([a21oi], data)[a21oi.name, a21oi.corner.name]
-    every_high = ops[characterise.op_key({"A1": True, "A2": True, "B1": True})]
-    every_low = ops[characterise.op_key({"A1": False, "A2": False, "B1": False})]
+    every_high = ops[states.op_key({"A1": True, "A2": True, "B1": True})]
+    every_low = ops[states.op_key({"A1": False, "A2": False, "B1": False})]
     # gate current from the three high inputs is most of this state's leakage
     assert every_high.power > 3 * 1.2 * every_high.current
     # low inputs deliver no power, so VDD's current alone gives it

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import characterise, creep, kit, measure, schedule
+from rejoule import characterise, creep, kit, measure, schedule, states
 from rejoule.cell import load_cell
 from rejoule.measure import MeasureError
 
@@ -231,7 +231,7 @@ def test_b1_rise_creep_energy(b1_rise):
 
     plot = row.result.plot(0)
     t = plot["time"].real
-    leak = b1_rise["ops"][characterise.op_key({"A1": True, "A2": True, "B1": True})].current
+    leak = b1_rise["ops"][states.op_key({"A1": True, "A2": True, "B1": True})].current
     excess = measure.delivered(plot["i(vdd)"].real) - leak
 
     # by hand: the excess current read at a few times per decade, joined by straight lines
@@ -252,9 +252,9 @@ def test_b1_rise_long_run_matches_the_hidden_run(a21oi, b1_rise):
     plot = row.result.plot(0)
     t, current = plot["time"].real, plot["i(vdd)"].real
     middle = measure.crossing(t, plot["v(b1)"].real, VDD / 2, True, 0.0, row.close)
-    leakage = VDD * (ops[characterise.op_key({"A1": True, "A2": True, "B1": False})].current
+    leakage = VDD * (ops[states.op_key({"A1": True, "A2": True, "B1": False})].current
                      * (middle - schedule.LEAD / 2)
-                     + ops[characterise.op_key({"A1": True, "A2": True, "B1": True})].current * (row.close - middle))
+                     + ops[states.op_key({"A1": True, "A2": True, "B1": True})].current * (row.close - middle))
     window = measure.energy(t, current, VDD, schedule.LEAD / 2, row.close) - leakage
     assert abs(window - row.written) < measure.FLAT
 

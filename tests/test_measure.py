@@ -5,7 +5,9 @@ import pytest
 
 from rejoule import arcs, characterise, kit, measure, run, schedule
 from rejoule.cell import load_cell
+from rejoule.edges import edge_pair, measure_edge
 from rejoule.measure import BAND, FLAT, STRETCH, MeasureError, Window
+from rejoule.states import leak_deck, op_key, read_leakage
 
 VDD = 1.2
 NS = 1e-9
@@ -279,9 +281,9 @@ SIDE = (("A1", True), ("A2", False))
 def a21oi_b1_run(build, fine_steps):
     cell = load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
     cell.fine_steps = fine_steps
-    leak, states = characterise.leak_deck(cell)
+    leak, states = leak_deck(cell)
     (result,), _ = run.run_decks([leak], 2, build)
-    ops = characterise.read_leakage(cell, result, states)
+    ops = read_leakage(cell, result, states)
 
     # pilot at the fastest slew and both ends of the load axis
     state = next(state for state in arcs.arc_states(cell.inputs, "Y", cell.functions["Y"])
@@ -296,9 +298,9 @@ def a21oi_b1_run(build, fine_steps):
     (result,), _ = run.run_decks([characterise.arc_deck(cell, state, points, "arc")], 2, build)
 
     edges = {}
-    for plot, plan in characterise.edge_pair(result, points, 1):
-        edge = characterise.measure_edge(cell, plot, "B1", "Y", SIDE, plan.rising, plan.window(), ops)
-        leak_after = ops[characterise.op_key({**dict(SIDE), "B1": plan.rising})].current
+    for plot, plan in edge_pair(result, points, 1):
+        edge = measure_edge(cell, plot, "B1", "Y", SIDE, plan.rising, plan.window(), ops)
+        leak_after = ops[op_key({**dict(SIDE), "B1": plan.rising})].current
         edges["falling" if plan.rising else "rising"] = (edge, leak_after, plot, plan)
     return {"cell": cell, "state": state, "points": points, "edges": edges}
 

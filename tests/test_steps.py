@@ -4,7 +4,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from rejoule import arcs, characterise, kit, measure, run, schedule
+from rejoule import arcs, characterise, edges, kit, measure, run, schedule
 from rejoule.cell import load_cell
 from rejoule.characterise import CellData
 from rejoule.checks import steps
@@ -89,7 +89,7 @@ def test_point_whose_window_outlasts_its_estimate(a21oi):
     short = characterise.measure_arc_point(cell, state, cut, cut_points, 0, ops)
     first = {position: cut.plot(position) for position in range(2)}
     for position, (_, _, plan) in enumerate(cut_points):
-        edge = characterise.measure_edge(cell, first[position], "B1", "Y", state.side, plan.rising, plan.window(), ops)
+        edge = edges.measure_edge(cell, first[position], "B1", "Y", state.side, plan.rising, plan.window(), ops)
         assert edge.window.settle > plan.fine
 
     characterise.lengthen(a21oi["session"], [job], [cut], {key: ops})

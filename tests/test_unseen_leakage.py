@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import characterise, creep, kit, measure, run
+from rejoule import characterise, creep, kit, measure, run, states
 from rejoule.__main__ import main
 from rejoule.cell import load_cell
 from rejoule.checks import bench, unseen_leakage
@@ -184,7 +184,7 @@ def b1_rise(tmp_path_factory):
 
 
 def state_op(b1_rise):
-    return b1_rise["ops"]["sg13g2_a21oi_1", CORNER][characterise.op_key(ALL_HIGH)]
+    return b1_rise["ops"]["sg13g2_a21oi_1", CORNER][states.op_key(ALL_HIGH)]
 
 
 def fresh(b1_rise):

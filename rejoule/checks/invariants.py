@@ -2,7 +2,7 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from .. import characterise, measure, run
+from .. import characterise, edges, measure, run
 from ..measure import MeasureError
 from ..schedule import MAX_STEP, STEP_SHARE, round_down, round_up
 
@@ -150,9 +150,9 @@ def arc_load_energies(cell, state, slew, loads, jobs, build):
     supplies = {}
     for index, load in enumerate(loads):
         try:
-            plot, plan = characterise.edge_pair(result, points, index)[0 if rising_input else 1]
-            edge = characterise.measure_edge(cell, plot, state.pin, state.output, state.side,
-                                             rising_input, plan.window(), ops)
+            plot, plan = edges.edge_pair(result, points, index)[0 if rising_input else 1]
+            edge = edges.measure_edge(cell, plot, state.pin, state.output, state.side,
+                                      rising_input, plan.window(), ops)
         except (MeasureError, run.RunError) as error:
             raise InvariantError(f"{item} at {load * 1e12:g} pF: {error}") from error
         supplies[load] = edge.window.net

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .. import arcs, characterise, run, schedule
+from .. import arcs, characterise, edges, run, schedule
 from ..measure import MeasureError
 from . import bench
 from .bench import ENERGY_FLOOR, ENERGY_SHARE, GateError
@@ -131,9 +131,9 @@ def _direct_hidden(session, cells, ops, groups):
         for index, point in enumerate(group.points):
             values = {}
             try:
-                for plot, plan in characterise.edge_pair(result, points, index):
-                    edge = characterise.measure_edge(cell, plot, state.pin, None, state.side, plan.rising,
-                                                     plan.window(), ops[group.cell])
+                for plot, plan in edges.edge_pair(result, points, index):
+                    edge = edges.measure_edge(cell, plot, state.pin, None, state.side, plan.rising,
+                                              plan.window(), ops[group.cell])
                     values["rise_power" if plan.rising else "fall_power"] = edge.window.net
             except (MeasureError, run.RunError) as error:
                 raise GateError(f"{group.cell} {group.label} at {point[0]:g} ns: {error}") from None

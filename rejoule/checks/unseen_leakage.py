@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from .. import arcs, characterise, creep, kit, logic, measure, run, schedule
+from .. import arcs, characterise, creep, edges, kit, logic, measure, run, schedule, states
 from ..cell import Cell, CharacteriseError
 from ..measure import MeasureError
 from . import bench
@@ -75,12 +75,12 @@ def written_leakage(library, cell, path):
             raise GateError(f"{where}: value {value!r} is not a number") from None
         if not math.isfinite(number):
             raise GateError(f"{where}: value {value!r} is not finite")
-        key = characterise.op_key(levels)
+        key = states.op_key(levels)
         if key in found:
             raise GateError(f"{where} is written twice")
         found[key] = (levels, number * scale)
     missing = [cell.when_state(dict(side)) for side in arcs.input_states(cell.inputs)
-               if characterise.op_key(dict(side)) not in found]
+               if states.op_key(dict(side)) not in found]
     if missing:
         raise GateError(f"{path}: {cell.name} has no leakage_power when {', '.join(missing)}")
     return list(found.values())
@@ -136,7 +136,7 @@ def read_hold(reach, after, plot):
             raise MeasureError(f"the run saved no {vector}")
         power += after.voltages[node] * measure.charge(t, plot[vector].real, start, end) / (end - start)
 
-    threshold = characterise.thresholds(cell.corner)["in_rise" if rising else "in_fall"]
+    threshold = edges.thresholds(cell.corner)["in_rise" if rising else "in_fall"]
     middle = measure.crossing(t, nodes[reach.pin.lower()], threshold * vdd, rising, 0.0, reach.plan.stop)
     after_edge = t >= middle
     settle = creep.settle_time(t[after_edge], {name: wave[after_edge] for name, wave in nodes.items()}, targets)
@@ -155,7 +155,7 @@ def run_histories(session, ops, reaches):
             break
         still = []
         for reach, result in zip(pending, run_holds(session, pending, hold)):
-            after = ops[reach.cell.name, reach.cell.corner.name][characterise.op_key(reach.levels)]
+            after = ops[reach.cell.name, reach.cell.corner.name][states.op_key(reach.levels)]
             try:
                 found = read_hold(reach, after, result.plot(0))
             except (MeasureError, run.RunError) as error:
@@ -186,13 +186,13 @@ def line(figure, reach):
 
 def summary(reaches):
     """The worst ratio, and a line for each state's worst history followed by the worst state."""
-    states = {}
+    by_state = {}
     for reach in reaches:
         if not math.isfinite(reach.direct):
             raise GateError(f"{reach.name}: no direct power ({reach.failure or 'not run'})")
         figure = ratio(reach.written, reach.direct, reach.cell.corner.vdd)
-        states.setdefault((reach.cell.name, reach.when), []).append((figure, reach))
-    rows = [bench.worst(found) for found in states.values()]
+        by_state.setdefault((reach.cell.name, reach.when), []).append((figure, reach))
+    rows = [bench.worst(found) for found in by_state.values()]
     figure, reach = bench.worst(rows)
     slowest = max(reaches, key=lambda reach: reach.settle)
     slowest_figure = ratio(slowest.written, slowest.direct, slowest.cell.corner.vdd)
