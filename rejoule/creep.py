@@ -5,10 +5,11 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import characterise, edges, kit, measure, run, schedule, states
+from . import characterise, edges, hidden, kit, measure, run, schedule, states
 from .cell import CharacteriseError, bench, driven_nodes, load_cell, node_vector, quiet_loads
 from .checks.bench import ENERGY_FLOOR, ENERGY_SHARE
 from .measure import MeasureError
+from .session import Session, renderer, run_edges
 
 HOLDS = (10e-6, 100e-6, 1e-3)   # s, the long runs of an edge, tried in turn until it settles
 NEAR = 1e-3                     # V from the final state's .op within which a node has settled
@@ -54,7 +55,7 @@ class Creep:
 
 @dataclass
 class Pick:
-    state: object            # characterise's hidden state
+    state: object            # one of hidden.states(cell)
     rising: bool
     row: Creep
     plan: schedule.Schedule = None
@@ -71,7 +72,7 @@ def floating_nets(cell, levels):
 def picks(cell):
     """Every edge of a hidden state after which an internal net floats."""
     found = []
-    for state in characterise._hidden(cell):
+    for state in hidden.states(cell):
         for rising in (True, False):
             nets = floating_nets(cell, {**dict(state.side), state.pin: rising})
             if nets:
@@ -190,9 +191,9 @@ def _close_windows(session, cell, ops, chosen):
     the library's deck, so its cache entry is shared with the build."""
     quiet = schedule.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
     hidden_states = list(dict.fromkeys(pick.state for pick in chosen))
-    jobs = [("hidden", cell, state, characterise.renderer(characterise.hidden_deck, cell, state, "hidden"), quiet)
+    jobs = [("hidden", cell, state, renderer(hidden.hidden_deck, cell, state, "hidden"), quiet)
             for state in hidden_states]
-    results = characterise.run_edges(session, jobs, {(cell.name, cell.corner.name): ops}, "hidden")
+    results = run_edges(session, jobs, {(cell.name, cell.corner.name): ops}, "hidden")
     for pick in chosen:
         result = results[hidden_states.index(pick.state)]
         try:
@@ -250,9 +251,9 @@ def _renderer(cell, pick, hold):
 def creep(corner_name, cell_names, jobs, build):
     corner = kit.corner(corner_name)
     cells = [load_cell(name, corner) for name in cell_names]
-    session = characterise.Session(jobs, build, "creep ")
+    session = Session(jobs, build, "creep ")
     data = {(cell.name, corner.name): characterise.new_data(cell) for cell in cells}
-    ops_by_cell = session.leakage(cells, data)
+    ops_by_cell = states.leakage(session, cells, data)
     rows = {}
     for cell in cells:
         chosen = picks(cell)

@@ -4,9 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import characterise, kit, run
+from . import characterise, kit, run, states, timing
 from .cell import CharacteriseError, load_cell
 from .measure import MeasureError
+from .session import Session, renderer, run_edges
 from .tables import interpolate
 
 # signoff's bound between table points, and the unseen-energy bound
@@ -52,10 +53,10 @@ def probe(corner_name, cell_names, jobs, build):
         shipped = kit.cell_logic(corner, name).axes
         cell.slews, cell.loads = shipped
         cells.append(cell)
-    session = characterise.Session(jobs, build, "probe ")
+    session = Session(jobs, build, "probe ")
     data = {(c.name, c.corner.name): characterise.new_data(c) for c in cells}
-    ops = session.leakage(cells, data)
-    expected = session.pilots(cells, data)
+    ops = states.leakage(session, cells, data)
+    expected = timing.pilots(session, cells, data)
     misses = [m for d in data.values() for m in d.misses]
     if misses:
         raise CharacteriseError(f"probe cannot start: {misses}")
@@ -76,21 +77,21 @@ def probe(corner_name, cell_names, jobs, build):
             if not missing:
                 continue
             grid = [(value(cell.slews, s), value(cell.loads, l)) for s, l in missing]
-            points = characterise.arc_points(cell, state, function, grid)
-            render = characterise.renderer(characterise.arc_deck, cell, state, f"probe{number}")
+            points = timing.arc_points(cell, state, function, grid)
+            render = renderer(timing.arc_deck, cell, state, f"probe{number}")
             jobs_list.append((cell, state, missing, points, render))
-        results = characterise.run_edges(session, [("arc", cell, state, render, points)
-                                                   for cell, state, _, points, render in jobs_list],
-                                         ops, f"round {number}")
+        results = run_edges(session, [("arc", cell, state, render, points)
+                                      for cell, state, _, points, render in jobs_list],
+                            ops, f"round {number}")
         for (cell, state, missing, points, _), result in zip(jobs_list, results):
             for index, position in enumerate(missing):
                 slew, load, _ = points[2 * index]
                 try:
-                    measured[cell.name, state, position] = characterise.measure_arc_point(
+                    measured[cell.name, state, position] = timing.measure_arc_point(
                         cell, state, result, points, index, ops[cell.name, cell.corner.name])
                 except (MeasureError, run.RunError) as error:
                     raise CharacteriseError(
-                        f"probe point {cell.name} {characterise.arc_item(state)} at {slew * 1e9:g} ns, "
+                        f"probe point {cell.name} {timing.arc_item(state)} at {slew * 1e9:g} ns, "
                         f"{load * 1e12:g} pF failed: {error}") from None
 
         slew_worst, load_worst, centre_worst = _judge(cells, expected, measured, slew_positions, load_positions)
@@ -127,7 +128,7 @@ def _judge(cells, expected, measured, slew_positions, load_positions):
                 slew, load = value(cell.slews, s), value(cell.loads, l)
                 guess = interpolate(grid, slews, slew, loads, load)
                 ratio = abs(guess - simulated) / max(share * abs(simulated), floor)
-                return Miss(ratio, name, characterise.arc_item(state), table, slew, load, simulated, guess)
+                return Miss(ratio, name, timing.arc_item(state), table, slew, load, simulated, guess)
 
             for s in _midpoints(slew_positions):
                 for l in load_positions:

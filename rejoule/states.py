@@ -70,3 +70,23 @@ def check_truth(cell, ops):
 def op_key(levels):
     return tuple(sorted(levels.items()))
 
+
+# the run
+
+def leakage(session, cells, data):
+    """DC runs of every input state: leakage, truth table and the states' supply currents."""
+    leak = [leak_deck(cell) for cell in cells]
+    results = session.batch([deck for deck, _ in leak], "leakage")
+    ops_by_cell = {}
+    for cell, (_, states), result in zip(cells, leak, results):
+        entry = data[cell.name, cell.corner.name]
+        if result.failures:
+            entry.misses.append({"item": "leakage", "reason": "; ".join(
+                f"state {p}: {r}" for p, r in result.failures.items())})
+            continue
+        ops = read_leakage(cell, result, states)
+        check_truth(cell, ops)
+        ops_by_cell[cell.name, cell.corner.name] = ops
+        for op in ops.values():
+            entry.leakage.append({"when": cell.when_state(op.levels), "value": op.power})
+    return ops_by_cell

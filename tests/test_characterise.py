@@ -4,6 +4,7 @@ import pytest
 
 from rejoule import characterise, kit, logic, measure, probe, run, schedule, states
 from rejoule.cell import CharacteriseError, driven_nodes, insert, load_cell
+from rejoule.session import Session
 
 CASES = Path(__file__).parent / "cases"
 
@@ -29,7 +30,7 @@ def test_driven_nodes_leave_out_floating_and_weak_nets(a21oi):
 
 def test_truth_table_of_the_cdl_netlist(a21oi, tmp_path):
     data = {(a21oi.name, a21oi.corner.name): characterise.new_data(a21oi)}
-    ops = characterise.Session(2, tmp_path / "build").leakage([a21oi], data)
+    ops = states.leakage(Session(2, tmp_path / "build"), [a21oi], data)
     assert len(ops[a21oi.name, a21oi.corner.name]) == 8
 
     wrong = load_cell("sg13g2_a21oi_1", a21oi.corner)
@@ -109,7 +110,7 @@ def abort_points(count):
 
 
 def test_aborted_point_is_repeated_with_a_smaller_step(tmp_path):
-    session = characterise.Session(2, tmp_path / "build")
+    session = Session(2, tmp_path / "build")
     (result,) = session.points([(abort_render(set()), abort_points(3))], "abort")
     assert result.failures == {}
     assert [float(result.plots[p]["time"][-1].real) for p in range(3)] == pytest.approx([3e-9] * 3)
@@ -117,7 +118,7 @@ def test_aborted_point_is_repeated_with_a_smaller_step(tmp_path):
 
 
 def test_point_whose_repeat_aborts_stays_failed(tmp_path):
-    session = characterise.Session(2, tmp_path / "build")
+    session = Session(2, tmp_path / "build")
     (result,) = session.points([(abort_render({1}), abort_points(3))], "abort")
     assert list(result.failures) == [1]
     assert "repeated with a smaller step" in result.failures[1]
@@ -126,7 +127,7 @@ def test_point_whose_repeat_aborts_stays_failed(tmp_path):
 
 def test_leakage_counts_the_high_inputs(a21oi, tmp_path):
     data = {(a21oi.name, a21oi.corner.name): characterise.new_data(a21oi)}
-    ops = characterise.Session(2, tmp_path / "build").leakage([a21oi], data)[a21oi.name, a21oi.corner.name]
+    ops = states.leakage(Session(2, tmp_path / "build"), [a21oi], data)[a21oi.name, a21oi.corner.name]
     every_high = ops[states.op_key({"A1": True, "A2": True, "B1": True})]
     every_low = ops[states.op_key({"A1": False, "A2": False, "B1": False})]
     # gate current from the three high inputs is most of this state's leakage

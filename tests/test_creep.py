@@ -7,6 +7,7 @@ import pytest
 from rejoule import characterise, creep, kit, measure, schedule, states
 from rejoule.cell import load_cell
 from rejoule.measure import MeasureError
+from rejoule.session import Session
 
 VDD = 1.2
 NEAR = creep.NEAR
@@ -212,9 +213,9 @@ def test_report_prints_no_number_for_a_failed_edge():
 @pytest.fixture(scope="module")
 def b1_rise(a21oi, tmp_path_factory):
     build = tmp_path_factory.mktemp("creep")
-    session = characterise.Session(2, build)
+    session = Session(2, build)
     data = {(a21oi.name, a21oi.corner.name): characterise.new_data(a21oi)}
-    ops = session.leakage([a21oi], data)[a21oi.name, a21oi.corner.name]
+    ops = states.leakage(session, [a21oi], data)[a21oi.name, a21oi.corner.name]
     chosen = b1_rise_pick(a21oi)
     (row,) = creep.measure_edges(session, a21oi, ops, [chosen])
     return {"session": session, "ops": ops, "pick": chosen, "row": row}

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import characterise, kit, liberty, run
+from rejoule import capacitance, characterise, kit, liberty, run
 from rejoule.__main__ import main, write_cells
 from rejoule.cell import load_cell
 
@@ -76,7 +76,7 @@ def test_pin_capacitance_averages_only_complete_sides(monkeypatch, tmp_path):
     cell = load_cell("sg13g2_xor2_1", kit.corner(CORNER))
     cell.slews = cell.slews[:1]
     cell.loads = cell.loads[:2]
-    assert characterise._pincap_sides(cell, "A") == [(("B", False),), (("B", True),)]
+    assert capacitance.sides(cell, "A") == [(("B", False),), (("B", True),)]
     failing_pincap(monkeypatch, "pincap_short.sp", "A", when="B")
     (data,), _ = characterise.characterise([cell], 2, tmp_path / "build")
     assert "A" not in data.inputs and "B" in data.inputs

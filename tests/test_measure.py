@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import arcs, characterise, kit, measure, run, schedule
+from rejoule import arcs, kit, measure, run, schedule, timing
 from rejoule.cell import load_cell
 from rejoule.edges import edge_pair, measure_edge
 from rejoule.measure import BAND, FLAT, STRETCH, MeasureError, Window
@@ -291,11 +291,11 @@ def a21oi_b1_run(build, fine_steps):
     ends = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
     assert cell.slews[0] * 1e-9 == pytest.approx(SLEW) and ends[1] == pytest.approx(LOAD)
     pilot_points = [(SLEW, load, schedule.pilot_schedule(SLEW, rising)) for load in ends for rising in (True, False)]
-    (result,), _ = run.run_decks([characterise.arc_deck(cell, state, pilot_points, "pilot")], 2, build)
-    expected = characterise.expected_transitions(cell, state, result, pilot_points, [SLEW], ends)
+    (result,), _ = run.run_decks([timing.arc_deck(cell, state, pilot_points, "pilot")], 2, build)
+    expected = timing.expected_transitions(cell, state, result, pilot_points, [SLEW], ends)
 
-    points = characterise.arc_points(cell, state, expected, [(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[-1])])
-    (result,), _ = run.run_decks([characterise.arc_deck(cell, state, points, "arc")], 2, build)
+    points = timing.arc_points(cell, state, expected, [(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[-1])])
+    (result,), _ = run.run_decks([timing.arc_deck(cell, state, points, "arc")], 2, build)
 
     edges = {}
     for plot, plan in edge_pair(result, points, 1):
@@ -358,6 +358,6 @@ def test_a21oi_leakage_from_one_sample(a21oi_b1_fine):
 
 
 def test_arc_deck_of_one_point(a21oi_b1, tmp_path):
-    deck = characterise.arc_deck(a21oi_b1["cell"], a21oi_b1["state"], a21oi_b1["points"][:1], "arc")
+    deck = timing.arc_deck(a21oi_b1["cell"], a21oi_b1["state"], a21oi_b1["points"][:1], "arc")
     (result,), _ = run.run_decks([deck], 2, tmp_path / "build")
     assert result.failures == {}

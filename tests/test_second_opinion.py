@@ -1,6 +1,6 @@
 import pytest
 
-from rejoule import characterise, kit
+from rejoule import capacitance, characterise, kit
 from rejoule.cell import load_cell
 
 CELL = "sg13g2_a21oi_1"
@@ -20,7 +20,7 @@ def rejoule_a21oi(tmp_path_factory):
     assert HIDDEN_SLEW in cell.slews and cell.loads[0] == 0.001
     cell.slews = [HIDDEN_SLEW]
     cell.loads = cell.loads[:2]
-    assert characterise._pincap_sides(cell, "A1") == [SIDE]
+    assert capacitance.sides(cell, "A1") == [SIDE]
     (data,), _ = characterise.characterise([cell], 2, tmp_path_factory.mktemp("build"))
     assert not data.misses, data.misses
     return data
@@ -55,7 +55,7 @@ def test_hidden_power_second_opinion(rejoule_a21oi, deck_figures, tmp_path):
 
 
 def test_pin_capacitance_second_opinion(rejoule_a21oi, deck_figures, tmp_path):
-    assert characterise.pincap_slew() == 0.1, "second_pincap_a21oi_1.sp is written for a 0.1 ns slew"
+    assert capacitance.pincap_slew() == 0.1, "second_pincap_a21oi_1.sp is written for a 0.1 ns slew"
     figures = rejoule_a21oi.inputs["A1"]
     rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
     second = second_run(deck_figures, tmp_path, "second_pincap_a21oi_1.sp", ["pincap_rise", "pincap_fall"])
@@ -79,8 +79,8 @@ def rejoule_xor2(tmp_path_factory):
     cell.slews = cell.slews[:1]
     cell.loads = cell.loads[:2]
     # no side state of A leaves the output still, so every sensitising one is averaged (R8)
-    assert sorted(characterise._pincap_sides(cell, "A")) == [(("B", False),), (("B", True),)]
-    assert sorted(characterise._pincap_sides(cell, "B")) == [(("A", False),), (("A", True),)]
+    assert sorted(capacitance.sides(cell, "A")) == [(("B", False),), (("B", True),)]
+    assert sorted(capacitance.sides(cell, "B")) == [(("A", False),), (("A", True),)]
     (data,), _ = characterise.characterise([cell], 2, tmp_path_factory.mktemp("build"))
     assert not data.misses, data.misses
     return data
@@ -88,7 +88,7 @@ def rejoule_xor2(tmp_path_factory):
 
 @pytest.mark.parametrize("pin, deck", [("A", "second_pincap_xor2_1.sp"), ("B", "second_pincap_xor2_1_b.sp")])
 def test_pin_capacitance_with_the_output_switching(rejoule_xor2, deck_figures, tmp_path, pin, deck):
-    assert characterise.pincap_slew() == 0.1, f"{deck} is written for a 0.1 ns slew"
+    assert capacitance.pincap_slew() == 0.1, f"{deck} is written for a 0.1 ns slew"
     figures = rejoule_xor2.inputs[pin]
     rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
     second = second_run(deck_figures, tmp_path, deck, ["pincap_rise", "pincap_fall"])

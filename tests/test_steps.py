@@ -4,12 +4,13 @@ import dataclasses
 import numpy as np
 import pytest
 
-from rejoule import arcs, characterise, edges, kit, measure, run, schedule
+from rejoule import arcs, characterise, edges, kit, measure, run, schedule, states, timing
 from rejoule.cell import load_cell
 from rejoule.characterise import CellData
 from rejoule.checks import steps
 from rejoule.checks.steps import StepError
 from rejoule.schedule import LEAD, MAX_STEP
+from rejoule.session import Session, lengthen, renderer
 
 PS, FJ = 1e-12, 1e-15
 
@@ -46,22 +47,22 @@ def a21oi(tmp_path_factory):
     build = tmp_path_factory.mktemp("steps")
     cell = load_cell("sg13g2_a21oi_1", kit.corner("typ_1p20V_25C"))
     cell.slews, cell.loads = [cell.slews[0]], [cell.loads[0], cell.loads[4]]
-    session = characterise.Session(2, build)
+    session = Session(2, build)
     data = {(cell.name, cell.corner.name): characterise.new_data(cell)}
-    ops = session.leakage([cell], data)[cell.name, cell.corner.name]
+    ops = states.leakage(session, [cell], data)[cell.name, cell.corner.name]
     state = next(s for s in arcs.arc_states(cell.inputs, "Y", cell.functions["Y"]) if s.pin == "B1" and s.side == SIDE)
-    expected = session.pilots([cell], data)[cell.name, cell.corner.name, state]
+    expected = timing.pilots(session, [cell], data)[cell.name, cell.corner.name, state]
     return {"cell": cell, "state": state, "ops": ops, "session": session, "expected": expected}
 
 
 def run_point(a21oi, fine_steps, shrink=1.0):
     """Both edges of B1 at the fastest slew and 23.4 fF; shrink scales the estimate of the fine stretch."""
     cell = dataclasses.replace(a21oi["cell"], fine_steps=fine_steps)
-    points = characterise.arc_points(cell, a21oi["state"], a21oi["expected"], [(cell.slews[0], cell.loads[-1])])
+    points = timing.arc_points(cell, a21oi["state"], a21oi["expected"], [(cell.slews[0], cell.loads[-1])])
     if shrink != 1.0:
         points = [(slew, load, dataclasses.replace(plan, fine=LEAD + shrink * (plan.fine - LEAD)))
                   for slew, load, plan in points]
-    render = characterise.renderer(characterise.arc_deck, cell, a21oi["state"], f"steps{int(fine_steps)}{shrink:g}")
+    render = renderer(timing.arc_deck, cell, a21oi["state"], f"steps{int(fine_steps)}{shrink:g}")
     (result,) = a21oi["session"].points([(render, points)], "arcs")
     return result, points, ("arc", cell, a21oi["state"], render, points)
 
@@ -86,16 +87,16 @@ def test_point_whose_window_outlasts_its_estimate(a21oi):
     cut, cut_points, job = run_point(a21oi, False, shrink=0.1)
     key = (job[1].name, job[1].corner.name)
     cell, state, ops = a21oi["cell"], a21oi["state"], a21oi["ops"]
-    short = characterise.measure_arc_point(cell, state, cut, cut_points, 0, ops)
+    short = timing.measure_arc_point(cell, state, cut, cut_points, 0, ops)
     first = {position: cut.plot(position) for position in range(2)}
     for position, (_, _, plan) in enumerate(cut_points):
         edge = edges.measure_edge(cell, first[position], "B1", "Y", state.side, plan.rising, plan.window(), ops)
         assert edge.window.settle > plan.fine
 
-    characterise.lengthen(a21oi["session"], [job], [cut], {key: ops})
+    lengthen(a21oi["session"], [job], [cut], {key: ops})
     assert all(cut.plot(position) is not first[position] for position in range(2))
-    reference = characterise.measure_arc_point(cell, state, fine, points, 0, ops)
-    values = characterise.measure_arc_point(cell, state, cut, cut_points, 0, ops)
+    reference = timing.measure_arc_point(cell, state, fine, points, 0, ops)
+    values = timing.measure_arc_point(cell, state, cut, cut_points, 0, ops)
     ratios = {table: abs(value - reference[table]) / steps.bound(table, reference[table])
               for table, value in values.items()}
     assert max(ratios.values()) <= 1, ratios

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import characterise, kit, run
+from rejoule import kit, run, timing
 from rejoule.__main__ import main
 from rejoule.cell import load_cell
 from rejoule.checks import bench, unseen_energy
@@ -161,7 +161,7 @@ def test_gate_on_buf_8_and_the_load_energy(signoff, tmp_path):
 
 def test_gate_fails_on_a_short_plot(signoff, tmp_path, monkeypatch):
     # only the direct runs are cut short, so the pilots pass and the gate meets the short plot
-    arc_deck, render = characterise.arc_deck, run.render
+    arc_deck, render = timing.arc_deck, run.render
 
     def short(template, **fields):
         return (CASES / "arc_short.sp").read_text().format(**fields)
@@ -175,7 +175,7 @@ def test_gate_fails_on_a_short_plot(signoff, tmp_path, monkeypatch):
         finally:
             monkeypatch.setattr(run, "render", render)
 
-    monkeypatch.setattr(characterise, "arc_deck", deck)
+    monkeypatch.setattr(timing, "arc_deck", deck)
     with pytest.raises(GateError, match=r"sg13g2_buf_8 A->X when always at .* pF: .*before its stop time"):
         unseen_energy.gate(signoff, ["sg13g2_buf_8"], 2, tmp_path / "build", LIBRARY)
 

@@ -10,6 +10,7 @@ from rejoule.cell import load_cell
 from rejoule.checks import bench, unseen_leakage
 from rejoule.checks.bench import GateError
 from rejoule.measure import MeasureError
+from rejoule.session import Session
 
 VDD = 1.2
 CORNER = "typ_1p20V_25C"
@@ -174,9 +175,9 @@ def b1_rise(tmp_path_factory):
     folder = tmp_path_factory.mktemp("unseen")
     signoff = signoff_like(folder / "signoff", ["sg13g2_a21oi_1"])
     cell = bench.bench_cell("sg13g2_a21oi_1", signoff)
-    session = characterise.Session(2, folder / "build")
+    session = Session(2, folder / "build")
     data = {(cell.name, CORNER): characterise.new_data(cell)}
-    ops = session.leakage([cell], data)
+    ops = states.leakage(session, [cell], data)
     written = unseen_leakage.written_leakage(bench.read_library(LIBRARY), cell, LIBRARY)
     (chosen,) = [r for r in unseen_leakage.histories(cell, written) if r.levels == ALL_HIGH and r.pin == "B1"]
     unseen_leakage.run_histories(session, ops, [chosen])

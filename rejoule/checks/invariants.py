@@ -2,9 +2,10 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from .. import characterise, edges, measure, run
+from .. import characterise, edges, measure, run, states, timing
 from ..measure import MeasureError
 from ..schedule import MAX_STEP, STEP_SHARE, round_down, round_up
+from ..session import Session, renderer, run_edges
 
 # rc invariant
 RESISTANCES = (10.0, 100.0, 1e3, 10e3, 100e3, 1e6)
@@ -130,18 +131,19 @@ def arc_load_energies(cell, state, slew, loads, jobs, build):
     """
     item = f"{cell.name} {state.pin} to {state.output}"
     cell = dataclasses.replace(cell, slews=[slew * 1e9], loads=[load * 1e12 for load in loads])
-    session = characterise.Session(jobs, build, "load invariant ")
+    session = Session(jobs, build, "load invariant ")
     data = characterise.new_data(cell)
-    ops = session.leakage([cell], {(cell.name, cell.corner.name): data}).get((cell.name, cell.corner.name))
-    expected = session.pilots([cell], {(cell.name, cell.corner.name): data}).get((cell.name, cell.corner.name, state))
+    ops = states.leakage(session, [cell], {(cell.name, cell.corner.name): data}).get((cell.name, cell.corner.name))
+    expected = timing.pilots(session, [cell], {(cell.name, cell.corner.name): data}).get(
+        (cell.name, cell.corner.name, state))
     if ops is None or expected is None:
         raise InvariantError(f"{item}: {data.misses[-1]['reason']}")
 
-    points = characterise.arc_points(cell, state, expected, [(cell.slews[0], load) for load in cell.loads])
-    render = characterise.renderer(characterise.arc_deck, cell, state, "load")
-    (result,) = characterise.run_edges(session, [("arc", cell, state, render, points)],
-                                       {(cell.name, cell.corner.name): ops}, "arcs")
-    entry = characterise._measure_arc(cell, state, result, points, ops, data)
+    points = timing.arc_points(cell, state, expected, [(cell.slews[0], load) for load in cell.loads])
+    render = renderer(timing.arc_deck, cell, state, "load")
+    (result,) = run_edges(session, [("arc", cell, state, render, points)],
+                          {(cell.name, cell.corner.name): ops}, "arcs")
+    entry = timing.measure_arc(cell, state, result, points, ops, data)
     if entry is None:
         raise InvariantError(f"{item}: {data.misses[-1]['reason']}")
     rise_powers = dict(zip(loads, entry["tables"]["rise_power"][0]))

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
-from .. import arcs, characterise, edges, run, schedule
+from .. import arcs, characterise, edges, hidden, run, schedule, states, timing
 from ..measure import MeasureError
+from ..session import Session, renderer, run_edges
 from . import bench
 from .bench import ENERGY_FLOOR, ENERGY_SHARE, GateError
 
@@ -94,20 +95,20 @@ def _direct_arcs(session, cells, ops, expected, groups):
         cell = cells[name]
         key = (name, cell.corner.name, state)
         if key not in expected:
-            raise GateError(f"{name} {characterise.arc_item(state)}: its pilot run failed")
-        points = characterise.arc_points(cell, state, expected[key], grid)
-        jobs.append((name, state, grid, points, characterise.renderer(characterise.arc_deck, cell, state, "unseen")))
-    results = characterise.run_edges(session, [("arc", cells[name], state, render, points)
-                                               for name, state, _, points, render in jobs],
-                                     {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
-                                     "unseen arcs")
+            raise GateError(f"{name} {timing.arc_item(state)}: its pilot run failed")
+        points = timing.arc_points(cell, state, expected[key], grid)
+        jobs.append((name, state, grid, points, renderer(timing.arc_deck, cell, state, "unseen")))
+    results = run_edges(session, [("arc", cells[name], state, render, points)
+                                  for name, state, _, points, render in jobs],
+                        {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
+                        "unseen arcs")
     direct = {}
     for (name, state, grid, points, _), result in zip(jobs, results):
         for index, point in enumerate(grid):
             try:
-                values = characterise.measure_arc_point(cells[name], state, result, points, index, ops[name])
+                values = timing.measure_arc_point(cells[name], state, result, points, index, ops[name])
             except (MeasureError, run.RunError) as error:
-                raise GateError(f"{name} {characterise.arc_item(state)} at {point[0]:g} ns and {point[1]:g} pF: "
+                raise GateError(f"{name} {timing.arc_item(state)} at {point[0]:g} ns and {point[1]:g} pF: "
                                 f"{error}") from None
             direct[name, state, point] = {table: values[table] for table in TABLES}
     return direct
@@ -120,11 +121,11 @@ def _direct_hidden(session, cells, ops, groups):
             cell = cells[group.cell]
             (state,) = group.states
             points = schedule.quiet_points([slew * 1e-9 for slew, _ in group.points], cell.loads[0] * 1e-12)
-            jobs.append((group, state, points, characterise.renderer(characterise.hidden_deck, cell, state, "unseen")))
-    results = characterise.run_edges(session, [("hidden", cells[group.cell], state, render, points)
-                                               for group, state, points, render in jobs],
-                                     {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
-                                     "unseen hidden")
+            jobs.append((group, state, points, renderer(hidden.hidden_deck, cell, state, "unseen")))
+    results = run_edges(session, [("hidden", cells[group.cell], state, render, points)
+                                  for group, state, points, render in jobs],
+                        {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
+                        "unseen hidden")
     direct = {}
     for (group, state, points, _), result in zip(jobs, results):
         cell = cells[group.cell]
@@ -171,10 +172,10 @@ def measure(signoff, cell_names, jobs, build, path):
     for name, cell in cells.items():
         groups += groups_of(cell, bench.library_cell(library, name, path), path)
 
-    session = characterise.Session(jobs, build, "unseen energy ")
+    session = Session(jobs, build, "unseen energy ")
     data = {(cell.name, cell.corner.name): characterise.new_data(cell) for cell in cells.values()}
-    ops_by_cell = session.leakage(list(cells.values()), data)
-    expected = session.pilots(list(cells.values()), data)
+    ops_by_cell = states.leakage(session, list(cells.values()), data)
+    expected = timing.pilots(session, list(cells.values()), data)
     misses = [f"{key[0]}: {miss['item']}: {miss['reason']}" for key, entry in data.items() for miss in entry.misses]
     if misses:
         raise GateError("; ".join(misses))

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from .. import arcs, characterise, creep, edges, kit, logic, measure, run, schedule, states
 from ..cell import Cell, CharacteriseError
 from ..measure import MeasureError
+from ..session import Session
 from . import bench
 from .bench import GateError
 
@@ -209,10 +210,10 @@ def gate(signoff, cell_names, jobs, build, path):
         reaches += histories(cell, written_leakage(library, cell, path))
 
     # the .op of every state, which is where each history must settle
-    session = characterise.Session(jobs, build, "unseen leakage ")
+    session = Session(jobs, build, "unseen leakage ")
     data = {(cell.name, cell.corner.name): characterise.new_data(cell) for cell in cells}
     try:
-        ops = session.leakage(cells, data)
+        ops = states.leakage(session, cells, data)
     except CharacteriseError as error:
         raise GateError(str(error)) from None
     for cell in cells:

@@ -1,0 +1,81 @@
+import tomllib
+
+from . import arcs, hidden, logic, measure, run
+from .cell import GRID, CharacteriseError, bench, quiet_loads
+from .edges import edge_pair, measure_edge
+from .measure import MeasureError
+from .schedule import point_lists, quiet_points
+from .session import renderer
+
+
+def pincap_slew():
+    return tomllib.loads(GRID.read_text())["pincap_slew_ns"]
+
+
+def pincap_deck(cell, what, points, tag="pincap"):
+    """what: (pin, side); points: (slew s, load F, Schedule) of each edge."""
+    pin, side = what
+    fields = bench(cell, pin, side)
+    fields.update(point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
+    name = f"{cell.corner.name}/{cell.name}/{tag}_{pin}_{fields['when']}"
+    return run.Deck(name, run.render("pincap.sp", **fields), [p[2].stop for p in points])
+
+
+def sides(cell, pin):
+    """A side state that sensitises nothing; where none exists, every sensitising one, averaged."""
+    quiet = [s.side for s in hidden.states(cell) if s.pin == pin]
+    if quiet:
+        return [quiet[0]]
+    sensitising = []
+    for output, function in cell.functions.items():
+        sensitising += [s.side for s in arcs.arc_states(cell.inputs, output, function) if s.pin == pin]
+    return sensitising
+
+
+def jobs(cell):
+    """One job of (kind, cell, what, render, points) for each pin and side state, what being (pin, side)."""
+    found = []
+    for pin in cell.inputs:
+        for side in sides(cell, pin):
+            points = quiet_points([pincap_slew() * 1e-9], cell.loads[0] * 1e-12)
+            render = renderer(pincap_deck, cell, (pin, side), "pincap")
+            found.append(("pincap", cell, (pin, side), render, points))
+    return found
+
+
+# measurement
+
+def measure_pincap(cell, result, points, pin, side, ops):
+    """Charge the input source delivers on its rising edge and takes back on its falling edge."""
+    charges = []
+    for plot, plan in edge_pair(result, points, 0):
+        edge = measure_edge(cell, plot, pin, None, side, plan.rising, plan.window(), ops)
+        charge = measure.charge(plot["time"].real, plot[f"i(v{pin.lower()})"].real, edge.window.open,
+                                edge.window.close)
+        charges.append(charge if plan.rising else -charge)
+    return tuple(charges)
+
+
+def gather(pins, cell, what, result, points, ops, data):
+    """Add the charges of one side state to its pin in pins."""
+    # a pin averaged over several side states has no value once one of them fails
+    pin, side = what
+    try:
+        measured = measure_pincap(cell, result, points, pin, side, ops)
+    except (MeasureError, run.RunError, CharacteriseError) as error:
+        data.misses.append({"item": f"{pin} capacitance",
+                            "reason": f"when {logic.when(side) or 'always'}: {error}"})
+        pins[pin] = None
+        return
+    if pins.get(pin, []) is not None:
+        pins.setdefault(pin, []).append(measured)
+
+
+def average(pins, data):
+    """Rise and fall capacitance of every pin whose side states were all measured."""
+    for pin, measured in pins.items():
+        if measured is None:
+            continue
+        rise = sum(q[0] for q in measured) / len(measured) / data.vdd
+        fall = sum(q[1] for q in measured) / len(measured) / data.vdd
+        data.inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
