@@ -10,6 +10,11 @@ beside the project only in its own checkout. CI printed a wall time of 764 s, we
 
 The sample holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C.
 
+`.ci/run` was repeated on a clean clone of commit fdcf81c with an empty HOME, 2026-12-20, after the
+unseen-gate rows moved into the locked limits files and the device records were refitted. It ran
+443 tests, and both configurations ended in SIGNOFF PASS with every figure below unchanged and 5 of
+5 faults caught. Its wall time was 1448 s, because the 8 cores were shared with other runs.
+
 | figure | value |
 |---|---|
 | kit median error of delays and slews, typ_1p20V_25C (plain netlists, limit 25%) | 2.43% |
