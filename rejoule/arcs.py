@@ -52,19 +52,77 @@ class HiddenState:
         return logic.sdf_cond(self.side)
 
 
-def arc_states(inputs: Iterable[str], output: str, function: Function | str) -> list[ArcState]:
-    """Every side state that lets each pin switch the output, pins in the order given."""
+@dataclass(frozen=True, order=True)
+class ThreeStateState:
+    """A pin and side state under which the pin enables and disables a three-state output.
+
+    enable is the pin's level that enables the output, and driven is the level the output is then
+    driven to.
+    """
+    pin: str
+    output: str
+    side: Side
+    enable: bool
+    driven: bool
+
+    @property
+    def when(self) -> str:
+        return logic.when(self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return logic.sdf_cond(self.side)
+
+    @property
+    def enable_sense(self) -> str:
+        return POSITIVE_UNATE if self.enable else NEGATIVE_UNATE
+
+    @property
+    def disable_sense(self) -> str:
+        return NEGATIVE_UNATE if self.enable else POSITIVE_UNATE
+
+
+def arc_states(inputs: Iterable[str], output: str, function: Function | str,
+               three_state: Function | str | None = None) -> list[ArcState]:
+    """Every side state that lets each pin switch the output, pins in the order given.
+
+    Where the output has a three_state condition, the output must be enabled at both levels of
+    the pin.
+    """
     inputs, function = _checked(inputs, function)
     if output in inputs:
         raise ValueError(f"output {output} is also listed as an input in {inputs}")
+    three_state = _checked(inputs, three_state)[1] if three_state is not None else None
 
     states = []
     for pin in inputs:
         for side in _sides(pin, inputs):
+            if three_state is not None and any(_outputs(three_state, pin, side)):
+                continue
             low, high = _outputs(function, pin, side)
             if low != high:
                 sense = POSITIVE_UNATE if high else NEGATIVE_UNATE
                 states.append(ArcState(pin, output, side, sense))
+    return states
+
+
+def three_state_states(inputs: Iterable[str], output: str, function: Function | str,
+                       three_state: Function | str) -> list[ThreeStateState]:
+    """Every side state under which a pin enables the output at one level and disables it at the
+    other; the function must not change with the pin there."""
+    inputs, function = _checked(inputs, function)
+    three_state = _checked(inputs, three_state)[1]
+    states = []
+    for pin in inputs:
+        for side in _sides(pin, inputs):
+            low, high = _outputs(three_state, pin, side)
+            if low == high:
+                continue
+            driven_low, driven_high = _outputs(function, pin, side)
+            if driven_low != driven_high:
+                raise ValueError(f'{pin} both enables {output} and changes "{function.text}" under '
+                                 f"{logic.when(side) or 'every side state'}")
+            states.append(ThreeStateState(pin, output, side, enable=low, driven=driven_low))
     return states
 
 
@@ -81,12 +139,22 @@ def timing_sense(states: Iterable[ArcState]) -> str:
     return senses.pop() if len(senses) == 1 else NON_UNATE
 
 
-def hidden_states(inputs: Iterable[str], function: Function | str) -> list[HiddenState]:
-    """Every side state under which a pin toggles and the output holds."""
+def hidden_states(inputs: Iterable[str], function: Function | str,
+                  three_state: Function | str | None = None) -> list[HiddenState]:
+    """Every side state under which a pin toggles and the output holds: it keeps its level, or,
+    where it has a three_state condition, stays disabled."""
     inputs, function = _checked(inputs, function)
+    three_state = _checked(inputs, three_state)[1] if three_state is not None else None
     states = []
     for pin in inputs:
         for side in _sides(pin, inputs):
+            if three_state is not None:
+                disabled = _outputs(three_state, pin, side)
+                if all(disabled):
+                    states.append(HiddenState(pin, side))
+                    continue
+                if any(disabled):
+                    continue
             low, high = _outputs(function, pin, side)
             if low == high:
                 states.append(HiddenState(pin, side))

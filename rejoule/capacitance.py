@@ -13,10 +13,12 @@ def pincap_slew():
 
 
 def pincap_deck(cell, what, points, tag="pincap"):
-    """what: (pin, side); points: (slew s, load F, Schedule) of each edge."""
+    """what: (pin, side); points: (slew s, load F, Schedule) of each edge. The pin may be a
+    disabled three-state output, which the deck then drives and does not load."""
     pin, side = what
     fields = bench(cell, pin, side)
-    fields.update(point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
+    loads = [line for line in quiet_loads(cell, points[0][1]).splitlines() if not line.startswith(f"cload_{pin.lower()} ")]
+    fields.update(point_lists(cell, points), loads="\n".join(loads))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{pin}_{fields['when']}"
     return run.Deck(name, run.render("pincap.sp", **fields), [p[2].stop for p in points])
 
@@ -26,10 +28,8 @@ def sides(cell, pin):
     quiet = [s.side for s in hidden.states(cell) if s.pin == pin]
     if quiet:
         return [quiet[0]]
-    sensitising = []
-    for output, function in cell.functions.items():
-        sensitising += [s.side for s in arcs.arc_states(cell.inputs, output, function) if s.pin == pin]
-    return sensitising
+    sensitising = [s.side for s in cell.arc_states() + cell.three_state_states() if s.pin == pin]
+    return list(dict.fromkeys(sensitising))
 
 
 def jobs(cell):
@@ -40,6 +40,20 @@ def jobs(cell):
             points = quiet_points([pincap_slew() * 1e-9], cell.loads[0] * 1e-12)
             render = renderer(pincap_deck, cell, (pin, side), "pincap")
             found.append(("pincap", cell, (pin, side), render, points))
+    return found
+
+
+def output_jobs(cell):
+    """The same for every three-state output, driven by the deck with the cell's driver off, in
+    each input state that disables it."""
+    found = []
+    for output in cell.three_states:
+        for side in arcs.input_states(cell.inputs):
+            if cell.enabled(output, dict(side)):
+                continue
+            points = quiet_points([pincap_slew() * 1e-9], cell.loads[0] * 1e-12)
+            render = renderer(pincap_deck, cell, (output, side), "pincap")
+            found.append(("pincap", cell, (output, side), render, points))
     return found
 
 
@@ -78,4 +92,8 @@ def average(pins, data):
             continue
         rise = sum(q[0] for q in measured) / len(measured) / data.vdd
         fall = sum(q[1] for q in measured) / len(measured) / data.vdd
-        data.inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
+        found = {"rise_capacitance": rise, "fall_capacitance": fall}
+        if pin in data.three_states:
+            data.outputs[pin] = found
+        else:
+            data.inputs[pin] = found

@@ -1,8 +1,8 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, logic
+from . import arcs, kit, logic
 from .schedule import LEAD
 
 GRID = Path(__file__).with_name("grid.toml")
@@ -27,6 +27,12 @@ class Cell:
     models: str = ""          # deck lines that load the models, where they are not our corner's
     netlist: str = ""         # deck lines that define the cell, where it is not our conversion
     fine_steps: bool = False  # the fine step over the whole transient, for comparison runs
+    three_states: dict = field(default_factory=dict)      # output -> logic.Function that disables it
+    three_state_text: dict = field(default_factory=dict)  # output -> Liberty text
+
+    def enabled(self, output, levels):
+        condition = self.three_states.get(output)
+        return condition is None or not condition.evaluate(levels)
 
     @property
     def internal(self):
@@ -40,6 +46,15 @@ class Cell:
 
     def when_state(self, levels):
         return logic.when([(pin, levels[pin]) for pin in self.inputs])
+
+    def arc_states(self):
+        """Every combinational arc state, each with its output enabled at both input levels."""
+        return [state for output, function in self.functions.items()
+                for state in arcs.arc_states(self.inputs, output, function, self.three_states.get(output))]
+
+    def three_state_states(self):
+        return [state for output, condition in self.three_states.items()
+                for state in arcs.three_state_states(self.inputs, output, self.functions[output], condition)]
 
 
 # axes
@@ -82,11 +97,43 @@ def load_cell(name, corner):
         unknown = set(functions[output].inputs) - set(inputs)
         if unknown:
             raise CharacteriseError(f"{name}: function of {output} uses {sorted(unknown)}, not CDL inputs")
-    shipped = kit.cell_logic(corner, name).axes
-    if shipped is None:
+    three_states, three_texts = {}, {}
+    for output, text in cell_logic.three_states.items():
+        if output not in outputs:
+            raise CharacteriseError(f"{name}: {typical.lib_path} gives three_state to {output}, not a CDL output")
+        three_states[output] = logic.parse(text)
+        three_texts[output] = text
+        unknown = set(three_states[output].inputs) - set(inputs)
+        if unknown:
+            raise CharacteriseError(f"{name}: three_state of {output} uses {sorted(unknown)}, not CDL inputs")
+    shipped = kit.cell_logic(corner, name)
+    if shipped.axes is None:
         raise CharacteriseError(f"{name}: {corner.lib_path} has no delay table to take index values from")
-    slews, loads = axes(shipped)
-    return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads)
+    slews, loads = axes(external_axes(name, shipped, three_states))
+    return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads,
+                three_states=three_states, three_state_text=three_texts)
+
+
+def external_axes(name, shipped, three_states):
+    """The shipped axes, with a three-state output's load axis turned into the external load.
+
+    The kit indexes such an output by its total net capacitance, its own rise capacitance
+    included (0.001 pF plus that capacitance at the first point), as OpenSTA reads it. The project
+    keeps the external loads and adds its own measured capacitance when it writes the tables.
+    """
+    slews, loads = shipped.axes
+    if not three_states:
+        return slews, loads
+    if len(three_states) > 1:
+        raise CharacteriseError(f"{name}: more than one three-state output")
+    output = next(iter(three_states))
+    if output not in shipped.capacitances:
+        raise CharacteriseError(f"{name}: the shipped pin {output} has no rise_capacitance to take off its load axis")
+    rise = shipped.capacitances[output][0]
+    external = [float(f"{load - rise:.6g}") for load in loads]
+    if external[0] <= 0:
+        raise CharacteriseError(f"{name}: the shipped load axis of {output} starts at or below its own capacitance")
+    return slews, external
 
 
 def driven_nodes(cell, levels):

@@ -2,7 +2,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import capacitance, hidden, states, timing
+from . import capacitance, hidden, states, timing, tristate
 from .session import Session, run_edges
 
 
@@ -21,6 +21,10 @@ class CellData:
     hidden: list = field(default_factory=list)
     leakage: list = field(default_factory=list)
     misses: list = field(default_factory=list)
+    three_states: dict = field(default_factory=dict)    # output -> Liberty text of its three_state
+    outputs: dict = field(default_factory=dict)         # three-state output -> its capacitances
+    three_state_arcs: list = field(default_factory=list)
+    held: list = field(default_factory=list)            # leakage with a disabled output held at a rail
 
     def save(self, path):
         path.write_text(json.dumps(self.__dict__, indent=1))
@@ -32,7 +36,7 @@ class CellData:
 
 def new_data(cell):
     return CellData(cell.name, cell.corner.name, cell.corner.vdd, cell.area, cell.slews, cell.loads,
-                    cell.function_text, list(cell.inputs))
+                    cell.function_text, list(cell.inputs), three_states=dict(cell.three_state_text))
 
 
 def characterise(cells, jobs, build, label=""):
@@ -41,22 +45,37 @@ def characterise(cells, jobs, build, label=""):
     data = {(cell.name, cell.corner.name): new_data(cell) for cell in cells}
     ops_by_cell = states.leakage(session, cells, data)
     live = [cell for cell in cells if (cell.name, cell.corner.name) in ops_by_cell]
-    expected = timing.pilots(session, live, data)
 
-    # arcs, hidden power and pin capacitance
-    edge_jobs = timing.jobs(live, expected)
+    # a three-state output's own capacitance, which its tables' load axis and rise energy take in
+    output_jobs = [job for cell in live for job in capacitance.output_jobs(cell)]
+    if output_jobs:
+        measure_jobs(output_jobs, run_edges(session, output_jobs, ops_by_cell, "output capacitance"),
+                     ops_by_cell, data)
+
+    expected = timing.pilots(session, live, data)
+    enables = tristate.pilots(session, live, data)
+
+    # arcs, three-state arcs, hidden power and pin capacitance
+    edge_jobs = timing.jobs(live, expected) + tristate.jobs(live, enables)
     for cell in live:
         edge_jobs += hidden.jobs(cell) + capacitance.jobs(cell)
-    results = run_edges(session, edge_jobs, ops_by_cell, "arcs")
+    measure_jobs(edge_jobs, run_edges(session, edge_jobs, ops_by_cell, "arcs"), ops_by_cell, data)
+    return [data[cell.name, cell.corner.name] for cell in cells], session.tallies
 
+
+def measure_jobs(jobs, results, ops_by_cell, data):
     charges = {}
-    for (kind, cell, what, _, points), result in zip(edge_jobs, results):
+    for (kind, cell, what, _, points), result in zip(jobs, results):
         key = (cell.name, cell.corner.name)
         ops = ops_by_cell[key]
         if kind == "arc":
             entry = timing.measure_arc(cell, what, result, points, ops, data[key])
             if entry:
                 data[key].arcs.append(entry)
+        elif kind == "tristate":
+            entry = tristate.measure_state(cell, what, result, points, ops, data[key])
+            if entry:
+                data[key].three_state_arcs.append(entry)
         elif kind == "hidden":
             entry = hidden.measure_hidden(cell, what, result, points, ops, data[key])
             if entry:
@@ -65,14 +84,13 @@ def characterise(cells, jobs, build, label=""):
             capacitance.gather(charges.setdefault(key, {}), cell, what, result, points, ops, data[key])
     for key, pins in charges.items():
         capacitance.average(pins, data[key])
-    return [data[cell.name, cell.corner.name] for cell in cells], session.tallies
 
 
 def left_out(data):
     """Why a cell cannot be written, with the misses behind it; empty for a cell that can."""
     reasons = []
-    for pin in data.pins:
-        if pin not in data.inputs:
+    for pin in data.pins + list(data.three_states):
+        if pin not in data.inputs and pin not in data.outputs:
             why = [m["reason"] for m in data.misses if m["item"] == f"{pin} capacitance"]
             reasons.append(f"pin {pin} has no capacitance ({'; '.join(why) or 'not measured'})")
     if not data.leakage:

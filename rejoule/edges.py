@@ -26,18 +26,52 @@ class Edge:
     window: measure.Window = None
 
 
-def measure_edge(cell, plot, pin, output, side, rising, bounds, ops):
-    """Delay, transition and energy window of one input edge of one point."""
+START_BAND = 0.1        # share of VDD within which an output must start at its level
+
+
+def check_start(cell, plot, before, held):
+    """Every output at its starting level at the start of the run: a held output at the level
+    that holds it, an enabled one at its function's rail; a disabled one floats and is not read."""
+    vdd = cell.corner.vdd
+    for output, function in cell.functions.items():
+        if output in held:
+            level = held[output]
+        elif cell.enabled(output, before):
+            level = function.evaluate(before)
+        else:
+            continue
+        start = float(plot[f"v({output.lower()})"].real[0])
+        if not abs(start - (vdd if level else 0.0)) <= START_BAND * vdd:
+            raise MeasureError(f"{output} starts at {start:.3f} V, not within {START_BAND:.0%} of "
+                               f"{'VDD' if level else 'VSS'}")
+
+
+def three_state_levels(state, role):
+    """(held, left) of a three-state point: the output held at the other rail before an enable,
+    and the level that a disable leaves it floating at."""
+    if role == "enable":
+        return {state.output: not state.driven}, {}
+    return {}, {state.output: state.driven}
+
+
+def measure_edge(cell, plot, pin, output, side, rising, bounds, ops, held=None, left=None):
+    """Delay, transition and energy window of one input edge of one point.
+
+    held gives the outputs that a source holds at the start, and left those that the edge leaves
+    floating at a level; both key the .op whose leakage the window takes off.
+    """
     vdd = cell.corner.vdd
     th = thresholds(cell.corner)
     ports = {p.lower() for p in cell.cdl.ports}
     t = plot["time"].real
     vin = plot[f"v({pin.lower()})"].real
     start, stop, hold = bounds
+    held, left = held or {}, left or {}
     before = dict(side)
     before[pin] = not rising
     after = dict(side)
     after[pin] = rising
+    check_start(cell, plot, before, held)
 
     middle = measure.crossing(t, vin, (th["in_rise"] if rising else th["in_fall"]) * vdd, rising, start, stop)
     targets, nodes = {}, {}
@@ -49,7 +83,7 @@ def measure_edge(cell, plot, pin, output, side, rising, bounds, ops):
     nodes[pin.lower()] = vin
     targets[pin.lower()] = vdd if rising else 0.0
     window = measure.edge_window(t, nodes, targets, plot["i(vdd)"].real, vdd, start, middle, stop, hold,
-                                 ops[op_key(before)].current, ops[op_key(after)].current)
+                                 ops[op_key({**before, **held})].current, ops[op_key({**after, **left})].current)
     edge = Edge(window=window)
     if output is not None:
         out_rising = cell.functions[output].evaluate(after)

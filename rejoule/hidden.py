@@ -18,7 +18,7 @@ def states(cell):
     """Side states under which a pin toggles and every output holds."""
     common = None
     for output, function in cell.functions.items():
-        found = set(arcs.hidden_states(cell.inputs, function))
+        found = set(arcs.hidden_states(cell.inputs, function, cell.three_states.get(output)))
         common = found if common is None else common & found
     return sorted(common or [])
 

@@ -600,7 +600,9 @@ class CellLogic:
     pins: dict
     functions: dict
     line: int
-    axes: tuple = None     # index_1 and index_2 of the cell's first delay table, or None
+    axes: tuple = None     # index_1 and index_2 of the cell's first cell_rise table, or None
+    three_states: dict = field(default_factory=dict)     # output -> the condition that disables it
+    capacitances: dict = field(default_factory=dict)     # pin -> (rise, fall) in the library's unit
 
 
 def cell_logic(corner_or_lib_path, cell) -> CellLogic:
@@ -622,6 +624,8 @@ def cell_logic(corner_or_lib_path, cell) -> CellLogic:
 
     pins = {}
     functions = {}
+    three_states = {}
+    capacitances = {}
     for pin in group.groups:
         if pin.kind != "pin":
             continue
@@ -632,17 +636,30 @@ def cell_logic(corner_or_lib_path, cell) -> CellLogic:
         if direction not in DIRECTIONS:
             raise _error(path, direction_line, f"direction {direction!r} is not one of {', '.join(DIRECTIONS)}")
         function, _ = pin.attribute("function")
+        three_state, _ = pin.attribute("three_state")
+        found = []
+        for edge in ("rise_capacitance", "fall_capacitance"):
+            value, value_line = pin.attribute(edge)
+            if value is not None:
+                try:
+                    found.append(float(_unquote(value)))
+                except ValueError:
+                    raise _error(path, value_line, f"{edge} {value!r} is not a number") from None
         for name in pin.args:
             pins[name] = direction
             if function is not None:
                 functions[name] = _unquote(function)
-    return CellLogic(cell, pins, functions, line, _cell_axes(group, path))
+            if three_state is not None:
+                three_states[name] = _unquote(three_state)
+            if len(found) == 2:
+                capacitances[name] = tuple(found)
+    return CellLogic(cell, pins, functions, line, _cell_axes(group, path), three_states, capacitances)
 
 
 def _cell_axes(cell, path):
     for pin in cell.groups:
         for timing in (g for g in pin.groups if g.kind == "timing"):
-            for table in (g for g in timing.groups if g.kind in ("cell_rise", "cell_fall")):
+            for table in (g for g in timing.groups if g.kind == "cell_rise"):
                 axes = []
                 for index in ("index_1", "index_2"):
                     found = [item for item in table.complex if item[0] == index]

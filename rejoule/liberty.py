@@ -117,6 +117,55 @@ def _mean(tables):
     return np.mean([np.asarray(t, dtype=float) for t in tables], axis=0)
 
 
+def load_axes(data, output):
+    """The load index of each table of an output (pF): the external load, and for a three-state
+    output the external load plus its own rise or fall capacitance, as OpenSTA adds it."""
+    loads = list(data.loads)
+    caps = data.outputs.get(output) if output in data.three_states else None
+    rise = [load + caps["rise_capacitance"] * CAPACITANCE for load in loads] if caps else loads
+    fall = [load + caps["fall_capacitance"] * CAPACITANCE for load in loads] if caps else loads
+    return {"cell_rise": rise, "rise_transition": rise, "rise_power": rise,
+            "cell_fall": fall, "fall_transition": fall, "fall_power": fall}
+
+
+def three_state_groups(data, output):
+    """The enable and disable timing groups and the internal power groups of one three-state output.
+
+    The enable group takes cell_rise and rise_transition from the state that drives the output
+    high and the fall tables from the state that drives it low. The disable group's rise tables
+    are those of the 0 to Z edge, as the pull takes the output up, and its fall tables those of
+    the 1 to Z edge. Each state's internal power group holds
+    its enable energy under the output's own edge and its disable energy under the other, and the
+    group without when holds their mean.
+    """
+    states = [state for state in data.three_state_arcs if state["output"] == output]
+    by_pin = {}
+    for state in states:
+        by_pin.setdefault(state["pin"], {})[state["driven"]] = state
+    timing, power = [], []
+    for pin, driven in by_pin.items():
+        if set(driven) != {False, True}:
+            continue
+        high, low = driven[True], driven[False]
+        sense = arcs.POSITIVE_UNATE if high["enable"] else arcs.NEGATIVE_UNATE
+        other = arcs.NEGATIVE_UNATE if sense == arcs.POSITIVE_UNATE else arcs.POSITIVE_UNATE
+        timing.append({"pin": pin, "type": "three_state_enable", "sense": sense, "tables": {
+            "cell_rise": high["enable_tables"]["cell_rise"], "rise_transition": high["enable_tables"]["rise_transition"],
+            "cell_fall": low["enable_tables"]["cell_fall"], "fall_transition": low["enable_tables"]["fall_transition"]}})
+        timing.append({"pin": pin, "type": "three_state_disable", "sense": other, "tables": {
+            "cell_rise": low["disable_tables"]["cell_rise"], "rise_transition": low["disable_tables"]["rise_transition"],
+            "cell_fall": high["disable_tables"]["cell_fall"],
+            "fall_transition": high["disable_tables"]["fall_transition"]}})
+        entries = []
+        for state in (high, low):
+            tables = {**{k: v for k, v in state["enable_tables"].items() if k.endswith("_power")},
+                      **{k: v for k, v in state["disable_tables"].items() if k.endswith("_power")}}
+            entries.append({"pin": pin, "when": state["when"], "tables": tables})
+        mean = {name: _mean([entry["tables"][name] for entry in entries]) for name in ("rise_power", "fall_power")}
+        power += entries + [{"pin": pin, "when": "", "tables": mean}]
+    return timing, power
+
+
 def arc_groups(data):
     """Per (pin, output): the when groups (where a pin has several states) and the default group.
 
@@ -154,6 +203,8 @@ def check_energy(data, groups):
     """An output arc whose rise plus fall internal energy is not positive stops the write."""
     for (pin, output), entries in groups.items():
         for entry in entries:
+            if "rise_power" not in entry["tables"]:
+                continue
             total = np.asarray(entry["tables"]["rise_power"]) + np.asarray(entry["tables"]["fall_power"])
             if not np.all(total > 0):
                 i, j = np.unravel_index(np.argmin(total), total.shape)
@@ -207,9 +258,22 @@ def cell_group(data):
         lines.append("    }")
 
     for output, function in data.functions.items():
+        axes = load_axes(data, output)
         lines += [f"    pin ({output}) {{", "      direction : output;",
-                  f"      function : \"{function}\";",
-                  f"      max_capacitance : {_number(loads[-1])};"]
+                  f"      function : \"{function}\";"]
+        if output in data.three_states:
+            caps = data.outputs.get(output)
+            if caps is None:
+                raise WriteError(f"{where}: three-state pin {output} has no capacitance")
+            rise = _finite(caps["rise_capacitance"], f"{where} pin {output} rise_capacitance") * CAPACITANCE
+            fall = _finite(caps["fall_capacitance"], f"{where} pin {output} fall_capacitance") * CAPACITANCE
+            lines += [f"      three_state : \"{data.three_states[output]}\";",
+                      f"      capacitance : {_number((rise + fall) / 2)};",
+                      f"      rise_capacitance : {_number(rise)};",
+                      f"      fall_capacitance : {_number(fall)};"]
+        lines.append(f"      max_capacitance : {_number(max(axes['cell_rise'][-1], axes['cell_fall'][-1]))};")
+        three_timing, three_power = three_state_groups(data, output) if output in data.three_states else ([], [])
+        check_energy(data, {(entry["pin"], output): [entry] for entry in three_power})
         for (pin, out), entries in groups.items():
             if out != output:
                 continue
@@ -221,21 +285,29 @@ def cell_group(data):
                 lines += [f"        timing_sense : {entry['sense']};", "        timing_type : combinational;"]
                 arc_where = f"{where} pin {output} timing from {pin}{' when ' + entry['when'] if entry['when'] else ''}"
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += _table(name, names["delay"], slews, loads, entry["tables"][name], TIME, 8, arc_where)
+                    lines += _table(name, names["delay"], slews, axes[name], entry["tables"][name], TIME, 8, arc_where)
                 lines.append("      }")
-        for (pin, out), entries in groups.items():
-            if out != output:
-                continue
-            for entry in entries:
-                lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
-                if entry["when"]:
-                    lines.append(f"        when : \"{entry['when']}\";")
-                power_where = (f"{where} pin {output} internal_power from {pin}"
-                               f"{' when ' + entry['when'] if entry['when'] else ''}")
-                for name in ("rise_power", "fall_power"):
-                    lines += _table(name, names["power"], slews, loads, entry["tables"][name], ENERGY, 8,
-                                    power_where)
-                lines.append("      }")
+        for entry in three_timing:
+            lines += ["      timing () {", f"        related_pin : \"{entry['pin']}\";",
+                      f"        timing_sense : {entry['sense']};", f"        timing_type : {entry['type']};"]
+            arc_where = f"{where} pin {output} {entry['type']} from {entry['pin']}"
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                if name in entry["tables"]:
+                    lines += _table(name, names["delay"], slews, axes[name], entry["tables"][name], TIME, 8,
+                                    arc_where)
+            lines.append("      }")
+        power_entries = [(pin, entry) for (pin, out), entries in groups.items() if out == output for entry in entries]
+        power_entries += [(entry["pin"], entry) for entry in three_power]
+        for pin, entry in power_entries:
+            lines += ["      internal_power () {", f"        related_pin : \"{pin}\";"]
+            if entry["when"]:
+                lines.append(f"        when : \"{entry['when']}\";")
+            power_where = (f"{where} pin {output} internal_power from {pin}"
+                           f"{' when ' + entry['when'] if entry['when'] else ''}")
+            for name in ("rise_power", "fall_power"):
+                lines += _table(name, names["power"], slews, axes[name], entry["tables"][name], ENERGY, 8,
+                                power_where)
+            lines.append("      }")
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"

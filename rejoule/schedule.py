@@ -41,6 +41,7 @@ class Schedule:
     fine: float = 0.0    # s, end of the stretch held at fine steps
     gap: float = 0.0     # s between the breakpoints of that stretch
     cap: float = MAX_STEP    # largest step past that stretch
+    role: str = ""           # which run of a three-state point this is
 
     def window(self):
         """(open, stop, hold) of the edge."""

@@ -1,7 +1,7 @@
 import dataclasses
 
 from . import run
-from .edges import measure_edge
+from .edges import measure_edge, three_state_levels
 from .measure import MeasureError
 from .schedule import LEAD, round_down, round_up
 
@@ -83,7 +83,7 @@ def lengthen(session, jobs, results, ops_by_cell):
     """Run again, with a longer fine stretch, every edge whose driven nodes settled after the
     stretch ended, since its estimate of the delay or the transition was short.
 
-    jobs are (kind, cell, what, render, points) with kind arc, hidden or pincap. An edge that
+    jobs are (kind, cell, what, render, points) with kind arc, tristate, hidden or pincap. An edge that
     cannot be measured is left to the measurement that follows, which names its failure.
     """
     changed = {}
@@ -91,11 +91,17 @@ def lengthen(session, jobs, results, ops_by_cell):
         if cell.fine_steps:
             continue
         pin, output, side = (what.pin, what.output, what.side) if kind == "arc" else (
-            (what.pin, None, what.side) if kind == "hidden" else (what[0], None, what[1]))
+            (what.pin, None, what.side) if kind in ("hidden", "tristate") else (what[0], None, what[1]))
         for position, (slew, load, plan) in enumerate(points):
+            rising, held, left = plan.rising, {}, {}
+            if kind == "tristate":
+                # the timing run of a disable takes no window
+                if plan.role == "disable_time":
+                    continue
+                held, left = three_state_levels(what, plan.role)
             try:
-                edge = measure_edge(cell, result.plot(position), pin, output, side, plan.rising, plan.window(),
-                                    ops_by_cell[cell.name, cell.corner.name])
+                edge = measure_edge(cell, result.plot(position), pin, output, side, rising, plan.window(),
+                                    ops_by_cell[cell.name, cell.corner.name], held, left)
             except (MeasureError, run.RunError):
                 continue
             if edge.window.settle > plan.fine:

@@ -4,31 +4,45 @@ from . import arcs, measure, run
 from .cell import CharacteriseError, bench
 
 
-def leak_deck(cell):
-    states = arcs.input_states(cell.inputs)
+def leak_deck(cell, states=None, tag="leak"):
+    """The .op of every state, a state giving a level to each input and to any output it holds."""
+    states = states or arcs.input_states(cell.inputs)
+    pins = [pin for pin, _ in states[0]]
     vdd = cell.corner.vdd
     fields = bench(cell, cell.inputs[0], ())
-    params = " ".join(f"lvl_{p.lower()}=0" for p in cell.inputs)
-    sources = "\n".join(f"v{p.lower()} {p.lower()} 0 {{lvl_{p.lower()}}}" for p in cell.inputs)
+    params = " ".join(f"lvl_{p.lower()}=0" for p in pins)
+    sources = "\n".join(f"v{p.lower()} {p.lower()} 0 {{lvl_{p.lower()}}}" for p in pins)
     vectors = "\n".join(
         f"compose levels_{p.lower()} values "
-        + run.spice_numbers(vdd if dict(s)[p] else 0.0 for s in states) for p in cell.inputs)
+        + run.spice_numbers(vdd if dict(s)[p] else 0.0 for s in states) for p in pins)
     alters = "\n".join(f"  let level = levels_{p.lower()}[k]\n  alterparam lvl_{p.lower()} = $&level"
-                       for p in cell.inputs)
+                       for p in pins)
     fields.update(level_params=params, input_sources=sources, level_vectors=vectors,
                   level_alters=alters, states=len(states))
-    name = f"{cell.corner.name}/{cell.name}/leak"
+    name = f"{cell.corner.name}/{cell.name}/{tag}"
     return run.Deck(name, run.render("leak.sp", **fields), [None] * len(states)), states
+
+
+def held_states(cell):
+    """Every input state that disables an output, with that output held at either rail."""
+    found = []
+    for side in arcs.input_states(cell.inputs):
+        levels = dict(side)
+        disabled = [output for output in cell.three_states if not cell.enabled(output, levels)]
+        for output in disabled:
+            found += [side + ((output, level),) for level in (False, True)]
+    return found
 
 
 # measurement
 
 @dataclass
 class OpState:
-    levels: dict
+    levels: dict            # every input, and any output that a source holds
     current: float          # A delivered by VDD
     power: float            # W delivered by VDD and by the inputs held high
     voltages: dict
+    held: float = 0.0       # A delivered by the source that holds an output, if any
 
 
 def read_leakage(cell, result, states):
@@ -46,7 +60,9 @@ def read_leakage(cell, result, states):
         power = voltages["vdd"] * current
         for pin in cell.inputs:
             power += voltages[pin.lower()] * float(measure.delivered(plot[f"i(v{pin.lower()})"].real)[0])
-        ops[op_key(levels)] = OpState(levels, current, power, voltages)
+        held = sum(float(measure.delivered(plot[f"i(v{pin.lower()})"].real)[0]) for pin in levels
+                   if pin not in cell.inputs)
+        ops[op_key(levels)] = OpState(levels, current, power, voltages, held)
     return ops
 
 
@@ -56,6 +72,9 @@ def check_truth(cell, ops):
     wrong = []
     for op in ops.values():
         for output, function in cell.functions.items():
+            # a disabled output floats, and a held one is the source's
+            if output in op.levels or not cell.enabled(output, op.levels):
+                continue
             expected = vdd if function.evaluate(op.levels) else 0.0
             got = op.voltages.get(output.lower())
             if got is None:
@@ -74,19 +93,45 @@ def op_key(levels):
 # the run
 
 def leakage(session, cells, data):
-    """DC runs of every input state: leakage, truth table and the states' supply currents."""
-    leak = [leak_deck(cell) for cell in cells]
-    results = session.batch([deck for deck, _ in leak], "leakage")
+    """DC runs of every input state: leakage, truth table and the states' supply currents.
+
+    A disabled three-state output floats at its .op level in the written leakage, and further
+    runs hold it at either rail, as another driver of its net would, for the window leakage of the
+    edges that start or end there and for the report.
+    """
+    decks, owners = [], []
+    for cell in cells:
+        deck, states = leak_deck(cell)
+        decks.append(deck)
+        owners.append((cell, states, False))
+        held = held_states(cell)
+        if held:
+            deck, states = leak_deck(cell, held, "leak_held")
+            decks.append(deck)
+            owners.append((cell, states, True))
+    results = session.batch(decks, "leakage")
     ops_by_cell = {}
-    for cell, (_, states), result in zip(cells, leak, results):
-        entry = data[cell.name, cell.corner.name]
+    failed = set()
+    for (cell, states, held), result in zip(owners, results):
+        key = (cell.name, cell.corner.name)
+        entry = data[key]
         if result.failures:
             entry.misses.append({"item": "leakage", "reason": "; ".join(
-                f"state {p}: {r}" for p, r in result.failures.items())})
+                f"{'held ' if held else ''}state {p}: {r}" for p, r in result.failures.items())})
+            failed.add(key)
             continue
         ops = read_leakage(cell, result, states)
-        check_truth(cell, ops)
-        ops_by_cell[cell.name, cell.corner.name] = ops
-        for op in ops.values():
-            entry.leakage.append({"when": cell.when_state(op.levels), "value": op.power})
+        if not held:
+            check_truth(cell, ops)
+            for op in ops.values():
+                entry.leakage.append({"when": cell.when_state(op.levels), "value": op.power})
+        else:
+            for op in ops.values():
+                output = next(pin for pin in op.levels if pin not in cell.inputs)
+                entry.held.append({"when": cell.when_state(op.levels), "output": output,
+                                   "level": op.levels[output], "value": op.power, "current": op.held})
+        ops_by_cell.setdefault(key, {}).update(ops)
+    for key in failed:
+        ops_by_cell.pop(key, None)
+        data[key].leakage.clear()
     return ops_by_cell

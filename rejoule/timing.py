@@ -79,9 +79,8 @@ def pilots(session, cells, data):
         loads = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
         points = [(slew, load, pilot_schedule(slew, rising))
                   for slew in slews for load in loads for rising in (True, False)]
-        for output, function in cell.functions.items():
-            for state in arcs.arc_states(cell.inputs, output, function):
-                pilots.append((cell, state, points, slews, loads))
+        for state in cell.arc_states():
+            pilots.append((cell, state, points, slews, loads))
     results = session.points([(renderer(arc_deck, cell, state, "pilot"), points)
                               for cell, state, points, _, _ in pilots], "pilots")
     expected = {}
@@ -124,8 +123,9 @@ def jobs(cells, expected):
 
 # measurement
 
-def measure_arc_point(cell, state, result, points, index, ops):
-    """The six table values of one arc state at grid point index, in SI units."""
+def measure_arc_point(cell, state, result, points, index, ops, own=0.0):
+    """The six table values of one arc state at grid point index, in SI units; own is the
+    output's own rise capacitance where it is a three-state output, whose load axis takes it in."""
     values = {}
     vdd = cell.corner.vdd
     load = points[2 * index][1]
@@ -133,7 +133,7 @@ def measure_arc_point(cell, state, result, points, index, ops):
         edge = measure_edge(cell, plot, state.pin, state.output, state.side, plan.rising, plan.window(), ops)
         if cell.functions[state.output].evaluate({**dict(state.side), state.pin: plan.rising}):
             values.update(cell_rise=edge.delay, rise_transition=edge.transition,
-                          rise_power=measure.rise_power(edge.window, load, vdd))
+                          rise_power=measure.rise_power(edge.window, load + own, vdd))
         else:
             values.update(cell_fall=edge.delay, fall_transition=edge.transition,
                           fall_power=measure.fall_power(edge.window))
@@ -144,11 +144,17 @@ def measure_arc(cell, state, result, points, ops, data):
     shape = (len(data.slews), len(data.loads))
     tables = {name: np.full(shape, np.nan) for name in TABLES}
     failures = []
+    own = 0.0
+    if state.output in data.three_states:
+        own = data.outputs.get(state.output, {}).get("rise_capacitance")
+        if own is None:
+            data.misses.append({"item": arc_item(state), "reason": f"{state.output} has no capacitance"})
+            return None
     for index in range(len(points) // 2):
         i, j = divmod(index, len(data.loads))
         slew, load, _ = points[2 * index]
         try:
-            for name, value in measure_arc_point(cell, state, result, points, index, ops).items():
+            for name, value in measure_arc_point(cell, state, result, points, index, ops, own).items():
                 tables[name][i, j] = value
         except (MeasureError, run.RunError) as error:
             failures.append(f"slew {slew * 1e9:g} ns load {load * 1e12:g} pF: {error}")

@@ -1,0 +1,85 @@
+* rejoule three-state {cell} {pin} to {output} when {when} at {corner}
+{models}
+.param slew=0.1n load=1f t1={t1} first=0 pace=1 gap=1p count=1
+.param holding=0 held=0 pull=1e15 pulled=0
+.param ramp={{slew/0.6}}
+
+{subckt}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+v{pin} {pin} 0 pwl(0 {{first}} {{t1}} {{first}} {{t1+ramp}} {{vdd-first}})
+{side_sources}
+xdut {ports} {cell}
+* every corner of this pulse is a breakpoint, which holds the step down while the nodes move
+vpace pace 0 pulse(0 1 {{pace}} {{gap}} {{gap}} {{gap}} {{4*gap}} {{count}})
+cload {output} 0 {{load}}
+
+* an enable edge starts with the output held at the other rail through a switch that opens
+* before the input moves; a disable edge's timing run pulls the output towards the opposite
+* rail through a resistor, which the energy run leaves at 1e15 ohm with no voltage across it
+vheld held 0 {{held}}
+vopen open 0 pwl(0 {{holding}} {open} {{holding}} {opened} 0)
+shold {output} held open 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0 ron=1 roff=1e15
+vpulled pulled 0 {{pulled}}
+rpull {output} pulled {{pull}}
+
+.save v({pin}) i(vdd) {saves}
+
+.control
+set num_threads=1
+set appendwrite
+* each list ends with a spare 0, so that a deck of one point still makes vectors
+* that ngspice can index
+compose slews values {slews} 0
+compose loads values {loads} 0
+compose firsts values {firsts} 0
+compose stops values {stops} 0
+compose steps values {steps} 0
+compose caps values {caps} 0
+compose paces values {paces} 0
+compose gaps values {gaps} 0
+compose counts values {counts} 0
+compose holdings values {holdings} 0
+compose helds values {helds} 0
+compose pulls values {pulls} 0
+compose pulleds values {pulleds} 0
+* each point is one input edge, and its tran starts from the .op of the state before it
+let k = 0
+while k < {points}
+  echo rejoule point $&k
+  let slew_k = slews[k]
+  let load_k = loads[k]
+  let first_k = firsts[k]
+  let stop_k = stops[k]
+  let step_k = steps[k]
+  let cap_k = caps[k]
+  let pace_k = paces[k]
+  let gap_k = gaps[k]
+  let count_k = counts[k]
+  let holding_k = holdings[k]
+  let held_k = helds[k]
+  let pull_k = pulls[k]
+  let pulled_k = pulleds[k]
+  alterparam slew = $&slew_k
+  alterparam load = $&load_k
+  alterparam first = $&first_k
+  alterparam pace = $&pace_k
+  alterparam gap = $&gap_k
+  alterparam count = $&count_k
+  alterparam holding = $&holding_k
+  alterparam held = $&held_k
+  alterparam pull = $&pull_k
+  alterparam pulled = $&pulled_k
+  reset
+  tran $&step_k $&stop_k 0 $&cap_k
+  let point = 0*time + k
+  write deck.raw
+  destroy all
+  let k = k + 1
+end
+* exit 0 whatever the last point did, so that a failed last point fails alone, by its own
+* part of the log and its plot
+quit 0
+.endc
+.end
