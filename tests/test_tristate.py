@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from rejoule import arcs, characterise, edges, kit, run, states, tristate
+from rejoule.cell import load_cell
+from rejoule.measure import MeasureError
+from rejoule.raw import Plot
+from rejoule.schedule import schedule
+from rejoule.session import Session, renderer, run_edges
+
+VDD = 1.2
+
+
+@pytest.fixture(scope="module")
+def ebufn(tmp_path_factory):
+    """ebufn_2 at typ_1p20V_25C with its .op states, enable pilots and one grid point a state."""
+    build = tmp_path_factory.mktemp("ebufn")
+    cell = load_cell("sg13g2_ebufn_2", kit.corner("typ_1p20V_25C"))
+    session = Session(2, build)
+    data = {(cell.name, cell.corner.name): characterise.new_data(cell)}
+    ops = states.leakage(session, [cell], data)[cell.name, cell.corner.name]
+    expected = tristate.pilots(session, [cell], data)
+    assert not data[cell.name, cell.corner.name].misses
+    return cell, session, ops, expected, build
+
+
+def _run(ebufn, grid, pull=None, monkeypatch=None):
+    cell, session, ops, expected, _ = ebufn
+    if pull is not None:
+        monkeypatch.setattr(tristate, "PULL", pull)
+    jobs = []
+    for state in cell.three_state_states():
+        points = tristate.points(cell, state, expected[cell.name, cell.corner.name, state], grid)
+        jobs.append(("tristate", cell, state, renderer(tristate.tristate_deck, cell, state, "test"), points))
+    results = run_edges(session, jobs, {(cell.name, cell.corner.name): ops}, "test")
+    return [(job[2], job[4], result) for job, result in zip(jobs, results)]
+
+
+def test_states_of_ebufn_2():
+    cell = load_cell("sg13g2_ebufn_2", kit.corner("typ_1p20V_25C"))
+    assert [(s.pin, s.side, s.enable, s.driven) for s in cell.three_state_states()] == [
+        ("TE_B", (("A", False),), False, False), ("TE_B", (("A", True),), False, True)]
+    assert [(s.pin, s.side) for s in cell.arc_states()] == [("A", (("TE_B", False),))]
+    assert all(s.enable_sense == arcs.NEGATIVE_UNATE and s.disable_sense == arcs.POSITIVE_UNATE
+               for s in cell.three_state_states())
+
+
+def test_enable_edges_start_at_the_other_rail(ebufn):
+    cell, _, ops, _, _ = ebufn
+    for state, points, result in _run(ebufn, [(cell.slews[0], cell.loads[0])]):
+        plot = result.plot(0)
+        z = plot["v(z)"].real
+        t = plot["time"].real
+        other = 0.0 if state.driven else VDD
+        # at the .op, and still when the input starts to move after the switch has opened
+        assert abs(z[0] - other) < 0.01 * VDD, state
+        assert abs(np.interp(tristate.LEAD, t, z) - other) < 0.01 * VDD, state
+        delay, transition = tristate.enable_timing(cell, state, plot, points[0][2])
+        assert 0 < delay < 200e-12 and 0 < transition < 200e-12
+
+
+def test_enable_from_a_floating_output_is_refused(ebufn):
+    cell, _, _, _, _ = ebufn
+    state = cell.three_state_states()[1]
+    # Z at its floating .op level with TE_B high, as if the hold switch had not closed
+    plot = Plot("synthetic", "", "tran", [], ["time", "v(te_b)", "v(z)"], [], {
+        "time": np.array([0.0, 1e-10, 2e-10]), "v(te_b)": np.array([VDD, VDD, 0.0]),
+        "v(z)": np.array([1.08, 1.08, 1.2])}, 3, [], {})
+    with pytest.raises(MeasureError, match="starts at 1.080 V"):
+        tristate.enable_timing(cell, state, plot, schedule(20e-12, False, 50e-12))
+
+
+def test_disable_energy_does_not_move_with_the_pull(ebufn, monkeypatch):
+    cell = ebufn[0]
+    grid = [(cell.slews[0], cell.loads[0])]
+    found = {}
+    for pull in (20e3, 40e3):
+        for state, points, result in _run(ebufn, grid, pull, monkeypatch):
+            enable, disable = tristate.measure_point(cell, state, result, points, 0, ebufn[2], 5e-15)
+            found[pull, state.driven] = disable
+    for driven in (False, True):
+        name = "fall" if driven else "rise"
+        energies = [found[pull, driven][f"{name}_power"] for pull in (20e3, 40e3)]
+        delays = [found[pull, driven][f"cell_{name}"] for pull in (20e3, 40e3)]
+        assert energies[0] == energies[1]
+        # the timing run does see the pull, so the decks did change
+        assert abs(delays[1] - delays[0]) > 2e-12
+
+
+def test_disable_that_never_reaches_a_tenth_is_a_miss(ebufn):
+    cell = ebufn[0]
+    state = cell.three_state_states()[1]
+    plan = schedule(20e-12, True, 50e-12)
+    # TE_B rises, but Z stays near VDD: no crossing of 10% of the swing
+    t = np.linspace(0.0, plan.stop, 50)
+    plot = Plot("synthetic", "", "tran", [], ["time", "v(te_b)", "v(z)"], [], {
+        "time": t, "v(te_b)": np.interp(t, [0, 1e-10, 1.3e-10], [0, 0, VDD]),
+        "v(z)": np.full(t.size, 1.15)}, t.size, [], {})
+    with pytest.raises(MeasureError, match="no falling crossing"):
+        tristate.disable_timing(cell, state, plot, plan)
+
+
+def test_failed_point_leaves_the_state_out(ebufn):
+    cell, _, ops, _, _ = ebufn
+    state = cell.three_state_states()[1]
+    data = characterise.new_data(cell)
+    data.outputs["Z"] = {"rise_capacitance": 5e-15, "fall_capacitance": 5e-15}
+
+    class Failed:
+        deck = type("Deck", (), {"name": "failed"})()
+
+        def plot(self, point):
+            raise run.RunError(f"point {point}: timestep too small")
+
+    points = tristate.points(cell, state, ebufn[3][cell.name, cell.corner.name, state], [(cell.slews[0], cell.loads[0])])
+    data.slews, data.loads = [cell.slews[0]], [cell.loads[0]]
+    assert tristate.measure_state(cell, state, Failed(), points, ops, data) is None
+    assert "1 of 1 points failed" in data.misses[0]["reason"]
+
+
+def test_held_states_and_their_keys():
+    cell = load_cell("sg13g2_ebufn_2", kit.corner("typ_1p20V_25C"))
+    held = states.held_states(cell)
+    assert [dict(side) for side in held] == [
+        {"A": False, "TE_B": True, "Z": False}, {"A": False, "TE_B": True, "Z": True},
+        {"A": True, "TE_B": True, "Z": False}, {"A": True, "TE_B": True, "Z": True}]
+    state = cell.three_state_states()[0]
+    assert edges.three_state_levels(state, "enable") == ({"Z": True}, {})
+    assert edges.three_state_levels(state, "disable_energy") == ({}, {"Z": False})
