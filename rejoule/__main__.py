@@ -4,8 +4,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, creep, device_flow, devices, fits, kit, liberty, playback, probe, run
+from . import characterise, creep, device_flow, devices, fits, kit, liberty, playback, probe, run, tristate
 from .cell import CharacteriseError, axes, load_cell
+from .measure import MeasureError
 from .checks import bench, steps, unseen_energy, unseen_leakage
 
 
@@ -107,6 +108,15 @@ def _creep(args):
     print(creep.verdict(rows))
     print(text[text.index("| cell |"):].strip())
     return 1 if any(row.failure for found in rows.values() for row in found) else 0
+
+
+def _held(args):
+    data = characterise.CellData.load(Path(args.build) / "cells" / args.corner / f"{args.cell}.json")
+    command = f"python -m rejoule held-leakage --corner {args.corner} --cell {args.cell} --report {args.report}"
+    text = tristate.held_report(data, device_flow.provenance(command))
+    Path(args.report).write_text(text)
+    print(text[text.index("| state |"):].strip())
+    return 0
 
 
 def _compare_steps(args):
@@ -218,6 +228,12 @@ def main(argv=None):
     creeping.add_argument("--report", required=True)
     creeping.set_defaults(handler=_creep)
 
+    held = commands.add_parser("held-leakage", help="leakage of a three-state cell with its output floating and held")
+    held.add_argument("--corner", required=True)
+    held.add_argument("--cell", required=True)
+    held.add_argument("--report", required=True)
+    held.set_defaults(handler=_held)
+
     compare = commands.add_parser("compare-steps", help="a run's tables against a fine-step run of the same cells")
     compare.add_argument("--reference", required=True, help="build folder of the fine-step run")
     compare.add_argument("--corner", required=True)
@@ -247,7 +263,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kit.KitError, CharacteriseError, run.RunError, liberty.WriteError,
-            bench.GateError, steps.StepError, devices.DeviceError, fits.FitError) as error:
+            bench.GateError, steps.StepError, devices.DeviceError, fits.FitError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

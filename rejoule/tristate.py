@@ -230,3 +230,35 @@ def measure_state(cell, state, result, points, ops, data):
             "enable_tables": {name: table.tolist() for name, table in enable.items() if not np.isnan(table).all()},
             "disable_tables": {name: table.tolist() for name, table in disable.items()
                                if not np.isnan(table).all()}}
+
+
+# report
+
+def held_report(data, run_line):
+    """Leakage of each disabled state with the output floating, as written, and held at either rail."""
+    written = {state["when"]: state["value"] for state in data.leakage}
+    lines = [
+        f"# Leakage of {data.cell} with its output disabled, at {data.corner}",
+        "",
+        f"Run: {run_line}. The figures are the characterisation's own .op runs, read from its cell record.",
+        "",
+        "The written leakage_power of a state that disables an output is the cell alone, with the",
+        "output floating at its .op level. Beside it stand the same state with the output held at",
+        "either rail by another driver of its net: the power the cell's supply and its high inputs",
+        "deliver, and the current the holding source delivers into the output.",
+        "",
+        "| state | output | floating, written (pW) | held low (pW) | current into the output, low (pA) | held high (pW) | current into the output, high (pA) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    rows = {}
+    for held in data.held:
+        rows.setdefault((held["when"], held["output"]), {})[held["level"]] = held
+    if not rows:
+        raise MeasureError(f"{data.cell} at {data.corner}: no state with an output held")
+    for (when, output), levels in sorted(rows.items()):
+        if set(levels) != {False, True} or when not in written:
+            raise MeasureError(f"{data.cell} at {data.corner} when {when}: held or written leakage is missing")
+        low, high = levels[False], levels[True]
+        lines.append(f"| {when} | {output} | {written[when] * 1e12:.2f} | {low['value'] * 1e12:.2f} | "
+                     f"{low['current'] * 1e12:.2f} | {high['value'] * 1e12:.2f} | {high['current'] * 1e12:.2f} |")
+    return "\n".join(lines) + "\n"
