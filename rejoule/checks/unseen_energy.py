@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .. import arcs, characterise, edges, hidden, run, schedule, states, timing
+from .. import arcs, characterise, edges, hidden, run, schedule, states, timing, tristate
 from ..measure import MeasureError
 from ..session import Session, renderer, run_edges
 from . import bench
@@ -41,9 +41,41 @@ class Group:
     """One written internal_power group and the states whose direct runs it is judged against."""
     cell: str
     label: str
-    states: list          # arc states, or one hidden state
+    states: list          # arc states, three-state states, or one hidden state
     tables: dict          # rise_power and fall_power
-    points: list          # (slew ns, load pF), or (slew ns, None) for hidden power
+    points: dict          # table -> (slew ns, load pF) on its own index, or (slew ns, None) for hidden power
+    own: dict = None      # table -> pF of the output's own capacitance that its load index holds
+
+    def run_at(self, name, point):
+        """(slew ns, load pF) of the direct run behind a probe point of table name, loaded with
+        the index value less the output's own capacitance."""
+        slew, load = point
+        if load is None or not self.own:
+            return point
+        return slew, float(f"{load - self.own[name]:.6g}")
+
+
+def own_capacitance(cell, pin, pin_group, where):
+    """pF that each power table's load index of an output holds beyond the external load: none
+    for an ordinary output, and the written rise or fall capacitance for a three-state one."""
+    written = bench.text(pin_group.get("three_state"))
+    ours = cell.three_state_text.get(pin, "")
+    if written != ours:
+        raise GateError(f"{where}: three_state is {written or 'not written'}, but the cell's is {ours or 'none'}")
+    if not ours:
+        return {name: 0.0 for name in TABLES}
+    own = {}
+    for name, attribute in (("rise_power", "rise_capacitance"), ("fall_power", "fall_capacitance")):
+        value = bench.text(pin_group.get(attribute))
+        try:
+            number = float(value)
+        except ValueError:
+            raise GateError(f"{where}: three-state pin {pin} has {attribute} {value or 'missing'}, "
+                            f"not a number") from None
+        if not 0 < number < float("inf"):
+            raise GateError(f"{where}: three-state pin {pin} has {attribute} {value}")
+        own[name] = number
+    return own
 
 
 def groups_of(cell, group, path):
@@ -52,44 +84,67 @@ def groups_of(cell, group, path):
     for pin_group in group.get_groups("pin"):
         pin = bench.text(pin_group.args[0]) if pin_group.args else ""
         direction = bench.text(pin_group.get("direction"))
+        if direction == "output":
+            own = own_capacitance(cell, pin, pin_group, f"{path}: {cell.name} pin {pin}")
         for power in pin_group.get_groups("internal_power"):
             when = bench.text(power.get("when"))
             if direction == "input":
                 where = f"{cell.name} pin {pin} internal_power when {when}"
                 side = side_of(when, pin, cell.inputs, where)
                 tables = {name: bench.table(power, name, ENERGY, where) for name in TABLES}
-                slews = probe_points(tables["rise_power"].index_1)
+                points = {name: [(slew, None) for slew in probe_points(tables[name].index_1)] for name in TABLES}
                 found.append(Group(cell.name, f"{pin} hidden when {when}", [arcs.HiddenState(pin, side)],
-                                   tables, [(slew, None) for slew in slews]))
+                                   tables, points))
                 continue
             if direction != "output":
                 raise GateError(f"{path}: {cell.name} pin {pin} has direction \"{direction}\"")
             related = bench.text(power.get("related_pin"))
             where = f"{cell.name} pin {pin} internal_power from {related}{' when ' + when if when else ''}"
-            states = [state for state in arcs.arc_states(cell.inputs, pin, cell.functions[pin])
-                      if state.pin == related]
+            switching = [state for state in cell.arc_states() if state.output == pin and state.pin == related]
+            enabling = [state for state in cell.three_state_states() if state.output == pin and state.pin == related]
+            if switching and enabling:
+                raise GateError(f"{where}: {related} both switches and enables {pin}")
+            states = switching or enabling
             if when:
                 side = side_of(when, related, cell.inputs, where)
                 states = [state for state in states if state.side == side]
             if not states:
                 raise GateError(f"{where}: no arc state of {related} to {pin} fits it")
             tables = {name: bench.table(power, name, ENERGY, where) for name in TABLES}
-            points = five_points(tables["rise_power"].index_1, tables["rise_power"].index_2)
+            points = {name: five_points(tables[name].index_1, tables[name].index_2) for name in TABLES}
             label = f"{related}->{pin}{' when ' + when if when else ''}"
-            found.append(Group(cell.name, label, states, tables, points))
+            found.append(Group(cell.name, label, states, tables, points, own))
+            for name in TABLES:
+                low = min(load for _, load in group_runs(found[-1], name))
+                if not low > 0:
+                    raise GateError(f"{where} {name}: a probe point's load less {pin}'s own capacitance "
+                                    f"is {low:g} pF")
     if not found:
         raise GateError(f"{path}: {cell.name} has no internal_power table")
     return found
 
 
+def group_runs(group, name):
+    return [group.run_at(name, point) for point in group.points[name]]
+
+
+def wanted_runs(groups, kind):
+    """The direct runs that each state of the groups of one kind needs, in the order first
+    named, and the output's own rise capacitance (F) that its rise energy takes off."""
+    wanted, own = {}, {}
+    for group in groups:
+        if isinstance(group.states[0], kind):
+            for state in group.states:
+                runs = wanted.setdefault((group.cell, state), [])
+                for name in TABLES:
+                    runs += [point for point in group_runs(group, name) if point not in runs]
+                own[group.cell, state] = group.own["rise_power"] * 1e-12 if group.own else 0.0
+    return wanted, own
+
+
 def _direct_arcs(session, cells, ops, expected, groups):
     """rise_power and fall_power of every arc state at every point its groups probe, in J."""
-    wanted = {}
-    for group in groups:
-        if isinstance(group.states[0], arcs.ArcState):
-            for state in group.states:
-                points = wanted.setdefault((group.cell, state), [])
-                points += [point for point in group.points if point not in points]
+    wanted, own = wanted_runs(groups, arcs.ArcState)
     jobs = []
     for (name, state), grid in wanted.items():
         cell = cells[name]
@@ -106,10 +161,41 @@ def _direct_arcs(session, cells, ops, expected, groups):
     for (name, state, grid, points, _), result in zip(jobs, results):
         for index, point in enumerate(grid):
             try:
-                values = timing.measure_arc_point(cells[name], state, result, points, index, ops[name])
+                values = timing.measure_arc_point(cells[name], state, result, points, index, ops[name],
+                                                  own[name, state])
             except (MeasureError, run.RunError) as error:
                 raise GateError(f"{name} {timing.arc_item(state)} at {point[0]:g} ns and {point[1]:g} pF: "
                                 f"{error}") from None
+            direct[name, state, point] = {table: values[table] for table in TABLES}
+    return direct
+
+
+def _direct_three_states(session, cells, ops, enables, groups):
+    """rise_power and fall_power of every three-state state at every point its groups probe, in J:
+    the enable edge gives the output's own edge and the disable edge the other."""
+    wanted, own = wanted_runs(groups, arcs.ThreeStateState)
+    jobs = []
+    for (name, state), grid in wanted.items():
+        cell = cells[name]
+        key = (name, cell.corner.name, state)
+        if key not in enables:
+            raise GateError(f"{name} {tristate.item(state)}: its pilot run failed")
+        points = tristate.points(cell, state, enables[key], grid)
+        jobs.append((name, state, grid, points, renderer(tristate.tristate_deck, cell, state, "unseen")))
+    results = run_edges(session, [("tristate", cells[name], state, render, points)
+                                  for name, state, _, points, render in jobs],
+                        {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
+                        "unseen three-state")
+    direct = {}
+    for (name, state, grid, points, _), result in zip(jobs, results):
+        for index, point in enumerate(grid):
+            try:
+                enable, disable = tristate.measure_point(cells[name], state, result, points, index, ops[name],
+                                                         own[name, state])
+            except (MeasureError, run.RunError) as error:
+                raise GateError(f"{name} {tristate.item(state)} at {point[0]:g} ns and {point[1]:g} pF: "
+                                f"{error}") from None
+            values = {**enable, **disable}
             direct[name, state, point] = {table: values[table] for table in TABLES}
     return direct
 
@@ -120,16 +206,17 @@ def _direct_hidden(session, cells, ops, groups):
         if isinstance(group.states[0], arcs.HiddenState):
             cell = cells[group.cell]
             (state,) = group.states
-            points = schedule.quiet_points([slew * 1e-9 for slew, _ in group.points], cell.loads[0] * 1e-12)
-            jobs.append((group, state, points, renderer(hidden.hidden_deck, cell, state, "unseen")))
+            slews = list(dict.fromkeys(slew for name in TABLES for slew, _ in group.points[name]))
+            points = schedule.quiet_points([slew * 1e-9 for slew in slews], cell.loads[0] * 1e-12)
+            jobs.append((group, state, slews, points, renderer(hidden.hidden_deck, cell, state, "unseen")))
     results = run_edges(session, [("hidden", cells[group.cell], state, render, points)
-                                  for group, state, points, render in jobs],
+                                  for group, state, _, points, render in jobs],
                         {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
                         "unseen hidden")
     direct = {}
-    for (group, state, points, _), result in zip(jobs, results):
+    for (group, state, slews, points, _), result in zip(jobs, results):
         cell = cells[group.cell]
-        for index, point in enumerate(group.points):
+        for index, point in enumerate((slew, None) for slew in slews):
             values = {}
             try:
                 for plot, plan in edges.edge_pair(result, points, index):
@@ -143,22 +230,26 @@ def _direct_hidden(session, cells, ops, groups):
 
 
 def compare(groups, direct):
-    """One row (ratio, cell, group, table, slew ns, load pF, written J, direct J) a table and point."""
+    """One row (ratio, cell, group, table, slew ns, load pF, written J, direct J, run's load pF) a
+    table and point; the load is the table's index value, and the run's load the external one."""
     rows = []
     for group in groups:
-        for point in group.points:
-            for name, table in group.tables.items():
-                measured = [direct[group.cell, state, point][name] for state in group.states]
+        for name, table in group.tables.items():
+            for point in group.points[name]:
+                at = group.run_at(name, point)
+                measured = [direct[group.cell, state, at][name] for state in group.states]
                 value = sum(measured) / len(measured)
                 written = table.at(*[axis for axis in point if axis is not None])
                 ratio = bench.excess(written, value, ENERGY_SHARE, ENERGY_FLOOR)
-                rows.append((ratio, group.cell, group.label, name, point[0], point[1], written, value))
+                rows.append((ratio, group.cell, group.label, name, point[0], point[1], written, value, at[1]))
     return rows
 
 
 def describe(row):
-    ratio, cell, label, name, slew, load, written, value = row
+    ratio, cell, label, name, slew, load, written, value, external = row
     at = f"{slew:g} ns" + (f" and {load:g} pF" if load is not None else "")
+    if external != load:
+        at += f" ({external:g} pF external)"
     return (f"{cell} {label} {name} at {at}: written {written * 1e15:.4f} fJ, direct {value * 1e15:.4f} fJ, "
             f"ratio {ratio:.3f}")
 
@@ -176,12 +267,14 @@ def measure(signoff, cell_names, jobs, build, path):
     data = {(cell.name, cell.corner.name): characterise.new_data(cell) for cell in cells.values()}
     ops_by_cell = states.leakage(session, list(cells.values()), data)
     expected = timing.pilots(session, list(cells.values()), data)
+    enables = tristate.pilots(session, list(cells.values()), data)
     misses = [f"{key[0]}: {miss['item']}: {miss['reason']}" for key, entry in data.items() for miss in entry.misses]
     if misses:
         raise GateError("; ".join(misses))
     ops = {name: ops_by_cell[name, cell.corner.name] for name, cell in cells.items()}
 
     direct = _direct_arcs(session, cells, ops, expected, groups)
+    direct.update(_direct_three_states(session, cells, ops, enables, groups))
     direct.update(_direct_hidden(session, cells, ops, groups))
     return groups, compare(groups, direct)
 

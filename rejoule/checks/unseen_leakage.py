@@ -10,6 +10,10 @@ from .bench import GateError
 
 LATE = 0.1      # share of a run, at its end, over which the mean power is taken
 
+# s, the runs of a history, tried in turn until it settles; a disabled three-state output floats
+# and takes up to about 1.2 ms to come within 1 mV of its .op, so the last run is 10 ms
+HOLDS = (10e-6, 100e-6, 1e-3, 10e-3)
+
 
 @dataclass
 class Reach:
@@ -147,9 +151,9 @@ def read_hold(reach, after, plot):
 
 
 def run_histories(session, ops, reaches):
-    """Run each history for the holds of creep.HOLDS in turn, until every node has settled to the
+    """Run each history for the holds of HOLDS in turn, until every node has settled to the
     state's .op before the stretch that is averaged; any history that does not is a GateError."""
-    holds = creep.HOLDS
+    holds = HOLDS
     pending = list(reaches)
     for number, hold in enumerate(holds):
         if not pending:
