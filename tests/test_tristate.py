@@ -127,3 +127,30 @@ def test_held_states_and_their_keys():
     state = cell.three_state_states()[0]
     assert edges.three_state_levels(state, "enable") == ({"Z": True}, {})
     assert edges.three_state_levels(state, "disable_energy") == ({}, {"Z": False})
+
+
+def _held_data():
+    data = characterise.CellData("sg13g2_ebufn_2", "typ_1p20V_25C", VDD, 18.1, [0.0186], [0.001], {"Z": "A"},
+                                 ["A", "TE_B"], three_states={"Z": "TE_B"})
+    data.leakage = [{"when": "!A&TE_B", "value": 129e-12}]
+    data.held = [{"when": "!A&TE_B", "output": "Z", "level": False, "value": 185e-12, "current": -66e-12},
+                 {"when": "!A&TE_B", "output": "Z", "level": True, "value": 105e-12, "current": 28e-12}]
+    return data
+
+
+def test_held_report_rows():
+    text = tristate.held_report(_held_data(), "`a test`")
+    assert "| !A&TE_B | Z | 129.00 | 185.00 | -66.00 | 105.00 | 28.00 |" in text
+
+
+@pytest.mark.parametrize("change", ["drop_level", "drop_written", "empty"])
+def test_held_report_refuses_a_missing_figure(change):
+    data = _held_data()
+    if change == "drop_level":
+        data.held.pop()
+    elif change == "drop_written":
+        data.leakage = []
+    else:
+        data.held = []
+    with pytest.raises(MeasureError):
+        tristate.held_report(data, "`a test`")
