@@ -11,10 +11,10 @@ from .checks.bench import ENERGY_FLOOR, ENERGY_SHARE
 from .measure import MeasureError
 from .session import Session, renderer, run_edges
 
-HOLDS = (10e-6, 100e-6, 1e-3)   # s, the long runs of an edge, tried in turn until it settles
-NEAR = 1e-3                     # V from the final state's .op within which a node has settled
-SAMPLES = 1000                  # the largest step after the edge is the hold over this
-PACE = 1.5                      # hidden-run steps between the pacing corners
+HOLDS = (10e-6, 100e-6, 1e-3, 10e-3)   # s, the long runs of an edge, tried in turn until it settles
+NEAR = 1e-3                            # V from the final state's .op within which a node has settled
+SAMPLES = 1000                         # the largest step after the edge is the hold over this
+PACE = 1.5                             # hidden-run steps between the pacing corners
 
 
 @dataclass
@@ -65,12 +65,15 @@ class Pick:
 # which edges
 
 def floating_nets(cell, levels):
+    """Outputs and internal nets that no conducting path ties to a rail, a disabled three-state
+    output among them."""
     driven = driven_nodes(cell, levels)
-    return [net for net in cell.internal if net not in driven]
+    return ([output for output in cell.outputs if output.lower() not in driven]
+            + [net for net in cell.internal if net not in driven])
 
 
 def picks(cell):
-    """Every edge of a hidden state after which an internal net floats."""
+    """Every edge of a hidden state after which a net floats."""
     found = []
     for state in hidden.states(cell):
         for rising in (True, False):
@@ -324,10 +327,12 @@ def report(corner_name, rows, tallies, command):
         f"Points {sum(t.points for t in tallies)}, of which {sum(t.simulated_points for t in tallies)} "
         f"were simulated in {sum(t.ngspice_cpu for t in tallies) / 60:.1f} ngspice CPU minutes.",
         "",
-        "An internal net that floats after an input edge keeps creeping through leakage long after the",
-        "energy window has closed. The supply energy it draws after the close is left out of every table",
-        "of the library, as it is in the sign-off tool's simulation. This report gives its size for every",
-        "edge of a hidden state after which a net floats, at the table's smallest slew and load.",
+        "A net that floats after an input edge, whether an internal stack node or a disabled three-state",
+        "output, keeps creeping through leakage long after the energy window has closed. The supply",
+        "energy it draws after the close is left out of every table of the library, as it is in the",
+        "sign-off tool's simulation. This report gives its size for every edge of a hidden state after",
+        "which a net floats, at the table's smallest slew and load (for a three-state output the",
+        "smallest external load, beside the output's own capacitance).",
         "",
         "Each edge is a transient of its own from the `.op` of its initial state, with gear integration.",
         "Up to the end of the hidden-power run its step is no coarser than that run's, and after it the",

@@ -47,6 +47,23 @@ def test_picks_mux2_1():
     ]
 
 
+@pytest.fixture(scope="module")
+def ebufn():
+    return load_cell("sg13g2_ebufn_2", kit.corner("typ_1p20V_25C"))
+
+
+def test_picks_ebufn_2(ebufn):
+    # with TE_B high both drivers are off, so Z floats with the stack nets beside it
+    found = [(p.row.pin, p.row.when, p.row.edge, p.row.floating) for p in creep.picks(ebufn)]
+    assert found == [("A", "TE_B", "rise", ["Z", "net4", "net2"]), ("A", "TE_B", "fall", ["Z", "net4", "net2"])]
+
+
+def test_enabled_output_does_not_float(ebufn):
+    for level in (False, True):
+        assert "Z" not in creep.floating_nets(ebufn, {"A": level, "TE_B": False})
+        assert "Z" in creep.floating_nets(ebufn, {"A": level, "TE_B": True})
+
+
 @pytest.mark.parametrize("name", ["sg13g2_buf_8", "sg13g2_xor2_1"])
 def test_picks_none(name):
     cell = load_cell(name, kit.corner("typ_1p20V_25C"))
@@ -274,3 +291,25 @@ def test_unsettled_after_the_last_run_fails(a21oi, b1_rise, monkeypatch):
     (row,) = creep.measure_edges(b1_rise["session"], a21oi, b1_rise["ops"], [b1_rise_pick(a21oi)])
     assert row.failure.startswith("not settled within 1 mV of the .op after 2 runs, the last 0.04 us long (xdut.net2 ")
     assert math.isnan(row.energy) and math.isnan(row.settle) and row.result is None
+
+
+# ebufn_2 A falling under TE_B, which leaves Z floating
+
+def test_ebufn_2_z_settles_in_the_10_ms_run(ebufn, tmp_path, monkeypatch):
+    # Z creeps from above VDD down to its floating .op for over a millisecond, so the 1 ms run
+    # leaves it unsettled and the 10 ms run must take it
+    assert creep.HOLDS[-1] == 10e-3
+    monkeypatch.setattr(creep, "HOLDS", (1e-3, 10e-3))
+    session = Session(2, tmp_path)
+    data = {(ebufn.name, ebufn.corner.name): characterise.new_data(ebufn)}
+    ops = states.leakage(session, [ebufn], data)[ebufn.name, ebufn.corner.name]
+    pick = next(p for p in creep.picks(ebufn) if not p.rising)
+    (row,) = creep.measure_edges(session, ebufn, ops, [pick])
+    assert not row.failure, row.failure
+    assert row.hold == 10e-3 and 1e-3 < row.settle < 10e-3
+
+    plot = row.result.plot(0)
+    z = plot["v(z)"].real
+    target = ops[states.op_key({"A": False, "TE_B": True})].voltages["z"]
+    assert abs(z[-1] - target) <= NEAR
+    assert z[plot["time"].real >= row.close][0] > VDD
