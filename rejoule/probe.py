@@ -1,11 +1,12 @@
 import datetime
+import math
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import characterise, kit, run, states, timing
-from .cell import CharacteriseError, load_cell
+from . import capacitance, characterise, kit, run, states, timing, tristate
+from .cell import CharacteriseError, external_axes, load_cell
 from .measure import MeasureError
 from .session import Session, renderer, run_edges
 from .tables import interpolate
@@ -29,6 +30,55 @@ class Miss:
     interpolated: float
 
 
+@dataclass
+class Probed:
+    """One arc state or three-state state of a cell, with its pilot's expected timing and the
+    output's own capacitance where the output is three-state."""
+    cell: object
+    kind: str
+    state: object
+    expected: object
+    own: float = 0.0
+
+    @property
+    def name(self):
+        return timing.arc_item(self.state) if self.kind == "arc" else tristate.item(self.state)
+
+    @property
+    def edges(self):
+        """Runs per grid point."""
+        return 2 if self.kind == "arc" else len(tristate.ROLES)
+
+    def points(self, grid):
+        if self.kind == "arc":
+            return timing.arc_points(self.cell, self.state, self.expected, grid)
+        return tristate.points(self.cell, self.state, self.expected, grid)
+
+    def renderer(self, tag):
+        deck = timing.arc_deck if self.kind == "arc" else tristate.tristate_deck
+        return renderer(deck, self.cell, self.state, tag)
+
+    def measure(self, result, points, index, ops):
+        """Every table value of one grid point, the three-state ones named by their group."""
+        if self.kind == "arc":
+            return timing.measure_arc_point(self.cell, self.state, result, points, index, ops, self.own)
+        enable, disable = tristate.measure_point(self.cell, self.state, result, points, index, ops, self.own)
+        return {**{f"enable {name}": value for name, value in enable.items()},
+                **{f"disable {name}": value for name, value in disable.items()}}
+
+
+@dataclass
+class Round:
+    slews: list                 # positions judged
+    loads: list
+    slew_worst: dict            # slew midpoint -> Miss
+    load_worst: dict
+    centre_worst: dict          # (slew, load) midpoints -> Miss
+    by_kind: dict               # (cell, kind) -> [worst midline Miss, worst centre Miss]
+    split_slews: set = field(default_factory=set)
+    split_loads: set = field(default_factory=set)
+
+
 def value(axis, position):
     """Index value at a position in shipped-axis coordinates (interval k, fraction f as k + f)."""
     k = min(int(position), len(axis) - 2)
@@ -45,21 +95,67 @@ def _midpoints(positions):
     return [(a + b) / 2 for a, b in zip(positions, positions[1:])]
 
 
+def shipped_axes(cell):
+    """The kit's index values, with a three-state output's load axis as the external load that the
+    decks place on it, which is the axis grid.toml's inserts apply to."""
+    return external_axes(cell.name, kit.cell_logic(cell.corner, cell.name), cell.three_states)
+
+
+def table_kind(table):
+    """delay, transition or energy, after enable or disable for a three-state table."""
+    group, _, name = table.rpartition(" ")
+    kind = "delay" if name.startswith("cell_") else "transition" if name.endswith("_transition") else "energy"
+    return f"{group} {kind}" if group else kind
+
+
+def bound(table):
+    share_floor = BOUNDS.get(table.rpartition(" ")[2])
+    if share_floor is None:
+        raise CharacteriseError(f"the probe has no bound for table {table!r}")
+    return share_floor
+
+
+# set-up
+
+def _set_up(session, cells):
+    """The .op states, the pilots and the three-state outputs' own capacitance, as one Probed for
+    every arc and three-state state."""
+    data = {(c.name, c.corner.name): characterise.new_data(c) for c in cells}
+    ops = states.leakage(session, cells, data)
+    output_jobs = [job for cell in cells for job in capacitance.output_jobs(cell)]
+    if output_jobs:
+        characterise.measure_jobs(output_jobs, run_edges(session, output_jobs, ops, "output capacitance"),
+                                  ops, data)
+    expected = timing.pilots(session, cells, data)
+    enables = tristate.pilots(session, cells, data)
+    misses = [m for d in data.values() for m in d.misses]
+    if misses:
+        raise CharacteriseError(f"probe cannot start: {misses}")
+
+    probed = []
+    for kind, found in (("arc", expected), ("tristate", enables)):
+        for (name, _, state), function in found.items():
+            cell = next(c for c in cells if c.name == name)
+            own = 0.0
+            if state.output in cell.three_states:
+                own = data[cell.name, cell.corner.name].outputs.get(state.output, {}).get("rise_capacitance")
+                if own is None:
+                    raise CharacteriseError(f"probe cannot start: {name} {state.output} has no capacitance")
+            probed.append(Probed(cell, kind, state, function, own))
+    return probed, ops
+
+
 def probe(corner_name, cell_names, jobs, build):
     corner = kit.corner(corner_name)
     cells = []
     for name in cell_names:
         cell = load_cell(name, corner)
-        shipped = kit.cell_logic(corner, name).axes
-        cell.slews, cell.loads = shipped
+        cell.slews, cell.loads = shipped_axes(cell)
         cells.append(cell)
+    if len({(len(c.slews), len(c.loads)) for c in cells}) > 1:
+        raise CharacteriseError("the probed cells' shipped axes differ in length, so one insert list cannot serve them")
     session = Session(jobs, build, "probe ")
-    data = {(c.name, c.corner.name): characterise.new_data(c) for c in cells}
-    ops = states.leakage(session, cells, data)
-    expected = timing.pilots(session, cells, data)
-    misses = [m for d in data.values() for m in d.misses]
-    if misses:
-        raise CharacteriseError(f"probe cannot start: {misses}")
+    probed, ops = _set_up(session, cells)
 
     slew_positions = list(range(len(cells[0].slews)))
     load_positions = list(range(len(cells[0].loads)))
@@ -71,93 +167,161 @@ def probe(corner_name, cell_names, jobs, build):
                   + [(s, l) for s in slew_mids for l in load_positions + load_mids]
                   + [(s, l) for s in slew_positions for l in load_mids])
         jobs_list = []
-        for (name, corner_name_, state), function in expected.items():
-            cell = next(c for c in cells if c.name == name)
-            missing = [p for p in wanted if (name, state, p) not in measured]
+        for item in probed:
+            missing = [p for p in wanted if (item.cell.name, item.name, p) not in measured]
             if not missing:
                 continue
-            grid = [(value(cell.slews, s), value(cell.loads, l)) for s, l in missing]
-            points = timing.arc_points(cell, state, function, grid)
-            render = renderer(timing.arc_deck, cell, state, f"probe{number}")
-            jobs_list.append((cell, state, missing, points, render))
-        results = run_edges(session, [("arc", cell, state, render, points)
-                                      for cell, state, _, points, render in jobs_list],
+            grid = [(value(item.cell.slews, s), value(item.cell.loads, l)) for s, l in missing]
+            jobs_list.append((item, missing, item.points(grid), item.renderer(f"probe{number}")))
+        results = run_edges(session, [(item.kind, item.cell, item.state, render, points)
+                                      for item, _, points, render in jobs_list],
                             ops, f"round {number}")
-        for (cell, state, missing, points, _), result in zip(jobs_list, results):
+        for (item, missing, points, _), result in zip(jobs_list, results):
+            cell = item.cell
             for index, position in enumerate(missing):
-                slew, load, _ = points[2 * index]
+                slew, load, _ = points[item.edges * index]
                 try:
-                    measured[cell.name, state, position] = timing.measure_arc_point(
-                        cell, state, result, points, index, ops[cell.name, cell.corner.name])
+                    measured[cell.name, item.name, position] = item.measure(
+                        result, points, index, ops[cell.name, cell.corner.name])
                 except (MeasureError, run.RunError) as error:
                     raise CharacteriseError(
-                        f"probe point {cell.name} {timing.arc_item(state)} at {slew * 1e9:g} ns, "
+                        f"probe point {cell.name} {item.name} at {slew * 1e9:g} ns, "
                         f"{load * 1e12:g} pF failed: {error}") from None
 
-        slew_worst, load_worst, centre_worst = _judge(cells, expected, measured, slew_positions, load_positions)
-        rounds.append((list(slew_positions), list(load_positions), slew_worst, load_worst, centre_worst))
-        split_slews = {mid for mid, miss in slew_worst.items() if miss.ratio > 1}
-        split_loads = {mid for mid, miss in load_worst.items() if miss.ratio > 1}
-
-        # a centre miss in an interval that a midline miss splits is judged again in the next round
-        midline_slews, midline_loads = set(split_slews), set(split_loads)
-        for (slew, load), miss in centre_worst.items():
-            if miss.ratio > 1 and slew not in midline_slews and load not in midline_loads:
-                split_slews.add(slew)
-                split_loads.add(load)
-        if not split_slews and not split_loads:
+        judged = judge(probed, measured, slew_positions, load_positions)
+        judged.split_slews, judged.split_loads = splits(judged)
+        rounds.append(judged)
+        if not judged.split_slews and not judged.split_loads:
             break
-        slew_positions = sorted(set(slew_positions) | set(split_slews))
-        load_positions = sorted(set(load_positions) | set(split_loads))
+        slew_positions = sorted(set(slew_positions) | judged.split_slews)
+        load_positions = sorted(set(load_positions) | judged.split_loads)
     return cells, rounds, session.tallies
 
 
-def _judge(cells, expected, measured, slew_positions, load_positions):
+# judging a round
+
+def splits(judged):
+    """The midpoints to add: every midline with a miss, and both midlines of a centre miss whose
+    intervals no midline miss splits, so that it is judged again in the next round."""
+    split_slews = {mid for mid, miss in judged.slew_worst.items() if miss.ratio > 1}
+    split_loads = {mid for mid, miss in judged.load_worst.items() if miss.ratio > 1}
+    midline_slews, midline_loads = set(split_slews), set(split_loads)
+    for (slew, load), miss in judged.centre_worst.items():
+        if miss.ratio > 1 and slew not in midline_slews and load not in midline_loads:
+            split_slews.add(slew)
+            split_loads.add(load)
+    return split_slews, split_loads
+
+
+def judge(probed, measured, slew_positions, load_positions):
     """Worst error ratio at each interval's midpoints, against the grid of the given positions."""
-    slew_worst, load_worst, centre_worst = {}, {}, {}
-    for (name, _, state), _ in expected.items():
-        cell = next(c for c in cells if c.name == name)
+    judged = Round(list(slew_positions), list(load_positions), {}, {}, {}, {})
+    for item in probed:
+        cell, name = item.cell, item.cell.name
+
+        def simulated(s, l):
+            found = measured.get((name, item.name, (s, l)))
+            if found is None:
+                raise CharacteriseError(f"probe: no point of {name} {item.name} at slew position {s:g}, "
+                                        f"load position {l:g}")
+            return found
+
         slews = [value(cell.slews, s) for s in slew_positions]
         loads = [value(cell.loads, l) for l in load_positions]
-        for table, (share, floor) in BOUNDS.items():
-            grid = np.array([[measured[name, state, (s, l)][table] for l in load_positions]
-                             for s in slew_positions])
+        tables = list(simulated(slew_positions[0], load_positions[0]))
+        for table in tables:
+            share, floor = bound(table)
+            grid = np.array([[simulated(s, l)[table] for l in load_positions] for s in slew_positions])
+            if not np.all(np.isfinite(grid)):
+                raise CharacteriseError(f"probe: {name} {item.name} {table} holds a value that is not a number")
 
             def check(s, l):
-                simulated = measured[name, state, (s, l)][table]
+                truth = simulated(s, l).get(table, math.nan)
+                if not math.isfinite(truth):
+                    raise CharacteriseError(f"probe: {name} {item.name} {table} has no finite value at slew "
+                                            f"position {s:g}, load position {l:g}")
                 slew, load = value(cell.slews, s), value(cell.loads, l)
                 guess = interpolate(grid, slews, slew, loads, load)
-                ratio = abs(guess - simulated) / max(share * abs(simulated), floor)
-                return Miss(ratio, name, timing.arc_item(state), table, slew, load, simulated, guess)
+                ratio = abs(guess - truth) / max(share * abs(truth), floor)
+                return Miss(ratio, name, item.name, table, slew, load, truth, guess)
 
+            worst = judged.by_kind.setdefault((name, table_kind(table)), [None, None])
             for s in _midpoints(slew_positions):
                 for l in load_positions:
-                    _keep(slew_worst, s, check(s, l))
+                    worst[0] = _worse(worst[0], _keep(judged.slew_worst, s, check(s, l)))
             for l in _midpoints(load_positions):
                 for s in slew_positions:
-                    _keep(load_worst, l, check(s, l))
+                    worst[0] = _worse(worst[0], _keep(judged.load_worst, l, check(s, l)))
             for s in _midpoints(slew_positions):
                 for l in _midpoints(load_positions):
-                    _keep(centre_worst, (s, l), check(s, l))
-    return slew_worst, load_worst, centre_worst
+                    worst[1] = _worse(worst[1], _keep(judged.centre_worst, (s, l), check(s, l)))
+    return judged
+
+
+def _worse(held, miss):
+    return miss if held is None or miss.ratio > held.ratio else held
 
 
 def _keep(worst, key, miss):
-    if key not in worst or miss.ratio > worst[key].ratio:
-        worst[key] = miss
+    worst[key] = _worse(worst.get(key), miss)
+    return miss
 
+
+# report
 
 def _unit(table, number):
     return f"{number * 1e15:.3f} fJ" if "power" in table else f"{number * 1e12:.1f} ps"
 
 
+def _at(miss):
+    return f"{miss.arc} {miss.table} at {miss.slew:g} ns, {miss.load:g} pF"
+
+
+def _where(miss):
+    return (f"{miss.arc} {miss.table} at {miss.slew:g} ns and {miss.load:g} pF "
+            f"({_unit(miss.table, miss.simulated)} simulated, {_unit(miss.table, miss.interpolated)} interpolated)")
+
+
+def by_kind(judged):
+    """((cell, kind), [worst midline Miss, worst centre Miss]) in the order of the cells' names."""
+    return sorted(judged.by_kind.items(), key=lambda entry: entry[0][0])
+
+
+def by_cell(judged):
+    """(cell, worst midline Miss, worst centre Miss) of every cell, in the order of their names."""
+    found = {}
+    for (cell, _), (midline, centre) in by_kind(judged):
+        held = found.setdefault(cell, [None, None])
+        held[0], held[1] = _worse(held[0], midline), _worse(held[1], centre)
+    return [(cell, midline, centre) for cell, (midline, centre) in found.items()]
+
+
+def conclusion(rounds):
+    """The Result's sentences on the last round: its worst ratio, and each cell's."""
+    last = rounds[-1]
+    cells = by_cell(last)
+    worst = max((miss for _, midline, centre in cells for miss in (midline, centre)), key=lambda miss: miss.ratio)
+    lines = [f"The last round ({len(rounds) - 1}) has a worst ratio of {worst.ratio:.2f}, {worst.cell} {_where(worst)}."]
+    for cell, midline, centre in cells:
+        lines.append(f"The worst ratio of {cell} is {midline.ratio:.2f} at the interval midpoints and "
+                     f"{centre.ratio:.2f} at the interval centres.")
+    if last.split_slews or last.split_loads:
+        lines.append(f"The probe stops after {len(rounds)} rounds with a miss left, and a further round would "
+                     f"add slew positions {sorted(last.split_slews)} and load positions {sorted(last.split_loads)}.")
+    else:
+        lines.append("No interval of the last round's grid misses at its midpoints or its centre.")
+    return lines
+
+
 def report(corner_name, cells, rounds, tallies, command):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
+    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    three_state = [c.name for c in cells if c.three_states]
     lines = [
         f"# Off-grid probe at {corner_name}",
         "",
-        f"Run: `{command}` on commit {commit or 'unknown'}{' with local changes to rejoule/' if status else ''},"
+        f"Run: `{command}` on commit {commit or 'unknown'}{' with local changes to ' + ', '.join(changed) if changed else ''},"
         f" {datetime.date.today().isoformat()}. Cells: {', '.join(c.name for c in cells)}.",
         f"Points {sum(t.points for t in tallies)}, of which {sum(t.simulated_points for t in tallies)} "
         f"were simulated in {sum(t.ngspice_cpu for t in tallies) / 60:.1f} ngspice CPU minutes.",
@@ -170,25 +334,38 @@ def report(corner_name, cells, rounds, tallies, command):
         "A miss at an interval centre splits both intervals, unless a midline miss splits one of them.",
         "The next round judges the refined grid.",
     ]
-    for number, (slews, loads, slew_worst, load_worst, centre_worst) in enumerate(rounds):
+    if three_state:
+        lines += [
+            "",
+            f"The three-state enable and disable edges of {', '.join(three_state)} are probed as further",
+            "states beside the arcs, each with its delay, transition and energy tables. The load of a",
+            "three-state output is the external load on the net, without the output's own capacitance,",
+            "which the written tables add to their index. The same capacitance added to every index",
+            "value leaves every interpolation unchanged, so the ratios hold for the written tables.",
+        ]
+    for number, judged in enumerate(rounds):
         lines += ["", f"## Round {number}", "",
-                  f"Slew positions {slews}, load positions {loads} (k + f is fraction f of the shipped interval k + 1).",
+                  f"Slew positions {judged.slews}, load positions {judged.loads} "
+                  "(k + f is fraction f of the shipped interval k + 1).",
                   "", "| interval midpoint | worst ratio | cell | arc | table | slew (ns) | load (pF) | simulated | interpolated |",
                   "|---|---|---|---|---|---|---|---|---|"]
-        for label, worst in (("slew", slew_worst), ("load", load_worst)):
+        for label, worst in (("slew", judged.slew_worst), ("load", judged.load_worst)):
             for key, miss in sorted(worst.items()):
                 lines.append(f"| {label} {key:g} | {miss.ratio:.2f} | {miss.cell} | {miss.arc} | {miss.table} | "
                              f"{miss.slew:g} | {miss.load:g} | {_unit(miss.table, miss.simulated)} | "
                              f"{_unit(miss.table, miss.interpolated)} |")
-        centre = max(centre_worst.values(), key=lambda miss: miss.ratio)
-        lines += ["", f"Worst interval centre: ratio {centre.ratio:.2f}, {centre.cell} {centre.arc} {centre.table} "
-                  f"at {centre.slew:g} ns and {centre.load:g} pF ({_unit(centre.table, centre.simulated)} simulated, "
-                  f"{_unit(centre.table, centre.interpolated)} interpolated)."]
-    final_slews, final_loads = rounds[-1][0], rounds[-1][1]
-    worst_final = max([m.ratio for m in rounds[-1][2].values()] + [m.ratio for m in rounds[-1][3].values()]
-                      + [m.ratio for m in rounds[-1][4].values()])
-    lines += ["", "## Result", "",
-              f"The last round's worst ratio is {worst_final:.2f}.",
-              "The index points to add, as rejoule/grid.toml writes them:", "",
-              "```", f"slew_inserts = {inserts(final_slews)}", f"load_inserts = {inserts(final_loads)}", "```"]
+        centre = max(judged.centre_worst.values(), key=lambda miss: miss.ratio)
+        lines += ["", f"Worst interval centre: ratio {centre.ratio:.2f}, {centre.cell} {_where(centre)}.",
+                  "", "| cell | worst midpoint ratio | where | worst centre ratio | where |", "|---|---|---|---|---|"]
+        for cell, midline, centre in by_cell(judged):
+            lines.append(f"| {cell} | {midline.ratio:.2f} | {_at(midline)} | {centre.ratio:.2f} | {_at(centre)} |")
+
+    last = rounds[-1]
+    lines += ["", "## Result", "", *conclusion(rounds), "",
+              "The worst ratio of each cell and kind of table in the last round:", "",
+              "| cell | tables | worst midpoint ratio | worst centre ratio |", "|---|---|---|---|"]
+    for (cell, kind), (midline, centre) in by_kind(last):
+        lines.append(f"| {cell} | {kind} | {midline.ratio:.2f} | {centre.ratio:.2f} |")
+    lines += ["", "The index points to add, as rejoule/grid.toml writes them:", "",
+              "```", f"slew_inserts = {inserts(last.slews)}", f"load_inserts = {inserts(last.loads)}", "```"]
     return "\n".join(lines) + "\n"
