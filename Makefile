@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty probe creep devices step-comparison test load-invariant signoff clean-cache clean
+.PHONY: all sample cells merge liberty probe creep devices step-comparison test load-invariant sta-check signoff clean-cache clean
 
 all: cells merge
 
@@ -57,6 +57,12 @@ test: $(VENV)/ready
 # the load invariant on sg13g2_buf_8 alone, the check that stands for the load-energy fault
 load-invariant: $(VENV)/ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests/test_invariants.py -k test_load_invariant_buf_8
+
+# OpenSTA's reading of ebufn_2's Z tables in the built library against direct runs, which stands in
+# for signoff's items on Z, since signoff loads Z with the index value itself
+sta-check: $(VENV)/ready
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C \
+		--library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs $(JOBS) --report reports/ebufn_2-sta-typ_1p20V_25C.md
 
 signoff: all
 	signoff run signoff/library.toml
