@@ -115,10 +115,10 @@ def groups_of(cell, group, path):
             label = f"{related}->{pin}{' when ' + when if when else ''}"
             found.append(Group(cell.name, label, states, tables, points, own))
             for name in TABLES:
-                low = min(load for _, load in group_runs(found[-1], name))
-                if not low > 0:
+                smallest = min(load for _, load in group_runs(found[-1], name))
+                if not smallest > 0:
                     raise GateError(f"{where} {name}: a probe point's load less {pin}'s own capacitance "
-                                    f"is {low:g} pF")
+                                    f"is {smallest:g} pF")
     if not found:
         raise GateError(f"{path}: {cell.name} has no internal_power table")
     return found

@@ -10,8 +10,8 @@ from .bench import GateError
 
 LATE = 0.1      # share of a run, at its end, over which the mean power is taken
 
-# s, the runs of a history, tried in turn until it settles; a disabled three-state output floats
-# and takes up to about 1.2 ms to come within 1 mV of its .op, so the last run is 10 ms
+# s, the runs of a history, tried in turn until it settles. A disabled three-state output floats
+# and can take over a millisecond to come within 1 mV of its .op, so the last run is 10 ms.
 HOLDS = (10e-6, 100e-6, 1e-3, 10e-3)
 
 
