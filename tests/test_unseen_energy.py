@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import kit, run, timing
+from rejoule import arcs, kit, run, timing
 from rejoule.__main__ import main
 from rejoule.cell import load_cell
 from rejoule.checks import bench, unseen_energy
@@ -150,7 +150,7 @@ def test_gate_on_buf_8_and_the_load_energy(signoff, tmp_path):
     # the supply energy of the rising output between the smallest and largest probed load moves by
     # the loads' C VDD^2, by hand; the falling output's does not
     by_point = {(row[4], row[5], row[3]): row[7] for row in rows}
-    (slew_centre, low), (_, high) = groups[0].points[2], groups[0].points[3]
+    (slew_centre, low), (_, high) = groups[0].points["rise_power"][2:4]
     swing = (high - low) * 1e-12 * 1.2 ** 2
     rise = [by_point[slew_centre, load, "rise_power"] + load * 1e-12 * 1.2 ** 2 for load in (low, high)]
     fall = [by_point[slew_centre, load, "fall_power"] for load in (low, high)]
@@ -220,3 +220,100 @@ def test_library_missing_from_the_named_folder_fails(signoff, tmp_path, monkeypa
                                               .replace("sg13g2_buf_8", "sg13g2_inv_1"))
     assert main(["--build", str(other), "unseen", "energy", "--cells", "sg13g2_buf_8", "--jobs", "1"]) == 1
     assert f"error: {other / 'lib' / LIBRARY.name} holds 0 cells named sg13g2_buf_8" in capsys.readouterr().err
+
+
+# sg13g2_ebufn_2, whose Z tables are indexed by external load plus Z's written capacitance
+
+EBUFN = CASES / "unseen_ebufn_2.lib"
+RISE_CAP = "      rise_capacitance : 0.005;\n"
+FALL_CAP = "      fall_capacitance : 0.003;\n"
+
+
+@pytest.fixture(scope="module")
+def ebufn():
+    return load_cell("sg13g2_ebufn_2", kit.corner(CORNER))
+
+
+def ebufn_groups(cell, text, tmp_path):
+    path = tmp_path / "ebufn.lib"
+    path.write_text(text)
+    return unseen_energy.groups_of(cell, bench.library_cell(bench.read_library(path), cell.name, path), path)
+
+
+@pytest.mark.parametrize("rise, fall, rise_runs, fall_runs", [
+    (0.005, 0.003, (0.055, 0.0055, 0.3), (0.055, 0.0055, 0.3)),
+    (0.003, 0.005, (0.057, 0.0075, 0.302), (0.053, 0.0035, 0.298))])
+def test_three_state_probe_loads(ebufn, tmp_path, rise, fall, rise_runs, fall_runs):
+    text = EBUFN.read_text().replace(RISE_CAP, f"      rise_capacitance : {rise};\n")
+    groups = ebufn_groups(ebufn, text.replace(FALL_CAP, f"      fall_capacitance : {fall};\n"), tmp_path)
+    assert [group.label for group in groups] == ["A hidden when TE_B", "A->Z", "TE_B->Z when A",
+                                                 "TE_B->Z when !A", "TE_B->Z"]
+    assert groups[0].points["rise_power"] == [(0.11, None), (0.5, None), (1.4, None)]
+    assert [state.driven for state in groups[2].states + groups[3].states + groups[4].states] == [
+        True, False, False, True]
+
+    # each table is probed on its own index, and run at that index less its own capacitance
+    for group in groups[1:]:
+        assert group.points["rise_power"] == [(0.11, 0.06), (1.4, 0.06), (0.5, 0.0105), (0.5, 0.305), (0.5, 0.06)]
+        assert group.points["fall_power"] == [(0.11, 0.058), (1.4, 0.058), (0.5, 0.0085), (0.5, 0.303), (0.5, 0.058)]
+        for name, (centre, first, last) in (("rise_power", rise_runs), ("fall_power", fall_runs)):
+            runs = unseen_energy.group_runs(group, name)
+            assert runs == [(0.11, centre), (1.4, centre), (0.5, first), (0.5, last), (0.5, centre)]
+
+    # both states of TE_B run at the loads of both tables, with the rise capacitance taken off the
+    # rise energy
+    wanted, own = unseen_energy.wanted_runs(groups, arcs.ThreeStateState)
+    assert len(wanted) == 2
+    for runs in wanted.values():
+        assert {load for _, load in runs} == set(rise_runs) | set(fall_runs)
+    assert list(own.values()) == pytest.approx([rise * 1e-12] * 2, rel=1e-12, abs=0)
+
+
+def test_group_without_when_is_the_mean_of_its_states(ebufn, tmp_path):
+    groups = ebufn_groups(ebufn, EBUFN.read_text(), tmp_path)
+
+    # a made-up direct value for each state, table and run, unequal between the states
+    direct = {}
+    for group in groups:
+        for state in group.states:
+            for name in unseen_energy.TABLES:
+                for point in group.points[name]:
+                    at = group.run_at(name, point)
+                    base = 7 * FJ if getattr(state, "driven", True) else 3 * FJ
+                    values = direct.setdefault((group.cell, state, at), {})
+                    values[name] = base + (1 * FJ if name == "fall_power" else 0.0) + at[0] * FJ
+    rows = unseen_energy.compare(groups, direct)
+    found = {(row[2], row[3], row[4], row[5]): row for row in rows}
+    assert len(rows) == 2 * 3 + 4 * 2 * 5
+    for name, extra in (("rise_power", 0.0), ("fall_power", 1 * FJ)):
+        for slew, load in groups[4].points[name]:
+            high = found["TE_B->Z when A", name, slew, load][7]
+            low = found["TE_B->Z when !A", name, slew, load][7]
+            assert (high, low) == pytest.approx((7 * FJ + extra + slew * FJ, 3 * FJ + extra + slew * FJ),
+                                                rel=1e-12, abs=0)
+            assert found["TE_B->Z", name, slew, load][7] == pytest.approx((high + low) / 2, rel=1e-12, abs=0)
+            assert high != low
+
+    # the written value is read at the total capacitance, halfway between the index values around
+    # it, off the grid in both axes: in the last load interval (0.305 pF), and in the last slew
+    # interval (1.4 ns)
+    for slew, load, corners in ((0.5, 0.305, (0.0131, 0.0241, 0.0189, 0.0354)),
+                                (1.4, 0.06, (0.009, 0.0189, 0.0117, 0.0249))):
+        row = found["TE_B->Z", "rise_power", slew, load]
+        assert row[6] == pytest.approx(sum(corners) / 4 * 1e-12, rel=1e-9, abs=0)
+    assert row[8] == 0.055
+    assert "0.06 pF (0.055 pF external)" in unseen_energy.describe(row)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (RISE_CAP, "", "pin Z has rise_capacitance missing, not a number"),
+    (FALL_CAP, "      fall_capacitance : x;\n", "pin Z has fall_capacitance x, not a number"),
+    (RISE_CAP, "      rise_capacitance : -0.005;\n", "pin Z has rise_capacitance -0.005$"),
+    ('      three_state : "TE_B";\n', "", "three_state is not written, but the cell's is TE_B"),
+    (RISE_CAP, "      rise_capacitance : 0.0106;\n", "rise_power: a probe point's load less Z's own capacitance"),
+])
+def test_three_state_output_without_capacitance_fails(ebufn, tmp_path, old, new, says):
+    text = EBUFN.read_text()
+    assert old in text
+    with pytest.raises(GateError, match=says):
+        ebufn_groups(ebufn, text.replace(old, new), tmp_path)

@@ -2,9 +2,10 @@ import dataclasses
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from rejoule import characterise, creep, kit, measure, run, states
+from rejoule import characterise, creep, kit, measure, raw, run, schedule, states
 from rejoule.__main__ import main
 from rejoule.cell import load_cell
 from rejoule.checks import bench, unseen_leakage
@@ -218,14 +219,14 @@ def test_b1_rise_short_hold_misses(b1_rise):
 
 def test_b1_rise_settling_inside_the_averaged_stretch_takes_the_next_hold(b1_rise, monkeypatch):
     # net2 settles about 56 us after the edge, inside the last tenth of a 60 us run
-    monkeypatch.setattr(creep, "HOLDS", (60e-6, 100e-6))
+    monkeypatch.setattr(unseen_leakage, "HOLDS", (60e-6, 100e-6))
     again = fresh(b1_rise)
     unseen_leakage.run_histories(b1_rise["session"], b1_rise["ops"], [again])
     assert again.hold == 100e-6 and 54e-6 < again.settle < 90e-6
 
 
 def test_b1_rise_running_out_of_holds_fails(b1_rise, monkeypatch):
-    monkeypatch.setattr(creep, "HOLDS", (20e-9, 40e-9))
+    monkeypatch.setattr(unseen_leakage, "HOLDS", (20e-9, 40e-9))
     with pytest.raises(GateError, match=r"^sg13g2_a21oi_1 A1&A2&B1 from !B1: not within 1 mV of the \.op before the "
                                         r"last tenth of the last of 2 runs, 0\.04 us long \(.*xdut\.net2 "):
         unseen_leakage.run_histories(b1_rise["session"], b1_rise["ops"], [fresh(b1_rise)])
@@ -256,3 +257,87 @@ def test_b1_rise_against_the_second_opinion(b1_rise, deck_figures, tmp_path):
     assert unseen_leakage.ratio(direct, second["power_high"], VDD) <= 1
     assert unseen_leakage.ratio(direct, 2 * second["power_high"], VDD) > 1
     assert unseen_leakage.ratio(direct, second["power_low"], VDD) > 1
+
+
+# sg13g2_ebufn_2, whose Z floats once TE_B disables it
+
+EBUFN_DISABLED = {"A": True, "TE_B": True}
+FLOATING = 0.35     # V, a made-up .op level of the floating Z
+
+
+@pytest.fixture(scope="module")
+def ebufn():
+    return load_cell("sg13g2_ebufn_2", kit.corner(CORNER))
+
+
+def disabled_op(cell):
+    voltages = {"vdd": VDD, "a": VDD, "te_b": VDD, "z": FLOATING}
+    voltages.update({f"xdut.{net}": 0.1 * (number + 1) for number, net in enumerate(cell.internal)})
+    return states.OpState(EBUFN_DISABLED, 100e-12, 180e-12, voltages)
+
+
+def floating_run(cell, op, hold, settle):
+    """A made-up run of TE_B rising into A&TE_B: Z floats down from VDD to its .op and comes
+    within 1 mV of it settle seconds after the end of the ramp; every other node is at its .op."""
+    ramp_end = schedule.LEAD + cell.slews[0] * 1e-9 / 0.6
+    t = np.concatenate(([0.0, schedule.LEAD], np.linspace(ramp_end, hold, 100001)))
+    swing = VDD - FLOATING
+    tau = settle / math.log(swing / creep.NEAR)
+    data = {"time": t, "v(te_b)": np.interp(t, [0.0, schedule.LEAD, ramp_end], [0.0, 0.0, VDD]),
+            "v(z)": np.where(t < ramp_end, VDD, FLOATING + swing * np.exp(-(t - ramp_end) / tau)),
+            "i(vdd)": np.full(t.size, -100e-12), "i(va)": np.full(t.size, -20e-12),
+            "i(vte_b)": np.full(t.size, -30e-12)}
+    data.update({f"v(xdut.{net})": np.full(t.size, op.voltages[f"xdut.{net}"]) for net in cell.internal})
+    plot = raw.Plot("synthetic", "", "Transient Analysis", ["real"], list(data), ["voltage"] * len(data), data,
+                    t.size)
+    deck = run.Deck(f"unseen_TE_B_A_rise_{creep.duration(hold)}", "", [hold])
+    return run.Result(deck, "", Path(), 0.0, False, {0: plot}, {})
+
+
+@pytest.fixture
+def floating_history(ebufn, monkeypatch):
+    """Run the one history of A&TE_B from !TE_B on made-up runs; returns it and the holds asked for."""
+    op = disabled_op(ebufn)
+    asked = []
+
+    # the gate keeps holds of its own, whatever the creep report's are
+    monkeypatch.setattr(creep, "HOLDS", (1e-6,))
+
+    def history(settle):
+        def runs(session, reaches, hold):
+            asked.append(hold)
+            return [floating_run(ebufn, op, hold, settle) for _ in reaches]
+        monkeypatch.setattr(unseen_leakage, "run_holds", runs)
+        (chosen,) = [reach for reach in unseen_leakage.histories(ebufn, [(EBUFN_DISABLED, 180e-12)])
+                     if reach.pin == "TE_B"]
+        unseen_leakage.run_histories(None, {(ebufn.name, CORNER): {states.op_key(EBUFN_DISABLED): op}}, [chosen])
+        return chosen
+    return history, asked
+
+
+def test_floating_output_reaches_its_op_only_in_the_10_ms_hold(floating_history):
+    # just inside: Z settles 8.9 ms after the edge, before the last tenth of the 10 ms run
+    history, asked = floating_history
+    found = history(8.9e-3)
+    assert asked == [10e-6, 100e-6, 1e-3, 10e-3]
+    assert found.hold == 10e-3 and 8.9e-3 < found.settle < 8.91e-3
+    assert found.direct == pytest.approx(180e-12, rel=1e-9, abs=0)
+
+
+def test_floating_output_settling_in_the_last_tenth_of_10_ms_fails(floating_history):
+    history, asked = floating_history
+    with pytest.raises(GateError, match=r"^sg13g2_ebufn_2 A&TE_B from !TE_B: not within 1 mV of the \.op before the "
+                                        r"last tenth of the last of 4 runs, 10 ms long \(settled only 9\d{3}\.\d us"):
+        history(9.0e-3)
+    assert asked == [10e-6, 100e-6, 1e-3, 10e-3]
+
+
+def test_written_states_of_ebufn_2(ebufn):
+    path = Path(__file__).parent / "cases" / "unseen_ebufn_2.lib"
+    written = unseen_leakage.written_leakage(bench.read_library(path), ebufn, path)
+    assert sorted(ebufn.when_state(levels) for levels, _ in written) == ["!A&!TE_B", "!A&TE_B", "A&!TE_B", "A&TE_B"]
+    found = unseen_leakage.histories(ebufn, written)
+    assert {reach.name[len("sg13g2_ebufn_2 "):] for reach in found} == {
+        "!A&!TE_B from A", "!A&!TE_B from TE_B", "!A&TE_B from A", "!A&TE_B from !TE_B",
+        "A&!TE_B from !A", "A&!TE_B from TE_B", "A&TE_B from !A", "A&TE_B from !TE_B"}
+    assert all(reach.load == ebufn.loads[0] * 1e-12 for reach in found)
