@@ -458,7 +458,8 @@ def report(corner_name, library, cell, loads, rows, tallies, command):
         f" {datetime.date.today().isoformat()}. Library: `{library}`. OpenSTA {sta_version()}, "
         f"{run.ngspice_version()}.",
         f"Points {sum(t.points for t in tallies)}, of which {sum(t.simulated_points for t in tallies)} "
-        f"were simulated in {sum(t.ngspice_cpu for t in tallies) / 60:.1f} ngspice CPU minutes.",
+        f"were simulated in this run ({sum(t.ngspice_cpu for t in tallies) / 60:.1f} ngspice CPU minutes) and the "
+        "rest read from the simulation cache of earlier runs of the same decks.",
         "",
         "OpenSTA reads the library with the one-instance netlist `sta/ebufn_2.v`, and `sta/ebufn_2_dcalc.tcl`",
         "sets the input transition of A and TE_B and the external load of Z and prints `report_dcalc` from A",
