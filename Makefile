@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty probe creep devices step-comparison test load-invariant sta-check signoff clean-cache clean
+.PHONY: all sample cells merge liberty probe held-leakage creep devices step-comparison test load-invariant sta-check signoff clean-cache clean
 
 all: cells merge
 
@@ -36,6 +36,9 @@ liberty: sample
 probe: $(VENV)/ready
 	$(REJOULE) probe --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \
 		--report reports/probe-typ_1p20V_25C.md
+
+held-leakage: $(VENV)/ready
+	$(REJOULE) held-leakage --corner typ_1p20V_25C --cell sg13g2_ebufn_2 --report reports/ebufn_2-leakage-typ_1p20V_25C.md
 
 creep: $(VENV)/ready
 	$(REJOULE) creep --corner typ_1p20V_25C --cells $(LIBRARY_CELLS) --jobs $(JOBS) \

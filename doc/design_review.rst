@@ -25,8 +25,10 @@ First review
      - serious
      - The load axis is ``total_output_net_capacitance``. The deck loads the pin with the index
        value less the pin's capacitance, and rise_power subtracts the index value times VDD^2.
-     - Not built yet (step 4, ebufn_2): a test that reads ebufn_2 in OpenSTA with ``set_load 0``
-       and compares the first column with a direct run.
+     - ``make sta-check`` and ``tests/test_three_state_sta.py``
+       (``reports/ebufn_2-sta-typ_1p20V_25C.md``, commit 160b603): with ``set_load 0`` OpenSTA reads
+       Z's net at 0.005077 pF rising and 0.005027 pF falling, Z's written capacitance, and every
+       delay, slew and energy of the first load column agrees with a direct run at 0.001 pF.
    * - R2
      - a21oi_1 B1 into 0.3 pF. The settled supply current alternates from time point to time
        point long after the edge, so a window that waits for the current to settle never closes,
@@ -285,7 +287,9 @@ ngspice runs.
      - serious
      - Z is held at the other rail through a switch that opens before the input moves, and every
        output's starting level is checked before the edge.
-     - Not built yet (step 4, ebufn_2): a test of each enable edge's starting level.
+     - ``tests/test_tristate.py``: ``test_enable_edges_start_at_the_other_rail`` (Z within 1% of
+       VDD of the other rail at the ``.op`` and when TE_B starts to move, for A low and high) and
+       ``test_enable_from_a_floating_output_is_refused``.
    * - C3
      - a21oi_1 after B1 rises under A1&A2: net2 creeps for tens of microseconds, and a leakage run
        held for a microsecond misses the state's ``.op`` value on correct data. VDD alone draws
@@ -313,7 +317,8 @@ ngspice runs.
      - serious
      - The resistor is for timing only; the energy comes from a run with the pull released before
        the edge and Z left floating.
-     - Not built yet (step 4): a test that the disable energy does not move with the resistor.
+     - ``tests/test_tristate.py``: ``test_disable_energy_does_not_move_with_the_pull`` (the same
+       disable energy with a 20 kohm and a 40 kohm pull, whose delays differ).
 
 Found while building
 --------------------
@@ -419,8 +424,8 @@ Review of the third landing
 
 These findings came from running the third landing against cases it had not been built on:
 unseen cells, random off-grid points with independent decks, two more Liberty corners, and the
-device records against sweeps at a drain voltage that no fit used. The next-step review added A1
-and W1 about the device records.
+device records against sweeps at a drain voltage that no fit used. The review of the plan for the
+next steps added A1 and W1 about the device records and E1 about ebufn_2's load axis.
 
 .. list-table::
    :header-rows: 1
@@ -521,3 +526,15 @@ and W1 about the device records.
        ``test_window_stops_at_ten_times_the_floor``,
        ``test_window_shorter_than_a_decade_is_a_listed_miss``,
        ``test_hot_pmos_window_is_a_listed_miss_with_its_span``.
+   * - E1
+     - Sign-off loads ebufn_2's Z with the index value and subtracts nothing, while OpenSTA adds
+       Z's own capacitance to the net, so tables made for OpenSTA miss sign-off's delay, slew and
+       energy items on Z. At typ_1p20V_25C six items missed, for example A to Z fall slew at
+       17.48 fF, 52.57 ps written against 64.72 ps from sign-off's run.
+     - serious
+     - The tables follow OpenSTA and the kit. Sign-off's items on Z stand in ``signoff/pending``
+       with ``tool:`` reasons, and an own check stands in: OpenSTA reads the library with an
+       external load, and its delay and slew and the table's energy are compared with ngspice at
+       that load, on the grid and between points.
+     - ``make sta-check`` (none of 318 figures missed, worst 0.840 of the bound, the TE_B to Z
+       1 to Z delay at 2.2 ns and 0.1 pF external, commit 160b603); ``tests/test_three_state_sta.py``.

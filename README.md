@@ -7,8 +7,8 @@ number in the written library comes from the project's own ngspice runs of the k
 The shipped Liberty is read only for its header, the cells' logic and the index values of its
 tables.
 
-Built so far: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at the Liberty corner
-typ_1p20V_25C, and the Id tables, fit records and table playback of sg13_lv_nmos and sg13_lv_pmos at
+Built so far: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_mux2_1 and sg13g2_xor2_1 at the
+Liberty corner typ_1p20V_25C, and the Id tables, fit records and table playback of sg13_lv_nmos and sg13_lv_pmos at
 seven device corners. What the mission holds beyond that is listed, with reasons, in
 `signoff/pending`.
 
@@ -30,6 +30,8 @@ Other targets:
 | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_buf_8` | one corner and cell, merged with the library's other cell files |
 | `make liberty` | copies the built typical library to `liberty/`, the committed sample |
 | `make probe` | the off-grid probe, which writes `reports/probe-typ_1p20V_25C.md` |
+| `make sta-check` | OpenSTA's reading of ebufn_2's Z in the built library against direct ngspice runs, which writes `reports/ebufn_2-sta-typ_1p20V_25C.md` |
+| `make held-leakage` | each disabled state of ebufn_2 with Z floating and held at either rail, which writes `reports/ebufn_2-leakage-typ_1p20V_25C.md` |
 | `make creep` | the creep energy of floating nets after the window at every hidden edge of the library's cells, beside the energy bound, which writes `reports/creep-typ_1p20V_25C.md` |
 | `make devices` | Id tables, fit records and playback at every device corner in `build/devices/`, and `reports/fits.md` |
 | `make step-comparison` | the sample with the step rule and with the fine step throughout, and the worst change of each quantity |
@@ -81,11 +83,24 @@ does not start a worker for each of them.
 | gate | figure | method |
 |---|---|---|
 | unseen energy | `energy_excess` | every edge run directly from its settled state at five off-grid points of every internal_power table (the midpoints of the first and last interval of each axis at the other axis's centre, and the centre, where the centre is the midpoint of the middle interval), and at three points of every hidden power table; the worst error against the written table, interpolated bilinearly as OpenSTA does, over 5% of the direct value or 0.2 fJ, whichever is larger |
-| unseen leakage | `leakage_excess` | every written leakage state reached by a transient from each state that differs in one input, held with gear integration until every node is within 1 mV of the state's `.op` (10 us, 100 us, then 1 ms); the power of every source from its charge over the last tenth of the hold, against the written value, over 5% or 1 pA times VDD |
+| unseen leakage | `leakage_excess` | every written leakage state reached by a transient from each state that differs in one input, held with gear integration until every node, a floating three-state output among them, is within 1 mV of the state's `.op` (10 us, 100 us, 1 ms, then 10 ms); the power of every source from its charge over the last tenth of the hold, against the written value, over 5% or 1 pA times VDD |
 
-A group without `when` is judged against the mean of its states' direct runs, as it is written. A
+A three-state output's tables are indexed by total net capacitance, so each is probed on its own
+index, and its direct run loads the output with the index value less the output's written rise or
+fall capacitance. A group without `when` is judged against the mean of its states' direct runs, as it is written. A
 direct run that fails, a table that is missing or garbled, or a state that does not settle fails
 the gate, and it is never read as zero.
+
+Sign-off loads a three-state output with the table's index value itself and subtracts nothing,
+while OpenSTA adds the pin's own capacitance to the net. Its delay, slew and energy items on
+ebufn_2's Z therefore miss on tables that OpenSTA reads correctly, and they stand in
+`signoff/pending` with reasons that start with `tool:`. `make sta-check` stands in for them, and
+`tests/test_three_state_sta.py` runs it in CI. OpenSTA reads the library with a one-instance netlist
+in `sta/`, and its delay and slew from A and TE_B (enable and disable, rise and fall) are compared
+with direct runs of the project's decks at the same external load, on the grid, between points and
+in the first load column. The written energy, read at the external load plus Z's written capacitance,
+is compared as well. The bounds are 5% or 2 ps and 5% or 0.2 fJ. With `set_load 0` OpenSTA reads Z's
+net at Z's written capacitance.
 
 ## Method
 
@@ -199,6 +214,43 @@ point is left out of its cell, and a cell with a pin that has no capacitance, or
 state, is left out of the library. The cells step and the merge print every cell left out with its
 reasons, and the merge ends with a count. Such a cell stands in `signoff/pending` by name with its
 reason.
+
+### Three-state outputs
+
+sg13g2_ebufn_2 drives Z from A while TE_B is low and leaves it floating while TE_B is high. The load
+axis of such an output is `total_output_net_capacitance`, as OpenSTA reads it, since OpenSTA adds
+the pin's own capacitance to the net. The decks load Z with the external load, from 0.001 pF to
+0.6 pF (the kit's index values less the kit's own Z rise capacitance, with the project's inserts).
+Each rise table is indexed by the external load plus Z's written rise capacitance and each fall
+table by the external load plus its fall capacitance, and rise_power subtracts that index value
+times VDD squared. Z's capacitance is measured first, with the driver off (TE_B high), from the
+charge a source on Z delivers over an edge, averaged over both levels of A.
+
+| run | start | timed | energy |
+|---|---|---|---|
+| enable (TE_B falls) | the `.op` with Z held at the other rail through a switch (1 ohm on, 1e15 ohm off) that opens at 25 ps, before TE_B moves at 100 ps | TE_B 50% to Z 50%, and Z 20% to 80% | supply energy less window leakage, and for a rising Z less the index load times VDD squared |
+| disable, timing (TE_B rises) | the `.op` with Z driven and pulled towards the opposite rail through 20 kohm | TE_B 50% to Z's move by a tenth of its swing from its starting level towards the opposite rail, and Z 20% to 80% as the pull takes it there | none |
+| disable, energy (TE_B rises) | the `.op` with Z driven and no pull | none | supply energy less window leakage, with Z left floating at its driven level |
+
+20 kohm keeps the driven level within 10% of its rail (1.099 V and 0.058 V at typ_1p20V_25C). The
+disable's energy comes from a run without the pull, because the pull's current changes over the
+whole TE_B ramp. Every edge checks each output's level at the start of its run, within 10% of
+VDD: a held output at its holding rail and an enabled one at its function's rail. A disable whose
+output never moves a tenth of its swing, or an enable whose output starts off the other rail, is a
+failed point, never a number.
+
+The written leakage of a state with TE_B high is the cell alone, with Z floating at its `.op` level.
+The leak runs also hold Z at each rail, as another driver of the net would, and those states key
+the window leakage of the edges that start or end with Z there. `python -m rejoule held-leakage`
+writes them beside the written values in `reports/ebufn_2-leakage-typ_1p20V_25C.md`.
+
+On Z, A to Z is `combinational` under !TE_B (one state, so one group without `when`). TE_B has a
+`three_state_enable` group (`negative_unate`), whose rise tables come from the state A high and fall
+tables from A low, and a `three_state_disable` group (`positive_unate`), whose rise tables are the 0
+to Z edge of the state A low and fall tables the 1 to Z edge of A high. TE_B's internal power is
+written under `when` "A" and "!A", each with the enable energy under Z's own edge and the disable
+energy under the other, and without `when` as their mean. A toggling under TE_B is hidden power
+under `when` "TE_B".
 
 ### Arcs and tables
 
