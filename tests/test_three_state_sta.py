@@ -1,5 +1,4 @@
 import math
-import warnings
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +13,6 @@ from rejoule.checks.three_state_sta import ARCS, CheckError, Reading, Row
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 SAMPLE = ROOT / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"
-BUILT = ROOT / "build" / "lib" / "rejoule_sg13g2_typ_1p20V_25C.lib"
 CORNER = "typ_1p20V_25C"
 LIBRARY_NAME = "rejoule_sg13g2_typ_1p20V_25C"
 OUTPUT = (CASES / "sta_dcalc_ebufn_2.txt").read_text()
@@ -30,13 +28,9 @@ def cell():
 
 @pytest.fixture(scope="module")
 def library():
-    if SAMPLE.is_file() and "cell (sg13g2_ebufn_2)" in SAMPLE.read_text():
-        return SAMPLE
-    # the committed sample has no ebufn_2 until it is next refreshed, so the built library stands in
-    if not BUILT.is_file():
-        pytest.fail(f"{SAMPLE} holds no sg13g2_ebufn_2 and {BUILT} does not exist")
-    warnings.warn(f"{SAMPLE} holds no sg13g2_ebufn_2 yet, so the check reads {BUILT}")
-    return BUILT
+    if not (SAMPLE.is_file() and "cell (sg13g2_ebufn_2)" in SAMPLE.read_text()):
+        pytest.fail(f"{SAMPLE} holds no sg13g2_ebufn_2")
+    return SAMPLE
 
 
 @pytest.fixture(scope="module")
@@ -188,7 +182,7 @@ def test_missing_arc_fails():
 def test_no_sta_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CheckError, match="sta is not on PATH"):
-        three_state_sta.opensta(BUILT, [(0.174, 0.0)])
+        three_state_sta.opensta(SAMPLE, [(0.174, 0.0)])
 
 
 def test_library_without_the_cell_fails(library, tmp_path, capsys):
