@@ -1,5 +1,6 @@
 import dataclasses
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -313,3 +314,15 @@ def test_ebufn_2_z_settles_in_the_10_ms_run(ebufn, tmp_path, monkeypatch):
     target = ops[states.op_key({"A": False, "TE_B": True})].voltages["z"]
     assert abs(z[-1] - target) <= NEAR
     assert z[plot["time"].real >= row.close][0] > VDD
+
+
+def test_report_names_the_commit_the_run_started_from(monkeypatch):
+    heads = iter(["a85d812\n", " M rejoule/creep.py\n", "2e89d3f\n", ""])
+    monkeypatch.setattr(creep.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=next(heads)))
+    creep.source.cache_clear()
+    try:
+        creep.source()
+        text = creep.report("typ_1p20V_25C", {"sg13g2_mux2_1": [mux2_a0_fall(-0.506e-15)]}, [], "test")
+        assert "Run: `test` on commit a85d812 with local changes to rejoule/creep.py, " in text
+    finally:
+        creep.source.cache_clear()

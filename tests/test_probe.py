@@ -204,3 +204,17 @@ def test_result_names_every_cell():
     assert "The worst ratio of sg13g2_other_1 is 0.00 at the interval midpoints and 0.00 at the interval centres." \
         in lines
     assert lines[-1] == "No interval of the last round's grid misses at its midpoints or its centre."
+
+
+def test_report_names_the_commit_the_run_started_from(monkeypatch):
+    heads = iter(["a85d812\n", "", "2e89d3f\n", ""])
+    monkeypatch.setattr(probe.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=next(heads)))
+    probe.source.cache_clear()
+    try:
+        assert probe.source() == ("a85d812", [])
+        item = fake()
+        judged = probe.judge([item], measured_from(item, {"cell_rise": bilinear}), [0, 1, 2], [0, 1, 2])
+        text = probe.report(CORNER, [SimpleNamespace(name="sg13g2_fake_1", three_states={})], [judged], [], "test")
+        assert "Run: `test` on commit a85d812, " in text
+    finally:
+        probe.source.cache_clear()
