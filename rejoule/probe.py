@@ -16,7 +16,7 @@ from .tables import interpolate
 BOUNDS = {"cell_rise": (0.05, 2e-12), "rise_transition": (0.05, 2e-12),
           "cell_fall": (0.05, 2e-12), "fall_transition": (0.05, 2e-12),
           "rise_power": (0.05, 0.2e-15), "fall_power": (0.05, 0.2e-15)}
-ROUNDS = 4
+ROUNDS = 8     # ebufn_2's enable delay at slow slews and small loads takes seven
 
 
 @dataclass
