@@ -308,6 +308,11 @@ delay and transition, 5% or 0.2 fJ for energy).
 | stack factor of two off sg13_lv_nmos | 2.34 to 4.44 simulated (4.37 to 5.29 without the upper drain's gate leakage), 2.26 to 4.29 by hand from the records | the same run |
 | cold `make devices`, 8 cores | 29.1 s wall, 53.5 s user and 11.2 s system CPU | `python -m rejoule --build FOLDER devices --jobs 8` into an empty folder, timed on commit f6067dd |
 | creep energy after the window past the energy bound | 11 of 21 hidden edges with a floating net, worst a21oi_1 A1 falling under !A2&!B1, mux2_1 A0 falling under !A1&S and A1 falling under !A0&!S (each -0.507 fJ, 2.5 times the bound) | `make creep JOBS=4` on commit 4fc9667, `reports/creep-typ_1p20V_25C.md` |
+| unseen-point gates on sg13g2_ebufn_2 at typ_1p20V_25C | `energy_excess` 0.3048 (TE_B to Z when !A, rise_power), `leakage_excess` 7.089e-05; Z floating after A falls under TE_B settled 1.13 ms after the edge, in the 10 ms hold | `python -m rejoule unseen energy` and `... leakage --jobs 3 --cells sg13g2_ebufn_2` with the kit's models and netlist in a sign-off-like environment, commit 17bf030 |
+| the same gates over all five cells | 0.3654 and 0.07511, as before ebufn_2 joined | the same commands with all five cells, commit c4c0947 |
+| OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 318 figures missed; worst 0.840 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.1 pF external); energy worst 0.040 of 5% or 0.2 fJ | `make sta-check JOBS=3`, commit 160b603, `reports/ebufn_2-sta-typ_1p20V_25C.md` |
+| ebufn_2 leakage with TE_B high, Z floating (written) against Z held low and high | !A&TE_B 129.2, 185.1 and 105.4 pW; A&TE_B 178.8, 233.2 and 141.1 pW | `make held-leakage`, commit 3a10241, `reports/ebufn_2-leakage-typ_1p20V_25C.md` |
+| cold characterisation of sg13g2_ebufn_2 alone, 7 workers | 864 points, 342.9 ngspice CPU s, 149.0 s wall | `python -m rejoule cells --corners typ_1p20V_25C --cells sg13g2_ebufn_2 --jobs 7`, on the working tree that became commit 799a562 |
 | a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
 ## Devices
