@@ -1,16 +1,18 @@
 # Creep energy at typ_1p20V_25C
 
-Run: `python -m rejoule creep --corner typ_1p20V_25C --cells sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_mux2_1 sg13g2_xor2_1 --jobs 4 --report reports/creep-typ_1p20V_25C.md` on commit 4fc9667, 2026-12-20. Cells: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_mux2_1, sg13g2_xor2_1.
-Points 325, of which 0 were simulated in 0.0 ngspice CPU minutes.
+Run: `python -m rejoule creep --corner typ_1p20V_25C --cells sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_ebufn_2 sg13g2_mux2_1 sg13g2_xor2_1 --jobs 3 --report reports/creep-typ_1p20V_25C.md` on commit 407ebf0, 2026-12-20. Cells: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_mux2_1, sg13g2_xor2_1.
+Points 360, of which 0 were simulated in 0.0 ngspice CPU minutes.
 
-An internal net that floats after an input edge keeps creeping through leakage long after the
-energy window has closed. The supply energy it draws after the close is left out of every table
-of the library, as it is in the sign-off tool's simulation. This report gives its size for every
-edge of a hidden state after which a net floats, at the table's smallest slew and load.
+A net that floats after an input edge, whether an internal stack node or a disabled three-state
+output, keeps creeping through leakage long after the energy window has closed. The supply
+energy it draws after the close is left out of every table of the library, as it is in the
+sign-off tool's simulation. This report gives its size for every edge of a hidden state after
+which a net floats, at the table's smallest slew and load (for a three-state output the
+smallest external load, beside the output's own capacitance).
 
 Each edge is a transient of its own from the `.op` of its initial state, with gear integration.
 Up to the end of the hidden-power run its step is no coarser than that run's, and after it the
-simulator's own. An edge runs for 10 us, then 100 us, then 1 ms, each run afresh from the `.op`,
+simulator's own. An edge runs for 10 us, then 100 us, then 1 ms, then 10 ms, each run afresh from the `.op`,
 until every node is within 1 mV of the final state's `.op`. An edge that has not
 settled by the end of the last run fails.
 
@@ -24,7 +26,7 @@ The bound is the project's energy bound at the written hidden power of the edge,
 size of the creep energy over that bound, and a figure above 1 means that the energy the edge
 draws in all differs from its table by more than the bound.
 
-The creep energy exceeds the bound at 11 of the 21 edges that settled: sg13g2_a21oi_1 A1 fall when !A2&!B1 (2.54 times), sg13g2_mux2_1 A1 fall when !A0&!S (2.54 times), sg13g2_mux2_1 A0 fall when !A1&S (2.53 times), sg13g2_a21oi_1 A1 rise when !A2&!B1 (1.79 times), sg13g2_mux2_1 S rise when !A0&!A1 (1.78 times), sg13g2_a21oi_1 A2 fall when !A1&!B1 (1.75 times), sg13g2_mux2_1 A1 rise when A0&!S (1.68 times), sg13g2_a21oi_1 B1 rise when A1&A2 (1.27 times), sg13g2_a21oi_1 B1 fall when A1&A2 (1.19 times), sg13g2_mux2_1 A1 rise when !A0&!S (1.11 times), sg13g2_mux2_1 A1 fall when A0&!S (1.11 times).
+The creep energy exceeds the bound at 13 of the 23 edges that settled: sg13g2_ebufn_2 A rise when TE_B (6.01 times), sg13g2_a21oi_1 A1 fall when !A2&!B1 (2.54 times), sg13g2_mux2_1 A1 fall when !A0&!S (2.54 times), sg13g2_mux2_1 A0 fall when !A1&S (2.53 times), sg13g2_a21oi_1 A1 rise when !A2&!B1 (1.79 times), sg13g2_mux2_1 S rise when !A0&!A1 (1.78 times), sg13g2_a21oi_1 A2 fall when !A1&!B1 (1.75 times), sg13g2_mux2_1 A1 rise when A0&!S (1.68 times), sg13g2_ebufn_2 A fall when TE_B (1.33 times), sg13g2_a21oi_1 B1 rise when A1&A2 (1.27 times), sg13g2_a21oi_1 B1 fall when A1&A2 (1.19 times), sg13g2_mux2_1 A1 rise when !A0&!S (1.11 times), sg13g2_mux2_1 A1 fall when A0&!S (1.11 times).
 
 | cell | pin | when | edge | floating nets | creep energy (fJ) | settling time (us) | written hidden power (fJ) | bound (fJ) | creep over bound |
 |---|---|---|---|---|---|---|---|---|---|
@@ -37,6 +39,8 @@ The creep energy exceeds the bound at 11 of the 21 edges that settled: sg13g2_a2
 | sg13g2_a21oi_1 | A2 | A1&B1 | rise | net2 | 0.026 | 10.1 | -1.898 | 0.200 | 0.13 |
 | sg13g2_a21oi_1 | B1 | A1&A2 | rise | net2 | 0.253 | 55.6 | -0.462 | 0.200 | 1.27 |
 | sg13g2_a21oi_1 | B1 | A1&A2 | fall | net2 | 0.239 | 3.3 | 1.163 | 0.200 | 1.19 |
+| sg13g2_ebufn_2 | A | TE_B | rise | Z, net4, net2 | 1.202 | 431.0 | 0.510 | 0.200 | 6.01 |
+| sg13g2_ebufn_2 | A | TE_B | fall | Z, net4, net2 | 0.435 | 1126.6 | 6.546 | 0.327 | 1.33 |
 | sg13g2_mux2_1 | A0 | !A1&S | rise | net4, net1 | 0.086 | 8.6 | -1.751 | 0.200 | 0.43 |
 | sg13g2_mux2_1 | A0 | !A1&S | fall | net1 | -0.507 | 171.0 | 2.658 | 0.200 | 2.53 |
 | sg13g2_mux2_1 | A0 | A1&S | rise | net4 | -0.024 | 64.5 | -0.411 | 0.200 | 0.12 |
