@@ -82,8 +82,15 @@ def _merge(args):
                 why = "its cell file was not written" if record.exists() else "it was not characterised"
                 status = 1
             print(f"miss: {cell} at {name} is left out of the library: {why}", file=sys.stderr)
+        # a cell with index points of its own needs templates of its table size
+        own = []
+        for cell in args.cells:
+            record = build / "cells" / name / f"{cell}.json"
+            if record.exists() and (build / "cells" / name / f"{cell}.lib").exists():
+                data = characterise.CellData.load(record)
+                own.append((data.slews, data.loads))
         target = build / "lib" / f"{liberty.library_name(name)}.lib"
-        liberty.write_atomic(target, liberty.merge(liberty.header(corner, slews, loads), texts))
+        liberty.write_atomic(target, liberty.merge(liberty.header(corner, slews, loads, own), texts))
         print(f"wrote {target} with {len(texts)} of {len(args.cells)} cells, "
               f"{len(args.cells) - len(texts)} left out")
     return status

@@ -70,11 +70,17 @@ def insert(axis, inserts):
     return sorted(points)
 
 
-def axes(shipped):
-    """Shipped index values (ns, pF) with the project's added points."""
+def axes(shipped, name=None):
+    """Shipped index values (ns, pF) with the project's added points, and the cell's own where it
+    has any."""
     grid = tomllib.loads(GRID.read_text())
+    own = grid.get("cells", {}).get(name, {}) if name else {}
+    unknown = set(own) - {"slew_inserts", "load_inserts"}
+    if unknown:
+        raise CharacteriseError(f"{GRID}: [cells.{name}] has {', '.join(sorted(unknown))}, which is not an insert list")
     slews, loads = shipped
-    return insert(slews, grid["slew_inserts"]), insert(loads, grid["load_inserts"])
+    return (insert(slews, grid["slew_inserts"] + own.get("slew_inserts", [])),
+            insert(loads, grid["load_inserts"] + own.get("load_inserts", [])))
 
 
 # cell set-up
@@ -109,7 +115,7 @@ def load_cell(name, corner):
     shipped = kit.cell_logic(corner, name)
     if shipped.axes is None:
         raise CharacteriseError(f"{name}: {corner.lib_path} has no delay table to take index values from")
-    slews, loads = axes(external_axes(name, shipped, three_states))
+    slews, loads = axes(external_axes(name, shipped, three_states), name)
     return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads,
                 three_states=three_states, three_state_text=three_texts)
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import characterise, kit, logic, measure, probe, run, schedule, states
+from rejoule import cell, characterise, kit, liberty, logic, measure, probe, run, schedule, states
 from rejoule.cell import CharacteriseError, driven_nodes, insert, load_cell
 from rejoule.session import Session
 
@@ -136,3 +136,32 @@ def test_leakage_counts_the_high_inputs(a21oi, tmp_path):
     assert every_low.power == pytest.approx(1.2 * every_low.current, rel=1e-9)
     written = {entry["when"]: entry["value"] for entry in data[a21oi.name, a21oi.corner.name].leakage}
     assert written["A1&A2&B1"] == every_high.power
+
+
+# index points of a cell's own
+
+def test_own_inserts_apply_to_their_cell_alone():
+    corner = kit.corner("typ_1p20V_25C")
+    assert (len(load_cell("sg13g2_a21oi_1", corner).slews), len(load_cell("sg13g2_a21oi_1", corner).loads)) == (10, 10)
+    ebufn = load_cell("sg13g2_ebufn_2", corner)
+    assert (len(ebufn.slews), len(ebufn.loads)) == (13, 18)
+    shared = cell.axes(([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]))
+    assert shared == cell.axes(([0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7], [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]), "nokit_cell")
+
+
+def test_own_inserts_with_an_unknown_key_fail(tmp_path, monkeypatch):
+    grid = tmp_path / "grid.toml"
+    grid.write_text(cell.GRID.read_text() + "\n[cells.sg13g2_buf_8]\nslew_insert = [[1, 0.5]]\n")
+    monkeypatch.setattr(cell, "GRID", grid)
+    with pytest.raises(cell.CharacteriseError, match="slew_insert"):
+        cell.axes(([0.1, 0.2], [1.0, 2.0]), "sg13g2_buf_8")
+
+
+def test_header_has_templates_of_every_size_once():
+    corner = kit.corner("typ_1p20V_25C")
+    slews, loads = [0.1, 0.2, 0.3], [1.0, 2.0]
+    text = liberty.header(corner, slews, loads, [(slews, loads), ([0.1, 0.2, 0.25, 0.3], [1.0, 1.5, 2.0]),
+                                                 ([0.1, 0.2, 0.25, 0.3], [1.0, 2.0])])
+    for name in ("delay_3x2", "power_3x2", "hidden_3", "delay_4x3", "power_4x3", "hidden_4", "delay_4x2"):
+        assert text.count(f"({name})") == 1, name
+    assert text.index("delay_3x2") < text.index("delay_4x3")

@@ -6,7 +6,7 @@ import pytest
 
 from rejoule import kit, probe, tristate
 from rejoule.arcs import ArcState, ThreeStateState
-from rejoule.cell import CharacteriseError, load_cell
+from rejoule.cell import CharacteriseError, axes, load_cell
 
 CORNER = "typ_1p20V_25C"
 
@@ -29,8 +29,10 @@ def test_three_state_cell_is_probed_on_external_loads(ebufn):
     assert shipped.axes[1][0] == pytest.approx(0.001 + own, rel=1e-6, abs=0)
     assert loads != shipped.axes[1]
 
-    # grid.toml's inserts fall on the same axis that the build uses
-    assert [probe.value(loads, p) for p in (0, 0.125, 0.25, 0.5, 1)] == ebufn.loads[:5]
+    # grid.toml's inserts, the shared ones and ebufn_2's own, fall on the same axis that the build uses
+    assert [probe.value(loads, p) for p in (0, 0.015625, 0.125, 0.25, 0.5, 1)] == [
+        ebufn.loads[0], ebufn.loads[1], ebufn.loads[5], ebufn.loads[8], ebufn.loads[9], ebufn.loads[10]]
+    assert axes((slews, loads), ebufn.name)[1] == ebufn.loads
 
 
 def test_other_cells_keep_the_kit_axes():

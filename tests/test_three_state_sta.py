@@ -292,6 +292,6 @@ def test_report_of_the_check(checked, library):
     text = three_state_sta.report(CORNER, library, cell, loads, rows, tallies, "make sta-check")
     assert text.startswith("# OpenSTA's reading of sg13g2_ebufn_2 at typ_1p20V_25C\n\nRun: `make sta-check` on commit ")
     for heading in ("## Z's load with set_load 0", "## On the grid, 0.174 ns and 0.0468 pF",
-                    "## Between points, 2.2 ns and 0.1 pF", "## R1, the first load column (0.001 pF)", "## Result"):
+                    "## Between points, 2.2 ns and 0.15 pF", "## R1, the first load column (0.001 pF)", "## Result"):
         assert f"\n{heading}\n" in text
     assert f"None of the {len(loads + rows)} figures misses." in text

@@ -25,7 +25,7 @@ STA_TIMEOUT = 300           # s
 # one point on the grid, and one between points in different intervals of the two axes, the slew
 # in its last interval
 ON_GRID = (0.174, 0.0468)   # ns, external pF
-BETWEEN = (2.2, 0.1)
+BETWEEN = (2.2, 0.15)
 UNLOADED_SLEW = 0.174       # ns, of the set_load 0 run
 
 # bounds: the larger of a share of the direct value and a floor
