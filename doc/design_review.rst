@@ -26,7 +26,7 @@ First review
      - The load axis is ``total_output_net_capacitance``. The deck loads the pin with the index
        value less the pin's capacitance, and rise_power subtracts the index value times VDD^2.
      - ``make sta-check`` and ``tests/test_three_state_sta.py``
-       (``reports/ebufn_2-sta-typ_1p20V_25C.md``, commit 160b603): with ``set_load 0`` OpenSTA reads
+       (``reports/ebufn_2-sta-typ_1p20V_25C.md``, commit 641e50d): with ``set_load 0`` OpenSTA reads
        Z's net at 0.005077 pF rising and 0.005027 pF falling, Z's written capacitance, and every
        delay, slew and energy of the first load column agrees with a direct run at 0.001 pF.
    * - R2
@@ -418,6 +418,19 @@ Found while building
        eta(Vds) into the records, which brought the hand figure to within 4% of the simulated one.
      - ``reports/fits.md``; ``stack_factor`` (stretch) of ``signoff/devices.toml``;
        ``tests/test_devices.py``: ``test_stack_factor_against_a_load_line``.
+   * - B10
+     - ebufn_2's enable delay (Z rising as TE_B falls under A) climbs steeply with load at slow
+       slews, where Z crosses 50% before TE_B does (-85.5 ps at 1.8852 ns and 0.001 pF external,
+       273 ps at 2.5074 ns and 0.0239 pF). On the shared 10 x 10 axes interpolation misses by up to
+       4.65 times the bound (1.8852 ns, 0.0039 pF).
+     - serious
+     - ebufn_2 takes index points of its own from the probe (three more slews and eight more loads,
+       13 x 18 tables) under ``[cells.sg13g2_ebufn_2]`` in ``rejoule/grid.toml``; the other cells
+       keep the shared points, which they meet, and their tables are unchanged.
+     - ``reports/probe-typ_1p20V_25C.md`` (``make probe JOBS=3`` on commit 596a115, worst 0.81 on
+       ebufn_2's axes); ``tests/test_characterise.py``: ``test_own_inserts_apply_to_their_cell_alone``,
+       ``test_own_inserts_with_an_unknown_key_fail``, ``test_header_has_templates_of_every_size_once``;
+       ``tests/test_probe.py``.
 
 Review of the third landing
 ---------------------------
@@ -481,8 +494,9 @@ next steps added A1 and W1 about the device records and E1 about ebufn_2's load 
        edge draws 2.152 fJ in all against 2.658 fJ written, was in no report.
      - moderate
      - ``make creep`` runs over every cell of the library and gives each edge's creep beside the
-       energy bound at its written hidden power. Eleven edges of a21oi_1 and mux2_1 exceed it, by
-       up to 2.54 times, and stand in ``signoff/pending`` as ``mission:creep:hidden_power``.
+       energy bound at its written hidden power. Thirteen edges of a21oi_1, mux2_1 and ebufn_2
+       exceed it, and stand in ``signoff/pending`` as ``mission:creep:hidden_power``. ebufn_2's two
+       hidden edges, after which Z floats, exceed it by 6.01 and 1.33 times.
      - ``reports/creep-typ_1p20V_25C.md``; ``tests/test_creep.py``: ``test_picks_mux2_1``,
        ``test_bound_share_or_floor``, ``test_just_past_and_just_inside_the_bound``,
        ``test_mux2_1_a0_fall_row``, ``test_failed_edge_is_never_inside_the_bound``.
@@ -536,5 +550,6 @@ next steps added A1 and W1 about the device records and E1 about ebufn_2's load 
        with ``tool:`` reasons, and an own check stands in: OpenSTA reads the library with an
        external load, and its delay and slew and the table's energy are compared with ngspice at
        that load, on the grid and between points.
-     - ``make sta-check`` (none of 318 figures missed, worst 0.840 of the bound, the TE_B to Z
-       1 to Z delay at 2.2 ns and 0.1 pF external, commit 160b603); ``tests/test_three_state_sta.py``.
+     - ``make sta-check`` (none of 396 figures missed; delay and slew worst 0.345 of the bound, the
+       TE_B to Z 1 to Z delay at 2.2 ns and 0.15 pF external, commit 641e50d);
+       ``tests/test_three_state_sta.py``.

@@ -195,7 +195,9 @@ A floating node keeps creeping after the window has closed, and that energy is i
 sign-off's own simulation. `make creep` measures it for every hidden state whose final state
 leaves a net floating, by a long gear-integrated run of each edge, and `reports/creep-typ_1p20V_25C.md`
 states it as an omission with its size, beside the energy bound at the edge's written hidden power,
-and names the edges where it exceeds that bound.
+and names the edges where it exceeds that bound. A disabled three-state output floats as well.
+ebufn_2's Z takes 1.13 ms to settle after A falls under TE_B, so an edge runs for 10 us, 100 us,
+1 ms, then 10 ms.
 
 Leakage power counts the inputs' sources as well as VDD, because the gate current drawn from a high
 input is dissipated in the cell (most of a21oi_1's leakage with every input high). The
@@ -277,11 +279,17 @@ A1, where the internal select inverter switches while X holds. xor2_1 has none, 
 inputs switches X under both levels of the other.
 
 Tables start from the index values of the same cell's shipped tables (7 x 7). Points added to
-them come from the off-grid probe, are held in `rejoule/grid.toml` and apply to every cell. The
-probe (`reports/probe-typ_1p20V_25C.md`) added the midpoints of the first, fifth and sixth slew
-intervals and three points in the first load interval, which gives 10 x 10 tables whose worst
-interpolation error at the interval midpoints and centres is 0.80 of the bound (5% or 2 ps for
-delay and transition, 5% or 0.2 fJ for energy).
+them come from the off-grid probe and are held in `rejoule/grid.toml`. The shared points apply to
+every cell: the midpoints of the first, fifth and sixth slew intervals and three points in the
+first load interval, which give 10 x 10 tables. A cell may have points of its own on top of them,
+under `[cells.NAME]`, where only that cell needs them. ebufn_2's enable delay (Z rising as TE_B
+falls under A) climbs steeply with load at slow slews, where Z crosses 50% before TE_B does
+(-85.5 ps at 1.8852 ns and 0.001 pF, 273 ps at 2.5074 ns and 0.0239 pF), and needs three more slews
+and eight more loads, so its tables are 13 x 18. The probe (`reports/probe-typ_1p20V_25C.md`, `make
+probe JOBS=3` on commit 596a115, seven rounds) gives a worst interpolation error at the interval
+midpoints and centres of 0.81 of the bound (5% or 2 ps for delay and transition, 5% or 0.2 fJ for
+energy) for ebufn_2's enable delay on those axes, and 0.54, 0.32, 0.41 and 0.45 for a21oi_1, buf_8,
+mux2_1 and xor2_1 on the shared ones. The header has table templates of each size in use.
 
 ## Results
 
@@ -307,12 +315,13 @@ delay and transition, 5% or 0.2 fJ for energy).
 | cell leakage predicted from the records over written, every state of the four cells | 0.988 to 1.141 | the same run |
 | stack factor of two off sg13_lv_nmos | 2.34 to 4.44 simulated (4.37 to 5.29 without the upper drain's gate leakage), 2.26 to 4.29 by hand from the records | the same run |
 | cold `make devices`, 8 cores | 29.1 s wall, 53.5 s user and 11.2 s system CPU | `python -m rejoule --build FOLDER devices --jobs 8` into an empty folder, timed on commit f6067dd |
-| creep energy after the window past the energy bound | 11 of 21 hidden edges with a floating net, worst a21oi_1 A1 falling under !A2&!B1, mux2_1 A0 falling under !A1&S and A1 falling under !A0&!S (each -0.507 fJ, 2.5 times the bound) | `make creep JOBS=4` on commit 4fc9667, `reports/creep-typ_1p20V_25C.md` |
-| unseen-point gates on sg13g2_ebufn_2 at typ_1p20V_25C | `energy_excess` 0.3048 (TE_B to Z when !A, rise_power), `leakage_excess` 7.089e-05; Z floating after A falls under TE_B settled 1.13 ms after the edge, in the 10 ms hold | `python -m rejoule unseen energy` and `... leakage --jobs 3 --cells sg13g2_ebufn_2` with the kit's models and netlist in a sign-off-like environment, commit 17bf030 |
-| the same gates over all five cells | 0.3654 and 0.07511, as before ebufn_2 joined | the same commands with all five cells, commit c4c0947 |
-| OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 318 figures missed; worst 0.840 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.1 pF external); energy worst 0.040 of 5% or 0.2 fJ | `make sta-check JOBS=3`, commit 160b603, `reports/ebufn_2-sta-typ_1p20V_25C.md` |
+| creep energy after the window past the energy bound | 13 of 23 hidden edges with a floating net, worst ebufn_2 A rising under TE_B (1.202 fJ, 6.01 times the bound), where Z floats | `make creep JOBS=3` on commit 407ebf0, `reports/creep-typ_1p20V_25C.md` |
+| off-grid probe, worst interpolation error over the bound | ebufn_2 0.81 (enable delay) on its 13 x 18 axes after seven rounds; a21oi_1 0.54, buf_8 0.32, mux2_1 0.41, xor2_1 0.45 on the shared 10 x 10 | `make probe JOBS=3` on commit 596a115, `reports/probe-typ_1p20V_25C.md` |
+| unseen-point gates on sg13g2_ebufn_2 at typ_1p20V_25C, 13 x 18 tables | `energy_excess` 0.1831 (A to Z rise_power at 0.4851 ns and 0.0233 pF), `leakage_excess` 7.089e-05; Z floating after A falls under TE_B settled 1.13 ms after the edge, in the 10 ms hold | `python -m rejoule unseen energy` and `... leakage --jobs 2 --cells sg13g2_ebufn_2` with the kit's models and netlist in a sign-off-like environment, commit 641e50d |
+| the same gates over all five cells, ebufn_2 on the shared 10 x 10 axes | 0.3654 and 0.07511, as before ebufn_2 joined | the same commands with all five cells, commit c4c0947 |
+| OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 396 figures missed; delay and slew worst 0.345 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.15 pF external); energy worst 0.009 of 5% or 0.2 fJ; OpenSTA's load equal to the external load plus Z's written capacitance to its last printed digit | `make sta-check JOBS=3`, commit 641e50d, `reports/ebufn_2-sta-typ_1p20V_25C.md` |
 | ebufn_2 leakage with TE_B high, Z floating (written) against Z held low and high | !A&TE_B 129.2, 185.1 and 105.4 pW; A&TE_B 178.8, 233.2 and 141.1 pW | `make held-leakage`, commit 3a10241, `reports/ebufn_2-leakage-typ_1p20V_25C.md` |
-| cold characterisation of sg13g2_ebufn_2 alone, 7 workers | 864 points, 342.9 ngspice CPU s, 149.0 s wall | `python -m rejoule cells --corners typ_1p20V_25C --cells sg13g2_ebufn_2 --jobs 7`, on the working tree that became commit 799a562 |
+| characterisation of sg13g2_ebufn_2 on its 13 x 18 axes, 8 workers | 1949 points, of which 1914 simulated (the rest shared with the earlier 10 x 10 build), 713.5 ngspice CPU s, 306.3 s wall | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_ebufn_2 JOBS=8` on the working tree that became commit 641e50d |
 | a21oi_1 B1 hidden power when A1&A2, rise plus fall at 0.0186 ns | 0.7015 fJ against 0.7577 fJ from the settled-state deck | `reports/second-opinions.md` |
 
 ## Devices

@@ -1,7 +1,7 @@
 # OpenSTA's reading of sg13g2_ebufn_2 at typ_1p20V_25C
 
-Run: `python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C --library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs 3 --report reports/ebufn_2-sta-typ_1p20V_25C.md` on commit 160b603, 2026-12-20. Library: `build/lib/rejoule_sg13g2_typ_1p20V_25C.lib`. OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program.
-Points 122, of which 0 were simulated in this run (0.0 ngspice CPU minutes) and the rest read from the simulation cache of earlier runs of the same decks.
+Run: `python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C --library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs 3 --report reports/ebufn_2-sta-typ_1p20V_25C.md` on commit 641e50d, 2026-12-20. Library: `build/lib/rejoule_sg13g2_typ_1p20V_25C.lib`. OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program.
+Points 147, of which 122 were simulated in this run (0.8 ngspice CPU minutes) and the rest read from the simulation cache of earlier runs of the same decks.
 
 OpenSTA reads the library with the one-instance netlist `sta/ebufn_2.v`, and `sta/ebufn_2_dcalc.tcl`
 sets the input transition of A and TE_B and the external load of Z and prints `report_dcalc` from A
@@ -50,37 +50,37 @@ Z's written capacitance is 5.0771 fF rising and 5.0266 fF falling. With
 | TE_B->Z | rise_power | 2.6025 | 2.6025 | 0.000 |
 | TE_B->Z | fall_power | 6.3832 | 6.3832 | 0.000 |
 
-## Between points, 2.2 ns and 0.1 pF
+## Between points, 2.2 ns and 0.15 pF
 
 | arc | OpenSTA's load (pF) | delay, OpenSTA (ps) | delay, ngspice (ps) | error over bound | slew, OpenSTA (ps) | slew, ngspice (ps) | error over bound |
 |---|---|---|---|---|---|---|---|
-| A ^ -> Z ^ | 0.105077 | 649.74 | 650.45 | 0.022 | 422.56 | 421.85 | 0.034 |
-| A v -> Z v | 0.105027 | 539.44 | 540.25 | 0.030 | 295.96 | 294.81 | 0.078 |
-| TE_B v -> Z Z1 | 0.105077 | 800.95 | 812.03 | 0.273 | 715.92 | 718.09 | 0.060 |
-| TE_B v -> Z Z0 | 0.105027 | 458.77 | 459.64 | 0.038 | 287.94 | 287.43 | 0.036 |
-| TE_B ^ -> Z 0Z | 0.105077 | 383.32 | 383.46 | 0.008 | 2889.55 | 2889.56 | 0.000 |
-| TE_B ^ -> Z 1Z | 0.105027 | -70.69 | -67.84 | 0.840 | 3035.83 | 3027.38 | 0.056 |
+| A ^ -> Z ^ | 0.155077 | 793.16 | 793.13 | 0.001 | 620.03 | 619.99 | 0.001 |
+| A v -> Z v | 0.155027 | 641.25 | 641.24 | 0.000 | 426.10 | 425.85 | 0.012 |
+| TE_B v -> Z Z1 | 0.155077 | 1032.99 | 1035.86 | 0.055 | 881.97 | 882.53 | 0.013 |
+| TE_B v -> Z Z0 | 0.155027 | 562.26 | 562.32 | 0.002 | 420.85 | 420.76 | 0.005 |
+| TE_B ^ -> Z 0Z | 0.155077 | 483.55 | 483.43 | 0.005 | 4276.53 | 4276.53 | 0.000 |
+| TE_B ^ -> Z 1Z | 0.155027 | 50.68 | 51.57 | 0.345 | 4363.03 | 4360.78 | 0.010 |
 
 | internal_power group | table | written at the total capacitance (fJ) | ngspice (fJ) | error over bound |
 |---|---|---|---|---|
-| A->Z | rise_power | 5.7880 | 5.7795 | 0.029 |
-| A->Z | fall_power | 17.8291 | 17.8263 | 0.003 |
-| TE_B->Z when A | rise_power | 17.1889 | 17.1847 | 0.005 |
-| TE_B->Z when A | fall_power | 2.1132 | 2.1078 | 0.027 |
-| TE_B->Z when !A | rise_power | 1.4568 | 1.4488 | 0.040 |
-| TE_B->Z when !A | fall_power | 23.7728 | 23.7679 | 0.004 |
-| TE_B->Z | rise_power | 9.3228 | 9.3167 | 0.013 |
-| TE_B->Z | fall_power | 12.9430 | 12.9378 | 0.008 |
+| A->Z | rise_power | 5.8915 | 5.8940 | 0.009 |
+| A->Z | fall_power | 17.9673 | 17.9713 | 0.004 |
+| TE_B->Z when A | rise_power | 17.1841 | 17.1849 | 0.001 |
+| TE_B->Z when A | fall_power | 2.1851 | 2.1861 | 0.005 |
+| TE_B->Z when !A | rise_power | 1.4400 | 1.4396 | 0.002 |
+| TE_B->Z when !A | fall_power | 23.7697 | 23.7690 | 0.001 |
+| TE_B->Z | rise_power | 9.3120 | 9.3123 | 0.001 |
+| TE_B->Z | fall_power | 12.9774 | 12.9776 | 0.000 |
 
 ## R1, the first load column (0.001 pF)
 
-Every slew of the axis (0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074 ns) at 0.001 pF.
+Every slew of the axis (0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074 ns) at 0.001 pF.
 The table gives the worst slew of each arc or group and quantity.
 
 | arc or group | quantity | slew (ns) | OpenSTA or written | ngspice | error over bound |
 |---|---|---|---|---|---|
 | A ^ -> Z ^ | load | 0.0186 | 0.006077 pF | 0.006077 pF | 0.120 |
-| A ^ -> Z ^ | delay | 0.174 | 113.56 ps | 113.56 ps | 0.000 |
+| A ^ -> Z ^ | delay | 0.0381 | 63.66 ps | 63.66 ps | 0.000 |
 | A ^ -> Z ^ | slew | 0.174 | 23.73 ps | 23.73 ps | 0.000 |
 | A v -> Z v | load | 0.0186 | 0.006027 pF | 0.006027 pF | 0.450 |
 | A v -> Z v | delay | 0.0186 | 58.67 ps | 58.67 ps | 0.000 |
@@ -101,12 +101,12 @@ The table gives the worst slew of each arc or group and quantity.
 | A->Z | fall_power | 0.174 | 10.6893 fJ | 10.6893 fJ | 0.000 |
 | TE_B->Z when A | rise_power | 0.3294 | 10.6723 fJ | 10.6723 fJ | 0.000 |
 | TE_B->Z when A | fall_power | 0.3294 | -4.4641 fJ | -4.4641 fJ | 0.000 |
-| TE_B->Z when !A | rise_power | 2.5074 | 2.8567 fJ | 2.8567 fJ | 0.000 |
+| TE_B->Z when !A | rise_power | 0.0381 | -4.5609 fJ | -4.5609 fJ | 0.000 |
 | TE_B->Z when !A | fall_power | 0.0576 | 16.6950 fJ | 16.6950 fJ | 0.000 |
 | TE_B->Z | rise_power | 0.0966 | 2.6769 fJ | 2.6769 fJ | 0.000 |
-| TE_B->Z | fall_power | 1.8852 | 11.5750 fJ | 11.5750 fJ | 0.000 |
+| TE_B->Z | fall_power | 1.5741 | 10.4605 fJ | 10.4605 fJ | 0.000 |
 
 ## Result
 
-The worst error over its bound is TE_B ^ -> Z 1Z delay at 2.2 ns and 0.1 pF: -70.69 ps against -67.84 ps, 0.840 of the bound.
-None of the 318 figures misses.
+The worst error over its bound is A v -> Z v load at 2.2 ns and 0.15 pF: 0.155027 pF against 0.155027 pF, 0.450 of the bound.
+None of the 396 figures misses.
