@@ -292,7 +292,10 @@ def cell_group(data):
                       f"      fall_capacitance : {_number(fall)};"]
         lines.append(f"      max_capacitance : {_number(max(axes['cell_rise'][-1], axes['cell_fall'][-1]))};")
         three_timing, three_power = three_state_groups(data, output) if output in data.three_states else ([], [])
-        check_energy(data, {(entry["pin"], output): [entry] for entry in three_power})
+        three_groups = {}
+        for entry in three_power:
+            three_groups.setdefault((entry["pin"], output), []).append(entry)
+        check_energy(data, three_groups)
         for (pin, out), entries in groups.items():
             if out != output:
                 continue

@@ -21,7 +21,6 @@ OPEN = LEAD / 4     # s, when the hold switch opens, before the window opens at 
 
 ROLES = ("enable", "disable_time", "disable_energy")
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
-DISABLE_TABLES = TABLES
 
 
 def item(state):
@@ -204,7 +203,7 @@ def measure_state(cell, state, result, points, ops, data):
     """One state's enable and disable tables, or None with a miss."""
     shape = (len(data.slews), len(data.loads))
     enable = {name: np.full(shape, np.nan) for name in TABLES}
-    disable = {name: np.full(shape, np.nan) for name in DISABLE_TABLES}
+    disable = {name: np.full(shape, np.nan) for name in TABLES}
     own = data.outputs.get(state.output, {}).get("rise_capacitance")
     failures = []
     if own is None:

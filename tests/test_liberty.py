@@ -195,3 +195,68 @@ def test_default_transition_is_the_largest_of_the_states():
     assert np.asarray(default["tables"]["rise_transition"]) == pytest.approx(expected)
     assert np.asarray(default["tables"]["cell_rise"])[0] == pytest.approx(np.asarray(first["tables"]["cell_rise"])[0])
     assert np.asarray(default["tables"]["cell_rise"])[2] == pytest.approx(np.asarray(second["tables"]["cell_rise"])[2])
+
+
+# three-state output
+
+def three_state_data():
+    data = CellData("sg13g2_ebufn_2", "typ_1p20V_25C", 1.2, 18.144, SLEWS, LOADS, {"Z": "A"}, ["A", "TE_B"],
+                    three_states={"Z": "TE_B"})
+    data.inputs = {"A": {"rise_capacitance": 3e-15, "fall_capacitance": 3e-15},
+                   "TE_B": {"rise_capacitance": 6e-15, "fall_capacitance": 6e-15}}
+    data.outputs = {"Z": {"rise_capacitance": 5e-15, "fall_capacitance": 4e-15}}
+    arc = state("A", [("TE_B", False)], 0.05, 10.0, "positive_unate")
+    arc["output"] = "Z"
+    data.arcs = [arc]
+
+    def three(driven, enable_delay, disable_delay, enable_energy, disable_energy):
+        edge, other = ("rise", "fall") if driven else ("fall", "rise")
+        return {"pin": "TE_B", "output": "Z", "side": [["A", driven]], "when": "A" if driven else "!A",
+                "enable": False, "driven": driven,
+                "enable_tables": {f"cell_{edge}": table(enable_delay), f"{edge}_transition": table(enable_delay / 2),
+                                  f"{edge}_power": table(enable_energy, FJ)},
+                "disable_tables": {f"cell_{other}": table(disable_delay), f"{other}_transition": table(disable_delay * 4),
+                                   f"{other}_power": table(disable_energy, FJ)}}
+
+    data.three_state_arcs = [three(False, 0.06, 0.03, 16.0, -4.0), three(True, 0.05, 0.02, 10.0, -3.0)]
+    data.leakage = [{"when": w, "value": 100e-12} for w in ("!A&!TE_B", "!A&TE_B", "A&!TE_B", "A&TE_B")]
+    return data
+
+
+def _z_groups(text):
+    library = parse_liberty(text)
+    cell = library.get_groups("cell")[0]
+    return next(pin for pin in cell.get_groups("pin") if str(pin.args[0]).strip('"') == "Z")
+
+
+def test_three_state_output_is_written_for_opensta():
+    data = three_state_data()
+    pin = _z_groups("library (test) {\n" + liberty.cell_group(data) + "}\n")
+    assert str(pin.get("three_state")).strip('"') == "TE_B"
+    assert float(pin.get("rise_capacitance")) == pytest.approx(0.005)
+    types = [str(t.get("timing_type")) for t in pin.get_groups("timing")]
+    assert types == ["combinational", "three_state_enable", "three_state_disable"]
+    enable, disable = pin.get_groups("timing")[1:]
+    assert str(enable.get("timing_sense")) == "negative_unate" and str(disable.get("timing_sense")) == "positive_unate"
+    # rise tables read the total capacitance with Z's rise capacitance in it, fall tables its fall capacitance
+    rise = [float(v) for v in np.ravel(enable.get_groups("cell_rise")[0].get_array("index_2"))]
+    fall = [float(v) for v in np.ravel(enable.get_groups("cell_fall")[0].get_array("index_2"))]
+    assert rise == pytest.approx([0.006, 0.305]) and fall == pytest.approx([0.005, 0.304])
+    # the enable's rise is the state A high, the disable's rise the 0 to Z edge of the state A low
+    enable_rise = np.asarray(enable.get_groups("cell_rise")[0].get_array("values"), dtype=float)
+    disable_rise = np.asarray(disable.get_groups("cell_rise")[0].get_array("values"), dtype=float)
+    assert enable_rise[0, 0] == pytest.approx(0.05) and disable_rise[0, 0] == pytest.approx(0.03)
+    whens = [str(p.get("when")).strip('"') if p.get("when") else "" for p in pin.get_groups("internal_power")
+             if str(p.get("related_pin")).strip('"') == "TE_B"]
+    assert whens == ["A", "!A", ""]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_three_state_energy_not_positive_stops_the_write(first):
+    data = three_state_data()
+    # the disable energy of one state outweighs its enable, in either state
+    state_ = data.three_state_arcs[0 if first else 1]
+    name = next(k for k in state_["disable_tables"] if k.endswith("_power"))
+    state_["disable_tables"][name] = table(-30.0, FJ)
+    with pytest.raises(liberty.WriteError, match="arc TE_B to Z when"):
+        liberty.cell_group(data)
