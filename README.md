@@ -299,7 +299,7 @@ mux2_1 and xor2_1 on the shared ones. The header has table templates of each siz
 | kit median error of delays and slews, typ_1p20V_25C | 2.43% | the same run |
 | worst arcs error against ngspice | 2.53% (5.4 ps) | the same run |
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | the same run; worst arc and state of the first two cells in `reports/unseen-gates.md` (commit 0011a3d) |
-| sign-off of the whole library | SIGNOFF PASS | `reports/library-signoff.md` (commit 3672f70) |
+| sign-off of the whole library (five cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.57% | `reports/library-signoff.md` (commit 2a3483b) |
 | cold `make sample` of a21oi_1 and buf_8, 8 cores | 1427 points, 384.7 ngspice CPU s (0.27 s a point), 80.5 s wall, Python 1.3% of ngspice | `reports/benchmark.md` (commit 45584b3) |
 | the same with the fine step throughout | 1409 points, 1279.8 ngspice CPU s (0.91 s a point), 249.7 s wall | the same report |
 | warm `make sample` | nothing simulated, 8.7 s | the same report |
