@@ -93,31 +93,31 @@ def load_cell(name, corner):
     outputs = [p for p in cdl.ports if cdl.directions.get(p) == "O"]
     if not outputs:
         raise CharacteriseError(f"{name}: the CDL names no output pin")
-    functions, texts = {}, {}
-    for output in outputs:
-        text = cell_logic.functions.get(output)
-        if text is None:
-            raise CharacteriseError(f"{name}: {typical.lib_path} gives pin {output} no function")
-        functions[output] = logic.parse(text)
-        texts[output] = text
-        unknown = set(functions[output].inputs) - set(inputs)
-        if unknown:
-            raise CharacteriseError(f"{name}: function of {output} uses {sorted(unknown)}, not CDL inputs")
-    three_states, three_texts = {}, {}
-    for output, text in cell_logic.three_states.items():
-        if output not in outputs:
-            raise CharacteriseError(f"{name}: {typical.lib_path} gives three_state to {output}, not a CDL output")
-        three_states[output] = logic.parse(text)
-        three_texts[output] = text
-        unknown = set(three_states[output].inputs) - set(inputs)
-        if unknown:
-            raise CharacteriseError(f"{name}: three_state of {output} uses {sorted(unknown)}, not CDL inputs")
+    missing = [output for output in outputs if output not in cell_logic.functions]
+    if missing:
+        raise CharacteriseError(f"{name}: {typical.lib_path} gives pin {missing[0]} no function")
+    functions, texts = _expressions(name, "function", {o: cell_logic.functions[o] for o in outputs}, inputs)
+    strays = [output for output in cell_logic.three_states if output not in outputs]
+    if strays:
+        raise CharacteriseError(f"{name}: {typical.lib_path} gives three_state to {strays[0]}, not a CDL output")
+    three_states, three_texts = _expressions(name, "three_state", cell_logic.three_states, inputs)
     shipped = kit.cell_logic(corner, name)
     if shipped.axes is None:
         raise CharacteriseError(f"{name}: {corner.lib_path} has no delay table to take index values from")
     slews, loads = axes(external_axes(name, shipped, three_states), name)
     return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads,
                 three_states=three_states, three_state_text=three_texts)
+
+
+def _expressions(name, kind, texts, inputs):
+    """Each output's parsed Liberty expression of one kind, which may use CDL inputs alone."""
+    parsed = {}
+    for output, text in texts.items():
+        parsed[output] = logic.parse(text)
+        unknown = set(parsed[output].inputs) - set(inputs)
+        if unknown:
+            raise CharacteriseError(f"{name}: {kind} of {output} uses {sorted(unknown)}, not CDL inputs")
+    return parsed, dict(texts)
 
 
 def external_axes(name, shipped, three_states):

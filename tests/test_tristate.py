@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from rejoule import arcs, characterise, edges, kit, run, states, tristate
-from rejoule.cell import load_cell
+from rejoule.cell import CharacteriseError, load_cell
 from rejoule.measure import MeasureError
 from rejoule.raw import Plot
 from rejoule.schedule import schedule
@@ -154,3 +154,18 @@ def test_held_report_refuses_a_missing_figure(change):
         data.held = []
     with pytest.raises(MeasureError):
         tristate.held_report(data, "`a test`")
+
+
+@pytest.mark.parametrize("three_states, message", [({"Q": "TE_B"}, "not a CDL output"),
+                                                    ({"Z": "EN"}, "uses \\['EN'\\], not CDL inputs")])
+def test_garbled_three_state_is_refused(monkeypatch, three_states, message):
+    real = kit.cell_logic
+
+    def garbled(source, name):
+        found = real(source, name)
+        found.three_states = dict(three_states)
+        return found
+
+    monkeypatch.setattr(kit, "cell_logic", garbled)
+    with pytest.raises(CharacteriseError, match=message):
+        load_cell("sg13g2_ebufn_2", kit.corner("typ_1p20V_25C"))
