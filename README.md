@@ -296,6 +296,7 @@ mux2_1 and xor2_1 on the shared ones. The header has table templates of each siz
 | figure | value | run |
 |---|---|---|
 | sign-off of the CI sample (a21oi_1, buf_8, mux2_1, xor2_1) | SIGNOFF PASS, 5 of 5 planted faults caught, CI wall time 764 s on 8 cores | `reports/sample-signoff.md` (commit da00d22) |
+| sign-off of the CI sample with ebufn_2 (five cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; 5 of 5 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 1693 s on 8 cores | `reports/sample-signoff.md` (commit 721c3da) |
 | kit median error of delays and slews, typ_1p20V_25C | 2.43% | the same run |
 | worst arcs error against ngspice | 2.53% (5.4 ps) | the same run |
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | the same run; worst arc and state of the first two cells in `reports/unseen-gates.md` (commit 0011a3d) |

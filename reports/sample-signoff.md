@@ -10,6 +10,15 @@ beside the project only in its own checkout. CI printed a wall time of 764 s, we
 
 The sample holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_mux2_1 and sg13g2_xor2_1 at typ_1p20V_25C.
 
+With sg13g2_ebufn_2, `.ci/run` on a clean clone of commit 721c3da with an empty HOME, 2026-12-20,
+ran 536 tests, built the five-cell sample afresh (5708 points, 2060.5 ngspice CPU s, 486.8 s wall),
+found it byte for byte equal to the committed sample, and ended with the sample in SIGNOFF OPEN and
+the devices in SIGNOFF PASS. The sample's arcs check is open only on sign-off's four items on
+ebufn_2's Z, which stand in `signoff/pending` with `tool:` reasons (its 227 other items passed), and
+its rebuilt, liberty, reference, logic, spec and faults checks passed, with 5 of 5 faults caught.
+The kit median error was 2.57% over 10516 entries, `energy_excess` 0.3654 and `leakage_excess`
+0.07511, both from the first four cells. CI printed a wall time of 1693 s on 8 cores.
+
 `.ci/run` was repeated on a clean clone of commit fdcf81c with an empty HOME, 2026-12-20, after the
 unseen-gate rows moved into the locked limits files and the device records were refitted. It ran
 443 tests, and both configurations ended in SIGNOFF PASS with every figure below unchanged and 5 of
