@@ -62,7 +62,9 @@ reason. `signoff/sample.toml` is the CI sample, `signoff/library.toml` covers ev
 a limits file copied unchanged from the locked set. `.ci/run` runs the tests, builds the sample
 afresh, runs `signoff run signoff/sample.toml` and `signoff run signoff/devices.toml`, prints
 `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` from either, or when a row of an
-accuracy gate stands in the pending list.
+accuracy gate stands in the pending list. It also fails when the fresh sample differs from the
+committed `liberty/` sample by a single byte, which holds a rearrangement of the characterisation's
+files to the same results.
 No bound of the project is wider than the specification's, for a class of arcs or otherwise. A cell,
 arc or corner whose model misses is left out of the written library and stands in
 `signoff/pending` with its measured error until it passes.
