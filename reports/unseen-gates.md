@@ -23,3 +23,26 @@ nodes came within 1 mV of the `.op` 171 us after the edge, in the 1 ms hold. The
 settled 8.78 us after its edge in the 10 us hold, so its 0.3 pW gap is creep left inside the 1 mV
 band. The history of a floating net2 (A1&A2&B1 reached by B1 rising) is run on its own in
 `tests/test_unseen_leakage.py`, where a 1 us hold misses and the settled hold agrees.
+
+## sg13g2_ebufn_2
+
+Run: `python -m rejoule unseen energy --jobs 2 --cells sg13g2_ebufn_2` and the same with `leakage`,
+on commit 641e50d, 2026-12-20, against the library built on its 13 x 18 axes, with the kit's
+models (`.lib cornerMOSlv.lib mos_tt`, 25 C) and the kit's CDL netlist of the cell passed as
+signoff passes its own (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, typ_1p20V_25C) in a fresh folder.
+These are the gates' own runs, not signoff's; in the CI run of commit 721c3da signoff ran both
+benches over all five cells and both rows passed with the figures of the first four cells (0.3654
+and 0.07511).
+
+| figure | value (at most 1) | worst |
+|---|---|---|
+| `energy_excess` | 0.1831 | A to Z rise_power at 0.4851 ns and 23.25 fF (18.18 fF external): -0.0399 fJ written, -0.0765 fJ direct |
+| `leakage_excess` | 7.089e-05 | A&TE_B reached from !TE_B: 178.833 pW written, 178.834 pW direct |
+
+Each table of Z is probed on its own index, whose rise tables hold Z's rise capacitance and fall
+tables its fall capacitance, and its direct run loads Z with the index value less that
+capacitance. The TE_B groups take their rise and fall energies from the enable and the disable
+edge of each state, and the group without `when` is held to the mean of the two states. Every
+other table lies at or below 0.145 of the bound. In the leakage gate Z floats after every history
+into TE_B high. The slowest, !A&TE_B reached from A, came within 1 mV of its `.op` 1.13 ms after
+the edge, so it settled only in the 10 ms hold.
