@@ -14,8 +14,20 @@ NON_UNATE = "non_unate"
 Side = tuple[tuple[str, bool], ...]
 
 
+class Sided:
+    """The when and sdf_cond of a state's side levels."""
+
+    @property
+    def when(self) -> str:
+        return logic.when(self.side)
+
+    @property
+    def sdf_cond(self) -> str:
+        return logic.sdf_cond(self.side)
+
+
 @dataclass(frozen=True, order=True)
-class ArcState:
+class ArcState(Sided):
     pin: str
     output: str
     side: Side
@@ -26,34 +38,18 @@ class ArcState:
             raise ValueError(f"arc {self.pin} -> {self.output} has a bad sense {self.sense!r}")
 
     @property
-    def when(self) -> str:
-        return logic.when(self.side)
-
-    @property
-    def sdf_cond(self) -> str:
-        return logic.sdf_cond(self.side)
-
-    @property
     def input_rise_gives(self) -> str:
         return "rise" if self.sense == POSITIVE_UNATE else "fall"
 
 
 @dataclass(frozen=True, order=True)
-class HiddenState:
+class HiddenState(Sided):
     pin: str
     side: Side
 
-    @property
-    def when(self) -> str:
-        return logic.when(self.side)
-
-    @property
-    def sdf_cond(self) -> str:
-        return logic.sdf_cond(self.side)
-
 
 @dataclass(frozen=True, order=True)
-class ThreeStateState:
+class ThreeStateState(Sided):
     """A pin and side state under which the pin enables and disables a three-state output.
 
     enable is the pin's level that enables the output, and driven is the level the output is then
@@ -64,14 +60,6 @@ class ThreeStateState:
     side: Side
     enable: bool
     driven: bool
-
-    @property
-    def when(self) -> str:
-        return logic.when(self.side)
-
-    @property
-    def sdf_cond(self) -> str:
-        return logic.sdf_cond(self.side)
 
     @property
     def enable_sense(self) -> str:

@@ -2,8 +2,9 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import capacitance, hidden, states, timing, tristate
-from .session import Session, run_edges
+from . import arcs, capacitance, hidden, run, states, timing, tristate
+from .measure import MeasureError
+from .session import Session, renderer, run_edges
 
 
 @dataclass
@@ -97,3 +98,38 @@ def left_out(data):
         why = [m["reason"] for m in data.misses if m["item"] == "leakage"]
         reasons.append(f"no leakage state was measured ({'; '.join(why) or 'not measured'})")
     return reasons
+
+
+def direct_values(session, requests, ops_by_cell, stage, tag):
+    """Table values of arc and three-state states at points of the caller's choosing, for checks
+    that run the characterisation's own edges again off its grid.
+
+    requests are (cell, state, pilot, grid, own): pilot is the state's Expected, grid its
+    (slew ns, load pF) points and own the output's rise capacitance (F) that a rising edge's energy
+    takes off. Returns {(cell name, state, point): values}, and names the cell, state and point of a
+    run that fails.
+    """
+    jobs = []
+    for cell, state, pilot, grid, _ in requests:
+        if isinstance(state, arcs.ThreeStateState):
+            jobs.append(("tristate", cell, state, renderer(tristate.tristate_deck, cell, state, tag),
+                         tristate.points(cell, state, pilot, grid)))
+        else:
+            jobs.append(("arc", cell, state, renderer(timing.arc_deck, cell, state, tag),
+                         timing.arc_points(cell, state, pilot, grid)))
+    results = run_edges(session, jobs, ops_by_cell, stage)
+    found = {}
+    for (kind, cell, state, _, points), (_, _, _, grid, own), result in zip(jobs, requests, results):
+        ops = ops_by_cell[cell.name, cell.corner.name]
+        for index, point in enumerate(grid):
+            try:
+                if kind == "arc":
+                    values = timing.measure_arc_point(cell, state, result, points, index, ops, own)
+                else:
+                    enable, disable = tristate.measure_point(cell, state, result, points, index, ops, own)
+                    values = {**enable, **disable}
+            except (MeasureError, run.RunError) as error:
+                raise MeasureError(f"{cell.name} {state.pin}->{state.output} when {state.when or 'always'} at "
+                                   f"{point[0]:g} ns and {point[1]:g} pF: {error}") from None
+            found[cell.name, state, point] = values
+    return found

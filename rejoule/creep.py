@@ -1,7 +1,5 @@
 import datetime
-import functools
 import math
-import subprocess
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -253,7 +251,7 @@ def _renderer(cell, pick, hold):
 
 
 def creep(corner_name, cell_names, jobs, build):
-    source()
+    run.source("rejoule")
     corner = kit.corner(corner_name)
     cells = [load_cell(name, corner) for name in cell_names]
     session = Session(jobs, build, "creep ")
@@ -315,17 +313,8 @@ def verdict(rows):
     return text
 
 
-@functools.cache
-def source():
-    """(commit, changed files of rejoule/) of the tree that the run started from. The run reads
-    them first, because other commits can land in the tree before it writes its report."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
-    return commit, [line[3:] for line in status.splitlines() if line.strip()]
-
-
 def report(corner_name, rows, tallies, command):
-    commit, changed = source()
+    commit, changed = run.source("rejoule")
     holds = ", then ".join(duration(hold) for hold in HOLDS)
     lines = [
         f"# Creep energy at {corner_name}",

@@ -1,6 +1,5 @@
 import datetime
 import math
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -252,9 +251,7 @@ def _number(value, digits=4):
 
 
 def provenance(command):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
-    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    commit, changed = run.source("rejoule")
     return (f"`{command}` on commit {commit or 'unknown'}"
             f"{' with local changes to ' + ', '.join(changed) if changed else ''}, {datetime.date.today().isoformat()}")
 

@@ -1,7 +1,5 @@
 import datetime
-import functools
 import math
-import subprocess
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -147,7 +145,7 @@ def _set_up(session, cells):
 
 
 def probe(corner_name, cell_names, jobs, build):
-    source()
+    run.source("rejoule")
     corner = kit.corner(corner_name)
     cells = []
     for name in cell_names:
@@ -315,17 +313,8 @@ def conclusion(rounds):
     return lines
 
 
-@functools.cache
-def source():
-    """(commit, changed files of rejoule/) of the tree that the run started from. The run reads
-    them first, because other commits can land in the tree before it writes its report."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule"], capture_output=True, text=True).stdout
-    return commit, [line[3:] for line in status.splitlines() if line.strip()]
-
-
 def report(corner_name, cells, rounds, tallies, command):
-    commit, changed = source()
+    commit, changed = run.source("rejoule")
     three_state = [c.name for c in cells if c.three_states]
     lines = [
         f"# Off-grid probe at {corner_name}",

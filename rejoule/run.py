@@ -83,6 +83,15 @@ def spice_numbers(values):
 
 
 @cache
+def source(*paths):
+    """(commit, changed files under paths) of the tree that a report's run started from. A run reads
+    them first, because other commits can land in the tree before it writes its report."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--", *paths], capture_output=True, text=True).stdout
+    return commit, [line[3:] for line in status.splitlines() if line.strip()]
+
+
+@cache
 def ngspice_version():
     proc = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, env=environment())
     for line in proc.stdout.splitlines():

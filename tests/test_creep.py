@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rejoule import characterise, creep, kit, measure, schedule, states
+from rejoule import characterise, creep, kit, measure, run, schedule, states
 from rejoule.cell import load_cell
 from rejoule.measure import MeasureError
 from rejoule.session import Session
@@ -318,11 +318,11 @@ def test_ebufn_2_z_settles_in_the_10_ms_run(ebufn, tmp_path, monkeypatch):
 
 def test_report_names_the_commit_the_run_started_from(monkeypatch):
     heads = iter(["a85d812\n", " M rejoule/creep.py\n", "2e89d3f\n", ""])
-    monkeypatch.setattr(creep.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=next(heads)))
-    creep.source.cache_clear()
+    monkeypatch.setattr(run.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=next(heads)))
+    run.source.cache_clear()
     try:
-        creep.source()
+        run.source("rejoule")
         text = creep.report("typ_1p20V_25C", {"sg13g2_mux2_1": [mux2_a0_fall(-0.506e-15)]}, [], "test")
         assert "Run: `test` on commit a85d812 with local changes to rejoule/creep.py, " in text
     finally:
-        creep.source.cache_clear()
+        run.source.cache_clear()

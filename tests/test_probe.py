@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rejoule import kit, probe, tristate
+from rejoule import kit, probe, run, tristate
 from rejoule.arcs import ArcState, ThreeStateState
 from rejoule.cell import CharacteriseError, axes, load_cell
 
@@ -210,13 +210,13 @@ def test_result_names_every_cell():
 
 def test_report_names_the_commit_the_run_started_from(monkeypatch):
     heads = iter(["a85d812\n", "", "2e89d3f\n", ""])
-    monkeypatch.setattr(probe.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=next(heads)))
-    probe.source.cache_clear()
+    monkeypatch.setattr(run.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=next(heads)))
+    run.source.cache_clear()
     try:
-        assert probe.source() == ("a85d812", [])
+        assert run.source("rejoule") == ("a85d812", [])
         item = fake()
         judged = probe.judge([item], measured_from(item, {"cell_rise": bilinear}), [0, 1, 2], [0, 1, 2])
         text = probe.report(CORNER, [SimpleNamespace(name="sg13g2_fake_1", three_states={})], [judged], [], "test")
         assert "Run: `test` on commit a85d812, " in text
     finally:
-        probe.source.cache_clear()
+        run.source.cache_clear()

@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import characterise, kit, liberty, run, states, timing, tristate
 from ..cell import CharacteriseError, load_cell
 from ..measure import MeasureError
-from ..session import Session, renderer, run_edges
+from ..session import Session
 from ..tables import TableError
 from . import bench
 from .bench import ENERGY_FLOOR, ENERGY_SHARE, GateError
@@ -258,30 +258,15 @@ def direct(cell, grid, own, jobs, build):
     misses = [f"{miss['item']}: {miss['reason']}" for miss in data[key].misses]
     if misses or key not in ops_by_cell:
         raise CheckError(f"{cell.name}: {'; '.join(misses) or 'no leakage state'}")
-    ops = ops_by_cell[key]
 
-    jobs_list = []
-    for (_, _, state), function in expected.items():
-        jobs_list.append(("arc", cell, state, renderer(timing.arc_deck, cell, state, "sta"),
-                          timing.arc_points(cell, state, function, grid)))
-    for (_, _, state), function in enables.items():
-        jobs_list.append(("tristate", cell, state, renderer(tristate.tristate_deck, cell, state, "sta"),
-                          tristate.points(cell, state, function, grid)))
-    results = run_edges(session, jobs_list, ops_by_cell, "direct edges")
-
+    requests = [(cell, state, pilot, grid, own) for (_, _, state), pilot in {**expected, **enables}.items()]
+    try:
+        values = characterise.direct_values(session, requests, ops_by_cell, "direct edges", "sta")
+    except MeasureError as error:
+        raise CheckError(str(error)) from None
     found = {point: {} for point in grid}
-    for (kind, _, state, _, points), result in zip(jobs_list, results):
-        for index, point in enumerate(grid):
-            try:
-                if kind == "arc":
-                    values = timing.measure_arc_point(cell, state, result, points, index, ops, own)
-                else:
-                    enable, disable = tristate.measure_point(cell, state, result, points, index, ops, own)
-                    values = {**enable, **disable}
-            except (MeasureError, run.RunError) as error:
-                raise CheckError(f"{cell.name} {state.pin}->{state.output} when {state.when or 'always'} at "
-                                 f"{point[0]:g} ns and {point[1]:g} pF: {error}") from None
-            found[point][state] = values
+    for (_, state, point), measured in values.items():
+        found[point][state] = measured
     return found, session.tallies
 
 
@@ -443,10 +428,7 @@ def describe(row):
 
 
 def report(corner_name, library, cell, loads, rows, tallies, command):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    status = subprocess.run(["git", "status", "--porcelain", "--", "rejoule", "sta"], capture_output=True,
-                            text=True).stdout
-    changed = [line[3:] for line in status.splitlines() if line.strip()]
+    commit, changed = run.source("rejoule", "sta")
     first = cell.loads[0]
     rise = next(row.direct for row in loads if TRANSITIONS[row.arc.split()[-1]][0] == "rise")
     fall = next(row.direct for row in loads if TRANSITIONS[row.arc.split()[-1]][0] == "fall")

@@ -142,62 +142,26 @@ def wanted_runs(groups, kind):
     return wanted, own
 
 
-def _direct_arcs(session, cells, ops, expected, groups):
-    """rise_power and fall_power of every arc state at every point its groups probe, in J."""
-    wanted, own = wanted_runs(groups, arcs.ArcState)
-    jobs = []
-    for (name, state), grid in wanted.items():
-        cell = cells[name]
-        key = (name, cell.corner.name, state)
-        if key not in expected:
-            raise GateError(f"{name} {timing.arc_item(state)}: its pilot run failed")
-        points = timing.arc_points(cell, state, expected[key], grid)
-        jobs.append((name, state, grid, points, renderer(timing.arc_deck, cell, state, "unseen")))
-    results = run_edges(session, [("arc", cells[name], state, render, points)
-                                  for name, state, _, points, render in jobs],
-                        {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
-                        "unseen arcs")
-    direct = {}
-    for (name, state, grid, points, _), result in zip(jobs, results):
-        for index, point in enumerate(grid):
-            try:
-                values = timing.measure_arc_point(cells[name], state, result, points, index, ops[name],
-                                                  own[name, state])
-            except (MeasureError, run.RunError) as error:
-                raise GateError(f"{name} {timing.arc_item(state)} at {point[0]:g} ns and {point[1]:g} pF: "
-                                f"{error}") from None
-            direct[name, state, point] = {table: values[table] for table in TABLES}
-    return direct
-
-
-def _direct_three_states(session, cells, ops, enables, groups):
-    """rise_power and fall_power of every three-state state at every point its groups probe, in J:
-    the enable edge gives the output's own edge and the disable edge the other."""
-    wanted, own = wanted_runs(groups, arcs.ThreeStateState)
-    jobs = []
-    for (name, state), grid in wanted.items():
-        cell = cells[name]
-        key = (name, cell.corner.name, state)
-        if key not in enables:
-            raise GateError(f"{name} {tristate.item(state)}: its pilot run failed")
-        points = tristate.points(cell, state, enables[key], grid)
-        jobs.append((name, state, grid, points, renderer(tristate.tristate_deck, cell, state, "unseen")))
-    results = run_edges(session, [("tristate", cells[name], state, render, points)
-                                  for name, state, _, points, render in jobs],
-                        {(name, cell.corner.name): ops[name] for name, cell in cells.items()},
-                        "unseen three-state")
-    direct = {}
-    for (name, state, grid, points, _), result in zip(jobs, results):
-        for index, point in enumerate(grid):
-            try:
-                enable, disable = tristate.measure_point(cells[name], state, result, points, index, ops[name],
-                                                         own[name, state])
-            except (MeasureError, run.RunError) as error:
-                raise GateError(f"{name} {tristate.item(state)} at {point[0]:g} ns and {point[1]:g} pF: "
-                                f"{error}") from None
-            values = {**enable, **disable}
-            direct[name, state, point] = {table: values[table] for table in TABLES}
-    return direct
+def _direct_states(session, cells, ops, pilots, groups):
+    """rise_power and fall_power of every arc and three-state state at every point its groups
+    probe, in J; a three-state state's enable edge gives the output's own edge and its disable
+    edge the other."""
+    requests = []
+    for kind, item in ((arcs.ArcState, timing.arc_item), (arcs.ThreeStateState, tristate.item)):
+        wanted, own = wanted_runs(groups, kind)
+        for (name, state), grid in wanted.items():
+            cell = cells[name]
+            key = (name, cell.corner.name, state)
+            if key not in pilots:
+                raise GateError(f"{name} {item(state)}: its pilot run failed")
+            requests.append((cell, state, pilots[key], grid, own[name, state]))
+    try:
+        found = characterise.direct_values(session, requests, {(name, cell.corner.name): ops[name]
+                                                               for name, cell in cells.items()},
+                                           "unseen arcs", "unseen")
+    except MeasureError as error:
+        raise GateError(str(error)) from None
+    return {key: {table: values[table] for table in TABLES} for key, values in found.items()}
 
 
 def _direct_hidden(session, cells, ops, groups):
@@ -273,8 +237,7 @@ def measure(signoff, cell_names, jobs, build, path):
         raise GateError("; ".join(misses))
     ops = {name: ops_by_cell[name, cell.corner.name] for name, cell in cells.items()}
 
-    direct = _direct_arcs(session, cells, ops, expected, groups)
-    direct.update(_direct_three_states(session, cells, ops, enables, groups))
+    direct = _direct_states(session, cells, ops, {**expected, **enables}, groups)
     direct.update(_direct_hidden(session, cells, ops, groups))
     return groups, compare(groups, direct)
 
