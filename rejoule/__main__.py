@@ -4,10 +4,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import characterise, creep, device_flow, devices, fits, kit, liberty, playback, probe, run, tristate
-from .cell import CharacteriseError, axes, load_cell
-from .measure import MeasureError
+from .cells import characterise, tristate
+from .cells.cell import CharacteriseError, axes, load_cell
 from .checks import bench, steps, unseen_energy, unseen_leakage
+from .devices import fits, flow, playback, sweeps
+from .liberty import kit, writer
+from .spice import run
+from .spice.measure import MeasureError
+from .studies import creep, probe
 
 
 def write_cells(datas, build):
@@ -27,13 +31,13 @@ def write_cells(datas, build):
             target.unlink(missing_ok=True)
             continue
         try:
-            text = liberty.cell_group(data)
-        except liberty.WriteError as error:
+            text = writer.cell_group(data)
+        except writer.WriteError as error:
             print(f"error: {error}", file=sys.stderr)
             target.unlink(missing_ok=True)
             failed = True
             continue
-        liberty.write_atomic(target, text)
+        writer.write_atomic(target, text)
     return failed
 
 
@@ -89,8 +93,8 @@ def _merge(args):
             if record.exists() and (build / "cells" / name / f"{cell}.lib").exists():
                 data = characterise.CellData.load(record)
                 own.append((data.slews, data.loads))
-        target = build / "lib" / f"{liberty.library_name(name)}.lib"
-        liberty.write_atomic(target, liberty.merge(liberty.header(corner, slews, loads, own), texts))
+        target = build / "lib" / f"{writer.library_name(name)}.lib"
+        writer.write_atomic(target, writer.merge(writer.header(corner, slews, loads, own), texts))
         print(f"wrote {target} with {len(texts)} of {len(args.cells)} cells, "
               f"{len(args.cells) - len(texts)} left out")
     return status
@@ -120,7 +124,7 @@ def _creep(args):
 def _held(args):
     data = characterise.CellData.load(Path(args.build) / "cells" / args.corner / f"{args.cell}.json")
     command = f"python -m rejoule held-leakage --corner {args.corner} --cell {args.cell} --report {args.report}"
-    text = tristate.held_report(data, device_flow.provenance(command))
+    text = tristate.held_report(data, flow.provenance(command))
     Path(args.report).write_text(text)
     print(text[text.index("| state |"):].strip())
     return 0
@@ -148,19 +152,19 @@ def _unseen(args):
 
 
 def _devices(args):
-    corners = devices.device_corners()
+    corners = sweeps.device_corners()
     if args.corners:
-        corners = [devices.device_corner(name) for name in args.corners]
+        corners = [sweeps.device_corner(name) for name in args.corners]
     command = "python -m rejoule devices" + (f" --corners {' '.join(args.corners)}" if args.corners else "")
     build = Path(args.build)
-    results = [device_flow.corner_run(corner, corner.models, args.jobs, build, command=command) for corner in corners]
+    results = [flow.corner_run(corner, corner.models, args.jobs, build, command=command) for corner in corners]
     (build / "devices").mkdir(parents=True, exist_ok=True)
-    (build / "devices" / "fits.csv").write_text(device_flow.fits_csv(results))
+    (build / "devices" / "fits.csv").write_text(flow.fits_csv(results))
 
     failed = False
     for result in results:
-        print(device_flow.summary_line(result))
-        for miss in device_flow.judge(result):
+        print(flow.summary_line(result))
+        for miss in flow.judge(result):
             print(f"miss: {result.corner.name}: {miss}", file=sys.stderr)
             failed = True
         for miss in result.listed:
@@ -169,37 +173,37 @@ def _devices(args):
 
     if args.report:
         typical = next((result for result in results if result.corner.section == "mos_tt"
-                        and result.corner.temp == devices.SECTION_TEMP), None)
+                        and result.corner.temp == sweeps.SECTION_TEMP), None)
         if typical is None:
-            raise devices.DeviceError("the report needs the typical device corner")
-        library = device_flow.library_file(args.library)
-        models = device_flow.read_records(build / "devices" / typical.corner.name)
-        rows = device_flow.cell_leakage(models, typical.corner.vdd, library)
+            raise sweeps.DeviceError("the report needs the typical device corner")
+        library = flow.library_file(args.library)
+        models = flow.read_records(build / "devices" / typical.corner.name)
+        rows = flow.cell_leakage(models, typical.corner.vdd, library)
         for row in rows:
             if row.missed:
                 figure = row.failure or f"predicted over written {row.ratio:.3f}"
                 print(f"listed miss: {row.cell} {row.when}: {figure}")
-        Path(args.report).write_text(device_flow.report(results, typical, rows, command + f" --report {args.report}",
+        Path(args.report).write_text(flow.report(results, typical, rows, command + f" --report {args.report}",
                                                         args.library))
     return 1 if failed else 0
 
 
 def _device_bench(args):
-    signoff = bench.device_environment()
+    signoff = flow.device_environment()
     models = f".include {signoff.header}\n"
     build = signoff.folder / "build"
     if args.kind == "sweep":
-        result, _, _ = device_flow.sweep_and_fit(signoff.corner, models, args.jobs, build)
-        device_flow.stack(result, models, args.jobs, build)
+        result, _, _ = flow.sweep_and_fit(signoff.corner, models, args.jobs, build)
+        flow.stack(result, models, args.jobs, build)
         for miss in result.misses:
             print(f"miss: {miss}", file=sys.stderr)
         for miss in result.listed:
             print(f"listed miss: {miss}", file=sys.stderr)
-        device_flow.print_figures(device_flow.fit_figures(result) + device_flow.stack_figures(result))
+        flow.print_figures(flow.fit_figures(result) + flow.stack_figures(result))
         return 0
-    tables, paths, _ = device_flow.sweep(signoff.corner, models, args.jobs, build)
+    tables, paths, _ = flow.sweep(signoff.corner, models, args.jobs, build)
     errors, _ = playback.play(signoff.corner, models, tables, paths, args.jobs, build, f".include {signoff.netlist}\n")
-    device_flow.print_figures(device_flow.playback_figures(errors))
+    flow.print_figures(flow.playback_figures(errors))
     return 0
 
 
@@ -269,8 +273,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except (kit.KitError, CharacteriseError, run.RunError, liberty.WriteError,
-            bench.GateError, steps.StepError, devices.DeviceError, fits.FitError, MeasureError) as error:
+    except (kit.KitError, CharacteriseError, run.RunError, writer.WriteError,
+            bench.GateError, steps.StepError, sweeps.DeviceError, fits.FitError, MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -1,17 +1,17 @@
 import numpy as np
 import pytest
 
-from rejoule.arcs import (
+from rejoule.cells.arcs import (
     ArcState,
     HiddenState,
     arc_states,
     hidden_states,
     input_states,
     quiet_side,
-    slowest,
     timing_sense,
 )
-from rejoule.logic import LogicError, parse
+from rejoule.cells.logic import LogicError, parse
+from rejoule.liberty.tables import slowest
 
 A21OI = ("A1", "A2", "B1")
 A21OI_Y = "!((A1*A2)+B1)"

@@ -2,9 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import cell, characterise, kit, liberty, logic, measure, probe, run, schedule, states
-from rejoule.cell import CharacteriseError, driven_nodes, insert, load_cell
-from rejoule.session import Session
+from rejoule.cells import cell, characterise, logic, schedule, states
+from rejoule.cells.cell import CharacteriseError, driven_nodes, insert, load_cell
+from rejoule.cells.session import Session
+from rejoule.liberty import kit, writer
+from rejoule.spice import measure, run
+from rejoule.studies import probe
 
 CASES = Path(__file__).parent / "cases"
 
@@ -160,7 +163,7 @@ def test_own_inserts_with_an_unknown_key_fail(tmp_path, monkeypatch):
 def test_header_has_templates_of_every_size_once():
     corner = kit.corner("typ_1p20V_25C")
     slews, loads = [0.1, 0.2, 0.3], [1.0, 2.0]
-    text = liberty.header(corner, slews, loads, [(slews, loads), ([0.1, 0.2, 0.25, 0.3], [1.0, 1.5, 2.0]),
+    text = writer.header(corner, slews, loads, [(slews, loads), ([0.1, 0.2, 0.25, 0.3], [1.0, 1.5, 2.0]),
                                                  ([0.1, 0.2, 0.25, 0.3], [1.0, 2.0])])
     for name in ("delay_3x2", "power_3x2", "hidden_3", "delay_4x3", "power_4x3", "hidden_4", "delay_4x2"):
         assert text.count(f"({name})") == 1, name

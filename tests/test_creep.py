@@ -5,10 +5,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rejoule import characterise, creep, kit, measure, run, schedule, states
-from rejoule.cell import load_cell
-from rejoule.measure import MeasureError
-from rejoule.session import Session
+from rejoule.cells import characterise, schedule, states
+from rejoule.cells.cell import load_cell
+from rejoule.cells.session import Session
+from rejoule.liberty import kit
+from rejoule.spice import measure, run
+from rejoule.spice.measure import MeasureError
+from rejoule.studies import creep
 
 VDD = 1.2
 NEAR = creep.NEAR
@@ -317,12 +320,12 @@ def test_ebufn_2_z_settles_in_the_10_ms_run(ebufn, tmp_path, monkeypatch):
 
 
 def test_report_names_the_commit_the_run_started_from(monkeypatch):
-    heads = iter(["a85d812\n", " M rejoule/creep.py\n", "2e89d3f\n", ""])
+    heads = iter(["a85d812\n", " M rejoule/studies/creep.py\n", "2e89d3f\n", ""])
     monkeypatch.setattr(run.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=next(heads)))
     run.source.cache_clear()
     try:
         run.source("rejoule")
         text = creep.report("typ_1p20V_25C", {"sg13g2_mux2_1": [mux2_a0_fall(-0.506e-15)]}, [], "test")
-        assert "Run: `test` on commit a85d812 with local changes to rejoule/creep.py, " in text
+        assert "Run: `test` on commit a85d812 with local changes to rejoule/studies/creep.py, " in text
     finally:
         run.source.cache_clear()

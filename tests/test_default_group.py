@@ -3,8 +3,9 @@ import bisect
 import numpy as np
 import pytest
 
-from rejoule import characterise, kit, liberty, tables
-from rejoule.cell import load_cell
+from rejoule.cells import characterise
+from rejoule.cells.cell import load_cell
+from rejoule.liberty import kit, tables, writer
 
 DECK = "second_b1_fall_a21oi_1.sp"
 CELL = "sg13g2_a21oi_1"
@@ -40,7 +41,7 @@ def b1_groups(tmp_path_factory):
     cell.loads = LOADS
     (data,), _ = characterise.characterise([cell], 2, tmp_path_factory.mktemp("build"))
     assert not data.misses, data.misses
-    entries = liberty.arc_groups(data)["B1", "Y"]
+    entries = writer.arc_groups(data)["B1", "Y"]
     assert sorted(entry["when"] for entry in entries) == sorted(["", *STATES.values()]), entries
     return entries
 

@@ -3,38 +3,39 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import device_flow, devices, fits, leakage, playback, records, run
 from rejoule.checks import bench
-from rejoule.devices import Device, DeviceError, Table
+from rejoule.devices import fits, flow, leakage, playback, records, sweeps
+from rejoule.devices.sweeps import Device, DeviceError, Table
+from rejoule.spice import run
 
-TYPICAL = devices.DeviceCorner("mos_tt", 25.0, 1.2)
+TYPICAL = sweeps.DeviceCorner("mos_tt", 25.0, 1.2)
 REFERENCE = {"n": Device("sg13_lv_nmos", 1e-6, 0.13e-6, 1), "p": Device("sg13_lv_pmos", 1e-6, 0.13e-6, 1)}
 
 
 # corners and devices
 
 def test_device_corners_from_the_kit():
-    names = [corner.name for corner in devices.device_corners()]
+    names = [corner.name for corner in sweeps.device_corners()]
     assert names[:5] == ["mos_tt_25C", "mos_ss_25C", "mos_ff_25C", "mos_sf_25C", "mos_fs_25C"]
     assert set(names[5:]) == {"mos_ss_125C", "mos_ff_m40C"}
     assert not any(name.endswith(("_mismatch", "_stat")) or "mismatch" in name or "stat" in name for name in names)
-    assert all(corner.vdd == 1.2 for corner in devices.device_corners())
+    assert all(corner.vdd == 1.2 for corner in sweeps.device_corners())
 
 
 def test_unknown_device_corner_is_refused():
     with pytest.raises(DeviceError, match="mos_tt_25C"):
-        devices.device_corner("nokit_tt_25C")
+        sweeps.device_corner("nokit_tt_25C")
 
 
 def test_liberty_corner_of_an_unknown_process_is_refused(tmp_path):
     for name in ("typ_1p20V_25C", "nokit_1p20V_25C"):
         (tmp_path / f"sg13g2_stdcell_{name}.lib").write_text("")
     with pytest.raises(DeviceError, match="nokit"):
-        devices.device_corners(liberty_folder=tmp_path)
+        sweeps.device_corners(liberty_folder=tmp_path)
 
 
 def test_devices_take_the_widths_of_inv_1():
-    names = [device.name for device in devices.devices()]
+    names = [device.name for device in sweeps.devices()]
     assert names == ["sg13_lv_nmos_w1p00_l0p13", "sg13_lv_pmos_w1p00_l0p13",
                      "sg13_lv_nmos_w0p74_l0p13", "sg13_lv_pmos_w1p12_l0p13"]
 
@@ -50,8 +51,8 @@ def _table():
 
 def test_table_reads_back(tmp_path):
     path = tmp_path / "t.table"
-    devices.write_table(path, _table())
-    back = devices.read_table(path)
+    sweeps.write_table(path, _table())
+    back = sweeps.read_table(path)
     assert back.device == REFERENCE["n"] and back.corner == "mos_tt_25C" and back.vdd == 1.2
     assert np.array_equal(back.vgs, _table().vgs) and np.array_equal(back.vds, _table().vds)
     assert np.allclose(back.current, _table().current, rtol=1e-9, atol=0)
@@ -60,7 +61,7 @@ def test_table_reads_back(tmp_path):
 
 def _damaged(tmp_path, change):
     path = tmp_path / "t.table"
-    devices.write_table(path, _table())
+    sweeps.write_table(path, _table())
     lines = path.read_text().splitlines()
     path.write_text("\n".join(change(lines)) + "\n")
     return path
@@ -79,12 +80,12 @@ def _damaged(tmp_path, change):
 ])
 def test_damaged_table_fails(tmp_path, change, message):
     with pytest.raises(DeviceError, match=message):
-        devices.read_table(_damaged(tmp_path, change))
+        sweeps.read_table(_damaged(tmp_path, change))
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(DeviceError, match="no Id table"):
-        devices.read_table(tmp_path / "none.table")
+        sweeps.read_table(tmp_path / "none.table")
 
 
 def test_table_lookup_off_its_axes_fails():
@@ -126,20 +127,20 @@ def _record(error, listed=False):
 
 @pytest.mark.parametrize("errors", [(0.001, 0.015), (0.015, 0.001)])
 def test_slope_invariant_takes_the_worst_device(errors):
-    result = device_flow.CornerResult(TYPICAL, records={"a": _record(errors[0]), "b": _record(errors[1])})
+    result = flow.CornerResult(TYPICAL, records={"a": _record(errors[0]), "b": _record(errors[1])})
     assert result.slope_error == 0.015
 
 
 def test_slope_invariant_with_a_missing_device_is_not_a_number():
-    result = device_flow.CornerResult(TYPICAL, records={"a": _record(0.001), "b": _record(math.nan)})
+    result = flow.CornerResult(TYPICAL, records={"a": _record(0.001), "b": _record(math.nan)})
     assert math.isnan(result.slope_error)
-    assert math.isnan(device_flow.CornerResult(TYPICAL).slope_error)
+    assert math.isnan(flow.CornerResult(TYPICAL).slope_error)
 
 
 def test_slope_invariant_leaves_out_a_listed_window():
-    result = device_flow.CornerResult(TYPICAL, records={"a": _record(0.001), "b": _record(math.nan, listed=True)})
+    result = flow.CornerResult(TYPICAL, records={"a": _record(0.001), "b": _record(math.nan, listed=True)})
     assert result.slope_error == 0.001
-    only = device_flow.CornerResult(TYPICAL, records={"b": _record(math.nan, listed=True)})
+    only = flow.CornerResult(TYPICAL, records={"b": _record(math.nan, listed=True)})
     assert math.isnan(only.slope_error)
 
 
@@ -157,8 +158,8 @@ def test_switching_threshold():
 @pytest.fixture(scope="module")
 def typical_tables(tmp_path_factory):
     build = tmp_path_factory.mktemp("devices")
-    corner = devices.device_corner("mos_tt_25C")
-    tables, _ = devices.sweep(corner, corner.models, 2, build, list(REFERENCE.values()))
+    corner = sweeps.device_corner("mos_tt_25C")
+    tables, _ = sweeps.sweep(corner, corner.models, 2, build, list(REFERENCE.values()))
     return {device.polarity: tables[device.name] for device in REFERENCE.values()}, build
 
 
@@ -176,8 +177,8 @@ def test_id_table_entry_against_an_op(typical_tables, deck_figures, tmp_path):
 def test_fits_by_hand_from_two_table_points(typical_tables, tmp_path):
     tables, build = typical_tables
     table = tables["n"]
-    corner = devices.device_corner("mos_tt_25C")
-    floors, _ = device_flow.floors(corner, corner.models, 2, build, [REFERENCE["n"]])
+    corner = sweeps.device_corner("mos_tt_25C")
+    floors, _ = flow.floors(corner, corner.models, 2, build, [REFERENCE["n"]])
     record = records.fit_table(table, floors[REFERENCE["n"].name], fits.corner_voltages())
     alpha = record.fits["alpha_power"].values
     low, high = 0.8, 1.4
@@ -193,7 +194,7 @@ def test_fits_by_hand_from_two_table_points(typical_tables, tmp_path):
     first, last = slope.extra["vgs_low"], slope.extra["vgs_high"]
     decades = math.log10(table.at(last, table.vdd) / table.at(first, table.vdd))
     s_hand = 1000 * (last - first) / decades
-    n_hand = s_hand / (1000 * devices.thermal_voltage(table.temp) * math.log(10))
+    n_hand = s_hand / (1000 * sweeps.thermal_voltage(table.temp) * math.log(10))
     assert s_hand == pytest.approx(slope.values["s"], rel=0.03)
     assert n_hand == pytest.approx(record.fits["subthreshold"].values["n"], rel=0.03)
 
@@ -211,7 +212,7 @@ def test_fits_by_hand_from_two_table_points(typical_tables, tmp_path):
 
 def test_stack_factor_against_a_load_line(typical_tables, deck_figures, tmp_path):
     _, build = typical_tables
-    corner = devices.device_corner("mos_tt_25C")
+    corner = sweeps.device_corner("mos_tt_25C")
     deck = leakage.stack_deck(REFERENCE["n"], corner.name, corner.models, corner.vdd)
     (result,), _ = run.run_decks([deck], 1, build)
     measured = leakage.stack_measured(result)
@@ -224,19 +225,19 @@ def test_stack_factor_against_a_load_line(typical_tables, deck_figures, tmp_path
 @pytest.mark.parametrize("error, passes", [(0.99e-4, True), (1.01e-4, False), (math.nan, False)])
 def test_table_against_op_limit(error, passes):
     if passes:
-        devices.check_op({"a": 0.0, "b": error})
+        sweeps.check_op({"a": 0.0, "b": error})
     else:
         with pytest.raises(DeviceError, match="b"):
-            devices.check_op({"a": 0.0, "b": error})
+            sweeps.check_op({"a": 0.0, "b": error})
 
 
 def test_tables_hold_the_first_interval_points(typical_tables):
     tables, _ = typical_tables
     for table in tables.values():
-        assert np.allclose(table.vds[:11], np.arange(11) * devices.FINE_STEP)
-        assert np.allclose(np.diff(table.vds[10:]), devices.VDS_STEP)
+        assert np.allclose(table.vds[:11], np.arange(11) * sweeps.FINE_STEP)
+        assert np.allclose(np.diff(table.vds[10:]), sweeps.VDS_STEP)
         # without the added points the first interval would miss the Id bound
-        assert device_flow.coarse_error(table) > 1
+        assert flow.coarse_error(table) > 1
 
 
 # signoff's corner for a device bench
@@ -254,7 +255,7 @@ def _environ(tmp_path, **changes):
 
 
 def test_device_bench_takes_signoffs_corner(tmp_path):
-    found = bench.device_environment(_environ(tmp_path))
+    found = flow.device_environment(_environ(tmp_path))
     assert found.corner.name == "mos_ss_125C" and found.corner.temp == 125
 
 
@@ -269,7 +270,7 @@ def test_device_bench_takes_signoffs_corner(tmp_path):
 ])
 def test_device_bench_refuses_a_wrong_corner(tmp_path, changes, message):
     with pytest.raises(bench.GateError, match=message):
-        bench.device_environment(_environ(tmp_path, **changes))
+        flow.device_environment(_environ(tmp_path, **changes))
 
 
 @pytest.mark.parametrize("slope, op, playback_share, misses", [
@@ -279,8 +280,8 @@ def test_device_bench_refuses_a_wrong_corner(tmp_path, changes, message):
     (0.0199, 0.99e-4, 0.051, 2),
 ])
 def test_judge_names_every_miss_of_a_corner(slope, op, playback_share, misses):
-    result = device_flow.CornerResult(TYPICAL, records={"a": _record(slope)}, op_errors={"a": op})
+    result = flow.CornerResult(TYPICAL, records={"a": _record(slope)}, op_errors={"a": op})
     result.played = _errors(0.0, playback_share)
-    found = device_flow.judge(result)
+    found = flow.judge(result)
     # a playback share past 5% misses both the delay and the energy bound
     assert len(found) == misses, found

@@ -1,14 +1,14 @@
 import numpy as np
 import pytest
 
-from rejoule import devices, fits
-from rejoule.devices import Device, Table, thermal_voltage
-from rejoule.fits import FitError
+from rejoule.devices import fits, sweeps
+from rejoule.devices.fits import FitError
+from rejoule.devices.sweeps import Device, Table, thermal_voltage
 
 DEVICE = Device("sg13_lv_nmos", 1e-6, 0.13e-6, 1)
 VDD = 1.2
-VGS = devices.axis(devices.VGS_STOP, devices.VGS_STEP)
-VDS = np.union1d(devices.axis(devices.VDS_STOP, devices.VDS_STEP), devices.axis(devices.FINE_STOP, devices.FINE_STEP))
+VGS = sweeps.axis(sweeps.VGS_STOP, sweeps.VGS_STEP)
+VDS = np.union1d(sweeps.axis(sweeps.VDS_STOP, sweeps.VDS_STEP), sweeps.axis(sweeps.FINE_STOP, sweeps.FINE_STEP))
 
 
 def alpha_table(alpha=1.5, vt=0.45, k=6e-4, temp=25.0):

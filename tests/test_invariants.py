@@ -2,10 +2,11 @@ import math
 
 import pytest
 
-from rejoule import arcs, kit
-from rejoule.cell import load_cell
+from rejoule.cells import arcs
+from rejoule.cells.cell import load_cell
 from rejoule.checks import invariants
 from rejoule.checks.invariants import InvariantError, load_check, rc_energy_check
+from rejoule.liberty import kit
 
 CAP = invariants.RC_CAP
 VDD = invariants.RC_VDD

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import kit
+from rejoule.liberty import kit
 
 CASES = Path(__file__).parent / "cases"
 

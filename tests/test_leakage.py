@@ -3,11 +3,12 @@ import math
 import pytest
 from scipy.optimize import brentq
 
-from rejoule import device_flow, fits, kit, leakage, subthreshold
-from rejoule.devices import Device, DeviceError
-from rejoule.floor import Floor
-from rejoule.kit import CdlCell, Device as CdlDevice
-from rejoule.records import Leakage
+from rejoule.devices import fits, flow, leakage, subthreshold
+from rejoule.devices.floor import Floor
+from rejoule.devices.records import Leakage
+from rejoule.devices.sweeps import Device, DeviceError
+from rejoule.liberty import kit
+from rejoule.liberty.kit import CdlCell, Device as CdlDevice
 
 VDD = 1.2
 DRAINS = subthreshold.FAMILY + (VDD,)
@@ -126,10 +127,10 @@ def test_conducting_device_between_floating_nodes():
 
 @pytest.mark.parametrize("ratio, missed", [(0.79, True), (0.81, False), (1.24, False), (1.26, True)])
 def test_leakage_ratio_limits(ratio, missed):
-    row = device_flow.CellState("cell", "A", 100e-12, predicted=ratio * 100e-12)
+    row = flow.CellState("cell", "A", 100e-12, predicted=ratio * 100e-12)
     assert row.missed is missed
 
 
 def test_a_state_that_could_not_be_predicted_is_a_miss():
-    row = device_flow.CellState("cell", "A", 100e-12, failure="its gate floats")
+    row = flow.CellState("cell", "A", 100e-12, failure="its gate floats")
     assert row.missed and math.isnan(row.predicted)

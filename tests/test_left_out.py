@@ -2,9 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import capacitance, characterise, kit, liberty, run
 from rejoule.__main__ import main, write_cells
-from rejoule.cell import load_cell
+from rejoule.cells import capacitance, characterise
+from rejoule.cells.cell import load_cell
+from rejoule.liberty import kit, writer
+from rejoule.spice import run
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_a21oi_1"
@@ -46,8 +48,8 @@ def test_failed_pin_capacitance_leaves_the_cell_out(case, reason, monkeypatch, t
     assert reason in miss["reason"]
     (why,) = characterise.left_out(data)
     assert why.startswith("pin A1 has no capacitance") and reason in why
-    with pytest.raises(liberty.WriteError, match=f"{CELL} at {CORNER}: pins A1 have no capacitance"):
-        liberty.cell_group(data)
+    with pytest.raises(writer.WriteError, match=f"{CELL} at {CORNER}: pins A1 have no capacitance"):
+        writer.cell_group(data)
 
     assert write_cells([data], build) is False
     folder = build / "cells" / CORNER
@@ -60,7 +62,7 @@ def test_failed_pin_capacitance_leaves_the_cell_out(case, reason, monkeypatch, t
     captured = capsys.readouterr()
     assert f"miss: {CELL} at {CORNER} is left out of the library: pin A1 has no capacitance" in captured.err
     assert "with 0 of 1 cells, 1 left out" in captured.out
-    library = (build / "lib" / f"{liberty.library_name(CORNER)}.lib").read_text()
+    library = (build / "lib" / f"{writer.library_name(CORNER)}.lib").read_text()
     assert CELL not in library
     assert "nan" not in library.lower() and "inf" not in library.lower().replace("info", "")
 

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from rejoule import kit, liberty
-from rejoule.characterise import CellData
+from rejoule.cells.characterise import CellData
+from rejoule.liberty import kit, writer
 
 SLEWS = [0.02, 0.1, 0.5]
 LOADS = [0.001, 0.3]
@@ -50,7 +50,7 @@ def corner():
 
 @pytest.fixture(scope="module")
 def library(corner):
-    text = liberty.merge(liberty.header(corner, SLEWS, LOADS), [liberty.cell_group(cell_data())])
+    text = writer.merge(writer.header(corner, SLEWS, LOADS), [writer.cell_group(cell_data())])
     return text, parse_liberty(text)
 
 
@@ -121,8 +121,8 @@ def test_rise_plus_fall_not_positive_stops_the_write(rise, fall):
     broken = data.arcs[0]["tables"]
     broken["rise_power"][2][1] = rise * FJ
     broken["fall_power"][2][1] = fall * FJ
-    with pytest.raises(liberty.WriteError, match=r"arc A to Y: rise_power plus fall_power is .* at 0.5 ns and 0.3 pF"):
-        liberty.cell_group(data)
+    with pytest.raises(writer.WriteError, match=r"arc A to Y: rise_power plus fall_power is .* at 0.5 ns and 0.3 pF"):
+        writer.cell_group(data)
 
 
 def test_positive_sum_rule_names_the_worst_point_in_both_orders():
@@ -132,21 +132,21 @@ def test_positive_sum_rule_names_the_worst_point_in_both_orders():
         tables["fall_power"] = [[1 * FJ] * len(LOADS) for _ in SLEWS]
         tables["rise_power"][worst[0]][worst[1]] = -9 * FJ
         tables["rise_power"][other[0]][other[1]] = -7 * FJ
-        with pytest.raises(liberty.WriteError, match=f"at {SLEWS[worst[0]]:g} ns and {LOADS[worst[1]]:g} pF"):
-            liberty.cell_group(data)
+        with pytest.raises(writer.WriteError, match=f"at {SLEWS[worst[0]]:g} ns and {LOADS[worst[1]]:g} pF"):
+            writer.cell_group(data)
 
 
 def test_negative_hidden_power_is_written():
     data = cell_data()
     data.hidden[0]["rise_power"] = [-3e-15] * 3
-    assert "-0.003" in liberty.cell_group(data)
+    assert "-0.003" in writer.cell_group(data)
 
 
 def test_header_without_a_needed_attribute_stops(corner):
     broken = copy.copy(corner)
     broken.header = {k: v for k, v in corner.header.items() if k != "slew_derate_from_library"}
-    with pytest.raises(liberty.WriteError, match="slew_derate_from_library"):
-        liberty.header(broken, SLEWS, LOADS)
+    with pytest.raises(writer.WriteError, match="slew_derate_from_library"):
+        writer.header(broken, SLEWS, LOADS)
 
 
 @pytest.mark.parametrize("where, mend, names", [
@@ -165,20 +165,20 @@ def test_header_without_a_needed_attribute_stops(corner):
 def test_writer_refuses_a_number_that_is_not_finite(where, mend, names, value):
     data = cell_data()
     mend(data, value)
-    with pytest.raises(liberty.WriteError, match=rf"^{names} {value}, not a finite number"):
-        liberty.cell_group(data)
+    with pytest.raises(writer.WriteError, match=rf"^{names} {value}, not a finite number"):
+        writer.cell_group(data)
 
 
 def test_writer_refuses_a_pin_without_capacitance_or_a_cell_without_leakage():
     data = cell_data()
     data.pins = ["A", "B"]
     del data.inputs["A"]
-    with pytest.raises(liberty.WriteError, match="pins A have no capacitance"):
-        liberty.cell_group(data)
+    with pytest.raises(writer.WriteError, match="pins A have no capacitance"):
+        writer.cell_group(data)
     data = cell_data()
     data.leakage = []
-    with pytest.raises(liberty.WriteError, match="no leakage state to write"):
-        liberty.cell_group(data)
+    with pytest.raises(writer.WriteError, match="no leakage state to write"):
+        writer.cell_group(data)
 
 
 def test_default_transition_is_the_largest_of_the_states():
@@ -189,7 +189,7 @@ def test_default_transition_is_the_largest_of_the_states():
     first["tables"]["rise_transition"] = table(0.030)
     second["tables"]["rise_transition"] = table(0.020)
     second["tables"]["rise_transition"][0] = [v * 2.0 for v in second["tables"]["rise_transition"][0]]
-    ((*_, default),) = [entries for (pin, _), entries in liberty.arc_groups(data).items() if pin == "B"]
+    ((*_, default),) = [entries for (pin, _), entries in writer.arc_groups(data).items() if pin == "B"]
     expected = np.maximum(np.asarray(first["tables"]["rise_transition"]),
                           np.asarray(second["tables"]["rise_transition"]))
     assert np.asarray(default["tables"]["rise_transition"]) == pytest.approx(expected)
@@ -231,7 +231,7 @@ def _z_groups(text):
 
 def test_three_state_output_is_written_for_opensta():
     data = three_state_data()
-    pin = _z_groups("library (test) {\n" + liberty.cell_group(data) + "}\n")
+    pin = _z_groups("library (test) {\n" + writer.cell_group(data) + "}\n")
     assert str(pin.get("three_state")).strip('"') == "TE_B"
     assert float(pin.get("rise_capacitance")) == pytest.approx(0.005)
     types = [str(t.get("timing_type")) for t in pin.get_groups("timing")]
@@ -258,5 +258,5 @@ def test_three_state_energy_not_positive_stops_the_write(first):
     state_ = data.three_state_arcs[0 if first else 1]
     name = next(k for k in state_["disable_tables"] if k.endswith("_power"))
     state_["disable_tables"][name] = table(-30.0, FJ)
-    with pytest.raises(liberty.WriteError, match="arc TE_B to Z when"):
-        liberty.cell_group(data)
+    with pytest.raises(writer.WriteError, match="arc TE_B to Z when"):
+        writer.cell_group(data)

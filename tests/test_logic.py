@@ -2,7 +2,7 @@ from itertools import product
 
 import pytest
 
-from rejoule.logic import LogicError, parse, sdf_cond, when
+from rejoule.cells.logic import LogicError, parse, sdf_cond, when
 
 
 def truth_table(text, names):

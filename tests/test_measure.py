@@ -3,11 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from rejoule import arcs, kit, measure, run, schedule, timing
-from rejoule.cell import load_cell
-from rejoule.edges import edge_pair, measure_edge
-from rejoule.measure import BAND, FLAT, STRETCH, MeasureError, Window
-from rejoule.states import leak_deck, op_key, read_leakage
+from rejoule.cells import arcs, schedule, timing
+from rejoule.cells.cell import load_cell
+from rejoule.cells.edges import edge_pair, measure_edge
+from rejoule.cells.states import leak_deck, op_key, read_leakage
+from rejoule.liberty import kit
+from rejoule.spice import measure, run
+from rejoule.spice.measure import BAND, FLAT, STRETCH, MeasureError, Window
 
 VDD = 1.2
 NS = 1e-9

@@ -4,9 +4,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rejoule import kit, probe, run, tristate
-from rejoule.arcs import ArcState, ThreeStateState
-from rejoule.cell import CharacteriseError, axes, load_cell
+from rejoule.cells import tristate
+from rejoule.cells.arcs import ArcState, ThreeStateState
+from rejoule.cells.cell import CharacteriseError, axes, load_cell
+from rejoule.liberty import kit
+from rejoule.spice import run
+from rejoule.studies import probe
 
 CORNER = "typ_1p20V_25C"
 

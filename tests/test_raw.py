@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from rejoule.raw import RawError, read
+from rejoule.spice.raw import RawError, read
 
 CASES = Path(__file__).parent / "cases"
 

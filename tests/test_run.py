@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import run
+from rejoule.spice import run
 
 CASES = Path(__file__).parent / "cases"
 STOP = 3e-9

@@ -1,7 +1,8 @@
 import pytest
 
-from rejoule import capacitance, characterise, kit
-from rejoule.cell import load_cell
+from rejoule.cells import capacitance, characterise
+from rejoule.cells.cell import load_cell
+from rejoule.liberty import kit
 
 CELL = "sg13g2_a21oi_1"
 SIDE = (("A2", False), ("B1", False))

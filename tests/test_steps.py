@@ -4,13 +4,15 @@ import dataclasses
 import numpy as np
 import pytest
 
-from rejoule import arcs, characterise, edges, kit, measure, run, schedule, states, timing
-from rejoule.cell import load_cell
-from rejoule.characterise import CellData
+from rejoule.cells import arcs, characterise, edges, schedule, states, timing
+from rejoule.cells.cell import load_cell
+from rejoule.cells.characterise import CellData
+from rejoule.cells.schedule import LEAD, MAX_STEP
+from rejoule.cells.session import Session, lengthen, renderer
 from rejoule.checks import steps
 from rejoule.checks.steps import StepError
-from rejoule.schedule import LEAD, MAX_STEP
-from rejoule.session import Session, lengthen, renderer
+from rejoule.liberty import kit
+from rejoule.spice import measure, run
 
 PS, FJ = 1e-12, 1e-15
 

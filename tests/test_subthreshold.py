@@ -4,15 +4,15 @@ import tomllib
 import numpy as np
 import pytest
 
-from rejoule import device_flow, devices, fits, records, subthreshold
-from rejoule.devices import Device, DeviceError, Table, thermal_voltage
-from rejoule.fits import FitError
-from rejoule.floor import Floor
+from rejoule.devices import fits, flow, records, subthreshold, sweeps
+from rejoule.devices.fits import FitError
+from rejoule.devices.floor import Floor
+from rejoule.devices.sweeps import Device, DeviceError, Table, thermal_voltage
 
 DEVICE = Device("sg13_lv_nmos", 1e-6, 0.13e-6, 1)
 VDD = 1.2
-VGS = devices.axis(devices.VGS_STOP, devices.VGS_STEP)
-VDS = np.union1d(devices.axis(devices.VDS_STOP, devices.VDS_STEP), devices.axis(devices.FINE_STOP, devices.FINE_STEP))
+VGS = sweeps.axis(sweeps.VGS_STOP, sweeps.VGS_STEP)
+VDS = np.union1d(sweeps.axis(sweeps.VDS_STOP, sweeps.VDS_STEP), sweeps.axis(sweeps.FINE_STOP, sweeps.FINE_STEP))
 DRAINS = subthreshold.FAMILY + (VDD,)
 ICC = fits.VTCC_CURRENT * DEVICE.squares
 
@@ -151,10 +151,10 @@ def test_slope_error_just_past_two_percent():
 @pytest.fixture(scope="module")
 def hot_pmos(tmp_path_factory):
     build = tmp_path_factory.mktemp("hot")
-    corner = devices.device_corner("mos_ss_125C")
+    corner = sweeps.device_corner("mos_ss_125C")
     device = Device("sg13_lv_pmos", 1e-6, 0.13e-6, 1)
-    tables, _ = devices.sweep(corner, corner.models, 2, build, [device])
-    floors, _ = device_flow.floors(corner, corner.models, 2, build, [device])
+    tables, _ = sweeps.sweep(corner, corner.models, 2, build, [device])
+    floors, _ = flow.floors(corner, corner.models, 2, build, [device])
     return tables[device.name], floors[device.name]
 
 
@@ -274,11 +274,11 @@ def test_floor_refuses_a_garbled_measurement(gate):
 
 
 def test_floor_against_a_direct_op(tmp_path, deck_figures):
-    corner = devices.device_corner("mos_tt_25C")
+    corner = sweeps.device_corner("mos_tt_25C")
     found = {}
     for polarity, model in (("n", "sg13_lv_nmos"), ("p", "sg13_lv_pmos")):
         device = Device(model, 1e-6, 0.13e-6, 1)
-        floors, _ = device_flow.floors(corner, corner.models, 1, tmp_path / "build", [device])
+        floors, _ = flow.floors(corner, corner.models, 1, tmp_path / "build", [device])
         found[polarity] = floors[device.name]
     second = deck_figures("second_floor.sp", tmp_path / "op")["second"]
     for polarity, floor in found.items():

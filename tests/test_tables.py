@@ -1,6 +1,6 @@
 import pytest
 
-from rejoule.tables import TableError, interpolate
+from rejoule.liberty.tables import TableError, interpolate
 
 # every corner differs, and the rows and columns are not linear in their index
 SLEWS = [0.1, 0.2, 0.5]

@@ -4,11 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rejoule import kit
-from rejoule.cell import load_cell
+from rejoule.cells.cell import load_cell
 from rejoule.checks import bench, three_state_sta
 from rejoule.checks.bench import Table
 from rejoule.checks.three_state_sta import ARCS, CheckError, Reading, Row
+from rejoule.liberty import kit
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"

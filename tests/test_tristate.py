@@ -1,12 +1,14 @@
 import numpy as np
 import pytest
 
-from rejoule import arcs, characterise, edges, kit, run, states, tristate
-from rejoule.cell import CharacteriseError, load_cell
-from rejoule.measure import MeasureError
-from rejoule.raw import Plot
-from rejoule.schedule import schedule
-from rejoule.session import Session, renderer, run_edges
+from rejoule.cells import arcs, characterise, edges, states, tristate
+from rejoule.cells.cell import CharacteriseError, load_cell
+from rejoule.cells.schedule import schedule
+from rejoule.cells.session import Session, renderer, run_edges
+from rejoule.liberty import kit
+from rejoule.spice import run
+from rejoule.spice.measure import MeasureError
+from rejoule.spice.raw import Plot
 
 VDD = 1.2
 

@@ -3,11 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from rejoule import arcs, kit, run, timing
 from rejoule.__main__ import main
-from rejoule.cell import load_cell
+from rejoule.cells import arcs, timing
+from rejoule.cells.cell import load_cell
 from rejoule.checks import bench, unseen_energy
 from rejoule.checks.bench import GateError
+from rejoule.liberty import kit
+from rejoule.spice import run
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = Path(__file__).parent.parent / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"

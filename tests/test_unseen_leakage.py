@@ -5,13 +5,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rejoule import characterise, creep, kit, measure, raw, run, schedule, states
 from rejoule.__main__ import main
-from rejoule.cell import load_cell
+from rejoule.cells import characterise, schedule, states
+from rejoule.cells.cell import load_cell
+from rejoule.cells.session import Session
 from rejoule.checks import bench, unseen_leakage
 from rejoule.checks.bench import GateError
-from rejoule.measure import MeasureError
-from rejoule.session import Session
+from rejoule.liberty import kit
+from rejoule.spice import measure, raw, run
+from rejoule.spice.measure import MeasureError
+from rejoule.studies import creep
 
 VDD = 1.2
 CORNER = "typ_1p20V_25C"

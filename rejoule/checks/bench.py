@@ -8,15 +8,9 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from .. import devices, kit, liberty
-from ..cell import load_cell
-from ..tables import TableError, interpolate
-
-# the project's bounds: the larger of a share of the direct value and a floor
-ENERGY_SHARE = 0.05
-ENERGY_FLOOR = 0.2e-15      # J
-LEAKAGE_SHARE = 0.05
-LEAKAGE_FLOOR = 1e-12       # A, times VDD
+from ..cells.cell import load_cell
+from ..liberty import kit, writer
+from ..liberty.tables import TableError, interpolate
 
 TERM = re.compile(r"(!?)(\w+)")
 
@@ -28,7 +22,7 @@ class GateError(Exception):
 @dataclass
 class Signoff:
     """What signoff hands a [[bench]] command: its corner, models, netlist and folder."""
-    corner: object      # kit.Corner, or devices.DeviceCorner for a device bench
+    corner: object      # kit.Corner, or a device corner for a device bench
     header: Path
     netlist: Path
     folder: Path
@@ -61,26 +55,17 @@ def _paths(environ):
     return paths
 
 
+def environment(environ, read_corner, extra=()):
+    """Signoff's variables, with the corner that read_corner makes of them."""
+    environ = _environment(environ, extra)
+    corner = read_corner(environ)
+    _same_point(environ, corner.vdd, corner.temp)
+    header, netlist = _paths(environ)
+    return Signoff(corner, header, netlist, Path(environ["SIGNOFF_DIR"]))
+
+
 def signoff_environment(environ=None):
-    environ = _environment(environ)
-    corner = kit.corner(environ["SIGNOFF_CORNER"])
-    _same_point(environ, corner.vdd, corner.temp)
-    header, netlist = _paths(environ)
-    return Signoff(corner, header, netlist, Path(environ["SIGNOFF_DIR"]))
-
-
-def device_environment(environ=None):
-    """Signoff's corner for a device bench, which must be one of the device corners."""
-    environ = _environment(environ, ("SIGNOFF_PROCESS",))
-    try:
-        corner = devices.device_corner(environ["SIGNOFF_CORNER"])
-    except devices.DeviceError as error:
-        raise GateError(str(error)) from None
-    if corner.section != f"mos_{environ['SIGNOFF_PROCESS']}":
-        raise GateError(f"SIGNOFF_PROCESS is {environ['SIGNOFF_PROCESS']}, but {corner.name} needs section {corner.section}")
-    _same_point(environ, corner.vdd, corner.temp)
-    header, netlist = _paths(environ)
-    return Signoff(corner, header, netlist, Path(environ["SIGNOFF_DIR"]))
+    return environment(environ, lambda found: kit.corner(found["SIGNOFF_CORNER"]))
 
 
 def bench_cell(name, signoff):
@@ -91,7 +76,7 @@ def bench_cell(name, signoff):
 
 def library_path(corner_name, build):
     """The merged library of a corner under a build folder."""
-    return Path(build) / "lib" / f"{liberty.library_name(corner_name)}.lib"
+    return Path(build) / "lib" / f"{writer.library_name(corner_name)}.lib"
 
 
 def read_library(path):

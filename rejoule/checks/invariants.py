@@ -2,10 +2,11 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from .. import characterise, edges, measure, run, states, timing
-from ..measure import MeasureError
-from ..schedule import MAX_STEP, STEP_SHARE, round_down, round_up
-from ..session import Session, renderer, run_edges
+from ..cells import characterise, edges, states, timing
+from ..cells.schedule import MAX_STEP, STEP_SHARE, round_down, round_up
+from ..cells.session import Session, renderer, run_edges
+from ..spice import measure, run
+from ..spice.measure import MeasureError
 
 # rc invariant
 RESISTANCES = (10.0, 100.0, 1e3, 10e3, 100e3, 1e6)

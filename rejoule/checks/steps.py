@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..characterise import CellData
+from ..cells.characterise import CellData
 
 # a tenth of the bounds: delay and transition 5% or 2 ps, energy 5% or 0.2 fJ
 TIME_SHARE, TIME_FLOOR = 0.005, 0.2e-12

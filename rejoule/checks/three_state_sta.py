@@ -9,13 +9,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import characterise, kit, liberty, run, states, timing, tristate
-from ..cell import CharacteriseError, load_cell
-from ..measure import MeasureError
-from ..session import Session
-from ..tables import TableError
+from ..cells import characterise, states, timing, tristate
+from ..cells.cell import CharacteriseError, load_cell
+from ..cells.session import Session
+from ..liberty import kit, writer
+from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE
+from ..liberty.tables import TableError
+from ..spice import run
+from ..spice.measure import MeasureError
 from . import bench
-from .bench import ENERGY_FLOOR, ENERGY_SHARE, GateError
+from .bench import GateError
 
 CELL = "sg13g2_ebufn_2"
 OUTPUT = "Z"
@@ -378,7 +381,7 @@ def run_check(corner_name, library, jobs, build):
     check_points(cell.slews, cell.loads)
     caps, groups = written(library, cell)
     grid = list(dict.fromkeys([ON_GRID, BETWEEN] + [(slew, cell.loads[0]) for slew in cell.slews]))
-    readings = parse_dcalc(opensta(library, [(UNLOADED_SLEW, 0.0)] + grid), liberty.library_name(corner_name))
+    readings = parse_dcalc(opensta(library, [(UNLOADED_SLEW, 0.0)] + grid), writer.library_name(corner_name))
     measured, tallies = direct(cell, grid, caps["rise_capacitance"], jobs, build)
     return cell, unloaded(readings, caps), compare(cell, readings, measured, caps, groups), tallies
 

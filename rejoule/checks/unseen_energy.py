@@ -1,10 +1,12 @@
 from dataclasses import dataclass
 
-from .. import arcs, characterise, edges, hidden, run, schedule, states, timing, tristate
-from ..measure import MeasureError
-from ..session import Session, renderer, run_edges
+from ..cells import arcs, characterise, edges, hidden, schedule, states, timing, tristate
+from ..cells.session import Session, renderer, run_edges
+from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE
+from ..spice import run
+from ..spice.measure import MeasureError
 from . import bench
-from .bench import ENERGY_FLOOR, ENERGY_SHARE, GateError
+from .bench import GateError
 
 ENERGY = 1e12           # library energy unit (pJ) per J
 TABLES = ("rise_power", "fall_power")

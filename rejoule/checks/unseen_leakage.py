@@ -1,10 +1,14 @@
 import math
 from dataclasses import dataclass
 
-from .. import arcs, characterise, creep, edges, kit, logic, measure, run, schedule, states
-from ..cell import Cell, CharacteriseError
-from ..measure import MeasureError
-from ..session import Session
+from ..cells import arcs, characterise, edges, logic, schedule, states
+from ..cells.cell import Cell, CharacteriseError
+from ..cells.session import Session
+from ..liberty import kit
+from ..liberty.tables import LEAKAGE_FLOOR, LEAKAGE_SHARE
+from ..spice import measure, run
+from ..spice.measure import MeasureError
+from ..studies import creep
 from . import bench
 from .bench import GateError
 
@@ -48,7 +52,7 @@ class Reach:
 
 
 def ratio(written, direct, vdd):
-    return bench.excess(written, direct, bench.LEAKAGE_SHARE, bench.LEAKAGE_FLOOR * vdd)
+    return bench.excess(written, direct, LEAKAGE_SHARE, LEAKAGE_FLOOR * vdd)
 
 
 # written library

@@ -2,7 +2,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, kit, logic
+from ..liberty import kit
+from . import arcs, logic
 from .schedule import LEAD
 
 GRID = Path(__file__).with_name("grid.toml")

@@ -4,12 +4,10 @@ from itertools import product
 
 import numpy as np
 
+from ..liberty.writer import NEGATIVE_UNATE, NON_UNATE, POSITIVE_UNATE
 from . import logic
 from .logic import Function
 
-POSITIVE_UNATE = "positive_unate"
-NEGATIVE_UNATE = "negative_unate"
-NON_UNATE = "non_unate"
 
 Side = tuple[tuple[str, bool], ...]
 
@@ -165,48 +163,6 @@ def quiet_side(pin: str, inputs: Iterable[str], function: Function | str) -> Sid
 def input_states(inputs: Iterable[str]) -> list[Side]:
     inputs = _pin_list(inputs)
     return [tuple(zip(inputs, levels)) for levels in product((False, True), repeat=len(inputs))]
-
-
-def slowest(delay_by_state: Mapping, slew_by_state: Mapping):
-    """Per table point, the state with the largest delay and the slew of that same state.
-
-    Returns (delay, slew, chosen), where chosen is an object array holding the state key
-    picked at each point. A tie goes to the state that comes first in delay_by_state.
-    """
-    if not delay_by_state:
-        raise ValueError("no states to choose the slowest from")
-    if set(delay_by_state) != set(slew_by_state):
-        unmatched = set(delay_by_state) ^ set(slew_by_state)
-        names = sorted(map(str, unmatched))
-        raise ValueError(f"delay and slew tables cover different states: {names}")
-
-    states = list(delay_by_state)
-    delays = [np.asarray(delay_by_state[state], dtype=float) for state in states]
-    slews = [np.asarray(slew_by_state[state], dtype=float) for state in states]
-
-    # shape and value checks
-    shape = delays[0].shape
-    for state, delay, slew in zip(states, delays, slews):
-        if delay.shape != shape or slew.shape != shape:
-            raise ValueError(
-                f"state {state}: delay shape {delay.shape} and slew shape {slew.shape}"
-                f" do not match {shape}"
-            )
-        if not np.all(np.isfinite(delay)):
-            raise ValueError(f"state {state}: delay table holds NaN or infinite values")
-        if not np.all(np.isfinite(slew)):
-            raise ValueError(f"state {state}: slew table holds NaN or infinite values")
-
-    # pick per point
-    index = np.asarray(np.argmax(np.stack(delays), axis=0))
-    picked = np.expand_dims(index, 0)
-    delay = np.take_along_axis(np.stack(delays), picked, axis=0)[0]
-    slew = np.take_along_axis(np.stack(slews), picked, axis=0)[0]
-
-    chosen = np.empty(shape, dtype=object)
-    for point in np.ndindex(shape):
-        chosen[point] = states[index[point]]
-    return delay, slew, chosen
 
 
 def _pin_list(inputs: Iterable[str]) -> tuple[str, ...]:

@@ -5,12 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, fits, floor, kit, leakage, playback, records, run, subthreshold
-from .cell import load_cell
-from .checks import bench, unseen_leakage
-from .devices import DeviceError
+from ..cells.cell import load_cell
+from ..checks import bench, unseen_leakage
+from ..liberty import kit
+from ..spice import run
+from . import fits, floor, leakage, playback, records, subthreshold, sweeps
+from .sweeps import DeviceError
 
-STACK_DEVICE = devices.Device("sg13_lv_nmos", devices.REFERENCE_W, devices.REFERENCE_L, devices.REFERENCE_NG)
+STACK_DEVICE = sweeps.Device("sg13_lv_nmos", sweeps.REFERENCE_W, sweeps.REFERENCE_L, sweeps.REFERENCE_NG)
 LEAKAGE_CORNER = "typ_1p20V_25C"
 RATIO_LOW, RATIO_HIGH = 0.8, 1.25
 CHAPTER_STACK = 10
@@ -22,7 +24,7 @@ FIGURE_UNITS = {"k": ("k_ua", 1e6), "s": ("s_mv_per_decade", 1.0), "vt": ("vt_v"
 
 @dataclass
 class CornerResult:
-    corner: devices.DeviceCorner
+    corner: sweeps.DeviceCorner
     records: dict = field(default_factory=dict)     # device name -> records.Record
     played: playback.Errors = None
     stack: leakage.Stack = None
@@ -46,24 +48,37 @@ class CornerResult:
         return [f"{name}: {miss}" for name, record in self.records.items() for miss in record.listed]
 
 
+def device_environment(environ=None):
+    """Signoff's corner for a device bench, which must be one of the device corners."""
+    def read_corner(found):
+        try:
+            corner = sweeps.device_corner(found["SIGNOFF_CORNER"])
+        except DeviceError as error:
+            raise bench.GateError(str(error)) from None
+        if corner.section != f"mos_{found['SIGNOFF_PROCESS']}":
+            raise bench.GateError(f"SIGNOFF_PROCESS is {found['SIGNOFF_PROCESS']}, but {corner.name} needs section {corner.section}")
+        return corner
+    return bench.environment(environ, read_corner, ("SIGNOFF_PROCESS",))
+
+
 def short_name(device):
-    return f"{device.polarity}mos_w{devices.micron(device.w)}"
+    return f"{device.polarity}mos_w{sweeps.micron(device.w)}"
 
 
 def sweep(corner, models, jobs, build):
     """Id tables of every device at one corner, written to their files, and the CPU seconds."""
-    tables, tally = devices.sweep(corner, models, jobs, build)
+    tables, tally = sweeps.sweep(corner, models, jobs, build)
     paths = {}
     for name, table in tables.items():
-        path = devices.table_path(build, corner.name, name)
-        devices.write_table(path, table)
+        path = sweeps.table_path(build, corner.name, name)
+        sweeps.write_table(path, table)
         paths[name] = path.resolve()
     return tables, paths, tally.ngspice_cpu
 
 
 def floors(corner, models, jobs, build, device_list=None):
     """Gate and junction leakage of every device at one corner, keyed by device name."""
-    device_list = device_list or devices.devices()
+    device_list = device_list or sweeps.devices()
     decks = [floor.floor_deck(device, corner.name, models, corner.vdd) for device in device_list]
     results, tally = run.run_decks(decks, jobs, build, f"floors {corner.name}: ")
     found = {}
@@ -84,8 +99,8 @@ def sweep_and_fit(corner, models, jobs, build):
     result.cpu += cpu
     volts = fits.corner_voltages()
     for name, path in paths.items():
-        result.records[name] = records.fit_table(devices.read_table(path), found[name], volts)
-    result.op_errors, tally = devices.op_check(corner, models, tables, jobs, build)
+        result.records[name] = records.fit_table(sweeps.read_table(path), found[name], volts)
+    result.op_errors, tally = sweeps.op_check(corner, models, tables, jobs, build)
     result.cpu += tally.ngspice_cpu
     return result, tables, paths
 
@@ -109,7 +124,7 @@ def corner_run(corner, models, jobs, build, command):
     """Tables, fit records, stack factor and playback of one corner; the records are written beside the tables."""
     result, tables, paths = sweep_and_fit(corner, models, jobs, build)
     for name, record in result.records.items():
-        path = devices.table_path(build, corner.name, name).with_suffix(".toml")
+        path = sweeps.table_path(build, corner.name, name).with_suffix(".toml")
         path.write_text(records.record_text(record, command))
     try:
         stack(result, models, jobs, build)
@@ -123,7 +138,7 @@ def corner_run(corner, models, jobs, build, command):
 def judge(result):
     """Every miss of one corner: fits, the .op check, invariant 4 and the playback bounds."""
     found = result.misses + result.failures
-    for check, value in ((devices.check_op, result.op_errors), (subthreshold.check_slope, result.slope_error)):
+    for check, value in ((sweeps.check_op, result.op_errors), (subthreshold.check_slope, result.slope_error)):
         try:
             check(value)
         except (DeviceError, fits.FitError) as error:
@@ -379,11 +394,11 @@ def report(results, typical, cell_rows, command, library_path):
             f" | {len(result.misses) + len(result.failures)} | {len(result.listed)} |")
     lines += [
         "",
-        f"The table column is the worst difference of each table's entry at Vgs {devices.OP_VGS:g} V and Vds VDD from a",
+        f"The table column is the worst difference of each table's entry at Vgs {sweeps.OP_VGS:g} V and Vds VDD from a",
         "separate .op with the device wired as in a cell (the pmos source at the supply). The next column",
-        f"is the worst error, over the Id bound, that linear interpolation between Vds = 0 and {devices.FINE_STOP * 1000:g} mV would",
-        f"make at {devices.FINE_STOP * 500:g} mV, where the drain factor 1 - exp(-Vds/(kT/q)) bends most; the tables hold",
-        f"points every {devices.FINE_STEP * 1000:g} mV in that interval, so the playback's Id column does not meet it.",
+        f"is the worst error, over the Id bound, that linear interpolation between Vds = 0 and {sweeps.FINE_STOP * 1000:g} mV would",
+        f"make at {sweeps.FINE_STOP * 500:g} mV, where the drain factor 1 - exp(-Vds/(kT/q)) bends most; the tables hold",
+        f"points every {sweeps.FINE_STEP * 1000:g} mV in that interval, so the playback's Id column does not meet it.",
         "Invariant 4 compares S, the inverse slope of log10(Id) against Vgs in the table's own column at",
         "VDD from two decades below Icc down to ten times the floor, with n kT/q ln10 from the record's n.",
         f"A window shorter than {subthreshold.WINDOW_DECADES:g} decade is a listed miss and that device has no figure. "
@@ -438,8 +453,8 @@ def report(results, typical, cell_rows, command, library_path):
 
 def coarse_error(table):
     """Worst error of linear interpolation at Vds 12.5 mV from 0 and 25 mV alone, over the Id bound."""
-    middle = table.column(devices.FINE_STOP / 2)
-    guess = (table.column(0.0) + table.column(devices.FINE_STOP)) / 2
+    middle = table.column(sweeps.FINE_STOP / 2)
+    guess = (table.column(0.0) + table.column(sweeps.FINE_STOP)) / 2
     return float(np.max(playback.excess(guess, middle, playback.CURRENT_FLOOR)))
 
 

@@ -2,13 +2,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import arcs, measure, run
+from ..liberty.tables import interpolate
+from ..spice import measure, run
+from ..spice.measure import MeasureError
+from . import arcs
 from .cell import bench
 from .edges import edge_pair, measure_edge, thresholds
-from .measure import MeasureError
 from .schedule import pilot_schedule, point_lists, schedule
 from .session import renderer
-from .tables import interpolate
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 

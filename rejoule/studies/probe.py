@@ -4,11 +4,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import capacitance, characterise, kit, run, states, timing, tristate
-from .cell import CharacteriseError, external_axes, load_cell
-from .measure import MeasureError
-from .session import Session, renderer, run_edges
-from .tables import interpolate
+from ..cells import capacitance, characterise, states, timing, tristate
+from ..cells.cell import CharacteriseError, external_axes, load_cell
+from ..cells.session import Session, renderer, run_edges
+from ..liberty import kit
+from ..liberty.tables import interpolate
+from ..spice import run
+from ..spice.measure import MeasureError
 
 # signoff's bound between table points, and the unseen-energy bound
 BOUNDS = {"cell_rise": (0.05, 2e-12), "rise_transition": (0.05, 2e-12),
@@ -364,6 +366,6 @@ def report(corner_name, cells, rounds, tallies, command):
               "| cell | tables | worst midpoint ratio | worst centre ratio |", "|---|---|---|---|"]
     for (cell, kind), (midline, centre) in by_kind(last):
         lines.append(f"| {cell} | {kind} | {midline.ratio:.2f} | {centre.ratio:.2f} |")
-    lines += ["", "The index points to add, as rejoule/grid.toml writes them:", "",
+    lines += ["", "The index points to add, as rejoule/cells/grid.toml writes them:", "",
               "```", f"slew_inserts = {inserts(last.slews)}", f"load_inserts = {inserts(last.loads)}", "```"]
     return "\n".join(lines) + "\n"

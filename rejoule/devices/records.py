@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from . import fits, subthreshold
-from .devices import MODELS, Device, DeviceError, Table
 from .fits import FitError
 from .floor import Floor
+from .sweeps import MODELS, Device, DeviceError, Table
 
 # every record is scored at a drain voltage that no fit sees, below VT - 0.1 V for the
 # subthreshold record and above VT + 0.1 V for the others, VT being each record's own

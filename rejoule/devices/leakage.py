@@ -1,8 +1,9 @@
 from dataclasses import dataclass
 
-from . import kit, run
-from .devices import Device, DeviceError
+from ..liberty import kit
+from ..spice import run
 from .records import Leakage
+from .sweeps import Device, DeviceError
 
 BISECTIONS = 100
 ROUNDS = 50

@@ -12,7 +12,8 @@ from dataclasses import dataclass, field
 from functools import cache
 from pathlib import Path
 
-from . import kit, raw
+from ..liberty import kit
+from . import raw
 
 DECKS = Path(__file__).parent / "decks"
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)

@@ -1,7 +1,8 @@
-from . import arcs, run
+from ..spice import run
+from ..spice.measure import MeasureError
+from . import arcs
 from .cell import bench, quiet_loads
 from .edges import edge_pair, measure_edge
-from .measure import MeasureError
 from .schedule import point_lists, quiet_points
 from .session import renderer
 

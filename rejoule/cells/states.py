@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
-from . import arcs, measure, run
+from ..spice import measure, run
+from . import arcs
 from .cell import CharacteriseError, bench
 
 

@@ -3,13 +3,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, run
+from ..liberty.tables import interpolate
+from ..spice import measure, run
+from ..spice.measure import MeasureError
 from .cell import bench
 from .edges import check_start, measure_edge, three_state_levels, thresholds
-from .measure import MeasureError
 from .schedule import LEAD, pilot_schedule, point_lists, schedule
 from .session import renderer
-from .tables import interpolate
 
 # a disable edge's timing run pulls the output through this resistor to the opposite rail and
 # takes the time to a tenth of the swing; 20 kohm keeps both driven levels of ebufn_2 within 10% of

@@ -5,11 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices, kit, measure, run
-from .devices import VDS_STEP, VGS_STEP, FINE_STEP, FINE_STOP, VDS_STOP, VGS_STOP, Device, DeviceError
-from .measure import MeasureError
+from ..liberty import kit
+from ..spice import measure, run
+from ..spice.measure import MeasureError
+from . import sweeps
+from .sweeps import VDS_STEP, VGS_STEP, FINE_STEP, FINE_STOP, VDS_STOP, VGS_STOP, Device, DeviceError
 
-CELL = devices.WIDTH_CELL
+CELL = sweeps.WIDTH_CELL
 
 # the bounds: the larger of a share of the transistor netlist's value and a floor
 SHARE = 0.05

@@ -3,7 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs
+from .tables import slowest
+
+POSITIVE_UNATE = "positive_unate"
+NEGATIVE_UNATE = "negative_unate"
+NON_UNATE = "non_unate"
 
 # scales from SI to the library's units (ns, pF, pW, and V times pF for energy)
 TIME = 1e9
@@ -166,8 +170,8 @@ def three_state_groups(data, output):
         if set(driven) != {False, True}:
             continue
         high, low = driven[True], driven[False]
-        sense = arcs.POSITIVE_UNATE if high["enable"] else arcs.NEGATIVE_UNATE
-        other = arcs.NEGATIVE_UNATE if sense == arcs.POSITIVE_UNATE else arcs.POSITIVE_UNATE
+        sense = POSITIVE_UNATE if high["enable"] else NEGATIVE_UNATE
+        other = NEGATIVE_UNATE if sense == POSITIVE_UNATE else POSITIVE_UNATE
         timing.append({"pin": pin, "type": "three_state_enable", "sense": sense, "tables": {
             "cell_rise": high["enable_tables"]["cell_rise"], "rise_transition": high["enable_tables"]["rise_transition"],
             "cell_fall": low["enable_tables"]["cell_fall"], "fall_transition": low["enable_tables"]["fall_transition"]}})
@@ -204,14 +208,14 @@ def arc_groups(data):
         tables = {}
         for edge in ("rise", "fall"):
             transitions = {i: s["tables"][f"{edge}_transition"] for i, s in enumerate(states)}
-            delay, _, _ = arcs.slowest({i: s["tables"][f"cell_{edge}"] for i, s in enumerate(states)},
+            delay, _, _ = slowest({i: s["tables"][f"cell_{edge}"] for i, s in enumerate(states)},
                                        transitions)
             tables[f"cell_{edge}"] = delay
             tables[f"{edge}_transition"] = np.max([np.asarray(t, dtype=float) for t in transitions.values()],
                                                   axis=0)
             tables[f"{edge}_power"] = _mean([s["tables"][f"{edge}_power"] for s in states])
         senses = {s["sense"] for s in states}
-        sense = senses.pop() if len(senses) == 1 else arcs.NON_UNATE
+        sense = senses.pop() if len(senses) == 1 else NON_UNATE
         entries.append({"pin": key[0], "output": key[1], "when": "", "sdf_cond": "",
                         "sense": sense, "tables": tables})
         written[key] = entries

@@ -2,8 +2,9 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, capacitance, hidden, run, states, timing, tristate
-from .measure import MeasureError
+from ..spice import run
+from ..spice.measure import MeasureError
+from . import arcs, capacitance, hidden, states, timing, tristate
 from .session import Session, renderer, run_edges
 
 

@@ -4,8 +4,8 @@ from dataclasses import dataclass, field
 import lmfit
 import numpy as np
 
-from . import kit
-from .devices import DeviceError, Table
+from ..liberty import kit
+from .sweeps import DeviceError, Table
 
 VTCC_CURRENT = 100e-9       # A per square (W/L) at the constant-current threshold
 

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import run
-from .devices import VDS_STEP, VDS_STOP, Device, DeviceError, axis
+from ..spice import run
+from .sweeps import VDS_STEP, VDS_STOP, Device, DeviceError, axis
 
 
 @dataclass

@@ -1,8 +1,8 @@
 import dataclasses
 
-from . import run
+from ..spice import run
+from ..spice.measure import MeasureError
 from .edges import measure_edge, three_state_levels
-from .measure import MeasureError
 from .schedule import LEAD, round_down, round_up
 
 

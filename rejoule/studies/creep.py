@@ -4,11 +4,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import characterise, edges, hidden, kit, measure, run, schedule, states
-from .cell import CharacteriseError, bench, driven_nodes, load_cell, node_vector, quiet_loads
-from .checks.bench import ENERGY_FLOOR, ENERGY_SHARE
-from .measure import MeasureError
-from .session import Session, renderer, run_edges
+from ..cells import characterise, edges, hidden, schedule, states
+from ..cells.cell import CharacteriseError, bench, driven_nodes, load_cell, node_vector, quiet_loads
+from ..cells.session import Session, renderer, run_edges
+from ..liberty import kit
+from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE
+from ..spice import measure, run
+from ..spice.measure import MeasureError
 
 HOLDS = (10e-6, 100e-6, 1e-3, 10e-3)   # s, the long runs of an edge, tried in turn until it settles
 NEAR = 1e-3                            # V from the final state's .op within which a node has settled

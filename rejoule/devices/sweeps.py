@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, run
+from ..liberty import kit
+from ..spice import run
 
 # table grid, in V
 VGS_STOP = 1.65

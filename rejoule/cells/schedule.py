@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from . import measure, run
+from ..spice import measure, run
 
 # deck timing
 LEAD = 0.1e-9           # the input edge starts here; its window opens half of it before

@@ -1,9 +1,9 @@
 import math
 from dataclasses import dataclass
 
-from . import measure
+from ..spice import measure
+from ..spice.measure import MeasureError
 from .cell import CharacteriseError, driven_nodes, node_vector
-from .measure import MeasureError
 from .states import op_key
 
 

@@ -1,9 +1,10 @@
 import tomllib
 
-from . import arcs, hidden, logic, measure, run
+from ..spice import measure, run
+from ..spice.measure import MeasureError
+from . import arcs, hidden, logic
 from .cell import GRID, CharacteriseError, bench, quiet_loads
 from .edges import edge_pair, measure_edge
-from .measure import MeasureError
 from .schedule import point_lists, quiet_points
 from .session import renderer
 

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 import lmfit
 import numpy as np
 
-from .devices import DeviceError, Table, thermal_voltage
 from .fits import MIN_POINTS, VTCC_CURRENT, Fit, FitError, on_bound, residuals_pct, vtcc
+from .sweeps import DeviceError, Table, thermal_voltage
 
 # the window runs from two decades below the constant-current threshold down to ten times the
 # gate and junction floor, and must span a decade
