@@ -102,9 +102,10 @@ First review
        (rise_transition) at the first slew interval's midpoint.
      - serious
      - Index points are added once from a committed probe report and held in
-       ``rejoule/grid.toml``.
-     - ``reports/probe-typ_1p20V_25C.md`` (10 x 10 tables, worst midpoint error 0.80 of the
-       bound), signoff's between-point items of the arcs check, and the ``unseen_energy`` bench at
+       ``rejoule/cells/grid.toml``.
+     - The probe of a21oi_1 and buf_8 on commit 677312f (10 x 10 tables, worst midpoint error 0.80
+       of the bound), since replaced in ``reports/probe-typ_1p20V_25C.md`` by the run of commit
+       596a115 (design review B10), signoff's between-point items of the arcs check, and the ``unseen_energy`` bench at
        five fixed off-grid points of every energy table.
    * - R11
      - Six corners of raw files at a fixed 2 ps step need 1.7 to 4.2 GB, and each fault would
@@ -425,8 +426,9 @@ Found while building
        4.65 times the bound (1.8852 ns, 0.0039 pF).
      - serious
      - ebufn_2 takes index points of its own from the probe (three more slews and eight more loads,
-       13 x 18 tables) under ``[cells.sg13g2_ebufn_2]`` in ``rejoule/grid.toml``; the other cells
-       keep the shared points, which they meet, and their tables are unchanged.
+       13 x 18 tables) under ``[cells.sg13g2_ebufn_2]`` in ``rejoule/cells/grid.toml``; the other
+       cells keep the shared points and their tables are unchanged. The probe of commit 596a115
+       judged them at the 13 x 18 positions, not on the shared axes.
      - ``reports/probe-typ_1p20V_25C.md`` (``make probe JOBS=3`` on commit 596a115, worst 0.81 on
        ebufn_2's axes); ``tests/test_characterise.py``: ``test_own_inserts_apply_to_their_cell_alone``,
        ``test_own_inserts_with_an_unknown_key_fail``, ``test_header_has_templates_of_every_size_once``;

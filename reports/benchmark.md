@@ -45,3 +45,12 @@ After both cold runs the step rule's cache held 125 MB and the fine-step run's b
 `.ci/run` on a clean clone of commit 41475d4 with an empty HOME, on the same 8 cores, printed a
 wall time of 542 s, of which the tests took 358 s and the cold sample 72 s
 (`reports/sample-signoff.md`).
+
+## Other timed runs
+
+These runs have no report of their own. Each row names its run.
+
+| figure | value | run |
+|---|---|---|
+| cold `make devices`, 8 cores | 29.1 s wall, 53.5 s user and 11.2 s system CPU | `python -m rejoule --build FOLDER devices --jobs 8` into an empty folder, timed on commit f6067dd |
+| characterisation of sg13g2_ebufn_2 on its 13 x 18 axes, 8 workers | 1949 points, of which 1914 simulated (the rest shared with the earlier 10 x 10 build), 713.5 ngspice CPU s, 306.3 s wall | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_ebufn_2 JOBS=8` on the working tree that became commit 641e50d |

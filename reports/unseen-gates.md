@@ -33,6 +33,8 @@ signoff passes its own (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, typ_1p20V_25C) in a
 These are the gates' own runs, not signoff's; in the CI run of commit 721c3da signoff ran both
 benches over all five cells and both rows passed with the figures of the first four cells (0.3654
 and 0.07511).
+The same two commands over all five cells on commit c4c0947, with ebufn_2 still on the shared
+10 x 10 axes, gave 0.3654 and 0.07511, as before ebufn_2 joined.
 
 | figure | value (at most 1) | worst |
 |---|---|---|
