@@ -260,3 +260,52 @@ def test_three_state_energy_not_positive_stops_the_write(first):
     state_["disable_tables"][name] = table(-30.0, FJ)
     with pytest.raises(writer.WriteError, match="arc TE_B to Z when"):
         writer.cell_group(data)
+
+
+# the positive-sum rule on a total-capacitance axis (design review H1)
+
+EINVN_Z = 5.07e-15          # F, sg13g2_einvn_2 Z rise capacitance at typ_1p20V_25C
+EINVN_SUM = -2.902          # fJ, its A to Z rise plus fall at 0.0576 ns and 0.001 pF external
+
+
+def einvn_data(total):
+    """A three-state inverter's A to Z whose rise plus fall is total fJ at the last slew and first load."""
+    data = three_state_data()
+    data.outputs = {"Z": {"rise_capacitance": EINVN_Z, "fall_capacitance": 5.0e-15}}
+    tables = data.arcs[0]["tables"]
+    tables["rise_power"][2][0] = (total - 1.0) * FJ
+    tables["fall_power"][2][0] = 1.0 * FJ
+    return data
+
+
+def test_three_state_sum_counts_the_outputs_own_energy():
+    # einvn_2 has no internal stage: -2.902 fJ plus Z's own 7.30 fJ is 4.40 fJ a cycle from the supply
+    own = EINVN_Z * 1.2 ** 2 / FJ
+    assert own == pytest.approx(7.30, abs=0.005)
+    writer.cell_group(einvn_data(EINVN_SUM))
+    writer.cell_group(einvn_data(-own + 0.001))
+    with pytest.raises(writer.WriteError, match=r"arc A to Z: rise_power plus fall_power plus Z's own C VDD\^2 "
+                                                r"\(7\.301 fJ\) is -0\.001 fJ at 0\.5 ns and 0\.001 pF, not positive"):
+        writer.cell_group(einvn_data(-own - 0.001))
+
+
+def test_external_load_axis_keeps_the_plain_sum():
+    # an output without a three_state has no own capacitance taken off its index
+    data = cell_data()
+    tables = data.arcs[0]["tables"]
+    tables["rise_power"][2][0] = -1.001 * FJ
+    tables["fall_power"][2][0] = 1.0 * FJ
+    with pytest.raises(writer.WriteError, match=r"rise_power plus fall_power is -0\.001 fJ"):
+        writer.cell_group(data)
+
+
+def test_turned_supply_sign_is_still_refused_on_a_three_state_output():
+    # energies of einvn_2's point from its supply: E_rise + E_fall less the total capacitance's
+    # C VDD^2 is the written -2.902 fJ; with the supply's sign turned the rise and fall become
+    # -E_rise less that C VDD^2 and -E_fall, and Z's own 7.30 fJ does not make up for it
+    vdd2 = 1.2 ** 2
+    total_load = (0.001e-12 + EINVN_Z) * vdd2 / FJ
+    supply = EINVN_SUM + total_load
+    data = einvn_data(-supply - total_load)
+    with pytest.raises(writer.WriteError, match="arc A to Z: rise_power plus fall_power plus Z's own"):
+        writer.cell_group(data)

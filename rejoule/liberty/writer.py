@@ -223,17 +223,30 @@ def arc_groups(data):
 
 
 def check_energy(data, groups):
-    """An output arc whose rise plus fall internal energy is not positive stops the write."""
+    """An output arc whose supply energy a cycle beyond the external load is not positive stops the
+    write.
+
+    On an external-load axis that energy is rise plus fall internal energy. On a three-state
+    output's total-capacitance axis the rise has also given up the output's own C VDD^2, which the
+    deck took off the index, so that is added back before the sign is judged.
+    """
     for (pin, output), entries in groups.items():
+        own = 0.0
+        if output in data.three_states:
+            caps = data.outputs.get(output)
+            if caps is None:
+                raise WriteError(f"{data.cell} at {data.corner}: three-state pin {output} has no capacitance")
+            own = caps["rise_capacitance"] * data.vdd ** 2
         for entry in entries:
             if "rise_power" not in entry["tables"]:
                 continue
-            total = np.asarray(entry["tables"]["rise_power"]) + np.asarray(entry["tables"]["fall_power"])
+            total = np.asarray(entry["tables"]["rise_power"]) + np.asarray(entry["tables"]["fall_power"]) + own
             if not np.all(total > 0):
                 i, j = np.unravel_index(np.argmin(total), total.shape)
+                what = f"plus {output}'s own C VDD^2 ({own * 1e15:.4g} fJ) " if own else ""
                 raise WriteError(
                     f"{data.cell} at {data.corner}: arc {pin} to {output}"
-                    f"{' when ' + entry['when'] if entry['when'] else ''}: rise_power plus fall_power is "
+                    f"{' when ' + entry['when'] if entry['when'] else ''}: rise_power plus fall_power {what}is "
                     f"{total[i, j] * 1e15:.4g} fJ at {data.slews[i]:g} ns and {data.loads[j]:g} pF, not positive")
 
 
