@@ -214,6 +214,39 @@ def test_held_out_is_never_fitted():
         assert records.HELD_OUT not in drains
 
 
+class WatchedTable(Table):
+    """A table that notes every drain voltage read from it."""
+
+    def column(self, vds):
+        self.read.add(round(float(vds), 9))
+        return super().column(vds)
+
+
+def test_no_fit_reads_the_held_out_drain():
+    # K (Vgs - VT)^alpha above a low VT and an exponential tail below it, over a small floor
+    floor = flat_floor(1e-15)
+    gate, drain = np.meshgrid(VGS, VDS, indexing="ij")
+    above = 6e-4 * np.clip(gate - 0.3, 0, None) ** 1.5
+    tail = 6e-4 * 0.01 ** 1.5 * np.exp((gate - 0.31) / 0.04)
+    current = np.where(gate > 0.31, above, tail) * (1 - np.exp(-drain / thermal_voltage(25.0))) + 1e-15
+    table = WatchedTable(DEVICE, "synthetic", 25.0, VDD, VGS, VDS, current)
+    table.read = set()
+    # the diagonal would hold Vgs = Vds = HELD_OUT, since it lies OVERDRIVE above VTcc
+    assert fits.vtcc(table, VDD) + fits.OVERDRIVE <= records.HELD_OUT
+    table.read.clear()
+    found = [fits.alpha_power(table, [1.2]), fits.alpha_drain(table, [1.2]), subthreshold.subthreshold(table, floor),
+             subthreshold.slope(table, floor)]
+    assert records.HELD_OUT not in table.read
+    assert {1.2, 0.3, 0.9, 0.05} <= table.read
+    assert not found[0].miss, found[0].miss
+
+    record = records.fit_table(table, floor, [1.2])
+    for name, drains, supplies in flow.fit_points(record):
+        assert records.HELD_OUT not in drains + supplies, name
+    assert record.held_out["alpha_power"].region == "diagonal"
+    assert record.held_out["alpha_power"].worst_vgs in fits.corner_supplies(table, [1.2], fits.vtcc(table, VDD))
+
+
 # records on file
 
 def _written(tmp_path):

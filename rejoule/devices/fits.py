@@ -18,6 +18,9 @@ ALPHA_BOUNDS = (1.0, 2.0)
 # drain voltages of the alpha-power record with drain, beside VDD and the diagonal
 DRAIN_FAMILY = (0.3, 0.9)
 
+# the drain voltage that no fit sees, the diagonal's point there included
+HELD_OUT = 0.6
+
 MIN_POINTS = 5
 BOUND_CLOSE = 1e-6          # a value this near a bound has ended on it
 
@@ -82,17 +85,25 @@ def on_bound(parameter):
 
 # alpha power
 
+def _diagonal(table: Table, threshold):
+    """Supplies on the table's diagonal (Vgs = Vds) from threshold plus OVERDRIVE."""
+    return [float(vds) for vds in table.vds
+            if np.isclose(table.vgs, vds, rtol=0, atol=1e-9).any() and vds >= threshold + OVERDRIVE]
+
+
+def near_corner(volts, corner_volts):
+    return any(abs(volts - corner) <= UNSEEN + 1e-9 for corner in corner_volts)
+
+
 def training_supplies(table: Table, corner_volts, threshold):
-    """Diagonal points (Vgs = Vds) above threshold and away from every Liberty corner voltage."""
-    chosen = []
-    for vds in table.vds:
-        rows = np.flatnonzero(np.isclose(table.vgs, vds, rtol=0, atol=1e-9))
-        if not rows.size or vds < threshold + OVERDRIVE:
-            continue
-        if any(abs(vds - volts) <= UNSEEN + 1e-9 for volts in corner_volts):
-            continue
-        chosen.append(float(vds))
-    return chosen
+    """Diagonal points above threshold, away from every Liberty corner voltage and off HELD_OUT."""
+    return [volts for volts in _diagonal(table, threshold)
+            if not near_corner(volts, corner_volts) and not math.isclose(volts, HELD_OUT, abs_tol=1e-9)]
+
+
+def corner_supplies(table: Table, corner_volts, threshold):
+    """The diagonal points that the training set leaves out for lying near a Liberty corner voltage."""
+    return [volts for volts in _diagonal(table, threshold) if near_corner(volts, corner_volts)]
 
 
 def alpha_power(table: Table, corner_volts):
@@ -175,7 +186,8 @@ def alpha_drain(table: Table, corner_volts):
     except (FitError, DeviceError) as error:
         fit.miss = str(error)
         return fit
-    fit.extra = {"drains": [float(v) for v in DRAIN_FAMILY + (table.vdd,)]}
+    fit.extra = {"drains": [float(v) for v in DRAIN_FAMILY + (table.vdd,)],
+                 "supplies": training_supplies(table, corner_volts, threshold)}
     if gate.size < MIN_POINTS:
         fit.miss = f"{gate.size} points, fewer than {MIN_POINTS}"
         return fit

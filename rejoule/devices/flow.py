@@ -281,14 +281,32 @@ def _score(record, name):
 
 def held_out_table(results):
     lines = [
-        "| corner | device | subthreshold median | subthreshold worst | alpha-power median | alpha-power worst | "
-        "alpha-power with drain median | alpha-power with drain worst |",
+        "| corner | device | subthreshold median | subthreshold worst | alpha-power on the diagonal median | "
+        "alpha-power on the diagonal worst | alpha-power with drain median | alpha-power with drain worst |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         for name, record in result.records.items():
             lines.append(f"| {result.corner.name} | {short_name(record.table.device)} | {_score(record, 'subthreshold')} | "
                          f"{_score(record, 'alpha_power')} | {_score(record, 'alpha_drain')} |")
+    return lines
+
+
+def fit_points(record):
+    """(fit, drain voltages, diagonal supplies) of every fit of a record."""
+    found = []
+    for name, fit in list(record.fits.items()) + [("slope", record.slope)]:
+        drains = fit.extra.get("drains", [record.table.vdd] if name == "slope" else [])
+        found.append((name, [float(v) for v in drains], [float(v) for v in fit.extra.get("supplies", [])]))
+    return found
+
+
+def fit_points_table(result):
+    lines = ["| device | fit | drain voltages (V) | diagonal supplies (V) |", "|---|---|---|---|"]
+    for name, record in result.records.items():
+        for fit, drains, supplies in fit_points(record):
+            lines.append(f"| {name} | {fit} | {', '.join(f'{v:g}' for v in drains) or 'none'} | "
+                         f"{', '.join(f'{v:g}' for v in supplies) or 'none'} |")
     return lines
 
 
@@ -318,15 +336,24 @@ def report(results, typical, cell_rows, command, library_path):
         f"Run: {provenance(command)}. The Id tables and the fit records of every device and corner are in",
         "build/devices/ and are not committed.",
         "",
-        f"## Held out at Vds = {records.HELD_OUT:g} V",
+        "## Held out",
         "",
-        f"No fit sees Vds = {records.HELD_OUT:g} V. Each record's Id there is compared with the table, below its own VT less",
-        f"{records.HELD_OUT_MARGIN:g} V for the subthreshold record (with the floor added) and above its own VT plus {records.HELD_OUT_MARGIN:g} V for",
-        "the alpha-power records, in per cent of the table's current. The diagonal record has no drain",
-        "term and is read as Id at any drain voltage. A worst error above "
-        f"{100 * records.HELD_OUT_LIMIT:g}% is a listed miss (miss).",
+        f"No fit sees Vds = {records.HELD_OUT:g} V, the diagonal's point there included (the fits' points are listed",
+        f"below). The subthreshold record (with the floor added) is compared with the table at {records.HELD_OUT:g} V below its",
+        f"own VT less {records.HELD_OUT_MARGIN:g} V, and the alpha-power record with drain above its own VT plus {records.HELD_OUT_MARGIN:g} V. The diagonal",
+        "alpha-power record has no drain term and claims nothing off the diagonal, so it is compared on the",
+        "diagonal at the supplies that its fit leaves out for lying within "
+        f"{fits.UNSEEN * 1000:g} mV of a Liberty corner voltage.",
+        f"Errors are in per cent of the table's current, and a worst error above {100 * records.HELD_OUT_LIMIT:g}% is a listed miss (miss).",
         "",
     ] + held_out_table(results) + [
+        "",
+        f"## Points of each fit at {typical.corner.name}",
+        "",
+        "Drain voltages are the table's columns that a fit reads; diagonal supplies are its points at",
+        "Vgs = Vds. The slope S is read from the column at VDD.",
+        "",
+    ] + fit_points_table(typical) + [
         "",
         "## Subthreshold record",
         "",
@@ -371,12 +398,7 @@ def report(results, typical, cell_rows, command, library_path):
         floor = record.floor
         lines.append(f"| {name} | floor at VDD | gate {floor.gate[-1]:.3g} A, junction {floor.junction[-1]:.3g} A, "
                      f"Ig at Vgs = VDD {floor.gate_on:.3g} A ({floor.gate_on_per_area * 1e-12:.3g} A/um2) | | | |")
-    supplies = {tuple(record.fits["alpha_power"].extra.get("supplies", ())) for record in typical.records.values()}
     lines += [
-        "",
-        "The alpha-power fit uses the supplies on the table's diagonal (Vgs = Vds, every 50 mV) at least",
-        f"{fits.OVERDRIVE * 1000:g} mV above VTcc at VDD and more than {fits.UNSEEN * 1000:g} mV from every Liberty corner voltage. "
-        f"At {typical.corner.name} these are {'; '.join(', '.join(f'{v:g}' for v in found) for found in sorted(supplies))} V.",
         "",
         "## Every corner",
         "",

@@ -10,20 +10,27 @@ from .fits import FitError
 from .floor import Floor
 from .sweeps import MODELS, Device, DeviceError, Table
 
-# every record is scored at a drain voltage that no fit sees, below VT - 0.1 V for the
-# subthreshold record and above VT + 0.1 V for the others, VT being each record's own
-HELD_OUT = 0.6
+# the records with drain terms are scored at a drain voltage that no fit sees, below VT - 0.1 V
+# for the subthreshold record and above VT + 0.1 V for the record with drain, VT being each
+# record's own; the diagonal record is scored on the diagonal at the Liberty supplies it skipped
+HELD_OUT = fits.HELD_OUT
 HELD_OUT_MARGIN = 0.1
 HELD_OUT_LIMIT = 0.10
 
 
 @dataclass
 class Score:
-    region: str         # "below" or "above"
+    region: str         # "below" or "above" at HELD_OUT, or "diagonal"
     points: int
     median: float       # relative
     worst: float
-    worst_vgs: float
+    worst_vgs: float    # on the diagonal, the supply
+
+    def describe(self):
+        if self.region == "diagonal":
+            return f"on the diagonal at the Liberty supplies: worst {100 * self.worst:.1f}% at {self.worst_vgs:.2f} V"
+        return (f"at Vds {HELD_OUT:g} V {self.region} VT {'-' if self.region == 'below' else '+'} {HELD_OUT_MARGIN:g} V: "
+                f"worst {100 * self.worst:.1f}% at Vgs {self.worst_vgs:.2f} V")
 
     @property
     def missed(self):
@@ -54,9 +61,7 @@ class Record:
     def listed(self):
         """Misses that stand in the pending list with their figures."""
         found = [f"slope: {self.slope.miss}"] if self.slope.listed else []
-        found += [f"{name} at Vds {HELD_OUT:g} V {score.region} VT {'-' if score.region == 'below' else '+'} "
-                  f"{HELD_OUT_MARGIN:g} V: worst {100 * score.worst:.1f}% at Vgs {score.worst_vgs:.2f} V, "
-                  f"past {100 * HELD_OUT_LIMIT:g}%"
+        found += [f"{name} {score.describe()}, past {100 * HELD_OUT_LIMIT:g}%"
                   for name, score in self.held_out.items() if score.missed]
         return found
 
@@ -74,20 +79,26 @@ def fit_table(table: Table, floor: Floor, corner_volts) -> Record:
                                                                              table.temp)
     except FitError:
         pass
-    record.held_out = held_out(record)
+    record.held_out = held_out(record, corner_volts)
     return record
 
 
 def score(predicted, measured, gate, region):
     if not gate.size:
-        raise FitError(f"no table points {region} the record's VT at Vds {HELD_OUT:g} V")
+        where = "on the diagonal at a Liberty supply" if region == "diagonal" else f"{region} the record's VT at Vds {HELD_OUT:g} V"
+        raise FitError(f"no table points {where}")
     error = np.abs(np.asarray(predicted) / measured - 1)
     worst = int(np.argmax(error))
     return Score(region, int(gate.size), float(np.median(error)), float(error[worst]), float(gate[worst]))
 
 
-def held_out(record: Record):
-    """Each record's Id at HELD_OUT against the table's column; a record that missed is left out."""
+def held_out(record: Record, corner_volts):
+    """Each record's Id where no fit looked, against the table; a record that missed is left out.
+
+    The records with drain terms are read at HELD_OUT. The diagonal record has no drain term and
+    claims nothing off the diagonal, so it is read on the diagonal at the supplies its fit left
+    out for lying near a Liberty corner voltage.
+    """
     table = record.table
     column = table.column(HELD_OUT)
     found = {}
@@ -97,13 +108,16 @@ def held_out(record: Record):
         chosen = table.vgs <= channel.threshold(HELD_OUT) - HELD_OUT_MARGIN
         predicted = channel.current(table.vgs[chosen], HELD_OUT) + record.floor.total(HELD_OUT)
         found["subthreshold"] = score(predicted, column[chosen], table.vgs[chosen], "below")
-    for name, current in (("alpha_power", lambda values, gate: fits.alpha_current(values, gate)),
-                          ("alpha_drain", lambda values, gate: fits.drain_current(values, gate, HELD_OUT))):
-        fit = record.fits[name]
-        if fit.miss:
-            continue
-        chosen = table.vgs >= fit.values["vt"] + HELD_OUT_MARGIN
-        found[name] = score(current(fit.values, table.vgs[chosen]), column[chosen], table.vgs[chosen], "above")
+    diagonal = record.fits["alpha_power"]
+    if not diagonal.miss:
+        supplies = np.array(fits.corner_supplies(table, corner_volts, fits.vtcc(table, table.vdd)))
+        measured = np.array([table.at(volts, volts) for volts in supplies])
+        found["alpha_power"] = score(fits.alpha_current(diagonal.values, supplies), measured, supplies, "diagonal")
+    drain = record.fits["alpha_drain"]
+    if not drain.miss:
+        chosen = table.vgs >= drain.values["vt"] + HELD_OUT_MARGIN
+        found["alpha_drain"] = score(fits.drain_current(drain.values, table.vgs[chosen], HELD_OUT), column[chosen],
+                                     table.vgs[chosen], "above")
     return found
 
 
@@ -169,7 +183,8 @@ def record_text(record: Record, command):
     else:
         lines.append('miss = "no slope or no n to compare"')
     for name, found in record.held_out.items():
-        lines += ["", f"[held_out.{name}]", f"vds = {_toml_value(HELD_OUT)}", f"region = {_toml_value(found.region)}",
+        where = [] if found.region == "diagonal" else [f"vds = {_toml_value(HELD_OUT)}"]
+        lines += ["", f"[held_out.{name}]"] + where + [f"region = {_toml_value(found.region)}",
                   f"points = {found.points}", f"median_error_pct = {_toml_value(100 * found.median)}",
                   f"worst_error_pct = {_toml_value(100 * found.worst)}", f"worst_vgs = {_toml_value(found.worst_vgs)}"]
     return "\n".join(lines) + "\n"
