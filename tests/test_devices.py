@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -285,3 +286,17 @@ def test_judge_names_every_miss_of_a_corner(slope, op, playback_share, misses):
     found = flow.judge(result)
     # a playback share past 5% misses both the delay and the energy bound
     assert len(found) == misses, found
+
+
+def test_fits_report_covers_every_state_of_the_committed_library():
+    root = Path(__file__).resolve().parents[1]
+    library_path = root / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"
+    report = (root / "reports" / "fits.md").read_text()
+    _, section = report.split("## Leakage of the cells from the records")
+    assert str(library_path.relative_to(root)) in section
+    reported = {tuple(column.strip() for column in line.split("|")[1:3])
+                for line in section.splitlines() if line.startswith("| sg13g2_")}
+    library = bench.read_library(library_path)
+    written = {(bench.text(cell.args[0]), bench.text(leakage.get("when")))
+               for cell in library.get_groups("cell") for leakage in cell.get_groups("leakage_power")}
+    assert reported == written

@@ -20,7 +20,9 @@ def model(device, gate=(1e-16, 2e-16, 5e-16, 1e-15, 1e-12), junction=(1e-17,) * 
     found = {"vt0": 0.45, "n": 1.4, "eta": 0.1, "vk": 0.7, "n1": -0.03}
     found.update(values)
     channel = subthreshold.Channel.from_values(found, fits.VTCC_CURRENT * device.squares, VDD, 25.0)
-    return Leakage(device, "synthetic", channel, Floor(device, DRAINS, gate, junction, gate_on))
+    # the on device's gate current falls with the cube of its gate-to-channel voltage
+    channel_gate = tuple(gate_on * (volts / VDD) ** 3 for volts in DRAINS)
+    return Leakage(device, "synthetic", channel, Floor(device, DRAINS, gate, junction, gate_on, DRAINS, channel_gate))
 
 
 MODELS = [model(NMOS), model(PMOS, vt0=0.43, n=1.5)]
@@ -111,7 +113,8 @@ def test_bulk_off_its_rail_is_refused():
 
 def test_conducting_device_between_floating_nodes():
     # MN1 is on and joins x and y, which no conducting path ties to a rail, so they share one
-    # voltage; its gate then sits neither 0 nor VDD above its channel, where the records give no Ig
+    # voltage; its gate then sits neither 0 nor VDD above its channel, and takes the gate current
+    # at that voltage, which a record without the sweep cannot give
     size = {"w": "0.74u", "l": "0.13u", "ng": "1"}
     cell = CdlCell("float", ["A", "B", "VDD", "VSS"], {}, [
         CdlDevice("MN0", "VDD", "B", "x", "VSS", "sg13_lv_nmos", size),
@@ -121,8 +124,13 @@ def test_conducting_device_between_floating_nodes():
     parts = leakage.cell_parts(cell, MODELS)
     levels = leakage.node_levels(cell, {"A": True, "B": False}, VDD)
     assert leakage.floating_groups(parts, {"x", "y"}, levels, VDD) == [("x", "y")]
-    with pytest.raises(DeviceError, match="the records give Ig at 0 and VDD only"):
-        leakage.predict_cell(cell, {"A": True, "B": False}, MODELS, VDD)
+    power, floating = leakage.predict_cell(cell, {"A": True, "B": False}, MODELS, VDD)
+    assert 0 < floating["x"] == floating["y"] < VDD and power > 0
+    nmos = MODELS[0]
+    bare = Leakage(nmos.device, nmos.corner, nmos.channel, Floor(nmos.device, DRAINS, nmos.floor.gate,
+                                                                 nmos.floor.junction, nmos.floor.gate_on))
+    with pytest.raises(DeviceError, match="no gate current over the gate-to-channel voltage"):
+        leakage.predict_cell(cell, {"A": True, "B": False}, [bare], VDD)
 
 
 @pytest.mark.parametrize("ratio, missed", [(0.79, True), (0.81, False), (1.24, False), (1.26, True)])
@@ -134,3 +142,21 @@ def test_leakage_ratio_limits(ratio, missed):
 def test_a_state_that_could_not_be_predicted_is_a_miss():
     row = flow.CellState("cell", "A", 100e-12, failure="its gate floats")
     assert row.missed and math.isnan(row.predicted)
+
+
+def test_floating_output_takes_the_gate_current_at_its_own_voltage():
+    # ebufn_2 with A and TE_B high: Z floats with net2 behind the on MP3, whose gate at 0 lies less
+    # than VDD from a channel at Z's level, and MN2 is off with its gate at 0 under Z
+    cell = kit.cdl_cell("sg13g2_ebufn_2")
+    power, floating = leakage.predict_cell(cell, {"A": True, "TE_B": True}, MODELS, VDD)
+    assert set(floating) == {"Z", "net2", "net4"} and floating["Z"] == floating["net2"]
+    assert 0 < floating["Z"] < VDD and power > 0
+    parts = {part.device.name: part for part in leakage.cell_parts(cell, MODELS)}
+    voltages = {"VDD": VDD, "VSS": 0.0, "A": VDD, "TE_B": VDD, "net1": 0.0, "net3": 0.0, **floating}
+    gate_paths = [path for path in leakage.elements(parts["MP3"], voltages, VDD) if "net1" in path[:2]]
+    area = parts["MP3"].width * parts["MP3"].length
+    expected = MODELS[1].floor.gate_channel_current(floating["Z"], area)
+    assert gate_paths == [("Z", "net1", pytest.approx(expected, rel=1e-12))]
+    # the full supply's gate current, which the records gave before, is larger
+    full = MODELS[1].floor.gate_on_per_area * area
+    assert MODELS[1].floor.gate_channel_current(VDD, area) == pytest.approx(full) and full > 1.1 * expected

@@ -273,6 +273,8 @@ def test_record_reads_back(tmp_path):
     (lambda text: text.replace("junction_a = [", "junction_a = [-1, "), "floor"),
     (lambda text: text.replace("\nvt0 = ", "\nvt_zero = "), "vt0"),
     (lambda text: text[:len(text) // 2], "not a record"),
+    (lambda text: text.replace("gate_channel_a = [", "gate_channel_a = [-1, "), "gate-to-channel|floor"),
+    (lambda text: text.replace("gate_channel_a", "gate_channel_amps"), "gate_channel_a"),
 ])
 def test_garbled_record_fails(tmp_path, change, message):
     _, path = _written(tmp_path)
@@ -321,3 +323,36 @@ def test_floor_against_a_direct_op(tmp_path, deck_figures):
         assert floor.gate_on == pytest.approx(second[f"gate_on_{polarity}"], rel=1e-3), numbers
     # the two devices' gate currents differ by more than the tolerance, so a swap would be caught
     assert found["n"].gate_on != pytest.approx(second["gate_on_p"], rel=0.1)
+
+    # an on device under a channel at a floating output's level, off the sweep's 25 mV grid for the
+    # nmos (0.54 V from gate to channel) and on it for the pmos (1.075 V)
+    channel = deck_figures("second_gate_channel.sp", tmp_path / "channel")["second"]
+    area = 1e-6 * 0.13e-6
+    for polarity, across in (("n", 0.54), ("p", 1.075)):
+        numbers = f"{polarity}: sweep {found[polarity].gate_channel}, .op {channel}"
+        assert found[polarity].gate_channel_current(across, area) == pytest.approx(channel[f"channel_{polarity}"],
+                                                                                   rel=0.01), numbers
+    assert found["n"].gate_channel_current(1.075, area) != pytest.approx(channel["channel_p"], rel=0.1)
+
+
+@pytest.mark.parametrize("volts, currents, says", [
+    ((0.6, 1.2), (1e-13,), "one value a gate-to-channel voltage"),
+    ((1.2, 0.6), (1e-11, 1e-13), "must rise from above 0"),
+    ((0.0, 1.2), (1e-15, 1e-11), "must rise from above 0"),
+    ((0.6, 1.2), (1e-13, 0.0), "not a positive number"),
+])
+def test_floor_refuses_a_garbled_gate_channel_sweep(volts, currents, says):
+    with pytest.raises(DeviceError, match=says):
+        Floor(DEVICE, (0.05, 0.1, 1.2), (1e-15, 4e-15, 1e-12), (2e-16, 2e-16, 2e-15), 3e-11, volts, currents)
+
+
+def test_gate_channel_between_its_points():
+    floor = Floor(DEVICE, (0.05, 0.1, 1.2), (1e-15, 4e-15, 1e-12), (2e-16, 2e-16, 2e-15), 3e-11,
+                  (0.3, 0.6, 1.2), (1e-14, 1e-13, 3e-11))
+    area = DEVICE.w * DEVICE.l
+    # log-linear off the grid and in the last interval, linear from zero below the first, scaled by area
+    assert floor.gate_channel_current(0.45, area) == pytest.approx(math.sqrt(1e-14 * 1e-13))
+    assert floor.gate_channel_current(0.9, 2 * area) == pytest.approx(2 * math.sqrt(1e-13 * 3e-11))
+    assert floor.gate_channel_current(0.15, area) == pytest.approx(0.5e-14)
+    with pytest.raises(DeviceError, match="outside"):
+        floor.gate_channel_current(1.21, area)

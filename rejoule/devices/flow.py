@@ -84,7 +84,7 @@ def floors(corner, models, jobs, build, device_list=None):
     found = {}
     for device, result in zip(device_list, results):
         try:
-            found[device.name] = floor.floor_from_result(result, device, subthreshold.FAMILY + (corner.vdd,))
+            found[device.name] = floor.floor_from_result(result, device, subthreshold.FAMILY[0], corner.vdd)
         except run.RunError as error:
             raise DeviceError(f"floor of {device.name} at {corner.name}: {error}") from None
     return found, tally.ngspice_cpu
@@ -371,9 +371,12 @@ def report(results, typical, cell_rows, command, library_path):
         "",
         "The floor of each device is measured in a run of its own with a source on every terminal: at",
         "Vgs = 0 the current leaving through the gate (drain-to-gate tunnelling) and through the bulk",
-        "(the drain junction) at each drain voltage of the family, which is the drain current less the",
-        "channel's share, and the gate current at Vgs = VDD with drain, source and bulk at 0. Between",
-        "those voltages the floor is interpolated log-linearly.",
+        "(the drain junction) at every drain voltage of the sweep from the family's lowest to VDD, which",
+        "is the drain current less the channel's share, and the gate current at Vgs = VDD with drain,",
+        "source and bulk at 0. An on device with its drain and source together at a swept channel",
+        "voltage and its bulk at its rail gives the gate current at every gate-to-channel voltage up to",
+        "VDD, as a channel at a floating node puts it. Between the measured voltages the floor and the",
+        "gate current are interpolated log-linearly.",
         "",
         "The alpha-power record with drain is Sakurai and Newton's form with lambda, fitted on the",
         "diagonal and at Vds = " + ", ".join(f"{v:g}" for v in fits.DRAIN_FAMILY) + " V and VDD, from "
@@ -453,8 +456,8 @@ def report(results, typical, cell_rows, command, library_path):
         f"Each leakage state of the written library ({library_path}) is predicted from the records of",
         f"{typical.corner.name} as they were written and read back. Each device takes the record of its model whose",
         "finger width is nearest its own, scaled by width: the channel with eta(Vds) and no body effect,",
-        "the gate current of each on device at the full supply (per area), and the drain-to-gate and",
-        "junction floor at each terminal's own voltage. Every conducting device is a short, and each",
+        "the gate current of each on device at its own gate-to-channel voltage (per area), and the",
+        "drain-to-gate and junction floor at each terminal's own voltage. Every conducting device is a short, and each",
         "floating node is solved where the paths into it balance. The power is the sum over every path of",
         "its current times the voltage across it, which is what the supply and the high inputs deliver,",
         f"as leakage_power is written. A ratio outside {RATIO_LOW:g} to {RATIO_HIGH:g} is a listed miss (miss).",

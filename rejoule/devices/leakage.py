@@ -8,7 +8,6 @@ from .sweeps import Device, DeviceError
 BISECTIONS = 100
 ROUNDS = 50
 SETTLED = 1e-6      # V, the largest move of a floating node in the last round
-RAIL = 1e-6         # V, how near a gate-to-channel voltage must be to the supply for the on-state Ig
 
 
 def stack_deck(device: Device, corner_name, models, vdd):
@@ -124,12 +123,8 @@ def elements(part, voltages, vdd):
     found = []
     terminals = [device.drain, device.source]
     if _conducts(device, voltages, vdd):
-        channel = frame(device.drain)
-        across = gate - channel
-        if abs(across - vdd) <= RAIL:
-            found.append((device.gate, device.drain, model.floor.gate_on_per_area * part.width * part.length))
-        elif abs(across) > RAIL:
-            raise DeviceError(f"{device.name}: gate {across:.3g} V from its channel; the records give Ig at 0 and VDD only")
+        across = gate - frame(device.drain)
+        found.append((device.gate, device.drain, model.floor.gate_channel_current(across, part.width * part.length)))
     else:
         high, low = sorted(terminals, key=frame, reverse=True)
         if frame(high) - frame(low) > 0:

@@ -172,6 +172,8 @@ def record_text(record: Record, command):
         f"junction_a = {_toml_value(floor.junction)}",
         f"gate_on_a = {_toml_value(floor.gate_on)}",
         f"gate_on_a_per_um2 = {_toml_value(floor.gate_on_per_area * 1e-12)}",
+        f"gate_channel_v = {_toml_value(floor.channel_volts)}",
+        f"gate_channel_a = {_toml_value(floor.gate_channel)}",
     ]
     for name, fit in record.fits.items():
         lines += _fit_lines(name, fit)
@@ -213,7 +215,7 @@ def read_record(path) -> Leakage:
         device = Device(data["device"], data["w_um"] * 1e-6, data["l_um"] * 1e-6, data["ng"])
         floor = data["floor"]
         found = Floor(device, tuple(floor["drains_v"]), tuple(floor["gate_a"]), tuple(floor["junction_a"]),
-                      floor["gate_on_a"])
+                      floor["gate_on_a"], tuple(floor["gate_channel_v"]), tuple(floor["gate_channel_a"]))
         sub = data["subthreshold"]
         if "miss" in sub:
             raise FitError(f"{path}: the subthreshold record missed ({sub['miss']})")

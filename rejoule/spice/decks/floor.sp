@@ -16,7 +16,13 @@ xm d g s b {model} w={w} l={l} ng={ng}
 {gate_on_source}
 xon 0 gon 0 0 {model} w={w} l={l} ng={ng}
 
-.save v(d) v(g) v(gon) i(vd) i(vg) i(vs) i(vb) i(vgon)
+* a third device, on, with drain and source together at the swept channel voltage, for the gate
+* current that a channel at a floating node leaves
+{channel_gate_source}
+{channel_source}
+xgc c gc c 0 {model} w={w} l={l} ng={ng}
+
+.save v(d) v(g) v(gon) v(c) i(vd) i(vg) i(vs) i(vb) i(vgon) i(vgc)
 
 .control
 set num_threads=1
@@ -29,6 +35,16 @@ destroy all
 echo rejoule point 1
 op
 let point = 1
+write deck.raw
+destroy all
+echo rejoule point 2
+* under the deck's tolerances the psp model often fails to converge along this sweep and falls
+* back on a transient op that leaves a spike of up to 19 nA, and with the default gmin some
+* channel voltages settle on a solution that carries gmin times the gate's voltage (1.2 pA); with
+* these options every corner sweeps clean both ways and the gate current at VDD is unchanged
+option gmin=1e-15 reltol=1e-3 abstol=1e-15
+dc vc 0 {vdd} {vds_step}
+let point = 2 + 0*v(c)
 write deck.raw
 destroy all
 quit 0
