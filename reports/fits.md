@@ -1,45 +1,71 @@
 # Device fits
 
-Run: `python -m rejoule devices --report reports/fits.md` on commit f6067dd, 2026-12-20. The Id tables and the fit records of every device and corner are in
+Run: `python -m rejoule devices --report reports/fits.md` on commit 54713b7, 2026-12-20. The Id tables and the fit records of every device and corner are in
 build/devices/ and are not committed.
 
-## Held out at Vds = 0.6 V
+## Held out
 
-No fit sees Vds = 0.6 V. Each record's Id there is compared with the table, below its own VT less
-0.1 V for the subthreshold record (with the floor added) and above its own VT plus 0.1 V for
-the alpha-power records, in per cent of the table's current. The diagonal record has no drain
-term and is read as Id at any drain voltage. A worst error above 10% is a listed miss (miss).
+No fit sees Vds = 0.6 V, the diagonal's point there included (the fits' points are listed
+below). The subthreshold record (with the floor added) is compared with the table at 0.6 V below its
+own VT less 0.1 V, and the alpha-power record with drain above its own VT plus 0.1 V. The diagonal
+alpha-power record has no drain term and claims nothing off the diagonal, so it is compared on the
+diagonal at the supplies that its fit leaves out for lying within 25 mV of a Liberty corner voltage.
+Errors are in per cent of the table's current, and a worst error above 10% is a listed miss (miss).
 
-| corner | device | subthreshold median | subthreshold worst | alpha-power median | alpha-power worst | alpha-power with drain median | alpha-power with drain worst |
+| corner | device | subthreshold median | subthreshold worst | alpha-power on the diagonal median | alpha-power on the diagonal worst | alpha-power with drain median | alpha-power with drain worst |
 |---|---|---|---|---|---|---|---|
-| mos_tt_25C | nmos_w1p00 | 1.9% | 3.5% | 9.8% | 32.6% (miss) | 5.0% | 10.6% (miss) |
-| mos_tt_25C | pmos_w1p00 | 3.5% | 4.5% | 15.6% | 54.8% (miss) | 4.5% | 13.3% (miss) |
-| mos_tt_25C | nmos_w0p74 | 2.0% | 3.7% | 10.2% | 33.6% (miss) | 4.9% | 10.1% (miss) |
-| mos_tt_25C | pmos_w1p12 | 3.5% | 4.5% | 15.7% | 55.0% (miss) | 4.5% | 13.3% (miss) |
-| mos_ss_25C | nmos_w1p00 | 1.2% | 5.2% | 9.3% | 24.9% (miss) | 5.0% | 8.8% |
-| mos_ss_25C | pmos_w1p00 | 2.1% | 3.5% | 16.8% | 50.8% (miss) | 4.4% | 11.9% (miss) |
-| mos_ss_25C | nmos_w0p74 | 1.2% | 5.1% | 10.1% | 23.5% (miss) | 5.1% | 8.8% |
-| mos_ss_25C | pmos_w1p12 | 2.1% | 3.4% | 16.8% | 50.7% (miss) | 4.3% | 11.9% (miss) |
-| mos_ff_25C | nmos_w1p00 | 1.8% | 2.5% | 9.3% | 43.6% (miss) | 5.6% | 12.0% (miss) |
-| mos_ff_25C | pmos_w1p00 | 4.9% | 5.4% | 15.4% | 55.9% (miss) | 4.8% | 18.9% (miss) |
-| mos_ff_25C | nmos_w0p74 | 1.8% | 2.4% | 9.9% | 44.4% (miss) | 5.4% | 11.5% (miss) |
-| mos_ff_25C | pmos_w1p12 | 4.8% | 5.3% | 15.5% | 56.1% (miss) | 4.7% | 14.9% (miss) |
-| mos_sf_25C | nmos_w1p00 | 1.6% | 4.8% | 9.7% | 27.0% (miss) | 5.0% | 9.6% |
-| mos_sf_25C | pmos_w1p00 | 4.2% | 5.0% | 14.8% | 56.5% (miss) | 4.7% | 14.2% (miss) |
-| mos_sf_25C | nmos_w0p74 | 1.5% | 4.6% | 10.2% | 27.9% (miss) | 5.0% | 9.9% |
-| mos_sf_25C | pmos_w1p12 | 4.1% | 4.9% | 14.8% | 56.7% (miss) | 4.7% | 14.2% (miss) |
-| mos_fs_25C | nmos_w1p00 | 1.9% | 2.7% | 9.5% | 39.2% (miss) | 5.3% | 10.7% (miss) |
-| mos_fs_25C | pmos_w1p00 | 2.9% | 4.0% | 16.0% | 52.8% (miss) | 4.4% | 15.6% (miss) |
-| mos_fs_25C | nmos_w0p74 | 1.8% | 3.0% | 10.0% | 37.0% (miss) | 5.1% | 11.1% (miss) |
-| mos_fs_25C | pmos_w1p12 | 2.8% | 4.0% | 16.1% | 52.8% (miss) | 4.4% | 15.6% (miss) |
-| mos_ff_m40C | nmos_w1p00 | 1.7% | 2.8% | 9.7% | 41.2% (miss) | 5.3% | 15.0% (miss) |
-| mos_ff_m40C | pmos_w1p00 | 5.1% | 6.1% | 15.4% | 53.9% (miss) | 4.7% | 13.2% (miss) |
-| mos_ff_m40C | nmos_w0p74 | 1.7% | 2.8% | 10.0% | 42.0% (miss) | 5.1% | 14.2% (miss) |
-| mos_ff_m40C | pmos_w1p12 | 5.0% | 5.9% | 15.6% | 54.1% (miss) | 4.7% | 13.2% (miss) |
-| mos_ss_125C | nmos_w1p00 | 1.5% | 6.9% | 9.3% | 26.3% (miss) | 5.6% | 9.6% |
-| mos_ss_125C | pmos_w1p00 | 0.9% | 4.3% | 15.7% | 53.8% (miss) | 4.5% | 17.7% (miss) |
-| mos_ss_125C | nmos_w0p74 | 1.7% | 7.5% | 9.7% | 27.5% (miss) | 5.6% | 10.0% |
-| mos_ss_125C | pmos_w1p12 | 0.8% | 4.3% | 15.7% | 53.5% (miss) | 4.5% | 17.7% (miss) |
+| mos_tt_25C | nmos_w1p00 | 1.9% | 3.5% | 2.9% | 5.5% | 4.9% | 10.8% (miss) |
+| mos_tt_25C | pmos_w1p00 | 3.5% | 4.5% | 1.4% | 2.5% | 4.5% | 13.7% (miss) |
+| mos_tt_25C | nmos_w0p74 | 2.0% | 3.7% | 3.0% | 5.6% | 4.9% | 10.5% (miss) |
+| mos_tt_25C | pmos_w1p12 | 3.5% | 4.5% | 1.4% | 2.5% | 4.5% | 13.7% (miss) |
+| mos_ss_25C | nmos_w1p00 | 1.1% | 5.2% | 3.4% | 6.9% | 5.0% | 8.8% |
+| mos_ss_25C | pmos_w1p00 | 2.2% | 3.5% | 1.4% | 2.5% | 4.4% | 11.9% (miss) |
+| mos_ss_25C | nmos_w0p74 | 1.2% | 5.1% | 2.9% | 5.1% | 5.1% | 8.8% |
+| mos_ss_25C | pmos_w1p12 | 2.1% | 3.4% | 1.4% | 2.5% | 4.3% | 11.9% (miss) |
+| mos_ff_25C | nmos_w1p00 | 1.8% | 2.5% | 3.3% | 7.5% | 5.6% | 11.9% (miss) |
+| mos_ff_25C | pmos_w1p00 | 4.9% | 5.4% | 1.7% | 3.7% | 4.8% | 18.9% (miss) |
+| mos_ff_25C | nmos_w0p74 | 1.8% | 2.4% | 3.3% | 7.6% | 5.4% | 11.4% (miss) |
+| mos_ff_25C | pmos_w1p12 | 4.8% | 5.3% | 1.7% | 3.7% | 4.7% | 14.9% (miss) |
+| mos_sf_25C | nmos_w1p00 | 1.6% | 4.8% | 3.1% | 6.1% | 5.0% | 9.6% |
+| mos_sf_25C | pmos_w1p00 | 4.2% | 5.0% | 1.8% | 4.2% | 4.7% | 14.2% (miss) |
+| mos_sf_25C | nmos_w0p74 | 1.6% | 4.6% | 3.2% | 6.3% | 5.0% | 9.9% |
+| mos_sf_25C | pmos_w1p12 | 4.1% | 4.9% | 1.8% | 4.1% | 4.7% | 14.2% (miss) |
+| mos_fs_25C | nmos_w1p00 | 1.9% | 2.7% | 3.8% | 8.7% | 5.3% | 10.6% (miss) |
+| mos_fs_25C | pmos_w1p00 | 2.9% | 4.1% | 1.6% | 2.9% | 4.4% | 15.6% (miss) |
+| mos_fs_25C | nmos_w0p74 | 1.9% | 3.0% | 2.7% | 4.9% | 5.1% | 11.1% (miss) |
+| mos_fs_25C | pmos_w1p12 | 2.8% | 4.0% | 1.6% | 2.9% | 4.4% | 15.6% (miss) |
+| mos_ff_m40C | nmos_w1p00 | 2.2% | 2.9% | 2.9% | 5.4% | 5.3% | 15.1% (miss) |
+| mos_ff_m40C | pmos_w1p00 | 5.3% | 6.1% | 1.3% | 2.4% | 4.7% | 13.3% (miss) |
+| mos_ff_m40C | nmos_w0p74 | 2.1% | 2.9% | 3.0% | 5.5% | 5.1% | 14.5% (miss) |
+| mos_ff_m40C | pmos_w1p12 | 5.2% | 6.0% | 1.3% | 2.4% | 4.7% | 13.3% (miss) |
+| mos_ss_125C | nmos_w1p00 | 1.5% | 6.9% | 2.3% | 4.2% | 5.6% | 9.7% |
+| mos_ss_125C | pmos_w1p00 | 1.0% | 1.5% | 1.4% | 2.4% | 4.5% | 18.0% (miss) |
+| mos_ss_125C | nmos_w0p74 | 1.7% | 7.5% | 2.3% | 4.4% | 5.6% | 10.0% (miss) |
+| mos_ss_125C | pmos_w1p12 | 1.0% | 1.5% | 1.4% | 2.5% | 4.6% | 18.0% (miss) |
+
+## Points of each fit at mos_tt_25C
+
+Drain voltages are the table's columns that a fit reads; diagonal supplies are its points at
+Vgs = Vds. The slope S is read from the column at VDD.
+
+| device | fit | drain voltages (V) | diagonal supplies (V) |
+|---|---|---|---|
+| sg13_lv_nmos_w1p00_l0p13 | alpha_power | none | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_nmos_w1p00_l0p13 | alpha_drain | 0.3, 0.9, 1.2 | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_nmos_w1p00_l0p13 | subthreshold | 0.05, 0.1, 0.2, 0.3, 1.2 | none |
+| sg13_lv_nmos_w1p00_l0p13 | slope | 1.2 | none |
+| sg13_lv_pmos_w1p00_l0p13 | alpha_power | none | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_pmos_w1p00_l0p13 | alpha_drain | 0.3, 0.9, 1.2 | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_pmos_w1p00_l0p13 | subthreshold | 0.05, 0.1, 0.2, 0.3, 1.2 | none |
+| sg13_lv_pmos_w1p00_l0p13 | slope | 1.2 | none |
+| sg13_lv_nmos_w0p74_l0p13 | alpha_power | none | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_nmos_w0p74_l0p13 | alpha_drain | 0.3, 0.9, 1.2 | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_nmos_w0p74_l0p13 | subthreshold | 0.05, 0.1, 0.2, 0.3, 1.2 | none |
+| sg13_lv_nmos_w0p74_l0p13 | slope | 1.2 | none |
+| sg13_lv_pmos_w1p12_l0p13 | alpha_power | none | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_pmos_w1p12_l0p13 | alpha_drain | 0.3, 0.9, 1.2 | 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 |
+| sg13_lv_pmos_w1p12_l0p13 | subthreshold | 0.05, 0.1, 0.2, 0.3, 1.2 | none |
+| sg13_lv_pmos_w1p12_l0p13 | slope | 1.2 | none |
 
 ## Subthreshold record
 
@@ -61,9 +87,12 @@ factor at VDD, which invariant 4 uses.
 
 The floor of each device is measured in a run of its own with a source on every terminal: at
 Vgs = 0 the current leaving through the gate (drain-to-gate tunnelling) and through the bulk
-(the drain junction) at each drain voltage of the family, which is the drain current less the
-channel's share, and the gate current at Vgs = VDD with drain, source and bulk at 0. Between
-those voltages the floor is interpolated log-linearly.
+(the drain junction) at every drain voltage of the sweep from the family's lowest to VDD, which
+is the drain current less the channel's share, and the gate current at Vgs = VDD with drain,
+source and bulk at 0. An on device with its drain and source together at a swept channel
+voltage and its bulk at its rail gives the gate current at every gate-to-channel voltage up to
+VDD, as a channel at a floating node puts it. Between the measured voltages the floor and the
+gate current are interpolated log-linearly.
 
 The alpha-power record with drain is Sakurai and Newton's form with lambda, fitted on the
 diagonal and at Vds = 0.3, 0.9 V and VDD, from 200 mV above VTcc at VDD. The diagonal record stays
@@ -75,41 +104,38 @@ Residuals are in per cent of the current, over the fit's points.
 
 | device | fit | values | points | RMS residual | worst residual |
 |---|---|---|---|---|---|
-| sg13_lv_nmos_w1p00_l0p13 | alpha_power | k = 0.0006788, vt = 0.4763, alpha = 1.758 | 16 | 3.84% | 5.79% |
-| sg13_lv_nmos_w1p00_l0p13 | alpha_drain | k = 0.0004166, vt = 0.4746, alpha = 1.657, kv = 0.4845, lambda = 0.5134 | 340 | 4.49% | 17.28% |
+| sg13_lv_nmos_w1p00_l0p13 | alpha_power | k = 0.0007078, vt = 0.5066, alpha = 1.646 | 15 | 2.76% | 4.06% |
+| sg13_lv_nmos_w1p00_l0p13 | alpha_drain | k = 0.0004167, vt = 0.475, alpha = 1.656, kv = 0.4845, lambda = 0.5138 | 339 | 4.49% | 17.47% |
 | sg13_lv_nmos_w1p00_l0p13 | subthreshold | vt0 = 0.4456, n = 1.406, eta = 0.1119, vk = 0.7786, n1 = -0.02916, vt_vdd = 0.3772, eta_low = 0.1083, eta_vdd = 0.05704 | 128 | 0.91% | 2.90% |
 | sg13_lv_nmos_w1p00_l0p13 | slope | s = 83.76 | 22 | 1.18% | 3.14% |
 | sg13_lv_nmos_w1p00_l0p13 | floor at VDD | gate 1.08e-12 A, junction 4.53e-15 A, Ig at Vgs = VDD 2.94e-11 A (2.26e-10 A/um2) | | | |
-| sg13_lv_pmos_w1p00_l0p13 | alpha_power | k = 0.0003407, vt = 0.439, alpha = 1.819 | 16 | 1.79% | 2.72% |
-| sg13_lv_pmos_w1p00_l0p13 | alpha_drain | k = 0.0001872, vt = 0.4508, alpha = 1.614, kv = 0.6346, lambda = 0.6595 | 337 | 2.82% | 10.56% |
+| sg13_lv_pmos_w1p00_l0p13 | alpha_power | k = 0.0003517, vt = 0.4585, alpha = 1.753 | 15 | 1.26% | 1.92% |
+| sg13_lv_pmos_w1p00_l0p13 | alpha_drain | k = 0.0001873, vt = 0.4514, alpha = 1.612, kv = 0.6347, lambda = 0.6601 | 336 | 2.81% | 10.54% |
 | sg13_lv_pmos_w1p00_l0p13 | subthreshold | vt0 = 0.4294, n = 1.508, eta = 0.05102, vk = 2.339, n1 = -0.004292, vt_vdd = 0.3815, eta_low = 0.05048, eta_vdd = 0.03991 | 120 | 0.91% | 2.15% |
 | sg13_lv_pmos_w1p00_l0p13 | slope | s = 89.51 | 21 | 0.83% | 2.00% |
 | sg13_lv_pmos_w1p00_l0p13 | floor at VDD | gate 8.58e-13 A, junction 1.5e-13 A, Ig at Vgs = VDD 1.56e-11 A (1.2e-10 A/um2) | | | |
-| sg13_lv_nmos_w0p74_l0p13 | alpha_power | k = 0.0004934, vt = 0.4769, alpha = 1.773 | 16 | 3.92% | 5.93% |
-| sg13_lv_nmos_w0p74_l0p13 | alpha_drain | k = 0.0003009, vt = 0.4818, alpha = 1.644, kv = 0.4828, lambda = 0.5316 | 337 | 4.30% | 16.91% |
+| sg13_lv_nmos_w0p74_l0p13 | alpha_power | k = 0.0005146, vt = 0.5074, alpha = 1.659 | 15 | 2.82% | 4.17% |
+| sg13_lv_nmos_w0p74_l0p13 | alpha_drain | k = 0.000301, vt = 0.4826, alpha = 1.641, kv = 0.4826, lambda = 0.5325 | 336 | 4.28% | 16.89% |
 | sg13_lv_nmos_w0p74_l0p13 | subthreshold | vt0 = 0.4484, n = 1.41, eta = 0.1089, vk = 0.7841, n1 = -0.02851, vt_vdd = 0.3815, eta_low = 0.1055, eta_vdd = 0.05574 | 129 | 0.94% | 2.97% |
 | sg13_lv_nmos_w0p74_l0p13 | slope | s = 84.06 | 22 | 1.27% | 3.39% |
 | sg13_lv_nmos_w0p74_l0p13 | floor at VDD | gate 8.03e-13 A, junction 3.38e-15 A, Ig at Vgs = VDD 2.02e-11 A (2.1e-10 A/um2) | | | |
-| sg13_lv_pmos_w1p12_l0p13 | alpha_power | k = 0.0003804, vt = 0.439, alpha = 1.813 | 16 | 1.78% | 2.70% |
-| sg13_lv_pmos_w1p12_l0p13 | alpha_drain | k = 0.0002083, vt = 0.4508, alpha = 1.607, kv = 0.6346, lambda = 0.6641 | 337 | 2.81% | 10.57% |
+| sg13_lv_pmos_w1p12_l0p13 | alpha_power | k = 0.0003926, vt = 0.4584, alpha = 1.747 | 15 | 1.26% | 1.91% |
+| sg13_lv_pmos_w1p12_l0p13 | alpha_drain | k = 0.0002085, vt = 0.4515, alpha = 1.605, kv = 0.6347, lambda = 0.6647 | 336 | 2.81% | 10.55% |
 | sg13_lv_pmos_w1p12_l0p13 | subthreshold | vt0 = 0.4287, n = 1.502, eta = 0.05081, vk = 2.377, n1 = -0.004101, vt_vdd = 0.3809, eta_low = 0.05028, eta_vdd = 0.0399 | 121 | 0.91% | 2.16% |
 | sg13_lv_pmos_w1p12_l0p13 | slope | s = 89.16 | 21 | 0.83% | 2.03% |
 | sg13_lv_pmos_w1p12_l0p13 | floor at VDD | gate 9.64e-13 A, junction 1.69e-13 A, Ig at Vgs = VDD 1.77e-11 A (1.21e-10 A/um2) | | | |
-
-The alpha-power fit uses the supplies on the table's diagonal (Vgs = Vds, every 50 mV) at least
-200 mV above VTcc at VDD and more than 25 mV from every Liberty corner voltage. At mos_tt_25C these are 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1, 1.05, 1.15, 1.25, 1.4, 1.45, 1.55, 1.6 V.
 
 ## Every corner
 
 | corner | table against .op | first drain interval without its added points | slope invariant (worst device with a window) | shortest slope window (decades) | playback delay | playback energy | playback crowbar | playback Id | fit misses | listed misses |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt_25C | 3.66e-06% | 3.31 | 0.782% | 2.23 | 0.02 | 0.276 | 0.0127 | 0.586 | 0 | 8 |
-| mos_ss_25C | 2.24e-06% | 3.57 | 0.904% | 3.23 | 0.0194 | 0.224 | 0.0189 | 0.594 | 0 | 6 |
-| mos_ff_25C | 7.17e-06% | 3.25 | 0.78% | 1.26 | 0.0214 | 0.331 | 0.00741 | 0.578 | 0 | 8 |
-| mos_sf_25C | 5.07e-06% | 3.44 | 1.04% | 1.73 | 0.0187 | 0.326 | 0.00607 | 0.582 | 0 | 6 |
-| mos_fs_25C | 2.81e-06% | 3.37 | 0.747% | 2 | 0.0212 | 0.232 | 0.0125 | 0.59 | 0 | 8 |
-| mos_ff_m40C | 5.72e-06% | 3.79 | 1.31% | 2.38 | 0.0213 | 0.335 | 0.0147 | 0.608 | 0 | 8 |
-| mos_ss_125C | 1.9e-06% | 2.87 | 0.366% | 0.791 | 0.0188 | 0.233 | 0.00843 | 0.555 | 0 | 8 |
+| mos_tt_25C | 3.66e-06% | 3.31 | 0.782% | 2.23 | 0.02 | 0.276 | 0.0127 | 0.586 | 0 | 4 |
+| mos_ss_25C | 2.24e-06% | 3.57 | 0.904% | 3.23 | 0.0194 | 0.224 | 0.0189 | 0.594 | 0 | 2 |
+| mos_ff_25C | 7.17e-06% | 3.25 | 0.78% | 1.26 | 0.0214 | 0.331 | 0.00741 | 0.578 | 0 | 4 |
+| mos_sf_25C | 5.07e-06% | 3.44 | 1.04% | 1.73 | 0.0187 | 0.326 | 0.00607 | 0.582 | 0 | 2 |
+| mos_fs_25C | 2.81e-06% | 3.37 | 0.747% | 2 | 0.0212 | 0.232 | 0.0125 | 0.59 | 0 | 4 |
+| mos_ff_m40C | 5.72e-06% | 3.79 | 1.31% | 2.38 | 0.0213 | 0.335 | 0.0147 | 0.608 | 0 | 4 |
+| mos_ss_125C | 1.9e-06% | 2.87 | 0.366% | 0.791 | 0.0188 | 0.233 | 0.00843 | 0.555 | 0 | 5 |
 
 The table column is the worst difference of each table's entry at Vgs 0.6 V and Vds VDD from a
 separate .op with the device wired as in a cell (the pmos source at the supply). The next column
@@ -146,8 +172,8 @@ leaves out the leakage from each drain at VDD to its gate, which the stack does 
 Each leakage state of the written library (liberty/rejoule_sg13g2_typ_1p20V_25C.lib) is predicted from the records of
 mos_tt_25C as they were written and read back. Each device takes the record of its model whose
 finger width is nearest its own, scaled by width: the channel with eta(Vds) and no body effect,
-the gate current of each on device at the full supply (per area), and the drain-to-gate and
-junction floor at each terminal's own voltage. Every conducting device is a short, and each
+the gate current of each on device at its own gate-to-channel voltage (per area), and the
+drain-to-gate and junction floor at each terminal's own voltage. Every conducting device is a short, and each
 floating node is solved where the paths into it balance. The power is the sum over every path of
 its current times the voltage across it, which is what the supply and the high inputs deliver,
 as leakage_power is written. A ratio outside 0.8 to 1.25 is a listed miss (miss).
@@ -164,6 +190,10 @@ as leakage_power is written. A ratio outside 0.8 to 1.25 is a listed miss (miss)
 | sg13g2_a21oi_1 | A1&A2&B1 | 97.53 | 96.25 | 1.013 | net2 1169 |
 | sg13g2_buf_8 | !A | 752.8 | 761.7 | 0.988 |  |
 | sg13g2_buf_8 | A | 559.9 | 561.2 | 0.998 |  |
+| sg13g2_ebufn_2 | !A&!TE_B | 319.4 | 320.5 | 0.997 |  |
+| sg13g2_ebufn_2 | !A&TE_B | 131.3 | 129.2 | 1.016 | Z 662, net4 662, net2 1167 |
+| sg13g2_ebufn_2 | A&!TE_B | 277.9 | 277.2 | 1.003 |  |
+| sg13g2_ebufn_2 | A&TE_B | 179.2 | 178.8 | 1.002 | Z 1072, net2 1072, net4 53 |
 | sg13g2_mux2_1 | !A0&!A1&!S | 213.4 | 212.9 | 1.002 | net3 55 |
 | sg13g2_mux2_1 | !A0&!A1&S | 243.4 | 244.4 | 0.996 | net1 55 |
 | sg13g2_mux2_1 | !A0&A1&!S | 209 | 206.5 | 1.012 | net5 1200 |
