@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import characterise, tristate
+from .cells import characterise, costs, tristate
 from .cells.cell import CharacteriseError, axes, load_cell
 from .checks import bench, steps, unseen_energy, unseen_leakage
 from .devices import fits, flow, playback, sweeps
@@ -130,6 +130,14 @@ def _held(args):
     return 0
 
 
+def _costs(args):
+    command = f"python -m rejoule --build {args.build} costs --cells {' '.join(args.cells)} --write {args.write}"
+    text = costs.rates_text(Path(args.build) / "cache", args.cells, flow.provenance(command))
+    Path(args.write).write_text(text)
+    print(text, end="")
+    return 0
+
+
 def _compare_steps(args):
     worst = steps.compare(args.reference, args.build, args.corner, args.cells)
     for quantity, change in worst.items():
@@ -244,6 +252,11 @@ def main(argv=None):
     held.add_argument("--cell", required=True)
     held.add_argument("--report", required=True)
     held.set_defaults(handler=_held)
+
+    costed = commands.add_parser("costs", help="the table of CPU time a point of each cell's decks, from the cache")
+    costed.add_argument("--cells", nargs="+", required=True)
+    costed.add_argument("--write", default=str(costs.RATES))
+    costed.set_defaults(handler=_costs)
 
     compare = commands.add_parser("compare-steps", help="a run's tables against a fine-step run of the same cells")
     compare.add_argument("--reference", required=True, help="build folder of the fine-step run")

@@ -220,3 +220,81 @@ def test_progress_never_goes_back(capsys):
     lines = capsys.readouterr().err.splitlines()
     assert lines == ["test: decks 0/2  points 40/100  ngspice cpu 0.0 s",
                      "test: decks 1/2  points 100/100  ngspice cpu 0.0 s"]
+
+
+# start order of the decks to run
+
+def logged(tmp_path, runs):
+    """A cache folder with a run record for each (name, group, points, cpu, age in seconds)."""
+    cache = tmp_path / "cache"
+    for number, (name, group, points, cpu, age) in enumerate(runs):
+        folder = cache / f"key{number}"
+        folder.mkdir(parents=True)
+        meta = folder / "meta.json"
+        meta.write_text(json.dumps({"exit": 0, "cpu": cpu, "name": name, "group": group, "points": points}))
+        os.utime(meta, (1e9 - age, 1e9 - age))
+    return cache
+
+
+def deck(name, points, group=""):
+    return run.Deck(name, "", [None] * points, group)
+
+
+def test_run_records_keep_name_group_and_points(tmp_path):
+    build = tmp_path / "build"
+    clean = case_deck("run_clean")
+    (result,), _ = run.run_decks([run.Deck("corner/cell/clean", clean.text, clean.stops, "cell/arc")], 1, build)
+    record = json.loads((result.folder / "meta.json").read_text())
+    assert (record["name"], record["group"], record["points"]) == ("corner/cell/clean", "cell/arc", 3)
+    assert run.logged_costs(build / "cache")["corner/cell/clean"].points == 3
+
+
+def test_longest_expected_deck_starts_first(tmp_path):
+    # own last run, then the group's logged cost a point, then the committed rate, then the median
+    cache = logged(tmp_path, [("own", "a/arc", 10, 50.0, 0), ("other", "b/arc", 100, 10.0, 0)])
+    decks = [deck("b_new", 100, "b/arc"), deck("own", 20, "a/arc"), deck("c_new", 100, "c/tristate"),
+             deck("d_new", 100, "d/hidden")]
+    # expected: b_new 100 * 0.1 = 10, own 20 * 5 = 100, c_new 100 * 3 = 300, d_new 100 * median(0.1, 3) = 300
+    assert run.expected_cpu(decks, run.logged_costs(cache), {"c/tristate": 3.0}) == pytest.approx([10, 100, 300, 300])
+    order = run.start_order([(d.name, d) for d in decks], cache, {"c/tristate": 3.0})
+    assert [name for name, _ in order] == ["c_new", "d_new", "own", "b_new"]
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 20.0), (20.0, 10.0)])
+def test_start_order_in_both_orders(tmp_path, first, second):
+    cache = logged(tmp_path, [("x", "g/arc", 10, first, 0), ("y", "g/arc", 10, second, 0)])
+    order = run.start_order([("x", deck("x", 10, "g/arc")), ("y", deck("y", 10, "g/arc"))], cache)
+    assert [name for name, _ in order] == (["y", "x"] if second > first else ["x", "y"])
+
+
+def test_newest_run_of_a_deck_counts(tmp_path):
+    cache = logged(tmp_path, [("x", "g/arc", 10, 5.0, 100), ("x", "g/arc", 10, 50.0, 10)])
+    assert run.logged_costs(cache)["x"].cpu == 50.0
+    cache = logged(tmp_path / "other", [("x", "g/arc", 10, 5.0, 10), ("x", "g/arc", 10, 50.0, 100)])
+    assert run.logged_costs(cache)["x"].cpu == 5.0
+
+
+def test_without_any_cost_the_most_points_start_first(tmp_path):
+    order = run.start_order([("a", deck("a", 5)), ("b", deck("b", 50)), ("c", deck("c", 5))], tmp_path / "none")
+    assert [name for name, _ in order] == ["b", "a", "c"]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("{not json", "unreadable"),
+    (json.dumps({"exit": 0, "cpu": "fast", "name": "x", "group": "g", "points": 3}), "garbled"),
+    (json.dumps({"exit": 0, "cpu": 1.0, "name": "x", "group": "g"}), "garbled"),
+    (json.dumps({"exit": 0, "cpu": 1.0, "name": "x", "group": "g", "points": 0}), "0 points"),
+])
+def test_garbled_run_record_fails_the_order(tmp_path, text, says):
+    folder = tmp_path / "cache" / "key"
+    folder.mkdir(parents=True)
+    (folder / "meta.json").write_text(text)
+    with pytest.raises(run.RunError, match=says):
+        run.start_order([("a", deck("a", 5)), ("b", deck("b", 6))], tmp_path / "cache")
+
+
+def test_record_of_an_older_run_without_a_name_is_passed_over(tmp_path):
+    folder = tmp_path / "cache" / "key"
+    folder.mkdir(parents=True)
+    (folder / "meta.json").write_text(json.dumps({"exit": 0, "cpu": 1.0}))
+    assert run.logged_costs(tmp_path / "cache") == {}

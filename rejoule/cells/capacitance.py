@@ -21,7 +21,8 @@ def pincap_deck(cell, what, points, tag="pincap"):
     loads = [line for line in quiet_loads(cell, points[0][1]).splitlines() if not line.startswith(f"cload_{pin.lower()} ")]
     fields.update(point_lists(cell, points), loads="\n".join(loads))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{pin}_{fields['when']}"
-    return run.Deck(name, run.render("pincap.sp", **fields), [p[2].stop for p in points])
+    return run.Deck(name, run.render("pincap.sp", **fields), [p[2].stop for p in points],
+                    f"{cell.name}/pincap")
 
 
 def sides(cell, pin):

@@ -12,7 +12,8 @@ def hidden_deck(cell, state, points, tag="hidden"):
     fields = bench(cell, state.pin, state.side)
     fields.update(point_lists(cell, points), loads=quiet_loads(cell, points[0][1]))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
-    return run.Deck(name, run.render("hidden.sp", **fields), [p[2].stop for p in points])
+    return run.Deck(name, run.render("hidden.sp", **fields), [p[2].stop for p in points],
+                    f"{cell.name}/hidden")
 
 
 def states(cell):

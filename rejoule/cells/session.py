@@ -2,6 +2,7 @@ import dataclasses
 
 from ..spice import run
 from ..spice.measure import MeasureError
+from . import costs
 from .edges import measure_edge, three_state_levels
 from .schedule import LEAD, round_down, round_up
 
@@ -14,9 +15,10 @@ class Session:
         self.build = build
         self.label = label
         self.tallies = []
+        self.rates = costs.read_rates()
 
     def batch(self, decks, stage):
-        results, tally = run.run_decks(decks, self.jobs, self.build, f"{self.label}{stage}: ")
+        results, tally = run.run_decks(decks, self.jobs, self.build, f"{self.label}{stage}: ", self.rates)
         self.tallies.append(tally)
         return results
 

@@ -21,7 +21,7 @@ def leak_deck(cell, states=None, tag="leak"):
     fields.update(level_params=params, input_sources=sources, level_vectors=vectors,
                   level_alters=alters, states=len(states))
     name = f"{cell.corner.name}/{cell.name}/{tag}"
-    return run.Deck(name, run.render("leak.sp", **fields), [None] * len(states)), states
+    return run.Deck(name, run.render("leak.sp", **fields), [None] * len(states), f"{cell.name}/leak"), states
 
 
 def held_states(cell):

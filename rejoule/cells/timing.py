@@ -20,7 +20,8 @@ def arc_deck(cell, state, points, tag):
     fields.update(point_lists(cell, points), output=state.output.lower(),
                   loads=run.spice_numbers(p[1] for p in points))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
-    return run.Deck(name, run.render("arc.sp", **fields), [p[2].stop for p in points])
+    return run.Deck(name, run.render("arc.sp", **fields), [p[2].stop for p in points],
+                    f"{cell.name}/arc")
 
 
 def arc_item(state):

@@ -45,7 +45,8 @@ def tristate_deck(cell, state, points, tag):
     fields.update(holdings=run.spice_numbers(holdings), helds=run.spice_numbers(helds),
                   pulls=run.spice_numbers(pulls), pulleds=run.spice_numbers(pulleds))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}"
-    return run.Deck(name, run.render("tristate.sp", **fields), [p[2].stop for p in points])
+    return run.Deck(name, run.render("tristate.sp", **fields), [p[2].stop for p in points],
+                    f"{cell.name}/tristate")
 
 
 # pilots

@@ -32,6 +32,7 @@ class Deck:
     name: str
     text: str
     stops: list  # stop time of each point in seconds, or None for each .op point
+    group: str = ""  # decks of one group cost about the same CPU time a point
 
     @property
     def points(self):
@@ -125,8 +126,11 @@ def cache_key(deck):
     return digest.hexdigest()
 
 
-def _simulate(deck_text, key, cache_dir, run_root):
-    """Worker: one ngspice run in this worker's own folder, stored under its key when complete."""
+def _simulate(deck_text, key, cache_dir, run_root, label=None):
+    """Worker: one ngspice run in this worker's own folder, stored under its key when complete.
+
+    label holds the deck's name, group and points, which the run record keeps beside its CPU
+    time so that a later run of the same deck can be placed by its cost."""
     started = os.times()
     folder = Path(run_root) / f"worker-{os.getpid()}"
     if folder.exists():
@@ -144,7 +148,7 @@ def _simulate(deck_text, key, cache_dir, run_root):
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    (folder / "meta.json").write_text(json.dumps({"exit": proc.returncode, "cpu": cpu}))
+    (folder / "meta.json").write_text(json.dumps({"exit": proc.returncode, "cpu": cpu, **(label or {})}))
 
     # a whole-deck failure is kept apart from results and run again next time
     cache_dir = Path(cache_dir)
@@ -234,8 +238,77 @@ def point_failures(deck, folder):
     return failures, by_point
 
 
-def run_decks(decks, jobs, build, label=""):
-    """Run every deck that is not cached yet, and return one Result each, in order."""
+@dataclass
+class Cost:
+    cpu: float      # s
+    points: int
+    group: str
+    when: float     # the run record's time stamp
+
+    @property
+    def rate(self):
+        return self.cpu / self.points
+
+
+def logged_costs(cache_dir):
+    """The CPU time of the last complete run of each deck name that the cache holds."""
+    found = {}
+    for meta in Path(cache_dir).glob("*/meta.json"):
+        try:
+            record = json.loads(meta.read_text())
+        except (OSError, ValueError) as error:
+            raise RunError(f"run record {meta} is unreadable ({error})") from None
+        if not isinstance(record, dict) or "name" not in record:
+            continue
+        try:
+            cost = Cost(float(record["cpu"]), int(record["points"]), str(record["group"]), meta.stat().st_mtime)
+        except (KeyError, TypeError, ValueError) as error:
+            raise RunError(f"run record {meta} is garbled ({error!r})") from None
+        if cost.points < 1 or not cost.cpu >= 0:
+            raise RunError(f"run record {meta} holds {cost.points} points and {cost.cpu} s")
+        name = record["name"]
+        if name not in found or cost.when > found[name].when:
+            found[name] = cost
+    return found
+
+
+def expected_cpu(decks, logged, rates=None):
+    """Expected CPU seconds of each deck: its own last run, else its group's logged cost a point,
+    else the measured rate that rates gives its group, else the median of those known, in turn."""
+    by_group = {}
+    for cost in logged.values():
+        total = by_group.setdefault(cost.group, [0.0, 0])
+        total[0] += cost.cpu
+        total[1] += cost.points
+    group_rates = {group: cpu / points for group, (cpu, points) in by_group.items() if group}
+    known = [rate for rate in list(group_rates.values()) + list((rates or {}).values())]
+    fallback = float(sorted(known)[len(known) // 2]) if known else 1.0
+    found = []
+    for deck in decks:
+        if deck.name in logged:
+            found.append(logged[deck.name].rate * deck.points)
+        elif deck.group in group_rates:
+            found.append(group_rates[deck.group] * deck.points)
+        elif rates and deck.group in rates:
+            found.append(rates[deck.group] * deck.points)
+        else:
+            found.append(fallback * deck.points)
+    return found
+
+
+def start_order(items, cache_dir, rates=None):
+    """(key, deck) pairs in falling order of expected CPU time, equal ones in their given order."""
+    costs = expected_cpu([deck for _, deck in items], logged_costs(cache_dir), rates)
+    return [items[index] for index in sorted(range(len(items)), key=lambda index: -costs[index])]
+
+
+def run_decks(decks, jobs, build, label="", rates=None):
+    """Run every deck that is not cached yet, and return one Result each, in order.
+
+    The decks to run start in falling order of their expected CPU time, so that the longest do
+    not start last and run alone while the other workers idle; rates maps a deck group to its
+    measured CPU seconds a point, for groups that the cache has no run of.
+    """
     build = Path(build)
     cache_dir = build / "cache"
     run_root = build / "run"
@@ -247,6 +320,8 @@ def run_decks(decks, jobs, build, label=""):
     for deck, key in zip(decks, keys):
         if not (cache_dir / key / "meta.json").exists() and key not in todo:
             todo[key] = deck
+    if len(todo) > 1:
+        todo = dict(start_order(list(todo.items()), cache_dir, rates))
 
     started = time.monotonic()
     done_decks = len(decks) - sum(1 for d, k in zip(decks, keys) if k in todo)
@@ -257,7 +332,8 @@ def run_decks(decks, jobs, build, label=""):
         _clear_stale(run_root)
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
-            futures = {pool.submit(_simulate, deck.text, key, str(cache_dir), str(run_root)): key
+            futures = {pool.submit(_simulate, deck.text, key, str(cache_dir), str(run_root),
+                                   {"name": deck.name, "group": deck.group, "points": deck.points}): key
                        for key, deck in todo.items()}
             pending = set(futures)
             while pending:
