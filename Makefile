@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty probe held-leakage creep devices step-comparison test load-invariant sta-check signoff clean-cache clean
+.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant sta-check signoff clean-cache clean
 
 all: cells merge
 
@@ -32,6 +32,11 @@ sample:
 # check compares it with a fresh build
 liberty: sample
 	cp build/lib/rejoule_sg13g2_typ_1p20V_25C.lib liberty/rejoule_sg13g2_typ_1p20V_25C.lib
+
+# the cost a point of each cell's kind of deck, which orders the decks that a build runs; taken
+# from the run records of a cold build of the sample
+costs: $(VENV)/ready
+	$(REJOULE) costs --cells $(SAMPLE_CELLS) --write rejoule/cells/costs.toml
 
 probe: $(VENV)/ready
 	$(REJOULE) probe --corner typ_1p20V_25C --cells $(SAMPLE_CELLS) --jobs $(JOBS) \

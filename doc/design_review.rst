@@ -555,3 +555,115 @@ next steps added A1 and W1 about the device records and E1 about ebufn_2's load 
      - ``make sta-check`` (none of 396 figures missed; delay and slew worst 0.345 of the bound, the
        TE_B to Z 1 to Z delay at 2.2 ns and 0.15 pF external, commit 641e50d);
        ``tests/test_three_state_sta.py``.
+
+Review of the fourth landing
+----------------------------
+
+These faults were found by running the fourth landing (commit a0dbeaa) against cases it had not
+been built on: three unseen cells through the project's own entry and sign-off, 32 random
+off-grid points of ebufn_2, the device records at drain voltages that no fit used, and a
+clean-clone CI run. V1 to V5 came from reading the changed plan. Each test named here fails
+before its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - H1
+     - sg13g2_einvn_2 through ``rejoule cells`` at typ_1p20V_25C was refused: A to Z rise_power
+       plus fall_power is -2.902 fJ at 0.0576 ns and 0.001 pF, at 45 of 100 points. On the
+       total-capacitance axis the rise gives up Z's own 5.07 fF (7.30 fJ), and the tables read at
+       the index plus Z's capacitance reproduce sign-off's ngspice, so the rule was wrong.
+     - serious
+     - On a three-state output's total-capacitance axis the rule holds rise plus fall plus
+       C_Z VDD^2, the supply's energy per cycle beyond the external load, with C_Z the rise
+       capacitance that the deck took off the index.
+     - ``tests/test_liberty.py``: ``test_three_state_sum_counts_the_outputs_own_energy``
+       (einvn_2's figures pass, a sum 0.001 fJ below -C_Z VDD^2 fails),
+       ``test_external_load_axis_keeps_the_plain_sum``,
+       ``test_turned_supply_sign_is_still_refused_on_a_three_state_output``; the
+       ``supply_sign_flipped`` fault of ``signoff/sample.toml``; einvn_2 through
+       ``make CORNERS=typ_1p20V_25C CELLS=sg13g2_einvn_2`` (EINVN_RUN).
+   * - H2
+     - The diagonal record of 10 of the 14 records at 1.0 um was fitted on Vgs = Vds = 0.6 V, while
+       the report and the README said that no fit sees Vds = 0.6 V.
+     - moderate
+     - 0.6 V leaves every fit's points, the diagonal's included, and ``reports/fits.md`` lists each
+       fit's drain voltages and diagonal supplies.
+     - ``tests/test_subthreshold.py``: ``test_no_fit_reads_the_held_out_drain`` (a table that
+       notes every drain voltage a fit reads); the points table of ``reports/fits.md``.
+   * - H3
+     - ``reports/fits.md`` was made before ebufn_2 joined the library, and a fresh run left two of
+       ebufn_2's four disabled states without a prediction (an on device's gate 0.54 or 1.07 V
+       from a channel at the floating Z, where the records held Ig at 0 and VDD only), with no
+       pending row.
+     - moderate
+     - The floor run measures the on device's gate current over its gate-to-channel voltage, and
+       every state of the committed library is predicted. The report is made from the committed
+       library.
+     - ``tests/test_devices.py``: ``test_fits_report_covers_every_state_of_the_committed_library``;
+       ``tests/test_leakage.py``: ``test_floating_output_takes_the_gate_current_at_its_own_voltage``;
+       ``tests/test_subthreshold.py``: ``test_floor_against_a_direct_op`` with
+       ``tests/cases/second_gate_channel.sp``; ``reports/fits.md`` (``make devices`` on commit
+       FITS_RUN, every state of the five cells within 0.988 to 1.141).
+   * - H4
+     - Decks started in the order they were made, so the largest could start last and run alone:
+       the cold sample on a clean clone took 642 s wall for 2550 ngspice CPU s on 8 cores, and the
+       arcs stage ended with two decks of 234 and 319 CPU s running alone.
+     - minor
+     - Decks that are not cached start in falling order of their expected CPU time (design review
+       V3).
+     - ``tests/test_run.py``: ``test_longest_expected_deck_starts_first``,
+       ``test_start_order_in_both_orders``, ``test_without_any_cost_the_most_points_start_first``;
+       ``reports/benchmark.md`` (BENCH_FIGURES).
+   * - H5
+     - The record with drain reads 11 to 21% low at VT + 0.1 V at drain voltages no fit used, and
+       17.3% in its own training set, so its form fails in moderate inversion.
+     - serious for the device goal
+     - Not built yet: the chapter's soft-plus record that joins the two regions, scored at the
+       held-out drain voltage over every Vgs (step 3 of the order of work).
+     - ``mission:record:joined`` in ``signoff/pending``; the held-out rows of the record with drain.
+   * - V1
+     - The joined record, multiplied by the other records' drain terms, counts the low-Vds roll-off
+       twice, is not defined below VT, and jumps 30% where read as a switch at VT.
+     - serious
+     - Its drain terms are built on the soft-plus overdrive and the low-Vds factors blended by the
+       soft-plus weight. Not built yet, with H5.
+     - ``mission:record:joined`` in ``signoff/pending``.
+   * - V2
+     - After H2 the diagonal record has one held-out point, (0.6, 0.6), and an empty band below VT.
+     - minor
+     - The diagonal record is scored on the diagonal at the supplies its fit skipped near the
+       Liberty corner voltages, and the records with drain terms at 0.6 V in their bands.
+     - ``tests/test_subthreshold.py``: ``test_no_fit_reads_the_held_out_drain`` (the diagonal
+       score's region and supply); the held-out table of ``reports/fits.md``.
+   * - V3
+     - Falling order of points alone ignores decks of unequal cost a point (dfrbp_1 about 1.0 s
+       against 0.36 s) and decks that need a measured number.
+     - minor
+     - Expected CPU time from the same deck's last logged run, else its group's logged or
+       committed cost a point (``rejoule/cells/costs.toml``, generated by ``python -m rejoule
+       costs``). Decks that need a measured number stay in the stage after it.
+     - ``tests/test_run.py``: ``test_longest_expected_deck_starts_first``;
+       ``tests/test_costs.py``.
+   * - V4
+     - Four paths of the plan named the flat package, and a ``liberty.py`` beside a ``liberty/``
+       package is shadowed on import.
+     - minor
+     - The package is split into subpackages by domain, with the writer as
+       ``rejoule/liberty/writer.py``.
+     - ``tests/test_modules.py``: ``test_no_subpackage_imports_one_above_it``.
+   * - V5
+     - No gate of the cells sits on a floating node, but an on device's channel does: ebufn_2's
+       MP3 lies 1.07 V under a floating Z and MN2 0.54 V over it, outside a gate current known
+       at 0 and VDD only.
+     - minor
+     - Ig per area over the gate-to-channel voltage of an on device, from 25 mV to VDD. An off
+       device's gate sits at its own rail, so its gate-to-drain voltage runs from 0 to -VDD, which
+       the floor's drain sweep covers.
+     - as H3.

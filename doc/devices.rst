@@ -52,12 +52,26 @@ Floor
 Each device also has a floor run (``floor.sp``) with a source on every terminal. With Vgs = 0 it
 sweeps the drain and takes the current that leaves through the gate (drain-to-gate tunnelling) and
 through the bulk (the drain junction), which together are the drain current less the channel's
-share. A second device of the same size, on with Vgs = VDD and every other terminal at 0, gives the
-gate current of an on device. The floor is kept at the subthreshold family's drain voltages and
-interpolated log-linearly between them.
+share. The floor is kept at every 25 mV drain point from the subthreshold family's lowest drain
+voltage (50 mV) to VDD and interpolated log-linearly between them, and linearly from zero below.
 
-The on-state gate current is a device of its own rather than the first one altered, because an
+A second device of the same size, on with Vgs = VDD and every other terminal at 0, gives the gate
+current of an on device. It is a device of its own rather than the first one altered, because an
 ``.op`` after ``alter`` gave a pmos gate current 7% off a fresh ``.op`` of the same bias.
+
+A third device, on, with its drain and source together at a swept channel voltage and its bulk at
+its rail, gives the gate current at every gate-to-channel voltage from 25 mV to VDD in 25 mV steps.
+A cell's state puts such a bias on an on device whose channel sits at a floating node. In
+sg13g2_ebufn_2 with TE_B high, MP3 (A high) lies 1.07 V under a floating Z, and MN2 (A low) 0.54 V
+over it. This sweep runs from the fully on end with gmin at 1e-15, reltol at its default and
+abstol at 1e-15. Under the deck's own tolerances the PSP model fails to converge at some channel
+voltages and falls back on a transient ``.op`` that leaves a spike of nanoamperes, and with the
+default gmin some points carry gmin times the gate's voltage on top of the gate current. Both were
+seen in trial sweeps that are not kept. With these options every device and corner of ``make
+devices`` on commit 54713b7 sweeps without a spike, and the gate current at VDD equals the ``.op``
+of the second device. A sweep whose gate current does not rise at every step with the
+gate-to-channel voltage fails the floor. ``tests/cases/second_gate_channel.sp`` checks the sweep
+against a fresh ``.op`` at ebufn_2's two biases, within 1%.
 
 Records
 -------
@@ -72,7 +86,7 @@ Records
    * - alpha-power
      - Id = K (Vgs - VT)^alpha at Vds = Vgs, 1 <= alpha <= 2
      - the table's diagonal points (every 50 mV) at least 0.2 V above VTcc at VDD, less every
-       supply within 25 mV of a Liberty corner voltage
+       supply within 25 mV of a Liberty corner voltage and less 0.6 V
    * - alpha-power with drain
      - Sakurai and Newton's form, Idsat = K (Vgs - VT)^alpha and Vdsat = Kv (Vgs - VT)^(alpha/2),
        with Idsat (1 + lambda Vds) above Vdsat and Idsat (2 - Vds/Vdsat)(Vds/Vdsat)(1 + lambda Vds)
@@ -90,7 +104,7 @@ Records
      - the table's own column at VDD over the same window, at least one decade long
    * - floor
      - gate and junction currents of an off device at each drain voltage, and the gate current of
-       an on device per area
+       an on device per area at each gate-to-channel voltage
      - the floor run
 
 The form of the subthreshold drain terms was chosen by the residuals. A linear eta, a saturating
@@ -99,9 +113,14 @@ Their median RMS residuals are 4.66%, 1.31% and 0.958% (``reports/fits.md``, com
 the record takes the last. n is the slope factor at VDD. VT0 takes the place of I0, because the two
 are the same parameter once Icc is fixed.
 
-No fit sees Vds = 0.6 V. Every record is scored there against the table, the subthreshold record
-(with the floor added) below its own VT less 0.1 V and the alpha-power records above their VT plus
-0.1 V. A worst error above 10% is a listed miss with one row a device and corner in
+No fit sees Vds = 0.6 V, the diagonal's point Vgs = Vds = 0.6 V included, and
+``tests/test_subthreshold.py`` holds this with a table that notes every drain voltage a fit reads.
+``reports/fits.md`` lists each fit's drain voltages and diagonal supplies. The records with drain
+terms are scored at 0.6 V against the table, the subthreshold record (with the floor added) below
+its own VT less 0.1 V and the record with drain above its VT plus 0.1 V. The diagonal record has
+no drain term and claims nothing off the diagonal, so it is scored on the diagonal at the supplies
+that its fit leaves out for lying within 25 mV of a Liberty corner voltage (1.1, 1.2, 1.3, 1.35,
+1.5 and 1.65 V). A worst error above 10% is a listed miss with one row a device and corner in
 ``signoff/pending``. The diagonal record stays the one that the alpha-power delay ratio uses.
 
 Fits
@@ -145,8 +164,8 @@ The records explain the cells' leakage. Each written leakage state of every cell
 predicted from the typical corner's records as written and read back, and reported beside the
 written ``leakage_power`` as a ratio. Each device takes the record of its model whose finger width
 is nearest its own, scaled by width. It contributes the channel with eta(Vds) and without body
-effect, the on-state gate current per area where the gate is the whole supply from its channel, and
-the drain-to-gate and junction floor at each terminal's own voltage.
+effect, the gate current per area of every on device at its own gate-to-channel voltage, and the
+drain-to-gate and junction floor at each terminal's own voltage.
 
 Every conducting device is a short, and every floating node, with the nodes that conducting
 devices join to it, is solved by bisection where the currents into it balance. The power is the

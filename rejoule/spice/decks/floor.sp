@@ -39,9 +39,9 @@ write deck.raw
 destroy all
 echo rejoule point 2
 * under the deck's tolerances the psp model often fails to converge along this sweep and falls
-* back on a transient op that leaves a spike of up to 19 nA, and with the default gmin some
-* channel voltages settle on a solution that carries gmin times the gate's voltage (1.2 pA); with
-* these options every corner sweeps clean both ways and the gate current at VDD is unchanged
+* back on a transient op that leaves a spike of nanoamperes, and with the default gmin some
+* channel voltages settle on a solution that carries gmin times the gate's voltage; with these
+* options every corner sweeps clean and the gate current at VDD is unchanged
 option gmin=1e-15 reltol=1e-3 abstol=1e-15
 dc vc 0 {vdd} {vds_step}
 let point = 2 + 0*v(c)

@@ -34,6 +34,7 @@ Other targets:
 | `make sample` | the fixed CI sample (today the same cells and corner) |
 | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_buf_8` | one corner and cell, merged with the library's other cell files |
 | `make liberty` | copies the built typical library to `liberty/`, the committed sample |
+| `make costs` | the ngspice CPU time a point of each cell's kind of deck in `rejoule/cells/costs.toml`, from the run records of a cold `make sample`, which orders the decks that are not cached |
 | `make probe` | the off-grid probe, which writes `reports/probe-typ_1p20V_25C.md` |
 | `make sta-check` | OpenSTA's reading of ebufn_2's Z in the built library against direct ngspice runs, which writes `reports/ebufn_2-sta-typ_1p20V_25C.md` |
 | `make held-leakage` | each disabled state of ebufn_2 with Z floating and held at either rail, which writes `reports/ebufn_2-leakage-typ_1p20V_25C.md` |
