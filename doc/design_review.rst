@@ -588,7 +588,8 @@ before its repair.
        ``test_external_load_axis_keeps_the_plain_sum``,
        ``test_turned_supply_sign_is_still_refused_on_a_three_state_output``; the
        ``supply_sign_flipped`` fault of ``signoff/sample.toml``; einvn_2 through
-       ``make CORNERS=typ_1p20V_25C CELLS=sg13g2_einvn_2`` (EINVN_RUN).
+       ``make CORNERS=typ_1p20V_25C CELLS=sg13g2_einvn_2`` on commit f98c59a, which wrote the
+       cell (869 points, 264.2 ngspice CPU s); einvn_2 does not join the library.
    * - H2
      - The diagonal record of 10 of the 14 records at 1.0 um was fitted on Vgs = Vds = 0.6 V, while
        the report and the README said that no fit sees Vds = 0.6 V.
@@ -620,7 +621,9 @@ before its repair.
        V3).
      - ``tests/test_run.py``: ``test_longest_expected_deck_starts_first``,
        ``test_start_order_in_both_orders``, ``test_without_any_cost_the_most_points_start_first``;
-       ``reports/benchmark.md`` (BENCH_FIGURES).
+       ``reports/benchmark.md``: a cold ``make sample`` on 8 idle cores in one sitting took 539.9 s
+       wall with the decks in the order made (commit 03daf75) and 346.7 s in falling order of
+       expected CPU time (commit 12922ef), both byte for byte equal to the committed sample.
    * - H5
      - The record with drain reads 11 to 21% low at VT + 0.1 V at drain voltages no fit used, and
        17.3% in its own training set, so its form fails in moderate inversion.

@@ -281,7 +281,7 @@ def expected_cpu(decks, logged, rates=None):
         total[0] += cost.cpu
         total[1] += cost.points
     group_rates = {group: cpu / points for group, (cpu, points) in by_group.items() if group}
-    known = [rate for rate in list(group_rates.values()) + list((rates or {}).values())]
+    known = list(group_rates.values()) + list((rates or {}).values())
     fallback = float(sorted(known)[len(known) // 2]) if known else 1.0
     found = []
     for deck in decks:
