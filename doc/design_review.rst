@@ -525,8 +525,8 @@ next steps added A1 and W1 about the device records and E1 about ebufn_2's load 
      - serious
      - A record of its own adds lambda in saturation, fitted on the diagonal and at Vds 0.3, 0.9 V
        and VDD from 0.2 V above VTcc. The diagonal record stays the one the delay ratio uses. The
-       record with drain still misses the held-out point by 10.1 to 18.9% near threshold at 22 of
-       the 28 devices and corners, each a listed miss.
+       record with drain still misses the held-out point near threshold, by 10.04 to 18.9% at 23 of
+       the 28 devices and corners (``make devices`` on commit 1e81834), each a listed miss.
      - ``tests/test_fits.py``: ``test_drain_record_recovers_a_known_lambda``,
        ``test_drain_current_by_hand``; ``tests/test_devices.py``:
        ``test_fits_by_hand_from_two_table_points``; the held-out table of ``reports/fits.md``.
@@ -611,7 +611,7 @@ before its repair.
        ``tests/test_leakage.py``: ``test_floating_output_takes_the_gate_current_at_its_own_voltage``;
        ``tests/test_subthreshold.py``: ``test_floor_against_a_direct_op`` with
        ``tests/cases/second_gate_channel.sp``; ``reports/fits.md`` (``make devices`` on commit
-       FITS_RUN, every state of the five cells within 0.988 to 1.141).
+       1e81834, every state of the five cells within 0.988 to 1.141).
    * - H4
      - Decks started in the order they were made, so the largest could start last and run alone:
        the cold sample on a clean clone took 642 s wall for 2550 ngspice CPU s on 8 cores, and the

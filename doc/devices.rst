@@ -109,7 +109,7 @@ Records
 
 The form of the subthreshold drain terms was chosen by the residuals. A linear eta, a saturating
 eta, and a saturating eta with a slope factor linear in Vds were fitted to every device and corner.
-Their median RMS residuals are 4.66%, 1.31% and 0.958% (``reports/fits.md``, commit f6067dd), so
+Their median RMS residuals are 4.66%, 1.31% and 0.958% (``reports/fits.md``, commits f6067dd and 1e81834), so
 the record takes the last. n is the slope factor at VDD. VT0 takes the place of I0, because the two
 are the same parameter once Icc is fixed.
 

@@ -145,7 +145,7 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511 | `.ci/run`, `reports/sample-signoff.md` (commit 721c3da); worst arc and state of the first two cells in `reports/unseen-gates.md` (commit 0011a3d) |
 | OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 396 figures missed; delay and slew worst 0.345 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.15 pF external); energy worst 0.009 of 5% or 0.2 fJ; OpenSTA's load equal to the external load plus Z's written capacitance to its last printed digit | `make sta-check JOBS=3`, commit 641e50d, `reports/ebufn_2-sta-typ_1p20V_25C.md` |
 | sign-off of the device tables and fits, seven device corners | SIGNOFF PASS with the locked rows, spec check 23 s | `reports/devices-signoff.md` (commit f6067dd) |
-| held-out worst Id error at Vds 0.6 V over every device and corner | subthreshold 2.4% to 7.5%; alpha-power with drain 8.8% to 18.9%; the diagonal alpha-power record 23.5% to 56.7% | `make devices` on commit f6067dd, `reports/fits.md` |
-| cell leakage predicted from the records over written, every state of the four cells | 0.988 to 1.141 | `make devices` on commit f6067dd, `reports/fits.md` |
-| cold `make sample` of the five cells in CI | 5708 points, 2060.5 ngspice CPU s, 486.8 s wall | `.ci/run`, `reports/sample-signoff.md` (commit 721c3da) |
+| held-out worst Id error over every device and corner (no fit sees Vds 0.6 V) | at Vds 0.6 V, subthreshold 1.5% to 7.5% and alpha-power with drain 8.8% to 18.9%; the diagonal alpha-power record on the diagonal at the Liberty supplies it skipped, 2.4% to 8.7% | `make devices` on commit 1e81834, `reports/fits.md` |
+| cell leakage predicted from the records over written, every state of the five cells | 0.988 to 1.141 | `make devices` on commit 1e81834, `reports/fits.md` |
+| cold `make sample` of the five cells, 8 idle cores | 5708 points, 2185.4 ngspice CPU s, 346.7 s wall (539.9 s with the decks in the order made) | `reports/benchmark.md` (commits 12922ef and 03daf75) |
 | creep energy after the window past the energy bound | 13 of 23 hidden edges with a floating net, worst ebufn_2 A rising under TE_B (1.202 fJ, 6.01 times the bound), where Z floats | `make creep JOBS=3` on commit 407ebf0, `reports/creep-typ_1p20V_25C.md` |
