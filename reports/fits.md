@@ -1,6 +1,6 @@
 # Device fits
 
-Run: `python -m rejoule devices --report reports/fits.md` on commit 54713b7, 2026-12-20. The Id tables and the fit records of every device and corner are in
+Run: `python -m rejoule devices --report reports/fits.md` on commit 1e81834, 2026-12-20. The Id tables and the fit records of every device and corner are in
 build/devices/ and are not committed.
 
 ## Held out
