@@ -1,7 +1,8 @@
 # Sign-off of the whole library
 
-Run: `make signoff JOBS=4` (`signoff run signoff/library.toml` after `make`) on commit 2a3483b,
-2026-12-20. The library holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_mux2_1 and
+Run: `make signoff JOBS=4` (`signoff run signoff/library.toml` after `make`) on commit 9fd9e17,
+2026-12-20, after the packages by domain, the three-state energy rule and the deck order. The run
+of commit 2a3483b gave the same verdict and figures. The library holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_ebufn_2, sg13g2_mux2_1 and
 sg13g2_xor2_1 at typ_1p20V_25C, the same set as the CI sample. Verdict: SIGNOFF OPEN. Lock,
 rebuilt, liberty, reference, logic and spec passed, goals and faults had nothing to judge, and the
 arcs check is open only on sign-off's four items on ebufn_2's Z, which stand in `signoff/pending`
