@@ -19,6 +19,14 @@ its rebuilt, liberty, reference, logic, spec and faults checks passed, with 5 of
 The kit median error was 2.57% over 10516 entries, `energy_excess` 0.3654 and `leakage_excess`
 0.07511, both from the first four cells. CI printed a wall time of 1693 s on 8 cores.
 
+After the packages by domain and the repairs of the fourth landing's review, `.ci/run` on a clean
+clone of commit 9fd9e17 with an empty HOME, 2026-12-20, ran 569 tests, built the five-cell sample
+afresh with the decks in falling order of expected CPU time (5708 points, 2051.7 ngspice CPU s,
+331.6 s wall), found it byte for byte equal to the committed sample, and ended with the sample in
+SIGNOFF OPEN (only the four `tool:` items on ebufn_2's Z open, 227 other arcs items passed, 5 of 5
+faults caught) and the devices in SIGNOFF PASS. CI printed a wall time of 1530 s on 8 cores, part
+of it shared with the library's sign-off.
+
 `.ci/run` was repeated on a clean clone of commit fdcf81c with an empty HOME, 2026-12-20, after the
 unseen-gate rows moved into the locked limits files and the device records were refitted. It ran
 443 tests, and both configurations ended in SIGNOFF PASS with every figure below unchanged and 5 of
