@@ -45,6 +45,8 @@ class HiddenState(Sided):
     pin: str
     side: Side
 
+    edges = (True, False)     # both edges of the pin leave the output still
+
 
 @dataclass(frozen=True, order=True)
 class ThreeStateState(Sided):

@@ -2,7 +2,7 @@ import tomllib
 
 from ..spice import measure, run
 from ..spice.measure import MeasureError
-from . import arcs, hidden, logic
+from . import arcs, clocked, hidden, logic
 from .cell import GRID, CharacteriseError, bench, quiet_loads
 from .edges import edge_pair, measure_edge
 from .schedule import point_lists, quiet_points
@@ -27,7 +27,10 @@ def pincap_deck(cell, what, points, tag="pincap"):
 
 def sides(cell, pin):
     """A side state that sensitises nothing; where none exists, every sensitising one, averaged."""
-    quiet = [s.side for s in hidden.states(cell) if s.pin == pin]
+    quiet = [s.side for s in hidden.states(cell) if s.pin == pin and s.edges == (True, False)]
+    if cell.storage:
+        # a state in which no clear or preset acts at either level of the pin comes first
+        quiet.sort(key=lambda side: not cell.storage.free(side, pin))
     if quiet:
         return [quiet[0]]
     sensitising = [s.side for s in cell.arc_states() + cell.three_state_states() if s.pin == pin]
@@ -40,7 +43,12 @@ def jobs(cell):
     for pin in cell.inputs:
         for side in sides(cell, pin):
             points = quiet_points([pincap_slew() * 1e-9], cell.loads[0] * 1e-12)
-            render = renderer(pincap_deck, cell, (pin, side), "pincap")
+            if cell.storage:
+                points = [clocked.started([point], {**dict(side), pin: not point[2].rising}.items())[0]
+                          for point in points]
+                render = renderer(clocked.event_deck, cell, (pin, side), "pincap")
+            else:
+                render = renderer(pincap_deck, cell, (pin, side), "pincap")
             found.append(("pincap", cell, (pin, side), render, points))
     return found
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..liberty import kit
-from . import arcs, logic
+from . import arcs, flop, logic
 from .schedule import LEAD
 
 GRID = Path(__file__).with_name("grid.toml")
@@ -30,6 +30,7 @@ class Cell:
     fine_steps: bool = False  # the fine step over the whole transient, for comparison runs
     three_states: dict = field(default_factory=dict)      # output -> logic.Function that disables it
     three_state_text: dict = field(default_factory=dict)  # output -> Liberty text
+    storage: flop.Flop = None   # a flop's ff group and state nodes; None for a cell without state
 
     def enabled(self, output, levels):
         condition = self.three_states.get(output)
@@ -46,12 +47,26 @@ class Cell:
         return nets
 
     def when_state(self, levels):
+        if self.storage:
+            return flop.when_state(self, levels)
         return logic.when([(pin, levels[pin]) for pin in self.inputs])
 
+    def static_states(self):
+        """Every state the cell holds still: each input level, and a flop's stored bit."""
+        if self.storage:
+            return flop.static_states(self.inputs, self.storage)
+        return arcs.input_states(self.inputs)
+
     def arc_states(self):
-        """Every combinational arc state, each with its output enabled at both input levels."""
+        """Every combinational arc state, each with its output enabled at both input levels; a
+        flop has none, its arcs being EventStates."""
+        if self.storage:
+            return []
         return [state for output, function in self.functions.items()
                 for state in arcs.arc_states(self.inputs, output, function, self.three_states.get(output))]
+
+    def event_states(self):
+        return flop.event_states(self) if self.storage else []
 
     def three_state_states(self):
         return [state for output, condition in self.three_states.items()
@@ -97,7 +112,14 @@ def load_cell(name, corner):
     missing = [output for output in outputs if output not in cell_logic.functions]
     if missing:
         raise CharacteriseError(f"{name}: {typical.lib_path} gives pin {missing[0]} no function")
-    functions, texts = _expressions(name, "function", {o: cell_logic.functions[o] for o in outputs}, inputs)
+    storage = None
+    if cell_logic.ff:
+        try:
+            storage = flop.read(name, cell_logic.ff, inputs)
+        except (flop.FlopError, logic.LogicError) as error:
+            raise CharacteriseError(str(error)) from None
+    functions, texts = _expressions(name, "function", {o: cell_logic.functions[o] for o in outputs}, inputs,
+                                    storage)
     strays = [output for output in cell_logic.three_states if output not in outputs]
     if strays:
         raise CharacteriseError(f"{name}: {typical.lib_path} gives three_state to {strays[0]}, not a CDL output")
@@ -106,16 +128,20 @@ def load_cell(name, corner):
     if shipped.axes is None:
         raise CharacteriseError(f"{name}: {corner.lib_path} has no delay table to take index values from")
     slews, loads = axes(external_axes(name, shipped, three_states), name)
+    if storage and three_states:
+        raise CharacteriseError(f"{name}: a flop with a three-state output is not built")
     return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads,
-                three_states=three_states, three_state_text=three_texts)
+                three_states=three_states, three_state_text=three_texts, storage=storage)
 
 
-def _expressions(name, kind, texts, inputs):
-    """Each output's parsed Liberty expression of one kind, which may use CDL inputs alone."""
+def _expressions(name, kind, texts, inputs, storage=None):
+    """Each output's parsed Liberty expression of one kind, which may use CDL inputs alone, and a
+    flop's function its stored bit too."""
     parsed = {}
+    known = set(inputs) | ({storage.state} if storage else set())
     for output, text in texts.items():
-        parsed[output] = logic.parse(text)
-        unknown = set(parsed[output].inputs) - set(inputs)
+        parsed[output] = flop.output_function(text, storage) if storage else logic.parse(text)
+        unknown = set(parsed[output].inputs) - known
         if unknown:
             raise CharacteriseError(f"{name}: {kind} of {output} uses {sorted(unknown)}, not CDL inputs")
     return parsed, dict(texts)
@@ -150,8 +176,11 @@ def driven_nodes(cell, levels):
     driven to that rail, and floating stack nodes are not driven at all, so neither is watched.
     """
     value = {"vdd": True, "vss": False}
-    for pin, level in levels.items():
-        value[pin.lower()] = level
+    for pin in cell.inputs:
+        value[pin.lower()] = levels[pin]
+    if cell.storage:
+        # a latch's loop is driven by its own feedback, which the rails alone never reach
+        value.update(cell.storage.node_levels(levels))
     changed = True
     while changed:
         changed = False

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..spice import run
 from ..spice.measure import MeasureError
-from . import arcs, capacitance, hidden, states, timing, tristate
+from . import arcs, capacitance, clocked, hidden, states, timing, tristate
 from .session import Session, renderer, run_edges
 
 
@@ -27,6 +27,7 @@ class CellData:
     outputs: dict = field(default_factory=dict)         # three-state output -> its capacitances
     three_state_arcs: list = field(default_factory=list)
     held: list = field(default_factory=list)            # leakage with a disabled output held at a rail
+    ff: dict = None                                     # a flop's ff group, as Liberty writes it
 
     def save(self, path):
         path.write_text(json.dumps(self.__dict__, indent=1))
@@ -38,7 +39,20 @@ class CellData:
 
 def new_data(cell):
     return CellData(cell.name, cell.corner.name, cell.corner.vdd, cell.area, cell.slews, cell.loads,
-                    cell.function_text, list(cell.inputs), three_states=dict(cell.three_state_text))
+                    cell.function_text, list(cell.inputs), three_states=dict(cell.three_state_text),
+                    ff=ff_group(cell.storage))
+
+
+def ff_group(storage):
+    """The ff group's state variables and attributes, or None for a cell without state."""
+    if storage is None:
+        return None
+    group = {"state": [storage.state, storage.state_bar], "next_state": storage.next_state.text,
+             "clocked_on": storage.clock}
+    for name in ("clear", "preset"):
+        if getattr(storage, name) is not None:
+            group[name] = getattr(storage, name).text
+    return group
 
 
 def characterise(cells, jobs, build, label=""):
@@ -56,9 +70,10 @@ def characterise(cells, jobs, build, label=""):
 
     expected = timing.pilots(session, live, data)
     enables = tristate.pilots(session, live, data)
+    events = clocked.pilots(session, live, data)
 
-    # arcs, three-state arcs, hidden power and pin capacitance
-    edge_jobs = timing.jobs(live, expected) + tristate.jobs(live, enables)
+    # arcs, a flop's arcs, three-state arcs, hidden power and pin capacitance
+    edge_jobs = timing.jobs(live, expected) + clocked.jobs(live, events) + tristate.jobs(live, enables)
     for cell in live:
         edge_jobs += hidden.jobs(cell) + capacitance.jobs(cell)
     measure_jobs(edge_jobs, run_edges(session, edge_jobs, ops_by_cell, "arcs"), ops_by_cell, data)
@@ -72,6 +87,10 @@ def measure_jobs(jobs, results, ops_by_cell, data):
         ops = ops_by_cell[key]
         if kind == "arc":
             entry = timing.measure_arc(cell, what, result, points, ops, data[key])
+            if entry:
+                data[key].arcs.append(entry)
+        elif kind == "event":
+            entry = clocked.measure_state(cell, what, result, points, ops, data[key])
             if entry:
                 data[key].arcs.append(entry)
         elif kind == "tristate":

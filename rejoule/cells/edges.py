@@ -24,6 +24,7 @@ class Edge:
     delay: float = math.nan
     transition: float = math.nan
     window: measure.Window = None
+    charged: float = 0.0     # J that the loads of the outputs that rose took, where loads were given
 
 
 START_BAND = 0.1        # share of VDD within which an output must start at its level
@@ -31,7 +32,8 @@ START_BAND = 0.1        # share of VDD within which an output must start at its 
 
 def check_start(cell, plot, before, held):
     """Every output at its starting level at the start of the run: a held output at the level
-    that holds it, an enabled one at its function's rail; a disabled one floats and is not read."""
+    that holds it, an enabled one at its function's rail; a disabled one floats and is not read.
+    A flop's master node must hold the level of its state too, since a .nodeset only proposes it."""
     vdd = cell.corner.vdd
     for output, function in cell.functions.items():
         if output in held:
@@ -43,7 +45,22 @@ def check_start(cell, plot, before, held):
         start = float(plot[f"v({output.lower()})"].real[0])
         if not abs(start - (vdd if level else 0.0)) <= START_BAND * vdd:
             raise MeasureError(f"{output} starts at {start:.3f} V, not within {START_BAND:.0%} of "
-                               f"{'VDD' if level else 'VSS'}")
+                               f"{'VDD' if level else 'VSS'}{state_named(cell, before)}")
+    if cell.storage:
+        node = cell.storage.nodes["master"]
+        level = cell.storage.master(before)
+        vector = f"v(xdut.{node})"
+        if vector not in plot.names:
+            raise MeasureError(f"the run saved no {vector}, the master node")
+        start = float(plot[vector].real[0])
+        if not abs(start - (vdd if level else 0.0)) <= START_BAND * vdd:
+            raise MeasureError(f"master node {node} starts at {start:.3f} V, not within {START_BAND:.0%} of "
+                               f"{'VDD' if level else 'VSS'}{state_named(cell, before)}")
+
+
+def state_named(cell, levels):
+    """' in state ...' for a flop, whose stored bit a wrong .op can lose; empty otherwise."""
+    return f" in state {cell.when_state(levels)}" if cell.storage else ""
 
 
 def three_state_levels(state, role):
@@ -60,6 +77,20 @@ def measure_edge(cell, plot, pin, output, side, rising, bounds, ops, held=None, 
     held gives the outputs that a source holds at the start, and left those that the edge leaves
     floating at a level; both key the .op whose leakage the window takes off.
     """
+    before = dict(side)
+    before[pin] = not rising
+    if cell.storage:
+        after = cell.storage.after(before, pin, rising)
+    else:
+        after = dict(side)
+        after[pin] = rising
+    return measure_event(cell, plot, pin, output, before, after, bounds, ops, held, left)
+
+
+def measure_event(cell, plot, pin, output, before, after, bounds, ops, held=None, left=None, loads=None):
+    """measure_edge from the levels before and after the edge, which for a flop hold the stored
+    bit too. loads ({output: F}), where given, are the loads whose C VDD^2 the window's net
+    energy gives up where their output rises, for an edge that moves more than one output."""
     vdd = cell.corner.vdd
     th = thresholds(cell.corner)
     ports = {p.lower() for p in cell.cdl.ports}
@@ -67,10 +98,7 @@ def measure_edge(cell, plot, pin, output, side, rising, bounds, ops, held=None, 
     vin = plot[f"v({pin.lower()})"].real
     start, stop, hold = bounds
     held, left = held or {}, left or {}
-    before = dict(side)
-    before[pin] = not rising
-    after = dict(side)
-    after[pin] = rising
+    rising = after[pin]
     check_start(cell, plot, before, held)
 
     middle = measure.crossing(t, vin, (th["in_rise"] if rising else th["in_fall"]) * vdd, rising, start, stop)
@@ -85,6 +113,9 @@ def measure_edge(cell, plot, pin, output, side, rising, bounds, ops, held=None, 
     window = measure.edge_window(t, nodes, targets, plot["i(vdd)"].real, vdd, start, middle, stop, hold,
                                  ops[op_key({**before, **held})].current, ops[op_key({**after, **left})].current)
     edge = Edge(window=window)
+    if loads:
+        edge.charged = sum(load * vdd * vdd for name, load in loads.items()
+                           if cell.functions[name].evaluate(after) and not cell.functions[name].evaluate(before))
     if output is not None:
         out_rising = cell.functions[output].evaluate(after)
         if out_rising == cell.functions[output].evaluate(before):

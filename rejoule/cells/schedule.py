@@ -42,6 +42,7 @@ class Schedule:
     gap: float = 0.0     # s between the breakpoints of that stretch
     cap: float = MAX_STEP    # largest step past that stretch
     role: str = ""           # which run of a three-state point this is
+    start: tuple = ()        # a flop's levels before the edge, its inputs and stored bit
 
     def window(self):
         """(open, stop, hold) of the edge."""

@@ -3,7 +3,7 @@ import dataclasses
 from ..spice import run
 from ..spice.measure import MeasureError
 from . import costs
-from .edges import measure_edge, three_state_levels
+from .edges import measure_edge, measure_event, three_state_levels
 from .schedule import LEAD, round_down, round_up
 
 
@@ -85,25 +85,30 @@ def lengthen(session, jobs, results, ops_by_cell):
     """Run again, with a longer fine stretch, every edge whose driven nodes settled after the
     stretch ended, since its estimate of the delay or the transition was short.
 
-    jobs are (kind, cell, what, render, points) with kind arc, tristate, hidden or pincap. An edge that
+    jobs are (kind, cell, what, render, points) with kind arc, event, tristate, hidden or pincap. An edge that
     cannot be measured is left to the measurement that follows, which names its failure.
     """
     changed = {}
     for index, ((kind, cell, what, _, points), result) in enumerate(zip(jobs, results)):
         if cell.fine_steps:
             continue
-        pin, output, side = (what.pin, what.output, what.side) if kind == "arc" else (
-            (what.pin, None, what.side) if kind in ("hidden", "tristate") else (what[0], None, what[1]))
         for position, (slew, load, plan) in enumerate(points):
-            rising, held, left = plan.rising, {}, {}
+            held, left = {}, {}
             if kind == "tristate":
                 # the timing run of a disable takes no window
                 if plan.role == "disable_time":
                     continue
                 held, left = three_state_levels(what, plan.role)
             try:
-                edge = measure_edge(cell, result.plot(position), pin, output, side, rising, plan.window(),
-                                    ops_by_cell[cell.name, cell.corner.name], held, left)
+                plot, ops = result.plot(position), ops_by_cell[cell.name, cell.corner.name]
+                if kind == "event":
+                    before = dict(plan.start)
+                    edge = measure_event(cell, plot, what.pin, what.output, before,
+                                         cell.storage.after(before, what.pin, plan.rising), plan.window(), ops)
+                else:
+                    pin, output, side = (what.pin, what.output, what.side) if kind == "arc" else (
+                        (what.pin, None, what.side) if kind in ("hidden", "tristate") else (what[0], None, what[1]))
+                    edge = measure_edge(cell, plot, pin, output, side, plan.rising, plan.window(), ops, held, left)
             except (MeasureError, run.RunError):
                 continue
             if edge.window.settle > plan.fine:

@@ -1,25 +1,31 @@
 from dataclasses import dataclass
 
 from ..spice import measure, run
-from . import arcs
+
 from .cell import CharacteriseError, bench
 
 
 def leak_deck(cell, states=None, tag="leak"):
-    """The .op of every state, a state giving a level to each input and to any output it holds."""
-    states = states or arcs.input_states(cell.inputs)
-    pins = [pin for pin, _ in states[0]]
+    """The .op of every state, a state giving a level to each input and to any output it holds,
+    and a flop's stored bit, which a .nodeset on its master and slave nodes proposes."""
+    states = states or cell.static_states()
+    stored = cell.storage.state if cell.storage else None
+    pins = [pin for pin, _ in states[0] if pin != stored]
     vdd = cell.corner.vdd
     fields = bench(cell, cell.inputs[0], ())
-    params = " ".join(f"lvl_{p.lower()}=0" for p in pins)
+    levels = {f"lvl_{p.lower()}": [vdd if dict(s)[p] else 0.0 for s in states] for p in pins}
+    nodeset = ""
+    if stored:
+        nodes = [cell.storage.node_levels(dict(s)) for s in states]
+        levels.update({f"ns_{node}": [vdd if n[node] else 0.0 for n in nodes] for node in nodes[0]})
+        nodeset = "\n.nodeset " + " ".join(f"v(xdut.{node})={{ns_{node}}}" for node in nodes[0])
+    params = " ".join(f"{name}=0" for name in levels)
     sources = "\n".join(f"v{p.lower()} {p.lower()} 0 {{lvl_{p.lower()}}}" for p in pins)
-    vectors = "\n".join(
-        f"compose levels_{p.lower()} values "
-        + run.spice_numbers(vdd if dict(s)[p] else 0.0 for s in states) for p in pins)
-    alters = "\n".join(f"  let level = levels_{p.lower()}[k]\n  alterparam lvl_{p.lower()} = $&level"
-                       for p in pins)
+    vectors = "\n".join(f"compose levels_{name} values " + run.spice_numbers(values)
+                         for name, values in levels.items())
+    alters = "\n".join(f"  let level = levels_{name}[k]\n  alterparam {name} = $&level" for name in levels)
     fields.update(level_params=params, input_sources=sources, level_vectors=vectors,
-                  level_alters=alters, states=len(states))
+                  level_alters=alters, states=len(states), nodeset=nodeset)
     name = f"{cell.corner.name}/{cell.name}/{tag}"
     return run.Deck(name, run.render("leak.sp", **fields), [None] * len(states), f"{cell.name}/leak"), states
 
@@ -27,7 +33,7 @@ def leak_deck(cell, states=None, tag="leak"):
 def held_states(cell):
     """Every input state that disables an output, with that output held at either rail."""
     found = []
-    for side in arcs.input_states(cell.inputs):
+    for side in cell.static_states():
         levels = dict(side)
         disabled = [output for output in cell.three_states if not cell.enabled(output, levels)]
         for output in disabled:
@@ -62,9 +68,26 @@ def read_leakage(cell, result, states):
         for pin in cell.inputs:
             power += voltages[pin.lower()] * float(measure.delivered(plot[f"i(v{pin.lower()})"].real)[0])
         held = sum(float(measure.delivered(plot[f"i(v{pin.lower()})"].real)[0]) for pin in levels
-                   if pin not in cell.inputs)
+                   if pin in cell.outputs)
         ops[op_key(levels)] = OpState(levels, current, power, voltages, held)
     return ops
+
+
+def wrong_state(cell, op):
+    """Why a flop's .op does not hold the state it was set to, or an empty string: each output and
+    the master node within 10% of the rail that the state gives."""
+    vdd = cell.corner.vdd
+    expected = {output.lower(): function.evaluate(op.levels) for output, function in cell.functions.items()}
+    node = cell.storage.nodes["master"]
+    expected[f"xdut.{node}"] = cell.storage.master(op.levels)
+    wrong = []
+    for name, level in expected.items():
+        got = op.voltages.get(name)
+        if got is None:
+            return f"the DC run saved no voltage for {name}"
+        if abs(got - (vdd if level else 0.0)) > 0.1 * vdd:
+            wrong.append(f"{name} = {got:.3f} V, the state gives {vdd if level else 0.0:g} V")
+    return "; ".join(wrong)
 
 
 def check_truth(cell, ops):
@@ -122,6 +145,14 @@ def leakage(session, cells, data):
             failed.add(key)
             continue
         ops = read_leakage(cell, result, states)
+        if cell.storage:
+            lost = {cell.when_state(op.levels): wrong_state(cell, op) for op in ops.values()}
+            lost = {when: why for when, why in lost.items() if why}
+            if lost:
+                entry.misses.append({"item": "leakage", "reason": "; ".join(
+                    f"state {when} does not hold after its .op: {why}" for when, why in lost.items())})
+                failed.add(key)
+                continue
         if not held:
             check_truth(cell, ops)
             for op in ops.values():

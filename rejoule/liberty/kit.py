@@ -603,6 +603,7 @@ class CellLogic:
     axes: tuple = None     # index_1 and index_2 of the cell's first cell_rise table, or None
     three_states: dict = field(default_factory=dict)     # output -> the condition that disables it
     capacitances: dict = field(default_factory=dict)     # pin -> (rise, fall) in the library's unit
+    ff: dict = None        # the ff group: its two state names under "state", and its attributes
 
 
 def cell_logic(corner_or_lib_path, cell) -> CellLogic:
@@ -653,7 +654,31 @@ def cell_logic(corner_or_lib_path, cell) -> CellLogic:
                 three_states[name] = _unquote(three_state)
             if len(found) == 2:
                 capacitances[name] = tuple(found)
-    return CellLogic(cell, pins, functions, line, _cell_axes(group, path), three_states, capacitances)
+    return CellLogic(cell, pins, functions, line, _cell_axes(group, path), three_states, capacitances,
+                     _ff(group, cell, path))
+
+
+FF_ATTRIBUTES = ("next_state", "clocked_on", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+
+
+def _ff(cell_group, cell, path):
+    """The cell's ff group as {"state": (IQ, IQN), attribute: text}, or None for a cell without one."""
+    found = [g for g in cell_group.groups if g.kind == "ff"]
+    if not found:
+        return None
+    if len(found) > 1:
+        raise _error(path, found[1].line, f"{cell} has more than one ff group")
+    group = found[0]
+    if len(group.args) != 2:
+        raise _error(path, group.line, f"ff ({', '.join(group.args)}) of {cell} does not name two state variables")
+    ff = {"state": tuple(group.args)}
+    for key, value, _ in group.attributes:
+        if key in FF_ATTRIBUTES:
+            ff[key] = _unquote(value)
+    for need in ("next_state", "clocked_on"):
+        if need not in ff:
+            raise _error(path, group.line, f"ff ({', '.join(group.args)}) of {cell} has no {need}")
+    return ff
 
 
 def _cell_axes(cell, path):

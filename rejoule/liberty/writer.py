@@ -8,6 +8,7 @@ from .tables import slowest
 POSITIVE_UNATE = "positive_unate"
 NEGATIVE_UNATE = "negative_unate"
 NON_UNATE = "non_unate"
+COMBINATIONAL = "combinational"
 
 # scales from SI to the library's units (ns, pF, pW, and V times pF for energy)
 TIME = 1e9
@@ -207,6 +208,8 @@ def arc_groups(data):
             entries += [dict(state) for state in states]
         tables = {}
         for edge in ("rise", "fall"):
+            if f"cell_{edge}" not in states[0]["tables"]:
+                continue
             transitions = {i: s["tables"][f"{edge}_transition"] for i, s in enumerate(states)}
             delay, _, _ = slowest({i: s["tables"][f"cell_{edge}"] for i, s in enumerate(states)},
                                        transitions)
@@ -217,7 +220,7 @@ def arc_groups(data):
         senses = {s["sense"] for s in states}
         sense = senses.pop() if len(senses) == 1 else NON_UNATE
         entries.append({"pin": key[0], "output": key[1], "when": "", "sdf_cond": "",
-                        "sense": sense, "tables": tables})
+                        "sense": sense, "type": states[0].get("type", COMBINATIONAL), "tables": tables})
         written[key] = entries
     return written
 
@@ -238,7 +241,8 @@ def check_energy(data, groups):
                 raise WriteError(f"{data.cell} at {data.corner}: three-state pin {output} has no capacitance")
             own = caps["rise_capacitance"] * data.vdd ** 2
         for entry in entries:
-            if "rise_power" not in entry["tables"]:
+            # an arc with one output edge (a flop's clear) has no cycle of its own to judge
+            if "rise_power" not in entry["tables"] or "fall_power" not in entry["tables"]:
                 continue
             total = np.asarray(entry["tables"]["rise_power"]) + np.asarray(entry["tables"]["fall_power"]) + own
             if not np.all(total > 0):
@@ -275,11 +279,14 @@ def cell_group(data):
         lines += ["    leakage_power () {", f"      when : \"{state['when']}\";",
                   f"      value : {_number(value)};", "    }"]
 
+    flop = getattr(data, "ff", None)
     for pin, caps in data.inputs.items():
         rise = _finite(caps["rise_capacitance"], f"{where} pin {pin} rise_capacitance") * CAPACITANCE
         fall = _finite(caps["fall_capacitance"], f"{where} pin {pin} fall_capacitance") * CAPACITANCE
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {_number((rise + fall) / 2)};",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if flop and pin == flop["clocked_on"]:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {_number((rise + fall) / 2)};",
                   f"      rise_capacitance : {_number(rise)};",
                   f"      fall_capacitance : {_number(fall)};",
                   f"      max_transition : {_number(slews[-1])};"]
@@ -321,10 +328,13 @@ def cell_group(data):
                 if entry["when"]:
                     lines += [f"        when : \"{entry['when']}\";",
                               f"        sdf_cond : \"{entry['sdf_cond']}\";"]
-                lines += [f"        timing_sense : {entry['sense']};", "        timing_type : combinational;"]
+                lines += [f"        timing_sense : {entry['sense']};",
+                          f"        timing_type : {entry.get('type', COMBINATIONAL)};"]
                 arc_where = f"{where} pin {output} timing from {pin}{' when ' + entry['when'] if entry['when'] else ''}"
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                    lines += _table(name, names["delay"], slews, axes[name], entry["tables"][name], TIME, 8, arc_where)
+                    if name in entry["tables"]:
+                        lines += _table(name, names["delay"], slews, axes[name], entry["tables"][name], TIME, 8,
+                                        arc_where)
                 lines.append("      }")
         for entry in three_timing:
             lines += ["      timing () {", f"        related_pin : \"{entry['pin']}\";",
@@ -344,9 +354,16 @@ def cell_group(data):
             power_where = (f"{where} pin {output} internal_power from {pin}"
                            f"{' when ' + entry['when'] if entry['when'] else ''}")
             for name in ("rise_power", "fall_power"):
-                lines += _table(name, names["power"], slews, axes[name], entry["tables"][name], ENERGY, 8,
-                                power_where)
+                # an edge that the related pin never gives this output (Q rising on a clear) holds zero
+                values = entry["tables"].get(name, np.zeros((len(slews), len(loads))))
+                lines += _table(name, names["power"], slews, axes[name], values, ENERGY, 8, power_where)
             lines.append("      }")
+        lines.append("    }")
+    if flop:
+        lines.append(f"    ff ({', '.join(flop['state'])}) {{")
+        for name in ("next_state", "clocked_on", "clear", "preset"):
+            if name in flop:
+                lines.append(f"      {name} : \"{flop[name]}\";")
         lines.append("    }")
     lines.append("  }")
     return "\n".join(lines) + "\n"

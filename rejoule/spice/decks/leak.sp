@@ -6,7 +6,7 @@
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 {input_sources}
-xdut {ports} {cell}
+xdut {ports} {cell}{nodeset}
 
 .control
 set num_threads=1

@@ -1,0 +1,9 @@
+module dfrbp_1 (CLK, D, RESET_B, Q, Q_N);
+  input CLK;
+  input D;
+  input RESET_B;
+  output Q;
+  output Q_N;
+
+  sg13g2_dfrbp_1 dut (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));
+endmodule

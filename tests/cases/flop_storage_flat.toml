@@ -1,0 +1,1 @@
+flop_good = 4

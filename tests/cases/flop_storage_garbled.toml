@@ -1,0 +1,3 @@
+[flop_good]
+master = "net4
+master_bar = "net6"
