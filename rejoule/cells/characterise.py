@@ -130,17 +130,32 @@ def direct_values(session, requests, ops_by_cell, stage, tag):
     run that fails.
     """
     jobs = []
+    grids = []
     for cell, state, pilot, grid, _ in requests:
-        if isinstance(state, arcs.ThreeStateState):
+        if isinstance(state, clocked.flops.EventState):
+            # each slew's first load too, from which the energy split takes its common part
+            grid = list(dict.fromkeys(list(grid) + [(slew, cell.loads[0]) for slew, _ in grid]))
+            jobs.append(("event", cell, state, renderer(clocked.event_deck, cell, state, tag),
+                         clocked.arc_points(cell, state, pilot, grid)))
+        elif isinstance(state, arcs.ThreeStateState):
             jobs.append(("tristate", cell, state, renderer(tristate.tristate_deck, cell, state, tag),
                          tristate.points(cell, state, pilot, grid)))
         else:
             jobs.append(("arc", cell, state, renderer(timing.arc_deck, cell, state, tag),
                          timing.arc_points(cell, state, pilot, grid)))
+        grids.append(grid)
     results = run_edges(session, jobs, ops_by_cell, stage)
     found = {}
-    for (kind, cell, state, _, points), (_, _, _, grid, own), result in zip(jobs, requests, results):
+    for (kind, cell, state, _, points), (_, _, _, asked, own), grid, result in zip(jobs, requests, grids, results):
         ops = ops_by_cell[cell.name, cell.corner.name]
+        if kind == "event":
+            try:
+                values = clocked.values_at(cell, state, result, points, grid, ops)
+            except (MeasureError, run.RunError) as error:
+                raise MeasureError(f"{cell.name} {clocked.item(state)}: {error}") from None
+            for point in asked:
+                found[cell.name, state, point] = values[point]
+            continue
         for index, point in enumerate(grid):
             try:
                 if kind == "arc":

@@ -226,3 +226,26 @@ def measure_state(cell, state, result, points, ops, data):
             "when": state.when, "sdf_cond": state.sdf_cond, "sense": state.sense, "type": state.kind,
             "shares": shares, "tables": written}
 
+
+
+def values_at(cell, state, result, points, grid, ops):
+    """{(slew ns, load pF): table values} of an EventState at the points of grid, which must hold
+    each slew's first load; the energies are each output's share, as the tables hold them."""
+    per_point = len(state.starts)
+    raw, shares = {}, {}
+    for position, (slew, load, plan) in enumerate(points):
+        point = grid[position // per_point]
+        try:
+            name, delay, transition, energy = edge_values(cell, state, result.plot(position), plan, load, ops)
+        except (MeasureError, run.RunError) as error:
+            raise MeasureError(f"at {point[0]:g} ns and {point[1]:g} pF: {error}") from None
+        raw.setdefault(point, {}).update(zip(TABLES[name], (delay, transition, energy)))
+        shares[name] = moved(cell, plan.start, state.pin)
+    found = {}
+    for (slew, load), values in raw.items():
+        first = raw[slew, cell.loads[0]]
+        found[slew, load] = dict(values)
+        for name, outputs in shares.items():
+            power = TABLES[name][2]
+            found[slew, load][power] = values[power] - first[power] * (outputs - 1) / outputs
+    return found
