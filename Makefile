@@ -1,7 +1,7 @@
 # cells and corners built so far; the CI sample is the same set for now
-LIBRARY_CELLS   := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_ebufn_2 sg13g2_mux2_1 sg13g2_xor2_1
+LIBRARY_CELLS   := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_ebufn_2 sg13g2_mux2_1 sg13g2_xor2_1
 LIBRARY_CORNERS := typ_1p20V_25C
-SAMPLE_CELLS    := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_ebufn_2 sg13g2_mux2_1 sg13g2_xor2_1
+SAMPLE_CELLS    := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_ebufn_2 sg13g2_mux2_1 sg13g2_xor2_1
 SAMPLE_CORNERS  := typ_1p20V_25C
 
 CELLS   ?= $(LIBRARY_CELLS)
