@@ -155,7 +155,11 @@ is not built yet, so none of them is run by a test. Each part stands in ``signof
        one event, after both loads' energy is removed, and dfrbp_1 joins the chain-energy gate.
      - Holds: one CLK rise draws 24.7 fJ beyond leakage and the charged load with Q rising and
        25.6 fJ with Q falling (``review_dfrbp_1_two_outputs.sp``), so both pins in full would read
-       about 50 fJ. Not built yet (step 5); ``review:dfrbp_1_two_outputs`` in ``signoff/pending``.
+       about 50 fJ. Each output's table holds E(L) - E(L0)/2 (``doc/method.rst``, Flip-flops).
+       ``tests/test_flop_runs.py``: ``test_q_and_q_n_add_up_to_one_clock_event`` reads the
+       committed sample at 0.0966 ns with Q at 0.0234 pF and Q_N at 0.0066 pF, 25.28 and 26.06 fJ
+       against a direct run's 25.29 and 26.21 fJ, and fails with either share doubled. The
+       chain-energy gate is not built yet (step 6, ``mission:gate:chain_energy``).
    * - S2
      - Removal and RESET_B pulse width have no CLK to Q delay to degrade, so a 10% push-out
        search finds the recovery point and writes a removal that lets Q capture.
@@ -177,7 +181,9 @@ is not built yet, so none of them is run by a test. Each part stands in ``signof
        falling-edge energy and no rising-edge energy, which the output arcs already hold.
      - Holds: a falling CLK with Q high draws 20.5 fJ while D is low and 12.3 fJ while D is high
        (``review_dfrbp_1_clk_fall.sp``), so 8.2 fJ a cycle of a divide-by-two would be in no
-       table. Not built yet (step 5); ``review:dfrbp_1_clk_fall_power``.
+       table. ``tests/test_flop_runs.py``: ``test_clock_fall_under_d_differing_from_q`` reads both
+       groups of the committed sample against a direct run at 0.0966 ns, with the two swapped
+       failing, and checks the zero rise_power under D differing from Q.
    * - S4
      - A wider bound for a class of arcs that misses its own would let the arcs be written with no
        pending row, and lock the eased bound once the rows move into the limits file.
@@ -281,7 +287,11 @@ ngspice runs.
      - serious
      - The stored state is set with ``.nodeset`` on the master and slave nodes and checked after
        the ``.op``; a wrong state fails the point.
-     - Not built yet (step 5, dfrbp_1): a test per ``when`` state of dfrbp_1.
+     - ``tests/test_flop_runs.py``: ``test_every_state_holds_after_its_op`` (all 12 states with
+       the shipped nodes, and with the slave's nodes swapped the four in which the slave holds the
+       bit fail, with the two that the master's proposal does not rescue), ``test_wrong_nodeset_fails_the_leakage_run`` and
+       ``test_wrong_nodeset_fails_the_point`` (a transient that starts from the wrong bit fails
+       with the state named). Every leak run and every transient of dfrbp_1 makes the same check.
    * - C2
      - ebufn_2 with TE_B high leaves Z at 1.08 V or 0.63 V in the ``.op``, so an enable edge does
        not start from the other rail.
@@ -440,7 +450,8 @@ Review of the third landing
 These findings came from running the third landing against cases it had not been built on:
 unseen cells, random off-grid points with independent decks, two more Liberty corners, and the
 device records against sweeps at a drain voltage that no fit used. The review of the plan for the
-next steps added A1 and W1 about the device records and E1 about ebufn_2's load axis.
+next steps added A1 and W1 about the device records, E1 about ebufn_2's load axis and D1 about
+dfrbp_1's reset arcs.
 
 .. list-table::
    :header-rows: 1
@@ -569,6 +580,17 @@ before its repair.
    :header-rows: 1
    :widths: 6 30 10 30 24
 
+   * - D1
+     - RESET_B to Q_N written as ``clear``: OpenSTA 3.1.0 reads it without a warning and
+       ``report_edges`` shows no RESET_B to Q_N edge, so every path through it is lost. The kit
+       writes ``preset`` with cell_rise.
+     - serious
+     - Q's reset arc is ``clear`` with cell_fall, and Q_N's is ``preset`` with cell_rise, each
+       timing type taken from the output's edge on the clearing input's edge.
+     - ``tests/test_flop_runs.py``: ``test_opensta_reports_both_reset_edges`` runs
+       ``sta/dfrbp_1_edges.tcl`` on the committed sample and finds RESET_B to Q falling and
+       RESET_B to Q_N rising, neither disabled, and both CLK edges on each output.
+       ``tests/test_flop.py``: ``test_reset_events``.
    * - id
      - failing case
      - severity

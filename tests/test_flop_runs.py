@@ -59,6 +59,22 @@ def agrees(ours, second):
 
 # stored states
 
+def test_every_state_holds_after_its_op(cell, swapped, tmp_path):
+    session = Session(2, tmp_path)
+    for storage in (cell, swapped):
+        ops = states.read_leakage(storage, session.batch([states.leak_deck(storage)[0]], "leakage")[0],
+                                  storage.static_states())
+        wrong = {storage.when_state(op.levels) for op in ops.values() if states.wrong_state(storage, op)}
+        if storage is cell:
+            assert len(ops) == 12 and not wrong, wrong
+        else:
+            # a holding slave keeps the wrong bit; with CLK high the gate joins it to the master,
+            # whose right proposal wins for Q high and loses for Q low (seen)
+            assert wrong == {"!CLK&!D&RESET_B&!Q&Q_N", "!CLK&!D&RESET_B&Q&!Q_N",
+                             "!CLK&D&RESET_B&!Q&Q_N", "!CLK&D&RESET_B&Q&!Q_N",
+                             "CLK&!D&RESET_B&!Q&Q_N", "CLK&D&RESET_B&!Q&Q_N"}
+
+
 def test_wrong_nodeset_fails_the_leakage_run(swapped, tmp_path):
     data = {(CELL, swapped.corner.name): characterise.new_data(swapped)}
     ops = states.leakage(Session(2, tmp_path), [swapped], data)
