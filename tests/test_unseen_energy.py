@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from rejoule.__main__ import main
-from rejoule.cells import arcs, timing
+from rejoule.cells import arcs, flop, timing
 from rejoule.cells.cell import load_cell
 from rejoule.checks import bench, unseen_energy
 from rejoule.checks.bench import GateError
@@ -17,20 +17,23 @@ CORNER = "typ_1p20V_25C"
 FJ = 1e-15
 
 
-@pytest.fixture
-def signoff(tmp_path, monkeypatch):
+def signoff_for(cells, folder, monkeypatch):
     """The environment signoff gives a [[bench]] command, with our models and the kit's cells."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = tmp_path / "header.spice"
+    header = folder / "header.spice"
     header.write_text(f"* {CORNER}\n.lib {models / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(load_cell(name, kit.corner(CORNER)).cdl.subckt() + "\n"
-                               for name in ("sg13g2_a21oi_1", "sg13g2_buf_8")))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(load_cell(name, kit.corner(CORNER)).cdl.subckt() + "\n" for name in cells))
     environ = {"SIGNOFF_CORNER": CORNER, "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
-               "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}
+               "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder)}
     for name, value in environ.items():
         monkeypatch.setenv(name, value)
     return bench.signoff_environment()
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    return signoff_for(("sg13g2_a21oi_1", "sg13g2_buf_8"), tmp_path, monkeypatch)
 
 
 # bounds and the worst
@@ -319,3 +322,128 @@ def test_three_state_output_without_capacitance_fails(ebufn, tmp_path, old, new,
     assert old in text
     with pytest.raises(GateError, match=says):
         ebufn_groups(ebufn, text.replace(old, new), tmp_path)
+
+
+# sg13g2_dfrbp_1, whose groups map to event and stored states
+
+FLOP = CASES / "unseen_flop_dfrbp_1.lib"
+FLOP_HIDDEN = CASES / "unseen_flop_hidden.lib"
+
+
+@pytest.fixture(scope="module")
+def dfrbp():
+    return load_cell("sg13g2_dfrbp_1", kit.corner(CORNER))
+
+
+def flop_groups(cell, text, tmp_path):
+    path = tmp_path / "dfrbp.lib"
+    path.write_text(text)
+    return unseen_energy.groups_of(cell, bench.library_cell(bench.read_library(path), cell.name, path), path)
+
+
+def test_flop_groups_map_to_their_states(dfrbp, tmp_path):
+    groups = flop_groups(dfrbp, FLOP.read_text(), tmp_path)
+    found = {group.label: group for group in groups}
+    assert list(found) == ["CLK hidden when D&RESET_B&!Q&Q_N", "CLK hidden when !D&!RESET_B&!Q&Q_N",
+                           "RESET_B hidden when CLK&D&!Q&Q_N", "CLK->Q", "RESET_B->Q when CLK&!D", "RESET_B->Q",
+                           "CLK->Q_N", "RESET_B->Q_N"]
+
+    # an input's when names Q and Q_N, which are the stored bit and its complement
+    (stored,) = found["CLK hidden when D&RESET_B&!Q&Q_N"].states
+    assert isinstance(stored, flop.StoredHidden)
+    assert (stored.pin, stored.side, stored.edges) == ("CLK", (("D", True), ("RESET_B", True), ("IQ", False)),
+                                                       (False,))
+    assert found["CLK hidden when !D&!RESET_B&!Q&Q_N"].states[0].edges == (True, False)
+
+    # the rising clock stores D there, so that edge is in the clock arcs
+    hidden = found["CLK hidden when D&RESET_B&!Q&Q_N"]
+    assert hidden.points["rise_power"] == []
+    assert hidden.points["fall_power"] == [(0.11, None), (0.5, None), (1.4, None)]
+    assert list(hidden.unprobed) == ["rise_power"]
+
+    (clock,) = found["CLK->Q"].states
+    assert (clock.pin, clock.output, clock.kind, clock.side) == ("CLK", "Q", flop.RISING_EDGE, ())
+    assert found["CLK->Q"].unprobed == {} and found["CLK->Q_N"].unprobed == {}
+    assert len(found["CLK->Q"].points["rise_power"]) == 5
+
+    (clear,) = found["RESET_B->Q when CLK&!D"].states
+    assert (clear.kind, clear.side) == (flop.CLEAR, (("CLK", True), ("D", False)))
+    assert [state.when for state in found["RESET_B->Q"].states] == ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]
+    assert found["RESET_B->Q"].unprobed == {"rise_power": "RESET_B never gives Q a rising edge"}
+    assert found["RESET_B->Q_N"].unprobed == {"fall_power": "RESET_B never gives Q_N a falling edge"}
+
+
+def test_flop_when_in_any_order_maps_to_the_same_state(dfrbp, tmp_path):
+    text = FLOP.read_text().replace('"D&RESET_B&!Q&Q_N"', '"Q_N&!Q&D&RESET_B"')
+    (group, *_) = flop_groups(dfrbp, text, tmp_path)
+    assert group.states[0].when == "D&RESET_B&!Q&Q_N"
+    assert group.label == "CLK hidden when Q_N&!Q&D&RESET_B"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('"D&RESET_B&!Q&Q_N"', '"D&RESET_B&Q&Q_N"', "no stored state in which CLK toggles with every output still"),
+    ('"D&RESET_B&!Q&Q_N"', '"D&!RESET_B&Q&!Q_N"', "no stored state in which CLK toggles with every output still"),
+    ('"CLK&D&!Q&Q_N"', '"CLK&D&Q&!Q_N"', "no stored state in which RESET_B toggles with every output still"),
+    ('"D&RESET_B&!Q&Q_N"', '"D&RESET_B&!Q"', "does not give each of D, RESET_B, Q, Q_N one level"),
+    ('"D&RESET_B&!Q&Q_N"', '"D&RESET_B&!IQ&Q_N"', "does not give each of D, RESET_B, Q, Q_N one level"),
+    ('"CLK&!D"', '"CLK&!D&Q"', "does not give each of CLK, D one level"),
+    ('related_pin : "CLK";', 'related_pin : "CLK";\n        when : "D&RESET_B";', "no arc state of CLK to Q fits it"),
+    ('related_pin : "CLK";', 'related_pin : "D";', "no arc state of D to Q fits it"),
+])
+def test_flop_when_that_fits_no_state_fails(dfrbp, tmp_path, old, new, says):
+    text = FLOP.read_text()
+    assert old in text
+    with pytest.raises(GateError, match=says):
+        flop_groups(dfrbp, text.replace(old, new, 1), tmp_path)
+
+
+def test_flop_table_without_an_edge_must_be_zero(dfrbp, tmp_path):
+    text = FLOP.read_text()
+    zeros = 'values ("0, 0, 0, 0");'
+    assert zeros in text
+    with pytest.raises(GateError, match="CLK internal_power when D&RESET_B&!Q&Q_N rise_power is not all zero, but "
+                                        "the rising edge of CLK switches an output there"):
+        flop_groups(dfrbp, text.replace(zeros, 'values ("0, 0, 0.001, 0");'), tmp_path)
+
+
+def test_flop_lines_name_each_table_not_probed(dfrbp, tmp_path, monkeypatch):
+    groups = flop_groups(dfrbp, FLOP.read_text(), tmp_path)
+
+    # made-up direct values, with the four sides of a clear 0, 1, 2 and 3 fJ above the rest
+    direct = {}
+    for group in groups:
+        for state in group.states:
+            offset = sum(level << k for k, (_, level) in enumerate(state.side))
+            if not isinstance(state, flop.EventState):
+                offset = 0
+            for name, points in group.points.items():
+                for point in points:
+                    direct.setdefault((group.cell, state, point), {})[name] = (10 + offset) * FJ
+    rows = unseen_energy.compare(groups, direct)
+    assert len(rows) == 3 + 6 + 6 + 10 + 5 + 5 + 10 + 5
+    assert not [row for row in rows if row[2] in ("RESET_B->Q when CLK&!D", "RESET_B->Q") and row[3] == "rise_power"]
+    assert [row[7] for row in rows if row[2] == "RESET_B->Q when CLK&!D"] == [11 * FJ] * 5
+    assert [row[7] for row in rows if row[2] == "RESET_B->Q"] == pytest.approx([11.5 * FJ] * 5, rel=1e-12, abs=0)
+
+    monkeypatch.setattr(unseen_energy, "measure", lambda *args: (groups, rows))
+    _, lines = unseen_energy.gate(None, [dfrbp.name], 2, tmp_path / "build", FLOP)
+    assert len(lines) == 2 * len(groups) + 1
+    assert [line for line in lines if "not probed" in line] == [
+        "sg13g2_dfrbp_1 CLK hidden when D&RESET_B&!Q&Q_N rise_power: not probed, written as zeros because the "
+        "rising edge of CLK switches an output there, so its energy is in the arc tables",
+        "sg13g2_dfrbp_1 RESET_B->Q when CLK&!D rise_power: not probed, written as zeros because RESET_B never "
+        "gives Q a rising edge",
+        "sg13g2_dfrbp_1 RESET_B->Q rise_power: not probed, written as zeros because RESET_B never gives Q a "
+        "rising edge",
+        "sg13g2_dfrbp_1 RESET_B->Q_N fall_power: not probed, written as zeros because RESET_B never gives Q_N a "
+        "falling edge"]
+
+
+def test_gate_on_stored_states_of_dfrbp_1(tmp_path, monkeypatch):
+    signoff = signoff_for(["sg13g2_dfrbp_1"], tmp_path, monkeypatch)
+    figure, lines = unseen_energy.gate(signoff, ["sg13g2_dfrbp_1"], 2, tmp_path / "build", FLOP_HIDDEN)
+    assert figure < 1, "\n".join(lines)
+    assert lines[2] == ("sg13g2_dfrbp_1 CLK hidden when D&RESET_B&!Q&Q_N rise_power: not probed, written as zeros "
+                        "because the rising edge of CLK switches an output there, so its energy is in the arc tables")
+    assert sum("not probed" in line for line in lines) == 1
+    assert all(" ns: written " in line for line in lines[:2] + lines[3:])

@@ -1,6 +1,9 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from ..cells import arcs, characterise, edges, hidden, schedule, states, timing, tristate
+import numpy as np
+
+from ..cells import arcs, characterise, clocked, edges, hidden, logic, schedule, states, timing, tristate
+from ..cells import flop as flops
 from ..cells.session import Session, renderer, run_edges
 from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE
 from ..spice import run
@@ -43,10 +46,11 @@ class Group:
     """One written internal_power group and the states whose direct runs it is judged against."""
     cell: str
     label: str
-    states: list          # arc states, three-state states, or one hidden state
+    states: list          # arc, three-state or flop event states, or one hidden or stored state
     tables: dict          # rise_power and fall_power
     points: dict          # table -> (slew ns, load pF) on its own index, or (slew ns, None) for hidden power
     own: dict = None      # table -> pF of the output's own capacitance that its load index holds
+    unprobed: dict = field(default_factory=dict)     # table -> why a flop writes it as zeros
 
     def run_at(self, name, point):
         """(slew ns, load pF) of the direct run behind a probe point of table name, loaded with
@@ -80,6 +84,45 @@ def own_capacitance(cell, pin, pin_group, where):
     return own
 
 
+def stored_state(cell, pin, when, where):
+    """The StoredHidden of a flop that an input's written when names: the other inputs, then the
+    level of every output."""
+    names = [name for name in cell.inputs if name != pin] + list(cell.functions)
+    text = logic.when(bench.levels_of(when, names, where).items())
+    found = [state for state in hidden.states(cell) if state.pin == pin and state.when == text]
+    if not found:
+        raise GateError(f"{where}: no stored state in which {pin} toggles with every output still fits it")
+    return found[0]
+
+
+def edge_name(rising):
+    return "rising" if rising else "falling"
+
+
+def hidden_unprobed(state):
+    """The tables of a hidden state whose edge switches an output, which a flop writes as zeros."""
+    return {name: f"the {edge_name(name == 'rise_power')} edge of {state.pin} switches an output there, "
+                  f"so its energy is in the arc tables"
+            for name in TABLES if (name == "rise_power") not in state.edges}
+
+
+def event_unprobed(cell, states, related, output, where):
+    """The tables of a flop's output group for an edge that its related pin never gives it."""
+    given = {frozenset("rise_power" if clocked.rises(cell, state, start) else "fall_power"
+                       for start in state.starts) for state in states}
+    if len(given) != 1:
+        raise GateError(f"{where}: its states move {output} on different edges")
+    (tables,) = given
+    return {name: f"{related} never gives {output} a {edge_name(name == 'rise_power')} edge"
+            for name in TABLES if name not in tables}
+
+
+def check_zeros(tables, unprobed, where):
+    for name, why in unprobed.items():
+        if np.any(tables[name].values):
+            raise GateError(f"{where} {name} is not all zero, but {why}")
+
+
 def groups_of(cell, group, path):
     """Every energy table of one written cell, with the points to probe it at."""
     found = []
@@ -92,17 +135,24 @@ def groups_of(cell, group, path):
             when = bench.text(power.get("when"))
             if direction == "input":
                 where = f"{cell.name} pin {pin} internal_power when {when}"
-                side = side_of(when, pin, cell.inputs, where)
+                if cell.storage:
+                    state = stored_state(cell, pin, when, where)
+                else:
+                    state = arcs.HiddenState(pin, side_of(when, pin, cell.inputs, where))
                 tables = {name: bench.table(power, name, ENERGY, where) for name in TABLES}
-                points = {name: [(slew, None) for slew in probe_points(tables[name].index_1)] for name in TABLES}
-                found.append(Group(cell.name, f"{pin} hidden when {when}", [arcs.HiddenState(pin, side)],
-                                   tables, points))
+                unprobed = hidden_unprobed(state)
+                check_zeros(tables, unprobed, where)
+                slews = {name: probe_points(tables[name].index_1) for name in TABLES if name not in unprobed}
+                points = {name: [(slew, None) for slew in slews.get(name, ())] for name in TABLES}
+                found.append(Group(cell.name, f"{pin} hidden when {when}", [state], tables, points,
+                                   unprobed=unprobed))
                 continue
             if direction != "output":
                 raise GateError(f"{path}: {cell.name} pin {pin} has direction \"{direction}\"")
             related = bench.text(power.get("related_pin"))
             where = f"{cell.name} pin {pin} internal_power from {related}{' when ' + when if when else ''}"
-            switching = [state for state in cell.arc_states() if state.output == pin and state.pin == related]
+            switching = [state for state in cell.arc_states() + cell.event_states()
+                         if state.output == pin and state.pin == related]
             enabling = [state for state in cell.three_state_states() if state.output == pin and state.pin == related]
             if switching and enabling:
                 raise GateError(f"{where}: {related} both switches and enables {pin}")
@@ -113,10 +163,17 @@ def groups_of(cell, group, path):
             if not states:
                 raise GateError(f"{where}: no arc state of {related} to {pin} fits it")
             tables = {name: bench.table(power, name, ENERGY, where) for name in TABLES}
-            points = {name: five_points(tables[name].index_1, tables[name].index_2) for name in TABLES}
+            unprobed = {}
+            if isinstance(states[0], flops.EventState):
+                unprobed = event_unprobed(cell, states, related, pin, where)
+                check_zeros(tables, unprobed, where)
+            points = {name: [] if name in unprobed else five_points(tables[name].index_1, tables[name].index_2)
+                      for name in TABLES}
             label = f"{related}->{pin}{' when ' + when if when else ''}"
-            found.append(Group(cell.name, label, states, tables, points, own))
+            found.append(Group(cell.name, label, states, tables, points, own, unprobed))
             for name in TABLES:
+                if name in unprobed:
+                    continue
                 smallest = min(load for _, load in group_runs(found[-1], name))
                 if not smallest > 0:
                     raise GateError(f"{where} {name}: a probe point's load less {pin}'s own capacitance "
@@ -145,11 +202,12 @@ def wanted_runs(groups, kind):
 
 
 def _direct_states(session, cells, ops, pilots, groups):
-    """rise_power and fall_power of every arc and three-state state at every point its groups
-    probe, in J; a three-state state's enable edge gives the output's own edge and its disable
-    edge the other."""
+    """rise_power and fall_power of every arc, three-state and flop event state at every point its
+    groups probe, in J; a three-state state's enable edge gives the output's own edge and its
+    disable edge the other, and a flop's event gives each output its share."""
     requests = []
-    for kind, item in ((arcs.ArcState, timing.arc_item), (arcs.ThreeStateState, tristate.item)):
+    for kind, item in ((arcs.ArcState, timing.arc_item), (arcs.ThreeStateState, tristate.item),
+                       (flops.EventState, clocked.item)):
         wanted, own = wanted_runs(groups, kind)
         for (name, state), grid in wanted.items():
             cell = cells[name]
@@ -163,17 +221,23 @@ def _direct_states(session, cells, ops, pilots, groups):
                                            "unseen arcs", "unseen")
     except MeasureError as error:
         raise GateError(str(error)) from None
-    return {key: {table: values[table] for table in TABLES} for key, values in found.items()}
+    return {key: {table: values[table] for table in TABLES if table in values} for key, values in found.items()}
 
 
 def _direct_hidden(session, cells, ops, groups):
+    """Hidden energies at the probed slews; a flop's stored state runs only its hidden edges, each
+    from the stored bit of its state, as the characterisation runs them."""
     jobs = []
     for group in groups:
-        if isinstance(group.states[0], arcs.HiddenState):
+        if isinstance(group.states[0], (arcs.HiddenState, flops.StoredHidden)):
             cell = cells[group.cell]
             (state,) = group.states
             slews = list(dict.fromkeys(slew for name in TABLES for slew, _ in group.points[name]))
             points = schedule.quiet_points([slew * 1e-9 for slew in slews], cell.loads[0] * 1e-12)
+            if isinstance(state, flops.StoredHidden):
+                jobs.append((group, state, slews, hidden.stored_points(state, points),
+                             renderer(clocked.event_deck, cell, state, "unseen")))
+                continue
             jobs.append((group, state, slews, points, renderer(hidden.hidden_deck, cell, state, "unseen")))
     results = run_edges(session, [("hidden", cells[group.cell], state, render, points)
                                   for group, state, _, points, render in jobs],
@@ -182,6 +246,9 @@ def _direct_hidden(session, cells, ops, groups):
     direct = {}
     for (group, state, slews, points, _), result in zip(jobs, results):
         cell = cells[group.cell]
+        if isinstance(state, flops.StoredHidden):
+            direct.update(_stored_values(cell, group, state, result, points, ops[group.cell]))
+            continue
         for index, point in enumerate((slew, None) for slew in slews):
             values = {}
             try:
@@ -193,6 +260,21 @@ def _direct_hidden(session, cells, ops, groups):
                 raise GateError(f"{group.cell} {group.label} at {point[0]:g} ns: {error}") from None
             direct[group.cell, state, point] = values
     return direct
+
+
+def _stored_values(cell, group, state, result, points, ops):
+    found = {}
+    for position, (slew, _, plan) in enumerate(points):
+        point = (float(f"{slew * 1e9:.6g}"), None)
+        try:
+            edge = edges.measure_edge(cell, result.plot(position), state.pin, None, state.side, plan.rising,
+                                      plan.window(), ops)
+        except (MeasureError, run.RunError) as error:
+            raise GateError(f"{group.cell} {group.label} at {point[0]:g} ns {edge_name(plan.rising)}: "
+                            f"{error}") from None
+        name = "rise_power" if plan.rising else "fall_power"
+        found.setdefault((group.cell, state, point), {})[name] = edge.window.net
+    return found
 
 
 def compare(groups, direct):
@@ -234,12 +316,15 @@ def measure(signoff, cell_names, jobs, build, path):
     ops_by_cell = states.leakage(session, list(cells.values()), data)
     expected = timing.pilots(session, list(cells.values()), data)
     enables = tristate.pilots(session, list(cells.values()), data)
+    clocked_cells = {group.cell: cells[group.cell] for group in groups
+                     if isinstance(group.states[0], flops.EventState)}
+    events = clocked.pilots(session, list(clocked_cells.values()), data) if clocked_cells else {}
     misses = [f"{key[0]}: {miss['item']}: {miss['reason']}" for key, entry in data.items() for miss in entry.misses]
     if misses:
         raise GateError("; ".join(misses))
     ops = {name: ops_by_cell[name, cell.corner.name] for name, cell in cells.items()}
 
-    direct = _direct_states(session, cells, ops, {**expected, **enables}, groups)
+    direct = _direct_states(session, cells, ops, {**expected, **enables, **events}, groups)
     direct.update(_direct_hidden(session, cells, ops, groups))
     return groups, compare(groups, direct)
 
@@ -250,6 +335,10 @@ def gate(signoff, cell_names, jobs, build, path):
     lines = []
     for group in groups:
         for name in TABLES:
+            if name in group.unprobed:
+                lines.append(f"{group.cell} {group.label} {name}: not probed, written as zeros because "
+                             f"{group.unprobed[name]}")
+                continue
             mine = [row for row in rows if row[1] == group.cell and row[2] == group.label and row[3] == name]
             lines.append(describe(bench.worst(mine)))
     top = bench.worst(rows)
