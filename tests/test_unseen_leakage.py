@@ -344,3 +344,123 @@ def test_written_states_of_ebufn_2(ebufn):
         "!A&!TE_B from A", "!A&!TE_B from TE_B", "!A&TE_B from A", "!A&TE_B from !TE_B",
         "A&!TE_B from !A", "A&!TE_B from TE_B", "A&TE_B from !A", "A&TE_B from !TE_B"}
     assert all(reach.load == ebufn.loads[0] * 1e-12 for reach in found)
+
+
+# sg13g2_dfrbp_1, whose states give the stored bit IQ a level too
+
+FLOP_LIBRARY = Path(__file__).parent / "cases" / "unseen_flop_leak_dfrbp_1.lib"
+
+
+@pytest.fixture(scope="module")
+def dfrbp():
+    return load_cell("sg13g2_dfrbp_1", kit.corner(CORNER))
+
+
+def flop_levels(clk, d, reset_b, stored):
+    return {"CLK": clk, "D": d, "RESET_B": reset_b, "IQ": stored}
+
+
+def written_flop(cell, tmp_path, text=None):
+    path = FLOP_LIBRARY
+    if text is not None:
+        path = tmp_path / "written.lib"
+        path.write_text(text)
+    return unseen_leakage.written_leakage(bench.read_library(path), cell, path)
+
+
+def test_written_states_of_dfrbp_1(dfrbp, tmp_path):
+    written = written_flop(dfrbp, tmp_path)
+    assert len(written) == len(dfrbp.static_states()) == 12
+    by_when = {dfrbp.when_state(levels): (levels, value) for levels, value in written}
+    levels, value = by_when["!CLK&D&RESET_B&Q&!Q_N"]
+    assert levels == flop_levels(False, True, True, True)
+    assert value == pytest.approx(586.105e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("when, says", [
+    ('"!CLK&D&RESET_B&Q&Q_N"', r"Q and Q_N fit no one level of IQ \(Q is IQ, Q_N is IQN, and IQN is !IQ\)"),
+    ('"!CLK&D&RESET_B&!Q&!Q_N"', r"Q and Q_N fit no one level of IQ"),
+    ('"!CLK&D&!RESET_B&Q&!Q_N"', r"is a state the flop cannot hold, because its clear forces IQ low"),
+    ('"!CLK&D&RESET_B&Q"', r"does not give each of CLK, D, RESET_B, Q, Q_N one level"),
+    ('"!CLK&D&RESET_B&!Q&Q_N"', r"is written twice")])
+def test_garbled_flop_when_fails(dfrbp, tmp_path, when, says):
+    text = FLOP_LIBRARY.read_text()
+    assert text.count('when : "!CLK&D&RESET_B&Q&!Q_N";') == 1
+    with pytest.raises(GateError, match=says):
+        written_flop(dfrbp, tmp_path, text.replace('when : "!CLK&D&RESET_B&Q&!Q_N";', f"when : {when};"))
+
+
+def test_library_without_a_flop_state_fails(dfrbp, tmp_path):
+    group = '    leakage_power () {\n      when : "CLK&D&RESET_B&Q&!Q_N";\n      value : 604.762;\n    }\n'
+    text = FLOP_LIBRARY.read_text()
+    assert group in text
+    with pytest.raises(GateError, match="sg13g2_dfrbp_1 has no leakage_power when CLK&D&RESET_B&Q&!Q_N$"):
+        written_flop(dfrbp, tmp_path, text.replace(group, ""))
+
+
+def test_starts_of_one_target(dfrbp):
+    # CLK rising into CLK&D&RESET_B&Q lands there from either stored bit, and the one it
+    # overwrites is taken; RESET_B rising would keep the cleared bit, so it gives none
+    target = flop_levels(True, True, True, True)
+    found = {pin: unseen_leakage.starts(dfrbp, target, pin) for pin in dfrbp.inputs}
+    assert found == {"CLK": [flop_levels(False, True, True, False), flop_levels(False, True, True, True)],
+                     "D": [flop_levels(True, False, True, True)], "RESET_B": []}
+    for order in (found["CLK"], found["CLK"][::-1]):
+        assert unseen_leakage.start(dfrbp, target, order) == flop_levels(False, True, True, False)
+    assert unseen_leakage.start(dfrbp, target, []) is None
+
+
+def test_start_of_a_clear_in_both_orders(dfrbp):
+    # RESET_B falling clears either stored bit; the start with Q high is taken
+    target = flop_levels(False, False, False, False)
+    candidates = unseen_leakage.starts(dfrbp, target, "RESET_B")
+    assert len(candidates) == 2
+    for order in (candidates, candidates[::-1]):
+        assert unseen_leakage.start(dfrbp, target, order) == flop_levels(False, False, True, True)
+
+
+def test_histories_of_dfrbp_1(dfrbp, tmp_path):
+    found = unseen_leakage.histories(dfrbp, written_flop(dfrbp, tmp_path))
+    assert len(found) == 30
+    assert all(reach.plan.start == tuple(reach.before.items()) for reach in found)
+    assert all(reach.plan.rising == reach.levels[reach.pin] for reach in found)
+    assert all(dfrbp.storage.after(reach.before, reach.pin, reach.plan.rising) == reach.levels for reach in found)
+    named = {reach.name[len("sg13g2_dfrbp_1 "):] for reach in found if reach.when == "CLK&D&RESET_B&Q&!Q_N"}
+    assert named == {"CLK&D&RESET_B&Q&!Q_N from !CLK&!Q&Q_N", "CLK&D&RESET_B&Q&!Q_N from !D&Q&!Q_N"}
+    only = [reach.pin for reach in found if reach.when == "CLK&!D&RESET_B&Q&!Q_N"]
+    assert only == ["D"]
+
+
+def test_flop_history_deck(dfrbp, tmp_path):
+    (reach,) = [reach for reach in unseen_leakage.histories(dfrbp, written_flop(dfrbp, tmp_path))
+                if reach.when == "CLK&D&RESET_B&Q&!Q_N" and reach.pin == "CLK"]
+    deck = unseen_leakage.flop_deck(reach, reach.plan, reach.load, 10e-6, "unseen")
+    lines = deck.text.splitlines()
+    assert lines[0] == ("* rejoule unseen flop sg13g2_dfrbp_1 clk rise from !CLK&D&RESET_B&!Q&Q_N "
+                        "at typ_1p20V_25C")
+    # the start stores a low bit with D high, so the master holds D and the slave the old bit
+    nodes = dfrbp.storage.nodes
+    assert (f".nodeset v(xdut.{nodes['master']})=1.2 v(xdut.{nodes['master_bar']})=0 "
+            f"v(xdut.{nodes['slave']})=0 v(xdut.{nodes['slave_bar']})=1.2") in lines
+    assert "vd d 0 {vdd}" in lines and "vreset_b reset_b 0 {vdd}" in lines
+    assert deck.stops == [10e-6]
+
+
+def test_flop_lines_count_histories_in_both_orders(dfrbp):
+    target = flop_levels(True, False, True, True)
+    other = flop_levels(True, True, True, True)
+    only = unseen_leakage.Reach(dfrbp, target, "D", 594.25e-12, direct=594.0e-12, settle=2e-6, hold=10e-6,
+                                before=flop_levels(True, True, True, True))
+    clocked = unseen_leakage.Reach(dfrbp, other, "CLK", 604.762e-12, direct=604.0e-12, settle=3e-6, hold=10e-6,
+                                   before=flop_levels(False, True, True, False))
+    data = unseen_leakage.Reach(dfrbp, other, "D", 604.762e-12, direct=600.0e-12, settle=3e-6, hold=10e-6,
+                                before=flop_levels(True, False, True, True))
+    for order in ([only, clocked, data], [data, clocked, only]):
+        figure, lines = unseen_leakage.summary(order)
+        assert figure == pytest.approx(4.762 / (0.05 * 600.0), rel=1e-9, abs=0)
+        by_state = {line.split(" from ")[0]: line for line in lines[:-2]}
+        assert by_state["sg13g2_dfrbp_1 CLK&!D&RESET_B&Q&!Q_N"].endswith(
+            "of the bound, 1 history (none by CLK or RESET_B)")
+        assert by_state["sg13g2_dfrbp_1 CLK&D&RESET_B&Q&!Q_N"].endswith("of the bound, 2 histories (none by RESET_B)")
+        assert " from !D&Q&!Q_N: " in by_state["sg13g2_dfrbp_1 CLK&D&RESET_B&Q&!Q_N"]
+        assert lines[-1].startswith("worst state: sg13g2_dfrbp_1 CLK&D&RESET_B&Q&!Q_N from !D&Q&!Q_N: ")

@@ -1,8 +1,9 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 
 from ..cells import arcs, characterise, edges, logic, schedule, states
-from ..cells.cell import Cell, CharacteriseError
+from ..cells.cell import Cell, CharacteriseError, bench as deck_fields, quiet_loads
 from ..cells.session import Session
 from ..liberty import kit
 from ..liberty.tables import LEAKAGE_FLOOR, LEAKAGE_SHARE
@@ -21,7 +22,8 @@ HOLDS = (10e-6, 100e-6, 1e-3, 10e-3)
 
 @dataclass
 class Reach:
-    """One history of a full input state: pin starts at the other level and switches into it."""
+    """One history of a full input state: pin starts at the other level and switches into it.
+    A flop's levels hold its stored bit too, and before is the state its edge starts from."""
     cell: Cell
     levels: dict
     pin: str
@@ -32,6 +34,7 @@ class Reach:
     settle: float = math.nan        # s from the input's midpoint
     hold: float = math.nan          # s, the run that settled
     failure: str = ""
+    before: dict = None
 
     @property
     def when(self):
@@ -39,7 +42,10 @@ class Reach:
 
     @property
     def history(self):
-        return logic.when([(self.pin, not self.levels[self.pin])])
+        if self.before is None:
+            return logic.when([(self.pin, not self.levels[self.pin])])
+        outputs = [(output, function.evaluate(self.before)) for output, function in self.cell.functions.items()]
+        return logic.when([(self.pin, self.before[self.pin])] + outputs)
 
     @property
     def state(self):
@@ -68,15 +74,40 @@ def power_unit(library, path):
     return scale
 
 
+def stored_levels(cell, when, where):
+    """A flop's levels from a when that names its inputs and then its outputs, with the stored
+    bit read from the outputs."""
+    flop = cell.storage
+    written = bench.levels_of(when, cell.inputs + cell.outputs, where)
+    fits = [bit for bit in (False, True)
+            if all(function.evaluate({**written, flop.state: bit}) == written[output]
+                   for output, function in cell.functions.items())]
+    if len(fits) != 1:
+        functions = ", ".join(f"{output} is {cell.function_text[output]}" for output in cell.outputs)
+        raise GateError(f"{where}: {' and '.join(cell.outputs)} fit no one level of {flop.state} "
+                        f"({functions}, and {flop.state_bar} is !{flop.state})")
+    levels = {pin: written[pin] for pin in cell.inputs}
+    levels[flop.state] = fits[0]
+    if not flop.valid(levels):
+        forced = flop.forced(levels)
+        raise GateError(f"{where} is a state the flop cannot hold, because its "
+                        f"{'preset' if forced else 'clear'} forces {flop.state} {'high' if forced else 'low'}")
+    return levels
+
+
 def written_leakage(library, cell, path):
-    """(levels, W) of every leakage_power of the cell, which must cover every full input state once."""
+    """(levels, W) of every leakage_power of the cell, which must cover every static state once:
+    every full input state, and for a flop every one it can hold with either stored bit."""
     scale = power_unit(library, path)
     group = bench.library_cell(library, cell.name, path)
     found = {}
     for leakage in group.get_groups("leakage_power"):
         when = bench.text(leakage.get("when"))
         where = f"{path}: {cell.name} leakage_power when {when or '(none)'}"
-        levels = bench.levels_of(when, cell.inputs, where)
+        if cell.storage:
+            levels = stored_levels(cell, when, where)
+        else:
+            levels = bench.levels_of(when, cell.inputs, where)
         value = bench.text(leakage.get("value"))
         try:
             number = float(value)
@@ -88,26 +119,85 @@ def written_leakage(library, cell, path):
         if key in found:
             raise GateError(f"{where} is written twice")
         found[key] = (levels, number * scale)
-    missing = [cell.when_state(dict(side)) for side in arcs.input_states(cell.inputs)
+    missing = [cell.when_state(dict(side)) for side in cell.static_states()
                if states.op_key(dict(side)) not in found]
     if missing:
         raise GateError(f"{path}: {cell.name} has no leakage_power when {', '.join(missing)}")
     return list(found.values())
 
 
+def starts(cell, target, pin):
+    """Every state the flop can hold from which an edge of pin lands exactly in target."""
+    flop = cell.storage
+    found = []
+    for bit in (False, True):
+        before = {**target, pin: not target[pin], flop.state: bit}
+        if flop.valid(before) and flop.after(before, pin, target[pin]) == target:
+            found.append(before)
+    return found
+
+
+def start(cell, target, candidates):
+    """The start that a history of target takes, or None.
+
+    Where the edge lands in target from either stored bit, the start whose bit it overwrites is
+    taken, because that edge moves the outputs and the master and slave loops on its way in.
+    """
+    state = cell.storage.state
+    return max(candidates, key=lambda before: before[state] != target[state], default=None)
+
+
 def histories(cell, written):
     """Every history of every written state, each at the cell's smallest slew and load."""
     slew = cell.slews[0] * 1e-9
     load = cell.loads[0] * 1e-12
-    return [Reach(cell, levels, pin, value, schedule.quiet_schedule(slew, levels[pin]), load)
-            for levels, value in written for pin in cell.inputs]
+    if not cell.storage:
+        return [Reach(cell, levels, pin, value, schedule.quiet_schedule(slew, levels[pin]), load)
+                for levels, value in written for pin in cell.inputs]
+
+    found = []
+    for levels, value in written:
+        reached = []
+        for pin in cell.inputs:
+            before = start(cell, levels, starts(cell, levels, pin))
+            if before is None:
+                continue
+            plan = dataclasses.replace(schedule.quiet_schedule(slew, levels[pin]), start=tuple(before.items()))
+            reached.append(Reach(cell, levels, pin, value, plan, load, before=before))
+        if not reached:
+            raise GateError(f"{cell.name} {cell.when_state(levels)}: no input edge reaches it from a state "
+                            f"the flop can hold")
+        found += reached
+    return found
 
 
 # runs
 
+def flop_deck(reach, plan, load, hold, tag):
+    """One history of a flop state, from the .op of the state in plan.start, which a .nodeset
+    on the master and slave nodes proposes as the flop's own decks do."""
+    cell = reach.cell
+    vdd = cell.corner.vdd
+    before = dict(plan.start)
+    side = tuple((pin, before[pin]) for pin in cell.inputs if pin != reach.pin)
+    nodes = cell.storage.node_levels(before)
+    fields = deck_fields(cell, reach.pin, side)
+    fields.update(slew=f"{plan.slew:.9g}", first="0" if plan.rising else f"{vdd:g}",
+                  edge="rise" if plan.rising else "fall", start=cell.when_state(before),
+                  corners=creep.corners(plan), loads=quiet_loads(cell, load),
+                  nodeset=" ".join(f"v(xdut.{node})={vdd if level else 0.0:g}" for node, level in nodes.items()),
+                  step=f"{plan.step:.9g}", stop=f"{hold:.9g}", largest=f"{hold / creep.SAMPLES:.9g}",
+                  currents="".join(f" i(v{pin.lower()})" for pin in cell.inputs))
+    label = "_".join(f"{name}{int(level)}" for name, level in plan.start)
+    name = f"{cell.corner.name}/{cell.name}/{tag}_{reach.pin}_{label}_{fields['edge']}_{hold * 1e6:g}us"
+    return run.Deck(name, run.render("unseen_flop.sp", **fields), [hold])
+
+
 def _renderer(reach, hold):
     def render(points, tag):
         _, load, plan = points[0]
+        if reach.cell.storage:
+            return flop_deck(reach, plan, load, hold, f"unseen_{tag}" if tag else "unseen")
         return creep.creep_deck(reach.cell, reach.state, plan, load, hold,
                                 f"unseen_{tag}" if tag else "unseen", reach.cell.inputs)
     return render
@@ -132,6 +222,8 @@ def read_hold(reach, after, plot):
     vdd = cell.corner.vdd
     rising = reach.levels[reach.pin]
     t = plot["time"].real
+    if cell.storage:
+        edges.check_start(cell, plot, reach.before, {})
     nodes, targets = creep.against_op(cell, reach.pin, after, plot)
 
     # power from VDD and from every input held high
@@ -193,8 +285,18 @@ def line(figure, reach):
             f"{figure:.3g} of the bound")
 
 
+def counted(found):
+    """How many histories a flop state got, and the pins that gave it none."""
+    cell = found[0][1].cell
+    pins = {reach.pin for _, reach in found}
+    missing = [pin for pin in cell.inputs if pin not in pins]
+    text = f", {len(found)} histor{'y' if len(found) == 1 else 'ies'}"
+    return text + (f" (none by {' or '.join(missing)})" if missing else "")
+
+
 def summary(reaches):
-    """The worst ratio, and a line for each state's worst history followed by the worst state."""
+    """The worst ratio, and a line for each state's worst history followed by the worst state.
+    A flop state's line also gives how many histories it got."""
     by_state = {}
     for reach in reaches:
         if not math.isfinite(reach.direct):
@@ -202,11 +304,13 @@ def summary(reaches):
         figure = ratio(reach.written, reach.direct, reach.cell.corner.vdd)
         by_state.setdefault((reach.cell.name, reach.when), []).append((figure, reach))
     rows = [bench.worst(found) for found in by_state.values()]
+    lines = [line(*row) + (counted(found) if row[1].cell.storage else "")
+             for row, found in zip(rows, by_state.values())]
     figure, reach = bench.worst(rows)
     slowest = max(reaches, key=lambda reach: reach.settle)
     slowest_figure = ratio(slowest.written, slowest.direct, slowest.cell.corner.vdd)
-    return figure, ([line(*row) for row in rows] + [f"slowest to settle: {line(slowest_figure, slowest)}",
-                                                    f"worst state: {line(figure, reach)}"])
+    return figure, lines + [f"slowest to settle: {line(slowest_figure, slowest)}",
+                            f"worst state: {line(figure, reach)}"]
 
 
 def gate(signoff, cell_names, jobs, build, path):
