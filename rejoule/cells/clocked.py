@@ -1,16 +1,5 @@
-"""A flop's decks and arcs: each input edge starts from a stored state that a .nodeset proposes and
-the point's check at time 0 confirms, and an edge that moves both outputs has its internal energy
-divided between them.
-
-The energy rule: one edge of the clock (or of the clear) moves Q and Q_N at once, and OpenSTA adds
-the internal power of both output pins, so each output's table holds a share of the event and the
-two add up to the event once. Each output's deck loads that output with the table's index value
-and every other output with the first index value L0. With E(L) the event's internal energy there
-(supply energy less window leakage less the C VDD^2 of every output that rises), the table holds
-E(L) - E(L0) (n - 1) / n for an edge that moves n outputs. At L0 each output holds E(L0) / n, and
-at any loads the shares add up to E(Lq, L0) + E(L0, Lqn) - E(L0, L0), which is the event at
-(Lq, Lqn) wherever each output's own stage draws from its own load alone.
-"""
+"""A flop's decks, arcs and measurement, each point starting from a stored state that a .nodeset
+proposes and the point's check at time 0 confirms."""
 import dataclasses
 
 import numpy as np
@@ -199,8 +188,13 @@ def event_tables(cell, state, result, points, shape, ops):
 
 
 def split(energy, outputs):
-    """Each output's share of an event's energy over a table whose first load column is L0, at
-    which every other output of the event is loaded: E(L) - E(L0) (n - 1) / n."""
+    """Each output's share of an event that moves n outputs, over a table whose first load column
+    is L0, at which every other output is loaded: E(L) - E(L0) (n - 1) / n.
+
+    OpenSTA adds the internal power of every output pin, so the shares must add up to the event
+    once. At L0 each output holds E(L0) / n, and at other loads the shares add up to the event
+    wherever each output stage draws from its own load alone.
+    """
     energy = np.asarray(energy, dtype=float)
     return energy - energy[:, :1] * (outputs - 1) / outputs
 

@@ -1,11 +1,8 @@
-"""Flip-flops: the stored bit as a level of its own, the states a flop may hold, and the input edges
-that move it.
+"""Flip-flops, with the stored bit IQ as a level of its own beside the inputs' levels.
 
-A state gives a level to every input and to the stored bit (the ff group's first variable, IQ).
-The second variable (IQN) is read as not IQ. The flop is a master-slave pair clocked on the rising
-edge of one pin: while the clock is low the master follows next_state and the slave holds the
-bit; while it is high the master holds the bit and passes it to the slave. A clear or preset
-forces both.
+IQN is read as not IQ. The flop is a master-slave pair clocked on one pin's rising edge, so with
+the clock low the master follows next_state and the slave holds the bit, and with it high the
+master holds the bit.
 """
 import re
 import tomllib
