@@ -48,3 +48,26 @@ edge of each state, and the group without `when` is held to the mean of the two 
 other table lies at or below 0.145 of the bound. In the leakage gate Z floats after every history
 into TE_B high. The slowest, !A&TE_B reached from A, came within 1 mV of its `.op` 1.13 ms after
 the edge, so it settled only in the 10 ms hold.
+
+## sg13g2_dfrbp_1
+
+Run: `make signoff` on commit 04e5b43, 2026-12-20 (`reports/library-signoff.md`), where both gates
+ran as signoff `[[bench]]` commands over the six cells of the library. Both figures are those of
+the five combinational cells, unchanged (0.3654 and 0.07511), and dfrbp_1 stays well inside them.
+
+| figure | dfrbp_1's worst (at most 1) | where |
+|---|---|---|
+| `energy_excess` | 0.116 | CLK hidden rise_power at 0.4851 ns under D equal to Q (D&RESET_B&Q&!Q_N): 8.3675 fJ written, 8.3193 fJ direct, and three other CLK hidden groups within 0.001 of it |
+| `energy_excess`, clock and reset arcs | 0.059 | RESET_B to Q under !CLK&D, fall_power at 0.4851 ns and 31.2 fF: 17.3614 fJ written, 17.3101 fJ direct |
+| `leakage_excess` | 0.000128 | CLK&!D&!RESET_B&!Q&Q_N reached from !CLK: 453.529 pW written, 453.532 pW direct |
+
+The energy gate judged 44 of dfrbp_1's tables at their off-grid points. An output's CLK group is
+held to the direct run's share of the event, E(L) - E(L0)/2, with the other output at the first
+index value, as the tables are written. The 12 tables written as zeros, because the related pin
+never gives that edge (Q rising and Q_N falling from RESET_B, and CLK rising under D differing from
+Q, whose energy is in the CLK to Q and Q_N tables), are named in the gate's lines and not probed.
+
+The leakage gate reached each of the 12 states by every input edge that lands in it from a state
+the flop can hold, 30 histories in all, each run from the `.op` of its first state with that
+state's `.nodeset`. The slowest, !CLK&D&!RESET_B&!Q&Q_N reached from CLK falling, settled 476 us
+after the edge, in the 1 ms hold.
