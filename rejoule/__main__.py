@@ -101,8 +101,9 @@ def _merge(args):
 
 
 def _probe(args):
-    cells, rounds, tallies = probe.probe(args.corner, args.cells, args.jobs, Path(args.build))
-    command = "make probe"
+    cells, rounds, tallies = probe.probe(args.corner, args.cells, args.jobs, Path(args.build), written=args.written)
+    command = ("python -m rejoule probe --written --corner " + args.corner + " --cells " + " ".join(args.cells)
+               if args.written else "make probe")
     text = probe.report(args.corner, cells, rounds, tallies, command)
     Path(args.report).write_text(text)
     print(text.split("## Result")[-1].strip())
@@ -238,6 +239,8 @@ def main(argv=None):
     off_grid.add_argument("--cells", nargs="+", required=True)
     off_grid.add_argument("--jobs", type=int, default=os.cpu_count())
     off_grid.add_argument("--report", required=True)
+    off_grid.add_argument("--written", action="store_true",
+                          help="start from the written axes (shipped points and grid.toml's inserts)")
     off_grid.set_defaults(handler=_probe)
 
     creeping = commands.add_parser("creep", help="energy drawn by floating nets after the window closes")

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rejoule.cells import characterise, schedule, states
+from rejoule.cells import characterise, hidden, schedule, states
 from rejoule.cells.cell import load_cell
 from rejoule.cells.session import Session
 from rejoule.liberty import kit
@@ -329,3 +329,139 @@ def test_report_names_the_commit_the_run_started_from(monkeypatch):
         assert "Run: `test` on commit a85d812 with local changes to rejoule/studies/creep.py, " in text
     finally:
         run.source.cache_clear()
+
+
+# sg13g2_dfrbp_1, whose edges start from a stored state
+
+@pytest.fixture(scope="module")
+def dfrbp():
+    return load_cell("sg13g2_dfrbp_1", kit.corner("typ_1p20V_25C"))
+
+
+def test_flop_picks_only_the_hidden_edges(dfrbp):
+    found = creep.picks(dfrbp)
+    assert len(found) == 30
+    for pick in found:
+        assert pick.rising in pick.state.edges
+        assert "IQ" in dict(pick.state.side)
+
+    # the clock's rising edge under D&RESET_B stores D, so a state that holds D has only its falling edge hidden
+    clock = [(p.row.when, p.row.edge) for p in found if p.row.pin == "CLK" and dict(p.state.side)["RESET_B"]]
+    assert clock == [("!D&RESET_B&!Q&Q_N", "rise"), ("!D&RESET_B&!Q&Q_N", "fall"), ("!D&RESET_B&Q&!Q_N", "fall"),
+                     ("D&RESET_B&!Q&Q_N", "fall"), ("D&RESET_B&Q&!Q_N", "rise"), ("D&RESET_B&Q&!Q_N", "fall")]
+
+
+def test_flop_floating_nets_leave_the_latches_out(dfrbp):
+    latches = set(dfrbp.storage.nodes.values())
+    for pick in creep.picks(dfrbp):
+        assert not latches & set(pick.row.floating), pick.row.name
+    reset = next(p for p in creep.picks(dfrbp) if p.row.pin == "RESET_B" and not p.rising)
+    assert reset.row.floating == ["net11", "net10", "net9", "net8", "net3"]
+
+
+@pytest.mark.parametrize("order", [(True, False), (False, True)])
+def test_flop_picks_keep_rise_before_fall_in_either_order(dfrbp, monkeypatch, order):
+    named = [(p.row.pin, p.row.when, p.row.edge) for p in creep.picks(dfrbp)]
+    reordered = [dataclasses.replace(state, edges=tuple(e for e in order if e in state.edges))
+                 for state in hidden.states(dfrbp)]
+    monkeypatch.setattr(hidden, "states", lambda cell: reordered)
+    assert [(p.row.pin, p.row.when, p.row.edge) for p in creep.picks(dfrbp)] == named
+
+
+def stored_quiet(cell, state):
+    quiet = schedule.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
+    return hidden.stored_points(state, quiet)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_first_edge_is_the_smallest_slew_of_that_edge(dfrbp, reverse):
+    both = next(s for s in hidden.states(dfrbp) if s.edges == (True, False))
+    fall = next(s for s in hidden.states(dfrbp) if s.edges == (False,))
+    for state in (both, fall):
+        points = stored_quiet(dfrbp, state)
+        if reverse:
+            points = points[::-1]
+        for rising in state.edges:
+            position = creep.first_edge(points, rising)
+            slew, _, plan = points[position]
+            assert plan.rising == rising and slew == dfrbp.slews[0] * 1e-9
+            assert dict(plan.start)[state.pin] is not rising
+    with pytest.raises(creep.CharacteriseError, match="no rising edge"):
+        creep.first_edge(stored_quiet(dfrbp, fall), True)
+
+
+def test_flop_deck_carries_the_stored_state(dfrbp):
+    pick = next(p for p in creep.picks(dfrbp) if p.row.pin == "CLK" and p.row.when == "!D&RESET_B&Q&!Q_N")
+    points = stored_quiet(dfrbp, pick.state)
+    _, load, plan = points[creep.first_edge(points, pick.rising)]
+    deck = creep.creep_deck(dfrbp, pick.state, plan, load, 10e-6)
+    assert deck.name == "typ_1p20V_25C/sg13g2_dfrbp_1/creep_CLK_!D&RESET_B&Q&!Q_N_fall_10us"
+
+    # CLK high holds the bit in the master as well as in the slave
+    lines = deck.text.splitlines()
+    assert ".nodeset v(xdut.net4)=1.2 v(xdut.net6)=0 v(xdut.net5)=1.2 v(xdut.net2)=0" in lines
+    assert lines.index("xdut q q_n clk d reset_b vdd vss sg13g2_dfrbp_1") + 1 == lines.index(
+        ".nodeset v(xdut.net4)=1.2 v(xdut.net6)=0 v(xdut.net5)=1.2 v(xdut.net2)=0")
+    assert "vd d 0 0" in lines and "vreset_b reset_b 0 {vdd}" in lines
+    assert not any(line.startswith("viq") for line in lines)
+
+    with pytest.raises(run.RunError, match="no stored state to start from"):
+        creep.creep_deck(dfrbp, pick.state, dataclasses.replace(plan, start=()), load, 10e-6)
+
+
+def test_combinational_deck_has_no_nodeset(a21oi):
+    pick = b1_rise_pick(a21oi)
+    plan = schedule.quiet_schedule(a21oi.slews[0] * 1e-9, True)
+    lines = creep.creep_deck(a21oi, pick.state, plan, 1e-15, 10e-6).text.splitlines()
+    assert not any(line.startswith(".nodeset") for line in lines)
+    assert lines[lines.index("xdut y a1 a2 b1 vdd vss sg13g2_a21oi_1") + 1] == "cload_y y 0 1e-15"
+
+
+@pytest.fixture(scope="module")
+def clock_fall(dfrbp, tmp_path_factory):
+    session = Session(2, tmp_path_factory.mktemp("creep_flop"))
+    data = {(dfrbp.name, dfrbp.corner.name): characterise.new_data(dfrbp)}
+    ops = states.leakage(session, [dfrbp], data)[dfrbp.name, dfrbp.corner.name]
+    pick = next(p for p in creep.picks(dfrbp) if p.row.pin == "CLK" and p.row.when == "!D&RESET_B&Q&!Q_N")
+    creep._close_windows(session, dfrbp, ops, [pick])
+    window = dataclasses.replace(pick)
+
+    # a 20 ns run at the slowest slew, which has few pacing corners and runs quickly. It cannot
+    # settle, but it shows the state that the run starts from
+    slowest = stored_quiet(dfrbp, pick.state)[-1]
+    pick.plan, pick.load = slowest[2], slowest[1]
+    (result,) = session.points([(creep._renderer(dfrbp, pick, 20e-9), [slowest])], "20 ns hold")
+    return {"ops": ops, "pick": pick, "window": window, "plot": result.plot(0)}
+
+
+def test_flop_run_starts_from_its_stored_state(dfrbp, clock_fall):
+    window, plot = clock_fall["window"], clock_fall["plot"]
+    assert not window.row.failure, window.row.failure
+    assert window.plan.slew == dfrbp.slews[0] * 1e-9 and not window.plan.rising
+    assert window.row.close > schedule.LEAD and math.isfinite(window.row.written)
+    for vector, level in (("v(q)", VDD), ("v(q_n)", 0.0), ("v(xdut.net4)", VDD), ("v(xdut.net5)", VDD)):
+        assert abs(plot[vector].real[0] - level) < 0.01, vector
+    outcome, late = creep.read_run(dfrbp, clock_fall["pick"], clock_fall["ops"], plot)
+    assert outcome is None and late
+
+
+def test_flop_run_from_a_lost_state_fails(dfrbp, clock_fall):
+    plot = clock_fall["plot"]
+    master = plot["v(xdut.net4)"].copy()
+    master[0] = 0.0
+    lost = dataclasses.replace(plot, data={**plot.data, "v(xdut.net4)": master})
+    with pytest.raises(MeasureError, match=r"master node net4 starts at 0.000 V, not within 10% of VDD in state "
+                                           r"CLK&!D&RESET_B&Q&!Q_N"):
+        creep.read_run(dfrbp, clock_fall["pick"], clock_fall["ops"], lost)
+
+
+def test_report_names_the_flops_among_the_cells():
+    flop = creep.Creep("sg13g2_dfrbp_1", "D", "CLK&RESET_B&Q&!Q_N", True, ["net12", "net7"], written=1.2e-15,
+                       close=1.4e-9, energy=0.05e-15, settle=12.0e-6, hold=100e-6, stored=True)
+    text = creep.report("typ_1p20V_25C", {"sg13g2_mux2_1": [mux2_a0_fall(-0.506e-15)], "sg13g2_dfrbp_1": [flop]},
+                        [], "test")
+    assert "The edges of sg13g2_dfrbp_1 start from a stored state" in text
+    assert ("| sg13g2_dfrbp_1 | D | CLK&RESET_B&Q&!Q_N | rise | net12, net7 | 0.050 | 12.0 | 1.200 | 0.200 "
+            "| 0.25 |") in text
+    assert "stored state" not in creep.report("typ_1p20V_25C", {"sg13g2_mux2_1": [mux2_a0_fall(-0.506e-15)]}, [],
+                                              "test")

@@ -1,12 +1,14 @@
+import copy
 import math
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from rejoule.cells import tristate
+from rejoule.cells import clocked, tristate
 from rejoule.cells.arcs import ArcState, ThreeStateState
 from rejoule.cells.cell import CharacteriseError, axes, load_cell
+from rejoule.cells.timing import Expected
 from rejoule.liberty import kit
 from rejoule.spice import run
 from rejoule.studies import probe
@@ -219,7 +221,128 @@ def test_report_names_the_commit_the_run_started_from(monkeypatch):
         assert run.source("rejoule") == ("a85d812", [])
         item = fake()
         judged = probe.judge([item], measured_from(item, {"cell_rise": bilinear}), [0, 1, 2], [0, 1, 2])
-        text = probe.report(CORNER, [SimpleNamespace(name="sg13g2_fake_1", three_states={})], [judged], [], "test")
+        cell = SimpleNamespace(name="sg13g2_fake_1", three_states={}, storage=None)
+        text = probe.report(CORNER, [cell], [judged], [], "test")
         assert "Run: `test` on commit a85d812, " in text
     finally:
         run.source.cache_clear()
+
+
+# sg13g2_dfrbp_1's clock and reset arcs
+
+@pytest.fixture(scope="module")
+def dfrbp():
+    return load_cell("sg13g2_dfrbp_1", kit.corner(CORNER))
+
+
+def test_written_positions_fall_on_the_written_axes(dfrbp, ebufn):
+    assert probe.written_positions(dfrbp) == ([0, 0.5, 1, 2, 3, 4, 4.5, 5, 5.5, 6],
+                                              [0, 0.125, 0.25, 0.5, 1, 2, 3, 4, 5, 6])
+    for cell in (dfrbp, ebufn):
+        slews, loads = probe.shipped_axes(cell)
+        slew_positions, load_positions = probe.written_positions(cell)
+        assert [probe.value(slews, p) for p in slew_positions] == cell.slews
+        assert [probe.value(loads, p) for p in load_positions] == cell.loads
+
+
+def events(cell):
+    return {clocked.item(state): state for state in cell.event_states()}
+
+
+def flat_expected(cell):
+    # 60 ps transitions and 150 ps delays over the whole shipped grid
+    slews = [cell.slews[0] * 1e-9, cell.slews[-1] * 1e-9]
+    loads = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
+    return Expected(slews, loads, {rising: np.full((2, 2), 60e-12) for rising in (True, False)},
+                    {rising: np.full((2, 2), 150e-12) for rising in (True, False)})
+
+
+@pytest.fixture()
+def clock_q(dfrbp):
+    cell = copy.copy(dfrbp)
+    cell.slews, cell.loads = probe.shipped_axes(dfrbp)
+    return probe.Probed(cell, "event", events(cell)["CLK->Q rising_edge"], flat_expected(cell))
+
+
+@pytest.mark.parametrize("asked, extra", [([(0.0966, 0.0312), (0.0966, 0.001)], []),
+                                          ([(0.0966, 0.001), (0.0966, 0.0312)], []),
+                                          ([(0.0576, 0.0312), (0.0966, 0.0312)], [(0.0576, 0.001), (0.0966, 0.001)])])
+def test_event_runs_each_slews_first_load(clock_q, asked, extra):
+    assert clock_q.name == "CLK->Q rising_edge" and clock_q.edges == 2
+    assert clock_q.grid(asked) == asked + extra
+
+    # every start of each point in turn, the asked points first
+    points = clock_q.points(asked)
+    assert len(points) == 2 * len(asked + extra)
+    for index, (slew, load) in enumerate(asked + extra):
+        pair = points[2 * index:2 * index + 2]
+        assert [(p[0], p[1]) for p in pair] == [(slew * 1e-9, load * 1e-12)] * 2
+        assert [p[2].start for p in pair] == list(clock_q.state.starts)
+
+
+def test_event_deck_proposes_each_stored_state(clock_q):
+    points = clock_q.points([(0.0966, 0.0312)])
+    deck = clock_q.renderer("probe0")(points, "")
+    assert deck.name == "typ_1p20V_25C/sg13g2_dfrbp_1/probe0_CLK_Q_rising_edge_always"
+    assert ".nodeset v(xdut.net4)={ns_net4} v(xdut.net6)={ns_net6} v(xdut.net5)={ns_net5} v(xdut.net2)={ns_net2}" \
+        in deck.text
+    # D low with the bit set, then D high with it clear, and with CLK low the master follows D
+    assert "compose levels_lvl_d values 0 1.2 0 1.2 0" in deck.text
+    assert "compose levels_ns_net5 values 1.2 0 1.2 0 0" in deck.text
+    assert "compose levels_ns_net4 values 0 1.2 0 1.2 0" in deck.text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_event_values_come_back_in_the_asked_order(clock_q, monkeypatch, reverse):
+    asked = [(0.0576, 0.0312), (0.0576, 0.001), (0.0966, 0.0312)]
+    if reverse:
+        asked = asked[::-1]
+    seen = {}
+
+    def values_at(cell, state, result, points, grid, ops):
+        seen["grid"] = grid
+        return {point: {"cell_rise": point[0] + point[1]} for point in grid}
+
+    monkeypatch.setattr(probe.clocked, "values_at", values_at)
+    found = clock_q.values(None, clock_q.points(asked), asked, {})
+    assert found == [{"cell_rise": slew + load} for slew, load in asked]
+    assert seen["grid"] == clock_q.grid(asked) and (0.0966, 0.001) in seen["grid"]
+
+
+def test_event_failure_names_the_point(clock_q, monkeypatch):
+    def values_at(cell, state, result, points, grid, ops):
+        raise probe.MeasureError("at 0.0966 ns and 0.001 pF: Q starts at 0.612 V")
+
+    monkeypatch.setattr(probe.clocked, "values_at", values_at)
+    with pytest.raises(CharacteriseError, match=r"^probe point sg13g2_dfrbp_1 CLK->Q rising_edge at 0.0966 ns "
+                                                r"and 0.001 pF: Q starts at 0.612 V$"):
+        clock_q.values(None, [], [(0.0966, 0.0312)], {})
+
+
+def test_event_states_keep_their_own_worst_in_either_order():
+    clock = probe.Probed(SimpleNamespace(name="sg13g2_fake_1", slews=SLEWS, loads=LOADS), "event",
+                         events(load_cell("sg13g2_dfrbp_1", kit.corner(CORNER)))["CLK->Q rising_edge"], None)
+    reset = fake()
+    measured = {**measured_from(clock, {"cell_rise": curved, "rise_power": lambda s, l: 1e-15 * (2 + s + 30 * l)}),
+                **measured_from(reset, {"cell_rise": bilinear})}
+    worst = None
+    for order in ([clock, reset], [reset, clock]):
+        judged = probe.judge(order, measured, [0, 1, 2], [0, 1, 2])
+        delay = judged.by_kind["sg13g2_fake_1", "delay"]
+        assert delay[0].arc == "CLK->Q rising_edge" and delay[0].ratio > 0.01
+        assert worst is None or (delay[0].ratio, delay[1].ratio) == worst
+        worst = (delay[0].ratio, delay[1].ratio)
+
+
+def test_report_describes_the_flop_and_the_written_start():
+    item = fake()
+    judged = probe.judge([item], measured_from(item, {"cell_rise": bilinear}, (0, 0.25, 0.5, 0.75, 1, 1.5, 2)),
+                         [0, 0.5, 1, 2], [0, 1, 2])
+    flop = SimpleNamespace(name="sg13g2_fake_1", three_states={}, storage=object())
+    text = probe.report(CORNER, [flop], [judged], [], "test")
+    assert "The clock and clear or preset edges of sg13g2_fake_1 are probed" in text
+    assert "The first round judges the axes that the cells are written on" in text
+    plain = probe.report(CORNER, [SimpleNamespace(name="sg13g2_fake_1", three_states={}, storage=None)],
+                         [probe.judge([item], measured_from(item, {"cell_rise": bilinear}), [0, 1, 2], [0, 1, 2])],
+                         [], "test")
+    assert "clock" not in plain and "written on" not in plain

@@ -6,7 +6,7 @@ import numpy as np
 
 from ..cells import characterise, edges, hidden, schedule, states
 from ..cells.cell import CharacteriseError, bench, driven_nodes, load_cell, node_vector, quiet_loads
-from ..cells.session import Session, renderer, run_edges
+from ..cells.session import Session, run_edges
 from ..liberty import kit
 from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE
 from ..spice import measure, run
@@ -31,6 +31,7 @@ class Creep:
     settle: float = math.nan    # s from the input's midpoint until every node is within NEAR
     hold: float = math.nan      # s, the run that settled
     failure: str = ""
+    stored: bool = False        # a flop's edge, from a stored state
     result: run.Result = field(default=None, repr=False)
 
     @property
@@ -73,14 +74,25 @@ def floating_nets(cell, levels):
             + [net for net in cell.internal if net not in driven])
 
 
+def levels_after(cell, state, rising):
+    """The levels after one edge of a hidden state, a flop's stored bit among them."""
+    if cell.storage:
+        return cell.storage.after({**dict(state.side), state.pin: not rising}, state.pin, rising)
+    return {**dict(state.side), state.pin: rising}
+
+
 def picks(cell):
-    """Every edge of a hidden state after which a net floats."""
+    """Every edge of a hidden state after which a net floats. A flop's state names the edges
+    that leave its outputs still, and only those are run."""
     found = []
     for state in hidden.states(cell):
         for rising in (True, False):
-            nets = floating_nets(cell, {**dict(state.side), state.pin: rising})
+            if rising not in state.edges:
+                continue
+            nets = floating_nets(cell, levels_after(cell, state, rising))
             if nets:
-                found.append(Pick(state, rising, Creep(cell.name, state.pin, state.when, rising, nets)))
+                found.append(Pick(state, rising, Creep(cell.name, state.pin, state.when, rising, nets,
+                                                       stored=bool(cell.storage))))
     return found
 
 
@@ -100,14 +112,32 @@ def corners(plan):
     return "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
 
 
+def stored_nodes(cell, plan):
+    """The .nodeset line that proposes a flop's stored state before the edge, or nothing for a
+    cell without state."""
+    if not cell.storage:
+        return ""
+    levels = cell.storage.node_levels(dict(plan.start))
+    vdd = cell.corner.vdd
+    return "\n.nodeset " + " ".join(f"v(xdut.{node})={vdd if level else 0.0:g}" for node, level in levels.items())
+
+
 def creep_deck(cell, state, plan, load, hold, tag="creep", currents=()):
-    """currents: input pins whose source currents are saved as well."""
-    fields = bench(cell, state.pin, state.side)
+    """currents: input pins whose source currents are saved as well. A flop's edge starts from
+    plan.start, which the deck proposes by a .nodeset on the storage nodes."""
+    stored = cell.storage.state if cell.storage else None
+    fields = bench(cell, state.pin, [(name, level) for name, level in state.side if name != stored])
+    if cell.storage:
+        # the stored bit is in no source, so the outputs name the state in the deck's name
+        fields["when"] = state.when
+        if not plan.start:
+            raise run.RunError(f"{cell.name}: creep {state.pin} when {state.when} has no stored state to start from")
     fields.update(slew=f"{plan.slew:.9g}", first="0" if plan.rising else f"{cell.corner.vdd:g}",
                   edge="rise" if plan.rising else "fall", corners=corners(plan),
                   loads=quiet_loads(cell, load),
                   step=f"{plan.step:.9g}", stop=f"{hold:.9g}", largest=f"{hold / SAMPLES:.9g}",
-                  currents="".join(f" i(v{pin.lower()})" for pin in currents))
+                  currents="".join(f" i(v{pin.lower()})" for pin in currents),
+                  nodeset=stored_nodes(cell, plan))
     name = f"{cell.corner.name}/{cell.name}/{tag}_{state.pin}_{fields['when']}_{fields['edge']}_{hold * 1e6:g}us"
     return run.Deck(name, run.render("creep.sp", **fields), [hold])
 
@@ -173,7 +203,9 @@ def read_run(cell, pick, ops, plot):
     """((settling time, creep energy), {}) of a long run, or (None, each late node's offset at
     the end) while a node is still off its .op."""
     state, plan, row = pick.state, pick.plan, pick.row
-    after = ops[states.op_key({**dict(state.side), state.pin: pick.rising})]
+    after = ops[states.op_key(levels_after(cell, state, pick.rising))]
+    if cell.storage:
+        edges.check_start(cell, plot, dict(plan.start), {})
     t = plot["time"].real
     nodes, targets = against_op(cell, state.pin, after, plot)
 
@@ -190,24 +222,32 @@ def read_run(cell, pick, ops, plot):
     return (settle - middle, energy), {}
 
 
+def first_edge(points, rising):
+    """Position of the smallest slew's point of one edge among the points of a hidden run."""
+    found = [position for position, (_, _, plan) in enumerate(points) if plan.rising == rising]
+    if not found:
+        raise CharacteriseError(f"the hidden run has no {'rising' if rising else 'falling'} edge")
+    return min(found, key=lambda position: points[position][0])
+
+
 def _close_windows(session, cell, ops, chosen):
     """Window close and hidden power of each edge from the project's own hidden run, which is
     the library's deck, so its cache entry is shared with the build."""
-    quiet = schedule.quiet_points([s * 1e-9 for s in cell.slews], cell.loads[0] * 1e-12)
-    hidden_states = list(dict.fromkeys(pick.state for pick in chosen))
-    jobs = [("hidden", cell, state, renderer(hidden.hidden_deck, cell, state, "hidden"), quiet)
-            for state in hidden_states]
+    wanted = list(dict.fromkeys(pick.state for pick in chosen))
+    jobs = [job for job in hidden.jobs(cell) if job[2] in wanted]
     results = run_edges(session, jobs, {(cell.name, cell.corner.name): ops}, "hidden")
+    runs = {job[2]: (job[4], result) for job, result in zip(jobs, results)}
     for pick in chosen:
-        result = results[hidden_states.index(pick.state)]
+        points, result = runs[pick.state]
         try:
-            plot, plan = edges.edge_pair(result, quiet, 0)[0 if pick.rising else 1]
+            position = first_edge(points, pick.rising)
+            plot, plan = result.plot(position), points[position][2]
             edge = edges.measure_edge(cell, plot, pick.state.pin, None, pick.state.side, pick.rising,
                                       plan.window(), ops)
         except (MeasureError, run.RunError, CharacteriseError) as error:
             pick.row.failure = f"hidden run: {error}"
             continue
-        pick.plan, pick.load = plan, quiet[0][1]
+        pick.plan, pick.load = plan, points[position][1]
         pick.row.written = edge.window.net
         pick.row.close = edge.window.close
 
@@ -340,6 +380,16 @@ def report(corner_name, rows, tallies, command):
         f"until every node is within {NEAR * 1e3:g} mV of the final state's `.op`. An edge that has not",
         "settled by the end of the last run fails.",
         "",
+    ]
+    flops = [cell for cell, found in rows.items() if any(row.stored for row in found)]
+    if flops:
+        lines += [
+            f"The edges of {', '.join(flops)} start from a stored state, which a `.nodeset` on the master and",
+            "slave nodes proposes and a check of the outputs and the master node at the start of the run",
+            "confirms. Only the edges that leave both outputs still are run, as in the hidden-power tables.",
+            "",
+        ]
+    lines += [
         "The window closes where it does in the library's own hidden-power run of the same edge. The creep",
         "energy is the supply energy from that close to the end of the run, less the final state's `.op`",
         "leakage over the same time. A negative figure means that the supply delivers less than that",

@@ -1,11 +1,12 @@
 import datetime
 import math
+import tomllib
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..cells import capacitance, characterise, states, timing, tristate
-from ..cells.cell import CharacteriseError, external_axes, load_cell
+from ..cells import capacitance, characterise, clocked, states, timing, tristate
+from ..cells.cell import CharacteriseError, GRID, external_axes, load_cell
 from ..cells.session import Session, renderer, run_edges
 from ..liberty import kit
 from ..liberty.tables import interpolate
@@ -33,8 +34,8 @@ class Miss:
 
 @dataclass
 class Probed:
-    """One arc state or three-state state of a cell, with its pilot's expected timing and the
-    output's own capacitance where the output is three-state."""
+    """One arc state, three-state state or flop event state of a cell, with its pilot's expected
+    timing and the output's own capacitance where the output is three-state."""
     cell: object
     kind: str
     state: object
@@ -43,19 +44,34 @@ class Probed:
 
     @property
     def name(self):
+        if self.kind == "event":
+            return clocked.item(self.state)
         return timing.arc_item(self.state) if self.kind == "arc" else tristate.item(self.state)
 
     @property
     def edges(self):
         """Runs per grid point."""
+        if self.kind == "event":
+            return len(self.state.starts)
         return 2 if self.kind == "arc" else len(tristate.ROLES)
 
+    def grid(self, asked):
+        """The (slew ns, load pF) points to run for those asked. An event state needs each slew's
+        first load as well, since the energy it shares between Q and Q_N comes from that column."""
+        if self.kind != "event":
+            return list(asked)
+        return list(dict.fromkeys(list(asked) + [(slew, self.cell.loads[0]) for slew, _ in asked]))
+
     def points(self, grid):
+        if self.kind == "event":
+            return clocked.arc_points(self.cell, self.state, self.expected, self.grid(grid))
         if self.kind == "arc":
             return timing.arc_points(self.cell, self.state, self.expected, grid)
         return tristate.points(self.cell, self.state, self.expected, grid)
 
     def renderer(self, tag):
+        if self.kind == "event":
+            return renderer(clocked.event_deck, self.cell, self.state, tag)
         deck = timing.arc_deck if self.kind == "arc" else tristate.tristate_deck
         return renderer(deck, self.cell, self.state, tag)
 
@@ -66,6 +82,26 @@ class Probed:
         enable, disable = tristate.measure_point(self.cell, self.state, result, points, index, ops, self.own)
         return {**{f"enable {name}": value for name, value in enable.items()},
                 **{f"disable {name}": value for name, value in disable.items()}}
+
+    def values(self, result, points, grid, ops):
+        """The table values at each point of grid, in its order. An event state's energies are
+        each output's share, as its tables hold them."""
+        if self.kind == "event":
+            try:
+                found = clocked.values_at(self.cell, self.state, result, points, self.grid(grid), ops)
+            except (MeasureError, run.RunError) as error:
+                raise CharacteriseError(f"probe point {self.cell.name} {self.name} {error}") from None
+            return [found[point] for point in grid]
+        found = []
+        for index in range(len(grid)):
+            slew, load, _ = points[self.edges * index]
+            try:
+                found.append(self.measure(result, points, index, ops))
+            except (MeasureError, run.RunError) as error:
+                raise CharacteriseError(
+                    f"probe point {self.cell.name} {self.name} at {slew * 1e9:g} ns, "
+                    f"{load * 1e12:g} pF failed: {error}") from None
+        return found
 
 
 @dataclass
@@ -120,7 +156,7 @@ def bound(table):
 
 def _set_up(session, cells):
     """The .op states, the pilots and the three-state outputs' own capacitance, as one Probed for
-    every arc and three-state state."""
+    every arc, three-state and flop event state."""
     data = {(c.name, c.corner.name): characterise.new_data(c) for c in cells}
     ops = states.leakage(session, cells, data)
     output_jobs = [job for cell in cells for job in capacitance.output_jobs(cell)]
@@ -129,12 +165,13 @@ def _set_up(session, cells):
                                   ops, data)
     expected = timing.pilots(session, cells, data)
     enables = tristate.pilots(session, cells, data)
+    events = clocked.pilots(session, cells, data) if any(cell.storage for cell in cells) else {}
     misses = [m for d in data.values() for m in d.misses]
     if misses:
         raise CharacteriseError(f"probe cannot start: {misses}")
 
     probed = []
-    for kind, found in (("arc", expected), ("tristate", enables)):
+    for kind, found in (("arc", expected), ("tristate", enables), ("event", events)):
         for (name, _, state), function in found.items():
             cell = next(c for c in cells if c.name == name)
             own = 0.0
@@ -146,7 +183,23 @@ def _set_up(session, cells):
     return probed, ops
 
 
-def probe(corner_name, cell_names, jobs, build):
+def written_positions(cell):
+    """Slew and load positions of the axes that a cell is written on, the shipped points with
+    those that grid.toml adds for every cell and for this one."""
+    grid = tomllib.loads(GRID.read_text())
+    own = grid.get("cells", {}).get(cell.name, {})
+    slews, loads = shipped_axes(cell)
+
+    def positions(key, count):
+        added = [round(interval - 1 + fraction, 6) for interval, fraction in grid[key] + own.get(key, [])]
+        return sorted(set(range(count)) | set(added))
+
+    return positions("slew_inserts", len(slews)), positions("load_inserts", len(loads))
+
+
+def probe(corner_name, cell_names, jobs, build, written=False):
+    """written: the first round judges the axes the cells are written on, rather than the
+    shipped axes."""
     run.source("rejoule")
     corner = kit.corner(corner_name)
     cells = []
@@ -161,6 +214,9 @@ def probe(corner_name, cell_names, jobs, build):
 
     slew_positions = list(range(len(cells[0].slews)))
     load_positions = list(range(len(cells[0].loads)))
+    if written:
+        slew_positions = sorted({p for cell in cells for p in written_positions(cell)[0]})
+        load_positions = sorted({p for cell in cells for p in written_positions(cell)[1]})
     measured = {}
     rounds = []
     for number in range(ROUNDS):
@@ -174,21 +230,15 @@ def probe(corner_name, cell_names, jobs, build):
             if not missing:
                 continue
             grid = [(value(item.cell.slews, s), value(item.cell.loads, l)) for s, l in missing]
-            jobs_list.append((item, missing, item.points(grid), item.renderer(f"probe{number}")))
+            jobs_list.append((item, missing, grid, item.points(grid), item.renderer(f"probe{number}")))
         results = run_edges(session, [(item.kind, item.cell, item.state, render, points)
-                                      for item, _, points, render in jobs_list],
+                                      for item, _, _, points, render in jobs_list],
                             ops, f"round {number}")
-        for (item, missing, points, _), result in zip(jobs_list, results):
+        for (item, missing, grid, points, _), result in zip(jobs_list, results):
             cell = item.cell
-            for index, position in enumerate(missing):
-                slew, load, _ = points[item.edges * index]
-                try:
-                    measured[cell.name, item.name, position] = item.measure(
-                        result, points, index, ops[cell.name, cell.corner.name])
-                except (MeasureError, run.RunError) as error:
-                    raise CharacteriseError(
-                        f"probe point {cell.name} {item.name} at {slew * 1e9:g} ns, "
-                        f"{load * 1e12:g} pF failed: {error}") from None
+            found = item.values(result, points, grid, ops[cell.name, cell.corner.name])
+            for position, values in zip(missing, found):
+                measured[cell.name, item.name, position] = values
 
         judged = judge(probed, measured, slew_positions, load_positions)
         judged.split_slews, judged.split_loads = splits(judged)
@@ -318,6 +368,7 @@ def conclusion(rounds):
 def report(corner_name, cells, rounds, tallies, command):
     commit, changed = run.source("rejoule")
     three_state = [c.name for c in cells if c.three_states]
+    flops = [c.name for c in cells if c.storage]
     lines = [
         f"# Off-grid probe at {corner_name}",
         "",
@@ -334,6 +385,18 @@ def report(corner_name, cells, rounds, tallies, command):
         "A miss at an interval centre splits both intervals, unless a midline miss splits one of them.",
         "The next round judges the refined grid.",
     ]
+    if rounds and any(p != int(p) for p in rounds[0].slews + rounds[0].loads):
+        lines += ["", "The first round judges the axes that the cells are written on, the shipped points with "
+                  "those of", "`rejoule/cells/grid.toml`, rather than the shipped axes alone."]
+    if flops:
+        lines += [
+            "",
+            f"The clock and clear or preset edges of {', '.join(flops)} are probed as further states, each",
+            "edge from its own stored state as the characterisation runs it. Where one edge moves Q and Q_N,",
+            "each output's energy is its share of the event, as its tables hold it, so every probed slew",
+            "runs at the first load as well, which the shares are taken from. Hidden power is not probed,",
+            "for a flop as for the other cells.",
+        ]
     if three_state:
         lines += [
             "",

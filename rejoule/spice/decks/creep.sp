@@ -10,7 +10,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 v{pin} {pin} 0 pwl(0 {{first}} {{t1}} {{first}} {{t1+ramp}} {{vdd-first}})
 {side_sources}
-xdut {ports} {cell}
+xdut {ports} {cell}{nodeset}
 {loads}
 
 * every pwl corner is a breakpoint, after which ngspice steps a tenth of the gap to the next
