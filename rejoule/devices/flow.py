@@ -251,8 +251,12 @@ def cell_leakage(models, vdd, library_path):
         cdl = kit.cdl_cell(cell_name)
         for levels, written in unseen_leakage.written_leakage(library, cell, library_path):
             row = CellState(cell_name, cell.when_state(levels), written)
+            given = {pin: levels[pin] for pin in cell.inputs}
+            if cell.storage:
+                # a latch's loop holds its level by its own feedback, which no rail reaches
+                given.update(cell.storage.node_levels(levels))
             try:
-                row.predicted, row.floating = leakage.predict_cell(cdl, levels, models, vdd)
+                row.predicted, row.floating = leakage.predict_cell(cdl, given, models, vdd)
             except DeviceError as error:
                 row.failure = str(error)
             rows.append(row)
