@@ -1,6 +1,6 @@
 # Device fits
 
-Run: `python -m rejoule devices --report reports/fits.md` on commit 1e81834, 2026-12-20. The Id tables and the fit records of every device and corner are in
+Run: `python -m rejoule devices --report reports/fits.md` on commit 8d83a3d, 2026-12-21. The Id tables and the fit records of every device and corner are in
 build/devices/ and are not committed.
 
 ## Held out
@@ -190,6 +190,18 @@ as leakage_power is written. A ratio outside 0.8 to 1.25 is a listed miss (miss)
 | sg13g2_a21oi_1 | A1&A2&B1 | 97.53 | 96.25 | 1.013 | net2 1169 |
 | sg13g2_buf_8 | !A | 752.8 | 761.7 | 0.988 |  |
 | sg13g2_buf_8 | A | 559.9 | 561.2 | 0.998 |  |
+| sg13g2_dfrbp_1 | !CLK&!D&!RESET_B&!Q&Q_N | 466.7 | 454.3 | 1.027 | net10 55, net11 55, net8 21, net9 75 |
+| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&!Q&Q_N | 501.7 | 481.9 | 1.041 | net9 55 |
+| sg13g2_dfrbp_1 | !CLK&!D&RESET_B&Q&!Q_N | 621.9 | 610.6 | 1.019 | net9 55 |
+| sg13g2_dfrbp_1 | !CLK&D&!RESET_B&!Q&Q_N | 467 | 453.3 | 1.030 | net11 55, net8 21, net9 75 |
+| sg13g2_dfrbp_1 | !CLK&D&RESET_B&!Q&Q_N | 605.4 | 592.9 | 1.021 | net7 1151 |
+| sg13g2_dfrbp_1 | !CLK&D&RESET_B&Q&!Q_N | 591.7 | 586.1 | 1.009 | net7 1151 |
+| sg13g2_dfrbp_1 | CLK&!D&!RESET_B&!Q&Q_N | 462.2 | 453.5 | 1.019 | net10 55, net11 55, net3 1151, net8 55 |
+| sg13g2_dfrbp_1 | CLK&!D&RESET_B&!Q&Q_N | 504.3 | 486.2 | 1.037 | net3 1151 |
+| sg13g2_dfrbp_1 | CLK&!D&RESET_B&Q&!Q_N | 602.2 | 594.2 | 1.013 | net12 55 |
+| sg13g2_dfrbp_1 | CLK&D&!RESET_B&!Q&Q_N | 462.5 | 452.6 | 1.022 | net11 55, net3 1151, net8 55 |
+| sg13g2_dfrbp_1 | CLK&D&RESET_B&!Q&Q_N | 572.1 | 561.5 | 1.019 | net3 1151 |
+| sg13g2_dfrbp_1 | CLK&D&RESET_B&Q&!Q_N | 608.3 | 604.8 | 1.006 | net12 55 |
 | sg13g2_ebufn_2 | !A&!TE_B | 319.4 | 320.5 | 0.997 |  |
 | sg13g2_ebufn_2 | !A&TE_B | 131.3 | 129.2 | 1.016 | Z 662, net4 662, net2 1167 |
 | sg13g2_ebufn_2 | A&!TE_B | 277.9 | 277.2 | 1.003 |  |
