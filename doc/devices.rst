@@ -171,7 +171,10 @@ Every conducting device is a short, and every floating node, with the nodes that
 devices join to it, is solved by bisection where the currents into it balance. The power is the
 sum of current times voltage over every path, which equals what the supply and the high inputs
 deliver. A ratio outside 0.8 to 1.25 is a listed miss. The stack factor by hand is the same
-solution for one device and for two in series.
+solution for one device and for two in series. A flop's latch nodes hold their level by feedback,
+which no rail reaches through the inputs, so they are set to the levels of the stored bit
+(``rejoule/cells/storage.toml``) before the rails are followed. sg13g2_dfrbp_1's 12 states are
+predicted within 1.006 to 1.041 of the written values (``reports/fits.md``, commit 8d83a3d).
 
 Sign-off bench
 --------------
