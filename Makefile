@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant sta-check signoff clean-cache clean
+.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant flop-split sta-check signoff clean-cache clean
 
 all: cells merge
 
@@ -65,6 +65,13 @@ test: $(VENV)/ready
 # the load invariant on sg13g2_buf_8 alone, the check that stands for the load-energy fault
 load-invariant: $(VENV)/ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests/test_invariants.py -k test_load_invariant_buf_8
+
+# dfrbp_1 built afresh, and its Q and Q_N shares of one CLK event against a direct run, the check
+# that stands for the fault of an event written on both outputs
+flop-split: $(VENV)/ready
+	$(MAKE) CORNERS=typ_1p20V_25C CELLS=sg13g2_dfrbp_1
+	REJOULE_LIBRARY=$(CURDIR)/build/lib/rejoule_sg13g2_typ_1p20V_25C.lib PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q \
+		tests/test_flop_runs.py -k test_q_and_q_n_add_up_to_one_clock_event
 
 # OpenSTA's reading of ebufn_2's Z tables in the built library against direct runs, which stands in
 # for signoff's items on Z, since signoff loads Z with the index value itself

@@ -158,8 +158,11 @@ is not built yet, so none of them is run by a test. Each part stands in ``signof
        about 50 fJ. Each output's table holds E(L) - E(L0)/2 (``doc/method.rst``, Flip-flops).
        ``tests/test_flop_runs.py``: ``test_q_and_q_n_add_up_to_one_clock_event`` reads the
        committed sample at 0.0966 ns with Q at 0.0234 pF and Q_N at 0.0066 pF, 25.28 and 26.06 fJ
-       against a direct run's 25.29 and 26.21 fJ, and fails with either share doubled. The
-       chain-energy gate is not built yet (step 6, ``mission:gate:chain_energy``).
+       against a direct run's 25.29 and 26.21 fJ, and fails with either share doubled. The planted
+       fault ``flop_event_on_both_outputs`` drops the split; sign-off's energy items on Q and Q_N
+       pass it as they pass the split tables, and ``make flop-split`` (the same test on dfrbp_1
+       built afresh) catches it at 49.97 against 25.29 fJ. The chain-energy gate is not built yet
+       (step 6, ``mission:gate:chain_energy``).
    * - S2
      - Removal and RESET_B pulse width have no CLK to Q delay to degrade, so a 10% push-out
        search finds the recovery point and writes a removal that lets Q capture.

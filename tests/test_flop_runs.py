@@ -17,7 +17,8 @@ from rejoule.spice.measure import MeasureError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
-LIBRARY = ROOT / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"
+# the committed sample, or the library that make flop-split has just built
+LIBRARY = Path(os.environ.get("REJOULE_LIBRARY", ROOT / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"))
 CELL = "sg13g2_dfrbp_1"
 SLEW = 0.0966
 Q_LOAD, Q_N_LOAD = 0.0234, 0.0066
@@ -114,8 +115,8 @@ def test_q_and_q_n_add_up_to_one_clock_event(written, deck_figures, tmp_path):
             + power(written, "Q_N", "CLK", "fall_power").at(SLEW, Q_N_LOAD))
     fall = (power(written, "Q", "CLK", "fall_power").at(SLEW, Q_LOAD)
             + power(written, "Q_N", "CLK", "rise_power").at(SLEW, Q_N_LOAD))
-    numbers = (f"tables {rise * 1e15:.3f} and {fall * 1e15:.3f} fJ, direct {second['event_rise'] * 1e15:.3f} "
-               f"and {second['event_fall'] * 1e15:.3f} fJ")
+    numbers = (f"the Q and Q_N shares do not add up to one event in {LIBRARY}: tables {rise * 1e15:.3f} and "
+               f"{fall * 1e15:.3f} fJ, direct {second['event_rise'] * 1e15:.3f} and {second['event_fall'] * 1e15:.3f} fJ")
 
     # seen: 25.276 against 25.293 fJ and 26.060 against 26.211 fJ
     assert agrees(rise, second["event_rise"]), numbers

@@ -52,6 +52,7 @@ Other targets:
 | `make devices` | Id tables, fit records and playback at every device corner in `build/devices/`, and `reports/fits.md` |
 | `make step-comparison` | the sample with the step rule and with the fine step throughout, and the worst change of each quantity |
 | `make load-invariant` | the load invariant on sg13g2_buf_8 alone, the check that stands for the load-energy fault |
+| `make flop-split` | sg13g2_dfrbp_1 built afresh, and its Q and Q_N shares of one CLK event against a direct run, the check that stands for the fault of an event written on both outputs |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
 | `make clean-cache` | removes the simulation cache |
 | `make clean` | removes `build/` |
@@ -91,6 +92,11 @@ cell, arc or corner whose model misses is left out of the written library and st
 
 Sign-off simulates delays and slews again, but holds energy, pin capacitance and leakage only
 within a factor of 1.35. The project's own accuracy gates hold them to the specification's bounds.
+Its energy items on dfrbp_1's Q and Q_N pass the written shares of a CLK event (25.43 fJ against
+its 51.05 fJ for the cycle, `make signoff` on commit 04e5b43) and pass a library with the whole
+event on each pin as well (50.86 fJ, the fault planted on commit 9c8ae7a and judged by the arcs
+check alone), so `make flop-split` checks the shares against a direct run instead, and the planted fault
+`flop_event_on_both_outputs` is caught there.
 Each gate is a `[[bench]]` command of both configurations, run by signoff at every corner with
 signoff's models and netlist (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) rather than the project's, and
 judged by a `[[spec]]` row at most 1. The gates' rows, like those of the device benches, stand in
