@@ -7,8 +7,12 @@ from rejoule.cells import clocked, flop
 from rejoule.cells.cell import driven_nodes, load_cell
 from rejoule.cells.characterise import CellData, ff_group
 from rejoule.cells.flop import FlopError
+from rejoule.cells.edges import check_start
+from rejoule.cells.states import OpState, wrong_state
 from rejoule.checks.bench import read_library
 from rejoule.liberty import kit, writer
+from rejoule.spice.measure import MeasureError
+from rejoule.spice.raw import Plot
 
 CASES = Path(__file__).parent / "cases"
 STORAGE = CASES / "flop_storage.toml"
@@ -362,3 +366,50 @@ def test_cell_without_ff_has_no_clock(storage):
     text = writer.cell_group(data)
     assert "clock : true;" not in text
     assert "ff (" not in text
+
+
+# the state check after a .op
+
+def op_at(cell, q, q_n, master):
+    return OpState(levels(0, 1, 1, 1), 0.0, 0.0, {"q": q, "q_n": q_n, "xdut.net4": master})
+
+
+@pytest.mark.parametrize("q, q_n, master, wrong", [
+    (1.081, 0.119, 1.081, ""),
+    (1.079, 0.0, 1.2, "q = 1.079 V"),
+    (1.2, 0.121, 1.2, "q_n = 0.121 V"),
+    (1.2, 0.0, 0.121, "xdut.net4 = 0.121 V"),
+])
+def test_wrong_state_just_inside_and_just_past(cell, q, q_n, master, wrong):
+    # !CLK&D&RESET_B with IQ high: the master follows D high, Q high, Q_N low
+    found = wrong_state(cell, op_at(cell, q, q_n, master))
+    if wrong:
+        assert wrong in found
+    else:
+        assert found == ""
+
+
+def test_wrong_state_without_the_master_fails(cell):
+    op = OpState(levels(0, 1, 1, 1), 0.0, 0.0, {"q": 1.2, "q_n": 0.0})
+    assert wrong_state(cell, op) == "the DC run saved no voltage for xdut.net4"
+
+
+def start_plot(q, q_n, master):
+    data = {"v(q)": np.array([q]), "v(q_n)": np.array([q_n]), "v(xdut.net4)": np.array([master])}
+    return Plot("", "", "tran", [], list(data), [], data, 1)
+
+
+@pytest.mark.parametrize("master, fails", [(1.081, False), (1.079, True), (0.119, True)])
+def test_check_start_holds_the_master_to_its_band(cell, master, fails):
+    before = levels(0, 1, 1, 1)
+    if fails:
+        with pytest.raises(MeasureError, match=f"master node net4 starts at {master:.3f} V"):
+            check_start(cell, start_plot(1.2, 0.0, master), before, {})
+    else:
+        check_start(cell, start_plot(1.2, 0.0, master), before, {})
+
+
+def test_check_start_without_the_master_fails(cell):
+    data = {"v(q)": np.array([1.2]), "v(q_n)": np.array([0.0])}
+    with pytest.raises(MeasureError, match="saved no v\\(xdut.net4\\)"):
+        check_start(cell, Plot("", "", "tran", [], list(data), [], data, 1), levels(0, 1, 1, 1), {})

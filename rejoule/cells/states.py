@@ -1,7 +1,6 @@
 from dataclasses import dataclass
 
 from ..spice import measure, run
-
 from .cell import CharacteriseError, bench
 
 
