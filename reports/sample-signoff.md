@@ -27,6 +27,20 @@ SIGNOFF OPEN (only the four `tool:` items on ebufn_2's Z open, 227 other arcs it
 faults caught) and the devices in SIGNOFF PASS. CI printed a wall time of 1530 s on 8 cores, part
 of it shared with the library's sign-off.
 
+With sg13g2_dfrbp_1, `.ci/run` on a clean clone of commit e538845 with an empty HOME, 2026-12-21,
+ran 676 tests (630.9 s), built the six-cell sample afresh (7433 points, 5241.8 ngspice CPU s,
+735.9 s wall), found it byte for byte equal to the committed sample, and ended with the sample in
+SIGNOFF OPEN and the devices in SIGNOFF PASS. The sample's arcs check is open only on sign-off's
+four items on ebufn_2's Z with `tool:` reasons (295 of 299 items passed, all 68 of dfrbp_1's among
+them), and its rebuilt, liberty, reference, logic, spec and faults checks passed, with 6 of 6 faults
+caught (the new flop_event_on_both_outputs by `make flop-split`). Sign-off noted that dfrbp_1's
+setup and hold of D are left out; they are not built yet. The kit median error was 2.43% over 13316
+entries, `energy_excess` 0.3654 and `leakage_excess` 0.07511, both from the combinational cells. The
+spec check took 484 s and the faults 528 s, and CI printed a wall time of 2479 s on 8 cores. The run
+of the commit before (e34d69a, 2572 s) ended in SIGNOFF FAIL because the xor2 fault's patch no
+longer applied to the writer; the patch was regenerated and `tests/test_faults.py` now applies every
+listed patch exactly.
+
 `.ci/run` was repeated on a clean clone of commit fdcf81c with an empty HOME, 2026-12-20, after the
 unseen-gate rows moved into the locked limits files and the device records were refitted. It ran
 443 tests, and both configurations ended in SIGNOFF PASS with every figure below unchanged and 5 of
