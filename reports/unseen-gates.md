@@ -67,7 +67,8 @@ index value, as the tables are written. The 12 tables written as zeros, because 
 never gives that edge (Q rising and Q_N falling from RESET_B, and CLK rising under D differing from
 Q, whose energy is in the CLK to Q and Q_N tables), are named in the gate's lines and not probed.
 
-The leakage gate reached each of the 12 states by every input edge that lands in it from a state
-the flop can hold, 30 histories in all, each run from the `.op` of its first state with that
-state's `.nodeset`. The slowest, !CLK&D&!RESET_B&!Q&Q_N reached from CLK falling, settled 476 us
+The leakage gate reached each of the 12 states by an edge of each input pin that lands in it from a
+state the flop can hold, 30 histories in all, each run from the `.op` of its first state with that
+state's `.nodeset`. Where the edge lands there from either stored bit (RESET_B falling), the history
+starts from the bit that the edge overwrites. The slowest, !CLK&D&!RESET_B&!Q&Q_N reached from CLK falling, settled 476 us
 after the edge, in the 1 ms hold.
