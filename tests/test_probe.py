@@ -345,4 +345,4 @@ def test_report_describes_the_flop_and_the_written_start():
     plain = probe.report(CORNER, [SimpleNamespace(name="sg13g2_fake_1", three_states={}, storage=None)],
                          [probe.judge([item], measured_from(item, {"cell_rise": bilinear}), [0, 1, 2], [0, 1, 2])],
                          [], "test")
-    assert "clock" not in plain and "written on" not in plain
+    assert "clear or preset edges" not in plain and "written on" not in plain

@@ -133,8 +133,7 @@ def direct_values(session, requests, ops_by_cell, stage, tag):
     grids = []
     for cell, state, pilot, grid, _ in requests:
         if isinstance(state, clocked.flops.EventState):
-            # each slew's first load too, from which the energy split takes its common part
-            grid = list(dict.fromkeys(list(grid) + [(slew, cell.loads[0]) for slew, _ in grid]))
+            grid = clocked.with_first_loads(cell, grid)
             jobs.append(("event", cell, state, renderer(clocked.event_deck, cell, state, tag),
                          clocked.arc_points(cell, state, pilot, grid)))
         elif isinstance(state, arcs.ThreeStateState):

@@ -196,7 +196,18 @@ def split(energy, outputs):
     wherever each output stage draws from its own load alone.
     """
     energy = np.asarray(energy, dtype=float)
-    return energy - energy[:, :1] * (outputs - 1) / outputs
+    return share(energy, energy[:, :1], outputs)
+
+
+def share(energy, first, outputs):
+    """One output's share of an event energy, from the same slew's energy at the first load."""
+    return energy - first * (outputs - 1) / outputs
+
+
+def with_first_loads(cell, grid):
+    """The (slew ns, load pF) points of grid and each slew's first load, from which the shares
+    of an event's energy are taken, in order and once each."""
+    return list(dict.fromkeys(list(grid) + [(slew, cell.loads[0]) for slew, _ in grid]))
 
 
 def measure_state(cell, state, result, points, ops, data):
@@ -221,7 +232,6 @@ def measure_state(cell, state, result, points, ops, data):
             "shares": shares, "tables": written}
 
 
-
 def values_at(cell, state, result, points, grid, ops):
     """{(slew ns, load pF): table values} of an EventState at the points of grid, which must hold
     each slew's first load; the energies are each output's share, as the tables hold them."""
@@ -241,5 +251,5 @@ def values_at(cell, state, result, points, grid, ops):
         found[slew, load] = dict(values)
         for name, outputs in shares.items():
             power = TABLES[name][2]
-            found[slew, load][power] = values[power] - first[power] * (outputs - 1) / outputs
+            found[slew, load][power] = share(values[power], first[power], outputs)
     return found

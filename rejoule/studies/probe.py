@@ -60,7 +60,7 @@ class Probed:
         first load as well, since the energy it shares between Q and Q_N comes from that column."""
         if self.kind != "event":
             return list(asked)
-        return list(dict.fromkeys(list(asked) + [(slew, self.cell.loads[0]) for slew, _ in asked]))
+        return clocked.with_first_loads(self.cell, asked)
 
     def points(self, grid):
         if self.kind == "event":
