@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant flop-split sta-check signoff clean-cache clean
+.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant flop-split sta-check kit-constraints signoff clean-cache clean
 
 all: cells merge
 
@@ -78,6 +78,11 @@ flop-split: $(VENV)/ready
 sta-check: $(VENV)/ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C \
 		--library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs $(JOBS) --report reports/ebufn_2-sta-typ_1p20V_25C.md
+
+# the built library's constraint tables against the kit's, type by type
+kit-constraints: $(VENV)/ready
+	$(REJOULE) kit-constraints --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 \
+		--library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib
 
 signoff: all
 	signoff run signoff/library.toml

@@ -11,7 +11,7 @@ from .devices import fits, flow, playback, sweeps
 from .liberty import kit, writer
 from .spice import run
 from .spice.measure import MeasureError
-from .studies import creep, probe
+from .studies import creep, kit_constraints, probe
 
 
 def write_cells(datas, build):
@@ -87,14 +87,15 @@ def _merge(args):
                 status = 1
             print(f"miss: {cell} at {name} is left out of the library: {why}", file=sys.stderr)
         # a cell with index points of its own needs templates of its table size
-        own = []
+        own, constraint_axes = [], []
         for cell in args.cells:
             record = build / "cells" / name / f"{cell}.json"
             if record.exists() and (build / "cells" / name / f"{cell}.lib").exists():
                 data = characterise.CellData.load(record)
                 own.append((data.slews, data.loads))
+                constraint_axes += [(c["index_1"], c["index_2"]) for c in data.constraints]
         target = build / "lib" / f"{writer.library_name(name)}.lib"
-        writer.write_atomic(target, writer.merge(writer.header(corner, slews, loads, own), texts))
+        writer.write_atomic(target, writer.merge(writer.header(corner, slews, loads, own, constraint_axes), texts))
         print(f"wrote {target} with {len(texts)} of {len(args.cells)} cells, "
               f"{len(args.cells) - len(texts)} left out")
     return status
@@ -120,6 +121,12 @@ def _creep(args):
     print(creep.verdict(rows))
     print(text[text.index("| cell |"):].strip())
     return 1 if any(row.failure for found in rows.values() for row in found) else 0
+
+
+def _kit_constraints(args):
+    rows = kit_constraints.compare(Path(args.library), kit.corner(args.corner), args.cells)
+    print(kit_constraints.table(rows))
+    return 0
 
 
 def _held(args):
@@ -256,6 +263,12 @@ def main(argv=None):
     held.add_argument("--report", required=True)
     held.set_defaults(handler=_held)
 
+    against = commands.add_parser("kit-constraints", help="the written constraint tables against the kit's, by type")
+    against.add_argument("--corner", required=True)
+    against.add_argument("--cells", nargs="+", required=True)
+    against.add_argument("--library", required=True)
+    against.set_defaults(handler=_kit_constraints)
+
     costed = commands.add_parser("costs", help="the table of CPU time a point of each cell's decks, from the cache")
     costed.add_argument("--cells", nargs="+", required=True)
     costed.add_argument("--write", default=str(costs.RATES))
@@ -290,7 +303,8 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (kit.KitError, CharacteriseError, run.RunError, writer.WriteError,
-            bench.GateError, steps.StepError, sweeps.DeviceError, fits.FitError, MeasureError) as error:
+            bench.GateError, steps.StepError, sweeps.DeviceError, fits.FitError, MeasureError,
+            kit_constraints.ComparisonError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

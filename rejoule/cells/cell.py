@@ -31,6 +31,7 @@ class Cell:
     three_states: dict = field(default_factory=dict)      # output -> logic.Function that disables it
     three_state_text: dict = field(default_factory=dict)  # output -> Liberty text
     storage: flop.Flop = None   # a flop's ff group and state nodes; None for a cell without state
+    constraint_tables: list = field(default_factory=list)   # the shipped kit.ConstraintTables of the corner
 
     def enabled(self, output, levels):
         condition = self.three_states.get(output)
@@ -131,7 +132,8 @@ def load_cell(name, corner):
     if storage and three_states:
         raise CharacteriseError(f"{name}: a flop with a three-state output is not built")
     return Cell(name, corner, cdl, inputs, outputs, functions, texts, kit.cell_area(name), slews, loads,
-                three_states=three_states, three_state_text=three_texts, storage=storage)
+                three_states=three_states, three_state_text=three_texts, storage=storage,
+                constraint_tables=shipped.constraints if storage else [])
 
 
 def _expressions(name, kind, texts, inputs, storage=None):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..spice import run
 from ..spice.measure import MeasureError
-from . import arcs, capacitance, clocked, hidden, states, timing, tristate
+from . import arcs, capacitance, clocked, constraints, hidden, states, timing, tristate
 from .session import Session, renderer, run_edges
 
 
@@ -28,6 +28,8 @@ class CellData:
     three_state_arcs: list = field(default_factory=list)
     held: list = field(default_factory=list)            # leakage with a disabled output held at a rail
     ff: dict = None                                     # a flop's ff group, as Liberty writes it
+    constraints: list = field(default_factory=list)     # a flop's constraint groups, values in s
+    searches: dict = field(default_factory=dict)        # its searches, their probes and CPU s
 
     def save(self, path):
         path.write_text(json.dumps(self.__dict__, indent=1))
@@ -77,6 +79,9 @@ def characterise(cells, jobs, build, label=""):
     for cell in live:
         edge_jobs += hidden.jobs(cell) + capacitance.jobs(cell)
     measure_jobs(edge_jobs, run_edges(session, edge_jobs, ops_by_cell, "arcs"), ops_by_cell, data)
+
+    # a flop's setup, hold, recovery, removal and pulse widths, timed by its pilots
+    constraints.characterise(session, live, events, data)
     return [data[cell.name, cell.corner.name] for cell in cells], session.tallies
 
 

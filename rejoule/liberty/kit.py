@@ -604,6 +604,7 @@ class CellLogic:
     three_states: dict = field(default_factory=dict)     # output -> the condition that disables it
     capacitances: dict = field(default_factory=dict)     # pin -> (rise, fall) in the library's unit
     ff: dict = None        # the ff group: its two state names under "state", and its attributes
+    constraints: list = field(default_factory=list)     # the cell's ConstraintTables
 
 
 def cell_logic(corner_or_lib_path, cell) -> CellLogic:
@@ -655,7 +656,7 @@ def cell_logic(corner_or_lib_path, cell) -> CellLogic:
             if len(found) == 2:
                 capacitances[name] = tuple(found)
     return CellLogic(cell, pins, functions, line, _cell_axes(group, path), three_states, capacitances,
-                     _ff(group, cell, path))
+                     _ff(group, cell, path), _constraints(group, cell, path))
 
 
 FF_ATTRIBUTES = ("next_state", "clocked_on", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
@@ -679,6 +680,61 @@ def _ff(cell_group, cell, path):
         if need not in ff:
             raise _error(path, group.line, f"ff ({', '.join(group.args)}) of {cell} has no {need}")
     return ff
+
+
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+@dataclass(frozen=True)
+class ConstraintTable:
+    """One constraint table of a shipped cell: its index values (ns), and its values (ns) as the kit
+    gives them, index_1 the constrained pin's transition and index_2 the related pin's, which a
+    pulse width's table lacks."""
+    pin: str
+    related: str
+    type: str
+    table: str
+    index_1: tuple
+    index_2: tuple
+    values: tuple
+
+
+def _numbers(args, path, line, what):
+    try:
+        return [float(v) for v in " ".join(args).replace(",", " ").split()]
+    except ValueError:
+        raise _error(path, line, f"{what} is not a list of numbers") from None
+
+
+def _constraints(cell, name, path):
+    """Every constraint table of a cell group, in the order of the file."""
+    found = []
+    for pin in (g for g in cell.groups if g.kind == "pin"):
+        for timing in (g for g in pin.groups if g.kind == "timing"):
+            kind, line = timing.attribute("timing_type")
+            if kind is None or _unquote(kind) not in CONSTRAINT_TYPES:
+                continue
+            related, _ = timing.attribute("related_pin")
+            if related is None:
+                raise _error(path, timing.line, f"{name} pin {pin.args[0]}: {_unquote(kind)} has no related_pin")
+            for table in (g for g in timing.groups if g.kind in CONSTRAINT_TABLES):
+                items = {key: (args, at) for key, args, at in table.complex}
+                if "index_1" not in items or "values" not in items:
+                    raise _error(path, table.line, f"{name} pin {pin.args[0]} {_unquote(kind)} {table.kind} "
+                                 "needs index_1 and values")
+                index_1 = _numbers(*items["index_1"], path, "index_1")
+                index_2 = _numbers(*items["index_2"], path, "index_2") if "index_2" in items else []
+                values = _numbers(*items["values"], path, "values")
+                if len(values) != len(index_1) * max(1, len(index_2)):
+                    raise _error(path, items["values"][1], f"{name} pin {pin.args[0]} {_unquote(kind)} {table.kind} "
+                                 f"holds {len(values)} values for {len(index_1)} x {max(1, len(index_2))} indices")
+                rows = [tuple(values[i * len(index_2):(i + 1) * len(index_2)]) for i in range(len(index_1))] \
+                    if index_2 else [tuple(values)]
+                for pin_name in pin.args:
+                    found.append(ConstraintTable(pin_name, _unquote(related), _unquote(kind), table.kind,
+                                                 tuple(index_1), tuple(index_2), tuple(rows)))
+    return found
 
 
 def _cell_axes(cell, path):
