@@ -102,13 +102,13 @@ def test_removal_bracket_spans_both_signs(cell, kinds):
                                   "CLK min_pulse_width fall_constraint"])
 def test_timeline_holds_every_edge_at_both_ends(cell, kinds, name):
     for entry in search.entries(cell, kinds[name]):
-        plan = search.timeline(entry, 200e-12, 50e-12)
+        plan = search.timeline(cell, entry, 200e-12, 50e-12)
         ramps = search.ramps(entry)
         for x in search.bracket(entry):
             for pin, factors in entry.constraint.moves:
                 for factor in factors:
                     middle = plan.t0 + factor * x
-                    assert middle - ramps[pin] / 2 >= search.LEAD - 1e-18
+                    assert middle - ramps[pin] / 2 >= plan.opens + search.HISTORY_GAP / 2 - 1e-18
                     assert middle + ramps[pin] / 2 + 200e-12 < plan.stop
 
 
@@ -238,30 +238,39 @@ def setup_entry(cell, kinds):
 
 
 def test_probe_captured_with_its_delay(cell, setup_entry):
-    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.0, 1.2], times=(0.0, 1e-9, 2e-9, 3e-9)))
+    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.0, 1.2], times=(0.0, 1e-9, 2e-9, 3e-9)), 0.0)
     assert found.outcome == CAPTURED
     # d crosses 0.6 V at 0.5 ns and clk at 1.5 ns; q crosses at 2.5 ns
     assert found.x == pytest.approx(1e-9)
     assert found.delay == pytest.approx(1e-9)
 
 
+def test_probe_edges_are_looked_for_after_the_history(cell, setup_entry):
+    # a history clock pulse at 0.5 ns, then d and clk of the probe after 2 ns
+    plot = probe_plot([0.0] * 7 + [1.2], times=tuple(k * 1e-9 for k in range(8)),
+                      clk=(0.0, 1.2, 0.0, 0.0, 0.0, 0.0, 1.2, 1.2), d=(0.0, 0.0, 0.0, 0.0, 1.2, 1.2, 1.2, 1.2))
+    found = probe(cell, setup_entry, plot, 2e-9)
+    assert found.outcome == CAPTURED
+    assert found.x == pytest.approx(2e-9) and found.delay == pytest.approx(1e-9)
+
+
 def test_probe_not_captured(cell, setup_entry):
-    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.05, 0.1]))
+    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.05, 0.1]), 0.0)
     assert found.outcome == NOT_CAPTURED and found.peak == pytest.approx(0.1)
 
 
 def test_probe_that_ends_between_the_levels_fails(cell, setup_entry):
-    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.3, 0.6]))
+    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.3, 0.6]), 0.0)
     assert found.outcome == FAILED and "between its levels" in found.reason
 
 
 def test_probe_from_the_wrong_state_fails(cell, setup_entry):
-    found = probe(cell, setup_entry, probe_plot([1.2, 1.2, 1.2, 1.2]))
+    found = probe(cell, setup_entry, probe_plot([1.2, 1.2, 1.2, 1.2]), 0.0)
     assert found.outcome == FAILED and "Q starts at 1.200 V" in found.reason
 
 
 def test_probe_without_its_edge_fails(cell, setup_entry):
-    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.0, 1.2], d=(0.0, 0.0, 0.0, 0.0)))
+    found = probe(cell, setup_entry, probe_plot([0.0, 0.0, 0.0, 1.2], d=(0.0, 0.0, 0.0, 0.0)), 0.0)
     assert found.outcome == FAILED and "no rising crossing" in found.reason
 
 
@@ -351,9 +360,10 @@ def test_templates_of_one_size_with_different_indices_are_refused():
 def test_setup_entry_is_derived_from_its_kept_plots(cell, kinds, tmp_path):
     entry = next(e for e in search.entries(cell, kinds["D setup_rising rise_constraint"]) if (e.i, e.j) == (0, 0))
     session = Session(1, tmp_path)
-    deck = search.deck(cell, entry, search.timeline(entry, 180e-12, 50e-12))
+    plan = search.timeline(cell, entry, 180e-12, 50e-12)
+    deck = search.deck(cell, entry, plan)
     (result,) = session.batch([deck], "constraint")
-    found, code = search.probes_of(cell, entry, result)
+    found, code = search.probes_of(cell, entry, result, plan)
     assert code == 1
     assert [p.outcome for p in found[:2]] == [CAPTURED, NOT_CAPTURED]
     value = derive(entry.constraint, found, cell.corner.vdd)
@@ -361,7 +371,7 @@ def test_setup_entry_is_derived_from_its_kept_plots(cell, kinds, tmp_path):
     # the raw file holds every probe's plot, so the entry comes out the same read afresh
     again = session.batch([deck], "constraint")[0]
     assert not again.simulated
-    assert derive(entry.constraint, search.probes_of(cell, entry, again)[0], cell.corner.vdd) == value
+    assert derive(entry.constraint, search.probes_of(cell, entry, again, plan)[0], cell.corner.vdd) == value
 
     # the committed library's first setup entry came from the same search, whose deck holds the
     # step fine for a stretch set by the pilot's delay rather than the 180 ps here

@@ -38,6 +38,8 @@ PULSE_FLOOR = 1e-12     # s, the narrowest pulse, at the failing end of a pulse-
 RESPONSE_SPAN = 4       # expected output transitions held at fine steps after each edge and delay
 SETTLE_DELAYS = 4       # expected delays allowed after the last edge, beside SETTLE_MARGIN
 NOWHERE = 1.0           # s, the 50% time of an edge that a probe does not make
+HISTORY_HIGH = 0.3e-9   # s that the history's clock pulse stays at the rail, and each level after it
+HISTORY_GAP = 1e-9      # s from the history's last edge to the first edge a probe can make
 STRIDE = 10e-12         # s, the first step from the neighbouring entry's value, doubled until the outcome turns
 
 PUSHOUT, STAYS, SWITCHES = "pushout", "stays", "switches"
@@ -215,6 +217,8 @@ def bracket(entry):
 
 @dataclass(frozen=True)
 class Timeline:
+    history: tuple  # ((pin, 50% time, ramp), ...) of the clocked history, in time order
+    opens: float    # s, after the history, where the probe's own edges are looked for
     t0: float       # s, the 50% time of every edge with factor 0
     stop: float
     step: float     # the first step, the finer of the two regions'
@@ -236,9 +240,47 @@ def _region(ramp, response, delay, transition, scale):
     return step, gap, max(1, math.ceil(span / (4 * gap)))
 
 
-def timeline(entry, delay, transition, scale=1.0):
+def before(cell, entry):
+    """The levels the deck starts from: the start's, but with the clock low, the clear idle and
+    the data at the stored bit, which the history's clock pulse then takes."""
+    flop = cell.storage
+    levels = dict(entry.start)
+    levels[flop.clock] = False
+    if flop.clear is not None:
+        for pin in flop.clear.inputs:
+            levels[pin] = not flop.clear.evaluate({pin: True})
+    for pin in flop.next_state.inputs:
+        levels[pin] = levels[flop.state]
+    return levels
+
+
+def history(cell, entry):
+    """The edges before the probe's, as ((pin, 50% time from LEAD, ramp), ...), and their length:
+    a clock pulse that takes the stored bit again, then each input to its start level, every edge
+    with the ramp of the table's first transition.
+
+    Without a clock cycle before the probe, the floating nodes of the stacks between the latches
+    start at their .op levels, where a flop in use holds the charge of its last cycle; the .op
+    start gives a hold about 10 ps shorter (design review D2)."""
+    flop = cell.storage
+    ramp = cell.slews[0] * 1e-9 / 0.6
+    pre = before(cell, entry)
+    start = dict(entry.start)
+    edges = [(flop.clock, ramp / 2), (flop.clock, 1.5 * ramp + HISTORY_HIGH)]
+    at = 2 * ramp + HISTORY_HIGH
+    if start[flop.clock]:
+        edges.append((flop.clock, at + HISTORY_HIGH + ramp / 2))
+        at += HISTORY_HIGH + ramp
+    moving = [pin for pin in cell.inputs if pin != flop.clock and pre[pin] != start[pin]]
+    if moving:
+        edges += [(pin, at + HISTORY_HIGH + ramp / 2) for pin in moving]
+        at += HISTORY_HIGH + ramp
+    return tuple((pin, middle, ramp) for pin, middle in edges), at
+
+
+def timeline(cell, entry, delay, transition, scale=1.0):
     """The deck's timing for an entry whose watched output has the expected delay and transition
-    (s) at the related slew; scale makes every step smaller for a repeat.
+    (s) at the related slew, after the clocked history; scale makes every step smaller for a repeat.
 
     The step is a fiftieth of each region's own input ramp, not of the output's transition as an
     arc's is, because the search compares delays within one deck and a step of a fiftieth of the
@@ -247,13 +289,17 @@ def timeline(entry, delay, transition, scale=1.0):
     c = entry.constraint
     rs = ramps(entry)
     ends = bracket(entry)
+    edges, length = history(cell, entry)
+    edges = tuple((pin, LEAD + middle, ramp) for pin, middle, ramp in edges)
+    opens = LEAD + length + HISTORY_GAP / 2
     starts = [b * x - rs[pin] / 2 for pin, factors in c.moves for b in factors for x in ends]
     finishes = [b * x + rs[pin] / 2 for pin, factors in c.moves for b in factors for x in ends]
-    t0 = round_up(LEAD - min(starts))
+    t0 = round_up(LEAD + length + HISTORY_GAP - min(starts))
     stop = round_up(t0 + max(finishes) + SETTLE_DELAYS * delay + SETTLE_MARGIN)
     step_a, gap_a, count_a = _region(rs[c.region_a[0]], c.region_a == c.reference, delay, transition, scale)
     step_b, gap_b, count_b = _region(rs[c.region_b[0]], c.region_b == c.reference, delay, transition, scale)
-    return Timeline(t0, stop, min(step_a, step_b), gap_a, gap_b, count_a, count_b, round_down(MAX_STEP * scale))
+    return Timeline(edges, opens, t0, stop, min(step_a, step_b), gap_a, gap_b, count_a, count_b,
+                    round_down(MAX_STEP * scale))
 
 
 def _form(t0, factor):
@@ -269,6 +315,7 @@ def deck(cell, entry, plan, guess=None, tag="constraint"):
     rs = ramps(entry)
     factors = c.factors()
     lines, params, alters = [], [], []
+    pre = before(cell, entry)
     for pin in cell.inputs:
         name = pin.lower()
         lo = vdd if start[pin] else 0.0
@@ -277,9 +324,19 @@ def deck(cell, entry, plan, guess=None, tag="constraint"):
         params += [f"{name}_e1={NOWHERE:g}", f"{name}_e2={NOWHERE:g}"]
         w = f"min({r:.6g},{name}_e2-{name}_e1)"
         level = f"{lo:g}+({hi - lo:g})*min(1,0.5+({name}_e2-{name}_e1)/{2 * r:.6g})"
-        lines.append(f"v{name} {name} 0 pwl(0 {lo:g} {{{name}_e1-{r / 2:.6g}}} {lo:g} "
-                     f"{{{name}_e1+{w}/2}} {{{level}}} {{{name}_e2-{w}/2+1e-15}} {{{level}}} "
-                     f"{{{name}_e2+{r / 2:.6g}}} {lo:g})")
+        corners = [f"0 {vdd if pre[pin] else 0.0:g}"]
+        now = pre[pin]
+        for edge_pin, middle, ramp in plan.history:
+            if edge_pin == pin:
+                corners += [f"{middle - ramp / 2:.6g} {vdd if now else 0.0:g}",
+                            f"{middle + ramp / 2:.6g} {0.0 if now else vdd:g}"]
+                now = not now
+        if now != start[pin]:
+            raise ConstraintError(f"{cell.name}: the history leaves {pin} {'high' if now else 'low'}, not at "
+                                  f"its start in {entry_label(entry)}")
+        corners += [f"{{{name}_e1-{r / 2:.6g}}} {lo:g}", f"{{{name}_e1+{w}/2}} {{{level}}}",
+                    f"{{{name}_e2-{w}/2+1e-15}} {{{level}}}", f"{{{name}_e2+{r / 2:.6g}}} {lo:g}"]
+        lines.append(f"v{name} {name} 0 pwl({' '.join(corners)})")
         for number, b in enumerate(factors.get(pin, ()), 1):
             a, bb = _form(plan.t0, b)
             alters.append(f"  let e_{name}_{number} = {a} + ({bb}) * x\n"
@@ -309,7 +366,7 @@ def deck(cell, entry, plan, guess=None, tag="constraint"):
     fields.update(
         what=entry_label(entry), edge_params=" ".join(params), gap_a=f"{plan.gap_a:g}", gap_b=f"{plan.gap_b:g}", sources="\n".join(lines),
         nodeset=" ".join(f"v(xdut.{node})={vdd if level else 0:g}"
-                         for node, level in cell.storage.node_levels(start).items()),
+                         for node, level in cell.storage.node_levels(pre).items()),
         count_a=plan.count_a, count_b=plan.count_b, loads=loads, saves=saves,
         method="a secant on the push-out" if c.test == PUSHOUT else "bisection on the outcome",
         x_pass=f"{x_pass:.6g}", x_fail=f"{x_fail:.6g}", guessed=0 if guess is not None else 1,
@@ -341,14 +398,15 @@ def entry_label(entry):
 
 # measurement
 
-def edge_times(cell, entry, plot):
-    """{(pin, edge): 50% time} of every edge that the probe made, each found after the one before."""
+def edge_times(cell, entry, plot, opens):
+    """{(pin, edge): 50% time} of every edge that the probe made after opens, each found after the
+    one before."""
     start = dict(entry.start)
     t = plot["time"].real
     times = {}
     for pin, factors in entry.constraint.moves:
         v = plot[f"v({pin.lower()})"].real
-        level, at = start[pin], float(t[0])
+        level, at = start[pin], opens
         for number in range(len(factors)):
             at = measure.crossing(t, v, cell.corner.vdd / 2, not level, at, float(t[-1]))
             times[pin, number] = at
@@ -356,14 +414,14 @@ def edge_times(cell, entry, plot):
     return times
 
 
-def probe(cell, entry, plot):
-    """One probe's Probe from its plot."""
+def probe(cell, entry, plot, opens):
+    """One probe's Probe from its plot, whose own edges come after opens (s)."""
     c = entry.constraint
     vdd = cell.corner.vdd
     start = dict(entry.start)
     try:
-        check_start(cell, plot, start, {})
-        times = edge_times(cell, entry, plot)
+        check_start(cell, plot, before(cell, entry), {})
+        times = edge_times(cell, entry, plot, opens)
     except MeasureError as error:
         return Probe(math.nan, FAILED, reason=str(error))
     x = times[c.value[0]] - times[c.value[1]]
@@ -403,8 +461,8 @@ def ended(log_text):
     return int(lines[0][0]), int(lines[0][1])
 
 
-def probes_of(cell, entry, result):
-    """The Probes of one search deck, in order, and the deck's own end code."""
+def probes_of(cell, entry, result, plan):
+    """The Probes of one search deck of Timeline plan, in order, and the deck's own end code."""
     log = result.folder / "ngspice.log"
     try:
         code, count = ended(log.read_text(errors="replace"))
@@ -417,7 +475,7 @@ def probes_of(cell, entry, result):
         if point in result.failures:
             found.append(Probe(math.nan, FAILED, reason=result.failures[point]))
         else:
-            found.append(probe(cell, entry, result.plots[point]))
+            found.append(probe(cell, entry, result.plots[point], plan.opens))
     return found, code
 
 
@@ -519,20 +577,21 @@ def search(session, work, events, found, totals, stage, scale=1.0):
         guess = found.get((cell.name, cell.corner.name, before)) if before else None
         guess = guess if isinstance(guess, float) else None
         tag = "constraint" if scale == 1.0 else "constraint_repeat"
-        decks.append(deck(cell, entry, timeline(entry, delay, transition, scale), guess, tag))
-        kept.append((cell, entry))
+        plan = timeline(cell, entry, delay, transition, scale)
+        decks.append(deck(cell, entry, plan, guess, tag))
+        kept.append((cell, entry, plan))
     if not decks:
         return
     results = session.batch(decks, stage)
     probes, simulated, again = 0, 0, []
-    for (cell, entry), result in zip(kept, results):
+    for (cell, entry, plan), result in zip(kept, results):
         key = (cell.name, cell.corner.name, entry)
         mine = totals.setdefault((cell.name, cell.corner.name), {})
         counts = [mine.setdefault(name, {"searches": 0, "probes": 0, "cpu": 0.0})
                   for name in ("all", entry.constraint.type)]
         try:
             cpu = _cpu(result)
-            probes_found, _ = probes_of(cell, entry, result)
+            probes_found, _ = probes_of(cell, entry, result, plan)
             for count in counts:
                 count["searches"] += 1
                 count["probes"] += len(probes_found)

@@ -1,0 +1,107 @@
+* second opinion on the hold_rising of sg13g2_dfrbp_1 with d rising: d holds 0 through the clk rise and rises at its 50% point plus x
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+
+.subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
+XMN11 net12 net2 VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN10 net5 clkneg net12 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN12 net2 net5 net11 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN13 net11 RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN14 Q_N net5 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XMN0 Db D net10 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN1 net10 RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN4 Db clkneg net6 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN5 net6 clkpos net9 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN6 net9 net4 net8 VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN7 net8 RESET_B VSS VSS sg13_lv_nmos m=1 w=420.00n l=130.00n ng=1
+XMN8 net4 net6 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XMN2 clkneg CLK VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XMN9 net4 clkpos net5 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XMN3 clkpos clkneg VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XMN16 Q net1 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XMN15 net1 net5 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+XMP11 net5 clkpos net3 VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP12 net2 net5 VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP13 net2 RESET_B VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP14 Q_N net5 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+XMP4 Db clkpos net6 VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP0 Db RESET_B VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP1 Db D VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP5 net7 net4 VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP6 net6 clkneg net7 VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP7 net6 RESET_B VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP2 clkneg CLK VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+XMP3 clkpos clkneg VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+XMP8 net4 net6 VDD VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+XMP9 net4 clkneg net5 VDD sg13_lv_pmos m=1 w=1.000u l=130.00n ng=1
+XMP16 Q net1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+XMP10 net3 net2 VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
+XMP15 net1 net5 VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ends
+
+* the test sets written_ps and the two 0 to 100% ramps, which are the table's transitions over 0.6
+.param written_ps = -163.414
+.param d_ramp_ps = 860.6
+.param clk_ramp_ps = 31
+.param margin_ps = 5
+
+* run 0 moves d long after the clk edge for the reference delay, run 1 just inside the written
+* value and run 2 just outside it
+.param run = 0
+.param far_ps = {(d_ramp_ps + clk_ramp_ps) / 2 + 1000}
+.param hold_ps = {run == 0 ? far_ps : written_ps + (3 - 2 * run) * margin_ps}
+.param fall_ps = {600 + d_ramp_ps / 2}
+.param clk_ps = {fall_ps + d_ramp_ps / 2 + 1000 + clk_ramp_ps / 2}
+.param stop_ps = {clk_ps + max(hold_ps + d_ramp_ps / 2 + 500, 1000)}
+
+.func rising(at, ramp) {min(max((time - at) / ramp + 0.5, 0), 1)}
+
+* q is loaded with 1 by a first clk pulse, so the floating stack nodes hold the charge of a
+* recent cycle rather than their .op levels, which can move a constraint by several ps; d
+* then falls to the level that the clk edge takes
+vdd vdd 0 1.2
+vss vss 0 0
+bclk clk 0 v = 1.2 * max(min(rising(100e-12, 50e-12), 1 - rising(400e-12, 50e-12)), rising({clk_ps * 1e-12}, {clk_ramp_ps * 1e-12}))
+bd d 0 v = 1.2 * max(1 - rising({fall_ps * 1e-12}, {d_ramp_ps * 1e-12}), rising({(clk_ps + hold_ps) * 1e-12}, {d_ramp_ps * 1e-12}))
+vrb reset_b 0 1.2
+xdut q q_n clk d reset_b vdd vss sg13g2_dfrbp_1
+cq q 0 1f
+cqn q_n 0 1f
+
+.tran 1p {stop_ps * 1e-12} 0 1p
+
+.control
+set num_threads=1
+set names = ( far inside outside )
+foreach case 0 1 2
+  alterparam run = $case
+  reset
+  run
+  let k = $case + 1
+  set name = $names[$&k]
+
+  meas tran clk_mid when v(clk)=0.6 rise=2
+  meas tran clk_open when v(clk)=0.012 rise=2
+  meas tran d_mid when v(d)=0.6 rise=1
+  meas tran d_slew trig v(d) val=0.24 rise=1 targ v(d) val=0.96 rise=1
+  meas tran clk_slew trig v(clk) val=0.24 rise=2 targ v(clk) val=0.96 rise=2
+  meas tran q_start find v(q) at=clk_open
+  let q_end = v(q)[length(v(q)) - 1]
+  let x_ps = (d_mid - clk_mid) * 1e12
+  let d_slew_ps = d_slew * 1e12
+  let clk_slew_ps = clk_slew * 1e12
+  echo second {$name}_x = $&x_ps
+  echo second {$name}_d_slew = $&d_slew_ps
+  echo second {$name}_clk_slew = $&clk_slew_ps
+  echo second {$name}_q_start = $&q_start
+  echo second {$name}_q_end = $&q_end
+
+  if q_end < 0.6
+    meas tran q_mid when v(q)=0.6 fall=1 td=$&clk_open
+    let delay_ps = (q_mid - clk_mid) * 1e12
+    echo second {$name}_delay = $&delay_ps
+  end
+  destroy all
+end
+.endc
+.end
