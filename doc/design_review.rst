@@ -58,8 +58,10 @@ First review
      - serious
      - Each probe has three outcomes (captured, not captured, failed), and both ends of the bracket
        are checked before the search.
-     - Not built yet (step 5, dfrbp_1): a test of each outcome and one with a bracket that does
-       not hold.
+     - ``tests/test_constraints.py``: ``test_probe_captured_with_its_delay``,
+       ``test_probe_not_captured``, ``test_probe_that_ends_between_the_levels_fails``,
+       ``test_failed_probe_is_a_miss_never_a_value``, and a bracket whose passing end fails
+       (``test_bracket_whose_passing_end_fails_is_a_miss``) or whose failing end passes.
    * - R5
      - The kit's own tables hold negative energies (dfrbp_1 RESET_B, ebufn_2 TE_B). Refusing every
        negative energy would drop those cells.
@@ -127,7 +129,9 @@ First review
      - A constraint search driven from Python needs one deck a step.
      - moderate
      - One deck runs an entry's search in ``.control`` and keeps every step's plot.
-     - Not built yet (step 5): a test that derives one entry from a kept raw file.
+     - ``tests/test_constraints.py``: ``test_setup_entry_is_derived_from_its_kept_plots`` runs
+       the first setup entry's deck, derives the entry from its raw file, derives it again from the
+       cached file, and finds it in the committed sample.
 
 Second review
 -------------
@@ -174,8 +178,10 @@ is not built yet, so none of them is run by a test. Each part stands in ``signof
        213.6 ps) is reached at a release 130 ps before CLK, so a removal taken from it would pass
        a release 120 ps before CLK at which Q captures (``review_dfrbp_1_removal.sp``). The
        shortest RESET_B low pulse that clears Q is between 131 and 140 ps
-       (``review_dfrbp_1_reset_pulse.sp``). Not built yet (step 5);
-       ``review:dfrbp_1_removal_pulse``.
+       (``review_dfrbp_1_reset_pulse.sp``). Built: ``tests/test_constraint_second.py`` runs
+       one removal entry and one RESET_B pulse-width entry just inside and just outside, and
+       ``tests/test_constraints.py`` holds the outcome searches' derivation
+       (``test_removal_answer_can_be_negative``, ``test_pulse_width_of_the_clear_switches``).
    * - S3
      - A falling CLK while D differs from Q switches the clock inverters and the master latch, and
        its energy is in no table when hidden power is written only while D equals Q.
@@ -202,8 +208,10 @@ is not built yet, so none of them is run by a test. Each part stands in ``signof
      - For each constraint type, a fixed simulation at one table entry just inside the written
        value must work and one just outside must fail, with the edges placed independently of
        the search code.
-     - Not built yet (step 5), because no constraint table exists to run it against;
-       ``review:constraint_second_opinion``.
+     - ``tests/test_constraint_second.py``: for each type a deck of its own, with the edges placed
+       by the test 5 ps inside and 5 ps outside one written entry of the committed sample (at
+       0.51636 ns constrained and 0.0186 ns related transition, so that swapped axes show), must
+       work and must fail; the same check fails on the value with its sign turned or scaled.
 
 Review of the first landing
 ---------------------------
@@ -324,7 +332,9 @@ ngspice runs.
        failing end.
      - serious
      - The removal bracket is measured from the CLK 50% point and spans both signs.
-     - Not built yet (step 5): the fixed run inside and outside one removal entry (S5).
+     - The removal bracket spans both signs (``test_removal_bracket_spans_both_signs``), and 15
+       of the 16 written removal entries are negative, from -0.539 to 0.031 ns; the fixed run
+       inside and outside one removal entry is in ``tests/test_constraint_second.py`` (S5).
    * - C5
      - ebufn_2 disable energy through the timing resistor moves with the resistor (-32 fJ at
        10 kohm, +9.5 fJ at 100 kohm).
@@ -594,6 +604,19 @@ before its repair.
        ``sta/dfrbp_1_edges.tcl`` on the committed sample and finds RESET_B to Q falling and
        RESET_B to Q_N rising, neither disabled, and both CLK edges on each output.
        ``tests/test_flop.py``: ``test_reset_events``.
+   * - D2
+     - A constraint probe that starts from the ``.op`` of its state finds the floating nodes of the
+       stacks between the latches (net9 and net12 of dfrbp_1) at their DC levels, where a flop in
+       use holds the charge of its last clock cycle. The hold of D rising at 0.51636 and 0.0186 ns
+       came out at -163.4 ps, where a deck clocked a few nanoseconds before puts the 10% push-out
+       near -153.4 ps, and the RESET_B pulse width 5.5 ps longer than that deck's.
+     - serious
+     - Every search deck first clocks the stored bit in again with a pulse of the table's first
+       transition and then moves each input to its start, and the probe's own edges follow at
+       least 1 ns later.
+     - ``tests/test_constraint_second.py``, whose decks load Q with a clock pulse of their own:
+       before the fix its hold and RESET_B pulse-width tests failed, and with it every type agrees.
+       ``tests/test_constraints.py``: ``test_probe_edges_are_looked_for_after_the_history``.
    * - id
      - failing case
      - severity

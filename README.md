@@ -7,7 +7,7 @@ number in the written library comes from the project's own ngspice runs of the k
 The shipped Liberty is read only for its header, the cells' logic and the index values of its
 tables.
 
-Built so far: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_dfrbp_1 (without its constraint tables),
+Built so far: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_dfrbp_1 (with its constraint tables),
 sg13g2_ebufn_2, sg13g2_mux2_1 and sg13g2_xor2_1 at the Liberty corner typ_1p20V_25C, and the Id tables, fit records and table playback of sg13_lv_nmos and
 sg13_lv_pmos at seven device corners. What the mission holds beyond that is listed, with reasons,
 in `signoff/pending`.
@@ -24,6 +24,12 @@ once: at L0 each holds half of it, and at other loads the sum is the event where
 stage draws from its own load alone. The stored state of every run is set by a `.nodeset` on the
 master and slave nodes that `rejoule/cells/storage.toml` names, and a point whose `.op` does not
 hold it fails.
+
+The flop's setup, hold and recovery are the times at which the CLK to Q delay is pushed out by 10%,
+and its removal and RESET_B pulse width the least values at which Q stays cleared or ends
+cleared. Each table entry is one search in one deck, whose plots are all kept, and the entry is
+derived from the plots. A search whose bracket does not hold, whose probe fails or which does not
+converge within 24 probes leaves its table out of the library as a listed miss.
 
 ## Set-up and use
 
@@ -53,6 +59,7 @@ Other targets:
 | `make step-comparison` | the sample with the step rule and with the fine step throughout, and the worst change of each quantity |
 | `make load-invariant` | the load invariant on sg13g2_buf_8 alone, the check that stands for the load-energy fault |
 | `make flop-split` | sg13g2_dfrbp_1 built afresh, and its Q and Q_N shares of one CLK event against a direct run, the check that stands for the fault of an event written on both outputs |
+| `make kit-constraints` | the built library's constraint tables against the kit's, by type |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
 | `make clean-cache` | removes the simulation cache |
 | `make clean` | removes `build/` |
@@ -160,6 +167,9 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | kit median error of delays and slews, typ_1p20V_25C, sample of six cells | 2.43% over 13316 entries | `.ci/run`, `reports/sample-signoff.md` (commit e538845) |
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511; sg13g2_dfrbp_1 at most 0.116 and 0.000128 | `make signoff` (commit 04e5b43), `reports/unseen-gates.md` |
 | dfrbp_1's Q and Q_N shares of one CLK event against a direct run at 0.0966 ns, Q at 0.0234 pF and Q_N at 0.0066 pF | 25.28 against 25.29 fJ with Q rising, 26.06 against 26.21 fJ with Q falling | `tests/test_flop_runs.py` on the committed sample |
+| dfrbp_1 constraint searches at typ_1p20V_25C | 120 searches of the 108 entries in 1334 probes and 1191.2 ngspice CPU s | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_dfrbp_1 cells` (commit 39c5121), `reports/benchmark.md` |
+| dfrbp_1 constraints against the kit, median error by type | setup 3.7%, hold 8.5%, recovery 5.0%, removal 3.2%; min_pulse_width 71.6%, because the kit's pulses reach the rail | `make kit-constraints` (commit 39c5121) |
+| second opinion of each constraint type, 5 ps inside and outside one written entry | every type works inside and fails outside, and fails with the written value turned in sign or scaled | `tests/test_constraint_second.py` on the committed sample |
 | off-grid probe of dfrbp_1 on its written axes | worst 0.25 of the bound (CLK to Q_N fall transition), no point to add | `reports/probe-dfrbp_1-typ_1p20V_25C.md` (commit 0b26cb3 with the probe changes of a1d92ad) |
 | OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 396 figures missed; delay and slew worst 0.345 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.15 pF external); energy worst 0.009 of 5% or 0.2 fJ; OpenSTA's load equal to the external load plus Z's written capacitance to its last printed digit | `make sta-check JOBS=3`, commit 641e50d, `reports/ebufn_2-sta-typ_1p20V_25C.md` |
 | sign-off of the device tables and fits, seven device corners | SIGNOFF PASS with the locked rows, spec check 23 s | `reports/devices-signoff.md` (commit f6067dd) |

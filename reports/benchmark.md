@@ -64,6 +64,30 @@ commit c475a78 (434.3 s of characterisation wall time; with that commit's table 
 decks started in falling order of their points, or of the costs a point that earlier stages had
 logged).
 
+## Constraint searches
+
+Run: `make CORNERS=typ_1p20V_25C CELLS=sg13g2_dfrbp_1 cells` on commit 39c5121, 8 workers, its
+arcs cached; the figures are the searches' own count in the cell's record
+(`build/cells/typ_1p20V_25C/sg13g2_dfrbp_1.json`, key `searches`), with the ngspice CPU time of
+each search's run record. A probe is one transient of a search deck, and a search is one table
+entry from one start (the pulse widths have two starts an entry).
+
+| type | searches | probes | probes a search | ngspice CPU (s) |
+|---|---|---|---|---|
+| setup_rising | 32 | 367 | 11.5 | 309.3 |
+| hold_rising | 32 | 292 | 9.1 | 272.6 |
+| recovery_rising | 16 | 175 | 10.9 | 154.0 |
+| removal_rising | 16 | 202 | 12.6 | 186.7 |
+| min_pulse_width | 24 | 298 | 12.4 | 268.6 |
+| all | 120 | 1334 | 11.1 | 1191.2 |
+
+The plan counts about 700 runs and 15 CPU minutes for the constraints of one corner. A search
+takes its two bracket ends, a start from the neighbouring entry where there is one and steps from
+it, before the secant or the bisection. Each probe also clocks the stored bit in again before its
+own edges (design review D2), which raised the CPU time of the same searches from 876.2 s (commit 46f43d9) to
+1191.2 s. The four columns of searches run one after the other, and their wall time inside a cold
+build is in the CI run's figures (`reports/sample-signoff.md`).
+
 ## Other timed runs
 
 These runs have no report of their own. Each row names its run.
