@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import characterise, costs, tristate
+from .cells import characterise, constraints, costs, tristate
 from .cells.cell import CharacteriseError, axes, load_cell
 from .checks import bench, steps, unseen_energy, unseen_leakage
 from .devices import fits, flow, playback, sweeps
@@ -304,7 +304,7 @@ def main(argv=None):
         return args.handler(args)
     except (kit.KitError, CharacteriseError, run.RunError, writer.WriteError,
             bench.GateError, steps.StepError, sweeps.DeviceError, fits.FitError, MeasureError,
-            kit_constraints.ComparisonError) as error:
+            kit_constraints.ComparisonError, constraints.ConstraintError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
