@@ -98,7 +98,9 @@ First review
      - serious
      - Secant search from the neighbouring entry. The budget uses measured times, and make prints
        points, ngspice CPU time and wall time for every run.
-     - ``reports/benchmark.md`` (arcs); constraints are not built yet (step 5).
+     - ``reports/benchmark.md``, arcs and constraint searches: dfrbp_1's 120 searches take 1334
+       probes and 1191.2 ngspice CPU s (commit 39c5121), over the plan's about 700 runs and 15 CPU
+       minutes, and stand in ``mission:budget:dfrbp_1``.
    * - R10
      - a21oi_1 B1 at 1 fF misses linear interpolation by 8% (cell_fall) and 9%
        (rise_transition) at the first slew interval's midpoint.

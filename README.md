@@ -162,9 +162,9 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 
 | figure | value | run |
 |---|---|---|
-| sign-off of the CI sample (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; 6 of 6 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 2479 s on 8 cores | `.ci/run`, `reports/sample-signoff.md` (commit e538845) |
-| sign-off of the whole library (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.43% over 13316 entries; all 68 arcs items of dfrbp_1 passed | `make signoff`, `reports/library-signoff.md` (commit 04e5b43) |
-| kit median error of delays and slews, typ_1p20V_25C, sample of six cells | 2.43% over 13316 entries | `.ci/run`, `reports/sample-signoff.md` (commit e538845) |
+| sign-off of the CI sample (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; dfrbp_1's nine constraint items passed; 6 of 6 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 2413 s on 8 cores | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
+| sign-off of the whole library (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.43% over 13316 entries, constraints 4.65%; all 77 arcs items of dfrbp_1 passed, its nine constraint items among them | `make signoff`, `reports/library-signoff.md` (commit 42186cf) |
+| kit median error, typ_1p20V_25C, sample of six cells | delays and slews 2.43% over 13316 entries; constraints 4.65% | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511; sg13g2_dfrbp_1 at most 0.116 and 0.000128 | `make signoff` (commit 04e5b43), `reports/unseen-gates.md` |
 | dfrbp_1's Q and Q_N shares of one CLK event against a direct run at 0.0966 ns, Q at 0.0234 pF and Q_N at 0.0066 pF | 25.28 against 25.29 fJ with Q rising, 26.06 against 26.21 fJ with Q falling | `tests/test_flop_runs.py` on the committed sample |
 | dfrbp_1 constraint searches at typ_1p20V_25C | 120 searches of the 108 entries in 1334 probes and 1191.2 ngspice CPU s | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_dfrbp_1 cells` (commit 39c5121), `reports/benchmark.md` |
@@ -176,5 +176,5 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | held-out worst Id error over every device and corner (no fit sees Vds 0.6 V) | at Vds 0.6 V, subthreshold 1.5% to 7.5% and alpha-power with drain 8.8% to 18.9%; the diagonal alpha-power record on the diagonal at the Liberty supplies it skipped, 2.4% to 8.7% | `make devices` on commit 1e81834, `reports/fits.md` |
 | cell leakage predicted from the records over written, every state of the six cells | 0.988 to 1.141; dfrbp_1's 12 states 1.006 to 1.041 | `make devices` on commit 8d83a3d, `reports/fits.md` |
 | cold `make sample` of the five cells, 8 idle cores | 5708 points, 2185.4 ngspice CPU s, 346.7 s wall (539.9 s with the decks in the order made) | `reports/benchmark.md` (commits 12922ef and 03daf75) |
-| cold `make sample` of the six cells, inside `.ci/run` | 7433 points, 5241.8 ngspice CPU s, 735.9 s wall | `reports/sample-signoff.md` (commit e538845) |
+| cold `make sample` of the six cells, inside `.ci/run` | 8767 points, 5708.5 ngspice CPU s, 809.9 s wall | `reports/sample-signoff.md` (commit 35245a0) |
 | creep energy after the window past the energy bound | 18 of 53 hidden edges with a floating net, worst ebufn_2 A rising under TE_B (1.202 fJ, 6.01 times the bound), where Z floats; dfrbp_1 5 of 30, worst RESET_B falling under CLK&!D&!Q&Q_N (3.18 times) | `make creep` on commit b5a3c41, `reports/creep-typ_1p20V_25C.md` |

@@ -41,6 +41,33 @@ of the commit before (e34d69a, 2572 s) ended in SIGNOFF FAIL because the xor2 fa
 longer applied to the writer; the patch was regenerated and `tests/test_faults.py` now applies every
 listed patch exactly.
 
+With dfrbp_1's constraint tables, `.ci/run` on a clean clone of commit 35245a0 with an empty HOME,
+2026-12-21, ran 749 tests (592.6 s), built the six-cell sample afresh (8767 points, 5708.5 ngspice
+CPU s, 809.9 s wall), found it byte for byte equal to the committed sample, and ended with the
+sample in SIGNOFF OPEN and the devices in SIGNOFF PASS. The sample's arcs check is open only on
+sign-off's four items on ebufn_2's Z with `tool:` reasons (304 of 308 items passed). Its nine items
+on dfrbp_1's constraints passed, each a run at the written value plus a margin, which works, and one
+30% short of it, which is disturbed.
+
+| item | written | works at | disturbed at |
+|---|---|---|---|
+| setup of D rising, CLK 18.6 ps, D 516.4 ps | 282.3 ps | 296.4 ps | 197.6 ps |
+| setup of D falling, CLK 516.4 ps, D 1263 ps | 328.4 ps | 344.8 ps | 223.1 ps |
+| hold of D rising, CLK 1263 ps, D 516.4 ps | -102.1 ps | -94.94 ps | -207.4 ps |
+| hold of D falling, CLK 18.6 ps, D 1263 ps | -236.2 ps | -224.4 ps | -341.4 ps |
+| recovery of RESET_B, CLK 18.6 ps, RESET_B 1263 ps | 429.1 ps | 450.6 ps | 300.4 ps |
+| removal of RESET_B, CLK 18.6 ps, RESET_B 1263 ps | -384.4 ps | -365.1 ps | -499.7 ps |
+| CLK high pulse, 18.6 ps | 109.2 ps | 116.3 ps | 76.42 ps |
+| CLK low pulse, 18.6 ps | 149.4 ps | 156.9 ps | 104.6 ps |
+| RESET_B low pulse, 18.6 ps | 98.82 ps | 106 ps | 69.17 ps |
+
+Its rebuilt, liberty, reference, logic, spec and faults checks passed, with 6 of 6 faults caught.
+The kit median error was 2.43% for delays and slews and 4.65% for the constraints, as sign-off
+gives them; by type (`make kit-constraints` on the same library) setup is 3.7%, hold 8.5%, recovery
+5.0%, removal 3.2% and min_pulse_width 71.6%, the last because the kit's pulses reach the rail.
+`energy_excess` was 0.3654 and `leakage_excess` 0.07511. The spec check took 397 s and the faults
+522 s, and CI printed a wall time of 2413 s on 8 cores.
+
 `.ci/run` was repeated on a clean clone of commit fdcf81c with an empty HOME, 2026-12-20, after the
 unseen-gate rows moved into the locked limits files and the device records were refitted. It ran
 443 tests, and both configurations ended in SIGNOFF PASS with every figure below unchanged and 5 of
