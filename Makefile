@@ -1,7 +1,7 @@
 # cells and corners built so far; the CI sample is the same set for now
-LIBRARY_CELLS   := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_ebufn_2 sg13g2_mux2_1 sg13g2_xor2_1
+LIBRARY_CELLS   := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_ebufn_2 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_xor2_1
 LIBRARY_CORNERS := typ_1p20V_25C
-SAMPLE_CELLS    := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_ebufn_2 sg13g2_mux2_1 sg13g2_xor2_1
+SAMPLE_CELLS    := sg13g2_a21oi_1 sg13g2_buf_8 sg13g2_dfrbp_1 sg13g2_ebufn_2 sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_1 sg13g2_xor2_1
 SAMPLE_CORNERS  := typ_1p20V_25C
 
 CELLS   ?= $(LIBRARY_CELLS)
@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant flop-split sta-check kit-constraints signoff clean-cache clean
+.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant flop-split sta-check kit-constraints map signoff clean-cache clean
 
 all: cells merge
 
@@ -78,6 +78,15 @@ flop-split: $(VENV)/ready
 sta-check: $(VENV)/ready
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C \
 		--library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs $(JOBS) --report reports/ebufn_2-sta-typ_1p20V_25C.md
+
+# Yosys maps the counter and the chain of yosys/ onto every library in build/lib; a generic cell
+# left, a warning or no library at all fails
+map:
+	@set -e; for lib in build/lib/*.lib; do \
+		out=build/map/$$(basename $$lib .lib); mkdir -p $$out; \
+		LIBERTY=$$lib MAPPED=$$out yosys -q -e '.*' -l $$out/yosys.log -c yosys/map.tcl; \
+		echo "mapped onto $$lib:"; grep -h -E '^ +[0-9]+ +[0-9.]+ +(cells|sg13g2_)' $$out/counter.stat $$out/chain.stat; \
+	done
 
 # the built library's constraint tables against the kit's, type by type
 kit-constraints: $(VENV)/ready

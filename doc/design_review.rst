@@ -75,14 +75,17 @@ First review
    * - R6
      - Yosys ``abc -liberty`` on a library of the six cells stops with "ABC failed".
      - serious
-     - Map with ``abc -g`` and a project techmap onto xor2_1, mux2_1 and a21oi_1.
-     - Not built yet (step 6): the mapping step on every library CI writes.
+     - Map with ``abc -liberty`` once the library holds inv_1 and nand2_1 (Y1); ``abc -g`` stops the
+       same way on this Yosys.
+     - ``make map`` on every library CI writes; ``tests/test_mapping.py``:
+       ``test_library_without_nand2_stops_abc``, ``test_generic_gate_left_fails``.
    * - R7
      - The bound of 10% over whole timed paths had no check.
      - serious
      - The chain bench prints the ngspice path delay and OpenSTA's arrival, held within 10% by a
        spec row.
-     - Not built yet (step 6): the chain gate.
+     - The ``chain`` bench and its ``chain_path_delay`` spec row; ``tests/test_chain_gate.py``:
+       ``test_sample_chain_meets_both_bounds``.
    * - R8
      - xor2_1 A and B have no side state that sensitises nothing, so the pins would lose their
        capacitance.
@@ -619,6 +622,24 @@ before its repair.
      - ``tests/test_constraint_second.py``, whose decks load Q with a clock pulse of their own:
        before the fix its hold and RESET_B pulse-width tests failed, and with it every type agrees.
        ``tests/test_constraints.py``: ``test_probe_edges_are_looked_for_after_the_history``.
+   * - D3
+     - Pin capacitance written from a state that sensitises nothing (a21oi_1 B1 2.24 fF) leaves out
+       the Miller share that a driver delivers while the receiver's output moves the other way.
+       The mapped chain then drew 73.25 fJ of internal energy in ngspice against OpenSTA's
+       58.76 fJ, 19.8% apart, with the excess in the inverters that drive a21oi_1's inputs.
+     - serious
+     - A combinational cell's pin capacitance is measured with the output switching, averaged
+       over every sensitising side state (a21oi_1 B1 3.74 fF); the chain then reads 3.4%.
+     - The ``chain`` bench and its ``chain_energy`` spec row; ``tests/test_chain_gate.py``:
+       ``test_sample_chain_meets_both_bounds`` and ``test_energy_off_by_a_factor_of_two_fails``.
+   * - Y1
+     - ``abc -liberty`` on a library without an AND2, NAND2, OR2 or NOR2 gate stops with "ABC failed
+       with status B", and ``abc -g`` the same way.
+     - serious
+     - sg13g2_inv_1 and sg13g2_nand2_1 join the library, and the mapping step asserts that no
+       generic cell is left.
+     - ``tests/test_mapping.py``: ``test_counter_and_chain_map_onto_the_sample``,
+       ``test_library_without_nand2_stops_abc``, ``test_generic_gate_left_fails``.
    * - id
      - failing case
      - severity

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .cells import characterise, constraints, costs, tristate
 from .cells.cell import CharacteriseError, axes, load_cell
-from .checks import bench, steps, unseen_energy, unseen_leakage
+from .checks import bench, chain, steps, unseen_energy, unseen_leakage
 from .devices import fits, flow, playback, sweeps
 from .liberty import kit, writer
 from .spice import run
@@ -167,6 +167,21 @@ def _unseen(args):
     return 0
 
 
+def _gate(args):
+    signoff = bench.signoff_environment()
+    library = bench.library_path(signoff.corner.name, args.build)
+    design = {"chain": chain.chain_design, "divider": chain.divider_design}[args.design]()
+    energy, delay, lines = chain.gate(signoff, design, library, args.jobs)
+    for line in lines:
+        print(line)
+    if args.design == "chain":
+        print(f"chain_energy_error = {energy:.4g}")
+        print(f"chain_path_delay_error = {delay:.4g}")
+    else:
+        print(f"flop_energy_error = {energy:.4g}")
+    return 0
+
+
 def _devices(args):
     corners = sweeps.device_corners()
     if args.corners:
@@ -285,6 +300,11 @@ def main(argv=None):
     unseen.add_argument("--cells", nargs="+", required=True)
     unseen.add_argument("--jobs", type=int, required=True, help="ngspice workers, the bench's own count")
     unseen.set_defaults(handler=_unseen)
+
+    whole = commands.add_parser("gate", help="a whole-design gate, run by signoff as a [[bench]] command")
+    whole.add_argument("design", choices=["chain", "divider"])
+    whole.add_argument("--jobs", type=int, required=True, help="ngspice workers, the bench's own count")
+    whole.set_defaults(handler=_gate)
 
     swept = commands.add_parser("devices", help="Id tables, fit records and playback of the devices")
     swept.add_argument("--corners", nargs="+", help="device corners (default: every one)")

@@ -26,8 +26,16 @@ def pincap_deck(cell, what, points, tag="pincap"):
 
 
 def sides(cell, pin):
-    """A side state that sensitises nothing; where none exists, every sensitising one, averaged."""
-    quiet = [s.side for s in hidden.states(cell) if s.pin == pin and s.edges == (True, False)]
+    """Every side state that sensitises the pin, averaged, for a combinational cell; a flop's and a
+    three-state cell's pin take a side state that sensitises nothing where one exists.
+
+    A driver in a chain charges its receiver's input with the receiver's output switching, so the
+    charge holds the Miller share of the gate-drain capacitance; written from a state that
+    sensitises nothing, that share is in no table and a mapped chain draws 20% more internal
+    energy than OpenSTA reports (design review D3)."""
+    quiet = []
+    if cell.storage or cell.three_states:
+        quiet = [s.side for s in hidden.states(cell) if s.pin == pin and s.edges == (True, False)]
     if cell.storage:
         # a state in which no clear or preset acts at either level of the pin comes first
         quiet.sort(key=lambda side: not cell.storage.free(side, pin))

@@ -8,7 +8,8 @@ The shipped Liberty is read only for its header, the cells' logic and the index 
 tables.
 
 Built so far: sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_dfrbp_1 (with its constraint tables),
-sg13g2_ebufn_2, sg13g2_mux2_1 and sg13g2_xor2_1 at the Liberty corner typ_1p20V_25C, and the Id tables, fit records and table playback of sg13_lv_nmos and
+sg13g2_ebufn_2, sg13g2_inv_1, sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_xor2_1 at the Liberty corner
+typ_1p20V_25C, and the Id tables, fit records and table playback of sg13_lv_nmos and
 sg13_lv_pmos at seven device corners. What the mission holds beyond that is listed, with reasons,
 in `signoff/pending`.
 
@@ -59,6 +60,7 @@ Other targets:
 | `make step-comparison` | the sample with the step rule and with the fine step throughout, and the worst change of each quantity |
 | `make load-invariant` | the load invariant on sg13g2_buf_8 alone, the check that stands for the load-energy fault |
 | `make flop-split` | sg13g2_dfrbp_1 built afresh, and its Q and Q_N shares of one CLK event against a direct run, the check that stands for the fault of an event written on both outputs |
+| `make map` | Yosys maps `yosys/counter.v` and `yosys/chain.v` onto every library in `build/lib`, and fails where a generic cell is left or Yosys warns |
 | `make kit-constraints` | the built library's constraint tables against the kit's, by type |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
 | `make clean-cache` | removes the simulation cache |
