@@ -5,7 +5,7 @@ from rejoule.cells.cell import load_cell
 from rejoule.liberty import kit
 
 CELL = "sg13g2_a21oi_1"
-SIDE = (("A2", False), ("B1", False))
+SIDE = (("A2", True), ("B1", False))
 HIDDEN_SLEW = 0.0966
 
 # hidden power is held to the project's 5% energy bound, and pin capacitance to 2%, a third of the
@@ -63,13 +63,24 @@ def test_pin_capacitance_second_opinion(rejoule_a21oi, deck_figures, tmp_path):
     numbers = (f"rejoule rise {rise * 1e15:.4f} fF fall {fall * 1e15:.4f} fF, second run "
                f"rise {second['pincap_rise'] * 1e15:.4f} fF fall {second['pincap_fall'] * 1e15:.4f} fF")
 
-    # seen: rise 2.2462 against 2.2309 fF (0.7%), fall 2.3708 against 2.3788 fF (0.3%). The second
-    # run's falling edge follows its rising edge, while rejoule's starts from the settled state.
+    # seen with Y switching: rise 3.5816 against 3.6093 fF (0.8%), fall 3.6633 against 3.6095 fF
+    # (1.5%). The second run's falling edge follows its rising edge, while rejoule's starts from the
+    # settled state.
     assert agrees(rise, second["pincap_rise"], PINCAP_TOLERANCE), numbers
     assert agrees(fall, second["pincap_fall"], PINCAP_TOLERANCE), numbers
-    assert not agrees(rise, second["pincap_fall"], PINCAP_TOLERANCE), numbers
-    assert not agrees(fall, second["pincap_rise"], PINCAP_TOLERANCE), numbers
     assert not agrees(2 * rise, second["pincap_rise"], PINCAP_TOLERANCE), numbers
+    assert not agrees(rise / 2, second["pincap_rise"], PINCAP_TOLERANCE), numbers
+
+
+# a listed miss (signoff/pending, second_opinion:pincap_edge): with Y switching, A1's rise and fall
+# capacitance are 2.3% apart, so the 2% tolerance cannot tell a swapped edge
+@pytest.mark.xfail(strict=True, reason="rise and fall capacitance of A1 are too close to tell a swapped edge")
+def test_pin_capacitance_second_opinion_tells_a_swapped_edge(rejoule_a21oi, deck_figures, tmp_path):
+    figures = rejoule_a21oi.inputs["A1"]
+    rise, fall = figures["rise_capacitance"], figures["fall_capacitance"]
+    second = second_run(deck_figures, tmp_path, "second_pincap_a21oi_1.sp", ["pincap_rise", "pincap_fall"])
+    assert not agrees(rise, second["pincap_fall"], PINCAP_TOLERANCE)
+    assert not agrees(fall, second["pincap_rise"], PINCAP_TOLERANCE)
 
 
 @pytest.fixture(scope="module")

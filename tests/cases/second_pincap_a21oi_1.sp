@@ -1,4 +1,4 @@
-* second opinion on the A1 pin capacitance of sg13g2_a21oi_1 with A2 = 0 and B1 = 0 at slew 0.1 ns
+* second opinion on the A1 pin capacitance of sg13g2_a21oi_1 with A2 = 1 and B1 = 0, Y switching into 1 fF, at slew 0.1 ns
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 
@@ -15,7 +15,7 @@ XMP0 net2 A1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
 vdd vdd 0 1.2
 vss vss 0 0
 va1 a1 0 pwl(0 0 1n 0 1.166667n 1.2 6n 1.2 6.166667n 0)
-va2 a2 0 0
+va2 a2 0 1.2
 vb1 b1 0 0
 xdut y a1 a2 b1 vdd vss sg13g2_a21oi_1
 cy y 0 1f

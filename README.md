@@ -165,9 +165,11 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | figure | value | run |
 |---|---|---|
 | sign-off of the CI sample (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; dfrbp_1's nine constraint items passed; 6 of 6 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 2413 s on 8 cores | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
-| sign-off of the whole library (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.43% over 13316 entries, constraints 4.65%; all 77 arcs items of dfrbp_1 passed, its nine constraint items among them | `make signoff`, `reports/library-signoff.md` (commit 42186cf) |
+| sign-off of the whole library (eight cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.57% over 14516 entries, constraints 4.65%; all arcs items of dfrbp_1, inv_1 and nand2_1 passed | `make signoff`, `reports/library-signoff.md` (commit caf73d3) |
+| mapped chain against OpenSTA | internal energy 60.98 fJ in ngspice against 58.9 fJ (3.4%); path delay of b to y 271.8 against 274 ps rising and 300.2 against 308.5 ps falling (worst 2.8%) | `make signoff` (commit caf73d3), `reports/chain-gates.md` |
+| Yosys mapping of the counter and the chain | 11 cells (4 dfrbp_1) and 7 cells, no generic cell left | `make map` (commit caf73d3), `reports/chain-gates.md` |
 | kit median error, typ_1p20V_25C, sample of six cells | delays and slews 2.43% over 13316 entries; constraints 4.65% | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
-| unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3654, `leakage_excess` 0.07511; sg13g2_dfrbp_1 at most 0.116 and 0.000128 | `make signoff` (commit 04e5b43), `reports/unseen-gates.md` |
+| unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3679 (sg13g2_inv_1), `leakage_excess` 0.1542 (sg13g2_nand2_1 A&!B); sg13g2_dfrbp_1 at most 0.116 and 0.000128 (commit 04e5b43) | `make signoff` (commit caf73d3), `reports/library-signoff.md`, `reports/unseen-gates.md` |
 | dfrbp_1's Q and Q_N shares of one CLK event against a direct run at 0.0966 ns, Q at 0.0234 pF and Q_N at 0.0066 pF | 25.28 against 25.29 fJ with Q rising, 26.06 against 26.21 fJ with Q falling | `tests/test_flop_runs.py` on the committed sample |
 | dfrbp_1 constraint searches at typ_1p20V_25C | 120 searches of the 108 entries in 1334 probes and 1191.2 ngspice CPU s | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_dfrbp_1 cells` (commit 39c5121), `reports/benchmark.md` |
 | dfrbp_1 constraints against the kit, median error by type | setup 3.7%, hold 8.5%, recovery 5.0%, removal 3.2%; min_pulse_width 71.6%, because the kit's pulses reach the rail | `make kit-constraints` (commit 39c5121) |

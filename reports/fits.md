@@ -1,6 +1,6 @@
 # Device fits
 
-Run: `python -m rejoule devices --report reports/fits.md` on commit 8d83a3d, 2026-12-21. The Id tables and the fit records of every device and corner are in
+Run: `python -m rejoule devices --report reports/fits.md` on commit caf73d3, 2026-12-21. The Id tables and the fit records of every device and corner are in
 build/devices/ and are not committed.
 
 ## Held out
@@ -206,6 +206,8 @@ as leakage_power is written. A ratio outside 0.8 to 1.25 is a listed miss (miss)
 | sg13g2_ebufn_2 | !A&TE_B | 131.3 | 129.2 | 1.016 | Z 662, net4 662, net2 1167 |
 | sg13g2_ebufn_2 | A&!TE_B | 277.9 | 277.2 | 1.003 |  |
 | sg13g2_ebufn_2 | A&TE_B | 179.2 | 178.8 | 1.002 | Z 1072, net2 1072, net4 53 |
+| sg13g2_inv_1 | !A | 40.37 | 40.66 | 0.993 |  |
+| sg13g2_inv_1 | A | 78.96 | 79.53 | 0.993 |  |
 | sg13g2_mux2_1 | !A0&!A1&!S | 213.4 | 212.9 | 1.002 | net3 55 |
 | sg13g2_mux2_1 | !A0&!A1&S | 243.4 | 244.4 | 0.996 | net1 55 |
 | sg13g2_mux2_1 | !A0&A1&!S | 209 | 206.5 | 1.012 | net5 1200 |
@@ -214,6 +216,10 @@ as leakage_power is written. A ratio outside 0.8 to 1.25 is a listed miss (miss)
 | sg13g2_mux2_1 | A0&!A1&S | 239 | 238.1 | 1.004 | net4 1200 |
 | sg13g2_mux2_1 | A0&A1&!S | 226.4 | 225.3 | 1.005 | net5 1151 |
 | sg13g2_mux2_1 | A0&A1&S | 256.4 | 256.8 | 0.998 | net4 1151 |
+| sg13g2_nand2_1 | !A&!B | 47.25 | 47.18 | 1.002 | net1 55 |
+| sg13g2_nand2_1 | !A&B | 64.65 | 64.94 | 0.996 |  |
+| sg13g2_nand2_1 | A&!B | 40.38 | 38.31 | 1.054 |  |
+| sg13g2_nand2_1 | A&B | 157.9 | 159.1 | 0.993 |  |
 | sg13g2_xor2_1 | !A&!B | 187.3 | 185.9 | 1.007 | net3 0 |
 | sg13g2_xor2_1 | !A&B | 167.4 | 164.5 | 1.018 |  |
 | sg13g2_xor2_1 | A&!B | 173.4 | 164.1 | 1.057 |  |

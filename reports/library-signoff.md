@@ -1,25 +1,30 @@
 # Sign-off of the whole library
 
 Run: `make signoff` (`signoff run signoff/library.toml` after `make`, every deck from the cache)
-on commit 42186cf, 2026-12-21, after sg13g2_dfrbp_1's constraint tables joined the library. The
-library holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_dfrbp_1, sg13g2_ebufn_2, sg13g2_mux2_1 and
-sg13g2_xor2_1 at typ_1p20V_25C, the same set as the CI sample. Verdict: SIGNOFF OPEN. Lock, rebuilt,
-liberty, reference, logic and spec passed, goals and faults had nothing to judge, and the arcs
-check is open only on sign-off's four items on ebufn_2's Z, which stand in `signoff/pending` with
-reasons that start with `tool:`. Sign-off loads Z with the table's index value as an external load,
-while the tables follow OpenSTA, which reads that index as the total net capacitance with Z's own
-capacitance in it. `make sta-check` stands in for those items.
+on commit caf73d3, 2026-12-21, after sg13g2_inv_1 and sg13g2_nand2_1 joined the library, pin
+capacitance came to be measured with the output switching, and the chain gates were added. The
+library holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_dfrbp_1, sg13g2_ebufn_2, sg13g2_inv_1,
+sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_xor2_1 at typ_1p20V_25C, the same set as the CI sample.
+Verdict: SIGNOFF OPEN. Lock, rebuilt, liberty, reference, logic and spec passed, goals and faults
+had nothing to judge, and the arcs check is open only on sign-off's four items on ebufn_2's Z,
+which stand in `signoff/pending` with reasons that start with `tool:`. Sign-off loads Z with the
+table's index value as an external load, while the tables follow OpenSTA, which reads that index as
+the total net capacitance with Z's own capacitance in it. `make sta-check` stands in for those
+items.
 
 | figure | value |
 |---|---|
-| kit median error of delays and slews, typ_1p20V_25C | 2.43% over 13316 entries; sg13g2_buf_8 furthest at 6.13% |
+| kit median error of delays and slews, typ_1p20V_25C | 2.57% over 14516 entries; sg13g2_inv_1 furthest at 6.27% |
 | kit median error of the constraints, typ_1p20V_25C | 4.65% (not judged by sign-off); by type, from `make kit-constraints`, setup 3.7%, hold 8.5%, recovery 5.0%, removal 3.2%, min_pulse_width 71.6% |
-| arcs items | 304 of 308 passed, the other 4 open with `tool:` rows (ebufn_2: energy of Z, A to Z fall delay and slew, A to Z fall slew between points) |
-| arcs items of sg13g2_dfrbp_1 | 77 of 77 passed: its clock and reset arcs, energy, pin capacitance and leakage, and one item each for setup of D rising and falling, hold of D rising and falling, recovery and removal of RESET_B, and the CLK high, CLK low and RESET_B low pulse widths, each working at its written value plus a margin and disturbed 30% short of it |
-| liberty items (OpenSTA and Yosys read the library) | 22 of 22 passed, no complaint from OpenSTA |
-| `energy_excess` (unseen-energy gate, at most 1) | 0.3654 (sg13g2_buf_8); sg13g2_dfrbp_1 at most 0.116 |
-| `leakage_excess` (unseen-leakage gate, at most 1) | 0.07511 (sg13g2_a21oi_1); sg13g2_dfrbp_1 at most 0.000128 |
-| spec check (both gates) | 442 s |
+| arcs items | 341 of 345 passed, the other 4 open with `tool:` rows (ebufn_2: energy of Z, A to Z fall delay and slew, A to Z fall slew between points) |
+| arcs items of sg13g2_dfrbp_1, sg13g2_inv_1 and sg13g2_nand2_1 | 77 of 77, 13 of 13 and 24 of 24 passed; dfrbp_1's nine constraint items each work at the written value plus a margin and are disturbed 30% short of it |
+| pin capacitance items | every one passed; a21oi_1 B1 3.739 fF written against sign-off's 2.062 to 3.748 fF over its side states |
+| liberty items (OpenSTA and Yosys read the library) | 28 of 28 passed, no complaint from OpenSTA |
+| `energy_excess` (unseen-energy gate, at most 1) | 0.3679 (sg13g2_inv_1 A to Y fall_power at 2.1963 ns and 0.0312 pF) |
+| `leakage_excess` (unseen-leakage gate, at most 1) | 0.1542 (sg13g2_nand2_1 A&!B) |
+| `chain_energy` (at most 0.1) | 0.03409: 60.98 fJ in ngspice against 58.9 fJ from OpenSTA (`reports/chain-gates.md`) |
+| `chain_path_delay` (at most 0.1) | 0.02757: b falling to y, 300.2 ps against 308.5 ps |
+| spec check (four rows) | 901 s, sharing the cores with a test run |
 
 Sign-off compares constraints, pin capacitance, leakage and energy only roughly, and the project's
 own checks hold them: each constraint type by a second opinion of its own
