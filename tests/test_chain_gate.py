@@ -106,3 +106,19 @@ def test_file_without_a_module_is_refused(tmp_path):
     path.write_text("// nothing\n")
     with pytest.raises(GateError, match="holds no module"):
         chain.read_netlist(path)
+
+
+def test_opensta_warning_fails_the_gate(signoff, sample_chain, tmp_path):
+    folder = signoff.folder / "build" / "chain"
+    netlist_path = folder / "chain_mapped.v"
+    netlist = chain.read_netlist(netlist_path)
+    design = chain.chain_design()
+    # a library without sg13g2_inv_1 leaves four instances unlinked, which OpenSTA warns of
+    lines = SAMPLE.read_text().splitlines(keepends=True)
+    start = lines.index("  cell (sg13g2_inv_1) {\n")
+    end = lines.index("  }\n", start)
+    library = tmp_path / "without_inv_1.lib"
+    library.write_text("".join(lines[:start] + lines[end + 1:]))
+    stop = chain.LEAD + len(design.vectors) * design.period
+    with pytest.raises(GateError, match="OpenSTA"):
+        chain.sta_internal_energy(library, netlist_path, netlist, design, folder / "chain.vcd", stop, tmp_path)

@@ -31,6 +31,8 @@ POWER_TOTAL = re.compile(r"^Total\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+
 ANNOTATION = re.compile(r"^unannotated\s+(\d+)\s*$", re.M)
 INSTANCE_POWER = re.compile(r"^\s*([-+0-9.eE]+)\s+[-+0-9.eE]+\s+[-+0-9.eE]+\s+[-+0-9.eE]+\s+(\S+)\s*$", re.M)
 ARRIVAL = re.compile(r"^\s*([-+0-9.eE]+)\s+data arrival time", re.M)
+COMPLAINT = re.compile(r"^(Warning|Error)\b.*$", re.M)
+OPENSTA = ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit"]
 
 
 @dataclass
@@ -309,6 +311,16 @@ def vcd(path, design, netlist, levels, stop):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def opensta(script, environment, log, what):
+    """OpenSTA's output of one script, as the project's other STA check runs it; a warning or an
+    error it prints fails, since a figure read past one cannot be trusted."""
+    text = tool(OPENSTA + [str(STA / script)], environment, log, what)
+    complaint = COMPLAINT.search(text)
+    if complaint:
+        raise GateError(f"{what}: OpenSTA printed \"{complaint.group()}\" (log {log})")
+    return text
+
+
 def sta_environment(liberty, netlist_path, netlist, design, vcd_path, stop):
     return dict(os.environ, LIBERTY=str(liberty), NETLIST=str(netlist_path), TOP=netlist.top, VCD=str(vcd_path),
                 SLEW=f"{design.slew * 1e9:g}", LOAD=f"{design.load * 1e12:g}",
@@ -318,9 +330,8 @@ def sta_environment(liberty, netlist_path, netlist, design, vcd_path, stop):
 def sta_internal_energy(liberty, netlist_path, netlist, design, vcd_path, stop, folder):
     """J of internal energy over the VCD, OpenSTA's total internal power times its length, and
     {instance: J} of each instance's; a VCD that leaves a pin unannotated fails."""
-    text = tool(["sta", "-no_splash", "-exit", str(STA / "power.tcl")],
-                sta_environment(liberty, netlist_path, netlist, design, vcd_path, stop),
-                Path(folder) / f"{netlist.top}_power.log", "OpenSTA report_power")
+    text = opensta("power.tcl", sta_environment(liberty, netlist_path, netlist, design, vcd_path, stop),
+                   Path(folder) / f"{netlist.top}_power.log", "OpenSTA report_power")
     annotation = ANNOTATION.search(text)
     if not annotation:
         raise GateError("OpenSTA printed no activity annotation")
@@ -340,8 +351,8 @@ def sta_arrival(liberty, netlist_path, netlist, design, pin, k, stop, folder):
     cases = " ".join(f"{name} {int(vector[name])}" for name in netlist.inputs if name != pin)
     environment = sta_environment(liberty, netlist_path, netlist, design, "", stop)
     environment.update(FROM=pin, EDGE="rise" if vector[pin] else "fall", CASES=cases, TO=netlist.outputs[0])
-    text = tool(["sta", "-no_splash", "-exit", str(STA / "arrival.tcl")], environment,
-                Path(folder) / f"{netlist.top}_arrival_{pin}_{k}.log", "OpenSTA report_checks")
+    text = opensta("arrival.tcl", environment, Path(folder) / f"{netlist.top}_arrival_{pin}_{k}.log",
+                   "OpenSTA report_checks")
     found = ARRIVAL.findall(text)
     if len(found) != 1:
         raise GateError(f"OpenSTA printed {len(found)} arrival times for {pin} in interval {k}, not one")
