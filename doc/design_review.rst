@@ -613,8 +613,10 @@ before its repair.
      - A constraint probe that starts from the ``.op`` of its state finds the floating nodes of the
        stacks between the latches (net9 and net12 of dfrbp_1) at their DC levels, where a flop in
        use holds the charge of its last clock cycle. The hold of D rising at 0.51636 and 0.0186 ns
-       came out at -163.4 ps, where a deck clocked a few nanoseconds before puts the 10% push-out
-       near -153.4 ps, and the RESET_B pulse width 5.5 ps longer than that deck's.
+       came out at -163.4 ps (library of commit 46f43d9), where a deck clocked a few nanoseconds
+       before puts the 10% push-out near -153.4 ps, and the RESET_B pulse width 5.5 ps longer
+       than that deck's (``tests/test_constraint_second.py`` against that library, before it was
+       committed).
      - serious
      - Every search deck first clocks the stored bit in again with a pulse of the table's first
        transition and then moves each input to its start, and the probe's own edges follow at
@@ -626,7 +628,9 @@ before its repair.
      - Pin capacitance written from a state that sensitises nothing (a21oi_1 B1 2.24 fF) leaves out
        the Miller share that a driver delivers while the receiver's output moves the other way.
        The mapped chain then drew 73.25 fJ of internal energy in ngspice against OpenSTA's
-       58.76 fJ, 19.8% apart, with the excess in the inverters that drive a21oi_1's inputs.
+       58.76 fJ, 19.8% apart, with the excess in the inverters that drive a21oi_1's inputs (a run
+       of ``python -m rejoule gate chain`` on the working tree before commit caf73d3, under the
+       kit's typical models).
      - serious
      - A combinational cell's pin capacitance is measured with the output switching, averaged
        over every sensitising side state (a21oi_1 B1 3.74 fF); the chain then reads 3.4%.

@@ -31,7 +31,7 @@ each net, and y's load, at every rising edge).
 The instances agree less closely one by one (inv_1 driving a21oi_1 B1 2.974 fJ against 1.494 fJ),
 because the Miller charge that a driver delivers lands in the driver's supply in ngspice and in
 the written input capacitance in OpenSTA. With the pin capacitance measured where nothing is
-sensitised, as before commit caf73d3, the same chain read 73.25 fJ against 58.76 fJ, 19.8% apart
+sensitised, as before commit caf73d3, the same chain read 73.25 fJ against 58.76 fJ, 19.8% apart, in a run of `python -m rejoule gate chain` under the kit's typical models on the working tree before that commit
 (design review D3).
 
 ## Flop energy
