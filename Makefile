@@ -14,7 +14,7 @@ VENV    := .venv
 # project (a planted fault) runs its own code
 REJOULE := PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m rejoule
 
-.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant flop-split sta-check kit-constraints map signoff clean-cache clean
+.PHONY: all sample cells merge liberty costs probe held-leakage creep devices step-comparison test load-invariant flop-split sta-check constraint-probe kit-constraints map signoff clean-cache clean
 
 all: cells merge
 
@@ -87,6 +87,12 @@ map:
 		LIBERTY=$$lib MAPPED=$$out yosys -q -e '.*' -l $$out/yosys.log -c yosys/map.tcl; \
 		echo "mapped onto $$lib:"; grep -h -E '^ +[0-9]+ +[0-9.]+ +(cells|sg13g2_)' $$out/counter.stat $$out/chain.stat; \
 	done
+
+# direct constraint searches along every edge of the built library's constraint tables, from which
+# the constraint axes' added points of rejoule/cells/grid.toml are chosen
+constraint-probe: $(VENV)/ready
+	$(REJOULE) constraint-probe --corner typ_1p20V_25C --cells sg13g2_dfrbp_1 \
+		--library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs $(JOBS) --report reports/constraint-probe-typ_1p20V_25C.md
 
 # the built library's constraint tables against the kit's, type by type
 kit-constraints: $(VENV)/ready

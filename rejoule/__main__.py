@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .cells import characterise, constraints, costs, tristate
 from .cells.cell import CharacteriseError, axes, load_cell
-from .checks import bench, chain, steps, unseen_energy, unseen_leakage
+from .checks import bench, chain, constraint_probe, steps, unseen_constraints, unseen_energy, unseen_leakage
 from .devices import fits, flow, playback, sweeps
 from .liberty import kit, writer
 from .spice import run
@@ -123,6 +123,17 @@ def _creep(args):
     return 1 if any(row.failure for found in rows.values() for row in found) else 0
 
 
+def _constraint_probe(args):
+    rows, totals, tallies = constraint_probe.probe(args.corner, args.cells, Path(args.library), args.jobs,
+                                                   Path(args.build))
+    command = (f"python -m rejoule constraint-probe --corner {args.corner} --cells {' '.join(args.cells)} "
+               f"--library {args.library} --jobs {args.jobs} --report {args.report}")
+    text = constraint_probe.report(args.corner, rows, totals, tallies, command)
+    Path(args.report).write_text(text)
+    print(text[text.index("| table |"):].strip())
+    return 0
+
+
 def _kit_constraints(args):
     rows = kit_constraints.compare(Path(args.library), kit.corner(args.corner), args.cells)
     print(kit_constraints.table(rows))
@@ -158,7 +169,7 @@ def _compare_steps(args):
 
 def _unseen(args):
     signoff = bench.signoff_environment()
-    gate = {"energy": unseen_energy.gate, "leakage": unseen_leakage.gate}[args.kind]
+    gate = {"energy": unseen_energy.gate, "leakage": unseen_leakage.gate, "constraint": unseen_constraints.gate}[args.kind]
     library = bench.library_path(signoff.corner.name, args.build)
     figure, lines = gate(signoff, args.cells, args.jobs, signoff.folder / "build", library)
     for line in lines:
@@ -284,6 +295,15 @@ def main(argv=None):
     against.add_argument("--library", required=True)
     against.set_defaults(handler=_kit_constraints)
 
+    edges = commands.add_parser("constraint-probe", help="direct constraint searches along every edge of the "
+                                "written constraint tables")
+    edges.add_argument("--corner", required=True)
+    edges.add_argument("--cells", nargs="+", required=True)
+    edges.add_argument("--library", required=True)
+    edges.add_argument("--jobs", type=int, default=os.cpu_count())
+    edges.add_argument("--report", required=True)
+    edges.set_defaults(handler=_constraint_probe)
+
     costed = commands.add_parser("costs", help="the table of CPU time a point of each cell's decks, from the cache")
     costed.add_argument("--cells", nargs="+", required=True)
     costed.add_argument("--write", default=str(costs.RATES))
@@ -296,7 +316,7 @@ def main(argv=None):
     compare.set_defaults(handler=_compare_steps)
 
     unseen = commands.add_parser("unseen", help="an unseen-point gate, run by signoff as a [[bench]] command")
-    unseen.add_argument("kind", choices=["energy", "leakage"])
+    unseen.add_argument("kind", choices=["energy", "leakage", "constraint"])
     unseen.add_argument("--cells", nargs="+", required=True)
     unseen.add_argument("--jobs", type=int, required=True, help="ngspice workers, the bench's own count")
     unseen.set_defaults(handler=_unseen)

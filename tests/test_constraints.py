@@ -47,8 +47,9 @@ def test_every_shipped_table_has_a_constraint(cell, kinds):
     assert shipped == {(c.pin, c.type, c.table) for c in kinds.values()}
     assert len(shipped) == 9
     entries = [e for c in kinds.values() for e in search.entries(cell, c)]
-    assert len({(e.constraint.name, e.i, e.j) for e in entries}) == 108
-    assert len(entries) == 120
+    # the kit's 4 x 4 and 4-point axes with the typical corner's added points: 10 x 9 and 6
+    assert len({(e.constraint.name, e.i, e.j) for e in entries}) == 6 * 90 + 3 * 6
+    assert len(entries) == 6 * 90 + 3 * 6 * 2
 
 
 def test_each_search_starts_from_the_entry_before_it_in_its_row(cell, kinds):
@@ -124,9 +125,9 @@ def test_a_flop_with_a_preset_is_refused(cell):
 
 def test_push_out_takes_the_line_between_the_bracket_ends(kinds):
     setup = kinds["D setup_rising rise_constraint"]
-    found = [captured(531, 100), missed(-131), captured(200, 100.5), captured(120, 111.5), captured(131, 109.9)]
-    # 110 ps is the limit; the line from 120 ps (1.5% over) to 131 ps (0.1% under) gives 130.3125 ps
-    assert derive(setup, found, VDD) == pytest.approx(130.3125 * PS)
+    found = [captured(531, 100), missed(-131), captured(200, 100.5), captured(128, 110.15), captured(131, 109.9)]
+    # 110 ps is the limit; the line from 128 ps (0.15 ps over) to 131 ps (0.1 ps under) gives 129.8 ps
+    assert derive(setup, found, VDD) == pytest.approx(129.8 * PS)
 
 
 def test_push_out_without_a_captured_failing_end_takes_the_passing_end(kinds):
@@ -147,17 +148,32 @@ def test_bracket_just_inside_and_just_past_its_tolerance(kinds, width_ps, conver
             derive(removal, found, VDD)
 
 
-@pytest.mark.parametrize("delay_ps, converges", [(109.81, True), (109.79, False), (110.19, True), (110.21, False)])
-def test_push_out_just_inside_and_just_past_its_tolerance(kinds, delay_ps, converges):
+@pytest.mark.parametrize("passing_ps, failing_ps, converges", [
+    (109.81, 110.19, True), (109.79, 110.19, False), (109.81, 110.21, False), (109.79, 110.21, False)])
+def test_push_out_just_inside_and_just_past_its_tolerance(kinds, passing_ps, failing_ps, converges):
     setup = kinds["D setup_rising rise_constraint"]
-    # a bracket 50 ps wide, with one probe's push-out near the limit
-    near = captured(150, delay_ps) if delay_ps <= 110 else captured(100, delay_ps)
-    found = [captured(531, 100), missed(50), near]
+    # a bracket 5 ps wide, whose ends' push-outs must both lie near the limit
+    found = [captured(531, 100), missed(50), captured(150, passing_ps), captured(145, failing_ps)]
     if converges:
-        assert derive(setup, found, VDD) > 50 * PS
+        assert 145 * PS < derive(setup, found, VDD) < 150 * PS
     else:
-        with pytest.raises(ConstraintError, match="no push-out is within 0.002"):
+        with pytest.raises(ConstraintError, match="push-outs are not both within 0.002"):
             derive(setup, found, VDD)
+
+
+def test_push_out_near_the_limit_on_one_side_alone_is_a_miss(kinds):
+    # the probes of a hold search of dfrbp_1 at 0.51636 and 2.5074 ns that stopped on a probe
+    # 0.12% past the limit while its passing side was still the bracket's far end; a line between
+    # the two put the entry at 88.19 ps, where the search carried on gives 53.35 ps
+    hold = kinds["D hold_rising fall_constraint"]
+    found = [captured(3019.8, 527.399), missed(-2619.8), missed(-16.85), missed(-6.85), missed(13.15),
+             captured(53.15, 580.769)]
+    with pytest.raises(ConstraintError, match="no convergence in 6 probes"):
+        derive(hold, found, VDD)
+    found += [captured(133.15, 540.465), captured(93.15, 548.370), captured(73.15, 557.547),
+              captured(63.15, 564.308), captured(58.15, 571.023), captured(55.65, 575.080),
+              captured(54.40, 577.315), captured(53.78, 578.827)]
+    assert derive(hold, found, VDD) == pytest.approx(53.35 * PS, abs=0.05 * PS)
 
 
 def test_removal_answer_can_be_negative(kinds):
@@ -284,20 +300,19 @@ def test_log_without_the_end_line_fails():
 
 # the written table
 
-def test_table_takes_the_largest_start_in_both_orders():
-    table = ConstraintTable("CLK", "CLK", "min_pulse_width", "rise_constraint", (0.1, 0.2), (), ((1.0, 2.0),))
+def test_table_takes_the_largest_start_in_both_orders(kinds):
+    pulse = kinds["CLK min_pulse_width rise_constraint"]
     first = [Entry(None, ("a",), 0, 0, 1e-10, 1e-10), Entry(None, ("b",), 0, 0, 1e-10, 1e-10),
              Entry(None, ("a",), 1, 0, 2e-10, 2e-10), Entry(None, ("b",), 1, 0, 2e-10, 2e-10)]
-    assert table_values(table, first, [1e-10, 3e-10, 5e-10, 4e-10]) == [3e-10, 5e-10]
-    assert table_values(table, first[::-1], [4e-10, 5e-10, 3e-10, 1e-10]) == [3e-10, 5e-10]
+    assert table_values(pulse, [0.1, 0.2], [], first, [1e-10, 3e-10, 5e-10, 4e-10]) == [3e-10, 5e-10]
+    assert table_values(pulse, [0.1, 0.2], [], first[::-1], [4e-10, 5e-10, 3e-10, 1e-10]) == [3e-10, 5e-10]
 
 
-def test_table_with_a_missing_point_is_refused():
-    table = ConstraintTable("D", "CLK", "setup_rising", "rise_constraint", (0.1, 0.2), (0.1, 0.2),
-                            ((1.0, 2.0), (3.0, 4.0)))
+def test_table_with_a_missing_point_is_refused(kinds):
+    setup = kinds["D setup_rising rise_constraint"]
     entries = [Entry(None, (), i, j, 1e-10, 1e-10) for i, j in ((0, 0), (0, 1), (1, 0))]
-    with pytest.raises(ConstraintError, match="an index point has no entry"):
-        table_values(table, entries, [1e-11, 2e-11, 3e-11])
+    with pytest.raises(ConstraintError, match="D setup_rising rise_constraint: an index point has no entry"):
+        table_values(setup, [0.1, 0.2], [0.1, 0.2], entries, [1e-11, 2e-11, 3e-11])
 
 
 def test_kit_reads_every_constraint_table(cell):
@@ -383,3 +398,28 @@ def test_setup_entry_is_derived_from_its_kept_plots(cell, kinds, tmp_path):
                 assert table[0][0] == pytest.approx(value * 1e9, abs=1e-3)
                 return
     raise AssertionError(f"{LIBRARY} has no setup_rising of D")
+
+
+# the written axes
+
+def test_constraint_axes_keep_every_shipped_value(cell, kinds):
+    for c in kinds.values():
+        shipped = search.kit_table(cell, c)
+        index_1, index_2 = search.axes(cell, c)
+        assert set(shipped.index_1) <= set(index_1) and set(shipped.index_2) <= set(index_2)
+        assert len(index_1) > len(shipped.index_1)
+        assert index_1 == sorted(index_1) and index_2 == sorted(index_2)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("[constraints.nokit_corner]\npulse_inserts = [[1, 0.5]]\n", "no constraint axes are chosen for typ_1p20V_25C"),
+    ("[constraints.typ_1p20V_25C]\nslew_inserts = [[1, 0.5]]\n", "slew_inserts, which is not an insert list"),
+    ("[constraints.typ_1p20V_25C]\npulse_inserts = [[4, 0.5]]\n", r"insert \[4, 0.5\] is outside an axis of 4"),
+])
+def test_constraint_axes_refuse_a_grid_they_cannot_use(cell, kinds, tmp_path, monkeypatch, text, says):
+    from rejoule.cells import cell as cells
+    grid = tmp_path / "grid.toml"
+    grid.write_text(text)
+    monkeypatch.setattr(cells, "GRID", grid)
+    with pytest.raises(ConstraintError, match=says):
+        search.axes(cell, kinds["CLK min_pulse_width rise_constraint"])

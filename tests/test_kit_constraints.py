@@ -72,6 +72,19 @@ def test_table_off_the_kit_index_is_refused(tmp_path, corner):
         kit_constraints.compare(path, corner, ["sg13g2_dfrbp_1"])
 
 
+def test_added_row_and_column_are_passed_over(tmp_path, corner):
+    # a 5 x 5 table with a point added at 0.2 ns on both axes, whose added entries are far off
+    values = shifted({(0, 0): 0.005, (3, 3): -0.007})
+    for row in values:
+        row.insert(1, 9.9)
+    values.insert(1, [9.9] * 5)
+    path = library(tmp_path, values, index="0.0186, 0.2, 0.51636, 1.263, 2.5074")
+    (row,) = kit_constraints.compare(path, corner, ["sg13g2_dfrbp_1"])
+    assert row.entries == 16
+    assert row.worst_ps == pytest.approx(-7.0, abs=1e-6) and row.worst_at.endswith("2.5074 and 2.5074 ns")
+    assert row.median_ps == pytest.approx(0.0, abs=1e-6)
+
+
 def test_table_the_kit_does_not_ship_is_refused(tmp_path, corner):
     path = library(tmp_path, KIT_REMOVAL, kind="hold_rising")
     with pytest.raises(ComparisonError, match="ships no rise_constraint of RESET_B hold_rising"):

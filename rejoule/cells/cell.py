@@ -100,6 +100,24 @@ def axes(shipped, name=None):
             insert(loads, grid["load_inserts"] + own.get("load_inserts", [])))
 
 
+def constraint_axes(corner, index_1, index_2):
+    """A constraint table's index values (ns) at a corner: the shipped ones with the points that
+    the corner's entry in grid.toml adds, on the constrained pin's transition and the related
+    pin's, or on a pulse width's one axis. A corner without an entry has had no constraint probe,
+    and is an error."""
+    entry = tomllib.loads(GRID.read_text()).get("constraints", {}).get(corner)
+    if entry is None:
+        raise CharacteriseError(f"{GRID}: no constraint axes are chosen for {corner}")
+    unknown = set(entry) - {"index_1_inserts", "index_2_inserts", "pulse_inserts"}
+    if unknown:
+        raise CharacteriseError(f"{GRID}: [constraints.{corner}] has {', '.join(sorted(unknown))}, which is not "
+                                "an insert list")
+    if not index_2:
+        return insert(list(index_1), entry.get("pulse_inserts", [])), []
+    return (insert(list(index_1), entry.get("index_1_inserts", [])),
+            insert(list(index_2), entry.get("index_2_inserts", [])))
+
+
 # cell set-up
 
 def load_cell(name, corner):

@@ -92,8 +92,9 @@ def state_points(cell, state, grid, plan_of):
     return points
 
 
-def pilots(session, cells, data):
-    """Expected output transition and delay of every EventState, at the ends of both axes."""
+def pilots(session, cells, data, outputs=None):
+    """Expected output transition and delay of every EventState, at the ends of both axes, or of
+    those that move the output that outputs names for the cell."""
     work = []
     for cell in cells:
         if not cell.storage:
@@ -102,6 +103,8 @@ def pilots(session, cells, data):
         loads = [cell.loads[0] * 1e-12, cell.loads[-1] * 1e-12]
         grid = [(slew, load) for slew in slews for load in loads]
         for state in cell.event_states():
+            if outputs is not None and state.output != outputs[cell.name]:
+                continue
             points = state_points(cell, state, grid, lambda slew, rising, out, load: pilot_schedule(slew, rising))
             work.append((cell, state, points, slews, loads))
     results = session.points([(renderer(event_deck, cell, state, "pilot"), points)

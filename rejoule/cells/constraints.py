@@ -22,14 +22,14 @@ import numpy as np
 
 from ..spice import measure, run
 from ..spice.measure import MeasureError
-from .cell import bench
+from .cell import CharacteriseError, bench, constraint_axes
 from .edges import check_start
 from .schedule import LEAD, MAX_STEP, PACE_SHARE, QUIET_FINE, SETTLE_MARGIN, round_down, round_up
 
 LIMIT = 0.1             # push-out of the clock to output delay that sets setup, hold and recovery
 BAND = 0.1              # share of VDD within which the watched output counts as at a level
 X_TOL = 1e-12           # s, the bracket at which a search has converged
-F_TOL = 0.002           # a push-out within this of LIMIT has converged too
+F_TOL = 0.002           # a bracket whose ends both lie within this of LIMIT has converged too
 PRINT = 1e-14           # s, what ngspice's six-digit print of a time near 10 ns can move an edge
 COUNT = 24              # probes a search may take; one that reaches it without converging is a miss
 FAR = 0.5e-9            # s past both ramps at the bracket's passing end of a push-out search
@@ -186,12 +186,21 @@ def kit_table(cell, constraint):
                           f"{constraint.pin} {constraint.type} against {constraint.related}")
 
 
-def entries(cell, constraint):
-    """The Entries of a Constraint over the kit's index values, one for each start."""
+def axes(cell, constraint):
+    """(index_1, index_2) in ns of a Constraint's written table: the kit's index values with the
+    points added at the cell's corner; index_2 is empty for a pulse width."""
     table = kit_table(cell, constraint)
-    related = table.index_2 or (None,)
+    try:
+        return constraint_axes(cell.corner.name, table.index_1, table.index_2)
+    except CharacteriseError as error:
+        raise ConstraintError(str(error)) from None
+
+
+def entries(cell, constraint):
+    """The Entries of a Constraint over its written index values, one for each start."""
+    index_1, index_2 = axes(cell, constraint)
     return [Entry(constraint, start, i, j, slew * 1e-9, (other if other is not None else slew) * 1e-9)
-            for i, slew in enumerate(table.index_1) for j, other in enumerate(related)
+            for i, slew in enumerate(index_1) for j, other in enumerate(index_2 or [None])
             for start in constraint.starts]
 
 
@@ -381,8 +390,8 @@ def deck(cell, entry, plan, guess=None, tag="constraint"):
     return run.Deck(name, run.render("constraint.sp", **fields), [plan.stop] * COUNT, f"{cell.name}/constraint")
 
 
-def entry_watch(cell, entry):
-    """(output, inverted) watched by an entry: the flop's true output."""
+def entry_watch(cell, entry=None):
+    """(output, inverted) watched by every entry of a flop: its true output."""
     flop = cell.storage
     for output, function in cell.functions.items():
         if set(function.inputs) == {flop.state}:
@@ -393,7 +402,7 @@ def entry_watch(cell, entry):
 def entry_label(entry):
     c = entry.constraint
     side = "".join(f"{name}{int(level)}" for name, level in entry.start)
-    return f"{c.pin}_{c.type}_{c.table}_{entry.i}_{entry.j}_{side}"
+    return f"{c.pin}_{c.type}_{c.table}_{entry.slew * 1e12:.6g}_{entry.related_slew * 1e12:.6g}_{side}"
 
 
 # measurement
@@ -484,8 +493,9 @@ def derive(c, found, vdd):
 
     The first probe is the bracket's passing end and the second its failing end, and both must
     hold. Every passing probe must lie above every failing one. A push-out search has converged
-    where a probe's push-out is within F_TOL of LIMIT or the bracket is within X_TOL, and gives the
-    value at LIMIT by a line between the bracket's ends where both captured, else the passing end.
+    where the push-outs of both the bracket's ends are within F_TOL of LIMIT or the bracket is within
+    X_TOL, and gives the value at LIMIT by a line between the bracket's ends where both captured,
+    else the passing end.
     An outcome search has converged where the bracket is within X_TOL, and gives its passing end.
     """
     failed = [(k, p) for k, p in enumerate(found) if p.outcome == FAILED]
@@ -516,10 +526,12 @@ def derive(c, found, vdd):
     def excess(p):
         return p.delay / reference - (1 + LIMIT)
 
-    near = any(p.outcome == CAPTURED and abs(excess(p)) <= F_TOL for p in found)
+    # a probe near the limit on one side says little while the other side is still far away
+    near = low.outcome == CAPTURED and abs(excess(low)) <= F_TOL and abs(excess(high)) <= F_TOL
     if not (close or near):
         raise ConstraintError(f"no convergence in {len(found)} probes: the bracket is {low.x * 1e9:.4g} "
-                              f"to {high.x * 1e9:.4g} ns and no push-out is within {F_TOL:g} of {LIMIT:g}")
+                              f"to {high.x * 1e9:.4g} ns and its ends' push-outs are not both within "
+                              f"{F_TOL:g} of {LIMIT:g}")
     if low.outcome != CAPTURED:
         return high.x
     f_low, f_high = excess(low), excess(high)
@@ -561,24 +573,28 @@ def _cpu(result):
         raise ConstraintError(f"run record of {result.deck.name} is unreadable ({error!r})") from None
 
 
-def search(session, work, events, found, totals, stage, scale=1.0):
+def search(session, work, events, found, totals, stage, scale=1.0, guesses=None, tag="constraint"):
     """Run the searches of work, (cell, entry) pairs, and put each value (s) or ConstraintError in
     found, and add each cell's searches, probes and their CPU time to totals, in all and by
     constraint type; an entry whose probe aborted on its step is searched once more with steps 10%
-    smaller."""
+    smaller. Each search starts from its guess in guesses where given, else from the value of the
+    entry before it in its row."""
     decks, kept = [], []
     for cell, entry in work:
+        key = (cell.name, cell.corner.name, entry)
         try:
             delay, transition = expected_response(cell, events, entry)
         except ConstraintError as error:
-            found[cell.name, cell.corner.name, entry] = error
+            found[key] = error
             continue
-        before = neighbour(entry)
-        guess = found.get((cell.name, cell.corner.name, before)) if before else None
+        if guesses is not None:
+            guess = guesses.get(key)
+        else:
+            before = neighbour(entry)
+            guess = found.get((cell.name, cell.corner.name, before)) if before else None
         guess = guess if isinstance(guess, float) else None
-        tag = "constraint" if scale == 1.0 else "constraint_repeat"
         plan = timeline(cell, entry, delay, transition, scale)
-        decks.append(deck(cell, entry, plan, guess, tag))
+        decks.append(deck(cell, entry, plan, guess, tag if scale == 1.0 else f"{tag}_repeat"))
         kept.append((cell, entry, plan))
     if not decks:
         return
@@ -607,19 +623,18 @@ def search(session, work, events, found, totals, stage, scale=1.0):
     session.tallies[-1].points = probes
     session.tallies[-1].simulated_points = simulated
     if again:
-        search(session, again, events, found, totals, f"{stage} repeats", 0.9)
+        search(session, again, events, found, totals, f"{stage} repeats", 0.9, guesses, tag)
 
 
-def table_values(table, found, values):
-    """The written table of a kit ConstraintTable from its entries' values (s): at each index point
-    the largest over the entries' starts, as a list of rows, or one row for a pulse width."""
-    shape = (len(table.index_1), max(1, len(table.index_2)))
-    grid = np.full(shape, -np.inf)
+def table_values(constraint, index_1, index_2, found, values):
+    """The written table over index_1 and index_2 from its entries' values (s): at each index
+    point the largest over the entries' starts, as a list of rows, or one row for a pulse width."""
+    grid = np.full((len(index_1), max(1, len(index_2))), -np.inf)
     for entry, value in zip(found, values):
         grid[entry.i, entry.j] = max(grid[entry.i, entry.j], value)
     if not np.all(np.isfinite(grid)):
-        raise ConstraintError(f"{table.pin} {table.type} {table.table}: an index point has no entry")
-    return grid.tolist() if table.index_2 else grid[:, 0].tolist()
+        raise ConstraintError(f"{constraint.name}: an index point has no entry")
+    return grid.tolist() if index_2 else grid[:, 0].tolist()
 
 
 def characterise(session, cells, events, data):
@@ -651,7 +666,7 @@ def characterise(session, cells, events, data):
         mine = [e for c, e in work if c is cell]
         record.searches = totals.get((cell.name, cell.corner.name), {})
         for c in dict.fromkeys(e.constraint for e in mine):
-            table = kit_table(cell, c)
+            index_1, index_2 = axes(cell, c)
             these = [e for e in mine if e.constraint == c]
             values = [found[cell.name, cell.corner.name, e] for e in these]
             misses = [(e, v) for e, v in zip(these, values) if not isinstance(v, float)]
@@ -661,11 +676,11 @@ def characterise(session, cells, events, data):
                                       f"first at {e.slew * 1e9:g} ns and {e.related_slew * 1e9:g} ns from "
                                       f"{entry_label(e)}: {why}"})
                 continue
-            written = table_values(table, these, values)
+            written = table_values(c, index_1, index_2, these, values)
             entry = next((x for x in record.constraints if (x["pin"], x["related"], x["type"]) ==
                           (c.pin, c.related, c.type)), None)
             if entry is None:
-                entry = {"pin": c.pin, "related": c.related, "type": c.type, "index_1": list(table.index_1),
-                         "index_2": list(table.index_2), "tables": {}}
+                entry = {"pin": c.pin, "related": c.related, "type": c.type, "index_1": index_1,
+                         "index_2": index_2, "tables": {}}
                 record.constraints.append(entry)
             entry["tables"][c.table] = written

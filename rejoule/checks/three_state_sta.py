@@ -13,7 +13,7 @@ from ..cells import characterise, states, timing, tristate
 from ..cells.cell import CharacteriseError, load_cell
 from ..cells.session import Session
 from ..liberty import kit, writer
-from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE
+from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE, TIMING_FLOOR, TIMING_SHARE
 from ..liberty.tables import TableError
 from ..spice import run
 from ..spice.measure import MeasureError
@@ -32,8 +32,6 @@ BETWEEN = (2.2, 0.15)
 UNLOADED_SLEW = 0.174       # ns, of the set_load 0 run
 
 # bounds: the larger of a share of the direct value and a floor
-TIMING_SHARE = 0.05
-TIMING_FLOOR = 2e-12        # s
 LOAD_FLOOR = 1e-18          # F, the last digit OpenSTA prints of a load in pF at -digits 6
 
 # OpenSTA's output transition of each arc: the table edge, and the A level of the three-state

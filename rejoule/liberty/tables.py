@@ -8,6 +8,8 @@ ENERGY_SHARE = 0.05
 ENERGY_FLOOR = 0.2e-15      # J
 LEAKAGE_SHARE = 0.05
 LEAKAGE_FLOOR = 1e-12       # A, times VDD
+TIMING_SHARE = 0.05
+TIMING_FLOOR = 2e-12        # s
 
 
 class TableError(Exception):

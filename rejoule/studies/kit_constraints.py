@@ -1,4 +1,5 @@
 """The written constraint tables against the kit's own, type by type."""
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -20,9 +21,23 @@ class Row:
     worst_at: str
 
 
+def positions(written, shipped, where):
+    """The place on a written axis of each of the kit's index values, which the axis must hold;
+    the points it adds are passed over."""
+    found = []
+    for value in shipped:
+        matches = [k for k, ours in enumerate(written) if math.isclose(ours, value, rel_tol=1e-9, abs_tol=1e-12)]
+        if len(matches) != 1:
+            raise ComparisonError(f"{where} is not on the kit's index values: {len(matches)} of its points "
+                                  f"are the kit's {value:g} ns")
+        found.append(matches[0])
+    return found
+
+
 def compare(library, corner, cells):
     """One Row a constraint type over the cells' tables in library, against the kit's tables of
-    corner; every written table must have a shipped one of the same pin, type, edge and indices."""
+    corner at the kit's own index values; every written table must have a shipped one of the same
+    pin, type and edge, and hold each of its index values."""
     differences = {}
     for cell in cells:
         shipped = {(t.pin, t.related, t.type, t.table): t for t in kit.cell_logic(corner, cell).constraints}
@@ -35,18 +50,21 @@ def compare(library, corner, cells):
                 raise ComparisonError(f"{corner.lib_path}: {cell} ships no {table.table} of {table.pin} "
                                       f"{table.type} against {table.related}")
             theirs = shipped[key]
-            if (theirs.index_1, theirs.index_2) != (table.index_1, table.index_2):
-                raise ComparisonError(f"{library}: {cell} {table.pin} {table.type} {table.table} is not on the "
-                                      "kit's index values")
+            where = f"{library}: {cell} {table.pin} {table.type} {table.table}"
+            if bool(theirs.index_2) != bool(table.index_2):
+                raise ComparisonError(f"{where} is not on the kit's index values: it has "
+                                      f"{2 if table.index_2 else 1} axes, the kit's {2 if theirs.index_2 else 1}")
             ours, kits = np.array(table.values, dtype=float), np.array(theirs.values, dtype=float)
-            for row, column in np.ndindex(ours.shape):
+            columns = positions(table.index_2 or table.index_1, theirs.index_2 or theirs.index_1, where)
+            rows = positions(table.index_1, theirs.index_1, where) if table.index_2 else [0]
+            for row, column in np.ndindex(kits.shape):
+                mine = ours[rows[row], columns[column]]
                 if table.index_2:
-                    point = f"{table.index_1[row]:g} and {table.index_2[column]:g} ns"
+                    point = f"{theirs.index_1[row]:g} and {theirs.index_2[column]:g} ns"
                 else:
-                    point = f"{table.index_1[column]:g} ns"
+                    point = f"{theirs.index_1[column]:g} ns"
                 differences.setdefault(table.type, []).append(
-                    (ours[row, column] - kits[row, column], kits[row, column],
-                     f"{cell} {table.pin} {table.table} at {point}"))
+                    (mine - kits[row, column], kits[row, column], f"{cell} {table.pin} {table.table} at {point}"))
     rows = []
     for kind, found in differences.items():
         sizes = np.array([abs(d) for d, _, _ in found]) * 1e3

@@ -34,6 +34,8 @@ let xl = {x_fail}
 let xh = {x_pass}
 let fl = 0
 let fh = 0
+let tl = 0
+let th = 0
 let hasfl = 0
 let ref = 1
 let xa = 0
@@ -103,6 +105,7 @@ while k < {count}
     end
     let xh = x
     let fh = f
+    let th = f
     if fin
       let xb = x
       let fb = f
@@ -118,6 +121,7 @@ while k < {count}
       end
       let xl = x
       let fl = f
+      let tl = f
       let hasfl = fin
       if fin
         let xa = xb
@@ -135,6 +139,7 @@ while k < {count}
         let lastside = 1
         let xh = x
         let fh = f
+        let th = f
       else
         if lastside = -1
           let fh = fh / 2
@@ -142,6 +147,7 @@ while k < {count}
         let lastside = -1
         let xl = x
         let fl = f
+        let tl = f
         let hasfl = fin
       end
       if fin
@@ -160,7 +166,7 @@ while k < {count}
           let stepping = 0
         end
       end
-      if fin & (abs(f) le {f_tol})
+      if hasfl & (abs(tl) le {f_tol}) & (abs(th) le {f_tol})
         let ended = 1
         break
       end
