@@ -636,6 +636,12 @@ before its repair.
        over every sensitising side state (a21oi_1 B1 3.74 fF); the chain then reads 3.4%.
      - The ``chain`` bench and its ``chain_energy`` spec row; ``tests/test_chain_gate.py``:
        ``test_sample_chain_meets_both_bounds`` and ``test_energy_off_by_a_factor_of_two_fails``.
+   * - D4
+     - dfrbp_1's constraints on the kit's four points: RESET_B's pulse width at 0.26748 ns read
+       233.1 ps against 268.8 ps searched.
+     - serious
+     - Points added by ``make constraint-probe``, and both bracket ends must lie near the limit.
+     - ``constraint_excess`` of the ``unseen_constraint`` bench.
    * - Y1
      - ``abc -liberty`` on a library without an AND2, NAND2, OR2 or NOR2 gate stops with "ABC failed
        with status B", and ``abc -g`` the same way.

@@ -30,7 +30,9 @@ The flop's setup, hold and recovery are the times at which the CLK to Q delay is
 and its removal and RESET_B pulse width the least values at which Q stays cleared or ends
 cleared. Each table entry is one search in one deck, whose plots are all kept, and the entry is
 derived from the plots. A search whose bracket does not hold, whose probe fails or which does not
-converge within 24 probes leaves its table out of the library as a listed miss.
+converge within 24 probes leaves its table out of the library as a listed miss. The constraint
+tables are written on the kit's index values with points added where the constraints bend
+(`rejoule/cells/grid.toml`), 10 x 9 for the two-axis tables and six points for a pulse width.
 
 ## Set-up and use
 
@@ -61,7 +63,8 @@ Other targets:
 | `make load-invariant` | the load invariant on sg13g2_buf_8 alone, the check that stands for the load-energy fault |
 | `make flop-split` | sg13g2_dfrbp_1 built afresh, and its Q and Q_N shares of one CLK event against a direct run, the check that stands for the fault of an event written on both outputs |
 | `make map` | Yosys maps `yosys/counter.v` and `yosys/chain.v` onto every library in `build/lib`, and fails where a generic cell is left or Yosys warns |
-| `make kit-constraints` | the built library's constraint tables against the kit's, by type |
+| `make constraint-probe` | direct searches along every edge of the built library's constraint tables, against a line through the kit's points and through the written ones, which writes `reports/constraint-probe-typ_1p20V_25C.md` |
+| `make kit-constraints` | the built library's constraint tables against the kit's at the kit's own index values, by type |
 | `make signoff` | `signoff run signoff/library.toml` on the whole library |
 | `make clean-cache` | removes the simulation cache |
 | `make clean` | removes `build/` |
@@ -119,6 +122,7 @@ worker for each of them.
 | gate | figure | method |
 |---|---|---|
 | unseen energy | `energy_excess` | every edge run directly from its settled state at five off-grid points of every internal_power table (the midpoints of the first and last interval of each axis at the other axis's centre, and the centre, where the centre is the midpoint of the middle interval), and at three points of every hidden power table; the worst error against the written table, interpolated bilinearly as OpenSTA does, over 5% of the direct value or 0.2 fJ, whichever is larger |
+| unseen constraints | `constraint_excess` | every written constraint table searched directly by the project's own definitions at the centre of each of its four corner cells, the midpoints of the first and last interval of each axis at the other axis's centre and the centre, or at the midpoint of every interval of a pulse width's table, on the written axes and again on the kit's own axes; each point the largest over the constraint's starts, as the table takes it, against a bilinear reading, over 5% or 2 ps, whichever is larger; a search that fails or does not converge fails the gate |
 | unseen leakage | `leakage_excess` | every written leakage state reached by a transient from each state that differs in one input, held with gear integration until every node, a floating three-state output among them, is within 1 mV of the state's `.op` (10 us, 100 us, 1 ms, then 10 ms); the power of every source from its charge over the last tenth of the hold, against the written value, over 5% or 1 pA times VDD |
 
 A three-state output's tables are indexed by total net capacitance, so each is probed on its own
@@ -165,14 +169,16 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | figure | value | run |
 |---|---|---|
 | sign-off of the CI sample (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; dfrbp_1's nine constraint items passed; 6 of 6 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 2413 s on 8 cores | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
-| sign-off of the whole library (eight cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.57% over 14516 entries, constraints 4.65%; all arcs items of dfrbp_1, inv_1 and nand2_1 passed | `make signoff`, `reports/library-signoff.md` (commit caf73d3) |
+| sign-off of the whole library (eight cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.57% over 14516 entries, constraints 5.64%; all 77 arcs items of dfrbp_1 passed | `signoff run signoff/library.toml` after a cold `make sample`, `reports/library-signoff.md` (commit 53eabde) |
 | mapped chain against OpenSTA | internal energy 60.98 fJ in ngspice against 58.9 fJ (3.4%); path delay of b to y 271.8 against 274 ps rising and 300.2 against 308.5 ps falling (worst 2.8%) | `make signoff` (commit caf73d3), `reports/chain-gates.md` |
 | Yosys mapping of the counter and the chain | 11 cells (4 dfrbp_1) and 7 cells, no generic cell left | `make map` (commit caf73d3), `reports/chain-gates.md` |
 | kit median error, typ_1p20V_25C, sample of six cells | delays and slews 2.43% over 13316 entries; constraints 4.65% | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3679 (sg13g2_inv_1), `leakage_excess` 0.1542 (sg13g2_nand2_1 A&!B); sg13g2_dfrbp_1 at most 0.116 and 0.000128 (commit 04e5b43) | `make signoff` (commit caf73d3), `reports/library-signoff.md`, `reports/unseen-gates.md` |
 | dfrbp_1's Q and Q_N shares of one CLK event against a direct run at 0.0966 ns, Q at 0.0234 pF and Q_N at 0.0066 pF | 25.28 against 25.29 fJ with Q rising, 26.06 against 26.21 fJ with Q falling | `tests/test_flop_runs.py` on the committed sample |
-| dfrbp_1 constraint searches at typ_1p20V_25C | 120 searches of the 108 entries in 1334 probes and 1191.2 ngspice CPU s | `make CORNERS=typ_1p20V_25C CELLS=sg13g2_dfrbp_1 cells` (commit 39c5121), `reports/benchmark.md` |
-| dfrbp_1 constraints against the kit, median error by type | setup 3.7%, hold 8.5%, recovery 5.0%, removal 3.2%; min_pulse_width 71.6%, because the kit's pulses reach the rail | `make kit-constraints` (commit 39c5121) |
+| dfrbp_1 constraint searches at typ_1p20V_25C, 10 x 9 and 6-point tables | 576 searches of the 558 entries in 5602 probes and 2146.7 ngspice CPU s | a cold `make sample` (commit 53eabde), `reports/benchmark.md` |
+| dfrbp_1 constraints between grid points (`constraint_excess`, at most 1) | 0.684 (setup of D falling at 0.04971 and 0.416808 ns, 22.50 ps written against 21.13 ps direct) over 144 searches | `signoff run signoff/sample.toml` on the tree of commit 53eabde |
+| dfrbp_1 constraints along the tables' edges, a line through the axis points against direct searches | worst 10.03 times the bound through the kit's four points, 0.951 through the written ones | `make constraint-probe` (commit 53eabde), `reports/constraint-probe-typ_1p20V_25C.md` |
+| dfrbp_1 constraints against the kit at its own index values, median error by type | setup 3.6%, hold 7.5%, recovery 5.0%, removal 3.2%; min_pulse_width 71.6%, because the kit's pulses reach the rail | `make kit-constraints` (commit 53eabde) |
 | second opinion of each constraint type, 5 ps inside and outside one written entry | every type works inside and fails outside, and fails with the written value turned in sign or scaled | `tests/test_constraint_second.py` on the committed sample |
 | off-grid probe of dfrbp_1 on its written axes | worst 0.25 of the bound (CLK to Q_N fall transition), no point to add | `reports/probe-dfrbp_1-typ_1p20V_25C.md` (commit 0b26cb3 with the probe changes of a1d92ad) |
 | OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 396 figures missed; delay and slew worst 0.345 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.15 pF external); energy worst 0.009 of 5% or 0.2 fJ; OpenSTA's load equal to the external load plus Z's written capacitance to its last printed digit | `make sta-check JOBS=3`, commit 641e50d, `reports/ebufn_2-sta-typ_1p20V_25C.md` |

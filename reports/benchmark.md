@@ -66,27 +66,30 @@ logged).
 
 ## Constraint searches
 
-Run: `make CORNERS=typ_1p20V_25C CELLS=sg13g2_dfrbp_1 cells` on commit 39c5121, 8 workers, its
-arcs cached; the figures are the searches' own count in the cell's record
+Run: a cold `make sample` on commit 53eabde, 8 workers on this machine's 8 cores with nothing else
+running, 2026-12-21; the figures are the searches' own count in the cell's record
 (`build/cells/typ_1p20V_25C/sg13g2_dfrbp_1.json`, key `searches`), with the ngspice CPU time of
 each search's run record. A probe is one transient of a search deck, and a search is one table
-entry from one start (the pulse widths have two starts an entry).
+entry from one start (the pulse widths have two starts an entry). The two-axis tables are 10 x 9
+and the pulse widths' tables six points (`rejoule/cells/grid.toml`).
 
 | type | searches | probes | probes a search | ngspice CPU (s) |
 |---|---|---|---|---|
-| setup_rising | 32 | 367 | 11.5 | 309.3 |
-| hold_rising | 32 | 292 | 9.1 | 272.6 |
-| recovery_rising | 16 | 175 | 10.9 | 154.0 |
-| removal_rising | 16 | 202 | 12.6 | 186.7 |
-| min_pulse_width | 24 | 298 | 12.4 | 268.6 |
-| all | 120 | 1334 | 11.1 | 1191.2 |
+| setup_rising | 180 | 1815 | 10.1 | 678.3 |
+| hold_rising | 180 | 1552 | 8.6 | 602.4 |
+| recovery_rising | 90 | 852 | 9.5 | 328.2 |
+| removal_rising | 90 | 932 | 10.4 | 359.2 |
+| min_pulse_width | 36 | 451 | 12.5 | 178.5 |
+| all | 576 | 5602 | 9.7 | 2146.7 |
 
-The plan counts about 700 runs and 15 CPU minutes for the constraints of one corner. A search
-takes its two bracket ends, a start from the neighbouring entry where there is one and steps from
-it, before the secant or the bisection. Each probe also clocks the stored bit in again before its
-own edges (design review D2), which raised the CPU time of the same searches from 876.2 s (commit 46f43d9) to
-1191.2 s. The four columns of searches run one after the other, and their wall time inside a cold
-build is in the CI run's figures (`reports/sample-signoff.md`).
+The nine columns of related-pin transitions run one after the other, so that each search can start
+from the entry before it in its row. The whole cold sample took 13742 points, 4168.8 ngspice CPU s
+and 577.4 s wall, against 9474 points, 3332.9 ngspice CPU s and 476.0 s wall for the same cells on
+the kit's constraint axes earlier the same day (commit 2528b6f). On the kit's 4 x 4
+axes the same searches were 120 (1334 probes and 1191.2 ngspice CPU s on commit 39c5121, on a
+machine then more loaded). Each probe clocks the stored bit in again before its own edges (design
+review D2), and a search converges only once both ends of its bracket lie within 0.002 of the 10%
+push-out or within 1 ps.
 
 ## Other timed runs
 

@@ -1,8 +1,8 @@
 # Sign-off of the whole library
 
-Run: `make signoff` (`signoff run signoff/library.toml` after `make`, every deck from the cache)
-on commit caf73d3, 2026-12-21, after sg13g2_inv_1 and sg13g2_nand2_1 joined the library, pin
-capacitance came to be measured with the output switching, and the chain gates were added. The
+Run: `signoff run signoff/library.toml` after a cold `make sample` (the library's cells and corner)
+on commit 53eabde, 2026-12-21, after dfrbp_1's constraint tables gained the points of
+`[constraints.typ_1p20V_25C]` in `rejoule/cells/grid.toml` and the constraint gate was added. The
 library holds sg13g2_a21oi_1, sg13g2_buf_8, sg13g2_dfrbp_1, sg13g2_ebufn_2, sg13g2_inv_1,
 sg13g2_mux2_1, sg13g2_nand2_1 and sg13g2_xor2_1 at typ_1p20V_25C, the same set as the CI sample.
 Verdict: SIGNOFF OPEN. Lock, rebuilt, liberty, reference, logic and spec passed, goals and faults
@@ -15,18 +15,20 @@ items.
 | figure | value |
 |---|---|
 | kit median error of delays and slews, typ_1p20V_25C | 2.57% over 14516 entries; sg13g2_inv_1 furthest at 6.27% |
-| kit median error of the constraints, typ_1p20V_25C | 4.65% (not judged by sign-off); by type, from `make kit-constraints`, setup 3.7%, hold 8.5%, recovery 5.0%, removal 3.2%, min_pulse_width 71.6% |
+| kit median error of the constraints, typ_1p20V_25C | 5.64% (not judged by sign-off); by type at the kit's own index values, from `make kit-constraints`, setup 3.6%, hold 7.5%, recovery 5.0%, removal 3.2%, min_pulse_width 71.6% |
 | arcs items | 341 of 345 passed, the other 4 open with `tool:` rows (ebufn_2: energy of Z, A to Z fall delay and slew, A to Z fall slew between points) |
-| arcs items of sg13g2_dfrbp_1, sg13g2_inv_1 and sg13g2_nand2_1 | 77 of 77, 13 of 13 and 24 of 24 passed; dfrbp_1's nine constraint items each work at the written value plus a margin and are disturbed 30% short of it |
-| pin capacitance items | every one passed; a21oi_1 B1 3.739 fF written against sign-off's 2.062 to 3.748 fF over its side states |
+| arcs items of sg13g2_dfrbp_1 | 77 of 77 passed; its nine constraint items each work at the written value plus a margin and are disturbed 30% short of it, several of them at added points (setup of D falling at CLK 80.82 ps and D 815 ps) |
 | liberty items (OpenSTA and Yosys read the library) | 28 of 28 passed, no complaint from OpenSTA |
 | `energy_excess` (unseen-energy gate, at most 1) | 0.3679 (sg13g2_inv_1 A to Y fall_power at 2.1963 ns and 0.0312 pF) |
 | `leakage_excess` (unseen-leakage gate, at most 1) | 0.1542 (sg13g2_nand2_1 A&!B) |
+| `constraint_excess` (constraint gate, at most 1) | 0.6843 (setup of D falling at 0.04971 and 0.416808 ns, 22.50 ps written against 21.13 ps direct), 144 searches |
 | `chain_energy` (at most 0.1) | 0.03409: 60.98 fJ in ngspice against 58.9 fJ from OpenSTA (`reports/chain-gates.md`) |
 | `chain_path_delay` (at most 0.1) | 0.02757: b falling to y, 300.2 ps against 308.5 ps |
-| spec check (four rows) | 901 s, sharing the cores with a test run |
+| spec check (five rows) | 268 s |
 
 Sign-off compares constraints, pin capacitance, leakage and energy only roughly, and the project's
 own checks hold them: each constraint type by a second opinion of its own
-(`tests/test_constraint_second.py`). It does not simulate `three_state_disable` tables. The STA check covers them (`reports/ebufn_2-sta-typ_1p20V_25C.md`).
-Everything else the mission holds stands in `signoff/pending`.
+(`tests/test_constraint_second.py`) and the constraint tables between their points by the
+constraint gate. It does not simulate `three_state_disable` tables. The STA check covers them
+(`reports/ebufn_2-sta-typ_1p20V_25C.md`). Everything else the mission holds stands in
+`signoff/pending`.
