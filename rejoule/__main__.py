@@ -6,7 +6,8 @@ from pathlib import Path
 
 from .cells import characterise, constraints, costs, tristate
 from .cells.cell import CharacteriseError, axes, load_cell
-from .checks import bench, chain, constraint_probe, steps, unseen_constraints, unseen_energy, unseen_leakage
+from .checks import (bench, chain, constraint_probe, steps, three_state_path, unseen_constraints, unseen_energy,
+                     unseen_leakage)
 from .devices import fits, flow, playback, sweeps
 from .liberty import kit, writer
 from .spice import run
@@ -181,6 +182,12 @@ def _unseen(args):
 def _gate(args):
     signoff = bench.signoff_environment()
     library = bench.library_path(signoff.corner.name, args.build)
+    if args.design == "three_state":
+        error, lines = three_state_path.gate(signoff, library, args.jobs)
+        for line in lines:
+            print(line)
+        print(f"three_state_path_error = {error:.4g}")
+        return 0
     design = {"chain": chain.chain_design, "divider": chain.divider_design}[args.design]()
     energy, delay, lines = chain.gate(signoff, design, library, args.jobs)
     for line in lines:
@@ -322,7 +329,7 @@ def main(argv=None):
     unseen.set_defaults(handler=_unseen)
 
     whole = commands.add_parser("gate", help="a whole-design gate, run by signoff as a [[bench]] command")
-    whole.add_argument("design", choices=["chain", "divider"])
+    whole.add_argument("design", choices=["chain", "divider", "three_state"])
     whole.add_argument("--jobs", type=int, required=True, help="ngspice workers, the bench's own count")
     whole.set_defaults(handler=_gate)
 

@@ -5,6 +5,9 @@ read_verilog $::env(NETLIST)
 link_design $::env(TOP)
 set_input_transition $::env(SLEW) [all_inputs]
 set_load $::env(LOAD) [all_outputs]
+foreach {net load} $::env(NET_LOADS) {
+    set_load $load [get_nets $net]
+}
 if {$::env(CLOCK) ne ""} {
     create_clock -name clk -period $::env(PERIOD) [get_ports $::env(CLOCK)]
 } else {

@@ -102,6 +102,38 @@ def test_disable_that_never_reaches_a_tenth_is_a_miss(ebufn):
         tristate.disable_timing(cell, state, plot, plan)
 
 
+def released_plot(plan, z):
+    t = np.linspace(0.0, plan.stop, 200)
+    return Plot("synthetic", "", "tran", [], ["time", "v(te_b)", "v(z)"], [], {
+        "time": t, "v(te_b)": np.interp(t, [0, 1e-10, 1.3e-10], [0, 0, VDD]), "v(z)": z(t)}, t.size, [], {})
+
+
+@pytest.mark.parametrize("driven, level, step, released", [
+    (True, VDD, -0.2399, True), (True, VDD, -0.2401, False), (False, 0.0, 0.2399, True), (False, 0.0, 0.2401, False)])
+def test_released_output_has_no_edge_short_of_its_first_threshold(driven, level, step, released):
+    cell = load_cell("sg13g2_ebufn_2", kit.corner("typ_1p20V_25C"))
+    state = next(s for s in cell.three_state_states() if s.driven == driven)
+    plan = schedule(20e-12, True, 50e-12)
+    start, stop, _ = plan.window()
+    # z moves towards the opposite rail by step after the edge and stays there
+    plot = released_plot(plan, lambda t: level + step * (t > start + 1e-10))
+    if released:
+        assert tristate.released_transition(cell, state, plot, plan) == 0.0
+    else:
+        with pytest.raises(MeasureError, match="past the slew threshold of"):
+            tristate.released_transition(cell, state, plot, plan)
+
+
+def test_released_output_of_the_direct_runs(ebufn):
+    # the disable's energy run, which leaves z floating, gives the transition that the tables hold
+    for state, points, result in _run(ebufn, [(0.0186, 0.001), (2.5074, 0.6)]):
+        for index in range(len(points) // 3):
+            _, disable = tristate.measure_point(ebufn[0], state, result, points, index, ebufn[2], 5e-15)
+            edge = "fall" if state.driven else "rise"
+            assert disable[f"{edge}_transition"] == 0.0
+            assert disable[f"cell_{edge}"] > 0
+
+
 def test_failed_point_leaves_the_state_out(ebufn):
     cell, _, ops, _, _ = ebufn
     state = cell.three_state_states()[1]

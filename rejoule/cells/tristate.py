@@ -90,8 +90,8 @@ def enable_timing(cell, state, plot, plan):
 
 
 def disable_timing(cell, state, plot, plan):
-    """Input threshold to the output's move by a tenth of its swing towards the opposite rail, and
-    the output's transition as the pull then takes it there."""
+    """Input threshold to the output's move by a tenth of its swing towards the opposite rail, in
+    the run that pulls it there."""
     vdd = cell.corner.vdd
     th = thresholds(cell.corner)
     start, stop, _ = plan.window()
@@ -103,9 +103,31 @@ def disable_timing(cell, state, plot, plan):
     in_rising = not state.enable
     t_in = measure.crossing(t, vin, (th["in_rise"] if in_rising else th["in_fall"]) * vdd, in_rising, start, stop)
     t_out = measure.crossing(t, vout, target, not state.driven, start, stop)
-    lower, upper = (th["lower_fall"], th["upper_fall"]) if state.driven else (th["lower_rise"], th["upper_rise"])
-    transition = measure.transition(t, vout, vdd, not state.driven, start, stop, lower, upper, th["derate"])
-    return t_out - t_in, transition
+    return t_out - t_in
+
+
+def released_transition(cell, state, plot, plan):
+    """The transition that a disable gives its output, in the run that leaves the output floating
+    on its load: none, written as 0, where the output stays short of the first slew threshold of
+    its way to the opposite rail until the window closes. An output that reaches it fails."""
+    vdd = cell.corner.vdd
+    th = thresholds(cell.corner)
+    start, stop, _ = plan.window()
+    t = plot["time"].real
+    vout = plot[f"v({state.output.lower()})"].real
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"the window {start:.4g} s to {stop:.4g} s holds no time point")
+    if state.driven:
+        threshold, reached = th["upper_fall"] * vdd, float(vout[inside].min())
+        moved = reached <= threshold
+    else:
+        threshold, reached = th["lower_rise"] * vdd, float(vout[inside].max())
+        moved = reached >= threshold
+    if moved:
+        raise MeasureError(f"{state.output} left floating reaches {reached:.3f} V, past the slew threshold of "
+                           f"{threshold:.3f} V, so the disable makes an edge of its own")
+    return 0.0
 
 
 def pilots(session, cells, data):
@@ -190,13 +212,13 @@ def measure_point(cell, state, result, points, index, ops, own):
 
     _, _, plan = points[position + 1]
     disable_name = "fall" if state.driven else "rise"
-    delay, transition = disable_timing(cell, state, result.plot(position + 1), plan)
-    disable = {f"cell_{disable_name}": delay, f"{disable_name}_transition": transition}
+    disable = {f"cell_{disable_name}": disable_timing(cell, state, result.plot(position + 1), plan)}
     _, _, plan = points[position + 2]
     held, left = three_state_levels(state, "disable_energy")
-    edge = measure_edge(cell, result.plot(position + 2), state.pin, None, state.side, not state.enable,
-                        plan.window(), ops, held, left)
+    plot = result.plot(position + 2)
+    edge = measure_edge(cell, plot, state.pin, None, state.side, not state.enable, plan.window(), ops, held, left)
     disable[f"{disable_name}_power"] = measure.fall_power(edge.window)
+    disable[f"{disable_name}_transition"] = released_transition(cell, state, plot, plan)
     return enable, disable
 
 

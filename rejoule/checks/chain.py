@@ -4,7 +4,7 @@ same vectors, read as a VCD of every net."""
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -55,6 +55,7 @@ class Design:
     slew: float         # s, the input transition (20% to 80%)
     load: float         # F on every output port
     clock: str = ""     # an input that is the clock, for OpenSTA's create_clock
+    net_loads: dict = field(default_factory=dict)   # F on a net beside its pins, by net
 
 
 def tool(command, environment, log, what):
@@ -166,9 +167,10 @@ def driven(netlist, cells):
     return found
 
 
-def net_capacitance(netlist, cells, load):
-    """F of each net: the written rise capacitance of every input pin on it, and load on ports."""
-    found = {}
+def net_capacitance(netlist, cells, load, net_loads=None):
+    """F of each net: the written rise capacitance of every input pin on it, load on ports, and
+    the loads of net_loads."""
+    found = dict(net_loads or {})
     for cell, _, pins in netlist.instances:
         for pin, net in pins.items():
             if pin in cells[cell].capacitances:
@@ -179,6 +181,11 @@ def net_capacitance(netlist, cells, load):
 
 
 # the transistor-level run
+
+def stop_time(design):
+    """s at which the run ends, as its deck prints it."""
+    return float(f"{LEAD + len(design.vectors) * design.period:g}")
+
 
 def times(design):
     """50% time of each interval's input edges: the first interval has none."""
@@ -222,7 +229,8 @@ def spice_deck(signoff, design, netlist, stop):
     text = run.render("chain.sp", top=design.top, corner=signoff.corner.name, models=f".include {signoff.header}",
                       netlist=f".include {signoff.netlist}", vdd=f"{vdd:g}",
                       sources="\n".join(sources(design, netlist, vdd)), instances="\n".join(instances),
-                      loads="\n".join(f"cload_{port} {port} 0 {design.load:g}" for port in netlist.outputs),
+                      loads="\n".join([f"cload_{port} {port} 0 {design.load:g}" for port in netlist.outputs]
+                                      + [f"cload_{net} {net} 0 {load:g}" for net, load in design.net_loads.items()]),
                       saves=" ".join([f"v({net})" for net in nets] + [f"i(vdd_{name})" for _, name, _ in netlist.instances]),
                       step=f"{STEP:g}", stop=f"{stop:g}")
     return run.Deck(f"{signoff.corner.name}/gate/{design.top}", text, [stop], "gate")
@@ -270,7 +278,7 @@ def spice_figures(signoff, design, netlist, cells, levels, plot, stop):
                 raise GateError(f"{net} is at {value:.3f} V at the end of interval {k}, where the logic gives "
                                 f"{int(level)}")
 
-    capacitance = net_capacitance(netlist, cells, design.load)
+    capacitance = net_capacitance(netlist, cells, design.load, design.net_loads)
     switching = {name: 0.0 for _, name, _ in netlist.instances}
     for net, (name, _) in driven(netlist, cells).items():
         rises = sum(1 for k in range(1, len(levels)) if levels[k][net] and not levels[k - 1][net])
@@ -324,6 +332,7 @@ def opensta(script, environment, log, what):
 def sta_environment(liberty, netlist_path, netlist, design, vcd_path, stop):
     return dict(os.environ, LIBERTY=str(liberty), NETLIST=str(netlist_path), TOP=netlist.top, VCD=str(vcd_path),
                 SLEW=f"{design.slew * 1e9:g}", LOAD=f"{design.load * 1e12:g}",
+                NET_LOADS=" ".join(f"{net} {load * 1e12:g}" for net, load in design.net_loads.items()),
                 PERIOD=f"{(2 * design.period if design.clock else stop) * 1e9:g}", CLOCK=design.clock)
 
 
@@ -344,11 +353,11 @@ def sta_internal_energy(liberty, netlist_path, netlist, design, vcd_path, stop, 
     return float(total.group(1)) * stop, instances
 
 
-def sta_arrival(liberty, netlist_path, netlist, design, pin, k, stop, folder):
+def sta_arrival(liberty, netlist_path, netlist, design, pin, k, stop, folder, timed=()):
     """s of OpenSTA's arrival at the output for pin's edge of interval k, the other inputs held by
-    set_case_analysis at that interval's levels."""
+    set_case_analysis at that interval's levels, but for those named in timed."""
     vector = design.vectors[k]
-    cases = " ".join(f"{name} {int(vector[name])}" for name in netlist.inputs if name != pin)
+    cases = " ".join(f"{name} {int(vector[name])}" for name in netlist.inputs if name != pin and name not in timed)
     environment = sta_environment(liberty, netlist_path, netlist, design, "", stop)
     environment.update(FROM=pin, EDGE="rise" if vector[pin] else "fall", CASES=cases, TO=netlist.outputs[0])
     text = opensta("arrival.tcl", environment, Path(folder) / f"{netlist.top}_arrival_{pin}_{k}.log",
@@ -389,7 +398,7 @@ def gate(signoff, design, library, jobs):
     netlist = read_netlist(netlist_path)
     cells = library_cells(library, netlist)
     levels = evaluate(netlist, cells, design.vectors)
-    stop = LEAD + len(design.vectors) * design.period
+    stop = stop_time(design)
 
     (result,), _ = run.run_decks([spice_deck(signoff, design, netlist, stop)], jobs, signoff.folder / "build")
     try:

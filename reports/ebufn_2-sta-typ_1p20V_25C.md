@@ -1,7 +1,7 @@
 # OpenSTA's reading of sg13g2_ebufn_2 at typ_1p20V_25C
 
-Run: `python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C --library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs 3 --report reports/ebufn_2-sta-typ_1p20V_25C.md` on commit 641e50d, 2026-12-20. Library: `build/lib/rejoule_sg13g2_typ_1p20V_25C.lib`. OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program.
-Points 147, of which 122 were simulated in this run (0.8 ngspice CPU minutes) and the rest read from the simulation cache of earlier runs of the same decks.
+Run: `python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C --library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs 8 --report reports/ebufn_2-sta-typ_1p20V_25C.md` on commit c23c53b, 2026-12-21. Library: `build/lib/rejoule_sg13g2_typ_1p20V_25C.lib`. OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program.
+Points 147, of which 122 were simulated in this run (0.5 ngspice CPU minutes) and the rest read from the simulation cache of earlier runs of the same decks.
 
 OpenSTA reads the library with the one-instance netlist `sta/ebufn_2.v`, and `sta/ebufn_2_dcalc.tcl`
 sets the input transition of A and TE_B and the external load of Z and prints `report_dcalc` from A
@@ -36,8 +36,8 @@ Z's written capacitance is 5.0771 fF rising and 5.0266 fF falling. With
 | A v -> Z v | 0.051827 | 217.59 | 217.59 | 0.000 | 138.42 | 138.42 | 0.000 |
 | TE_B v -> Z Z1 | 0.051877 | 214.50 | 214.50 | 0.000 | 203.40 | 203.40 | 0.000 |
 | TE_B v -> Z Z0 | 0.051827 | 194.96 | 194.96 | 0.000 | 138.60 | 138.60 | 0.000 |
-| TE_B ^ -> Z 0Z | 0.051877 | 182.23 | 182.23 | 0.000 | 1412.71 | 1412.71 | 0.000 |
-| TE_B ^ -> Z 1Z | 0.051827 | 106.06 | 106.05 | 0.000 | 1432.22 | 1432.22 | 0.000 |
+| TE_B ^ -> Z 0Z | 0.051877 | 182.23 | 182.23 | 0.000 | 0.00 | 0.00 | 0.000 |
+| TE_B ^ -> Z 1Z | 0.051827 | 106.06 | 106.05 | 0.000 | 0.00 | 0.00 | 0.000 |
 
 | internal_power group | table | written at the total capacitance (fJ) | ngspice (fJ) | error over bound |
 |---|---|---|---|---|
@@ -58,8 +58,8 @@ Z's written capacitance is 5.0771 fF rising and 5.0266 fF falling. With
 | A v -> Z v | 0.155027 | 641.25 | 641.24 | 0.000 | 426.10 | 425.85 | 0.012 |
 | TE_B v -> Z Z1 | 0.155077 | 1032.99 | 1035.86 | 0.055 | 881.97 | 882.53 | 0.013 |
 | TE_B v -> Z Z0 | 0.155027 | 562.26 | 562.32 | 0.002 | 420.85 | 420.76 | 0.005 |
-| TE_B ^ -> Z 0Z | 0.155077 | 483.55 | 483.43 | 0.005 | 4276.53 | 4276.53 | 0.000 |
-| TE_B ^ -> Z 1Z | 0.155027 | 50.68 | 51.57 | 0.345 | 4363.03 | 4360.78 | 0.010 |
+| TE_B ^ -> Z 0Z | 0.155077 | 483.55 | 483.43 | 0.005 | 0.00 | 0.00 | 0.000 |
+| TE_B ^ -> Z 1Z | 0.155027 | 50.68 | 51.57 | 0.345 | 0.00 | 0.00 | 0.000 |
 
 | internal_power group | table | written at the total capacitance (fJ) | ngspice (fJ) | error over bound |
 |---|---|---|---|---|
@@ -93,10 +93,10 @@ The table gives the worst slew of each arc or group and quantity.
 | TE_B v -> Z Z0 | slew | 0.174 | 16.79 ps | 16.79 ps | 0.000 |
 | TE_B ^ -> Z 0Z | load | 0.0186 | 0.006077 pF | 0.006077 pF | 0.120 |
 | TE_B ^ -> Z 0Z | delay | 0.0186 | 48.68 ps | 48.68 ps | 0.000 |
-| TE_B ^ -> Z 0Z | slew | 2.5074 | 169.82 ps | 169.82 ps | 0.000 |
+| TE_B ^ -> Z 0Z | slew | 0.0186 | 0.00 ps | 0.00 ps | 0.000 |
 | TE_B ^ -> Z 1Z | load | 0.0186 | 0.006027 pF | 0.006027 pF | 0.450 |
 | TE_B ^ -> Z 1Z | delay | 0.0966 | 14.01 ps | 14.01 ps | 0.000 |
-| TE_B ^ -> Z 1Z | slew | 0.0966 | 170.98 ps | 170.98 ps | 0.000 |
+| TE_B ^ -> Z 1Z | slew | 0.0186 | 0.00 ps | 0.00 ps | 0.000 |
 | A->Z | rise_power | 1.263 | 2.7707 fJ | 2.7707 fJ | 0.000 |
 | A->Z | fall_power | 0.174 | 10.6893 fJ | 10.6893 fJ | 0.000 |
 | TE_B->Z when A | rise_power | 0.3294 | 10.6723 fJ | 10.6723 fJ | 0.000 |
