@@ -642,6 +642,12 @@ before its repair.
      - serious
      - Points added by ``make constraint-probe``, and both bracket ends must lie near the limit.
      - ``constraint_excess`` of the ``unseen_constraint`` bench.
+   * - D5
+     - ebufn_2's disable transitions held the timing pull's RC; OpenSTA took them as Z's slew, timing
+       an inv_1 after an enabled ebufn_2 50% late.
+     - serious
+     - A disable makes no edge on Z, written as 0.
+     - ``three_state_path`` of both configurations.
    * - Y1
      - ``abc -liberty`` on a library without an AND2, NAND2, OR2 or NOR2 gate stops with "ABC failed
        with status B", and ``abc -g`` the same way.

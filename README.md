@@ -123,6 +123,7 @@ worker for each of them.
 |---|---|---|
 | unseen energy | `energy_excess` | every edge run directly from its settled state at five off-grid points of every internal_power table (the midpoints of the first and last interval of each axis at the other axis's centre, and the centre, where the centre is the midpoint of the middle interval), and at three points of every hidden power table; the worst error against the written table, interpolated bilinearly as OpenSTA does, over 5% of the direct value or 0.2 fJ, whichever is larger |
 | unseen constraints | `constraint_excess` | every written constraint table searched directly by the project's own definitions at the centre of each of its four corner cells, the midpoints of the first and last interval of each axis at the other axis's centre and the centre, or at the midpoint of every interval of a pulse width's table, on the written axes and again on the kit's own axes; each point the largest over the constraint's starts, as the table takes it, against a bilinear reading, over 5% or 2 ps, whichever is larger; a search that fails or does not converge fails the gate |
+| three-state path | `three_state_path_error` | an enabled ebufn_2 driving an inv_1 (`sta/ebufn_2_inv_1.v`), with none and 0.05 pF more on Z, A rising and falling at 0.05 ns; OpenSTA's arrival at the inverter's output, with TE_B held by `set_case_analysis` and with TE_B timed, against ngspice's 50% delay, worst error as a share, at most 0.1 |
 | unseen leakage | `leakage_excess` | every written leakage state reached by a transient from each state that differs in one input, held with gear integration until every node, a floating three-state output among them, is within 1 mV of the state's `.op` (10 us, 100 us, 1 ms, then 10 ms); the power of every source from its charge over the last tenth of the hold, against the written value, over 5% or 1 pA times VDD |
 
 A three-state output's tables are indexed by total net capacitance, so each is probed on its own
@@ -141,6 +142,13 @@ compared with direct runs of the project's decks at the same external load, on t
 points and in the first load column. The written energy, read at the external load plus Z's
 written capacitance, is compared as well. The bounds are 5% or 2 ps and 5% or 0.2 fJ. With
 `set_load 0` OpenSTA reads Z's net at Z's written capacitance.
+
+OpenSTA gives Z the worst slew of all arcs into it, the disable arcs included, even with TE_B held
+low by `set_case_analysis`. A disable leaves Z to whatever else drives the net and makes no edge of
+its own, so the disable arcs' transition tables hold 0, checked at every grid point by the run that
+leaves Z floating (Z must stay short of its first slew threshold), and OpenSTA's slew on Z is that
+of the edges the enabled driver makes. The three-state path gate holds OpenSTA's arrival through an
+enabled ebufn_2 into an inv_1 to ngspice.
 
 ## Layout
 
@@ -181,7 +189,8 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | dfrbp_1 constraints against the kit at its own index values, median error by type | setup 3.6%, hold 7.5%, recovery 5.0%, removal 3.2%; min_pulse_width 71.6%, because the kit's pulses reach the rail | `make kit-constraints` (commit 53eabde) |
 | second opinion of each constraint type, 5 ps inside and outside one written entry | every type works inside and fails outside, and fails with the written value turned in sign or scaled | `tests/test_constraint_second.py` on the committed sample |
 | off-grid probe of dfrbp_1 on its written axes | worst 0.25 of the bound (CLK to Q_N fall transition), no point to add | `reports/probe-dfrbp_1-typ_1p20V_25C.md` (commit 0b26cb3 with the probe changes of a1d92ad) |
-| OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 396 figures missed; delay and slew worst 0.345 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.15 pF external); energy worst 0.009 of 5% or 0.2 fJ; OpenSTA's load equal to the external load plus Z's written capacitance to its last printed digit | `make sta-check JOBS=3`, commit 641e50d, `reports/ebufn_2-sta-typ_1p20V_25C.md` |
+| OpenSTA against ngspice on ebufn_2's Z (`make sta-check`) | none of 396 figures missed; delay and slew worst 0.345 of 5% or 2 ps (TE_B to Z, 1 to Z delay at 2.2 ns and 0.15 pF external); the disable arcs' slews 0, as the direct runs give them, since a disable makes no edge of its own on Z; energy worst 0.009 of 5% or 0.2 fJ; OpenSTA's load equal to the external load plus Z's written capacitance to its last printed digit | `make sta-check`, commit e5297ec, `reports/ebufn_2-sta-typ_1p20V_25C.md` |
+| OpenSTA's arrival through an enabled ebufn_2 into an inv_1 (`three_state_path`, at most 0.1) | 0.0073: 113.3 ps against 112.5 ps in ngspice with A falling and no load on Z; the same with TE_B held by case analysis and timed, and with 0.05 pF on Z (313.2 against 312.9 ps rising) | `signoff sim signoff/sample.toml three_state_path` on commit e5297ec |
 | sign-off of the device tables and fits, seven device corners | SIGNOFF PASS with the locked rows, spec check 23 s | `reports/devices-signoff.md` (commit f6067dd) |
 | held-out worst Id error over every device and corner (no fit sees Vds 0.6 V) | at Vds 0.6 V, subthreshold 1.5% to 7.5% and alpha-power with drain 8.8% to 18.9%; the diagonal alpha-power record on the diagonal at the Liberty supplies it skipped, 2.4% to 8.7% | `make devices` on commit 1e81834, `reports/fits.md` |
 | cell leakage predicted from the records over written, every state of the six cells | 0.988 to 1.141; dfrbp_1's 12 states 1.006 to 1.041 | `make devices` on commit 8d83a3d, `reports/fits.md` |

@@ -1,13 +1,15 @@
 # OpenSTA's reading of sg13g2_ebufn_2 at typ_1p20V_25C
 
-Run: `python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C --library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs 8 --report reports/ebufn_2-sta-typ_1p20V_25C.md` on commit c23c53b, 2026-12-21. Library: `build/lib/rejoule_sg13g2_typ_1p20V_25C.lib`. OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program.
-Points 147, of which 122 were simulated in this run (0.5 ngspice CPU minutes) and the rest read from the simulation cache of earlier runs of the same decks.
+Run: `python -m rejoule.checks.three_state_sta --corner typ_1p20V_25C --library build/lib/rejoule_sg13g2_typ_1p20V_25C.lib --jobs 8 --report reports/ebufn_2-sta-typ_1p20V_25C.md` on commit e5297ec, 2026-12-21. Library: `build/lib/rejoule_sg13g2_typ_1p20V_25C.lib`. OpenSTA 3.1.0, ngspice-45 : Circuit level simulation program.
+Points 147, of which 0 were simulated in this run (0.0 ngspice CPU minutes) and the rest read from the simulation cache of earlier runs of the same decks.
 
 OpenSTA reads the library with the one-instance netlist `sta/ebufn_2.v`, and `sta/ebufn_2_dcalc.tcl`
 sets the input transition of A and TE_B and the external load of Z and prints `report_dcalc` from A
 and from TE_B to Z. The same edges are simulated in ngspice with the project's decks, loaded with
 the same external load. OpenSTA's delay and slew are held to 5% of the direct value or 2 ps,
-whichever is larger. The written rise_power and fall_power of each internal_power group of Z are
+whichever is larger. A disable arc's direct slew is the transition that the disable gives Z
+itself, in the run that leaves Z floating on its load: none, and so 0, while Z stays short of its
+first slew threshold, and a run in which Z reaches it fails. The written rise_power and fall_power of each internal_power group of Z are
 interpolated bilinearly at the external load plus Z's written rise or fall capacitance, as OpenSTA
 reads them, and held to 5% of the direct energy or 0.2 fJ. A group without `when` is held to the
 mean of its states. OpenSTA's load must be the external load plus Z's written capacitance to the
