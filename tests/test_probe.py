@@ -159,6 +159,24 @@ def test_each_cell_and_kind_keeps_its_own_worst():
         assert cells[0][1] is delay[0] and cells[0][2] is delay[1]
 
 
+def test_group_without_when_is_judged_where_its_states_cross():
+    # each state's transition is bilinear and judged exactly, but the larger of the two, which the
+    # group without when holds, bends where they cross inside the interval from 0.3 to 0.7 ns
+    cell = SimpleNamespace(name="sg13g2_fake_1", slews=SLEWS, loads=LOADS)
+    low = probe.Probed(cell, "arc", ArcState("A", "Y", (("B", False),), "positive_unate"), None)
+    high = probe.Probed(cell, "arc", ArcState("A", "Y", (("B", True),), "negative_unate"), None)
+    measured = {**measured_from(low, {"rise_transition": lambda s, l: 1e-9 * (0.03 + 0.2 * s)}),
+                **measured_from(high, {"rise_transition": lambda s, l: 1e-9 * (0.2 - 0.3 * s)})}
+    for order in ([low, high], [high, low]):
+        judged = probe.judge(order, dict(measured), [0, 1, 2], [0, 1, 2])
+        worst = judged.slew_worst[1.5]
+        assert worst.arc == "A->Y without when"
+        # the line from 0.11 ns to 0.17 ns reads 0.14 ns at 0.5 ns, where the larger state gives 0.13 ns
+        assert worst.interpolated == pytest.approx(0.14e-9) and worst.simulated == pytest.approx(0.13e-9)
+        assert worst.ratio == pytest.approx(0.01 / (0.05 * 0.13))
+        assert judged.slew_worst[0.5].ratio < 1e-9
+
+
 def test_missing_point_fails():
     item = fake()
     measured = measured_from(item, {"cell_rise": curved})

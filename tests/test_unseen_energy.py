@@ -425,9 +425,11 @@ def test_flop_lines_name_each_table_not_probed(dfrbp, tmp_path, monkeypatch):
     assert [row[7] for row in rows if row[2] == "RESET_B->Q when CLK&!D"] == [11 * FJ] * 5
     assert [row[7] for row in rows if row[2] == "RESET_B->Q"] == pytest.approx([11.5 * FJ] * 5, rel=1e-12, abs=0)
 
-    monkeypatch.setattr(unseen_energy, "measure", lambda *args: (groups, rows))
+    monkeypatch.setattr(unseen_energy, "measure_all", lambda *args: (groups, rows, [], []))
+    monkeypatch.setattr(unseen_energy.unseen_transition, "summary", lambda *args: (0.5, ["transitions"]))
     _, lines = unseen_energy.gate(None, [dfrbp.name], 2, tmp_path / "build", FLOP)
-    assert len(lines) == 2 * len(groups) + 1
+    assert len(lines) == 2 * len(groups) + 1 + 2
+    assert lines[-2:] == ["transitions", "transition_excess = 0.5"]
     assert [line for line in lines if "not probed" in line] == [
         "sg13g2_dfrbp_1 CLK hidden when D&RESET_B&!Q&Q_N rise_power: not probed, written as zeros because the "
         "rising edge of CLK switches an output there, so its energy is in the arc tables",
@@ -441,7 +443,10 @@ def test_flop_lines_name_each_table_not_probed(dfrbp, tmp_path, monkeypatch):
 
 def test_gate_on_stored_states_of_dfrbp_1(tmp_path, monkeypatch):
     signoff = signoff_for(["sg13g2_dfrbp_1"], tmp_path, monkeypatch)
+    # the cut library holds hidden power alone, so there is no timing group for the transitions
+    monkeypatch.setattr(unseen_energy.unseen_transition, "summary", lambda groups, rows: (0.0, []))
     figure, lines = unseen_energy.gate(signoff, ["sg13g2_dfrbp_1"], 2, tmp_path / "build", FLOP_HIDDEN)
+    assert lines.pop() == "transition_excess = 0"
     assert figure < 1, "\n".join(lines)
     assert lines[2] == ("sg13g2_dfrbp_1 CLK hidden when D&RESET_B&!Q&Q_N rise_power: not probed, written as zeros "
                         "because the rising edge of CLK switches an output there, so its energy is in the arc tables")

@@ -2,7 +2,7 @@ import dataclasses
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -164,3 +164,53 @@ def worst(rows):
     if not rows:
         raise GateError("nothing was compared")
     return max(rows, key=lambda row: row[0])
+
+
+# points off the grid, and the groups of tables judged at them
+
+def probe_points(axis):
+    """Midpoints of the first, the middle and the last interval of an axis."""
+    if len(axis) < 2:
+        raise GateError(f"an axis of {len(axis)} index values has no interval")
+    last = len(axis) - 2
+
+    def middle(k):
+        return float(f"{(axis[k] + axis[k + 1]) / 2:.6g}")
+
+    return middle(0), middle(last // 2), middle(last)
+
+
+def five_points(slews, loads):
+    """The first and last interval of each axis at the other's centre, and the centre."""
+    slew_first, slew_centre, slew_last = probe_points(slews)
+    load_first, load_centre, load_last = probe_points(loads)
+    return [(slew_first, load_centre), (slew_last, load_centre), (slew_centre, load_first),
+            (slew_centre, load_last), (slew_centre, load_centre)]
+
+
+@dataclass
+class Group:
+    """One written internal_power group, or a timing group's transition tables, and the states
+    whose direct runs it is judged against."""
+    cell: str
+    label: str
+    states: list          # arc, three-state or flop event states, or one hidden or stored state
+    tables: dict          # name -> Table
+    points: dict          # table -> (slew ns, load pF) on its own index, or (slew ns, None) for hidden power
+    own: dict = None      # table -> pF of the output's own capacitance that its load index holds
+    unprobed: dict = field(default_factory=dict)     # table -> why a flop writes it as zeros
+
+    @property
+    def rise_own(self):
+        """pF of the output's own rise capacitance that the rise tables' load index holds."""
+        if not self.own:
+            return 0.0
+        return next(value for name, value in self.own.items() if name.startswith("rise"))
+
+    def run_at(self, name, point):
+        """(slew ns, load pF) of the direct run behind a probe point of table name, loaded with
+        the index value less the output's own capacitance."""
+        slew, load = point
+        if load is None or not self.own:
+            return point
+        return slew, float(f"{load - self.own[name]:.6g}")

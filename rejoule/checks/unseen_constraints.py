@@ -5,8 +5,7 @@ from ..cells.constraints import ConstraintError, Entry
 from ..cells.session import Session
 from ..liberty.tables import TIMING_FLOOR, TIMING_SHARE
 from . import bench
-from .bench import GateError
-from .unseen_energy import probe_points
+from .bench import GateError, probe_points
 
 TIME = 1e9          # library time unit (ns) per s
 TABLES = ("rise_constraint", "fall_constraint")

@@ -8,57 +8,17 @@ from ..cells.session import Session, renderer, run_edges
 from ..liberty.tables import ENERGY_FLOOR, ENERGY_SHARE
 from ..spice import run
 from ..spice.measure import MeasureError
-from . import bench
-from .bench import GateError
+from . import bench, unseen_transition
+from .bench import GateError, Group, five_points, probe_points
 
 ENERGY = 1e12           # library energy unit (pJ) per J
 TABLES = ("rise_power", "fall_power")
-
-
-def probe_points(axis):
-    """Midpoints of the first, the middle and the last interval of an axis."""
-    if len(axis) < 2:
-        raise GateError(f"an axis of {len(axis)} index values has no interval")
-    last = len(axis) - 2
-
-    def middle(k):
-        return float(f"{(axis[k] + axis[k + 1]) / 2:.6g}")
-
-    return middle(0), middle(last // 2), middle(last)
-
-
-def five_points(slews, loads):
-    """The first and last interval of each axis at the other's centre, and the centre."""
-    slew_first, slew_centre, slew_last = probe_points(slews)
-    load_first, load_centre, load_last = probe_points(loads)
-    return [(slew_first, load_centre), (slew_last, load_centre), (slew_centre, load_first),
-            (slew_centre, load_last), (slew_centre, load_centre)]
 
 
 def side_of(when, pin, inputs, where):
     """The side state that a written when names: every input but pin, each high or low."""
     levels = bench.levels_of(when, [name for name in inputs if name != pin], where)
     return tuple(levels.items())
-
-
-@dataclass
-class Group:
-    """One written internal_power group and the states whose direct runs it is judged against."""
-    cell: str
-    label: str
-    states: list          # arc, three-state or flop event states, or one hidden or stored state
-    tables: dict          # rise_power and fall_power
-    points: dict          # table -> (slew ns, load pF) on its own index, or (slew ns, None) for hidden power
-    own: dict = None      # table -> pF of the output's own capacitance that its load index holds
-    unprobed: dict = field(default_factory=dict)     # table -> why a flop writes it as zeros
-
-    def run_at(self, name, point):
-        """(slew ns, load pF) of the direct run behind a probe point of table name, loaded with
-        the index value less the output's own capacitance."""
-        slew, load = point
-        if load is None or not self.own:
-            return point
-        return slew, float(f"{load - self.own[name]:.6g}")
 
 
 def own_capacitance(cell, pin, pin_group, where):
@@ -195,9 +155,9 @@ def wanted_runs(groups, kind):
         if isinstance(group.states[0], kind):
             for state in group.states:
                 runs = wanted.setdefault((group.cell, state), [])
-                for name in TABLES:
+                for name in group.points:
                     runs += [point for point in group_runs(group, name) if point not in runs]
-                own[group.cell, state] = group.own["rise_power"] * 1e-12 if group.own else 0.0
+                own[group.cell, state] = group.rise_own * 1e-12
     return wanted, own
 
 
@@ -221,7 +181,7 @@ def _direct_states(session, cells, ops, pilots, groups):
                                            "unseen arcs", "unseen")
     except MeasureError as error:
         raise GateError(str(error)) from None
-    return {key: {table: values[table] for table in TABLES if table in values} for key, values in found.items()}
+    return found
 
 
 def _direct_hidden(session, cells, ops, groups):
@@ -305,11 +265,23 @@ def describe(row):
 def measure(signoff, cell_names, jobs, build, path):
     """Every written energy table's groups in the library at path, and the comparison rows of
     their direct runs, which are simulated under build."""
+    groups, rows, _, _ = measure_all(signoff, cell_names, jobs, build, path)
+    return groups, rows
+
+
+def measure_all(signoff, cell_names, jobs, build, path):
+    """The energy groups and their rows, and the transition groups without when and their rows
+    (unseen_transition), from one set of direct runs."""
     library = bench.read_library(path)
     cells = {name: bench.bench_cell(name, signoff) for name in cell_names}
-    groups = []
+    groups, timing_groups = [], []
     for name, cell in cells.items():
-        groups += groups_of(cell, bench.library_cell(library, name, path), path)
+        written = bench.library_cell(library, name, path)
+        groups += groups_of(cell, written, path)
+        timing_groups += unseen_transition.groups_of(cell, written, path)
+    missing = unseen_transition.missing_fixed(timing_groups, cell_names)
+    if missing:
+        raise GateError(f"{path}: no written group takes the fixed case {missing[0]}")
 
     session = Session(jobs, build, "unseen energy ")
     data = {(cell.name, cell.corner.name): characterise.new_data(cell) for cell in cells.values()}
@@ -324,14 +296,17 @@ def measure(signoff, cell_names, jobs, build, path):
         raise GateError("; ".join(misses))
     ops = {name: ops_by_cell[name, cell.corner.name] for name, cell in cells.items()}
 
-    direct = _direct_states(session, cells, ops, {**expected, **enables, **events}, groups)
+    direct = _direct_states(session, cells, ops, {**expected, **enables, **events},
+                            groups + [group for group, _ in timing_groups])
     direct.update(_direct_hidden(session, cells, ops, groups))
-    return groups, compare(groups, direct)
+    return groups, compare(groups, direct), timing_groups, unseen_transition.compare(timing_groups, direct)
 
 
 def gate(signoff, cell_names, jobs, build, path):
-    """Worst ratio of error to bound over five off-grid points of every written energy table."""
-    groups, rows = measure(signoff, cell_names, jobs, build, path)
+    """Worst ratio of error to bound over five off-grid points of every written energy table; the
+    lines end with the figure of the transition tables of the groups without when, at the same
+    points and the fixed cases, from the same runs."""
+    groups, rows, timing_groups, timing_rows = measure_all(signoff, cell_names, jobs, build, path)
     lines = []
     for group in groups:
         for name in TABLES:
@@ -343,4 +318,6 @@ def gate(signoff, cell_names, jobs, build, path):
             lines.append(describe(bench.worst(mine)))
     top = bench.worst(rows)
     lines.append(f"worst: {describe(top)}")
+    transition, more = unseen_transition.summary(timing_groups, timing_rows)
+    lines += more + [f"transition_excess = {transition:.4g}"]
     return top[0], lines

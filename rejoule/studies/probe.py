@@ -105,6 +105,40 @@ class Probed:
 
 
 @dataclass
+class Default:
+    """The group without when of a pin with several arc states: at every point the slowest delay
+    and the largest transition of its states, as the writer takes them."""
+    cell: object
+    name: str
+    members: list       # the arc states' Probed
+
+
+DEFAULT_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def defaults(probed):
+    """A Default for every pin and output of a cell with more than one arc state."""
+    found = {}
+    for item in probed:
+        if item.kind == "arc":
+            found.setdefault((item.cell.name, item.state.pin, item.state.output), []).append(item)
+    return [Default(items[0].cell, f"{pin}->{output} without when", items)
+            for (_, pin, output), items in found.items() if len(items) > 1]
+
+
+def default_values(default, measured):
+    """The Default's table values at every position that all its states have been measured at."""
+    name = default.cell.name
+    positions = {key[2] for key in measured if key[:2] == (name, default.members[0].name)}
+    for position in positions:
+        found = [measured.get((name, member.name, position)) for member in default.members]
+        if any(values is None for values in found):
+            continue
+        tables = [table for table in DEFAULT_TABLES if all(table in values for values in found)]
+        measured[name, default.name, position] = {table: max(values[table] for values in found) for table in tables}
+
+
+@dataclass
 class Round:
     slews: list                 # positions judged
     loads: list
@@ -266,9 +300,13 @@ def splits(judged):
 
 
 def judge(probed, measured, slew_positions, load_positions):
-    """Worst error ratio at each interval's midpoints, against the grid of the given positions."""
+    """Worst error ratio at each interval's midpoints, against the grid of the given positions,
+    of every state and of every group without when that takes several states."""
     judged = Round(list(slew_positions), list(load_positions), {}, {}, {}, {})
-    for item in probed:
+    groups = defaults(probed)
+    for default in groups:
+        default_values(default, measured)
+    for item in list(probed) + groups:
         cell, name = item.cell, item.cell.name
 
         def simulated(s, l):
@@ -379,7 +417,9 @@ def report(corner_name, cells, rounds, tallies, command):
         "",
         "Each round simulates every arc state at the midpoint of every interval of both axes, on the",
         "other axis's grid lines and at the interval centres, and compares the result with bilinear",
-        "interpolation of the round's grid. The error is divided by the bound (5% or 2 ps for delay",
+        "interpolation of the round's grid. A pin with several arc states is judged as its group without",
+        "`when` as well, whose delay is the slowest state's and whose transition the largest, point by",
+        "point, as the library writes them. The error is divided by the bound (5% or 2 ps for delay",
         "and transition, 5% or 0.2 fJ for energy, whichever is larger), so a ratio above 1 is a miss.",
         "An interval with a miss on a midline gets its midpoint added to the index, for every cell.",
         "A miss at an interval centre splits both intervals, unless a midline miss splits one of them.",
