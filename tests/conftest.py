@@ -77,3 +77,21 @@ def _deck_figures(deck, folder):
 def deck_figures():
     """Run a deck of tests/cases in a folder of its own and return the figures it printed."""
     return _deck_figures
+
+
+@pytest.fixture(scope="session")
+def typical_signoff():
+    """What signoff hands a bench for the given cells, with the kit's typical models and the CDL's
+    subcircuits, in a folder of its own."""
+    from rejoule.checks import bench
+    from rejoule.liberty import kit
+
+    def make(cells, folder):
+        corner = kit.corner("typ_1p20V_25C")
+        header = folder / "header.spice"
+        header.write_text(f".lib {kit.kit_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {corner.section}\n"
+                          f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join(kit.cdl_cell(cell).subckt() for cell in cells) + "\n")
+        return bench.Signoff(corner, header, netlist, folder)
+    return make

@@ -3,9 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from rejoule.checks import bench, chain
+from rejoule.checks import chain
 from rejoule.checks.bench import GateError
-from rejoule.liberty import kit
 
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "liberty" / "rejoule_sg13g2_typ_1p20V_25C.lib"
@@ -14,16 +13,9 @@ CELLS = ["sg13g2_a21oi_1", "sg13g2_buf_8", "sg13g2_dfrbp_1", "sg13g2_ebufn_2", "
 
 
 @pytest.fixture(scope="module")
-def signoff(tmp_path_factory):
+def signoff(tmp_path_factory, typical_signoff):
     """What signoff hands the bench, with the kit's typical models and the CDL's subcircuits."""
-    folder = tmp_path_factory.mktemp("signoff")
-    corner = kit.corner("typ_1p20V_25C")
-    header = folder / "header.spice"
-    header.write_text(f".lib {kit.kit_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {corner.section}\n"
-                      f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(kit.cdl_cell(cell).subckt() for cell in CELLS) + "\n")
-    return bench.Signoff(corner, header, netlist, folder)
+    return typical_signoff(CELLS, tmp_path_factory.mktemp("signoff"))
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rejoule.checks import bench, chain, three_state_path
+from rejoule.checks import chain, three_state_path
 from rejoule.liberty import kit
 
 ROOT = Path(__file__).parent.parent
@@ -12,16 +12,9 @@ CELLS = ["sg13g2_ebufn_2", "sg13g2_inv_1"]
 
 
 @pytest.fixture(scope="module")
-def signoff(tmp_path_factory):
+def signoff(tmp_path_factory, typical_signoff):
     """What signoff hands the bench, with the kit's typical models and the CDL's subcircuits."""
-    folder = tmp_path_factory.mktemp("signoff")
-    corner = kit.corner("typ_1p20V_25C")
-    header = folder / "header.spice"
-    header.write_text(f".lib {kit.kit_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} {corner.section}\n"
-                      f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(kit.cdl_cell(cell).subckt() for cell in CELLS) + "\n")
-    return bench.Signoff(corner, header, netlist, folder)
+    return typical_signoff(CELLS, tmp_path_factory.mktemp("signoff"))
 
 
 def disable_slews(tmp_path, value_ns):
