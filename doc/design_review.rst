@@ -648,6 +648,12 @@ before its repair.
      - serious
      - A disable makes no edge on Z, written as 0.
      - ``three_state_path`` of both configurations.
+   * - D6
+     - xor2_1's group without ``when`` on B read X rising at 0.1353 ns, 0.0024 pF as 52.98 ps,
+       its larger state 50.20 ps.
+     - serious
+     - The probe judges such groups; xor2_1 gains the slew 0.1353 ns.
+     - ``transition_excess`` of the unseen energy bench.
    * - Y1
      - ``abc -liberty`` on a library without an AND2, NAND2, OR2 or NOR2 gate stops with "ABC failed
        with status B", and ``abc -g`` the same way.

@@ -122,6 +122,7 @@ worker for each of them.
 | gate | figure | method |
 |---|---|---|
 | unseen energy | `energy_excess` | every edge run directly from its settled state at five off-grid points of every internal_power table (the midpoints of the first and last interval of each axis at the other axis's centre, and the centre, where the centre is the midpoint of the middle interval), and at three points of every hidden power table; the worst error against the written table, interpolated bilinearly as OpenSTA does, over 5% of the direct value or 0.2 fJ, whichever is larger |
+| transitions of the groups without `when` | `transition_excess` | printed by the unseen energy bench from the same direct runs: the rise and fall transition of every timing group without `when` at the five points of its tables, and at fixed cases (sg13g2_xor2_1 B to X rising at 0.1353 ns and 0.0024 pF), against the largest of the group's states, as the group is written, over 5% or 2 ps, whichever is larger; a three-state group takes the states whose enable or disable edge moves the output that way; a library with no such group, or without a fixed case's group, fails |
 | unseen constraints | `constraint_excess` | every written constraint table searched directly by the project's own definitions at the centre of each of its four corner cells, the midpoints of the first and last interval of each axis at the other axis's centre and the centre, or at the midpoint of every interval of a pulse width's table, on the written axes and again on the kit's own axes; each point the largest over the constraint's starts, as the table takes it, against a bilinear reading, over 5% or 2 ps, whichever is larger; a search that fails or does not converge fails the gate |
 | three-state path | `three_state_path_error` | an enabled ebufn_2 driving an inv_1 (`sta/ebufn_2_inv_1.v`), with none and 0.05 pF more on Z, A rising and falling at 0.05 ns; OpenSTA's arrival at the inverter's output, with TE_B held by `set_case_analysis` and with TE_B timed, against ngspice's 50% delay, worst error as a share, at most 0.1 |
 | unseen leakage | `leakage_excess` | every written leakage state reached by a transient from each state that differs in one input, held with gear integration until every node, a floating three-state output among them, is within 1 mV of the state's `.op` (10 us, 100 us, 1 ms, then 10 ms); the power of every source from its charge over the last tenth of the hold, against the written value, over 5% or 1 pA times VDD |
@@ -177,7 +178,9 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | figure | value | run |
 |---|---|---|
 | sign-off of the CI sample (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; dfrbp_1's nine constraint items passed; 6 of 6 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 2413 s on 8 cores | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
-| sign-off of the whole library (eight cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.57% over 14516 entries, constraints 5.64%; all 77 arcs items of dfrbp_1 passed | `signoff run signoff/library.toml` after a cold `make sample`, `reports/library-signoff.md` (commit 53eabde) |
+| sign-off of the whole library (eight cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.55% over 14756 entries, constraints 5.64%; spec 7 of 7 | `signoff run signoff/library.toml` after `make sample`, `reports/library-signoff.md` (commit cb297e6) |
+| transitions of the groups without `when` (`transition_excess`, at most 1) | 0.5096 (sg13g2_inv_1 A to Y fall at 0.4851 ns and 0.0024 pF); xor2_1's group on B at 0.1353 ns and 0.0024 pF 0.289 (50.92 ps written, 50.20 ps for the larger state), which read 1.110 on the library of commit 92be92d | `signoff run signoff/library.toml` on commit cb297e6 |
+| off-grid probe of xor2_1, mux2_1 and a21oi_1 on their written axes, the groups without `when` among the judged | worst 0.61 (xor2_1 B's group, X rising at 0.2517 ns and 0.0178 pF), 0.49 and 0.80, no point to add | `python -m rejoule probe --written` on commit cb297e6, `reports/probe-xor2_1-typ_1p20V_25C.md`, `reports/probe-mux2_1-typ_1p20V_25C.md`, `reports/probe-a21oi_1-typ_1p20V_25C.md` |
 | mapped chain against OpenSTA | internal energy 60.98 fJ in ngspice against 58.9 fJ (3.4%); path delay of b to y 271.8 against 274 ps rising and 300.2 against 308.5 ps falling (worst 2.8%) | `make signoff` (commit caf73d3), `reports/chain-gates.md` |
 | Yosys mapping of the counter and the chain | 11 cells (4 dfrbp_1) and 7 cells, no generic cell left | `make map` (commit caf73d3), `reports/chain-gates.md` |
 | kit median error, typ_1p20V_25C, sample of six cells | delays and slews 2.43% over 13316 entries; constraints 4.65% | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
