@@ -355,7 +355,7 @@ def deck(cell, entry, plan, guess=None, tag="constraint"):
         pin, number = where
         return _form(plan.t0 + shift, factors[pin][number])
 
-    watch = entry_watch(cell, entry)
+    watch = watched(cell)
     old = vdd if start[cell.storage.state] else 0.0
     sense = -1 if start[cell.storage.state] else 1
     if watch[1]:
@@ -390,8 +390,8 @@ def deck(cell, entry, plan, guess=None, tag="constraint"):
     return run.Deck(name, run.render("constraint.sp", **fields), [plan.stop] * COUNT, f"{cell.name}/constraint")
 
 
-def entry_watch(cell, entry=None):
-    """(output, inverted) watched by every entry of a flop: its true output."""
+def watched(cell):
+    """(output, inverted) that every search of a flop watches: its true output."""
     flop = cell.storage
     for output, function in cell.functions.items():
         if set(function.inputs) == {flop.state}:
@@ -434,7 +434,7 @@ def probe(cell, entry, plot, opens):
     except MeasureError as error:
         return Probe(math.nan, FAILED, reason=str(error))
     x = times[c.value[0]] - times[c.value[1]]
-    output, inverted = entry_watch(cell, entry)
+    output, inverted = watched(cell)
     old = bool(start[cell.storage.state]) != inverted
     t = plot["time"].real
     moved = (plot[f"v({output.lower()})"].real - (vdd if old else 0.0)) * (-1 if old else 1)
@@ -543,7 +543,7 @@ def derive(c, found, vdd):
 def expected_response(cell, events, entry):
     """(delay, transition) in s expected of the watched output at the entry's related slew: the
     largest of the pilots of every event that moves it."""
-    output, _ = entry_watch(cell, entry)
+    output, _ = watched(cell)
     delays, transitions = [], []
     for (name, corner, state), expected in events.items():
         if (name, corner) != (cell.name, cell.corner.name) or state.output != output:

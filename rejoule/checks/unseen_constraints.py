@@ -138,7 +138,7 @@ def run_searches(session, probed, label="unseen"):
     cells = {id(item.cell): item.cell for item in probed}.values()
     data = {(cell.name, cell.corner.name): characterise.new_data(cell) for cell in cells}
     # only the pilots of the output that the searches watch
-    watched = {cell.name: constraints.entry_watch(cell)[0] for cell in cells}
+    watched = {cell.name: constraints.watched(cell)[0] for cell in cells}
     events = clocked.pilots(session, list(cells), data, watched)
     misses = [f"{key[0]}: {miss['item']}: {miss['reason']}" for key, entry in data.items() for miss in entry.misses]
     if misses:
