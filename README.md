@@ -177,13 +177,13 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 
 | figure | value | run |
 |---|---|---|
-| sign-off of the CI sample (six cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; dfrbp_1's nine constraint items passed; 6 of 6 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 2413 s on 8 cores | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
+| sign-off of the CI sample (eight cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; spec 7 of 7; 6 of 6 planted faults caught; the fresh sample byte for byte equal to the committed one; CI wall time 1446 s on 8 cores | `.ci/run`, `reports/sample-signoff.md` (commit eae3716) |
 | sign-off of the whole library (eight cells) | SIGNOFF OPEN, only on four `tool:` items of ebufn_2's Z; kit median 2.55% over 14756 entries, constraints 5.64%; spec 7 of 7 | `signoff run signoff/library.toml` after `make sample`, `reports/library-signoff.md` (commit cb297e6) |
 | transitions of the groups without `when` (`transition_excess`, at most 1) | 0.5096 (sg13g2_inv_1 A to Y fall at 0.4851 ns and 0.0024 pF); xor2_1's group on B at 0.1353 ns and 0.0024 pF 0.289 (50.92 ps written, 50.20 ps for the larger state), which read 1.110 on the library of commit 92be92d | `signoff run signoff/library.toml` on commit cb297e6 |
 | off-grid probe of xor2_1, mux2_1 and a21oi_1 on their written axes, the groups without `when` among the judged | worst 0.61 (xor2_1 B's group, X rising at 0.2517 ns and 0.0178 pF), 0.49 and 0.80, no point to add | `python -m rejoule probe --written` on commit cb297e6, `reports/probe-xor2_1-typ_1p20V_25C.md`, `reports/probe-mux2_1-typ_1p20V_25C.md`, `reports/probe-a21oi_1-typ_1p20V_25C.md` |
 | mapped chain against OpenSTA | internal energy 60.98 fJ in ngspice against 58.9 fJ (3.4%); path delay of b to y 271.8 against 274 ps rising and 300.2 against 308.5 ps falling (worst 2.8%) | `make signoff` (commit caf73d3), `reports/chain-gates.md` |
 | Yosys mapping of the counter and the chain | 11 cells (4 dfrbp_1) and 7 cells, no generic cell left | `make map` (commit caf73d3), `reports/chain-gates.md` |
-| kit median error, typ_1p20V_25C, sample of six cells | delays and slews 2.43% over 13316 entries; constraints 4.65% | `.ci/run`, `reports/sample-signoff.md` (commit 35245a0) |
+| kit median error, typ_1p20V_25C, sample of eight cells | delays and slews 2.55% over 14756 entries; constraints 5.64% | `.ci/run`, `reports/sample-signoff.md` (commit eae3716) |
 | unseen-point gates at typ_1p20V_25C | `energy_excess` 0.3679 (sg13g2_inv_1), `leakage_excess` 0.1542 (sg13g2_nand2_1 A&!B); sg13g2_dfrbp_1 at most 0.116 and 0.000128 (commit 04e5b43) | `make signoff` (commit caf73d3), `reports/library-signoff.md`, `reports/unseen-gates.md` |
 | dfrbp_1's Q and Q_N shares of one CLK event against a direct run at 0.0966 ns, Q at 0.0234 pF and Q_N at 0.0066 pF | 25.28 against 25.29 fJ with Q rising, 26.06 against 26.21 fJ with Q falling | `tests/test_flop_runs.py` on the committed sample |
 | dfrbp_1 constraint searches at typ_1p20V_25C, 10 x 9 and 6-point tables | 576 searches of the 558 entries in 5602 probes and 2146.7 ngspice CPU s | a cold `make sample` (commit 53eabde), `reports/benchmark.md` |
@@ -198,5 +198,5 @@ Further figures stand in the reports under `reports/`, each with the run that ma
 | held-out worst Id error over every device and corner (no fit sees Vds 0.6 V) | at Vds 0.6 V, subthreshold 1.5% to 7.5% and alpha-power with drain 8.8% to 18.9%; the diagonal alpha-power record on the diagonal at the Liberty supplies it skipped, 2.4% to 8.7% | `make devices` on commit 1e81834, `reports/fits.md` |
 | cell leakage predicted from the records over written, every state of the six cells | 0.988 to 1.141; dfrbp_1's 12 states 1.006 to 1.041 | `make devices` on commit 8d83a3d, `reports/fits.md` |
 | cold `make sample` of the five cells, 8 idle cores | 5708 points, 2185.4 ngspice CPU s, 346.7 s wall (539.9 s with the decks in the order made) | `reports/benchmark.md` (commits 12922ef and 03daf75) |
-| cold `make sample` of the six cells, inside `.ci/run` | 8767 points, 5708.5 ngspice CPU s, 809.9 s wall | `reports/sample-signoff.md` (commit 35245a0) |
+| cold `make sample` of the eight cells, inside `.ci/run` | 13822 points, 4535.2 ngspice CPU s, 627.0 s wall | `reports/sample-signoff.md` (commit eae3716) |
 | creep energy after the window past the energy bound | 18 of 53 hidden edges with a floating net, worst ebufn_2 A rising under TE_B (1.202 fJ, 6.01 times the bound), where Z floats; dfrbp_1 5 of 30, worst RESET_B falling under CLK&!D&!Q&Q_N (3.18 times) | `make creep` on commit b5a3c41, `reports/creep-typ_1p20V_25C.md` |

@@ -107,3 +107,16 @@ gives 5.139 fF rising and 5.223 fF falling against the written 5.120 and 5.168 f
 | fJ written as pJ | sign-off's energy item of sg13g2_buf_8 X (68780 fJ written against 68.73 fJ) |
 | rise and fall swapped on xor2_1 A when !B | sign-off's delay item A-X@!B/fall (1806 ps written against 770.6 ps at 57.6 ps and 300 fF) |
 | channel length of xor2_1 MP3 doubled in the CDL conversion | sign-off's delay item A-X@!B/rise (2731 ps written against 1892 ps at 329.4 ps and 300 fF) |
+
+With dfrbp_1's constraint tables on their added points, ebufn_2's disable transitions written as 0,
+xor2_1's own slew point, and the constraint, three-state path and transition gates, `.ci/run` on a
+clean clone of commit eae3716 with an empty HOME, 2026-12-21, on this machine's 8 cores, ran 810
+tests and 1 strict xfail (the listed pin capacitance miss) in 311.7 s, built the eight-cell sample
+afresh (13822 points, 4535.2 ngspice CPU s, 627.0 s wall), found it byte for byte equal to the
+committed sample, mapped the counter and the chain onto it, and ended with the sample in SIGNOFF
+OPEN and the devices in SIGNOFF PASS. The sample's arcs check is open only on sign-off's four items
+on ebufn_2's Z with `tool:` reasons (341 of 345 items passed), and its rebuilt, liberty, reference,
+logic, spec (7 of 7 rows, 241.7 s) and faults (6 of 6, 227.5 s) checks passed. The figures:
+`energy_excess` 0.3679, `leakage_excess` 0.1542, `transition_excess` 0.5096, `constraint_excess`
+0.6843, `chain_energy` 0.03409, `chain_path_delay` 0.02757 and `three_state_path` 0.007329; the kit
+median error 2.55% over 14756 entries. CI printed a wall time of 1446 s.
